@@ -38,6 +38,8 @@
 // load: integral = {pfine, 0}, band = pband, gear = load_gear, all else
 // cleared. Neither load nor active: integral and gear held, up = dn = 0.
 module damlock_dlf #(
+    parameter int RST_BAND = 32,     // codes at reset: the preset registers' reset values
+    parameter int RST_FINE = 512,
     parameter int F        = 10,
     parameter int R        = 4,
     parameter int SC_SHIFT1 = 16,    // sign changes to leave gear 01
@@ -272,10 +274,10 @@ module damlock_dlf #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integ    <= I_MID;
+            integ    <= {10'(RST_FINE), {F{1'b0}}};
             sd       <= '0;
-            fine     <= 10'd512;
-            band     <= 6'd32;
+            fine     <= 10'(RST_FINE);
+            band     <= 6'(RST_BAND);
             gear     <= 2'b00;
             up       <= 1'b0;
             dn       <= 1'b0;

@@ -80,7 +80,7 @@ module damlock_logic #(
     logic e_q;
     logic [CW-1:0] fb_gray, fb_gray_s;
 
-    logic       run, start_trk;
+    logic       run, start_trk, start_dco;
     logic [1:0] nsel, mode_ovr;
     logic [7:0] k, gstep0, gstep1, gstep2, gstep3;
     logic [5:0] pband;
@@ -114,7 +114,7 @@ module damlock_logic #(
         .st_lock(lock), .st_cal_fail(cal_fail), .st_mode_tspc(mode_tspc), .st_rail(rail),
         .st_state(state), .st_band(band), .st_c(selfosc_count),
         .run(run), .nsel(nsel), .mode_ovr(mode_ovr), .k(k), .start_trk(start_trk),
-        .gstep0(gstep0), .gstep1(gstep1), .gstep2(gstep2), .gstep3(gstep3),
+        .start_dco(start_dco), .gstep0(gstep0), .gstep1(gstep1), .gstep2(gstep2), .gstep3(gstep3),
         .pband(pband), .pfine(pfine)
     );
 
@@ -125,7 +125,7 @@ module damlock_logic #(
     ) u_seq (
         .clk(ref_clk), .rst_n(rrst_n),
         .run(run), .nsel(nsel), .mode_ovr(mode_ovr), .k(k), .start_trk(start_trk),
-        .fb_gray(fb_gray_s), .dlf_gear(gear),
+        .start_dco(start_dco), .fb_gray(fb_gray_s), .dlf_gear(gear),
         .state(state), .bias_en(bias_en), .dco_en(dco_en), .hold(hold),
         .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd), .mux_rst_n(mux_rst_n),
         .stall(stall), .msel(msel),
@@ -133,7 +133,8 @@ module damlock_logic #(
         .lock_en(lock_en), .fb_step(fb_step), .c_count(selfosc_count), .mode_tspc(mode_tspc), .so_fail(so_fail)
     );
 
-    damlock_dlf #(.F(DLF_F), .R(DLF_R), .SC_SHIFT1(SC_SHIFT1), .SC_SHIFT2(SC_SHIFT2),
+    damlock_dlf #(.RST_BAND(P_PBAND), .RST_FINE(P_PFINE),
+                  .F(DLF_F), .R(DLF_R), .SC_SHIFT1(SC_SHIFT1), .SC_SHIFT2(SC_SHIFT2),
                   .SC_SHIFT3(SC_SHIFT3), .RAIL_CYC(RAIL_CYC), .RAIL_ZONE(RAIL_ZONE)) u_dlf (
         .clk(ref_clk), .rst_n(rrst_n),
         .load(dlf_load), .load_gear(dlf_load_gear), .active(dlf_active), .e_q(e_q),

@@ -6,7 +6,10 @@
 // 0x1   NSEL      [1:0] 0:N=16 1:N=20 2,3:N=24 P_NSEL   (2)   run=0 only
 // 0x2   MODE      [1:0] 0,3:auto 1:CML 2:TSPC  P_MODE   (0)   run=0 only
 // 0x3   K         [7:0] k, Q2.6                P_K      (K_RESET) run=0 only
-// 0x4   START     [0] 0:calibrate 1:TRACK at preset codes   P_START (0)
+// 0x4   START     [0] after START: 0 calibrate (REALIGN, ACQUIRE),
+//                 1 TRACK at preset codes;
+//                 [1] 1: from IDLE straight to START (no bias wait, no
+//                 SELFOSC or DECIDE; mode from MODE, auto = CML)  P_START (0)
 // 0x5   GSTEP0    integral step, gear 00  {exp[7:4],mant[3:0]}  P_GSTEP0
 // 0x6   GSTEP1    integral step, gear 01                         P_GSTEP1
 // 0x7   GSTEP2    integral step, gear 10                         P_GSTEP2
@@ -53,6 +56,7 @@ module damlock_regs #(
     output logic [1:0] mode_ovr,
     output logic [7:0] k,
     output logic       start_trk,
+    output logic       start_dco,
     output logic [7:0] gstep0,
     output logic [7:0] gstep1,
     output logic [7:0] gstep2,
@@ -70,7 +74,8 @@ module damlock_regs #(
             nsel      <= 2'(P_NSEL);
             mode_ovr  <= 2'(P_MODE);
             k         <= K_RST;
-            start_trk <= 1'(P_START);
+            start_trk <= 1'(P_START & 1);
+            start_dco <= 1'((P_START >> 1) & 1);
             gstep0    <= 8'(P_GSTEP0);
             gstep1    <= 8'(P_GSTEP1);
             gstep2    <= 8'(P_GSTEP2);
@@ -83,7 +88,7 @@ module damlock_regs #(
                 4'h1: if (!run) nsel <= wr_data[1:0];
                 4'h2: if (!run) mode_ovr <= wr_data[1:0];
                 4'h3: if (!run) k <= wr_data;
-                4'h4: start_trk <= wr_data[0];
+                4'h4: begin start_trk <= wr_data[0]; start_dco <= wr_data[1]; end
                 4'h5: gstep0 <= wr_data;
                 4'h6: gstep1 <= wr_data;
                 4'h7: gstep2 <= wr_data;
@@ -109,7 +114,7 @@ module damlock_regs #(
             4'h1: rd_data = {6'd0, nsel};
             4'h2: rd_data = {6'd0, mode_ovr};
             4'h3: rd_data = k;
-            4'h4: rd_data = {7'd0, start_trk};
+            4'h4: rd_data = {6'd0, start_dco, start_trk};
             4'h5: rd_data = gstep0;
             4'h6: rd_data = gstep1;
             4'h7: rd_data = gstep2;

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 // damlock_seq: start-up sequencer, ref_clk domain.
 //
-// IDLE (run=0) -> BIAS (BIAS_WAIT cycles, bias_en=1) -> SELFOSC (dco_en=0,
+// IDLE (run=0) -> [START register bit 1 (start_dco): straight to START,
+// with the mode from the MODE register (auto counts as CML: no count is
+// made); for benches that start from a settled bias] -> BIAS (BIAS_WAIT cycles, bias_en=1) -> SELFOSC (dco_en=0,
 // hold=1, msel=10: M=6; SO_SETTLE cycles, then C = fb edges counted over
 // SO_WIN cycles; a cycle whose count step exceeds SO_STEP_MAX voids the
 // window, which restarts; SO_VOID_MAX voids in one visit set cal_fail and
@@ -32,6 +34,7 @@ module damlock_seq #(
     input  logic [1:0]    mode_ovr,
     input  logic [7:0]    k,
     input  logic          start_trk,
+    input  logic          start_dco,
     input  logic [CW-1:0] fb_gray,       // fb count, Gray, already in this domain
     input  logic [1:0]    dlf_gear,
     output logic [3:0]    state,
@@ -135,9 +138,10 @@ module damlock_seq #(
         end else begin
             case (state)
                 S_IDLE: begin
-                    st_nxt   = S_BIAS;
+                    st_nxt   = start_dco ? S_START : S_BIAS;
                     tmr_nxt  = 8'd0;
                     fail_nxt = 1'b0;
+                    if (start_dco) mode_nxt = (mode_ovr == 2'd2);
                 end
                 S_BIAS: if (tmr >= 8'(BIAS_WAIT - 1)) begin
                     st_nxt    = S_SELFOSC;

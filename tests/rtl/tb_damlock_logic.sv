@@ -425,6 +425,34 @@ module tb_damlock_logic;
         rd(4'hC, r); check(r[1] == 1'b1 && r[0] == 1'b0, "I: STATUS shows cal_fail");
         mdl.f_hi_ghz = 1.75;
 
+        // ===== L: START = 3: from IDLE straight to START (no bias wait, no
+        // SELFOSC), CML by the MODE register's auto, TRACK at preset codes =====
+        do_reset();
+        mdl.f_osc_ghz = 0.45;       // a slow count would pick TSPC, but none is made
+        wr(4'h4, 8'h03); wr(4'h9, 8'd41); wr(4'hA, 8'hC8); wr(4'hB, 8'h01);   // fine 456
+        rd(4'h4, r); check(r == 8'h03, "L: START reads back 3");
+        wr(4'h0, 8'h01);
+        cycles(1); #0.5;
+        check(dut.state == S_START, "L: START one edge after run");
+        check(dco_en == 1 && hold == 0 && bias_en == 1 && mux_rst_n == 1 && msel == 2'b10,
+              "L: DCO on, hold off, bias on, msel for N=24 at once");
+        check(band == 41 && fine == 456 && mode_tspc == 0 && tspc_en == 0,
+              "L: preset codes, CML (auto = CML with no count)");
+        check(selfosc_count == 0, "L: no self-oscillation count made");
+        cycles(4);
+        set_phase(-60.0);
+        wait_state(S_TRACK, 20, ok); check(ok, "L: TRACK after START_WAIT");
+        for (i = 0; i < 150; i++) @(posedge ref_clk);
+        last20(spread, ratio);
+        $display("INFO L: spread %0.2f ps, ratio %0.4f", spread, ratio);
+        check(lock && spread <= 15.0 && ratio > 23.95 && ratio < 24.05, "L: lock from the direct start");
+        do_reset();
+        wr(4'h2, 8'h02); wr(4'h4, 8'h03);
+        wr(4'h0, 8'h01);
+        cycles(1); #0.5;
+        check(dut.state == S_START && mode_tspc == 1, "L: MODE = TSPC is taken at the direct start");
+        wait_state(S_TSPC_EN, 20, ok); check(ok, "L: the TSPC switch follows START");
+
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_damlock_logic: failures");
         $finish;

@@ -83,7 +83,14 @@ needs a `.tran` maximum step of at most 1 ns.
 | ACQUIRE (9) | loop filter active, gears 11 -> 10 -> 01 | gear 00 reached |
 | TRACK (10) | loop filter active in gear 00, lock detector on | back to ACQUIRE if the gear leaves 00 (slip, band hop) |
 
-After START (and the TSPC states), the START register chooses: 1 goes to
+START register bit 1 (`start_dco`) skips calibration: IDLE goes straight
+to START at the next edge after run = 1, with `bias_en`, `dco_en` and the
+preset codes on at once, no bias wait, no SELFOSC and no DECIDE; the mode
+is the MODE register's (auto, with no count made, is CML) and C stays 0.
+It serves benches that start from a settled bias (the loop bench's
+tracking runs start from the DC operating point).
+
+After START (and the TSPC states), the START register's bit 0 chooses: 1 goes to
 TRACK at the preset band and fine codes without realigning (DR-8, for the
 transistor benches); 0 goes to REALIGN then ACQUIRE. Band search is not
 built: ACQUIRE starts from the preset band. `run` = 0 returns to IDLE from
@@ -170,7 +177,7 @@ loss-of-reference term (`lor` is not built).
 | 0x1 | NSEL | [1:0] 0: N=16, 1: N=20, 2 and 3: N=24 | 2 (`P_NSEL`) | run = 0 only |
 | 0x2 | MODE | [1:0] 0 and 3: auto, 1: CML, 2: TSPC | 0 (`P_MODE`) | run = 0 only |
 | 0x3 | K | [7:0] k, Q2.6 | K_RESET (`P_K`, -1 = K_RESET) | run = 0 only |
-| 0x4 | START | [0] 0: calibrate (ACQUIRE), 1: TRACK at preset codes | 0 (`P_START`) | always |
+| 0x4 | START | [0] after START: 0 REALIGN and ACQUIRE, 1 TRACK at preset codes; [1] 1: IDLE straight to START (no bias wait, SELFOSC or DECIDE) | 0 (`P_START`) | always |
 | 0x5 | GSTEP0 | integral step, gear 00 | 0x44 (`P_GSTEP0`) | always |
 | 0x6 | GSTEP1 | integral step, gear 01 | 0x74 (`P_GSTEP1`) | always |
 | 0x7 | GSTEP2 | integral step, gear 10 | 0x94 (`P_GSTEP2`) | always |
@@ -193,6 +200,7 @@ Unknown names are an error.
 
 - **Register reset values** (a preload standing in for register writes):
   `P_RUN` (1 to start at reset release), `P_START` (1: TRACK at preset
+  codes after calibration; 3: straight to START, then TRACK at preset
   codes), `P_PBAND`, `P_PFINE`, `P_NSEL`, `P_MODE`, `P_K` and
   `P_GSTEP0..3`.
 - **Timing and loop constants** (defaults are the product's): `BIAS_WAIT`,
@@ -200,10 +208,16 @@ Unknown names are an error.
   `TSPC_WAIT`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
   `RUN_MAX`, `LOCK_CYC`.
 
-A transistor loop bench for DR-8 uses `P_RUN 1 P_START 1 P_PBAND b P_PFINE
-f` with the codes from the dco bench. SELFOSC and DECIDE then run on
-transistors: 50 + 8 + 64 + 1 cycles before DCO start, TRACK 16 cycles after
-it in CML mode (24 more in TSPC mode: three states of 8 cycles).
+The loop bench (benches/loop.tcl) starts every run from the DC operating
+point of its starting state. Its tracking runs use `P_RUN 1 P_START 3
+P_MODE 1 P_PBAND b P_PFINE f START_WAIT 6`, with the codes from a code
+search at the corner: START at the reference edge after reset release,
+TRACK 6 cycles later. Its calibration run uses `P_RUN 1 P_START 0
+BIAS_WAIT 1` with the product's SELFOSC timers: 1 + 8 + 64 + 1 cycles
+before DCO start. The logic's outputs are 0 at ngspice's operating point
+(d_cosim runs no Icarus step there), so the bench preloads the bits that
+are 1 in the starting state until the logic's own outputs hold them
+(`logic::deck -preload`).
 
 ## Log lines (simulation only, `ifndef SYNTHESIS`)
 
