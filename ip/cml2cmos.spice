@@ -2,8 +2,8 @@
 * Ports: VDD VSS inp inn vb out
 *   inp/inn CML pair (VDD-0.2 V common mode; 0.4 V swing a side when
 *           dividing, about 0.2 V when self-oscillating)
-*   vb      NMOS bias gate (the bias cell's vbn: an nfet_01v8 W=1 L=1 sinks
-*           about 5 uA); the tail mirrors it 12 times, about 60 uA
+*   vb      NMOS bias gate (the bias cell's vbn: each nfet_01v8 W=1 L=1 on
+*           it sinks about 5 uA); the tail is 12 units, about 60 uA
 *   out     CMOS clock, in phase with inp
 * Stage 1: lvt NMOS pair into a self-biased PMOS mirror (the diode sets its
 * own operating point, no second bias line). Stage 2: a push-pull stage fed
@@ -21,8 +21,12 @@ XM2 y inp s VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * corner (W=1 put x 1.1 V below VDD at ff, -40 C and stage 1 lost its gain).
 XM3 x x VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM4 y x VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Tail: bias unit (nfet_01v8 W=1 L=1) times 12, about 60 uA.
-XMT s vb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+* Tail: bias unit (nfet_01v8 W=1 L=1) times 12, about 60 uA. Matching:
+* 12 um2 (mult = m), gm/I 9.2/V, sigma(VT) 3.356 mV*um * 1.348 / sqrt(12) =
+* 1.31 mV (kit: sw_mm_vth0_sky130_fd_pr__nfet_01v8, delvto geometry
+* factor): 1.2 % of the tail; with the bias cell's reference and core 1.9 %
+* (docs/notes/bias-matching.md). The tail node sits near 0.65 to 0.9 V.
+XMT s vb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
 * Stage 2, push-pull: pfet M5 (2x the mirror, W=6) on y pulls z up; nfet M6
 * pulls it down, driven from the diode node x through M8 (a copy of the
 * mirror, 30 uA) and the nfet mirror M9:M6 = 1:2. At balance both carry

@@ -2,8 +2,9 @@
 * Ports: VDD VSS d dn ck ckn vbn q qn
 *   d/dn   differential data in (CML levels, about VDD-0.2 V common mode)
 *   ck/ckn clock pair; ck high = transparent (q follows d), ckn high = hold
-*   vbn    NMOS bias gate from the bias cell (an nfet_01v8 W=1 L=1 there
-*          sinks about 5 uA); the tail mirrors it 30 times, about 0.15 mA
+*   vbn    NMOS bias gate from the bias cell (its reference is 16 units
+*          of nfet_01v8 W=1 L=1 at about 5 uA each); the tail is 30 units,
+*          about 0.15 mA
 *   q/qn   differential out, res_high_po loads to VDD, about 0.4 V swing
 * The latching pair is four times the tracking pair: with the clocks held
 * equal (each pair on half the tail) the latch then has hysteresis, so the
@@ -33,6 +34,13 @@ XMX2 q qn tb VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.5
 XMC1 ta ck tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 tb ckn tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Tail: the bias cell's unit (nfet_01v8 W=1 L=1, about 5 uA) times 30,
-* about 0.15 mA; L=1 like the reference so the ratio holds over corners.
-XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
+* about 0.15 mA; the same unit as the reference MNR so the ratio holds over
+* corners. Matching: 30 um2 (mult = m: the kit's mismatch reads W*L*mult),
+* gm/I 9.2/V at 0.19 V Vdsat (the tail node rests near 0.29 V at ss, so a
+* longer unit would leave saturation); sigma(VT) 3.356 mV*um * 1.348 /
+* sqrt(30) = 0.83 mV (kit: sw_mm_vth0_sky130_fd_pr__nfet_01v8 and the
+* delvto geometry factor), so 0.76 % of the tail; with the bias cell's
+* reference and core 1.7 % (ip/bias.spice, docs/notes/bias-matching.md).
+* The line must end in m=N: benches/fit_k.tcl scales N.
+XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=30 m=30
 .ends cml_latch

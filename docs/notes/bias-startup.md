@@ -14,6 +14,12 @@ Fix: the start-up device pulls vbp towards VSS only (drain vbp, source VSS,
 W 0.42 / L 1), the sense NMOS is doubled (m = 2) and the pull-up made weaker
 (L 16), so the sense trips far below the operating point.
 
-Run: op deck /tmp/damlock-runs/h3/bias/op.sp (bias plus a W 1 / L 1 nfet and
-a W 2 / L 1 pfet at mid-rail), tt. After the fix the same deck gives
-5.0 uA at tt, 5.4 uA at ss, 4.8 uA at ff (R = 8.8 um res_xhigh_po).
+Run: development op deck (not in the repository: bias plus a W 1 / L 1
+nfet and a W 2 / L 1 pfet at mid-rail), tt. After the fix the same deck
+gave 5.0 uA at tt, 5.4 uA at ss, 4.8 uA at ff (R = 8.8 um res_xhigh_po).
+
+Later: the cell was resized for matching (docs/notes/bias-matching.md).
+The same start-up devices remain, but MS2 now senses the core's node n1
+rather than vbn (vbn, driven by the reference's larger pfet, rose first
+and released the kick too early), MS3 is W 0.42 / L 0.6, and MD3 clamps
+n1 in power-down; the start-up times are in bias-bench-results.md.

@@ -17,9 +17,12 @@ half the tail it outweighs the tracking pair, each latch has hysteresis,
 and the self-oscillation slows to about a third of fmax. Sweeps of the
 latching width at tt (3, 6, 10, 16 um) gave f_osc 4.9, 3.3, 2.3, 1.6 GHz
 at a little-changed fmax. With the tail cut to 0.15 mA (2.7 kOhm loads,
-same 0.4 V swing) the cmldiv bench now gives f_osc 1.03 / 1.22 / 1.40 GHz
-and fmax 3.46 / 4.07 / 4.85 GHz at ss / tt / ff (signoff sim), so k = fmax / (2 f_osc)
-is 1.68 / 1.67 / 1.74: one k serves every corner.
+same 0.4 V swing) the cmldiv bench now gives f_osc 1.03 / 1.22 / 1.41 GHz
+and fmax 3.43 / 4.04 / 4.82 GHz at ss / tt / ff (`signoff sim
+signoff/damlock.toml cmldiv --corner ss,tt,ff --samples 0`, with the bias
+cell of docs/notes/bias-matching.md; the first bias cell gave 3.46 / 4.07
+/ 4.85 GHz), so k = fmax / (2 f_osc) is 1.66 / 1.66 / 1.71: one k serves
+every corner.
 
 Run: dev decks in the run folder (mk2.py, ev.py parameter sweeps) at tt,
 ss and ff, provisional bias; then benches/cmldiv.tcl at ss, tt and ff with
