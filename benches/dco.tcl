@@ -1,13 +1,18 @@
 # dco.tcl: the DCO bench (run by signoff as bench `dco`, one corner a run).
 #
-# The DCO, loaded by its real next stages (benches/lib/dco.tcl: cml_div2
-# and cml2cmos plus a dummy dco_rx on t1, dco_rx -> tspc_div2 on t2,
-# dco_rx -> outbuf -> 500 fF on t3, bias from the bias cell, every control
-# from a kit inverter pair), runs every band at fine code 0 and at 1023.
-# Each sweep is a few transients in one ngspice process each; the band
-# code steps through the bands (the bank settles in under 0.4 ns) and each
-# step's frequency is read from t1p/t1n's crossings over at least two
-# periods at its end.
+# The DCO, loaded by its real next stages (benches/lib/dco.tcl: the taps
+# carry damlock_core's own tap loads, its subcircuit dco_taps: cml_div2 and
+# cml2cmos plus a dummy dco_rx on t1, dco_rx -> tspc_div2 and a tap_dummy
+# on t2, dco_rx -> outbuf -> 500 fF and a tap_dummy on t3, with the core's
+# wire estimates; bias from the bias cell, every control from a kit
+# inverter pair), runs every band at fine code 0 and at 1023.
+# Each sweep is four transients (16 bands each), one ngspice process each,
+# the two sweeps' runs two at a time; the band code steps through the
+# bands (the bank settles in under 0.4 ns) and each step's frequency is
+# read from t1p/t1n's crossings over at least two periods at its end.
+# Bands read soon after a group's start carry the DCO's start drift
+# (docs/notes/dco-settling.md): the steps next to bands 16, 32 and 48 read
+# up to about 0.45 points off at tt.
 #
 # Figures: f_low_ghz, f_high_ghz (all bands, all fine codes),
 # overlap_pct (smallest overlap of adjacent bands' fine ranges, share of
@@ -29,32 +34,37 @@ file mkdir $dir
 # The corner's ends at fine mid-scale give each band's expected period.
 set ends [dco::ends $hdr $net $root $dir $vdd]
 
-# One sweep: fine code `fine`, bands in groups of 16 (each group its own
-# transient, with its own time step: T/50 of its fastest band). `slow`
-# scales the expected period for fine code 0 (below mid-scale).
-proc sweep {fine slow} {
+# One group of a sweep: fine code `fine`, bands b0..b1 in one transient
+# with its own time step (T/50 of its fastest band). `slow` scales the
+# expected period for fine code 0 (below mid-scale). Starts the run and
+# returns it (dco::finish_segments gives its frequencies).
+proc start_group {fine slow b0 b1} {
     global hdr net root dir vdd ends
-    set fs {}
-    foreach {b0 b1} {0 15 16 31 32 47 48 63} {
-        set segs {}; set dwell {}; set win {}
-        for {set b $b0} {$b <= $b1} {incr b} {
-            set p [expr {$slow * [dco::period $ends $b]}]
-            lappend segs [list $b $fine 0 0 0]
-            set settle [expr {($b == $b0) ? $dco::t_start : $dco::t_band}]
-            lappend dwell [expr {$settle + 3.2 * $p}]
-            lappend win [expr {3.1 * $p}]
-        }
-        # T/50 of the group's fastest band at this fine code (fine 1023 runs
-        # about 4.5 % above mid-scale, fine 0 about 4.5 % below)
-        set tmax [expr {0.95 * $slow * [dco::period $ends $b1] / 50.0}]
-        lappend fs {*}[dco::run_segments $hdr $net $root $dir dco_f${fine}_b$b0 \
-            $segs $dwell $win $tmax $vdd]
+    set segs {}; set dwell {}; set win {}
+    for {set b $b0} {$b <= $b1} {incr b} {
+        set p [expr {$slow * [dco::period $ends $b]}]
+        lappend segs [list $b $fine 0 0 0]
+        set settle [expr {($b == $b0) ? $dco::t_start : $dco::t_band}]
+        lappend dwell [expr {$settle + 3.2 * $p}]
+        lappend win [expr {3.1 * $p}]
     }
-    return $fs
+    # T/50 of the group's fastest band at this fine code (fine 1023 runs
+    # about 4.5 % above mid-scale, fine 0 about 4.5 % below)
+    set tmax [expr {0.95 * $slow * [dco::period $ends $b1] / 50.0}]
+    return [dco::start_segments $hdr $net $root $dir dco_f${fine}_b$b0 \
+        $segs $dwell $win $tmax $vdd]
 }
 
-set lows [sweep 0 1.10]
-set highs [sweep 1023 1.0]
+# The two sweeps (fine 0 and fine 1023), bands in groups of 16; the two
+# sweeps' runs of a group go at once, two ngspice processes (one thread
+# each), so that the bench keeps within its time at ff.
+set lows {}; set highs {}
+foreach {b0 b1} {0 15 16 31 32 47 48 63} {
+    set r0 [start_group 0 1.10 $b0 $b1]
+    set r1 [start_group 1023 1.0 $b0 $b1]
+    lappend lows {*}[dco::finish_segments $r0]
+    lappend highs {*}[dco::finish_segments $r1]
+}
 
 # Figures from the 128 frequencies (benches/measure.py's band functions).
 set script {
@@ -87,16 +97,18 @@ for {set b 0} {$b < 64} {incr b} {
 set kfine [expr {([lindex $highs $best] - [lindex $lows $best]) / 1023.0}]
 set p [dco::period $ends $best]
 # up and dn in two transients with the same timeline, read in the same
-# window after 27 ns of running: the slow drift after the start (about
-# 0.05 %, docs/notes/dco-settling.md, larger than this step) is the same
-# in both and cancels; an up-dn-up sequence in one transient did not
+# window after 27 ns of running (the two at once): the slow drift after
+# the start (docs/notes/dco-settling.md, larger than this step) is the
+# same in both and cancels; an up-dn-up sequence in one transient did not
 # cancel it at ss
-set fud {}
+set runs {}
 foreach {u d} {1 0 0 1} {
-    lappend fud [lindex [dco::run_segments $hdr $net $root $dir dco_prop_u$u \
+    lappend runs [dco::start_segments $hdr $net $root $dir dco_prop_u$u \
         [list [list $best 512 $u $d 0]] [list [expr {$dco::t_start + 20e-9 + 8 * $p}]] \
-        [list [expr {8 * $p}]] [expr {$p / 50.0}] $vdd] 0]
+        [list [expr {8 * $p}]] [expr {$p / 50.0}] $vdd]
 }
+set fud {}
+foreach r $runs { lappend fud [lindex [dco::finish_segments $r] 0] }
 lassign $fud fup fdn
 set prop [expr {($fup - $fdn) / ($fup + $fdn) * 1e6}]
 if {!($prop > 0)} { bench::fail "up (f = $fup Hz) does not raise f above dn (f = $fdn Hz)" }

@@ -13,7 +13,12 @@
 * clkmux -> tspc_div2 (always on) -> clk_q (f/4) -> div456 -> fb.
 * bbpd: ref_in and fb -> ref_clk (the logic's clock) and early.
 *
-* This file holds the parent only. Decks .include the leaf cells first
+* Everything that hangs on the DCO's taps (cml_div2, cml2cmos, the
+* receivers, tap_dummy, the TSPC fallback, outbuf, with their wires) is one
+* subcircuit, dco_taps (below), so that the DCO benches (benches/lib/dco.tcl)
+* load the taps with the very circuit the core has.
+*
+* This file holds the parents only. Decks .include the leaf cells first
 * (signoff supplies them), then ip/dco.spice, ip/cml_div2.spice and this
 * file. Estimated wire loads sit in one *_wires subcircuit beside each
 * leaf instance; a drawn leaf drops its wires instance.
@@ -31,6 +36,31 @@ xdco VDD VSS vbp vbn dco_en band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + up dn gear0 gear1 t1p t1n t2p t2n t3p t3n dco
 
+* The taps' loads, up to the mux inputs cmos_a, cmos_b and the pin clk_out
+xtaps VDD VSS vbn t1p t1n t2p t2n t3p t3n hold cml_pd tspc_en
++ cmos_a cmos_b clk_out dco_taps
+
+* Divider chain after the mux
+xmux VDD VSS cmos_a cmos_b sel_tspc mux_rst_n ymux clkmux
+xmux_w VSS ymux clkmux_wires
+xtsq VDD VSS ymux VDD clk_q tspc_div2
+xtsq_w VSS clk_q tspc_div2_wires cw=20f
+xdiv VDD VSS clk_q msel0 msel1 stall fb div456
+xdiv_w VSS fb div456_wires
+
+* Detector
+xpd VDD VSS ref_in fb ref_clk early bbpd
+xpd_w VSS ref_clk early bbpd_wires
+.ends damlock_core
+
+* ---------------------------------------------------------------- taps
+* dco_taps: every load on the DCO's three tap pairs, as the core has them,
+* up to the clock mux inputs (cmos_a, cmos_b) and the output pin (clk_out).
+* The core instances it once; the DCO benches (benches/lib/dco.tcl)
+* instance it too, with the pin's 500 fF, so that the code search and the
+* dco bench see the core's taps.
+.subckt dco_taps VDD VSS vbn t1p t1n t2p t2n t3p t3n hold cml_pd tspc_en
++ cmos_a cmos_b clk_out
 * CML path: t1 -> cml_div2 -> cml2cmos -> clkmux input a
 xcml VDD VSS t1p t1n hold cml_pd vbn cp cn cml_div2
 xc2c VDD VSS cp cn vbn cmos_a cml2cmos
@@ -54,19 +84,7 @@ xrx3 VDD VSS t3p t3n rx3 dco_rx
 xrx3_w VSS rx3 dco_rx_wires
 xob VDD VSS rx3 clk_out outbuf
 xob_w VSS clk_out outbuf_wires
-
-* Divider chain after the mux
-xmux VDD VSS cmos_a cmos_b sel_tspc mux_rst_n ymux clkmux
-xmux_w VSS ymux clkmux_wires
-xtsq VDD VSS ymux VDD clk_q tspc_div2
-xtsq_w VSS clk_q tspc_div2_wires cw=20f
-xdiv VDD VSS clk_q msel0 msel1 stall fb div456
-xdiv_w VSS fb div456_wires
-
-* Detector
-xpd VDD VSS ref_in fb ref_clk early bbpd
-xpd_w VSS ref_clk early bbpd_wires
-.ends damlock_core
+.ends dco_taps
 
 * ---------------------------------------------------------------- wires
 * Estimated from a compact floorplan: about 0.2 fF/um of minimum metal 1/2
