@@ -1,7 +1,9 @@
 # Clock cells: results of the development decks (schematic)
 
 The signoff bench `div` (benches/div.tcl) covers div456; the rest below is
-from development decks in /tmp/damlock-runs/h3/ (not in the repository).
+from development decks that were not kept in the repository, so these
+figures cannot be rerun from the project's files; the duty bench, when
+built, covers outbuf and the TSPC divider's duty at every corner.
 Every clock comes from a PULSE source (50 ps edges) through two kit
 inverters; static controls from a PWL behind 1 kOhm.
 

@@ -15,6 +15,6 @@ Fix: stage 1 at pfet/nfet 2.3 (0.5 / 1.15 um), stages 2-4 at 2.6. Duty in
 49.5 % (ff) at 1.2 GHz; similar at 0.8 GHz. 20-80 % edges 92 / 90 ps at
 ss (limit 120 ps).
 
-Run: /tmp/damlock-runs/h3/outbuf/run.py decks (PULSE, 50 ps edges, two
+Run: development decks not kept in the repository (PULSE, 50 ps edges, two
 kit inverters, 10 fF, outbuf, 500 fF), tt, ss, ff. Not yet run: the real
 dco_rx as driver; the first-stage ratio may need a retune on it.

@@ -16,6 +16,6 @@ stage-3 nfets 1.3 um, output inverter 1.2 / 2.0 um. Duty of q after the fix:
 50.5 % (tt, 1.0 GHz), 50.7 % (tt, 2.0 GHz), 51.3 % (ss, 1.5 GHz), 51.9 %
 (ss, 2.5 GHz), 50.1 % (ff, 2.0 GHz).
 
-Run: /tmp/damlock-runs/h3/tspc/ (run.py / sweep.py decks: PULSE with 50 ps
+Run: development decks not kept in the repository (PULSE with 50 ps
 edges through two kit inverters, q loaded by a second tspc_div2 and 20 fF),
 corners tt, ss, ff.
