@@ -57,7 +57,7 @@ test: build unit rtl-test
 loop:
 	signoff sim signoff/damlock.toml loop --corner tt
 	python3 benches/plot_lock.py $(LOOP_DIR)/phase_error.txt docs/plots/lock_transient.png \
-	  "damlock closed loop, schematic, tt, CML, N = 24: fb - ref each reference cycle from TRACK (loop bench)"
+	  "damlock loop, schematic, tt, CML, N = 24: loop bench, run T2"
 
 fit-k:
 	tclsh benches/fit_k.tcl

@@ -3,39 +3,53 @@
 #
 # Every analog block is transistors (damlock_core and its leaves); the logic
 # (rtl/) runs in Icarus through d_cosim; the logic's outputs reach the
-# blocks through kit-inverter drivers. The same deck is run three times, one
-# ngspice thread each (A at the same time as B1, then B2):
+# blocks through kit-inverter drivers (benches/lib/logic.tcl). Every run
+# starts from the DC operating point of the state it begins in: the bias
+# cell, the DCO's local bias line and the CML's coupling are settled by the
+# operating point, so no run waits for the bias. The logic's outputs are 0
+# at the operating point (d_cosim runs no Icarus step there), so the bits
+# that are 1 in the starting state are preloaded until the logic's own
+# outputs hold them (logic::deck -preload). One ngspice thread a run:
 #
-#  A   calibration: reset -> bias wait -> SELFOSC (hold = 1, DCO stopped,
-#      the CML's self-oscillation counted by the logic through the
-#      transistor chain cml2cmos, clkmux, tspc_div2, div456) -> DECIDE,
-#      with the product's SELFOSC timers (8 + 64 cycles) and a bias wait of
-#      20 cycles (the product waits 50; the bias is up within 0.3 us at
-#      every corner). It stops when the DCO
-#      starts. Figures: selfosc_count (C) and mode_cml (1: DECIDE chose CML).
-#  B1  the start state "TRACK at preset codes" (DR-8) with the mode register
-#      at CML, the bias wait at 20 cycles, the SELFOSC window at 2 cycles
-#      (its count is unused: the mode is set) and START at 8 cycles. The
-#      preset band and fine codes for 1.2 GHz come from a short DCO run at
-#      the corner (benches/lib/dco.tcl); B1 stops in START, while the loop
-#      filter holds the preset, and measures the DCO's free frequency in
-#      this deck, at this time step, from three fb periods.
-#  B2  the same with the fine preset corrected by B1's frequency. ngspice
-#      stops two reference cycles before TRACK, measures fb's phase and
-#      frequency, and moves the reference's later edges so that fb lags by
-#      70 ps (about 22 tracking steps, at least 50 ps) at TRACK's first
-#      decision: a phase step of the reference (a PULSE source, 100 ps
-#      edges, behind 50 Ohm). B2 then tracks for TRACK_CYCLES reference
-#      cycles; it ends within 150 reference cycles after SELFOSC.
+#  T1a, T1b  tracking, first pass, two runs at once: START register 3
+#      (from IDLE straight to START: DCO on at the preset codes, no SELFOSC;
+#      the MODE register forces CML), the DLF holding the preset. The preset
+#      band and fine codes for 1.2 GHz come from a code search at the corner
+#      on the core's own tap loads at this bench's time step
+#      (dco::find_codes); T1b runs 96 fine codes away. ngspice stops
+#      m_stop reference cycles after the DCO starts and measures the DCO's
+#      free frequency in this deck from two fb periods; the two runs give
+#      the fine code for 1.2 GHz.
+#  T1c T2's own deck at that fine code, stopped where T1 stops: fb's phase
+#      at edge ks + m_stop and the free frequency there.
+#  T2  tracking run: the same deck to its end. From T1c's phase, the reference
+#      (a PWL clock, 100 ps edges, behind 50 Ohm) has its edges from
+#      ks + m_stop + 1 on moved so that fb - ref_in is e0_ps at TRACK's
+#      first decision. The loop then moves the phase to its lock point:
+#      that is the phase step whose response is measured. It tracks for
+#      track_cycles reference cycles. No run pauses.
+#  C   calibration, tt only, beside the T runs: START register 0 with the
+#      bias wait at one cycle (the operating point has settled the bias),
+#      SELFOSC with the product's timers (8 settling cycles, a 64-cycle
+#      window: hold = 1, DCO stopped, the CML's self-oscillation counted by
+#      the logic through cml2cmos, clkmux, tspc_div2 and div456), DECIDE by
+#      the committed k; it stops when the DCO starts. At ss and ff the count
+#      and the prediction are the cmldiv bench's.
 #
-# Figures of run B2 over its last 20 reference cycles:
+# Figures of run T2, over its last 20 reference cycles:
 #   phase_pp_ps  spread of (fb edge - ref edge) at the detector's inputs
 #   ratio        DCO cycles between the first and last of the last 21 ref edges, / 20
 #   power_mw     mean supply power of damlock_core (the analog blocks; the
 #                logic's drivers have a supply of their own)
-# and phase_step_ps (the step applied), track_step_ps and phase_step_steps
-# (the tracking step the loop takes, and the step in those), settle_cycles (TRACK cycles until
-# |fb - ref| first falls to 10 % of the step).
+# and of its step response (benches/measure.py step_response, from TRACK's
+# first decision): phase_step_ps (fb - ref at that decision, less the lock
+# point), track_step_ps (the phase the loop takes back a cycle while it
+# slews), phase_step_steps, settle_cycles (cycles until |error - lock point|
+# first falls to 10 % of the step) and settled_cycles (cycles from there to
+# the end). Run C prints selfosc_count (C) and mode_cml (1: DECIDE chose
+# CML). phase_predict_err_ps is T2's measured phase at edge ks + m_stop less
+# T1c's (0 when the two decks agree to that edge). Each run's cost is printed (cost_*: wall seconds of its one ngspice
+# process, simulated ns, and their ratio).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib bench.tcl]
@@ -47,42 +61,78 @@ dict with E {}
 set root $bench::root
 cd $dir
 
-# This cut runs the closed loop at the typical corner only: each corner is
-# about an hour of two ngspice threads (docs/notes/loop-runtime.md), and the
-# rows at ss and ff stay open on signoff/pending until the deck is faster.
-if {$corner ne "tt"} {
-    bench::fail "the closed loop is not run at $corner in this cut (about an hour a corner; rows at ss and ff are pending)"
-}
-
 set N 24
 set fref 50e6
 set Tref [expr {1.0 / $fref}]
 set f_target [expr {$N * $fref}]
 set edge 100e-12          ;# reference edges, 0-100 %
 set rsrc 50               ;# reference source impedance, Ohm
-set t_rst 130e-9          ;# reset released after four reference edges
-set t0 [expr {$t_rst / 2.0}]  ;# first reference edge
-set start_wait 8          ;# run B: START cycles (the DCO settles at its preset)
-set bias_wait 20          ;# bias wait, 0.4 us: the bias is up within 0.3 us at every corner (docs/notes/bias-bench-results.md)
-set m_stop 6              ;# run B: the phase is measured at START's edge m_stop
-set track_cycles 80       ;# run B: reference cycles of TRACK (the step settles in about 50)
+set t0 10e-9              ;# first reference edge (edge 0)
+set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at edge 1
+# After the DCO starts from the operating point its frequency falls by about
+# 1 % over some 300 ns while the bias lines take up the switching blocks'
+# kick-back (vbn, then the DCO's local line vbpl; docs/notes/loop-runtime.md),
+# so START lasts 22 cycles and the free frequency and the phase are read
+# near its end. The reference is moved five cycles before TRACK: the cycle
+# it lengthens or shortens can hold two fb edges or none, which the logic's
+# fb count (two flops of synchroniser, then a cycle's difference) would take
+# for a slip if TRACK had begun.
+set start_wait 22         ;# START cycles: TRACK's first decision is at edge ks + start_wait
+set m_stop 17             ;# T1, T2: the stop, m_stop cycles after the DCO starts
+set track_cycles 56       ;# cycles of TRACK: slewing from the step (31 cycles at ss for 62 ps), then 20 and more in lock
+set so_settle 8           ;# run C: the product's SELFOSC timers
+set so_win 64
 set tmax 40e-12           ;# time step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)
 set lvl [expr {$vdd / 2.0}]
+# the phase step: fb - ref_in at the pins at TRACK's first decision. The
+# loop's lock point is not at 0 there: it sits where the detector balances
+# for fb's own edge (about 300 ps, 10-90 %, from div456); the
+# step is measured from the lock point (phase_step_ps, lock_point_ps) and in
+# tracking steps (phase_step_steps). The lock point was -44.2 ps at tt and
+# -68.6 ps at ss (`signoff sim signoff/damlock.toml loop --corner tt,ss`),
+# so at +7 ps the step is about 51 ps at tt, 29 steps of the tracking
+# gear's 1.75 ps, and about 76 ps at ss
+set e0_ps 7.0
+# edge indices (from edge 0 at t0): the reset synchroniser releases after
+# edge 1; T runs leave IDLE for START at edge 2 (dco_en rises); run C
+# leaves IDLE for BIAS at edge 2 and BIAS for SELFOSC at edge 3
+set ks 2
 
-# ---- preset codes at this corner: a short DCO run with the real loads
+# The clock mux is not preloaded: it sits in reset at the operating point
+# (mux_rst_n = 0) and the logic releases it, as in the product, when it
+# leaves IDLE. Preloaded out of reset, its retiming flops started from the
+# operating point's undecided state and at ss it passed no clock at all.
+
+# ---- preset codes at this corner: the code search on the core's tap loads
 file mkdir [file join $dir dco_find]
-set codes [dco::find_codes $hdr $net $root [file join $dir dco_find] $f_target]
+set codes [dco::find_codes $hdr $net $root [file join $dir dco_find] $f_target {} $tmax]
 set band [dict get $codes band]
 set fine [dict get $codes fine]
 set k_lsb [dict get $codes hz_per_lsb]
-puts "preset codes: band $band fine $fine at [format %.6g [dict get $codes f_meas]] Hz, fine LSB [format %.4g $k_lsb] Hz"
-# The phase step: 70 ps, about 22 tracking steps of the dco bench's gear-00
-# step at tt (156 ppm of 1.2 GHz, 3.1 ps a reference cycle); the step the
-# loop actually takes is measured from TRACK's first cycles (track_step_ps).
-set phi_ps 70.0
+puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_meas]] Hz, fine LSB [format %.4g $k_lsb] Hz"
 
-# ---- the deck, common to both runs
-proc deck_text {vvp tstop control} {
+# At ff the loop's runs are not made in this cut: there the deck costs
+# about 2.7 s of one thread a simulated ns (T1 at ff: 403 ns in 1075 s,
+# 12 Newton iterations a time point against 5.5 at tt), so T1c and T2
+# together (1945 simulated ns) would take about 87 minutes of one thread,
+# over the 40 minutes a run may take (docs/notes/loop-runtime.md). The
+# bench fails here at ff, and the rows it feeds at ff stay on
+# signoff/pending with that reason.
+if {$corner eq "ff"} {
+    bench::fail "the tracking runs are not made at ff in this cut: about 2.7 s of one thread a simulated ns there,\
+ so T1c and T2 would take about 87 minutes of one thread (docs/notes/loop-runtime.md)"
+}
+
+# the drive bits that are 1 at given codes (band, fine)
+proc code_bits {band fine} {
+    set l {}
+    for {set i 0} {$i < 6} {incr i} { if {($band >> $i) & 1} { lappend l band$i } }
+    for {set i 0} {$i < 10} {incr i} { if {($fine >> $i) & 1} { lappend l fine$i } }
+    return $l
+}
+
+# ---- the deck, common to every run
+proc deck_text {vvp tstop preload release control {k_sh -1} {sh 0.0}} {
     global hdr net root Tref edge rsrc t_rst t0 tmax
     set L {}
     lappend L "* damlock closed loop, transistors, written by benches/loop.tcl"
@@ -94,7 +144,17 @@ proc deck_text {vvp tstop control} {
     lappend L "* the analog blocks alone"
     lappend L "Vddl VDDL 0 {vdd}"
     lappend L "* the reference: 50 MHz, 100 ps edges, through its source impedance"
-    lappend L "Vref refsrc 0 PULSE(0 {vdd} $t0 $edge $edge [expr {$Tref / 2.0 - $edge}] $Tref)"
+    if {$k_sh < 0} {
+        lappend L "Vref refsrc 0 PULSE(0 {vdd} $t0 $edge $edge [expr {$Tref / 2.0 - $edge}] $Tref)"
+    } else {
+        # edges k_sh and later moved by sh: the phase step, written into the
+        # source, so that no run pauses (docs/notes/loop-runtime.md)
+        set rises {}
+        for {set k 0} {$t0 + $k * $Tref < $tstop + $Tref} {incr k} {
+            lappend rises [expr {$t0 + $k * $Tref + ($k >= $k_sh ? $sh : 0.0)}]
+        }
+        lappend L "Vref refsrc 0 PWL[bench::pwl_text [bench::pwl_clock $rises $Tref $edge $::vdd]]"
+    }
     lappend L "Rref refsrc ref_in $rsrc"
     lappend L "Vrst rst_n 0 PWL(0 0 $t_rst 0 [expr {$t_rst + 1e-9}] {vdd})"
     lappend L "xcore VDD 0 ref_in clk_out ref_clk early fb clk_q"
@@ -104,11 +164,17 @@ proc deck_text {vvp tstop control} {
     lappend L "+ msel0 msel1 stall bias_en damlock_core"
     lappend L "* the output's load: the link's clock receiver"
     lappend L "Cload clk_out 0 500f"
-    lappend L [logic::deck $vvp -vdd VDDL -vss 0]
+    # clk_q is a port of the logic with nothing behind it yet (no LOR timer):
+    # it is tied, which spares d_cosim an input event every 1.7 ns
+    lappend L [logic::deck $vvp -vdd VDDL -vss 0 -preload $preload -release $release -clk_q 0]
     lappend L ".options method=trap"
     lappend L ".tran 10p $tstop 0 $tmax"
     lappend L ".control"
     lappend L "set num_threads=1"
+    lappend L "* ngspice cuts trtol to 1 in any deck with XSPICE 'A' devices (here the"
+    lappend L "* logic's bridges); xtrtol restores its default, 7, which every other"
+    lappend L "* bench and the code search run at (docs/notes/loop-runtime.md)"
+    lappend L "set xtrtol=7"
     lappend L $control
     lappend L ".endc"
     lappend L ".end"
@@ -119,154 +185,191 @@ proc write_file {name text} {
     set f [open $name w]; puts $f $text; close $f
 }
 
-# ---- run A: SELFOSC and DECIDE with the product's timers; stop at DCO start
-set vvpA [logic::build [file join $dir logic_a] [list P_RUN 1 P_NSEL 2 P_MODE 0 P_START 1 P_PBAND $band P_PFINE $fine \
-    BIAS_WAIT $bias_wait]]
-set tstopA [expr {$t0 + ($bias_wait + 8 + 64 + 40) * $Tref}]
-write_file runa.sp [deck_text $vvpA $tstopA [join [list \
-    "save v(ref_in) v(fb) v(dco_en) v(hold) i(vdd)" \
-    "stop when v(dco_en) > $lvl" \
-    "run" \
-    "echo DAMLOCK_BENCH STOPPED" \
-    "quit"] "\n"]]
-
-# ---- run B: TRACK at preset codes with a phase step
-# The control lines that find START's reference edge ks and stop half a
-# period after edge ks + m_stop, then measure fb there (used by both passes).
-set pw [expr {$Tref / 2.0 - $edge}]
-set ctl_measure [join [list \
-    "stop when v(dco_en) > $lvl" \
-    "run" \
-    "* the reference edge at which START began, and the edge m_stop later" \
-    "let tnow = time\[length(time) - 1\]" \
-    "let ks = floor((tnow - $t0) / $Tref)" \
-    "let tk = $t0 + (ks + $m_stop) * $Tref" \
-    "let ts2 = tk + [expr {$Tref / 2.0 + 0.5e-9}]" \
-    "delete all" \
-    "stop when time > \$&ts2" \
-    "resume" \
-    "* fb's rising edges at edge tk and three cycles before: phase and free frequency" \
-    "let tlo0 = tk - [expr {3 * $Tref + $Tref / 2.0}]" \
-    "let tlo1 = tk - [expr {$Tref / 2.0}]" \
-    "meas tran tfb0 when v(fb)=$lvl rise=1 from=\$&tlo0" \
-    "meas tran tfb1 when v(fb)=$lvl rise=1 from=\$&tlo1" \
-    "let ffree = [expr {3 * $N}] / (tfb1 - tfb0)" \
-    "let e1 = tfb1 - tk" \
-    "print ks ffree e1"] "\n"]
-set tstopB [expr {$t0 + ($bias_wait + 1 + 2 + 8 + $start_wait + $track_cycles) * $Tref}]
-set overB [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 1 P_PBAND $band \
-    BIAS_WAIT $bias_wait SO_SETTLE 1 SO_WIN 2 START_WAIT $start_wait]
-
-# pass 1: the DCO's free frequency at the preset, in this deck, at this step
-set vvpB1 [logic::build [file join $dir logic_b1] [concat $overB [list P_PFINE $fine]]]
-write_file runb1.sp [deck_text $vvpB1 $tstopB [join [list \
-    "save v(ref_in) v(fb) v(dco_en)" $ctl_measure "quit"] "\n"]]
-
-set jobA [bench::ngspice_start runa.sp runa.log]
-set logB1 [bench::ngspice_wait [bench::ngspice_start runb1.sp runb1.log]]
 proc printed {log name} {
     if {![regexp -line "^$name = (\\S+)" $log -> v] || ![string is double -strict $v]} {
         bench::fail "no '$name' printed in the run's log"
     }
     return $v
 }
-set ffree1 [printed $logB1 ffree]
-set dfine [expr {round(($f_target - $ffree1) / $k_lsb)}]
-set fine2 [expr {$fine + $dfine}]
-if {$fine2 < 0 || $fine2 > 1023} { bench::fail "run B: fine code $fine2 for 1.2 GHz is outside the DAC" }
-puts "run B pass 1: DCO free at [format %.7g $ffree1] Hz at fine $fine; fine $fine2 for the target"
 
-# pass 2: the same with the corrected preset; at the stop the reference
-# moves so that fb lags by the phase step at TRACK's first decision
-set vvpB2 [logic::build [file join $dir logic_b2] [concat $overB [list P_PFINE $fine2]]]
-set ctlB [join [list \
+# a run's cost: wall seconds of its one ngspice process (one thread) from
+# start to end, and the simulated ns
+proc cost {run t_ms simulated {t_end_ms {}}} {
+    if {$t_end_ms eq ""} { set t_end_ms [clock milliseconds] }
+    set wall [expr {($t_end_ms - $t_ms) / 1000.0}]
+    bench::figure cost_${run}_wall_s $wall
+    bench::figure cost_${run}_sim_ns [expr {$simulated * 1e9}]
+    bench::figure cost_${run}_s_per_ns [expr {$wall / ($simulated * 1e9)}]
+}
+
+# ---- the tracking runs' measurement, m_stop cycles after START's first
+# edge (ks): fb's phase against ref_in's crossing at edge tk and the DCO's
+# free frequency from the two fb periods before it. T1 runs end at ts_meas,
+# 3 ns after that cycle's falling edge; T2 measures the same from its own
+# waveforms after its run.
+set tk [expr {$t0 + ($ks + $m_stop) * $Tref}]
+set ts_meas [expr {$tk + $Tref / 2.0 + 3e-9}]
+set ctl_measure [join [list \
+    "let tk = $tk" \
+    "let tlo0 = tk - [expr {2 * $Tref + $Tref / 2.0}]" \
+    "let tlo1 = tk - [expr {$Tref / 2.0}]" \
+    "meas tran tfb0 when v(fb)=$lvl rise=1 from=\$&tlo0" \
+    "meas tran tfb1 when v(fb)=$lvl rise=1 from=\$&tlo1" \
+    "let tlr = tk - 1e-9" \
+    "meas tran tref1 when v(ref_in)=$lvl rise=1 from=\$&tlr" \
+    "let ffree = [expr {2 * $N}] / (tfb1 - tfb0)" \
+    "* fb's phase at the pins: its edge less ref_in's crossing (about 50 ps" \
+    "* after the source's nominal edge: half its 100 ps ramp, and the 50 Ohm)" \
+    "let e1 = tfb1 - tref1" \
+    "print ffree e1"] "\n"]
+set t_track [expr {$t0 + ($ks + $start_wait) * $Tref}]
+set tstopT [expr {$t_track + ($track_cycles + 0.6) * $Tref}]
+set preT [concat {bias_en msel1} [code_bits $band $fine]]
+set relT [expr {$t0 + ($ks + 0.5) * $Tref}]
+set overT [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 3 P_PBAND $band START_WAIT $start_wait]
+
+# ---- run C: SELFOSC and DECIDE with the product's timers (tt only)
+set run_c [expr {$corner eq "tt"}]
+if {$run_c} {
+    set vvpC [logic::build [file join $dir logic_c] [list P_RUN 1 P_NSEL 2 P_MODE 0 P_START 0 \
+        P_PBAND $band P_PFINE $fine BIAS_WAIT 1 SO_SETTLE $so_settle SO_WIN $so_win]]
+    set preC [concat {bias_en msel1 hold} [code_bits $band $fine]]
+    set relC [expr {$t0 + 3.5 * $Tref}]
+    # to two cycles after DECIDE (edge 3 + so_settle + so_win), with no pause
+    set tstopC [expr {$t0 + (3 + $so_settle + $so_win + 2.5) * $Tref}]
+    write_file runc.sp [deck_text $vvpC $tstopC $preC $relC [join [list \
+        "save v(ref_in) v(fb) v(dco_en) v(hold) i(vdd)" \
+        "run" \
+        "rusage all" \
+        "quit"] "\n"]]
+    set msC [clock milliseconds]
+    set jobC [bench::ngspice_start runc.sp runc.log]
+}
+
+# ---- runs T1a and T1b, at once: the DCO's free frequency at the preset and
+# at dfine_b codes from it, in this deck, at START's end; the fine code for
+# the target comes from the two (the code search's fine gain, read in its
+# first nanoseconds, is off by several percent while the bias settles)
+set dfine_b [expr {$fine > 1023 - 96 ? -96 : 96}]
+set t1 {}
+foreach {tag f1} [list a $fine b [expr {$fine + $dfine_b}]] {
+    set vvp [logic::build [file join $dir logic_t1$tag] [concat $overT [list P_PFINE $f1]]]
+    write_file runt1$tag.sp [deck_text $vvp $ts_meas [concat {bias_en msel1} [code_bits $band $f1]] \
+        $relT [join [list "save v(ref_in) v(fb) v(dco_en)" "run" $ctl_measure "rusage all" "quit"] "\n"]]
+    lappend t1 $tag [bench::ngspice_start runt1$tag.sp runt1$tag.log]
+}
+set ms [clock milliseconds]
+set logA [bench::ngspice_wait [dict get $t1 a]]
+set logB [bench::ngspice_wait [dict get $t1 b]]
+set fa [printed $logA ffree]
+set fb_ [printed $logB ffree]
+set ea [printed $logA e1]
+set eb [printed $logB e1]
+cost t1 $ms $ts_meas
+set k_set [expr {($fb_ - $fa) / $dfine_b}]
+if {!($k_set > 0)} { bench::fail "runs T1a, T1b: the fine gain at START's end, $k_set Hz a code, is not positive" }
+set fine2 [expr {$fine + round(($f_target - $fa) / $k_set)}]
+if {$fine2 < 0 || $fine2 > 1023} { bench::fail "runs T1: fine code $fine2 for 1.2 GHz is outside the DAC" }
+puts "runs T1: DCO free at [format %.7g $fa] Hz at fine $fine, [format %.7g $fb_] Hz at fine [expr {$fine + $dfine_b}]\
+ ([format %.4g $k_set] Hz a code); fine $fine2 for the target"
+
+# ---- run T1c: T2's own deck at fine2, stopped where T1 stops. fb's phase
+# at edge ks + m_stop is measured, not interpolated: the interpolation
+# between T1a and T1b missed T2's phase there by 0.8 to 1.2 ns at tt and
+# ss (docs/notes/loop-runtime.md).
+# T2 is this deck to the edge, so it reaches the same phase there
+# (phase_predict_err_ps). The edges from ks + m_stop + 1 on move so that
+# fb - ref_in is e0_ps at TRACK's first decision; the move is in START,
+# long enough before TRACK for the logic's fb count to have passed it.
+# No run pauses: a pause requested while ngspice was processing the
+# logic's events ended runs with "Too many iterations without convergence"
+# (docs/notes/loop-runtime.md).
+proc wrap {x lo} {
+    global Tref
+    return [expr {$x - $Tref * floor(($x - $lo) / $Tref)}]
+}
+set k_sh [expr {$ks + $m_stop + 1}]
+set vvpT2 [logic::build [file join $dir logic_t2] [concat $overT [list P_PFINE $fine2]]]
+set preT2 [concat {bias_en msel1} [code_bits $band $fine2]]
+write_file runt1c.sp [deck_text $vvpT2 $ts_meas $preT2 $relT \
+    [join [list "save v(ref_in) v(fb) v(dco_en)" "run" $ctl_measure "rusage all" "quit"] "\n"] $k_sh 0.0]
+set ms [clock milliseconds]
+set logC1 [bench::ngspice_wait [bench::ngspice_start runt1c.sp runt1c.log]]
+cost t1c $ms $ts_meas
+set e2 [printed $logC1 e1]
+set fc [printed $logC1 ffree]
+puts "runs T1: fb - ref_in at edge [expr {$ks + $m_stop}]: [format %.1f [expr {$ea * 1e12}]] ps at fine $fine,\
+ [format %.1f [expr {$eb * 1e12}]] ps at fine [expr {$fine + $dfine_b}],\
+ [format %.1f [expr {$e2 * 1e12}]] ps at fine $fine2 (T1c, DCO free at [format %.7g $fc] Hz)"
+# to TRACK's first decision at T1c's free frequency
+set etr [expr {$e2 + ($start_wait - $m_stop) * ($N / $fc - $Tref)}]
+set shift [wrap [expr {$etr - $e0_ps * 1e-12}] [expr {-$Tref / 2.0 + 3.5e-9}]]
+puts "run T2: fb - ref_in at edge [expr {$ks + $m_stop}] expected [format %.1f [expr {$e2 * 1e12}]] ps;\
+ reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"
+set ctlT [join [list \
     "save v(ref_in) v(fb) v(up) v(dn) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd)" \
+    "run" \
     $ctl_measure \
-    "* at TRACK's first edge, [expr {$start_wait - $m_stop}] cycles on, fb will lead by (N/f - Tref) more each cycle" \
-    "let etr = e1 + [expr {$start_wait - $m_stop}] * ($N / ffree - $Tref)" \
-    "let sh = etr - [expr {$phi_ps * 1e-12}]" \
-    "let sh = sh - $Tref * floor((sh + [expr {$Tref / 2.0 - 0.5e-9}]) / $Tref)" \
-    "let tdn = tk + $Tref + sh" \
-    "print sh" \
-    "let pv = vector(7)" \
-    "let pv\[0\] = 0" \
-    "let pv\[1\] = $vdd" \
-    "let pv\[2\] = tdn" \
-    "let pv\[3\] = $edge" \
-    "let pv\[4\] = $edge" \
-    "let pv\[5\] = $pw" \
-    "let pv\[6\] = $Tref" \
-    "* a vector keeps full precision (a \$& substitution keeps six digits)" \
-    "alter @vref\[pulse\] = pv" \
-    "delete all" \
-    "resume" \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "wrdata runb.txt v(ref_in) v(fb) v(up) v(dn) v(xcore.t3p) v(xcore.t3n) i(vdd)" \
+    "wrdata runt2.txt v(ref_in) v(fb) v(up) v(dn) v(xcore.t3p) v(xcore.t3n) i(vdd)" \
+    "rusage all" \
     "quit"] "\n"]
-write_file runb.sp [deck_text $vvpB2 $tstopB $ctlB]
-set logB [bench::ngspice_wait [bench::ngspice_start runb.sp runb.log]]
-set logA [bench::ngspice_wait $jobA]
+write_file runt2.sp [deck_text $vvpT2 $tstopT $preT2 $relT $ctlT $k_sh $shift]
+set ms [clock milliseconds]
+set logT [bench::ngspice_wait [bench::ngspice_start runt2.sp runt2.log]]
+cost t2 $ms $tstopT
 
-# ---- run A's figures
-if {![regexp -line {DAMLOCK DECIDE C (\d+) K (\d+) N (\d+) MODE (\w+)} $logA -> C K Nd mode]} {
-    bench::fail "run A: the logic printed no DECIDE line"
+# ---- run T2's figures
+set e1 [printed $logT e1]
+set ffree [printed $logT ffree]
+puts "run T2: fb - ref_in [format %.1f [expr {$e1 * 1e12}]] ps at edge [expr {$ks + $m_stop}],\
+ DCO free at [format %.7g $ffree] Hz"
+bench::figure phase_predict_err_ps [expr {($e1 - $e2) * 1e12}]
+if {![regexp -line {DAMLOCK STATE TRACK t (\S+)} $logT -> t_tr_log]} { bench::fail "run T2 never reached TRACK" }
+# every reference edge from k_sh on moved by the shift
+set t_track2 [expr {$t_track + $shift}]
+if {abs($t_tr_log - $t_track2) > $Tref / 4.0} {
+    bench::fail "run T2 entered TRACK at $t_tr_log s, not at edge [expr {$ks + $start_wait}] ($t_track2 s)"
 }
-if {![regexp {DAMLOCK_BENCH STOPPED} $logA]} { bench::fail "run A ended before the DCO started" }
-puts "run A: DECIDE C $C, k $K (Q2.6), N $Nd, mode $mode"
+if {[regexp -line {DAMLOCK (GEAR|BANDHOP|CALFAIL)[^\n]*} $logT line]} {
+    bench::fail "run T2 left the tracking gear: $line"
+}
 
-# ---- run B's figures
-set ks [printed $logB ks]
-set e1 [printed $logB e1]
-set ffree [printed $logB ffree]
-set shift [printed $logB sh]
-puts "run B: START at reference edge [expr {int($ks)}], fb - ref [format %.1f [expr {$e1 * 1e12}]] ps there,\
- DCO free at [format %.7g $ffree] Hz, reference moved [format %.1f [expr {$shift * 1e12}]] ps"
-if {![regexp -line {DAMLOCK STATE TRACK t (\S+)} $logB -> t_track]} { bench::fail "run B never reached TRACK" }
-
-set pp [bench::measure phase_pp runb.txt --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl --n 20]
-set ra [bench::measure ratio runb.txt --ref v(ref_in) --ref-level $lvl --col v(xcore.t3p) --col2 v(xcore.t3n) --n 20]
-set refs [bench::measure edges runb.txt --col v(ref_in) --level $lvl]
+set pp [bench::measure phase_pp runt2.txt --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl --n 20]
+set ra [bench::measure ratio runt2.txt --ref v(ref_in) --ref-level $lvl --col v(xcore.t3p) --col2 v(xcore.t3n) --n 20]
+set refs [bench::measure edges runt2.txt --col v(ref_in) --level $lvl]
 set ta [lindex $refs end-20]
 set tb [lindex $refs end]
-set idd [bench::measure mean runb.txt --col i(vdd) --from $ta --to $tb]
+set idd [bench::measure mean runt2.txt --col i(vdd) --from $ta --to $tb]
 set pwr [expr {-$idd * $vdd * 1e3}]
+# the step response from TRACK's first decision (the reference edge at
+# t_track, which ref_in crosses a little before the logic's clock)
+lassign [bench::measure step runt2.txt --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl \
+    --from [expr {$t_track2 - $Tref / 2.0}] --n 20 --out phase_error.txt] settle after step slew elock
 
-# the phase error each cycle from TRACK on: the lock transient and its settling
-set fbs [bench::measure edges runb.txt --col v(fb) --level $lvl]
-set f [open phase_error.txt w]
-set settle ""
-set n 0
-foreach r $refs {
-    if {$r < $t_track - 2 * $Tref} { continue }
-    foreach t $fbs {
-        if {abs($t - $r) <= $Tref / 2.0} {
-            puts $f "$r [expr {$t - $r}]"
-            if {$r >= $t_track && $settle eq "" && abs($t - $r) <= 0.1 * $phi_ps * 1e-12} { set settle $n }
-        }
-    }
-    if {$r >= $t_track} { incr n }
-}
-close $f
-if {$settle eq ""} { bench::fail "run B: the phase never fell to 10 % of the step" }
-# the tracking step the loop takes: the mean phase move a cycle over TRACK's
-# first 8 cycles, while the proportional path pulls fb in from the step
-set es {}
-set f [open phase_error.txt]
-foreach line [split [string trim [read $f]] "\n"] {
-    lassign $line r e
-    if {$r >= $t_track} { lappend es $e }
-}
-close $f
-if {[llength $es] < 9} { bench::fail "run B: fewer than 9 cycles of TRACK" }
-set step_in [expr {abs([lindex $es 8] - [lindex $es 0]) / 8.0}]
-
-bench::figure selfosc_count $C
-bench::figure mode_cml [expr {$mode eq "CML" ? 1 : 0}]
-bench::figure phase_step_ps $phi_ps
-bench::figure track_step_ps [expr {$step_in * 1e12}]
-bench::figure phase_step_steps [expr {$phi_ps * 1e-12 / $step_in}]
+bench::figure phase_step_ps [expr {$step * 1e12}]
+bench::figure track_step_ps [expr {$slew * 1e12}]
+bench::figure phase_step_steps [expr {abs($step) / $slew}]
 bench::figure settle_cycles $settle
+bench::figure settled_cycles $after
+bench::figure lock_point_ps [expr {$elock * 1e12}]
 bench::figure phase_pp_ps [expr {$pp * 1e12}]
 bench::figure ratio $ra
 bench::figure power_mw $pwr
+
+# ---- run C's figures
+if {$run_c} {
+    set logC [bench::ngspice_wait $jobC]
+    if {![regexp -line {DAMLOCK DECIDE C (\d+) K (\d+) N (\d+) MODE (\w+)} $logC -> C K Nd mode]} {
+        bench::fail "run C: the logic printed no DECIDE line"
+    }
+    if {[regexp -line {DAMLOCK (SELFOSC VOID|CALFAIL)[^\n]*} $logC line]} {
+        puts "run C: $line"
+    }
+    puts "run C: DECIDE C $C, k $K (Q2.6), N $Nd, mode $mode"
+    # run C may have ended before T2: its end is its exit-code file's time
+    cost c $msC $tstopC [expr {[file mtime runc.log.rc] * 1000}]
+    bench::figure selfosc_count $C
+    bench::figure mode_cml [expr {$mode eq "CML" ? 1 : 0}]
+}

@@ -206,6 +206,65 @@ def ratio(ref_edges, dco_edges, n=20):
     return float((cycles_at(b) - cycles_at(a)) / n)
 
 
+def step_response(ref_edges, fb_edges, t_start, n_last=20, frac=0.1, n_slew=8):
+    """The loop's response to a phase step, from the reference edge at or
+    after t_start (the first decision of the tracking gear) to the last.
+
+    Each cycle's error is fb minus the reference edge it is nearest (s);
+    every reference edge from t_start on must have an fb edge within half a
+    period. The lock point e_lock is the mean error over the last n_last
+    cycles; the step is e[0] - e_lock. Returns a dict:
+      errors   the per-cycle errors (array, from t_start)
+      times    their reference edges
+      e_lock   the lock point (s)
+      step     e[0] - e_lock (s), signed
+      settle   the first cycle k with |e[k] - e_lock| <= frac * |step|
+      after    cycles from settle to the last
+      slew     |e[0] - e[n_slew]| / n_slew (s a cycle): the phase the
+               loop takes back each cycle while it slews from the step
+    Raises MeasureError when there are fewer than n_last + n_slew + 1
+    cycles, the step is under 0.1 ps, or the error never settles. It
+    raises too when the last n_last cycles still have a slope: their
+    least-squares line moves by more than frac * |step| and by more than
+    the spread of the errors about that line (a loop still slewing has no
+    lock point to measure the step from).
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if len(ref) < 2 or len(fb) < 2:
+        raise MeasureError("too few ref or fb edges")
+    tref = float(np.median(np.diff(ref)))
+    sel = ref[ref >= t_start]
+    if len(sel) < n_last + n_slew + 1:
+        raise MeasureError(f"{len(sel)} reference cycles from {t_start:g} s: need {n_last + n_slew + 1}")
+    errs = []
+    for r in sel:
+        k = int(np.argmin(np.abs(fb - r)))
+        d = fb[k] - r
+        if abs(d) > tref / 2:
+            raise MeasureError(f"no fb edge within half a period of the ref edge at {r:g} s")
+        errs.append(d)
+    e = np.array(errs)
+    e_lock = float(np.mean(e[-n_last:]))
+    step = float(e[0] - e_lock)
+    if abs(step) < 0.1e-12:
+        raise MeasureError(f"no phase step: {step:g} s from the lock point")
+    tail = e[-n_last:]
+    k = np.arange(n_last, dtype=float)
+    slope, icpt = np.polyfit(k, tail, 1)
+    drift = abs(slope) * (n_last - 1)
+    spread = float(np.ptp(tail - (slope * k + icpt)))
+    if drift > frac * abs(step) and drift > spread:
+        raise MeasureError(f"the last {n_last} cycles still slew: their error moves {drift:g} s"
+                           f" (step {step:g} s, spread about the line {spread:g} s)")
+    inside = np.nonzero(np.abs(e - e_lock) <= frac * abs(step))[0]
+    if len(inside) == 0:
+        raise MeasureError(f"the error never falls to {frac:g} of the step")
+    settle = int(inside[0])
+    return {"errors": e, "times": sel, "e_lock": e_lock, "step": step, "settle": settle,
+            "after": len(e) - 1 - settle, "slew": float(abs(e[0] - e[n_slew]) / n_slew)}
+
+
 def mean_between(t, v, t_from, t_to):
     """Time average of v over [t_from, t_to] (trapezoidal)."""
     t = np.asarray(t, dtype=float)
@@ -330,7 +389,7 @@ def _edges_of(cols, args, edge="rise"):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "worst"])
+    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "step", "worst"])
     p.add_argument("file", nargs="?")
     p.add_argument("--col")
     p.add_argument("--col2", help="second column: the first minus it (a differential pair)")
@@ -345,6 +404,7 @@ def main(argv=None):
     p.add_argument("--target", type=float)
     p.add_argument("--values", nargs="*")
     p.add_argument("--windows", help="file of (from, to) windows, one a line (freqs)")
+    p.add_argument("--out", help="step: file for the per-cycle errors (ref edge, error)")
     a = p.parse_args(argv)
     try:
         if a.what == "worst":
@@ -374,6 +434,17 @@ def main(argv=None):
             if a.t_from is None or a.t_to is None:
                 raise MeasureError("mean needs --from and --to")
             print(repr(float(mean_between(cols["time"], column(cols, a.col), a.t_from, a.t_to))))
+        elif a.what == "step":
+            if not a.ref or a.ref_level is None or a.t_from is None:
+                raise MeasureError("step needs --ref, --ref-level and --from (the first tracking edge)")
+            ref = crossings(cols["time"], column(cols, a.ref), a.ref_level, "rise")
+            r = step_response(ref, _edges_of(cols, a), a.t_from, a.n)
+            if a.out:
+                with open(a.out, "w") as f:
+                    for t, e in zip(r["times"], r["errors"]):
+                        f.write(f"{float(t)!r} {float(e)!r}\n")
+            # settle cycles, cycles after it, step (s), slew (s a cycle), lock point (s)
+            print(r["settle"], r["after"], repr(r["step"]), repr(r["slew"]), repr(r["e_lock"]))
         elif a.what in ("phase_pp", "ratio"):
             if not a.ref or a.ref_level is None:
                 raise MeasureError(f"{a.what} needs --ref and --ref-level")

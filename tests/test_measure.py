@@ -319,3 +319,94 @@ def test_cli_prints_plain_numbers(tmp_path, capsys):
     assert float(out) == pytest.approx(1e9, rel=1e-3)
     assert m.main(["duty", p, "--col", "v(c)", "--level", "0.9"]) == 0
     assert float(capsys.readouterr().out.strip()) == pytest.approx(50.0, abs=0.5)
+
+
+# ------------------------------------------------------------- step response
+def _step_edges(e0, slew, e_lock, n=40, tref=20e-9, sign=1.0):
+    """Ref edges every tref; fb edges lagging (sign=+1) by an error that
+    falls linearly from e0 by slew a cycle to e_lock, then holds."""
+    ref = np.arange(n) * tref + 5e-9
+    err = np.maximum(e0 - slew * np.arange(n), e_lock) if sign > 0 else \
+        np.minimum(e0 + slew * np.arange(n), e_lock)
+    return ref, ref + err
+
+
+def test_step_response_known():
+    # fb lags 60 ps, the loop takes 4 ps a cycle back, lock point 4 ps:
+    # |e - 4 ps| <= 5.6 ps first at cycle 13 (e = 8 ps)
+    ref, fb = _step_edges(60e-12, 4e-12, 4e-12)
+    r = m.step_response(ref, fb, ref[0])
+    assert r["e_lock"] == pytest.approx(4e-12, abs=1e-15)
+    assert r["step"] == pytest.approx(56e-12, abs=1e-15)
+    assert r["settle"] == 13
+    assert r["after"] == 40 - 1 - 13
+    assert r["slew"] == pytest.approx(4e-12, abs=1e-15)
+
+
+def test_step_response_signs_and_start():
+    # fb leads: the step is negative, the settling the same
+    ref, fb = _step_edges(-60e-12, 4e-12, -4e-12, sign=-1.0)
+    r = m.step_response(ref, fb, ref[0])
+    assert r["step"] == pytest.approx(-56e-12, abs=1e-15)
+    assert r["settle"] == 13
+    # starting two cycles later halves nothing but moves the index by two
+    r2 = m.step_response(ref, fb, ref[2] - 1e-12)
+    assert r2["settle"] == 11
+    assert r2["step"] == pytest.approx(-48e-12, abs=1e-15)
+
+
+def test_step_response_fails():
+    ref, fb = _step_edges(60e-12, 4e-12, 4e-12)
+    with pytest.raises(m.MeasureError):
+        m.step_response(ref, fb, ref[-10])            # too few cycles
+    with pytest.raises(m.MeasureError):
+        m.step_response(ref, ref + 4e-12, ref[0])      # no step at all
+    with pytest.raises(m.MeasureError):
+        m.step_response(ref, fb + 10.5e-9, ref[0])     # fb half a period away
+    # 60 ps held, then +-30 ps about zero: no cycle within 10 % of the step
+    e = np.where(np.arange(40) < 20, 60e-12, np.where(np.arange(40) % 2 == 0, 30e-12, -30e-12))
+    with pytest.raises(m.MeasureError):
+        m.step_response(ref, ref + e, ref[0])
+
+
+def test_step_response_slewing_tail_fails():
+    # 60 ps, taken back 2.5 ps a cycle for all 40 cycles: the error has not
+    # settled, so the tail's mean is no lock point (both signs)
+    for sign in (1.0, -1.0):
+        ref = np.arange(40) * 20e-9 + 5e-9
+        e = sign * (60e-12 - 2.5e-12 * np.arange(40))
+        with pytest.raises(m.MeasureError, match="still slew"):
+            m.step_response(ref, ref + e, ref[0])
+    # a settled tail that dithers +-3 ps in a pattern with no trend passes
+    ref, fb = _step_edges(60e-12, 4e-12, 4e-12)
+    d = np.where(np.arange(40) % 4 < 2, 3e-12, -3e-12)
+    d[:15] = 0.0
+    r = m.step_response(ref, fb + d, ref[0])
+    assert r["e_lock"] == pytest.approx(4e-12, abs=0.5e-12)
+    assert r["settle"] == 13
+
+
+def test_step_cli(tmp_path):
+    ref, fb = _step_edges(60e-12, 4e-12, 4e-12)
+    t = np.arange(0.0, ref[-1] + 10e-9, 10e-12)
+    def clk(edges):
+        v = np.zeros_like(t)
+        for e in edges:
+            v += np.clip((t - e) / 20e-12 + 0.5, 0, 1) - np.clip((t - e - 10e-9) / 20e-12 + 0.5, 0, 1)
+        return 1.8 * v
+    p = write(tmp_path, "s.txt", ["time", "v(ref)", "v(fb)"], zip(t, clk(ref), clk(fb)))
+    out = tmp_path / "e.txt"
+    import io, contextlib
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = m.main(["step", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(fb)",
+                     "--level", "0.9", "--from", repr(float(ref[0] - 1e-9)), "--out", str(out)])
+    assert rc == 0
+    settle, after, step, slew, elock = buf.getvalue().split()
+    assert int(settle) == 13 and int(after) == 26
+    assert float(step) == pytest.approx(56e-12, abs=0.2e-12)
+    rows = [[float(x) for x in ln.split()] for ln in out.read_text().splitlines()]
+    assert len(rows) == 40 and all(len(r) == 2 for r in rows)
+    assert rows[0][1] == pytest.approx(60e-12, abs=0.2e-12)
+    assert m.main(["step", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(fb)",
+                   "--level", "0.9"]) == 1

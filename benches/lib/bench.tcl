@@ -100,10 +100,11 @@ proc bench::ngspice_wait {job} {
     return [bench::check_log $deck $log]
 }
 
-# Fail on any error, failed measure or time-step failure in an ngspice log.
+# Fail on any error, failed measure, time-step failure or non-converged
+# iteration in an ngspice log.
 proc bench::check_log {deck log} {
     set f [open $log]; set text [read $f]; close $f
-    foreach pat {{(?i)\merror\M} {Timestep too small} {(?i)measure.*failed} {(?i)no such vector}} {
+    foreach pat {{(?i)\merror\M} {Timestep too small} {(?i)measure.*failed} {(?i)no such vector} {Too many iterations}} {
         if {[regexp -line -- $pat $text line]} {
             bench::fail "ngspice reported '$line' on $deck (see $log)"
         }

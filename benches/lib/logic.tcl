@@ -8,7 +8,7 @@
 #       name value pairs, e.g. {P_RUN 1 P_START 1 P_PBAND 41 P_PFINE 456},
 #       passed as -Pdamlock_logic.NAME=VALUE (register reset values stand in
 #       for register writes, docs/logic.md).
-#   logic::deck vvp ?-vdd NET? ?-vss NET?
+#   logic::deck vvp ?-vdd NET? ?-vss NET? ?-preload BITS? ?-release T? ?-clk_q 0|1?
 #       Returns SPICE text that instances the logic: adc_bridges (threshold
 #       vdd/2) from the analog nets ref_clk early fb clk_q rst_n, d_cosim, and
 #       per control output a dac_bridge (50 ps edges) followed by logic_drv (a
@@ -16,7 +16,20 @@
 #       nets named as damlock_core's ports: band0..band5 fine0..fine9 up dn
 #       gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n msel0 msel1
 #       stall bias_en. Status outputs reach analog nets logic_lock,
-#       logic_cal_fail and logic_mode_tspc through dac_bridges only. The
+#       logic_cal_fail and logic_mode_tspc through dac_bridges only.
+#       The deck names the compiled logic by its path relative to the
+#       current folder, where ngspice must then run (ngspice lower-cases
+#       the netlist; a path with a capital letter is refused).
+#       -clk_q 0 ties the logic's clk_q input low (for a deck whose logic
+#       has nothing on clk_q).
+#       -preload BITS (names of drive bits, e.g. {bias_en band5 fine9}): the
+#       logic's outputs are 0 at ngspice's DC operating point (d_cosim runs
+#       no Icarus step there), so a run that must start from the operating
+#       point of a later state names the bits that are 1 in that state; each
+#       is ORed (XSPICE d_or) with a preload that is 1 at the operating point
+#       and falls at T seconds (-release), after the logic's own outputs have
+#       reached that state. The preload acts only on the logic's digital
+#       outputs, before their drivers. The
 #       register write port is tied low. The deck needs .param vdd and the
 #       kit models (the corner header) and supply nets VDD and VSS (or those
 #       given). Every bridge and the d_cosim instance carry explicit delays.
@@ -117,8 +130,20 @@ proc logic::drive_bits {} {
     return $l
 }
 
+# path of file `target` relative to folder `base` (both absolute)
+proc logic::relpath {target base} {
+    set t [file split $target]
+    set b [file split $base]
+    set i 0
+    while {$i < [llength $t] && $i < [llength $b] && [lindex $t $i] eq [lindex $b $i]} { incr i }
+    set up [lrepeat [expr {[llength $b] - $i}] ..]
+    set rest [lrange $t $i end]
+    if {[llength $up] + [llength $rest] == 0} { return . }
+    return [file join {*}$up {*}$rest]
+}
+
 proc logic::deck {vvp args} {
-    array set opt {-vdd VDD -vss VSS}
+    array set opt {-vdd VDD -vss VSS -preload {} -release {} -clk_q 1}
     if {[llength $args] % 2 != 0} {
         error "logic::deck: options come in pairs: $args"
     }
@@ -131,11 +156,29 @@ proc logic::deck {vvp args} {
     if {![file exists $vvp]} {
         error "logic::deck: no compiled logic at $vvp"
     }
+    # ngspice lower-cases the netlist, the path in sim_args too, so the deck
+    # names the compiled logic relative to the folder ngspice runs in (the
+    # current one), and a path with a capital letter is refused
+    set vvp [logic::relpath [file normalize $vvp] [file normalize [pwd]]]
+    if {[string tolower $vvp] ne $vvp} {
+        error "logic::deck: the logic's path '$vvp' (from [pwd], where ngspice must run) has a capital letter, which ngspice would lower-case"
+    }
     set vdd $opt(-vdd)
     set vss $opt(-vss)
+    set drive [logic::drive_bits]
+    foreach b $opt(-preload) {
+        if {[lsearch -exact $drive $b] < 0} {
+            error "logic::deck: -preload names $b, which is not a drive bit"
+        }
+    }
+    if {[llength $opt(-preload)] > 0 && ![string is double -strict $opt(-release)]} {
+        error "logic::deck: -preload needs -release TIME"
+    }
 
-    # analog input net of each digital input
+    # analog input net of each digital input (-clk_q 0 ties the logic's
+    # clk_q input low instead)
     array set ain {ref_clk ref_clk early early fb_clk fb clk_q clk_q rst_n rst_n}
+    if {!$opt(-clk_q)} { unset ain(clk_q) }
     set d_in {}
     set a_in {}
     set d_br {}
@@ -161,22 +204,38 @@ proc logic::deck {vvp args} {
     lappend t "* damlock_logic through d_cosim (benches/lib/logic.tcl)"
     lappend t "* inputs: analog nets -> adc_bridge (threshold vdd/2, 10 ps)"
     lappend t "alg_in \[[join $a_in] lg_por\] \[[join $d_br] lg_d_por\] lg_adc"
-    lappend t "* power-on: the logic sees rst_n high for its first 1 ns, so that the"
+    lappend t "* power-on: the logic sees rst_n high for its first 20 ps, so that the"
     lappend t "* bench's low rst_n reaches it as a falling edge (d_cosim starts every"
     lappend t "* input at 0 with no event, and a clock that is stopped in reset would"
-    lappend t "* leave its domain unreset in Icarus)"
-    lappend t "Vlg_por lg_por 0 PWL(0 \{vdd\} 1n \{vdd\} 1.05n 0)"
+    lappend t "* leave its domain unreset in Icarus); its outputs are unknown only"
+    lappend t "* until then, shorter than the output bridges' 50 ps edges"
+    lappend t "Vlg_por lg_por 0 PWL(0 \{vdd\} 20p \{vdd\} 25p 0)"
     lappend t "alg_rst \[lg_d_rst_bench lg_d_por\] lg_d_rst_n lg_or"
     lappend t ".model lg_or d_or(rise_delay=1e-12 fall_delay=1e-12)"
     lappend t "* register write port tied low"
     lappend t "alg_tie \[[join [lrepeat [llength $d_tie] 0]]\] \[[join $d_tie]\] lg_adc"
     lappend t ".model lg_adc adc_bridge(in_low=\{vdd/2\} in_high=\{vdd/2\} rise_delay=1e-11 fall_delay=1e-11)"
+    lappend t "* the logic's clock-to-output, 100 ps (a kit flop's is about 0.3 ns): longer"
+    lappend t "* than the loop's 40 ps step limit, so that d_cosim never has to cut an"
+    lappend t "* accepted step for an output already made (which ngspice may then back"
+    lappend t "* up behind Icarus's time: 'time reversal', docs/notes/loop-runtime.md)"
     lappend t "alg_logic \[[join $d_in]\] \[[join $d_out]\] lg_cosim"
-    lappend t ".model lg_cosim d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-11 queue_size=1024)"
+    lappend t ".model lg_cosim d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-10 queue_size=1024)"
     lappend t "* control outputs: dac_bridge (50 ps edges) -> logic_drv -> damlock_core nets"
     lappend t ".model lg_dac dac_bridge(out_low=0 out_high=\{vdd\} out_undef=\{vdd/2\} input_load=1e-15 t_rise=5e-11 t_fall=5e-11)"
-    foreach b [logic::drive_bits] {
-        lappend t "alg_o_$b \[lg_d_$b\] \[lg_p_$b\] lg_dac"
+    if {[llength $opt(-preload)] > 0} {
+        set trel $opt(-release)
+        lappend t "* operating-point preload: 1 at the operating point, falls at [format %.4g $trel] s"
+        lappend t "Vlg_pre lg_pre 0 PWL(0 \{vdd\} [format %.6e $trel] \{vdd\} [format %.6e [expr {$trel + 50e-12}]] 0)"
+        lappend t "alg_pre \[lg_pre\] \[lg_d_pre\] lg_adc"
+    }
+    foreach b $drive {
+        if {[lsearch -exact $opt(-preload) $b] >= 0} {
+            lappend t "alg_pl_$b \[lg_d_$b lg_d_pre\] lg_d_${b}_pl lg_or"
+            lappend t "alg_o_$b \[lg_d_${b}_pl\] \[lg_p_$b\] lg_dac"
+        } else {
+            lappend t "alg_o_$b \[lg_d_$b\] \[lg_p_$b\] lg_dac"
+        }
         lappend t "xlg_drv_$b $vdd $vss lg_p_$b $b logic_drv"
     }
     lappend t "* status outputs: dac_bridge only"

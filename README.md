@@ -97,8 +97,7 @@ yet, and no lock-transient plot is committed.
 ## Commands
 
     make loop     # the typical closed loop on transistors: prints its figures
-                  # and writes docs/plots/lock_transient.png (it stops
-                  # before TRACK in this cut: see Results)
+                  # and writes docs/plots/lock_transient.png
     make test     # unit tests, then `signoff run signoff/damlock.toml`, then
                   # prints signoff/pending
 

@@ -1,50 +1,239 @@
-# loop: the whole transistor deck is slow, so the loop bench makes two runs at once
+# loop: what the whole transistor deck costs, and why it cost three times more
 
-What failed: the first loop bench ran the whole sequence in one deck
-(reset, bias wait, SELFOSC, DECIDE, START, TRACK with 150 reference
-cycles) and made it twice to place the phase step (a first pass to find
-the fb phase, a second with the reference moved). A development copy of
-that deck (tt, schematic, 16 ps step limit, `p1a.sp`: 100 ns from reset)
-took 150 s of analysis: 6379 time points, 16,076 iterations, 9.4 ms an
-iteration. The same deck with the logic replaced by fixed sources took
-7.7 ms an iteration, so the d_cosim bridge is not the cost: the kit's
-transistor models are (4932 circuit equations, about 950 MOSFETs; a
-101-stage inverter ring, 202 MOSFETs, costs 0.72 ms an iteration). At
-about 1 s of CPU for each ns simulated, the two passes would have taken
-over two hours at one corner.
+## First form (too slow)
 
-Cause: the time step, not the logic, sets the count of time points (the
-step limit of 16 ps is met at almost every point), and every iteration
-evaluates every device, switching or not. ngspice's `bypass` option
-changed nothing (30 ns: 58.7 s against 61.6 s).
+The first loop bench ran the whole sequence in one deck (reset, a bias
+wait, SELFOSC, DECIDE, START, 80 to 150 cycles of TRACK) and made it twice
+to place the phase step. At 0.6 to 2 s of one thread a simulated ns a
+corner took over an hour of two ngspice threads, and its first tracking
+pass alone took about 25 minutes in the clean-clone run of `.ci/run` at
+commit 131524d.
 
-Fix, in benches/loop.tcl:
-- The step limit is 40 ps (21 steps a 1.2 GHz cycle). A DCO deck at 40 ps
-  moved the frequency by 0.4 % against 15 ps (1.2077 against 1.2128 GHz,
-  `fc40.sp`, `fc15.sp`, tt), so the preset fine code is not taken from the
-  code search alone: a short first pass of the tracking run (B1) measures
-  the DCO's free frequency in the loop's own deck at the loop's own step,
-  and the tracking run (B2) starts from the corrected code.
-- The phase step needs no second pass: ngspice stops two reference cycles
-  before TRACK, measures fb's phase and frequency from its own vectors,
-  moves the reference's later edges (`alter` of the PULSE source with a
-  vector, which keeps full precision; a `$&` substitution keeps only six
-  digits) and resumes.
-- Calibration (SELFOSC, DECIDE) and tracking (TRACK at preset codes, short
-  timers) are separate runs of the same deck, made at the same time, one
-  ngspice thread each; both wait 20 reference cycles for the bias, which
-  is up within 0.3 us at every corner, where the product waits 50.
+## Cause found: XSPICE sets trtol to 1
 
-Still open: the whole deck still costs 0.6 to 2 s of one thread for each
-ns simulated. Development deck `q.sp` (tt, the tracking run's deck, 40 ps
-step limit, stops every 100 ns): 82 s to 200 ns (reset), 121 s to 300 ns,
-201 s to 400 ns (bias wait, the CML and the chain running), 207 s to
-500 ns and 188 s to 600 ns. In the clean-clone run of .ci/run at commit
-131524d the tracking run's first pass (to 6 cycles into START, about
-0.8 us) took about 25 minutes of one thread. A tracking run of 150
-reference cycles would take over an hour at tt, above the bench's limit of
-75 minutes. Cutting the device count of the digital cells (div456 180
-MOSFETs, clkmux 116, the DAC's decoder 130, the logic's drivers 128) and
-of the dummies, and a behavioural settling run beside ten transistor
-cycles (the specification's rule for a corner over 30 minutes), are the
-next levers.
+ngspice cuts the truncation-error tolerance `trtol` from 7 to 1 in any
+deck that holds an XSPICE 'A' device (its log says "Reducing trtol to 1
+for xspice 'A' devices"); `.options trtol` is overridden, and only the
+control variable `xtrtol` sets it. The loop deck holds the logic's bridges
+and d_cosim, so it ran at trtol = 1 while the dco bench and the code
+search, which have no 'A' device, run at 7.
+
+Development decks (tt, schematic, the tracking run's deck from the
+operating point to 80 ns, 40 ps step limit, `rusage all`; wall seconds
+with six to eight other ngspice runs on the 8 cores):
+
+| deck | accepted points | rejected | iterations | s |
+|---|---|---|---|---|
+| the loop deck (logic through d_cosim) | 5650 | 2391 | 32174 | 310 |
+| the same with the logic's outputs from PWL sources, no 'A' device | 2251 | 194 | 13337 | 58 |
+| that one plus a single adc_bridge on a constant, connected to nothing (60 ns) | 3790 | 1561 | - | 160 |
+| the loop deck with `.options trtol=20` (140 ns) | identical to trtol 7 | | | |
+| the loop deck with `set xtrtol=7` (140 ns) | 4127 | 473 | 25273 | 166 |
+
+Neither a smaller step limit (20 and 25 ps), nor `itl4=30`, nor KLU
+(17 % faster) changed the count of points; one idle adc_bridge did.
+`set xtrtol=7` gives the loop deck the same tolerance as every other bench
+and cut its cost from 3.3 to 1.2 s of one thread a simulated ns. It also
+moved the DCO's frequency in the deck by 0.35 % (1.185227 against
+1.181134 GHz at band 50, fine 490, about 90 ns after the start): the code
+search and the loop now agree at the same tolerance and the same step.
+
+## A second trap: time reversal in d_cosim
+
+With the longer steps that trtol = 7 allows, the logic's output delay of
+10 ps was shorter than an analog step. d_cosim then cut an accepted step
+back to an output Icarus had already made, ngspice backed up a little
+further, and Icarus reported "time reversal ... in Icarus Shim VPI"
+(ngspice log of the tracking run, tt, at the reference edge that entered
+START). The fix is a clock-to-output of 100 ps in the logic's d_cosim
+instance (a kit flop's is about 0.3 ns): longer than the 40 ps step limit,
+so d_cosim always posts its output directly (benches/lib/logic.tcl). The
+bench treats any such line as an error.
+
+## A third trap: ngspice lower-cases the logic's path
+
+d_cosim's `sim_args` path is lower-cased with the rest of the netlist, so
+a compiled logic under a folder with a capital letter (a `mktemp -d`
+folder, say) is not found, and the co-simulator comes up with no ports
+("mismatched XSPICE/co-simulator input counts: 1/0") and hangs the run.
+`logic::deck` now names the logic by its path relative to the folder
+ngspice runs in and refuses a path with a capital letter.
+
+## A fourth trap: Newton's iteration at ff, -40 C (open)
+
+At ff the deck needs about 14 Newton iterations an accepted time point
+against 5 at ss, and its operating point 37,748 iterations against 161
+at ss. Development decks (ff, the tracking run's deck to 40 ns, the same
+machine load, `rusage all`): 13694 transient iterations, 1235 points,
+437 s as it is; 13148 iterations with `gmin=1e-10`; 5684 iterations,
+1060 points, 111 s (operating point 5541 iterations) with `rshunt=1e9`.
+rshunt was tried in the loop deck and taken out again: with it the
+tracking run at tt never locked (two runs; the DCO slowed by some 600 ppm
+over 500 ns of TRACK while the detector asked for up every cycle), where
+the same run without it locked at ss (the bench's run, below). The cause
+was not found; the ff tracking run stays slow (over 40 minutes of one
+thread), and lock and count at ff are open on signoff/pending.
+
+## A fifth trap: pausing a run while the logic's events are processed
+
+The first tracking runs paused ("stop when time > t") to measure fb's
+phase and move the reference. Four of the paused runs (two at tt, two at
+ff; about twenty were made) ended the pause with "doAnalyses: Too many
+iterations without convergence" in place of "pause requested", and their
+vectors could not be measured ("out of interval"): the pause fell while
+ngspice was iterating a time point. The bench now never pauses: the tracking run's reference is a PWL
+clock with the phase step written in, and fb's phase at the step is
+interpolated from the two first-pass runs, which differ only in the fine
+code (the bench prints the interpolation's error, phase_predict_err_ps).
+The calibration run ends at a fixed time, two cycles after DECIDE.
+
+## A sixth trap: the clock mux preloaded out of reset
+
+The first operating-point runs preloaded mux_rst_n = 1. The clock mux's
+retiming flops then started from the operating point's undecided state,
+and at ss the mux passed no clock at all (ymux stuck at VDD, clk_q at 0,
+fb at 1.38 V; development run of the tracking deck, ss, 150 ns). The mux
+now sits in reset at the operating point and the logic releases it when
+it leaves IDLE, as in the product.
+
+## The lock point at the pins is not zero
+
+In lock, fb crosses VDD/2 at the detector's pins 44 ps (tt) and 69 ps
+(ss) before ref_in does: lock_point_ps, fb - ref_in, -44.2 and -68.6 ps
+in `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`. (An
+earlier version of this note gave 48 and 67 ps "after": the magnitudes
+agree, the sign was written the wrong way round.) fb's edge from
+div456 is slow (298 ps from 10 to 90 %, tt, tracking run) where ref_in's
+is 80 ps, and the detector balances where its own input stages switch.
+The bbpd bench, with fast edges on both inputs, finds an offset under
+1 ps. The static phase between ref and the forwarded clock is not a row;
+the slow fb edge is noted for the jitter work (it turns supply and
+threshold noise into phase).
+
+## The DCO drifts for some 300 ns after it starts
+
+Starting from the operating point, the DCO in the core runs about 1.1 %
+fast at first and settles with a time constant near 100 ns. Development
+deck `diag.sp` (tt, the core with the logic's outputs from PWL sources,
+band 50, fine 490, dco_en at 50 ns, 500 ns): 1.18124 GHz at 103 ns,
+1.17362 at 205 ns, 1.16949 at 328 ns, 1.16861 at 451 and 472 ns. In the
+same run the DCO's local bias line vbpl rose 2.2 mV (0.56022 to
+0.56240 V) and the bias cell's vbn fell 1.4 mV after a fast 4 mV step at
+the start, as the switching tails' kick-back settles on vbn (about 1.3 pF
+on the bias cell's 5 uA diode) and vbpl follows (about 70 pF of gate on
+its 32-unit diode). The loop bench's first tracking run with a 6-cycle
+START (trtol 1) measured the free frequency about 60 ns after the start,
+set the fine code from it, and then watched the DCO fall 1.1 % below it
+in TRACK, where the integral path (1/16 LSB a cycle) cannot follow:
+the phase ran away at 220 ps a cycle and never locked.
+
+Fix in the bench: START lasts 22 cycles, and the free frequency and the
+phase are read at its end, where the drift is under 50 ppm at tt. In the
+product this settling is over long before band search ends (several
+microseconds). Two runs at once, 96 fine codes apart, give the fine gain
+at START's end as well: the code search's gain, read in its first
+nanoseconds, was 20 % high at ss (83 against 68 kHz a code), and a
+single-point correction left the DCO 26 codes short of 1.2 GHz at ss,
+which the tracking gear cannot pull in.
+
+The bias-matching change (docs/notes/bias-matching.md) replaced the bias
+cell's 5 uA diode with an 80 uA reference that holds vbn still. With it
+the drift at tt is smaller: the code search read 1.199721 GHz at band 51,
+fine 575 in its first nanoseconds, and the tracking run's first pass
+1.197216 GHz at START's end (-0.21 %, against -0.56 % before).
+
+## Cost now
+
+Each run's cost is printed by the bench (cost_*_wall_s, cost_*_sim_ns,
+cost_*_s_per_ns: wall seconds of its one ngspice process). The figures of
+the whole sign-off run are in docs/notes/ci-budget.md.
+
+## Fixed: the phase step missed its target with the no-pause T2
+
+Run: `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`, with T2's
+reference moved by a shift predicted from T1a and T1b (no pauses). Both
+corners ran to the end without a solver failure, at 0.57 to 0.76 s a
+simulated ns (T1 about 5 minutes, T2 about 15, C about 15 at tt). The
+phase step did not land:
+
+| corner | fb - ref_in predicted at edge 19 | measured | phase_predict_err_ps | phase_pp_ps | ratio |
+|---|---|---|---|---|---|
+| tt | -6232.1 ps | -5009.5 ps | 1222.7 | 105.75 | 24.007 |
+| ss | -9703.7 ps (edges moved +10296.3 ps after the wrap) | +9486.4 ps | 19190 | 114.7 | 23.993 |
+
+At tt the error after the step was about 1.2 ns, 60 steps of the tracking
+gear (1.75 ps a cycle), so the loop was still slewing at 2 to 5 ps a
+cycle when the run ended. T2's free frequency (1.200042 GHz at fine 601)
+was what T1's two runs predicted; the phase was not.
+
+Cause. The next run printed fb - ref_in at edge 19 for each run
+(`signoff sim signoff/damlock.toml loop --corner tt`, runs T1a, T1b and
+T1c):
+
+| fine | DCO free, GHz | fb - ref_in at edge 19 |
+|---|---|---|
+| 576 | 1.197354 | -5927.8 ps |
+| 601 | 1.200042 | -5009.5 ps |
+| 672 | 1.207535 | -7096.5 ps |
+
+The frequency rises with the code, but the phase is not monotonic in it.
+Over the 17 cycles from the DCO's start, the frequency alone moves fb's
+edge 0.76 ns earlier from 576 to 601 and 2.87 ns earlier from 576 to
+672; the measured phase moved 0.92 ns later and 1.17 ns earlier. What is
+left after the frequency's part is +1.68 ns and +1.70 ns: two DCO cycles
+at 1.2 GHz (1.667 ns), one cycle of the CML divide-by-two's output. So
+the divider chain's first fb edge after the DCO starts from the operating
+point falls one divide-by-two cycle apart at different codes; which
+cell's starting state differs was not looked at. A phase that jumps by
+whole cycles with the code cannot be interpolated between two codes. (The
+bench's wrap of the prediction into [-T/2 + 3.5 ns, T/2 + 3.5 ns) also
+made the ss error print as 19190 ps: modulo a reference period it was
+810 ps, about one DCO cycle.)
+
+Fix. Run T1c is T2's own deck at the fine code for the target, stopped
+where T1 stops; it measures fb's phase at edge 19 and the free frequency
+there, and the shift is taken from those. T2 is the same deck to that
+edge, so it reaches the same phase (phase_predict_err_ps); at tt T1c
+read -5009.5 ps, the figure the failed T2 had measured. T1c costs one
+more T1 run (403 simulated ns, about 5 minutes) before T2. The step
+response's measurement now fails when the last 20 cycles still slew
+(benches/measure.py step_response), so a run that ends before lock gives
+no settle_cycles or lock_point_ps.
+
+Result (`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`,
+schematic, e0_ps +7, 56 tracking cycles):
+
+| corner | phase_predict_err_ps | phase_step_ps | settle_cycles | lock_point_ps | phase_pp_ps | ratio | power_mw |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 61.0 | 19 | -47.0 | 13.9 | 23.9996 | 7.947 |
+| ss | 0 | 35.8 | 33 | -19.7 | 26.0 | 24.0007 | 7.476 |
+
+At tt the error falls from +14 ps to the lock point in 19 cycles and
+stays within about 10 ps of it for the last 37 (docs/plots/lock_transient.png).
+At ss it does not settle to one point: after the step it wanders between
+-7 and -33 ps over spans of 20 cycles, where the previous run (e0_ps -4)
+ended at -68.6 ps with 8.2 ps of spread. The tracking gear's slew at ss
+is small (track_step_ps 0.20 against 2.6 at tt; T1's fine gain there is
+67 kHz a code against 106 kHz), which points at a slow wander led by the
+integral path rather than a lock point; the model, not built yet, is
+where that is to be checked.
+Both runs meet the lock and count rows at ss; the wander is a figure for
+the model's bandwidth and jitter work, and is not a row here.
+
+## At ff the deck costs four times as much (open)
+
+Run: `signoff sim signoff/damlock.toml loop --corner ff`, with
+benches/loop.tcl as committed less its stop at ff (and with e0_ps -4 and
+52 tracking cycles, which do not touch T1). T1a, 403 simulated ns, took
+1046 s (2.67 s of one thread a ns) against 251 s at tt: 20409 time points
+against 13892, but 249873 transient Newton iterations against 76585,
+about 12 a point against 5.5, and 4249 rejected points against 1695. Its
+operating point failed gmin and source stepping (a singular matrix at
+node xcore.xtaps.xcd3.dp, the coupling node of a tap dummy) and came
+from ngspice's transient operating point; at tt and ss the operating
+point converges directly. T1c and T2 (1945 simulated ns) would take about
+87 minutes of one thread at that cost, over the 40 minutes a run may
+take, and would hold the sign-off's wall time over its aim. So in this
+cut the bench stops at ff after its code search, and fails there: rows
+lock and count stay on signoff/pending for ff. Which node holds the
+iterations was not found yet.
