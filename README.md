@@ -47,13 +47,17 @@ built yet. The last three rows are the project's own (div456's ratios and
 stall, the detector's sign and delay).
 
 In that run the closed loop (`loop` bench, every analog block as
-transistors, the logic in Icarus through d_cosim) locked at tt and ss. At
+transistors, the logic in Icarus through d_cosim) locked at tt. At
 tt a 61 ps phase step settled in 19 reference cycles, and over the last
 20 cycles the spread of fb - ref_in was 13.9 ps with 23.9996 DCO cycles a
 reference cycle and 7.95 mW in the analog blocks
 (docs/plots/lock_transient.png); the calibration run counted C = 129 and
 chose CML. At ss the spread was 26.0 ps and the ratio 24.0007, but the
-"Lock" rows hold every corner and show "not measured": at ff the bench
+error was still wandering between -7 and -33 ps at the end of the run,
+where a run with a smaller step had settled at -68.6 ps
+(docs/notes/loop-runtime.md), so the ss figures are of a loop that had
+not reached its lock point. The "Lock" rows hold every corner and show
+"not measured": at ff the bench
 makes no tracking run in this cut, because the deck costs about 2.7 s of
 one thread a simulated ns there (docs/notes/loop-runtime.md).
 
