@@ -79,7 +79,7 @@ set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at
 # for a slip if TRACK had begun.
 set start_wait 22         ;# START cycles: TRACK's first decision is at edge ks + start_wait
 set m_stop 17             ;# T1, T2: the stop, m_stop cycles after the DCO starts
-set track_cycles 56       ;# cycles of TRACK: slewing from the step (31 cycles at ss for 62 ps), then 20 and more in lock
+set track_cycles 84       ;# cycles of TRACK: slewing from the step (at ss over 56 cycles for 80 ps), then 20 and more in lock
 set so_settle 8           ;# run C: the product's SELFOSC timers
 set so_win 64
 set tmax 40e-12           ;# time step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)
@@ -112,15 +112,15 @@ set k_lsb [dict get $codes hz_per_lsb]
 puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_meas]] Hz, fine LSB [format %.4g $k_lsb] Hz"
 
 # At ff the loop's runs are not made in this cut: there the deck costs
-# about 2.7 s of one thread a simulated ns (T1 at ff: 403 ns in 1075 s,
-# 12 Newton iterations a time point against 5.5 at tt), so T1c and T2
-# together (1945 simulated ns) would take about 87 minutes of one thread,
-# over the 40 minutes a run may take (docs/notes/loop-runtime.md). The
-# bench fails here at ff, and the rows it feeds at ff stay on
-# signoff/pending with that reason.
+# about 1.9 s of one thread a simulated ns (T1 at ff: 403 ns in 761 s, with
+# dco_rx's copy driver loaded; 2.7 s before, docs/notes/loop-runtime.md),
+# so T1c and T2 together (2585 simulated ns) would take about 81 minutes
+# of one thread, over the 40 minutes a run may take. The bench fails here
+# at ff, and the rows it feeds at ff stay on signoff/pending with that
+# reason.
 if {$corner eq "ff"} {
-    bench::fail "the tracking runs are not made at ff in this cut: about 2.7 s of one thread a simulated ns there,\
- so T1c and T2 would take about 87 minutes of one thread (docs/notes/loop-runtime.md)"
+    bench::fail "the tracking runs are not made at ff in this cut: about 1.9 s of one thread a simulated ns there,\
+ so T1c and T2 would take about 81 minutes of one thread (docs/notes/loop-runtime.md)"
 }
 
 # the drive bits that are 1 at given codes (band, fine)

@@ -70,6 +70,8 @@ xc2c_w VSS cp cn cmos_a cml2cmos_wires
 * input coupling copied onto t2 and t3 (tap_dummy, below).
 xrx1 VDD VSS t1p t1n rx1_nc dco_rx
 xrx1_w VSS rx1_nc dco_rx_wires
+* the dummy receiver drives what rx3 drives, a copy of outbuf's first stage
+xrx1_l VDD VSS rx1_nc rx_load
 xcd2 VDD VSS t2p t2n tap_dummy
 xcd3 VDD VSS t3p t3n tap_dummy
 
@@ -136,6 +138,13 @@ Cearly early VSS 20f
 .ends bbpd_wires
 
 * ---------------------------------------------------------------- dummy
+* rx_load: the input of outbuf's first stage as gate load only (drains and
+* sources on their rails), the load of the dummy receiver on t1
+.subckt rx_load VDD VSS in
+XLN VSS in VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; outbuf's XM1N gate, about 1 fF
+XLP VDD in VDD VDD sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m=1 ; outbuf's XM1P gate, about 2 fF
+.ends rx_load
+
 * tap_dummy: the load cml_div2's input puts on a tap pair, copied so that t2
 * and t3 load the ring like t1: a 5x5 um MIM (about 50 fF) in series with
 * about 12 fF (the latch clock gates and wires, here a 2.5x2.5 um MIM), the

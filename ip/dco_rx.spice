@@ -43,4 +43,10 @@ XOAN out za VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 XOAP out za VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=1 ; 2x the nfet
 XOBN outd zb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1 ; copy: balances za and zb
 XOBP outd zb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m=1 ; copy
+* the copy's load: a copy of the next cell's input (the output buffer's
+* first stage), so that it switches as XOA does. With no load but its own
+* junctions its edges overshot the rails at ff, -40 C, and the step after
+* each edge failed to converge (docs/notes/loop-runtime.md)
+XODN VSS outd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; outbuf's XM1N gate, about 1 fF
+XODP VDD outd VDD VDD sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m=1 ; outbuf's XM1P gate, about 2 fF
 .ends dco_rx

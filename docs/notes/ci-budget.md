@@ -17,22 +17,22 @@ the aim is 75.
 | cmldiv | 10 samples at tt | 1 | about 5 each | 50 | the same, `--corner tt --samples 10` |
 | div | tt, ss, ff | 1 | about 2 each | 6 | `signoff sim signoff/damlock.toml div --corner tt` |
 | bbpd | tt, ss, ff | 1 | about 2 each | 6 | `signoff sim signoff/damlock.toml bbpd --corner ss,ff` |
-| loop | tt | 1 (code search), then 3 (T1a, T1b, C), then 2 (T1c, C), then 2 (T2, C) | about 38 | about 60 | `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` |
-| loop | ss | 1, then 2, then 1, then 1 | about 29 | about 35 | the same |
+| loop | tt | 1 (code search), then 3 (T1a, T1b, C), then 2 (T1c, C), then 2 (T2, C) | about 32 | about 50 | `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` |
+| loop | ss | 1, then 2, then 1, then 1 | about 27 | about 30 | the same |
 | loop | ff | 1 (code search; the bench then stops, see below) | about 6 | about 6 | `signoff sim signoff/damlock.toml loop --corner ff` |
 
 The loop bench at tt, in detail (`signoff sim signoff/damlock.toml loop
 --corner tt,ss -j 2`, its cost_* figures, with the ss corner and one ff
-run beside it): code search about 6 minutes; runs T1a and T1b at once,
-403 simulated ns, 282 s (0.70 s a ns); run T1c, 403 ns, 394 s (0.98 s a
-ns); run T2, 1542 ns, 1249 s (0.81 s a ns); run C beside them, 1560 ns,
-997 s (0.64 s a ns). At ss: T1 230 s, T1c 318 s, T2 1043 s. No run is
-over 40 minutes of one thread at tt or ss. At ff the deck costs more: T1
-there took 1075 s for 403 ns (2.67 s a ns; 12 Newton iterations a time
-point against 5.5 at tt), so T1c and T2 would take about 87 minutes of
-one thread, over the 40-minute limit; in this cut the bench stops at ff
-after its code search and fails, and the rows it feeds at ff are on
-signoff/pending (docs/notes/loop-runtime.md).
+run beside it): code search about 5 minutes; runs T1a and T1b at once,
+403 simulated ns, 268 s; run T1c, 403 ns, 202 s; run T2, 2182 ns (84
+tracking cycles), 1195 s (0.55 s a ns); run C beside them, 1560 ns, 829
+s. At ss: T1 248 s, T1c 192 s, T2 907 s. No run is over 40 minutes of one
+thread at tt or ss. At ff the deck costs more: T1 there took 761 s for
+403 ns (1.89 s a ns, with dco_rx's copy driver loaded; 2.67 before), so
+T1c and T2 would take about 81 minutes of one thread, over the 40-minute
+limit; in this cut the bench stops at ff after its code search and
+fails, and the rows it feeds at ff are on signoff/pending
+(docs/notes/loop-runtime.md).
 
 Sum: about 225 CPU-minutes, about 28 minutes of the 8 cores if they were
 packed perfectly; the loop bench at tt is the longest single chain (about

@@ -220,20 +220,67 @@ where that is to be checked.
 Both runs meet the lock and count rows at ss; the wander is a figure for
 the model's bandwidth and jitter work, and is not a row here.
 
-## At ff the deck costs four times as much (open)
+With dco_rx's copy driver loaded (below), the same step at ss slewed
+steadily and was still 12 ps from the lock point after 56 cycles, so
+step_response failed on its slewing tail ("the last 20 cycles still
+slew"). The tracking run now lasts 84 cycles. Result
+(`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`, schematic,
+with the loaded copy driver):
+
+| corner | phase_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | ratio | power_mw | T2, s of one thread |
+|---|---|---|---|---|---|---|---|---|
+| tt | 49.2 | 19 | 65 | -44.2 | 23.9 | 24.0005 | 7.976 | 1195 |
+| ss | 79.1 | 58 | 26 | -67.3 | 5.7 | 23.9999 | 7.502 | 907 |
+
+At ss a 79 ps step takes 58 cycles to settle (track_step_ps 0.35 over its
+first 8 cycles); at tt 19.
+
+## At ff the deck costs three to four times as much (open, in part fixed)
 
 Run: `signoff sim signoff/damlock.toml loop --corner ff`, with
-benches/loop.tcl as committed less its stop at ff (and with e0_ps -4 and
-52 tracking cycles, which do not touch T1). T1a, 403 simulated ns, took
-1046 s (2.67 s of one thread a ns) against 251 s at tt: 20409 time points
-against 13892, but 249873 transient Newton iterations against 76585,
-about 12 a point against 5.5, and 4249 rejected points against 1695. Its
-operating point failed gmin and source stepping (a singular matrix at
-node xcore.xtaps.xcd3.dp, the coupling node of a tap dummy) and came
-from ngspice's transient operating point; at tt and ss the operating
-point converges directly. T1c and T2 (1945 simulated ns) would take about
-87 minutes of one thread at that cost, over the 40 minutes a run may
-take, and would hold the sign-off's wall time over its aim. So in this
-cut the bench stops at ff after its code search, and fails there: rows
-lock and count stay on signoff/pending for ff. Which node holds the
-iterations was not found yet.
+benches/loop.tcl less its stop at ff (and with e0_ps -4 and 52 tracking
+cycles, which do not touch T1). T1a, 403 simulated ns, took 1046 s (2.67 s
+of one thread a ns) against 251 s at tt: 20409 time points against
+13892, but 249873 transient Newton iterations against 76585, about 12 a
+point against 5.5, and 4249 rejected points against 1695. Its operating
+point failed gmin and source stepping (a singular matrix at a node
+returned through res_xhigh_po, which moved between runs: a tap dummy's
+coupling node, the CML's V_b) and came from ngspice's transient
+operating point; at tt and ss the operating point converges directly.
+
+Cause, found on short decks (T1a's deck from the operating point to 100
+ns, and the code search's deck without the logic, 15 ns; each with a
+block left out or a load added, one change at a time):
+- The trigger is the temperature, not the process: the code search's
+  deck at ff, -40 C took 12.1 iterations a point, at ff, 25 C 5.3, at tt,
+  -40 C 8.6, at tt, 25 C 5.3.
+- Most of it was dco_rx. Its copy output driver on zb (1.68/3.36 um,
+  there to balance za and zb) drove a node of its own, outd, with no load
+  but its junctions. After each edge outd overshot to 1.969 V or -0.052 V
+  at ff, -40 C, and the next time step failed Newton's limit (about 107
+  iterations) and was retried with the step cut by 8; at tt the same
+  step took 5 to 6 iterations. One dco_rx alone took 9.1 iterations a
+  point at ff against 4.2 at tt, 4.3 with the copy driver left out and
+  4.5 with 6 fF on outd. The dummy receiver on t1 had the same kind of
+  output, with 3 fF of wire alone.
+- What is left is in the clock chain after the mux: with the DCO stopped,
+  the core without the logic still took 9.6 iterations a point at ff
+  against 5.4 at tt, and 4.5 with the mux chain left out; there the
+  failing steps follow overshoots on the mux output and on TSPC and
+  div456 internal nodes. clkmux's output NAND is commented as driving
+  about 20 fF of wire, where clkmux_wires holds 3 fF; which of the two
+  estimates the floorplan gives is open, and neither was changed.
+
+Fix. dco_rx's copy driver now drives a copy of the next cell's input (the
+output buffer's first-stage gates), so that it switches as the real
+driver does, and the dummy receiver on t1 drives the same (rx_load in
+ip/damlock_core.spice). A first version that made the copy gate load
+only (drains on their rails, no outd) took the short T1a deck at ff from
+11.3 to 8.4 iterations a point, and at tt from 5.45 to 5.35; the version
+kept, with the copy driving its load, was not run on the short decks.
+With it the whole T1 at ff took 761 s for 403 ns, 1.89 s a ns against 2.67
+(`signoff sim signoff/damlock.toml loop --corner ff`, the bench less its
+stop at ff). T1c and T2 (2585 simulated ns) would still take about 81
+minutes of one thread, over the 40 a run may take, so the bench still
+stops at ff after its code search, and rows lock and count stay on
+signoff/pending for ff.
