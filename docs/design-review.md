@@ -29,7 +29,7 @@ work was done, as the note cited says. A
 | DR-12 | calibration starts at reset and may use an N written later | a run bit, 0 at reset, holds the sequencer and the clock mux in reset; N, k and the mode override are written only while run = 0 (case B of tests/rtl/tb_damlock_logic.sv) | built; passes in Icarus |
 | DR-13 | no transistor figure checks /4, /5 or the stall | msel codes stated (00 /4, 01 /5, 10 and 11 /6; docs/logic.md, ip/div456.spice); msel and stall retimed on div456's own clock; `div` bench (row div_errors): /4, /5, /6, msel changed mid-run, and stalls at six phases at 300 MHz and 1 GHz | errors = 0 over 188 fb periods at tt, ss and ff (sim) |
 | DR-14 | a second loss during relock is hidden by the sticky lor | rule written into docs/logic.md; a logic-bench case with a second loss during relock | not built yet (LOR timer) |
-| RV-1 | the loop bench could not reach the corners | every run from the operating point (logic preloaded at the operating point, `logic::deck -preload`); `set xtrtol=7` (ngspice had cut trtol to 1 for the XSPICE bridges: 3.3 against 1.2 s of one thread a ns); the tracking run with its phase step written into the reference; docs/notes/loop-runtime.md, docs/notes/ci-budget.md | tracking run (sim, `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`): tt phase_pp 13.9 ps, ratio 23.9996, a 61 ps step settled in 19 cycles; ss 26.0 ps, 24.0007, the error not settled to a lock point by the end (docs/notes/loop-runtime.md); every run at tt and ss under 17 minutes of one thread (0.53 to 0.94 s a ns); calibration run at tt: C 129, CML. At ff the deck costs 2.67 s a ns, so the bench makes no tracking run there (open, on signoff/pending). README.md holds the whole run's figures |
+| RV-1 | the loop bench could not reach the corners | every run from the operating point (logic preloaded at the operating point, `logic::deck -preload`); `set xtrtol=7` (ngspice had cut trtol to 1 for the XSPICE bridges: 3.3 against 1.2 s of one thread a ns); the tracking run with its phase step written into the reference; docs/notes/loop-runtime.md, docs/notes/ci-budget.md | tracking run (sim, `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`, 84 tracking cycles): tt phase_pp 23.9 ps, ratio 24.0005, a 49 ps step settled in 19 cycles; ss 5.7 ps, 23.9999, a 79 ps step settled in 58 cycles; every run at tt and ss under 21 minutes of one thread; calibration run at tt: C 129, CML. At ff the deck costs 1.89 s a ns (2.67 before dco_rx's copy driver was loaded), so the bench makes no tracking run there (open, on signoff/pending). README.md holds the whole run's figures |
 | RV-2 | preset codes from a deck without the core's tap loads | dco_taps subcircuit shared by damlock_core and the code search; code search at the loop's 40 ps step; the tracking run's two first passes at START's end, and T1c, the tracking deck at the fine code for the target (docs/notes/loop-dco-codes.md, docs/notes/loop-runtime.md) | at tt the core and the search agree to -287 ppm at 40 ps (+0.9 ppm at 10 ps, dev); the tracking run's DCO within 100 ppm of 1.2 GHz at TRACK (sim) |
 | RV-3 | mirrors too small to match | bias cell: 20 uA core on large devices, an 80 uA reference diode of the users' unit, mult on every mirror array (docs/notes/bias-matching.md) | CML current over the 10 samples at tt: sigma/mean 1.5 % (12.6 % before), worst prediction error 9.9 % (11.6 % before) (dev); Pelgrom sums 1.5 to 1.9 % |
 | RV-4 | install steps and records | `.ci/run` pins numpy, installs tcl where tclsh is missing, names a missing ngspice with d_cosim (a smoke deck), signoff or kit; notes name runs by commands | `.ci/run` on a clean clone (README.md); cocotb is pinned when the project imports it (the logic bench, not built yet) |

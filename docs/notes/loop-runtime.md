@@ -234,6 +234,12 @@ with the loaded copy driver):
 
 At ss a 79 ps step takes 58 cycles to settle (track_step_ps 0.35 over its
 first 8 cycles); at tt 19.
+At tt the error in lock is not flat: about every 10 reference cycles it
+jumps 10 to 20 ps toward zero and falls back over a few cycles
+(docs/plots/lock_transient.png), which sets most of the 23.9 ps spread
+(13.9 ps in the run before the copy driver was loaded, where no such
+pattern stood out). Its cause was not looked at; the sigma-delta's
+pattern and the integral's steps are the first candidates.
 
 ## At ff the deck costs three to four times as much (open, in part fixed)
 
