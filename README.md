@@ -35,7 +35,7 @@ through a glitch-free mux before the loop closes.
 ## Results
 
 The table is `spec/table.md` of the last whole sign-off run: `.ci/run` in
-a clean clone at commit 54a7d31 (34 minutes 19 s wall on this machine's 8
+a clean clone at commit a6e0e0f (35 minutes 16 s wall on this machine's 8
 cores, with other work beside it), `signoff run signoff/damlock.toml` at
 the corners tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C),
 plus 10 mismatch samples at tt for the prediction row. Its verdict was
@@ -47,25 +47,21 @@ built yet. The last three rows are the project's own (div456's ratios and
 stall, the detector's sign and delay).
 
 In that run the closed loop (`loop` bench, every analog block as
-transistors, the logic in Icarus through d_cosim) locked at tt. At
-tt a 61 ps phase step settled in 19 reference cycles, and over the last
-20 cycles the spread of fb - ref_in was 13.9 ps with 23.9996 DCO cycles a
-reference cycle and 7.95 mW in the analog blocks
+transistors, the logic in Icarus through d_cosim) locked at tt and ss. At
+tt a 49 ps phase step settled in 19 reference cycles, and over the last
+20 of its 84 tracking cycles the spread of fb - ref_in was 23.9 ps with
+24.0005 DCO cycles a reference cycle and 7.98 mW in the analog blocks
 (docs/plots/lock_transient.png); the calibration run counted C = 129 and
-chose CML. At ss the spread was 26.0 ps and the ratio 24.0007, but the
-error was still wandering between -7 and -33 ps at the end of the run,
-where a run with a smaller step had settled at -68.6 ps
-(docs/notes/loop-runtime.md), so the ss figures are of a loop that had
-not reached its lock point. The "Lock" rows hold every corner and show
-"not measured": at ff the bench
-makes no tracking run in this cut, because the deck costs about 2.7 s of
-one thread a simulated ns there (docs/notes/loop-runtime.md).
+chose CML. At ss a 79 ps step settled in 58 cycles, then 5.7 ps and
+23.9999. The "Lock" rows hold every corner and show "not measured": at ff
+the bench makes no tracking run in this cut, because the deck costs
+about 1.9 s of one thread a simulated ns there (docs/notes/loop-runtime.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DCO lowest frequency, all bands and fine codes (transistors) | at most 0.8 | 0.69536 | GHz | ff | 0.4798 | 0.69536 | met on the schematic |
+| DCO lowest frequency, all bands and fine codes (transistors) | at most 0.8 | 0.69541 | GHz | ff | 0.47981 | 0.69541 | met on the schematic |
 | DCO highest frequency, all bands and fine codes (transistors) | at least 1.2 | 1.5459 | GHz | ss | 1.5459 | 1.8241 | met on the schematic |
-| Smallest overlap of adjacent bands, share of the band step (transistors) | at least 25 | 111.32 | % | ss | 111.32 | 437.62 | met on the schematic |
+| Smallest overlap of adjacent bands, share of the band step (transistors) | at least 25 | 111.33 | % | ss | 111.33 | 437.54 | met on the schematic |
 | CML divide-by-two maximum input frequency at 1.71 V, 125 C, slow (transistors) | at least 1.8 | 3.4328 | GHz | ss | 3.4328 | 3.4328 | met on the schematic |
 | CML divide-by-two supply current at 1.71 V, 125 C, slow (transistors) | at most 0.6 | 0.33413 | mA | ss | 0.33413 | 0.33413 | met on the schematic |
 | Maximum frequency predicted from self-oscillation against the swept value, no trim (transistors) | at most 15 | 3.363 | % | ff | 0.067685 | 3.363 | met on the schematic |
@@ -81,13 +77,13 @@ one thread a simulated ns there (docs/notes/loop-runtime.md).
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, CML mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle over mismatch samples at typical, worst of the three frequencies, CML mode (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, TSPC mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
-| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 13.89 | ps | tt | 13.89 | 13.89 | met on the schematic |
+| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 23.936 | ps | tt | 23.936 | 23.936 | met on the schematic |
 | Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24 |  | tt | 24 | 24 | met on the schematic |
 | Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
 | Lock in TSPC mode: phase spread over the last 20 reference cycles, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock in TSPC mode: DCO cycles a reference cycle, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
-| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 7.947 | mW | tt | 7.947 | 7.947 | met on the schematic |
+| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 7.9755 | mW | tt | 7.9755 | 7.9755 | met on the schematic |
 | Model against transistors on the loop's phase-step settling time | at most 20 |  | % |  |  |  | not measured |
 | Failed checks of the logic's self-checking bench, loops closed around the model | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |

@@ -37,7 +37,8 @@ fails, and the rows it feeds at ff are on signoff/pending
 Sum: about 225 CPU-minutes, about 28 minutes of the 8 cores if they were
 packed perfectly; the loop bench at tt is the longest single chain (about
 38 minutes with other runs beside it) and sets the wall time. The whole
-`.ci/run` on a clean clone at commit 54a7d31 took 34 minutes 19 s wall
-(132 CPU-minutes of user time as `time` counted it for the processes it
-waited on), with other work on the machine beside it. The wall time of each
+`.ci/run` on a clean clone at commit 54a7d31 took 34 minutes 19 s wall,
+and at a6e0e0f (84 tracking cycles) 35 minutes 16 s (124 CPU-minutes of
+user time as `time` counted it), each with other work on the machine
+beside it. The wall time of each
 landing is recorded in README.md.

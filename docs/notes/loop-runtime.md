@@ -290,3 +290,16 @@ stop at ff). T1c and T2 (2585 simulated ns) would still take about 81
 minutes of one thread, over the 40 a run may take, so the bench still
 stops at ff after its code search, and rows lock and count stay on
 signoff/pending for ff.
+
+The tracking run at ff was made once, with the loaded copy driver, on
+the bench less its stop at ff and before the tracking run grew to 84
+cycles (e0_ps +7, 56 cycles; `signoff sim signoff/damlock.toml loop
+--corner ff` with the bench's `minutes` raised to 150 for it): T1c took
+817 s (2.03 s a ns) and T2, 1622 ns, 3113 s (52 minutes, 1.92 s a ns).
+The loop held: phase_pp_ps 33.7, ratio 24.0005, power_mw 8.75, lock point
+-27.8 ps. Its error wandered between -68 and -13 ps over the run, a
+larger wander than at tt or ss, so the step (13.5 ps from TRACK's first
+decision to the lock point) was not a clean step response. These are
+figures of one run outside the sign-off; the sign-off's bench still
+stops at ff, because T2 alone is over the 40 minutes a run may take.
+
