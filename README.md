@@ -51,7 +51,10 @@ transistors, the logic in Icarus through d_cosim) locked at tt and ss. At
 tt a 49 ps phase step settled in 19 reference cycles, and over the last
 20 of its 84 tracking cycles the spread of fb - ref_in was 23.9 ps with
 24.0005 DCO cycles a reference cycle and 7.98 mW in the analog blocks
-(docs/plots/lock_transient.png); the calibration run counted C = 129 and
+(docs/plots/lock_transient.png: benches/plot_lock.py on that tracking
+run's phase_error.txt, which `signoff sim signoff/damlock.toml loop
+--corner tt` at a6e0e0f writes byte for byte the same); the calibration
+run counted C = 129 and
 chose CML. At ss a 79 ps step settled in 58 cycles, then 5.7 ps and
 23.9999. The "Lock" rows hold every corner and show "not measured": at ff
 the bench makes no tracking run in this cut, because the deck costs

@@ -22,7 +22,7 @@ work was done, as the note cited says. A
 | DR-5 | taps need receivers that switch at the crossing; hold must not fight the DCO | dco_rx on every tap (dummies on t1), tap_dummy copies of the CML's input on t2 and t3; cml_div2 AC-coupled to one V_b with an equaliser; rows duty, duty_mismatch, duty_tspc, selfosc_predict | selfosc_predict (sim): 0.16 / 0.39 / 3.68 % at tt / ss / ff, worst 11.6 % over 10 mismatch samples; dco_rx duty 49.3 % at 1.2 GHz, tt (dev deck, docs/notes/dco-rx-duty.md); duty bench not built yet |
 | DR-6 | the loss-of-reference detector sat on the wrong clock | LOR timer on clk_q; lor bench; logic-bench cases | not built yet |
 | DR-7 | `early` sampled on the edge that starts the next decision | rtl/damlock_logic.sv captures `early` once on ref_clk's falling edge into the one flop that feeds the loop filter; `bbpd` bench: decision delay at tt, ss, ff (row bbpd_delay, at most 5 ns of the 10 ns half period) | decision delay (sim) 0.63 / 0.84 / 0.47 ns at tt / ss / ff; no wrong sign at 10 ps and more |
-| DR-8 | the loop bench measured the sequencer's timers and ran too long | START register bit 1 (straight to START from the operating point) and bit 0 (TRACK at preset codes, no realign); `loop` bench: every run from the operating point, a phase step from the pins' zero to the lock point, the calibration run with the product's SELFOSC window (docs/notes/loop-runtime.md) | see RV-1 |
+| DR-8 | the loop bench measured the sequencer's timers and ran too long | START register bit 1 (straight to START from the operating point) and bit 0 (TRACK at preset codes, no realign); `loop` bench: every run from the operating point, a phase step written into the reference source (fb - ref_in +7 ps at TRACK's first decision, 49 ps from the lock point at tt), the calibration run with the product's SELFOSC window (docs/notes/loop-runtime.md) | see RV-1 |
 | DR-9 | bandwidth over 5 MHz; fine LSB too coarse | tracking step of two DAC units; 10-bit DAC with a first-order sigma-delta on 10 fractional bits (rtl/damlock_dlf.sv); bw_track in the model | DAC and sigma-delta built and in the loop; fine LSB 93 ppm at tt (over the 60 ppm aimed at, see docs/notes/dco-range.md); bandwidth not built yet (model) |
 | DR-10 | the self-oscillation count could wrap at ff | M = 6 in SELFOSC and C saturating at 1023 (tests/rtl/tb_damlock_selfosc.sv: 900 MHz saturates with no wrap and picks CML); `cmldiv` at ff prints f_osc and the count | passes in Icarus; at ff (sim) f_osc 1.397 GHz, C = 149; the chain after the CML divided 1.41 GHz at ff (dev deck) |
 | DR-11 | a reference lost before ACQUIRE is never flagged | rule written into docs/logic.md ("Rules for the loss-of-reference timer"); lor bench and logic-bench cases in every state | not built yet (LOR timer) |

@@ -38,7 +38,14 @@ on it is not built.
 - adc_bridges (threshold vdd/2, 10 ps) from the analog nets `ref_clk early
   fb clk_q rst_n`;
 - the write port tied low;
-- d_cosim with `delay=1e-11`;
+- d_cosim with `delay=1e-10` (the logic's clock-to-output, 100 ps: longer
+  than the loop bench's 40 ps step limit, docs/notes/loop-runtime.md);
+- with `-clk_q 0`, the logic's clk_q input tied low instead of bridged (a
+  deck whose logic has nothing on clk_q);
+- with `-preload BITS -release T`, each named drive bit ORed (XSPICE d_or,
+  on the digital side, before its driver) with a preload that is 1 at the
+  DC operating point and falls at T, so that a run can start from the
+  operating point of a later state (d_cosim's outputs are 0 there);
 - for each control output a dac_bridge (50 ps edges) and a `logic_drv`
   (kit inverter pair, first stage n 0.42/p 0.84 um, output stage n 2 x 0.65
   and p 2 x 1.0 um, L 0.15 um, about 1 kOhm) onto the nets named as
@@ -46,7 +53,7 @@ on it is not built.
 - `lock`, `cal_fail` and `mode_tspc` on analog nets `logic_lock`,
   `logic_cal_fail` and `logic_mode_tspc` through dac_bridges.
 
-The logic sees `rst_n` high for its first 1 ns, so that the bench's low
+The logic sees `rst_n` high for its first 20 ps, so that the bench's low
 `rst_n` reaches it as a falling edge (docs/notes/logic-dcosim.md). A deck
 needs a `.tran` maximum step of at most 1 ns.
 
