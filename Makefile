@@ -2,7 +2,8 @@
 
 # ---- logic: rtl/, tests/rtl/, benches/lib/logic.tcl, benches/decks/loop_behav.tcl
 # build       compile the logic for d_cosim: build/logic/damlock_logic.vvp
-# rtl-test    self-checking Icarus benches in tests/rtl (N passed, N failed)
+# rtl-test    self-checking Icarus benches in tests/rtl (N passed, N failed,
+#             N listed misses; MISS lines name the requirements not met yet)
 # loop-behav  behavioural loop deck around the logic through d_cosim; prints
 #             its figures (run folder: LOOP_BEHAV_DIR, default build/loop-behav)
 # LOGIC_INC   extra include directories after rtl/ (rtl/damlock_k.svh is
@@ -28,7 +29,7 @@ rtl-test:
 	    $(LOGIC_SRC) tests/rtl/loop_model.sv tests/rtl/$$tb.sv; \
 	  echo "== $$tb"; \
 	  if vvp -n build/rtl-test/$$tb.vvp > build/rtl-test/$$tb.log 2>&1; then rc=0; else rc=1; fi; \
-	  grep -E '^(FAIL|INFO)|passed, .* failed' build/rtl-test/$$tb.log || true; \
+	  grep -E '^(FAIL|MISS|INFO)|passed, .* failed' build/rtl-test/$$tb.log || true; \
 	  if [ $$rc -ne 0 ]; then echo "$$tb failed (log build/rtl-test/$$tb.log)"; exit 1; fi; \
 	done
 

@@ -36,7 +36,12 @@
 // subtracts (k-1) * SLIP and drives dn. Either puts the ladder back to gear
 // 11: a bang-bang decision carries no frequency sign once the phase slips.
 // load: integral = {pfine, 0}, band = pband, gear = load_gear, all else
-// cleared. Neither load nor active: integral and gear held, up = dn = 0.
+// cleared (pband and pfine are the codes to load: the preset registers, or
+// the band search's codes while it runs).
+// regear (relock after a loss of reference): gear = rg_gear, the update
+// sums, sign-change and rail counts cleared; integral, band and cal_fail
+// held, up = dn = 0.
+// Neither load, regear nor active: integral and gear held, up = dn = 0.
 module damlock_dlf #(
     parameter int RST_BAND = 32,     // codes at reset: the preset registers' reset values
     parameter int RST_FINE = 512,
@@ -52,6 +57,8 @@ module damlock_dlf #(
     input  logic       rst_n,
     input  logic       load,
     input  logic [1:0] load_gear,
+    input  logic       regear,
+    input  logic [1:0] rg_gear,
     input  logic       active,
     input  logic       e_q,
     input  logic [2:0] fb_step,
@@ -172,6 +179,14 @@ module damlock_dlf #(
             scnt_nxt     = 5'd0;
             railcnt_nxt  = 8'd0;
             cal_fail_nxt = 1'b0;
+        end else if (regear) begin
+            gear_nxt     = rg_gear;
+            rcnt_nxt     = 4'd0;
+            acc_nxt      = 5'sd0;
+            last_vld_nxt = 1'b0;
+            last_sgn_nxt = 1'b0;
+            scnt_nxt     = 5'd0;
+            railcnt_nxt  = 8'd0;
         end else if (active && fb_step != 3'd1) begin
             // ---- cycle slip: frequency aid, back to gear 11 ----
             if (fb_step == 3'd0) begin

@@ -3,19 +3,34 @@
 //
 // IDLE (run=0) -> [START register bit 1 (start_dco): straight to START,
 // with the mode from the MODE register (auto counts as CML: no count is
-// made); for benches that start from a settled bias] -> BIAS (BIAS_WAIT cycles, bias_en=1) -> SELFOSC (dco_en=0,
-// hold=1, msel=10: M=6; SO_SETTLE cycles, then C = fb edges counted over
-// SO_WIN cycles; a cycle whose count step exceeds SO_STEP_MAX voids the
-// window, which restarts; SO_VOID_MAX voids in one visit set cal_fail and
-// take C at full scale) -> DECIDE (CML iff k*C >= 256*N, k in Q2.6, unless
-// the mode register overrides) -> START (hold=0, dco_en=1, msel for N,
-// band/fine presets, START_WAIT cycles) -> [TSPC: TSPC_EN (tspc_en=1),
-// TSPC_SW (sel_tspc=1, both clocks running), TSPC_PD (cml_pd=1),
-// TSPC_WAIT cycles each] -> by the START register: TRACK at the preset
-// codes (no realignment), or REALIGN (stall=1 for two cycles, released
-// just after a ref edge, two more cycles) -> ACQUIRE (gear ladder from 11)
-// -> TRACK once the loop filter reaches gear 00. A band hop in the loop
-// filter (gear back to 10) returns TRACK to ACQUIRE.
+// made); for benches that start from a settled bias] -> BIAS (BIAS_WAIT
+// cycles, bias_en=1) -> SELFOSC (dco_en=0, hold=1, msel=10: M=6;
+// SO_SETTLE cycles, then C = fb edges counted over SO_WIN cycles; a cycle
+// whose count step exceeds SO_STEP_MAX voids the window, which restarts;
+// SO_VOID_MAX voids in one visit set cal_fail and take C at full scale)
+// -> DECIDE (CML iff k*C >= 256*N, k in Q2.6, unless the mode register
+// overrides) -> START (hold=0, dco_en=1, msel for N, band/fine presets,
+// START_WAIT cycles) -> [TSPC: TSPC_EN (tspc_en=1), TSPC_SW (sel_tspc=1,
+// both clocks running), TSPC_PD (cml_pd=1), TSPC_WAIT cycles each] -> by
+// the START register: TRACK at the preset codes (bit 0, no realignment),
+// or REALIGN at the preset codes (bit 2, no band search), or BAND (band
+// search, damlock_bsearch, until it is done) -> REALIGN (stall=1 for two
+// cycles, released just after a ref edge, two more cycles) -> ACQUIRE
+// (gear ladder from 11) -> TRACK once the loop filter reaches gear 00. A
+// band hop or slip in the loop filter (gear back to 11) returns TRACK to
+// ACQUIRE.
+// Loss of reference (lost: set asynchronously by a loss timer, released
+// through two flops here): in REALIGN, ACQUIRE, TRACK and QUALIFY it goes
+// to HOLD (the loop filter holds band and fine, up = dn = 0) until lost
+// clears, then QUALIFY (QUAL_CYC cycles with the reference present), then
+// REALIGN and ACQUIRE from gear 10 (gear 11 if neither ACQUIRE nor TRACK
+// was reached before),
+// then TRACK. A loss in QUALIFY or in the relock's REALIGN or ACQUIRE
+// returns to HOLD and sets lor2. lor_clr clears the sticky lor on entering
+// TRACK, and in IDLE. Before REALIGN a loss does not change the state: the
+// SELFOSC and band-search windows are voided by their own rules.
+// Loss timers: f_arm arms the one on fb_clk in SELFOSC to BAND; q_arm
+// opens clk_q's gate and arms the one on clk_q from REALIGN on.
 // Every control output is a flop loaded from the next state.
 module damlock_seq #(
     parameter int BIAS_WAIT   = 50,
@@ -25,6 +40,7 @@ module damlock_seq #(
     parameter int SO_VOID_MAX = 4,
     parameter int START_WAIT  = 16,
     parameter int TSPC_WAIT   = 8,
+    parameter int QUAL_CYC    = 8,
     parameter int CW          = 8
 ) (
     input  logic          clk,
@@ -35,6 +51,9 @@ module damlock_seq #(
     input  logic [7:0]    k,
     input  logic          start_trk,
     input  logic          start_dco,
+    input  logic          start_acq,
+    input  logic          lost,          // loss of reference, in this domain
+    input  logic          bs_done,
     input  logic [CW-1:0] fb_gray,       // fb count, Gray, already in this domain
     input  logic [1:0]    dlf_gear,
     output logic [3:0]    state,
@@ -50,6 +69,13 @@ module damlock_seq #(
     output logic          dlf_load,
     output logic [1:0]    dlf_load_gear,
     output logic          dlf_active,
+    output logic          dlf_regear,
+    output logic [1:0]    dlf_rg_gear,
+    output logic          bs_en,
+    output logic          f_arm,
+    output logic          q_arm,
+    output logic          lor_clr,
+    output logic          lor2,
     output logic          lock_en,
     output logic [2:0]    fb_step,       // fb edges in the last cycle, saturated at 7
     output logic [9:0]    c_count,
@@ -67,6 +93,9 @@ module damlock_seq #(
     localparam logic [3:0] S_REALIGN = 4'd8;
     localparam logic [3:0] S_ACQUIRE = 4'd9;
     localparam logic [3:0] S_TRACK   = 4'd10;
+    localparam logic [3:0] S_BAND    = 4'd11;
+    localparam logic [3:0] S_HOLD    = 4'd12;
+    localparam logic [3:0] S_QUALIFY = 4'd13;
 
     // ---- fb edge count: Gray to binary, per-cycle step ----
     logic [CW-1:0] cnt_bin, cnt_prev, delta;
@@ -117,11 +146,16 @@ module damlock_seq #(
     logic [2:0] voids, voids_nxt;
     logic       mode_nxt, fail_nxt;
     logic [3:0] st_after;
+    logic       acq_seen, acq_seen_nxt, rlk, rlk_nxt, lor2_nxt;
+    logic       armed;
 
     logic [9:0] cacc_sat;
     assign cacc_sum = {1'b0, cacc} + {3'd0, delta};
     assign cacc_sat = cacc_sum[10] ? 10'h3FF : cacc_sum[9:0];
-    assign st_after = start_trk ? S_TRACK : S_REALIGN;
+    assign st_after = start_trk ? S_TRACK : (start_acq ? S_REALIGN : S_BAND);
+    // states where a loss goes to HOLD
+    assign armed    = (state == S_REALIGN) || (state == S_ACQUIRE) || (state == S_TRACK) ||
+                      (state == S_HOLD) || (state == S_QUALIFY);
 
     always_comb begin
         st_nxt    = state;
@@ -132,15 +166,29 @@ module damlock_seq #(
         voids_nxt = voids;
         mode_nxt  = mode_tspc;
         fail_nxt  = so_fail;
+        acq_seen_nxt = acq_seen;
+        rlk_nxt   = rlk;
+        lor2_nxt  = lor2;
         if (!run) begin
             st_nxt  = S_IDLE;
             tmr_nxt = 8'd0;
+        end else if (lost && armed) begin
+            // loss of reference: holdover, then relock
+            st_nxt  = S_HOLD;
+            tmr_nxt = 8'd0;
+            if (state != S_HOLD) begin
+                rlk_nxt = 1'b1;
+                if (rlk) lor2_nxt = 1'b1;
+            end
         end else begin
             case (state)
                 S_IDLE: begin
                     st_nxt   = start_dco ? S_START : S_BIAS;
                     tmr_nxt  = 8'd0;
                     fail_nxt = 1'b0;
+                    acq_seen_nxt = 1'b0;
+                    rlk_nxt  = 1'b0;
+                    lor2_nxt = 1'b0;
                     if (start_dco) mode_nxt = (mode_ovr == 2'd2);
                 end
                 S_BIAS: if (tmr >= 8'(BIAS_WAIT - 1)) begin
@@ -204,12 +252,31 @@ module damlock_seq #(
                     st_nxt  = S_ACQUIRE;
                     tmr_nxt = 8'd0;
                 end
-                S_ACQUIRE: if (dlf_gear == 2'b00) begin
-                    st_nxt  = S_TRACK;
+                S_BAND: if (bs_done) begin
+                    st_nxt  = S_REALIGN;
                     tmr_nxt = 8'd0;
                 end
-                S_TRACK: if (dlf_gear != 2'b00) begin
-                    st_nxt  = S_ACQUIRE;
+                S_ACQUIRE: begin
+                    acq_seen_nxt = 1'b1;
+                    if (dlf_gear == 2'b00) begin
+                        st_nxt  = S_TRACK;
+                        tmr_nxt = 8'd0;
+                        rlk_nxt = 1'b0;
+                    end
+                end
+                S_TRACK: begin
+                    acq_seen_nxt = 1'b1;
+                    if (dlf_gear != 2'b00) begin
+                        st_nxt  = S_ACQUIRE;
+                        tmr_nxt = 8'd0;
+                    end
+                end
+                S_HOLD: begin
+                    st_nxt  = S_QUALIFY;
+                    tmr_nxt = 8'd0;
+                end
+                S_QUALIFY: if (tmr >= 8'(QUAL_CYC - 1)) begin
+                    st_nxt  = S_REALIGN;
                     tmr_nxt = 8'd0;
                 end
                 default: begin
@@ -231,6 +298,9 @@ module damlock_seq #(
             mode_tspc <= 1'b0;
             so_fail   <= 1'b0;
             cnt_prev  <= '0;
+            acq_seen  <= 1'b0;
+            rlk       <= 1'b0;
+            lor2      <= 1'b0;
         end else begin
             state     <= st_nxt;
             tmr       <= tmr_nxt;
@@ -241,12 +311,15 @@ module damlock_seq #(
             mode_tspc <= mode_nxt;
             so_fail   <= fail_nxt;
             cnt_prev  <= cnt_bin;
+            acq_seen  <= acq_seen_nxt;
+            rlk       <= rlk_nxt;
+            lor2      <= lor2_nxt;
         end
     end
 
     // ---- registered control outputs, decoded from the next state ----
     logic after_dec;     // START and later
-    assign after_dec = (st_nxt >= S_START) && (st_nxt <= S_TRACK);
+    assign after_dec = (st_nxt >= S_START);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -259,6 +332,8 @@ module damlock_seq #(
             sel_tspc  <= 1'b0;
             cml_pd    <= 1'b0;
             stall     <= 1'b0;
+            f_arm     <= 1'b0;
+            q_arm     <= 1'b0;
         end else begin
             bias_en   <= (st_nxt != S_IDLE);
             mux_rst_n <= (st_nxt != S_IDLE);
@@ -269,14 +344,21 @@ module damlock_seq #(
             sel_tspc  <= after_dec && mode_nxt && (st_nxt >= S_TSPC_SW);
             cml_pd    <= after_dec && mode_nxt && (st_nxt >= S_TSPC_PD);
             stall     <= (st_nxt == S_REALIGN) && (tmr_nxt < 8'd2);
+            f_arm     <= ((st_nxt >= S_SELFOSC) && (st_nxt <= S_TSPC_PD)) || (st_nxt == S_BAND);
+            q_arm     <= (st_nxt >= S_REALIGN) && (st_nxt != S_BAND);
         end
     end
 
     // ---- loop filter control (internal, decoded from the state) ----
-    assign dlf_load      = (state < S_START) || ((state == S_START) && (tmr == 8'd0));
+    assign dlf_load      = (state < S_START) || ((state == S_START) && (tmr == 8'd0)) ||
+                           (state == S_BAND);
     assign dlf_load_gear = (state < S_START) ? 2'b00 : (start_trk ? 2'b00 : 2'b11);
-    assign dlf_active    = (state == S_ACQUIRE) || (state == S_TRACK);
-    assign lock_en       = (state == S_TRACK) && (dlf_gear == 2'b00);
+    assign dlf_active    = ((state == S_ACQUIRE) || (state == S_TRACK)) && !lost;
+    assign dlf_regear    = (state == S_HOLD) || (state == S_QUALIFY);
+    assign dlf_rg_gear   = acq_seen ? 2'b10 : 2'b11;
+    assign bs_en         = (state == S_BAND);
+    assign lor_clr       = (state == S_IDLE) || ((st_nxt == S_TRACK) && (state != S_TRACK));
+    assign lock_en       = (state == S_TRACK) && (dlf_gear == 2'b00) && !lost;
 
 `ifndef SYNTHESIS
     function automatic string st_name(input logic [3:0] s);
@@ -292,6 +374,9 @@ module damlock_seq #(
             S_REALIGN: return "REALIGN";
             S_ACQUIRE: return "ACQUIRE";
             S_TRACK:   return "TRACK";
+            S_BAND:    return "BAND";
+            S_HOLD:    return "HOLD";
+            S_QUALIFY: return "QUALIFY";
             default:   return "UNKNOWN";
         endcase
     endfunction

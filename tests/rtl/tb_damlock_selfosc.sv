@@ -28,7 +28,7 @@ module tb_damlock_selfosc;
         .hold(hold), .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd),
         .mux_rst_n(mux_rst_n), .msel(msel), .stall(stall), .bias_en(bias_en),
         .lock(lock), .cal_fail(cal_fail), .mode_tspc(mode_tspc),
-        .selfosc_count(selfosc_count), .rd_data(rd_data)
+        .selfosc_count(selfosc_count), .rd_data(rd_data), .lor()
     );
 
     always #(T_REF / 2.0) ref_clk = ~ref_clk;
