@@ -164,8 +164,9 @@ proc deck_text {vvp tstop preload release control {k_sh -1} {sh 0.0}} {
     lappend L "+ msel0 msel1 stall bias_en damlock_core"
     lappend L "* the output's load: the link's clock receiver"
     lappend L "Cload clk_out 0 500f"
-    # clk_q is a port of the logic with nothing behind it yet (no LOR timer):
-    # it is tied, which spares d_cosim an input event every 1.7 ns
+    # clk_q feeds only the logic's loss-of-reference timer, which this bench
+    # does not measure (the lor bench's work): it is tied, so the timer stays
+    # in reset, and d_cosim is spared an input event every 1.7 ns
     lappend L [logic::deck $vvp -vdd VDDL -vss 0 -preload $preload -release $release -clk_q 0]
     lappend L ".options method=trap"
     lappend L ".tran 10p $tstop 0 $tmax"

@@ -334,7 +334,7 @@ if {[llength $lock_line] == 2} {
 }
 
 # ================= case acquire: ACQUIRE from a frequency offset =================
-set ov {P_RUN 1 P_START 0 P_PBAND 41 P_PFINE 656}
+set ov {P_RUN 1 P_START 4 P_PBAND 41 P_PFINE 656}
 if {[catch {logic::build [file join $rundir acquire] $ov} vvp]} { fail $vvp }
 set tstop 26.0e-6
 set ref [file join $rundir acquire ref.txt]

@@ -16,7 +16,8 @@
 #       nets named as damlock_core's ports: band0..band5 fine0..fine9 up dn
 #       gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n msel0 msel1
 #       stall bias_en. Status outputs reach analog nets logic_lock,
-#       logic_cal_fail and logic_mode_tspc through dac_bridges only.
+#       logic_cal_fail, logic_mode_tspc and logic_lor through dac_bridges
+#       only.
 #       The deck names the compiled logic by its path relative to the
 #       current folder, where ngspice must then run (ngspice lower-cases
 #       the netlist; a path with a capital letter is refused).
@@ -116,6 +117,7 @@ proc logic::out_bits {} {
         msel1 msel0 stall bias_en lock cal_fail mode_tspc
     foreach i {9 8 7 6 5 4 3 2 1 0} { lappend l selfosc_count$i }
     foreach i {7 6 5 4 3 2 1 0} { lappend l rd_data$i }
+    lappend l lor
     return $l
 }
 
@@ -239,7 +241,7 @@ proc logic::deck {vvp args} {
         lappend t "xlg_drv_$b $vdd $vss lg_p_$b $b logic_drv"
     }
     lappend t "* status outputs: dac_bridge only"
-    foreach b {lock cal_fail mode_tspc} {
+    foreach b {lock cal_fail mode_tspc lor} {
         lappend t "alg_o_$b \[lg_d_$b\] \[logic_$b\] lg_dac"
     }
     lappend t ""

@@ -15,6 +15,9 @@ block.
 | damlock_seq | damlock_seq.sv | sequencer, self-oscillation count, mode decision |
 | damlock_dlf | damlock_dlf.sv | loop filter: gears, integral, sigma-delta, slip aid, band hop |
 | damlock_lockdet | damlock_lockdet.sv | lock detector |
+| damlock_bsearch | damlock_bsearch.sv | band search (DR-1) |
+| damlock_lortimer | damlock_lortimer.sv | loss-of-reference timer (used on fb_clk and on gated clk_q) |
+| damlock_clkgate | damlock_clkgate.sv | clk_q's clock gate (latch and AND) |
 
 ## Ports and d_cosim order
 
@@ -24,13 +27,14 @@ order, each vector MSB first (`band[5:0]` is `band5 band4 ... band0`).
 Inputs (18 bits): `ref_clk early fb_clk clk_q rst_n wr_en wr_addr[3:0]
 wr_data[7:0]`.
 
-Outputs (51 bits): `band[5:0] fine[9:0] up dn gear[1:0] dco_en hold tspc_en
+Outputs (52 bits): `band[5:0] fine[9:0] up dn gear[1:0] dco_en hold tspc_en
 sel_tspc cml_pd mux_rst_n msel[1:0] stall bias_en lock cal_fail mode_tspc
-selfosc_count[9:0] rd_data[7:0]`.
+selfosc_count[9:0] rd_data[7:0] lor`. `lor` was added at the end of the
+list with the loss-of-reference timer; every deck built by
+`benches/lib/logic.tcl` takes the new order from `logic::out_bits`.
 
 `rd_data` is the register at `wr_addr` (combinational read on the write
-address). `clk_q` is a port only: the loss-of-reference timer that would run
-on it is not built.
+address). `clk_q` feeds the loss-of-reference timer only.
 
 `benches/lib/logic.tcl` builds this order (`logic::in_bits`,
 `logic::out_bits`) and instances the logic for ngspice:
@@ -43,8 +47,8 @@ on it is not built.
   (kit inverter pair, first stage n 0.42/p 0.84 um, output stage n 2 x 0.65
   and p 2 x 1.0 um, L 0.15 um, about 1 kOhm) onto the nets named as
   damlock_core's ports;
-- `lock`, `cal_fail` and `mode_tspc` on analog nets `logic_lock`,
-  `logic_cal_fail` and `logic_mode_tspc` through dac_bridges.
+- `lock`, `cal_fail`, `mode_tspc` and `lor` on analog nets `logic_lock`,
+  `logic_cal_fail`, `logic_mode_tspc` and `logic_lor` through dac_bridges.
 
 The logic sees `rst_n` high for its first 1 ns, so that the bench's low
 `rst_n` reaches it as a falling edge (docs/notes/logic-dcosim.md). A deck
@@ -60,6 +64,14 @@ needs a `.tran` maximum step of at most 1 ns.
   cycle (`fb_step`). In lock the fb edges sit at ref's rising edges, so the
   falling-edge sample is half a period from any change. A step of 0 or 2 in
   lock is then a real cycle slip.
+- **clk_q (f/4).** Gated (damlock_clkgate: a latch open while clk_q is
+  low, and an AND) until the sequencer reaches REALIGN, at the band the
+  search found, so no logic sees clk_q above f/4 of a band near the
+  target; in SELFOSC and BAND it would run at up to 0.7 and 0.44 GHz. The
+  gate is the only cell on the ungated clk_q. From REALIGN on, clk_q
+  clocks the loss-of-reference timer. The gate opens at REALIGN, not
+  ACQUIRE: REALIGN holds fb low for two cycles (stall), so a reference
+  lost then would stop the fb_clk timer and never be flagged.
 - **early.** Captured once, on ref_clk's falling edge, into one flop
   (`e_q`) that feeds every loop-filter path. The DAC code and up/dn change
   on the next rising edge: half a reference period after the capture.
@@ -82,6 +94,9 @@ needs a `.tran` maximum step of at most 1 ns.
 | REALIGN (8) | `stall`=1 for 2 cycles, released just after a ref edge, then 2 cycles | 4 cycles |
 | ACQUIRE (9) | loop filter active, gears 11 -> 10 -> 01 | gear 00 reached |
 | TRACK (10) | loop filter active in gear 00, lock detector on | back to ACQUIRE if the gear leaves 00 (slip, band hop) |
+| BAND (11) | band search codes on band and fine (damlock_bsearch) | search done |
+| HOLD (12) | holdover: loop filter holds band and fine, up = dn = 0 | the loss flag falls |
+| QUALIFY (13) | as HOLD | 8 cycles (`QUAL_CYC`) |
 
 START register bit 1 (`start_dco`) skips calibration: IDLE goes straight
 to START at the next edge after run = 1, with `bias_en`, `dco_en` and the
@@ -90,13 +105,19 @@ is the MODE register's (auto, with no count made, is CML) and C stays 0.
 It serves benches that start from a settled bias (the loop bench's
 tracking runs start from the DC operating point).
 
-After START (and the TSPC states), the START register's bit 0 chooses: 1 goes to
-TRACK at the preset band and fine codes without realigning (DR-8, for the
-transistor benches); 0 goes to REALIGN then ACQUIRE. Band search is not
-built: ACQUIRE starts from the preset band. `run` = 0 returns to IDLE from
-any state at the next edge.
+After START (and the TSPC states), the START register chooses: bit 0 = 1
+goes to TRACK at the preset band and fine codes without realigning (DR-8,
+for the transistor benches); bit 0 = 0 and bit 2 = 1 go to REALIGN and
+ACQUIRE at the preset codes, with no band search (for benches of the gear
+ladder); both 0 (the product's reset value) go to BAND, then REALIGN and
+ACQUIRE at the band found. `run` = 0 returns to IDLE from any state at
+the next edge.
 
-Control outputs are flops loaded from the next state (no decode glitches).
+From REALIGN on, a loss of reference goes to HOLD (see below); HOLD,
+QUALIFY, REALIGN, ACQUIRE (from gear 10), TRACK is the relock.
+
+Control outputs are flops loaded from the next state (no decode glitches),
+except `up`, `dn`, `lock` and `lor`, which are ANDs or ORs of flops (below).
 
 **Self-oscillation count.** After 8 settling cycles (`SO_SETTLE`), C sums
 `fb_step` over 64 cycles (`SO_WIN`). C is 10 bits and saturates at 1023
@@ -111,6 +132,36 @@ f_osc = 12·C·f_ref/64. The MODE register overrides it (1: CML, 2: TSPC).
 
 **msel codes.** 00 gives M = 4 (N = 16), 01 gives M = 5 (N = 20), 10 gives
 M = 6 (N = 24, and SELFOSC whatever N is).
+
+## Band search (damlock_bsearch, DR-1)
+
+The count is of fb edges (`fb_step` each reference cycle, msel for N): at
+the target f = N·f_ref a window of W cycles counts W. Every window starts
+with 8 settling cycles (`BS_SETTLE`) whose steps are not counted; the new
+code reaches the DCO one cycle after it leaves the search (it is loaded
+into the loop filter's band and fine flops).
+
+1. Six binary steps at fine 512, W = 64 (`BS_W1`): the trial band is the
+   bits kept so far with the bit under test set; a count above 64 (too
+   fast) clears that bit. The result B is the last trial kept (or 0).
+2. B is counted at W = 256 (`BS_W2`). The neighbour across the target
+   (B+1 if that count is below 256, B-1 if above; none at an end band or
+   at exactly 256) is counted at W = 256 too, and the band whose count
+   lies nearer 256 is kept (B on a tie). Both are counted at W = 256
+   because the binary steps' counts have 1/64 resolution, about half a band
+   step. This is one more 264-cycle window than the architecture's cold
+   start budget counted (5.3 us more).
+3. If the kept band is 63 with a count below 256, or 0 with one above, it
+   is counted again at W = 256 with fine at the end facing the target
+   (1023 or 0). cal_fail is set only if the target still lies beyond.
+   The search then hands band and fine 512 to REALIGN and ACQUIRE
+   (gear 11); with cal_fail set, ACQUIRE still runs and lock is never
+   claimed.
+
+A cycle with the loss flag set or a step above 3 (`BS_STEP_MAX`: fb at most
+about 2.2 reference periods at band 63 and N = 16) voids the window, which
+restarts from its settling cycles. Eight void events in one window
+(`BS_VOID_MAX`) set cal_fail and end the search.
 
 ## Loop filter (damlock_dlf)
 
@@ -154,6 +205,9 @@ A decision is d = -1 for `e_q` = 1 (fb came first: slow down) and +1 for
   Either puts the ladder back to gear 11. Once the phase slips, a
   bang-bang decision averages to zero and carries no frequency sign
   (docs/notes/logic-cycle-slip.md).
+- **Relock (regear).** In HOLD and QUALIFY the gear is set to 10 (11 if
+  neither ACQUIRE nor TRACK was reached before) and the update sums,
+  sign-change and rail counts clear; integral, band and cal_fail hold.
 - **Rails and band hop.** The rail is an integer part of 0 or 1023; lock
   is never claimed on a rail. The hop zone is within 64 codes of either end
   (`RAIL_ZONE`). After 64 consecutive active cycles in a hop zone
@@ -164,10 +218,59 @@ A decision is d = -1 for `e_q` = 1 (fb came first: slow down) and +1 for
 
 ## Lock detector
 
-On in TRACK with gear 00 and off the rails. The count clears on a run of 8
-equal decisions (`RUN_MAX`). `lock` = 1 after 64 counted cycles
-(`LOCK_CYC`), and drops at once when any of these fails. There is no
-loss-of-reference term (`lor` is not built).
+On in TRACK with gear 00, off the rails and with no loss flag. The count
+clears on a run of 8 equal decisions (`RUN_MAX`). The detector's flag
+(`lock_ref`) = 1 after 64 counted cycles (`LOCK_CYC`), and drops at once
+when any of these fails. The output is `lock` = lock_ref ∧ ¬lor ∧
+¬cal_fail: it falls as soon as lor rises, even while the ref domain is
+stopped, and a failed calibration never claims lock.
+
+## Loss of reference (DR-6, DR-11, DR-14, RV-5)
+
+- **Reference count.** A 2-bit Gray count of ref_clk edges (`ref_g`). Each
+  timer samples it and restarts on any change. A count, not a toggle: fb
+  runs below the reference in the low bands, and a toggle sampled more
+  slowly than twice its rate can look still
+  (docs/notes/logic-lor-toggle-aliasing.md).
+- **Before REALIGN (SELFOSC, DECIDE, START, TSPC_*, BAND): timer on
+  fb_clk**, one synchronising flop (fb_clk is at most 175 MHz). It trips
+  after 4 fb cycles with no change while hold = 1 (`LOR_FB_LIM`: fb up to
+  3.5 a reference period in self-oscillation) and 2 once the DCO runs
+  (`LOR_FB_LIM_RUN`: fb at most 2 a period). A limit of L never trips while
+  fb makes at most L edges a period. The flag comes (1 to 2 + L) fb
+  periods after the last reference edge: within 4 reference periods of
+  the first missing edge while fb is at least about 0.7 of the reference,
+  later below that (the first binary step with the target near band 63:
+  4.5 periods, a listed miss in the bench).
+- **From REALIGN on: timer on the gated clk_q**, two synchronising flops,
+  tripping at 1.5·M cycles with no change (6, 7 and 9 for M = 4, 5, 6).
+- **No timer in IDLE and BIAS.** No clock of the logic runs there but the
+  reference (the DCO is off and hold = 0). A loss there stops the
+  sequencer where it is; it resumes with the reference. It is not
+  flagged (a listed miss in the bench).
+- **lost_s and lor.** A timer's flag (`lost_a`) reaches `lost_s` and `lor`
+  at once through an OR, since the ref domain stops with the reference.
+  Two ref flops hold `lost_s` for two cycles after the flag falls; the
+  flag falls only after two or more edges of the timer's clock that follow
+  the reference's return, so the first ref edge after a loss sees it. `lor`
+  is held by a ref flop (sticky) and cleared from the ref side on entering
+  TRACK, and in IDLE. A timer that is not armed never flags.
+- **Holdover.** The ref domain stops with the reference, so band and fine
+  hold (fine at the sigma-delta's last code, within one LSB of the
+  integral); `up` and `dn` are forced low while `lost_s` is set; on the
+  reference's return the loop filter is held (not active) while `lost_s`
+  is set, so the first cycle's count (the whole gap) is never taken as a
+  slip.
+- **Relock.** From REALIGN, ACQUIRE, TRACK or QUALIFY a loss goes to HOLD
+  (until `lost_s` falls), then QUALIFY (8 cycles), REALIGN, ACQUIRE from
+  gear 10 (gear 11 if neither ACQUIRE nor TRACK was reached before), TRACK
+  (lor clears). Every loss is an event: a loss during the relock (HOLD,
+  QUALIFY, REALIGN, ACQUIRE) returns to HOLD and restarts the relock, and
+  sets `lor2` (BAND register bit 7, sticky until IDLE).
+- **Before REALIGN** a loss changes no state: the SELFOSC window is voided
+  by its step rule, the band-search window by the loss flag or its step
+  rule, and the START and TSPC timers wait for the reference.
+
 
 ## Register block (ref_clk, 16 x 8)
 
@@ -177,21 +280,22 @@ loss-of-reference term (`lor` is not built).
 | 0x1 | NSEL | [1:0] 0: N=16, 1: N=20, 2 and 3: N=24 | 2 (`P_NSEL`) | run = 0 only |
 | 0x2 | MODE | [1:0] 0 and 3: auto, 1: CML, 2: TSPC | 0 (`P_MODE`) | run = 0 only |
 | 0x3 | K | [7:0] k, Q2.6 | K_RESET (`P_K`, -1 = K_RESET) | run = 0 only |
-| 0x4 | START | [0] after START: 0 REALIGN and ACQUIRE, 1 TRACK at preset codes; [1] 1: IDLE straight to START (no bias wait, SELFOSC or DECIDE) | 0 (`P_START`) | always |
-| 0x5 | GSTEP0 | integral step, gear 00 | 0x44 (`P_GSTEP0`) | always |
-| 0x6 | GSTEP1 | integral step, gear 01 | 0x74 (`P_GSTEP1`) | always |
-| 0x7 | GSTEP2 | integral step, gear 10 | 0x94 (`P_GSTEP2`) | always |
-| 0x8 | GSTEP3 | integral step, gear 11; also sets the slip step | 0xB4 (`P_GSTEP3`) | always |
-| 0x9 | PBAND | [5:0] preset band | 32 (`P_PBAND`) | always |
-| 0xA | PFINE_LO | preset fine[7:0] | 0x00 (`P_PFINE` = 512) | always |
-| 0xB | PFINE_HI | [1:0] preset fine[9:8] | 0x2 | always |
-| 0xC | STATUS | [0] lock [1] cal_fail [2] mode_tspc [3] rail [7:4] state | - | read-only |
-| 0xD | BAND | [5:0] band in use | - | read-only |
+| 0x4 | START | [0] after START: 1 TRACK at preset codes; [1] 1: IDLE straight to START (no bias wait, SELFOSC or DECIDE); [2] with [0] = 0: 1 REALIGN and ACQUIRE at the preset codes, 0 band search first | 0 (`P_START`) | run = 0 only |
+| 0x5 | GSTEP0 | integral step, gear 00 | 0x44 (`P_GSTEP0`) | run = 0 only |
+| 0x6 | GSTEP1 | integral step, gear 01 | 0x74 (`P_GSTEP1`) | run = 0 only |
+| 0x7 | GSTEP2 | integral step, gear 10 | 0x94 (`P_GSTEP2`) | run = 0 only |
+| 0x8 | GSTEP3 | integral step, gear 11; also sets the slip step | 0xB4 (`P_GSTEP3`) | run = 0 only |
+| 0x9 | PBAND | [5:0] preset band | 32 (`P_PBAND`) | run = 0 only |
+| 0xA | PFINE_LO | preset fine[7:0] | 0x00 (`P_PFINE` = 512) | run = 0 only |
+| 0xB | PFINE_HI | [1:0] preset fine[9:8] | 0x2 | run = 0 only |
+| 0xC | STATUS | [0] lock [1] cal_fail [2] mode_tspc [3] lor [7:4] state | - | read-only |
+| 0xD | BAND | [5:0] band in use [6] rail [7] lor2 (a loss while relocking) | - | read-only |
 | 0xE | C_LO | C[7:0] | - | read-only |
 | 0xF | C_HI | [1:0] C[9:8] | - | read-only |
 
-Writes to NSEL, MODE and K while run = 1 are ignored. The presets are read
-at DCO start. Unused bits read 0.
+Every register but RUN is written only while run = 0 (DR-12): a write
+while run = 1 is ignored. The presets are read at DCO start. Unused bits
+read 0.
 
 ## Parameters a bench overrides
 
@@ -205,7 +309,8 @@ Unknown names are an error.
   `P_GSTEP0..3`.
 - **Timing and loop constants** (defaults are the product's): `BIAS_WAIT`,
   `SO_SETTLE`, `SO_WIN`, `SO_STEP_MAX`, `SO_VOID_MAX`, `START_WAIT`,
-  `TSPC_WAIT`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
+  `TSPC_WAIT`, `BS_SETTLE`, `BS_W1`, `BS_W2`, `BS_STEP_MAX`, `BS_VOID_MAX`,
+  `LOR_FB_LIM`, `LOR_FB_LIM_RUN`, `QUAL_CYC`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
   `RUN_MAX`, `LOCK_CYC`.
 
 The loop bench (benches/loop.tcl) starts every run from the DC operating
@@ -227,7 +332,13 @@ are 1 in the starting state until the logic's own outputs hold them
 - `DAMLOCK GEAR <g> band <b> fine <f> t <s>`
 - `DAMLOCK BANDHOP band <b> t <s>`
 - `DAMLOCK CALFAIL ...`
-- `DAMLOCK LOCK 0|1 t <s>`
+- `DAMLOCK LOCK 0|1 t <s>` (the detector's flag, lock_ref)
+- `DAMLOCK BAND band <b> fine <f> count <c> w <W> t <s>`: a band-search
+  window's count
+- `DAMLOCK BAND VOID step <n> lost <0|1> t <s>`
+- `DAMLOCK BANDSEL band <b> t <s>`: the band the search keeps
+- `DAMLOCK CALFAIL bandsearch band <b> t <s>`
+- `DAMLOCK LOR lost state <code> t <s>`: a timer's flag rises
 
 None of them contains ' = '.
 
@@ -236,17 +347,47 @@ None of them contains ' = '.
 - **`make rtl-test`.** `tests/rtl/tb_damlock_logic.sv` closes the logic
   around `tests/rtl/loop_model.sv`: a behavioural DCO with the contract
   gains, the dividers and a ±T/2 detector. It covers the reset test on
-  every output, the register map, the run interlock, SELFOSC and DECIDE
-  (CML and TSPC by the rule, both overrides, N = 16/20/24 msel), a void
-  window, TRACK at preset codes with a 60 ps step (lock, spread, ratio,
-  polarity and half-cycle latency, sigma-delta mean), ACQUIRE from +1.2 %
-  through the whole ladder (sign-change rule), the TSPC switch order and
-  lock in TSPC mode, band hops 38 -> 40, cal_fail beyond the range, and a
-  reset in TRACK. `tests/rtl/tb_damlock_selfosc.sv` covers C saturation at
-  1023, void windows to cal_fail, and parameter preloads.
+  every output (the bench gives rst_n a real falling edge at 1 ns, as the
+  d_cosim decks do), the register map, the run interlock, SELFOSC and
+  DECIDE (CML and TSPC by the rule, both overrides, N = 16/20/24 msel), a
+  void window, TRACK at preset codes with a 60 ps step (lock, spread,
+  ratio, polarity and half-cycle latency, sigma-delta mean), ACQUIRE from
+  +1.2 % through the whole ladder (sign-change rule), the TSPC switch
+  order and lock in TSPC mode, band hops 38 -> 40, cal_fail beyond the
+  range, and a reset in TRACK. Cases added with the band search and the
+  loss-of-reference timer:
+  - M1..M16: band search from reset with the target at band positions
+    2.5 to 61.6 (N = 24), N = 16 and N = 20, band 0 above and 2 % below
+    its mid, band 63 at and 2 % above its mid (both counted again at the
+    facing fine end, no cal_fail, lock), and 5 % beyond each end
+    (cal_fail, lock never claimed over 3000 cycles). Each lands on the
+    nearest band (within 0.4 % of the best), starts ACQUIRE at fine 512,
+    locks in that band, and raises no lor.
+  - P: every register but RUN written while run = 1 is ignored.
+  - O1..O12: a reference stopped in IDLE, BIAS, SELFOSC, DECIDE, START,
+    TSPC_SW, BAND (and BAND with fb at 0.58 of the reference), REALIGN
+    (in the stall), ACQUIRE, TRACK (2 us, locked), HOLD and QUALIFY (a
+    second loss during relock), and gear 01 of a relock: the flag's time
+    from the first missing edge, lock falling with lor, holdover holding
+    band and fine with up = dn = 0, the relock path and its entry gear,
+    lor clearing on TRACK, lor2, and lock afterwards; clk_q gated before
+    REALIGN throughout.
+  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 360 passed, 0
+  failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed. The
+  listed misses: no flag for a loss in BIAS (no clock of the logic runs
+  there), and 4.51 reference periods to the flag in the first binary step
+  with fb at 29.5 MHz (limit 4). Flag times printed: 0.86 to 1.33
+  periods on clk_q (REALIGN, ACQUIRE, TRACK, relock), 1.13 (SELFOSC), 1.38
+  (DECIDE), 2.89 (START, fb 50 MHz), 2.12 (TSPC_SW), 2.20 (BAND, band 40).
+  Relock after a 2 us loss in TRACK, from the reference's return to lock,
+  in this behavioural loop: 9.08 us (the architecture's budget is 4.5 us;
+  the ladder from gear 10 takes most of it).
+  `tests/rtl/tb_damlock_selfosc.sv` covers C saturation at 1023, void
+  windows to cal_fail, and parameter preloads.
 - **Yosys.** `yosys -p "read_slang -I rtl rtl/*.sv --top damlock_logic;
-  synth -top damlock_logic"` finishes with no latch. The include path must
-  hold damlock_k.svh.
+  synth -top damlock_logic"` finishes with one latch, the clock gate's
+  (`$_DLATCH_N_`), and 4111 generic cells. The include path must hold
+  damlock_k.svh.
 - **`make loop-behav`.** `benches/decks/loop_behav.tcl` runs this logic
   through d_cosim in ngspice, around XSPICE behavioural blocks: a d_osc DCO
   with the contract gains, d_fdiv and d_state dividers, and a d_dff
@@ -269,29 +410,17 @@ None of them contains ' = '.
 
   Each case is about 8 to 12 minutes of one ngspice thread.
 
+  These figures predate the band search and the loss-of-reference timer.
+  The acquire case now sets `P_START 4` (REALIGN and ACQUIRE at the preset
+  codes, no band search), which keeps its meaning; the deck has not been
+  rerun since (no ngspice run was made with this logic).
+
 ## Not built
 
-- Band search (binary steps, neighbour band, the end-band count of DR-1).
-  ACQUIRE starts from the preset band.
-- The loss-of-reference timer on clk_q, holdover, the lor status bit and
-  its handshake, and relock entering at the second gear (DR-6).
-- The cocotb bench around the model, and the OpenROAD flow.
-
-## Rules for the loss-of-reference timer (not built yet)
-
-These rules bind the timer when it is built; its bench cases are on
-`signoff/pending` until then (DR-11, DR-14 in docs/design-review.md).
-
-- Every state flags a lost reference, not only ACQUIRE and TRACK. Before
-  ACQUIRE the DCO may be stopped (SELFOSC) and clk_q gated, so a loss timer
-  runs in BIAS, SELFOSC and BAND on a clock that runs then (in SELFOSC the
-  self-oscillating chain's divided clock; in BAND the DCO's), with a limit
-  for each state set so that lor rises within 4 reference periods of the
-  first missing edge at every corner. A bench case stops the reference in
-  each state and checks lor.
-- Every loss is an event, even while lor is already set. The clk_q-domain
-  timer sends the ref domain a new event for each loss (a toggle, taken
-  through two flops), and each event restarts the relock from qualify and
-  REALIGN, so that a second loss during relock never leaves the loop filter
-  in a fine gear with a phase error of nanoseconds. A bench case stops the
-  reference a second time during relock, in one of the last gears.
+- A loss timer in IDLE and BIAS (no clock of the logic runs there).
+- A fb_clk timer limit that follows the measured fb rate, so that the
+  flag comes within 4 reference periods when fb runs below about 0.7 of
+  the reference (first binary steps with the target in the top bands).
+- The cocotb bench around the model, and the OpenROAD flow (and its SDC,
+  which must hold clk_q at f/4 of the highest band near a target, and
+  fb_clk at 175 MHz).
