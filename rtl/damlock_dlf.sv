@@ -40,7 +40,10 @@
 // the band search's codes while it runs).
 // regear (relock after a loss of reference): gear = rg_gear, the update
 // sums, sign-change and rail counts cleared; integral, band and cal_fail
-// held, up = dn = 0.
+// held, up = dn = 0. It also sets quick: the integral held through the
+// holdover is the frequency the loop had, so the relock's ladder shifts
+// after SC_RELOCK sign changes in every gear. A slip, a band hop or a
+// load clears quick (the counts above apply again).
 // Neither load, regear nor active: integral and gear held, up = dn = 0.
 module damlock_dlf #(
     parameter int RST_BAND = 32,     // codes at reset: the preset registers' reset values
@@ -50,6 +53,7 @@ module damlock_dlf #(
     parameter int SC_SHIFT1 = 16,    // sign changes to leave gear 01
     parameter int SC_SHIFT2 = 16,    // ... gear 10
     parameter int SC_SHIFT3 = 8,     // ... gear 11
+    parameter int SC_RELOCK = 6,     // ... any gear while quick (relock)
     parameter int RAIL_CYC = 64,
     parameter int RAIL_ZONE = 64
 ) (
@@ -91,6 +95,7 @@ module damlock_dlf #(
     logic          last_sgn, last_sgn_nxt, last_vld, last_vld_nxt;
     logic [4:0]    scnt, scnt_nxt;
     logic [4:0]    sc_lim;
+    logic          quick, quick_nxt;
     logic [7:0]    railcnt, railcnt_nxt;
     logic          cal_fail_nxt;
 
@@ -112,11 +117,14 @@ module damlock_dlf #(
     assign slip_step = (22'(gstep3[3:0]) << gstep3[7:4]) * 22'(R);
     assign slip_mag  = (fb_step == 3'd0) ? slip_step : slip_step * 22'(fb_step - 3'd1);
     always_comb begin
-        case (gear)
-            2'b11:   sc_lim = 5'(SC_SHIFT3 - 1);
-            2'b10:   sc_lim = 5'(SC_SHIFT2 - 1);
-            default: sc_lim = 5'(SC_SHIFT1 - 1);
-        endcase
+        if (quick) sc_lim = 5'(SC_RELOCK - 1);
+        else begin
+            case (gear)
+                2'b11:   sc_lim = 5'(SC_SHIFT3 - 1);
+                2'b10:   sc_lim = 5'(SC_SHIFT2 - 1);
+                default: sc_lim = 5'(SC_SHIFT1 - 1);
+            endcase
+        end
     end
 
     // saturating integral arithmetic
@@ -162,6 +170,7 @@ module damlock_dlf #(
         scnt_nxt     = scnt;
         railcnt_nxt  = railcnt;
         cal_fail_nxt = cal_fail;
+        quick_nxt    = quick;
         upd          = 1'b0;
         s            = 5'sd0;
         s_mag        = 4'd0;
@@ -179,7 +188,9 @@ module damlock_dlf #(
             scnt_nxt     = 5'd0;
             railcnt_nxt  = 8'd0;
             cal_fail_nxt = 1'b0;
+            quick_nxt    = 1'b0;
         end else if (regear) begin
+            quick_nxt    = 1'b1;
             gear_nxt     = rg_gear;
             rcnt_nxt     = 4'd0;
             acc_nxt      = 5'sd0;
@@ -198,6 +209,7 @@ module damlock_dlf #(
             end
             integ_nxt    = i_add;
             gear_nxt     = 2'b11;
+            quick_nxt    = 1'b0;
             rcnt_nxt     = 4'd0;
             acc_nxt      = 5'sd0;
             last_vld_nxt = 1'b0;
@@ -257,6 +269,7 @@ module damlock_dlf #(
                         band_nxt  = band + 6'd1;
                         integ_nxt = I_MID;
                         gear_nxt  = 2'b11;
+                        quick_nxt = 1'b0;
                         acc_nxt   = 5'sd0;
                         rcnt_nxt  = 4'd0;
                         scnt_nxt  = 5'd0;
@@ -265,6 +278,7 @@ module damlock_dlf #(
                         band_nxt  = band - 6'd1;
                         integ_nxt = I_MID;
                         gear_nxt  = 2'b11;
+                        quick_nxt = 1'b0;
                         acc_nxt   = 5'sd0;
                         rcnt_nxt  = 4'd0;
                         scnt_nxt  = 5'd0;
@@ -303,6 +317,7 @@ module damlock_dlf #(
             scnt     <= 5'd0;
             railcnt  <= 8'd0;
             cal_fail <= 1'b0;
+            quick    <= 1'b0;
         end else begin
             integ    <= integ_nxt;
             sd       <= sd_nxt;
@@ -318,6 +333,7 @@ module damlock_dlf #(
             scnt     <= scnt_nxt;
             railcnt  <= railcnt_nxt;
             cal_fail <= cal_fail_nxt;
+            quick    <= quick_nxt;
         end
     end
 

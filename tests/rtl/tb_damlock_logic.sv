@@ -220,7 +220,8 @@ module tb_damlock_logic;
     task automatic ref_off();
         realtime tn;
         tn = ref_base + ref_k * T_REF;
-        if (tn <= $realtime) tn = tn + T_REF;
+        // an edge at this very time (to within rounding) has happened
+        if (tn <= $realtime + 0.001) tn = tn + T_REF;
         t_miss = tn;
         ref_stop = 1'b1;
     endtask
@@ -873,7 +874,35 @@ module tb_damlock_logic;
         check(both == 0, "up and dn never both (all cases)");
         check(qg_early == 0, "clk_q gated before REALIGN (all cases)");
 
-        // O13 no false lor in TRACK at N = 16 (M = 4: the timer trips at 6 clk_q cycles)
+        // O13 relock after a 2 us loss in TRACK, the reference returning at 8
+        // phases (0 to 17.5 ns of shift): the worst time from return to lock
+        begin
+            realtime t_back, t_worst;
+            integer ph, n_ok;
+            t_worst = 0.0; n_ok = 0;
+            for (ph = 0; ph < 8; ph++) begin
+                for (i = 0; i < 3000 && !(lock && dut.state == S_TRACK); i++) @(posedge ref_clk);
+                cycles(30);
+                ref_off(); #(100 * T_REF);
+                ref_base = ref_base + 2.5 * ph;
+                ref_stop = 1'b0;
+                t_back = $realtime;
+                @(posedge ref_clk);
+                for (i = 0; i < 1000 && !lock; i++) @(posedge ref_clk);
+                if (lock) begin
+                    n_ok = n_ok + 1;
+                    if ($realtime - t_back > t_worst) t_worst = $realtime - t_back;
+                end
+                $display("INFO O13: return shifted %0.1f ns: lock %0.2f us after the return", 2.5 * ph,
+                         lock ? ($realtime - t_back) / 1000.0 : -1.0);
+            end
+            $display("INFO O13: worst relock %0.2f us over %0d returns (behavioural model)",
+                     t_worst / 1000.0, n_ok);
+            check(n_ok == 8, "O13: lock after each of 8 returns");
+            check(t_worst <= 10000.0, "O13: relock within 10 us at every return phase (model loop)");
+        end
+
+        // O14 no false lor in TRACK at N = 16 (M = 4: the timer trips at 6 clk_q cycles)
         // and in TSPC mode: covered by M9 (N = 16, lock, no lor) and O6.
 
         $display("%0d passed, %0d failed, %0d listed misses", n_pass, n_fail, n_miss);

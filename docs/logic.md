@@ -208,6 +208,9 @@ A decision is d = -1 for `e_q` = 1 (fb came first: slow down) and +1 for
 - **Relock (regear).** In HOLD and QUALIFY the gear is set to 10 (11 if
   neither ACQUIRE nor TRACK was reached before) and the update sums,
   sign-change and rail counts clear; integral, band and cal_fail hold.
+  Until a slip, band hop or load, every gear then shifts after 6 sign
+  changes (`SC_RELOCK`): the integral held through the holdover is the
+  loop's frequency (docs/notes/logic-relock-ladder.md).
 - **Rails and band hop.** The rail is an integer part of 0 or 1023; lock
   is never claimed on a rail. The hop zone is within 64 codes of either end
   (`RAIL_ZONE`). After 64 consecutive active cycles in a hop zone
@@ -310,7 +313,7 @@ Unknown names are an error.
 - **Timing and loop constants** (defaults are the product's): `BIAS_WAIT`,
   `SO_SETTLE`, `SO_WIN`, `SO_STEP_MAX`, `SO_VOID_MAX`, `START_WAIT`,
   `TSPC_WAIT`, `BS_SETTLE`, `BS_W1`, `BS_W2`, `BS_STEP_MAX`, `BS_VOID_MAX`,
-  `LOR_FB_LIM`, `LOR_FB_LIM_RUN`, `QUAL_CYC`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
+  `LOR_FB_LIM`, `LOR_FB_LIM_RUN`, `QUAL_CYC`, `SC_RELOCK`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
   `RUN_MAX`, `LOCK_CYC`.
 
 The loop bench (benches/loop.tcl) starts every run from the DC operating
@@ -372,7 +375,9 @@ None of them contains ' = '.
     band and fine with up = dn = 0, the relock path and its entry gear,
     lor clearing on TRACK, lor2, and lock afterwards; clk_q gated before
     REALIGN throughout.
-  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 360 passed, 0
+  - O13: relock after a 2 us loss in TRACK with the reference returning
+    at 8 phases (0 to 17.5 ns), each to lock within 10 us.
+  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 362 passed, 0
   failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed. The
   listed misses: no flag for a loss in BIAS (no clock of the logic runs
   there), and 4.51 reference periods to the flag in the first binary step
@@ -380,8 +385,9 @@ None of them contains ' = '.
   periods on clk_q (REALIGN, ACQUIRE, TRACK, relock), 1.13 (SELFOSC), 1.38
   (DECIDE), 2.89 (START, fb 50 MHz), 2.12 (TSPC_SW), 2.20 (BAND, band 40).
   Relock after a 2 us loss in TRACK, from the reference's return to lock,
-  in this behavioural loop: 9.08 us (the architecture's budget is 4.5 us;
-  the ladder from gear 10 takes most of it).
+  in this behavioural loop: 5.55 to 6.52 us over the 8 returns of O13,
+  7.18 us in O10 (the architecture's budget is 4.5 us; the ladder from
+  gear 10 and the 64 lock cycles take most of it).
   `tests/rtl/tb_damlock_selfosc.sv` covers C saturation at 1023, void
   windows to cal_fail, and parameter preloads.
 - **Yosys.** `yosys -p "read_slang -I rtl rtl/*.sv --top damlock_logic;

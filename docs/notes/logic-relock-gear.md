@@ -13,4 +13,5 @@ ACQUIRE.
 
 **Fix.** Reaching TRACK counts as well. The relock then entered at gear
 10 and locked 9.08 us after the reference's return in the behavioural
-loop.
+loop (before the relock's shorter shift count,
+docs/notes/logic-relock-ladder.md).
