@@ -646,6 +646,23 @@ module tb_damlock_logic;
         for (i = 0; i < 3000 && !lock; i++) @(posedge ref_clk);
         check(lock, "O3 SELFOSC: lock after the loss");
 
+        // O3b SELFOSC with a slow CML (0.45 GHz: fb 37.5 MHz, 0.75 of the
+        // reference, the TSPC-mode case)
+        do_reset();
+        mdl.f_osc_ghz = 0.45;
+        wr(4'h4, 8'h01); wr(4'h9, 8'd41); wr(4'hA, 8'hC8); wr(4'hB, 8'h01);
+        i = lor_rises;
+        wr(4'h0, 8'h01);
+        wait_state(S_SELFOSC, 60, ok); cycles(30);
+        ref_off(); #(12 * T_REF);
+        check(lor_rises == i + 1, "O3b SELFOSC slow CML: lor set");
+        $display("INFO O3b SELFOSC slow CML: lor %0.2f reference periods after the first missing edge", flag_periods(t_lor));
+        check_miss(flag_periods(t_lor) <= 4.0,
+                   "O3b SELFOSC slow CML: lor within 4 reference periods (fb timer limit fixed at 4 fb cycles)");
+        ref_stop = 1'b0;
+        wait_state(S_DECIDE, 300, ok);
+        check(ok && selfosc_count >= 47 && selfosc_count <= 49, "O3b SELFOSC slow CML: C = 48 after the void window");
+
         // O4 DECIDE (one cycle): the ref domain stops in DECIDE
         do_reset();
         mdl.f_osc_ghz = 1.5;
@@ -692,6 +709,27 @@ module tb_damlock_logic;
         wait_state(S_TRACK, 100, ok);
         for (i = 0; i < 3000 && !lock; i++) @(posedge ref_clk);
         check(ok && lock && sel_tspc && cml_pd, "O6 TSPC_SW: switch completed, lock in TSPC mode");
+
+        // O6b TSPC_EN and TSPC_PD
+        for (i = 0; i < 2; i++) begin
+            integer lr;
+            do_reset();
+            mdl.f_osc_ghz = 0.45;
+            wr(4'h4, 8'h01); wr(4'h9, 8'd41); wr(4'hA, 8'hC8); wr(4'hB, 8'h01);
+            wr(4'h0, 8'h01);
+            wait_state(i == 0 ? S_TSPC_EN : S_TSPC_PD, 400, ok);
+            cycles(3);
+            lr = lor_rises;
+            ref_off(); #(12 * T_REF);
+            $display("INFO O6b %s: lor %0.2f reference periods after the first missing edge",
+                     i == 0 ? "TSPC_EN" : "TSPC_PD", flag_periods(t_lor));
+            check(ok && lor_rises == lr + 1 && flag_periods(t_lor) <= 4.0,
+                  i == 0 ? "O6b TSPC_EN: lor within 4 reference periods" : "O6b TSPC_PD: lor within 4 reference periods");
+            ref_stop = 1'b0;
+            wait_state(S_TRACK, 100, ok); cycles(1); #0.5;
+            check(ok && lor == 0 && sel_tspc && cml_pd,
+                  i == 0 ? "O6b TSPC_EN: switch completed, TRACK, lor cleared" : "O6b TSPC_PD: TRACK, lor cleared");
+        end
 
         // O7 BAND: a loss inside a window voids it; the search still lands on band 41
         do_reset();
