@@ -38,7 +38,9 @@ module damlock_bsearch #(
     output logic [5:0] band,
     output logic [9:0] fine,
     output logic       done,
-    output logic       fail
+    output logic       fail,
+    output logic       meas,       // a counting cycle (after settling, not void)
+    output logic       chg         // the codes change at this edge
 );
     localparam logic [2:0] P_SAR = 3'd0;   // binary steps, W1
     localparam logic [2:0] P_FB  = 3'd1;   // B at W2
@@ -228,6 +230,8 @@ module damlock_bsearch #(
     end
 
     assign done = (ph == P_DONE);
+    assign meas = en && (ph != P_DONE) && !vd && (tmr >= 5'(SETTLE));
+    assign chg  = (band_nxt != band) || (fine_nxt != fine);
 
 `ifndef SYNTHESIS
     always @(posedge clk) begin

@@ -124,7 +124,8 @@ module damlock_logic #(
     logic       ls1, ls2, lost_s, lor_r;
     logic       lock_ref, up_r, dn_r;
     logic [3:0] q_lim;
-    logic       hs1, hs2;
+    logic       st_chg, so_meas, so_late, bs_meas, bs_chg;
+    logic [2:0] f_lim_r, f_lim;
 
     damlock_rstsync u_rst_ref (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(rrst_n));
     damlock_rstsync u_rst_fb  (.clk(fb_clk),  .rst_n(rst_n), .rst_n_sync(frst_n));
@@ -168,6 +169,7 @@ module damlock_logic #(
         .dlf_load(dlf_load), .dlf_load_gear(dlf_load_gear), .dlf_active(dlf_active),
         .dlf_regear(dlf_regear), .dlf_rg_gear(dlf_rg_gear), .bs_en(bs_en),
         .f_arm(f_arm), .q_arm(q_arm), .lor_clr(lor_clr), .lor2(lor2),
+        .st_chg(st_chg), .so_meas(so_meas), .so_late(so_late),
         .lock_en(lock_en), .fb_step(fb_step), .c_count(selfosc_count), .mode_tspc(mode_tspc), .so_fail(so_fail)
     );
 
@@ -189,7 +191,8 @@ module damlock_logic #(
                       .VOID_MAX(BS_VOID_MAX)) u_bs (
         .clk(ref_clk), .rst_n(rrst_n), .en(bs_en), .clr(state == 4'd0),
         .fb_step(fb_step), .lost(lost_s),
-        .band(bs_band), .fine(bs_fine), .done(bs_done), .fail(bs_fail)
+        .band(bs_band), .fine(bs_fine), .done(bs_done), .fail(bs_fail),
+        .meas(bs_meas), .chg(bs_chg)
     );
     assign ld_band = bs_en ? bs_band : pband;
     assign ld_fine = bs_en ? bs_fine : pfine;
@@ -207,27 +210,23 @@ module damlock_logic #(
 
     // before REALIGN: timer on fb_clk, one synchronising flop (fb_clk is at
     // most 175 MHz: a whole period of at least 5.7 ns to resolve). Its
-    // limit is LOR_FB_LIM fb cycles while hold = 1 (self-oscillation: fb
-    // up to 175 MHz, 3.5 a reference period) and LOR_FB_LIM_RUN once the
-    // DCO runs (fb at most 2 a reference period: band 32 at N = 16, or the
-    // band search's first step with the target in the lowest bands). hold
-    // reaches the fb domain through two flops that reset to 1 (the longer
-    // limit), so the limit falls only after the self-oscillation has
-    // stopped. A limit of L cycles never trips while fb makes at most L
-    // cycles a reference period.
+    // limit (damlock_lorlim) is LOR_FB_LIM fb cycles while hold = 1 (fb up
+    // to 3.5 a reference period in self-oscillation) and LOR_FB_LIM_RUN
+    // once the DCO runs (fb at most 2 a period), or follows the rate
+    // measured in SELFOSC's and the band search's counting windows. It
+    // reaches the fb domain through damlock_limsync (reset to LOR_FB_LIM).
+    damlock_lorlim #(.LIM_HOLD(LOR_FB_LIM), .LIM_RUN(LOR_FB_LIM_RUN)) u_lorlim (
+        .clk(ref_clk), .rst_n(rrst_n),
+        .hold_st(state == 4'd2 || state == 4'd3), .new_st(st_chg),
+        .meas_en(so_meas || bs_meas), .restart(bs_chg), .late(so_late),
+        .fb_step(fb_step), .lim(f_lim_r)
+    );
     damlock_rstsync u_rst_fl (.clk(fb_clk), .rst_n(rst_n & f_arm), .rst_n_sync(flrst_n));
-    always_ff @(posedge fb_clk or negedge flrst_n) begin
-        if (!flrst_n) begin
-            hs1 <= 1'b1;
-            hs2 <= 1'b1;
-        end else begin
-            hs1 <= hold;
-            hs2 <= hs1;
-        end
-    end
+    damlock_limsync #(.W(3), .RST(LOR_FB_LIM)) u_limsync (
+        .clk(fb_clk), .rst_n(flrst_n), .d(f_lim_r), .q(f_lim)
+    );
     damlock_lortimer #(.CW(4), .NSYNC(1)) u_lor_fb (
-        .clk(fb_clk), .rst_n(flrst_n), .g(ref_g),
-        .lim(hs2 ? 4'(LOR_FB_LIM) : 4'(LOR_FB_LIM_RUN)), .lost(lost_f)
+        .clk(fb_clk), .rst_n(flrst_n), .g(ref_g), .lim({1'b0, f_lim}), .lost(lost_f)
     );
 
     // from REALIGN on: clk_q gated by q_arm, timer trips at 1.5*M

@@ -76,6 +76,9 @@ module damlock_seq #(
     output logic          q_arm,
     output logic          lor_clr,
     output logic          lor2,
+    output logic          st_chg,        // the state changes at this edge
+    output logic          so_meas,       // SELFOSC's counting window, no void
+    output logic          so_late,       // last 8 cycles of the window, or DECIDE
     output logic          lock_en,
     output logic [2:0]    fb_step,       // fb edges in the last cycle, saturated at 7
     output logic [9:0]    c_count,
@@ -357,6 +360,10 @@ module damlock_seq #(
     assign dlf_regear    = (state == S_HOLD) || (state == S_QUALIFY);
     assign dlf_rg_gear   = acq_seen ? 2'b10 : 2'b11;
     assign bs_en         = (state == S_BAND);
+    assign st_chg        = (st_nxt != state);
+    assign so_meas       = (state == S_SELFOSC) && (tmr >= 8'(SO_SETTLE)) &&
+                           (delta <= CW'(SO_STEP_MAX)) && !lost;
+    assign so_late       = ((state == S_SELFOSC) && (win >= 9'(SO_WIN - 8))) || (state == S_DECIDE);
     assign lor_clr       = (state == S_IDLE) || ((st_nxt == S_TRACK) && (state != S_TRACK));
     assign lock_en       = (state == S_TRACK) && (dlf_gear == 2'b00) && !lost;
 

@@ -657,8 +657,7 @@ module tb_damlock_logic;
         ref_off(); #(12 * T_REF);
         check(lor_rises == i + 1, "O3b SELFOSC slow CML: lor set");
         $display("INFO O3b SELFOSC slow CML: lor %0.2f reference periods after the first missing edge", flag_periods(t_lor));
-        check_miss(flag_periods(t_lor) <= 4.0,
-                   "O3b SELFOSC slow CML: lor within 4 reference periods (fb timer limit fixed at 4 fb cycles)");
+        check(flag_periods(t_lor) <= 4.0, "O3b SELFOSC slow CML: lor within 4 reference periods");
         ref_stop = 1'b0;
         wait_state(S_DECIDE, 300, ok);
         check(ok && selfosc_count >= 47 && selfosc_count <= 49, "O3b SELFOSC slow CML: C = 48 after the void window");
@@ -765,7 +764,7 @@ module tb_damlock_logic;
         $display("INFO O7b BAND slow fb: lor %0.2f reference periods after the first missing edge (band %0d, fb %0.1f MHz)",
                  flag_periods(t_lor), band, fband(band) * 1000.0 / 24.0);
         check_miss(flag_periods(t_lor) <= 4.0,
-                   "O7b BAND slow fb: lor within 4 reference periods (fb timer limit fixed at 2 fb cycles)");
+                   "O7b BAND slow fb: lor within 4 reference periods (fb period 34 ns; the fb timer takes 2 to 3 fb periods at least)");
         ref_stop = 1'b0;
         wait_state(S_REALIGN, 2000, ok);
         check(ok && band == 6'd63 && cal_fail == 0, "O7b BAND slow fb: band 63 found after the loss");

@@ -25,7 +25,7 @@ work was done, as the note cited says. A
 | DR-8 | the loop bench measured the sequencer's timers and ran too long | START register bit 1 (straight to START from the operating point) and bit 0 (TRACK at preset codes, no realign); `loop` bench: every run from the operating point, a phase step from the pins' zero to the lock point, the calibration run with the product's SELFOSC window (docs/notes/loop-runtime.md) | see RV-1 |
 | DR-9 | bandwidth over 5 MHz; fine LSB too coarse | tracking step of two DAC units; 10-bit DAC with a first-order sigma-delta on 10 fractional bits (rtl/damlock_dlf.sv); bw_track in the model | DAC and sigma-delta built and in the loop; fine LSB 93 ppm at tt (over the 60 ppm aimed at, see docs/notes/dco-range.md); bandwidth not built yet (model) |
 | DR-10 | the self-oscillation count could wrap at ff | M = 6 in SELFOSC and C saturating at 1023 (tests/rtl/tb_damlock_selfosc.sv: 900 MHz saturates with no wrap and picks CML); `cmldiv` at ff prints f_osc and the count | passes in Icarus; at ff (sim) f_osc 1.397 GHz, C = 149; the chain after the CML divided 1.41 GHz at ff (dev deck) |
-| DR-11 | a reference lost before ACQUIRE is never flagged | fb_clk timer in SELFOSC to BAND (docs/logic.md, "Loss of reference"); cases O1 to O7b | flagged in SELFOSC, DECIDE, START, TSPC_SW, BAND (1.13 to 2.89 periods); listed misses: no flag in BIAS (no clock runs there), 4.51 periods with fb at 0.58 of the reference |
+| DR-11 | a reference lost before ACQUIRE is never flagged | fb_clk timer in SELFOSC to BAND (docs/logic.md, "Loss of reference"); cases O1 to O7b | flagged in SELFOSC, DECIDE, START, the TSPC states, BAND (0.73 to 2.95 periods); listed misses: no flag in BIAS (no clock runs there), 4.54 periods with fb at 0.58 of the reference |
 | DR-12 | calibration starts at reset and may use an N written later | a run bit, 0 at reset, holds the sequencer and the clock mux in reset; every register but RUN is written only while run = 0 (cases B and P of tests/rtl/tb_damlock_logic.sv) | built; passes in Icarus |
 | DR-13 | no transistor figure checks /4, /5 or the stall | msel codes stated (00 /4, 01 /5, 10 and 11 /6; docs/logic.md, ip/div456.spice); msel and stall retimed on div456's own clock; `div` bench (row div_errors): /4, /5, /6, msel changed mid-run, and stalls at six phases at 300 MHz and 1 GHz | errors = 0 over 188 fb periods at tt, ss and ff (sim) |
 | DR-14 | a second loss during relock is hidden by the sticky lor | every loss returns the relock to HOLD and sets lor2 (docs/logic.md); cases O11 (HOLD, QUALIFY) and O12 (gear 01 of a relock) | passes in Icarus: each loss seen within 1 period, relock restarts from gear 10, lock after |

@@ -18,6 +18,8 @@ block.
 | damlock_bsearch | damlock_bsearch.sv | band search (DR-1) |
 | damlock_lortimer | damlock_lortimer.sv | loss-of-reference timer (used on fb_clk and on gated clk_q) |
 | damlock_clkgate | damlock_clkgate.sv | clk_q's clock gate (latch and AND) |
+| damlock_lorlim | damlock_lorlim.sv | the fb_clk timer's limit, from the fb rate measured in the ref domain |
+| damlock_limsync | damlock_limsync.sv | that limit into the fb domain (two flops a bit, two equal samples) |
 
 ## Ports and d_cosim order
 
@@ -236,15 +238,25 @@ stopped, and a failed calibration never claims lock.
   slowly than twice its rate can look still
   (docs/notes/logic-lor-toggle-aliasing.md).
 - **Before REALIGN (SELFOSC, DECIDE, START, TSPC_*, BAND): timer on
-  fb_clk**, one synchronising flop (fb_clk is at most 175 MHz). It trips
-  after 4 fb cycles with no change while hold = 1 (`LOR_FB_LIM`: fb up to
-  3.5 a reference period in self-oscillation) and 2 once the DCO runs
-  (`LOR_FB_LIM_RUN`: fb at most 2 a period). A limit of L never trips while
-  fb makes at most L edges a period. The flag comes (1 to 2 + L) fb
-  periods after the last reference edge: within 4 reference periods of
-  the first missing edge while fb is at least about 0.7 of the reference,
-  later below that (the first binary step with the target near band 63:
-  4.5 periods, a listed miss in the bench).
+  fb_clk**, one synchronising flop (fb_clk is at most 175 MHz). A limit
+  of L fb cycles with no change never trips while fb makes at most L
+  edges a reference period, and flags (1 to 2 + L) fb periods after the
+  last reference edge. The limit (damlock_lorlim) is 4 while hold = 1
+  (`LOR_FB_LIM`: fb up to 3.5 a period in self-oscillation) and 2 once
+  the DCO runs (`LOR_FB_LIM_RUN`: fb at most 2 a period), until a block
+  of 16 counting cycles of SELFOSC's window, or of a band-search window
+  after its settling cycles, has measured the rate r (16 r <= S + 1 for
+  the block's sum S). It then becomes the least L >= 1.15 (S + 1) / 16
+  in SELFOSC (the self-oscillation keeps its rate) and >= 1.6 (S + 1) / 16
+  in the band search (the next binary step may be up to 1.6 times faster,
+  16 band steps of 3 %, before its own first block ends). In the last 8
+  cycles of SELFOSC's window it is at least 2, so that START's DCO meets a
+  limit of 2 in the fb domain. In START and the TSPC states it is fixed.
+  The value crosses into the fb domain through two flops a bit and is
+  taken only when two successive samples agree (damlock_limsync). With fb
+  below about 0.75 of the reference even a limit of 1 takes more than 4
+  reference periods (the first binary step with the target near band
+  63: fb 29.5 MHz, 4.54 periods, a listed miss in the bench).
 - **From REALIGN on: timer on the gated clk_q**, two synchronising flops,
   tripping at 1.5·M cycles with no change (6, 7 and 9 for M = 4, 5, 6).
 - **No timer in IDLE and BIAS.** No clock of the logic runs there but the
@@ -313,7 +325,8 @@ Unknown names are an error.
 - **Timing and loop constants** (defaults are the product's): `BIAS_WAIT`,
   `SO_SETTLE`, `SO_WIN`, `SO_STEP_MAX`, `SO_VOID_MAX`, `START_WAIT`,
   `TSPC_WAIT`, `BS_SETTLE`, `BS_W1`, `BS_W2`, `BS_STEP_MAX`, `BS_VOID_MAX`,
-  `LOR_FB_LIM`, `LOR_FB_LIM_RUN`, `QUAL_CYC`, `SC_RELOCK`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
+  `LOR_FB_LIM`, `LOR_FB_LIM_RUN` (fixed limits of the fb_clk timer),
+  `QUAL_CYC`, `SC_RELOCK`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
   `RUN_MAX`, `LOCK_CYC`.
 
 The loop bench (benches/loop.tcl) starts every run from the DC operating
@@ -377,13 +390,20 @@ None of them contains ' = '.
     REALIGN throughout.
   - O13: relock after a 2 us loss in TRACK with the reference returning
     at 8 phases (0 to 17.5 ns), each to lock within 10 us.
-  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 362 passed, 0
+  - O3b, O6b: a loss in SELFOSC with a slow CML (0.45 GHz, fb 37.5 MHz),
+    and in TSPC_EN and TSPC_PD.
+  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 375 passed, 0
   failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed. The
   listed misses: no flag for a loss in BIAS (no clock of the logic runs
   there), and 4.51 reference periods to the flag in the first binary step
-  with fb at 29.5 MHz (limit 4). Flag times printed: 0.86 to 1.33
-  periods on clk_q (REALIGN, ACQUIRE, TRACK, relock), 1.13 (SELFOSC), 1.38
-  (DECIDE), 2.89 (START, fb 50 MHz), 2.12 (TSPC_SW), 2.20 (BAND, band 40).
+  with fb at 29.5 MHz (limit 4). Flag times printed: 0.87 to 1.27
+  periods on clk_q (REALIGN, ACQUIRE, TRACK, relock), 0.73 (SELFOSC), 2.28
+  (SELFOSC, slow CML), 1.37 (DECIDE), 2.81 (START, fb 50 MHz), 2.21 to
+  2.95 (TSPC states), 2.47 (BAND, band 40).
+  The same bench with the model's DCO jitter at 100 fs rms a half period
+  (about 5 ps a reference cycle; `tb_damlock_logic.mdl.jit_fs` set by a
+  throw-away top compiled beside it) also gave 375 passed, 0 failed, 2
+  listed misses, with no false lor.
   Relock after a 2 us loss in TRACK, from the reference's return to lock,
   in this behavioural loop: 5.55 to 6.52 us over the 8 returns of O13,
   7.18 us in O10 (the architecture's budget is 4.5 us; the ladder from
@@ -392,7 +412,7 @@ None of them contains ' = '.
   windows to cal_fail, and parameter preloads.
 - **Yosys.** `yosys -p "read_slang -I rtl rtl/*.sv --top damlock_logic;
   synth -top damlock_logic"` finishes with one latch, the clock gate's
-  (`$_DLATCH_N_`), and 4111 generic cells. The include path must hold
+  (`$_DLATCH_N_`), and 4575 generic cells. The include path must hold
   damlock_k.svh.
 - **`make loop-behav`.** `benches/decks/loop_behav.tcl` runs this logic
   through d_cosim in ngspice, around XSPICE behavioural blocks: a d_osc DCO
@@ -424,9 +444,9 @@ None of them contains ' = '.
 ## Not built
 
 - A loss timer in IDLE and BIAS (no clock of the logic runs there).
-- A fb_clk timer limit that follows the measured fb rate, so that the
-  flag comes within 4 reference periods when fb runs below about 0.7 of
-  the reference (first binary steps with the target in the top bands).
+- A flag within 4 reference periods before REALIGN when fb runs below
+  about 0.75 of the reference (first binary steps with the target in the
+  top bands): the fb_clk timer cannot be faster than 2 to 3 fb periods.
 - The cocotb bench around the model, and the OpenROAD flow (and its SDC,
   which must hold clk_q at f/4 of the highest band near a target, and
   fb_clk at 175 MHz).

@@ -18,7 +18,15 @@ DCO running (fb at most 2 a reference period) and 4 in self-oscillation
 (at most 3.5). A limit of L never trips while fb makes at most L edges a
 period. The same cases then flagged at 2.89, 2.12 and 2.20 periods.
 
-**Left.** With fb below about 0.7 of the reference (the first binary step
-with the target near band 63: 29.5 MHz) the flag still takes 4.51
-periods; case O7b lists it as a miss. A limit that follows the measured
-fb rate is not built.
+**Then.** A loss in SELFOSC with a slow CML (0.45 GHz, fb 37.5 MHz, case
+O3b) took 6.28 periods with the fixed limit of 4. The limit now follows
+the rate measured in 16-cycle blocks of SELFOSC's and the band search's
+counting windows (damlock_lorlim, with margins of 1.15 and 1.6 for a rate
+that may rise before the next block), crossing into the fb domain through
+damlock_limsync. O3b then flagged at 2.28 periods, and every other case
+still passed with no false lor.
+
+**Left.** With fb below about 0.75 of the reference even a limit of 1
+takes 2 to 3 fb periods, over 4 reference periods: the first binary step
+with the target near band 63 (29.5 MHz, case O7b) flags at 4.54 periods,
+a listed miss.
