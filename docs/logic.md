@@ -65,7 +65,8 @@ needs a `.tran` maximum step of at most 1 ns.
   rising edge (two flops). Every cycle it takes the step since the last
   cycle (`fb_step`). In lock the fb edges sit at ref's rising edges, so the
   falling-edge sample is half a period from any change. A step of 0 or 2 in
-  lock is then a real cycle slip.
+  lock is then a real cycle slip. From SELFOSC to BAND fb_clk also clocks
+  a loss-of-reference timer (below).
 - **clk_q (f/4).** Gated (damlock_clkgate: a latch open while clk_q is
   low, and an AND) until the sequencer reaches REALIGN, at the band the
   search found, so no logic sees clk_q above f/4 of a band near the
@@ -73,7 +74,9 @@ needs a `.tran` maximum step of at most 1 ns.
   gate is the only cell on the ungated clk_q. From REALIGN on, clk_q
   clocks the loss-of-reference timer. The gate opens at REALIGN, not
   ACQUIRE: REALIGN holds fb low for two cycles (stall), so a reference
-  lost then would stop the fb_clk timer and never be flagged.
+  lost then would stop the fb_clk timer and never be flagged. With START
+  register bit 0 (TRACK at preset codes) the gate opens at TRACK. The
+  loop bench ties clk_q low, so there the timer stays in reset.
 - **early.** Captured once, on ref_clk's falling edge, into one flop
   (`e_q`) that feeds every loop-filter path. The DAC code and up/dn change
   on the next rising edge: half a reference period after the capture.
@@ -267,7 +270,11 @@ stopped, and a failed calibration never claims lock.
   at once through an OR, since the ref domain stops with the reference.
   Two ref flops hold `lost_s` for two cycles after the flag falls; the
   flag falls only after two or more edges of the timer's clock that follow
-  the reference's return, so the first ref edge after a loss sees it. `lor`
+  the reference's return, so the first ref edge after a loss sees it.
+  `lost_a` reaches the sequencer and loop filter without a synchroniser;
+  it can rise near a ref edge only when a reference period stretches to
+  about 1.5 periods (the clk_q limit) or the fb limit, and the flow must
+  treat it as an asynchronous path. `lor`
   is held by a ref flop (sticky) and cleared from the ref side on entering
   TRACK, and in IDLE. A timer that is not armed never flags.
 - **Holdover.** The ref domain stops with the reference, so band and fine
