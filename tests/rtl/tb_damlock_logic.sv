@@ -251,6 +251,7 @@ module tb_damlock_logic;
     task automatic bs_case(input real p, input [1:0] ns, input bit exp_fail, input bit exp_end,
                            input string tag);
         real ft, rr, e_best, e_k;
+        realtime t_run, t_lk;
         integer b, k_best, i, lr0, tl, k_sel;
         bit ok2, lk;
         ft = ((ns == 2'd0) ? 16.0 : (ns == 2'd1) ? 20.0 : 24.0) * 0.05;
@@ -261,6 +262,7 @@ module tb_damlock_logic;
         mdl.f_osc_ghz = 1.5;
         lr0 = lor_rises;
         wr(4'h1, {6'd0, ns});
+        t_run = $realtime;
         wr(4'h0, 8'h01);
         wait_state(S_BAND, 300, ok2);
         bs_end_seen = 1'b0;
@@ -285,14 +287,15 @@ module tb_damlock_logic;
         for (i = 0; i < 3000; i++) begin
             @(posedge ref_clk);
             if (lock) lk = 1'b1;
-            if (tl < 0 && lock) tl = i;
+            if (tl < 0 && lock) begin tl = i; t_lk = $realtime; end
             if (!exp_fail && tl >= 0 && i > tl + 100) break;
         end
         if (exp_fail) begin
             check(cal_fail == 1'b1, {tag, ": cal_fail set, the target lies beyond the range"});
             check(!lk, {tag, ": lock never claimed"});
         end else begin
-            $display("INFO %s: lock %0d cycles after REALIGN, band %0d fine %0d", tag, tl, band, fine);
+            $display("INFO %s: lock %0d cycles after REALIGN, band %0d fine %0d; cold start %0.2f us from run = 1",
+                     tag, tl, band, fine, tl >= 0 ? (t_lk - t_run) / 1000.0 : -1.0);
             check(cal_fail == 1'b0, {tag, ": no cal_fail"});
             check(tl >= 0 && lock && band == k_sel, {tag, ": lock in the band found"});
         end
@@ -770,6 +773,19 @@ module tb_damlock_logic;
         check(ok && band == 6'd63 && cal_fail == 0, "O7b BAND slow fb: band 63 found after the loss");
         mdl.f_lo_ghz = 0.6;
         mdl.f_hi_ghz = 1.75;
+
+        // O7c BAND: a single missing reference edge inside a window
+        do_reset();
+        mdl.f_osc_ghz = 1.5;
+        wr(4'h0, 8'h01);
+        wait_state(S_BAND, 300, ok);
+        cycles(100);
+        i = lor_rises; bs_voids = 0;
+        ref_off(); #(1.5 * T_REF); ref_stop = 1'b0;
+        wait_state(S_REALIGN, 2000, ok);
+        $display("INFO O7c BAND one missing edge: lor rises %0d, void windows %0d, band %0d",
+                 lor_rises - i, bs_voids, band);
+        check(ok && band == 6'd41 && cal_fail == 0, "O7c BAND one missing edge: band 41 found");
 
         // O8 REALIGN: the loss falls in the stall; the clk_q timer flags it
         do_reset();

@@ -385,7 +385,10 @@ None of them contains ' = '.
     facing fine end, no cal_fail, lock), and 5 % beyond each end
     (cal_fail, lock never claimed over 3000 cycles). Each lands on the
     nearest band (within 0.4 % of the best), starts ACQUIRE at fine 512,
-    locks in that band, and raises no lor.
+    locks in that band, and raises no lor. Cold start from the RUN write
+    to lock in this behavioural loop (no corner, no noise): 26.6 to 34.0
+    us over M1 to M14 (the row's limit, for the model at the worst
+    corner, is 40 us; the architecture's budget 26 us).
   - P: every register but RUN written while run = 1 is ignored.
   - O1..O12: a reference stopped in IDLE, BIAS, SELFOSC, DECIDE, START,
     TSPC_SW, BAND (and BAND with fb at 0.58 of the reference), REALIGN
@@ -398,8 +401,9 @@ None of them contains ' = '.
   - O13: relock after a 2 us loss in TRACK with the reference returning
     at 8 phases (0 to 17.5 ns), each to lock within 10 us.
   - O3b, O6b: a loss in SELFOSC with a slow CML (0.45 GHz, fb 37.5 MHz),
-    and in TSPC_EN and TSPC_PD.
-  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 375 passed, 0
+    and in TSPC_EN and TSPC_PD; O7c: one missing reference edge inside a
+    band-search window (flagged, the window void, band 41 still found).
+  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 378 passed, 0
   failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed. The
   listed misses: no flag for a loss in BIAS (no clock of the logic runs
   there), and 4.51 reference periods to the flag in the first binary step
