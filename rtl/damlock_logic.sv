@@ -4,7 +4,8 @@
 //            self-oscillation decision, lock detector, register block;
 //   fb_clk:  Gray edge counter, read in the ref domain every cycle through
 //            two flops; the loss-of-reference timer before REALIGN
-//            (SELFOSC to BAND);
+//            (SELFOSC to BAND), whose limit follows the fb rate measured
+//            in the ref domain (damlock_lorlim, damlock_limsync);
 //   clk_q:   gated (damlock_clkgate) until REALIGN; from then on the
 //            loss-of-reference timer, which trips at 1.5*M cycles.
 // Each timer takes a 2-bit Gray count of reference edges (ref_g) through
@@ -20,7 +21,8 @@
 // rst_n: asynchronous assert, synchronous release in each domain.
 //
 // d_cosim maps the ports in this order: inputs, then outputs, each vector
-// MSB first. Keep the list as it is (docs/logic.md has it).
+// MSB first. Keep the list as it is (docs/logic.md has it); lor was added
+// at the end, and benches/lib/logic.tcl lists it there.
 module damlock_logic #(
     // register reset values (a preload standing in for register writes)
     parameter int P_RUN    = 0,

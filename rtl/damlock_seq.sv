@@ -19,13 +19,12 @@
 // (gear ladder from 11) -> TRACK once the loop filter reaches gear 00. A
 // band hop or slip in the loop filter (gear back to 11) returns TRACK to
 // ACQUIRE.
-// Loss of reference (lost: set asynchronously by a loss timer, released
-// through two flops here): in REALIGN, ACQUIRE, TRACK and QUALIFY it goes
+// Loss of reference (lost: a loss timer's flag, at once, and for two
+// cycles after it falls; built in damlock_logic): in REALIGN, ACQUIRE, TRACK and QUALIFY it goes
 // to HOLD (the loop filter holds band and fine, up = dn = 0) until lost
 // clears, then QUALIFY (QUAL_CYC cycles with the reference present), then
 // REALIGN and ACQUIRE from gear 10 (gear 11 if neither ACQUIRE nor TRACK
-// was reached before),
-// then TRACK. A loss in QUALIFY or in the relock's REALIGN or ACQUIRE
+// was reached before), then TRACK. A loss in QUALIFY or in the relock's REALIGN or ACQUIRE
 // returns to HOLD and sets lor2. lor_clr clears the sticky lor on entering
 // TRACK, and in IDLE. Before REALIGN a loss does not change the state: the
 // SELFOSC and band-search windows are voided by their own rules.
