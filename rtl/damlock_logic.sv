@@ -13,7 +13,10 @@
 // A timer's lost flag reaches lor and lost_s at once (an OR with ref
 // flops), since the ref domain stops with the reference; the ref flops
 // hold lost_s for two cycles after the flag falls and hold lor (sticky)
-// until the ref side clears it on entering TRACK, and in IDLE.
+// until the ref side clears it on entering TRACK, and in IDLE. lost_s
+// steers HOLD and the loop filter (armed states, clk_q timer only); the
+// band search and the SELFOSC rate measurement take lost_y, the flag
+// through two ref flops.
 // lock = lock_ref & ~lor & ~cal_fail; up and dn are forced low while
 // lost_s is set, so the DCO holds band and fine in holdover.
 // early is captured once, on ref_clk's falling edge, into one flop (e_q)
@@ -123,7 +126,7 @@ module damlock_logic #(
     logic       f_arm, q_arm, lor_clr, lor2;
     logic [1:0] ref_g;
     logic       clk_qg, qrst_n, flrst_n, lost_q, lost_f, lost_a;
-    logic       ls1, ls2, lost_s, lor_r;
+    logic       ls1, ls2, lost_s, lost_y, lor_r;
     logic       lock_ref, up_r, dn_r;
     logic [3:0] q_lim;
     logic       st_chg, so_meas, so_late, bs_meas, bs_chg;
@@ -163,7 +166,7 @@ module damlock_logic #(
     ) u_seq (
         .clk(ref_clk), .rst_n(rrst_n),
         .run(run), .nsel(nsel), .mode_ovr(mode_ovr), .k(k), .start_trk(start_trk),
-        .start_dco(start_dco), .start_acq(start_acq), .lost(lost_s), .bs_done(bs_done),
+        .start_dco(start_dco), .start_acq(start_acq), .lost(lost_s), .lost_y(lost_y), .bs_done(bs_done),
         .fb_gray(fb_gray_s), .dlf_gear(gear),
         .state(state), .bias_en(bias_en), .dco_en(dco_en), .hold(hold),
         .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd), .mux_rst_n(mux_rst_n),
@@ -192,7 +195,7 @@ module damlock_logic #(
     damlock_bsearch #(.SETTLE(BS_SETTLE), .W1(BS_W1), .W2(BS_W2), .STEP_MAX(BS_STEP_MAX),
                       .VOID_MAX(BS_VOID_MAX)) u_bs (
         .clk(ref_clk), .rst_n(rrst_n), .en(bs_en), .clr(state == 4'd0),
-        .fb_step(fb_step), .lost(lost_s),
+        .fb_step(fb_step), .lost(lost_y),
         .band(bs_band), .fine(bs_fine), .done(bs_done), .fail(bs_fail),
         .meas(bs_meas), .chg(bs_chg)
     );
@@ -251,9 +254,14 @@ module damlock_logic #(
 
     // lost_s: a timer's flag at once (the ref domain may be stopped), then
     // two ref flops that hold it for two cycles after the flag falls. The
-    // flag falls only after two or more edges of the timer's clock that
+    // flag falls only after one or more edges of the timer's clock that
     // follow the reference's return, so the first ref edge after a loss
-    // sees it steady at 1.
+    // sees it steady at 1. On clk_q (at least 4 cycles a reference period)
+    // it falls well before the second ref edge; on fb_clk (down to 0.6 of
+    // the reference) it may fall near a later ref edge, so the consumers
+    // before REALIGN take lost_y (ls2: two flops) instead. lost_a rises
+    // near a ref edge only if a reference period stretches to the timer's
+    // limit (an asynchronous path for the flow).
     always_ff @(posedge ref_clk or negedge rrst_n) begin
         if (!rrst_n) begin
             ls1 <= 1'b0;
@@ -264,15 +272,16 @@ module damlock_logic #(
         end
     end
     assign lost_s = lost_a | ls1 | ls2;
+    assign lost_y = ls2;
 
-    // lor: the timers' flag at once, held by lor_r from the first ref edge
-    // after the loss until the ref side clears it (TRACK, IDLE)
+    // lor: the flag at once, then ls1 and ls2, then lor_r from the third
+    // ref edge after the return until the ref side clears it (TRACK, IDLE)
     always_ff @(posedge ref_clk or negedge rrst_n) begin
         if (!rrst_n)      lor_r <= 1'b0;
-        else if (lost_s)  lor_r <= 1'b1;
+        else if (ls2)     lor_r <= 1'b1;
         else if (lor_clr) lor_r <= 1'b0;
     end
-    assign lor = lor_r | lost_a;
+    assign lor = lor_r | lost_s;
 
     assign up       = up_r & ~lost_s;
     assign dn       = dn_r & ~lost_s;

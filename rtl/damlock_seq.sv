@@ -51,7 +51,8 @@ module damlock_seq #(
     input  logic          start_trk,
     input  logic          start_dco,
     input  logic          start_acq,
-    input  logic          lost,          // loss of reference, in this domain
+    input  logic          lost,          // loss of reference, at once (armed states)
+    input  logic          lost_y,        // the same through two ref flops
     input  logic          bs_done,
     input  logic [CW-1:0] fb_gray,       // fb count, Gray, already in this domain
     input  logic [1:0]    dlf_gear,
@@ -361,7 +362,7 @@ module damlock_seq #(
     assign bs_en         = (state == S_BAND);
     assign st_chg        = (st_nxt != state);
     assign so_meas       = (state == S_SELFOSC) && (tmr >= 8'(SO_SETTLE)) &&
-                           (delta <= CW'(SO_STEP_MAX)) && !lost;
+                           (delta <= CW'(SO_STEP_MAX)) && !lost_y;
     assign so_late       = ((state == S_SELFOSC) && (win >= 9'(SO_WIN - 8))) || (state == S_DECIDE);
     assign lor_clr       = (state == S_IDLE) || ((st_nxt == S_TRACK) && (state != S_TRACK));
     assign lock_en       = (state == S_TRACK) && (dlf_gear == 2'b00) && !lost;

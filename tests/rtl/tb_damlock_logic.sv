@@ -215,6 +215,15 @@ module tb_damlock_logic;
     realtime t_lor = 0.0, t_lost = 0.0, t_miss = 0.0;
     always @(posedge lor) begin lor_rises = lor_rises + 1; t_lor = $realtime; end
     always @(posedge dut.lost_a) begin lost_rises = lost_rises + 1; t_lost = $realtime; end
+    // lor is sticky: it falls only on entering TRACK, in IDLE, or in reset
+    integer lor_bad_fall = 0;
+    always @(negedge lor) begin
+        #0.1;
+        if (rst_n === 1'b1 && dut.state != S_TRACK && dut.state != S_IDLE) begin
+            lor_bad_fall = lor_bad_fall + 1;
+            $display("INFO lor fell in state %0d at %0.3f ns", dut.state, $realtime);
+        end
+    end
 
     // stop the reference: the next edge and those after it are missing
     task automatic ref_off();
@@ -926,6 +935,7 @@ module tb_damlock_logic;
         check(ok && lock && lor == 0, "O12: lock after the restarted relock");
         check(both == 0, "up and dn never both (all cases)");
         check(qg_early == 0, "clk_q gated before REALIGN (all cases)");
+        check(lor_bad_fall == 0, "lor falls only on entering TRACK or in IDLE (all cases)");
 
         // O13 relock after a 2 us loss in TRACK, the reference returning at 8
         // phases (0 to 17.5 ns of shift): the worst time from return to lock

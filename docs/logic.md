@@ -266,17 +266,22 @@ stopped, and a failed calibration never claims lock.
   reference (the DCO is off and hold = 0). A loss there stops the
   sequencer where it is; it resumes with the reference. It is not
   flagged (a listed miss in the bench).
-- **lost_s and lor.** A timer's flag (`lost_a`) reaches `lost_s` and `lor`
-  at once through an OR, since the ref domain stops with the reference.
-  Two ref flops hold `lost_s` for two cycles after the flag falls; the
-  flag falls only after two or more edges of the timer's clock that follow
-  the reference's return, so the first ref edge after a loss sees it.
-  `lost_a` reaches the sequencer and loop filter without a synchroniser;
-  it can rise near a ref edge only when a reference period stretches to
-  about 1.5 periods (the clk_q limit) or the fb limit, and the flow must
-  treat it as an asynchronous path. `lor`
-  is held by a ref flop (sticky) and cleared from the ref side on entering
-  TRACK, and in IDLE. A timer that is not armed never flags.
+- **lost_s, lost_y and lor.** A timer's flag (`lost_a`) reaches `lost_s`
+  and `lor` at once through an OR, since the ref domain stops with the
+  reference. Two ref flops (ls1, ls2) hold `lost_s` for two cycles after
+  the flag falls; the flag falls only after one or more edges of the
+  timer's clock that follow the reference's return, so the first ref edge
+  after a loss sees it. `lost_s` steers HOLD and holds the loop filter and
+  lock detector (states from REALIGN on, where only the clk_q timer is
+  armed and the flag falls within half a reference period). The band
+  search and SELFOSC's rate measurement take `lost_y` (ls2), since the
+  fb_clk timer's flag may fall near a later ref edge. `lost_a` reaches the
+  sequencer without a synchroniser; it can rise near a ref edge only when
+  a reference period stretches to a timer's limit, and the flow must treat
+  it as an asynchronous path. `lor` = lor_r ∨ `lost_s`, where lor_r is set
+  by ls2 and cleared from the ref side on entering TRACK, and in IDLE; so
+  lor stays high from the flag on (the bench checks that lor falls only on
+  entering TRACK or in IDLE). A timer that is not armed never flags.
 - **Holdover.** The ref domain stops with the reference, so band and fine
   hold (fine at the sigma-delta's last code, within one LSB of the
   integral); `up` and `dn` are forced low while `lost_s` is set; on the
@@ -403,7 +408,7 @@ None of them contains ' = '.
   - O3b, O6b: a loss in SELFOSC with a slow CML (0.45 GHz, fb 37.5 MHz),
     and in TSPC_EN and TSPC_PD; O7c: one missing reference edge inside a
     band-search window (flagged, the window void, band 41 still found).
-  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 378 passed, 0
+  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 379 passed, 0
   failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed. The
   listed misses: no flag for a loss in BIAS (no clock of the logic runs
   there), and 4.51 reference periods to the flag in the first binary step
@@ -423,7 +428,7 @@ None of them contains ' = '.
   windows to cal_fail, and parameter preloads.
 - **Yosys.** `yosys -p "read_slang -I rtl rtl/*.sv --top damlock_logic;
   synth -top damlock_logic"` finishes with one latch, the clock gate's
-  (`$_DLATCH_N_`), and 4575 generic cells. The include path must hold
+  (`$_DLATCH_N_`), and 4580 generic cells. The include path must hold
   damlock_k.svh.
 - **`make loop-behav`.** `benches/decks/loop_behav.tcl` runs this logic
   through d_cosim in ngspice, around XSPICE behavioural blocks: a d_osc DCO
