@@ -418,7 +418,7 @@ None of them contains ' = '.
   2.95 (TSPC states), 2.47 (BAND, band 40).
   The same bench with the model's DCO jitter at 100 fs rms a half period
   (about 5 ps a reference cycle; `tb_damlock_logic.mdl.jit_fs` set by a
-  throw-away top compiled beside it) also gave 375 passed, 0 failed, 2
+  throw-away top compiled beside it) also gave 379 passed, 0 failed, 2
   listed misses, with no false lor.
   Relock after a 2 us loss in TRACK, from the reference's return to lock,
   in this behavioural loop: 5.55 to 6.52 us over the 8 returns of O13,
