@@ -215,6 +215,12 @@ module tb_damlock_logic;
     realtime t_lor = 0.0, t_lost = 0.0, t_miss = 0.0;
     always @(posedge lor) begin lor_rises = lor_rises + 1; t_lor = $realtime; end
     always @(posedge dut.lost_a) begin lost_rises = lost_rises + 1; t_lost = $realtime; end
+    // lock is never claimed on a rail of the integral
+    integer lock_at_rail = 0;
+    always @(posedge ref_clk) begin
+        #0.5;
+        if (lock === 1'b1 && dut.rail === 1'b1) lock_at_rail = lock_at_rail + 1;
+    end
     // lor is sticky: it falls only on entering TRACK, in IDLE, or in reset
     integer lor_bad_fall = 0;
     always @(negedge lor) begin
@@ -936,6 +942,7 @@ module tb_damlock_logic;
         check(both == 0, "up and dn never both (all cases)");
         check(qg_early == 0, "clk_q gated before REALIGN (all cases)");
         check(lor_bad_fall == 0, "lor falls only on entering TRACK or in IDLE (all cases)");
+        check(lock_at_rail == 0, "lock never claimed with the integral on a rail (all cases)");
 
         // O13 relock after a 2 us loss in TRACK, the reference returning at 8
         // phases (0 to 17.5 ns of shift): the worst time from return to lock

@@ -408,7 +408,11 @@ None of them contains ' = '.
   - O3b, O6b: a loss in SELFOSC with a slow CML (0.45 GHz, fb 37.5 MHz),
     and in TSPC_EN and TSPC_PD; O7c: one missing reference edge inside a
     band-search window (flagged, the window void, band 41 still found).
-  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 379 passed, 0
+  - Every case: lock never claimed while the integral is on a rail (the
+    integral sat on a rail for 5881 reference cycles over the run, in
+    cases I, J, M15 and M16 among others), lor falling only on entering
+    TRACK or in IDLE, clk_q gated before REALIGN, up and dn never both.
+  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 380 passed, 0
   failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed. The
   listed misses: no flag for a loss in BIAS (no clock of the logic runs
   there), and 4.51 reference periods to the flag in the first binary step
@@ -418,7 +422,7 @@ None of them contains ' = '.
   2.95 (TSPC states), 2.47 (BAND, band 40).
   The same bench with the model's DCO jitter at 100 fs rms a half period
   (about 5 ps a reference cycle; `tb_damlock_logic.mdl.jit_fs` set by a
-  throw-away top compiled beside it) also gave 379 passed, 0 failed, 2
+  throw-away top compiled beside it) also gave 379 passed (before the rail check was added), 0 failed, 2
   listed misses, with no false lor.
   Relock after a 2 us loss in TRACK, from the reference's return to lock,
   in this behavioural loop: 5.55 to 6.52 us over the 8 returns of O13,
