@@ -409,8 +409,8 @@ None of them contains ' = '.
     and in TSPC_EN and TSPC_PD; O7c: one missing reference edge inside a
     band-search window (flagged, the window void, band 41 still found).
   - Every case: lock never claimed while the integral is on a rail (the
-    integral sat on a rail for 5881 reference cycles over the run, in
-    cases I, J, M15 and M16 among others), lor falling only on entering
+    integral sat on a rail for 5881 reference cycles over the whole run,
+    counted by a throw-away monitor), lor falling only on entering
     TRACK or in IDLE, clk_q gated before REALIGN, up and dn never both.
   Result (Icarus 13, `make rtl-test`): tb_damlock_logic 380 passed, 0
   failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed. The
