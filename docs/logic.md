@@ -463,6 +463,12 @@ None of them contains ' = '.
 
 ## Not built
 
+Work in progress: the band search, the loss-of-reference timers, holdover
+and relock are built and pass `make rtl-test` in Icarus with two listed
+misses; nothing of them has run in ngspice (d_cosim), on transistors or
+in the flow. Still open:
+
+
 - A loss timer in IDLE and BIAS (no clock of the logic runs there).
 - A flag within 4 reference periods before REALIGN when fb runs below
   about 0.75 of the reference (first binary steps with the target in the
