@@ -1,0 +1,270 @@
+"""Known answers for the model's DCO, phase engine, sequencer, band search
+and loop. The figures are tests/cases/model_figures.toml (not a corner)."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from model.__main__ import main  # noqa: E402
+from model.bandsearch import BandSearch  # noqa: E402
+from model.dco import Dco, PhaseTrack  # noqa: E402
+from model.figures import read_figures  # noqa: E402
+from model.linear import ProportionalLogic, step_response  # noqa: E402
+from model.loop import ACQUIRE, BAND, DECIDE, FAIL, QUALIFY, REALIGN, TRACK, Loop  # noqa: E402
+from model.scenarios import coldstart, position_scale, relock_from  # noqa: E402
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "model_figures.toml")
+
+
+@pytest.fixture(scope="module")
+def fig():
+    return read_figures(CASE)
+
+
+# ------------------------------------------------------------ DCO
+def test_phase_integrates_to_a_known_count():
+    p = PhaseTrack(0.0, 0.0, 1.2e9)
+    p.set_freq(10e-9, 0.8e9)
+    # 1.2 GHz for 10 ns, then 0.8 GHz for 5 ns: 12 + 4 cycles
+    assert p.theta(15e-9) == pytest.approx(16.0, abs=1e-9)
+    assert p.theta(10e-9) == pytest.approx(12.0, abs=1e-9)
+    assert p.time_at(14.0) == pytest.approx(12.5e-9, abs=1e-18)
+    assert p.time_at(6.0) == pytest.approx(5e-9, abs=1e-18)
+
+
+def test_dco_frequency_from_the_table(fig):
+    d = Dco.from_figures(fig)
+    c = 0.6e9 * (1.75 / 0.6) ** (40 / 63)
+    assert d.freq(40, 0) == pytest.approx(0.95 * c, rel=1e-6)
+    assert d.freq(40, 1023) == pytest.approx(1.05 * c, rel=1e-6)
+    assert d.freq(40, 1023 * 3 // 4) == pytest.approx(c * (0.95 + 0.1 * (767 / 1023)), rel=1e-6)
+    # up in gear 10 adds 1.25 % of f, dn removes it; gear 00 1.25e-4
+    assert d.freq(40, 512, gear=2, up=1) / d.freq(40, 512) == pytest.approx(1.0125, abs=1e-12)
+    assert d.freq(40, 512, gear=2, dn=1) / d.freq(40, 512) == pytest.approx(0.9875, abs=1e-12)
+    assert d.freq(40, 512, gear=0, up=1) / d.freq(40, 512) == pytest.approx(1.000125, abs=1e-12)
+    with pytest.raises(ValueError):
+        d.freq(40, 512, up=1, dn=1)
+    with pytest.raises(ValueError):
+        d.freq(64, 0)
+
+
+def test_fb_edges_counted_over_64_reference_cycles(fig):
+    # the DCO at 1.5 N f_ref: fb at 75 MHz, 96 edges in 64 reference periods
+    for n in (16, 20, 24):
+        lg = ProportionalLogic(1.5 * n * fig.f_ref, 0.0, 1 / fig.f_ref)
+        L = Loop(fig, n, seed=3, logic=lg, detector="linear")
+        L.run(80)
+        T = 1 / fig.f_ref
+        assert L.an.count(70.5 * T) - L.an.count(6.5 * T) == 96
+
+
+def test_selfosc_count_and_mode(fig):
+    # f_osc 1.2 GHz: fb = 1.2e9 / 12 = 100 MHz, C = 128 in 64 cycles;
+    # CML since 106 * 128 >= 256 * 24
+    L = Loop(fig, 24, seed=5)
+    L.run(200, until=lambda L: L.logic.state == DECIDE)
+    L.run(1)
+    assert L.logic.c_count == 128 and L.logic.mode_tspc == 0
+    # f_osc 0.5 GHz: C = 53 or 54 (53.3), 106 * C < 6144: TSPC
+    L = Loop(fig.with_(f_osc=0.5e9), 24, seed=5)
+    L.run(200, until=lambda L: L.logic.state == DECIDE)
+    L.run(1)
+    assert L.logic.c_count in (53, 54) and L.logic.mode_tspc == 1
+
+
+def test_sequence_timing_to_acquire(fig):
+    # 1 IDLE + 50 BIAS + 72 SELFOSC + 1 DECIDE + 16 START + 696 BAND
+    # (6 * (8 + 64) + 8 + 256) + 4 REALIGN: ACQUIRE after edge 839
+    L = Loop(fig.scaled(position_scale(fig, 24, 0.5)[0]), 24, seed=2)
+    states = []
+    for k in range(845):
+        L.run(1)
+        states.append(L.logic.state)
+    assert states.index(BAND) == 139
+    assert states.index(REALIGN) == 835
+    assert states.index(ACQUIRE) == 839
+
+
+# ------------------------------------------------------------ band search
+def feed(bs, ratio_of, cycles=2000):
+    """Drive a band search with per-cycle counts from a fake DCO whose fb
+    runs at ratio_of(band, fine) times the reference."""
+    acc, n = 0.37, 0
+    bs.start()
+    while not bs.done and n < cycles:
+        acc += ratio_of(bs.band, bs.fine)
+        step = int(math.floor(acc))
+        acc -= step
+        bs.step(step)
+        n += 1
+    return n
+
+
+def test_band_search_known_answer():
+    # fb / f_ref = 0.9 + 0.01 b at mid-scale: the target (1.0) is band 10
+    bs = BandSearch()
+    n = feed(bs, lambda b, f: 0.9 + 0.01 * b + 0.0001 * (f - 512))
+    assert bs.done and not bs.cal_fail and bs.band == 10 and bs.fine == 512
+    assert n == 6 * (8 + 64) + 8 + 256
+    trials = [x[1] for x in bs.log if x[0] == "bin"]
+    assert trials == [32, 16, 8, 12, 10, 9]
+
+
+def test_band_search_picks_the_nearer_neighbour():
+    # bands 3 % apart. Band 19 at 0.975 (W1 count 62, slow) and band 20 at
+    # 1.005 (64, fast): band 20 recounted at W2 reads 257, band 19 scaled
+    # 248: keep 20
+    bs = BandSearch()
+    feed(bs, lambda b, f: 0.405 + 0.03 * b)
+    assert bs.b == 19 and bs.band == 20
+    # bands 6 % apart: band 19 at 0.98 (62 or 63, slow, scaled 248 or
+    # 252), band 20 at 1.04 (W2 266): keep 19
+    bs = BandSearch()
+    feed(bs, lambda b, f: 0.98 + 0.06 * (b - 19))
+    assert bs.b == 19 and bs.band == 19
+
+
+def test_band_search_end_bands():
+    # above band 63 at mid, reached at fine 1023: keep 63
+    bs = BandSearch()
+    feed(bs, lambda b, f: 0.5 + 0.0075 * b + 0.0002 * (f - 512))
+    assert bs.band == 63 and not bs.cal_fail
+    # beyond band 63 even at fine 1023: cal_fail
+    bs = BandSearch()
+    feed(bs, lambda b, f: 0.5 + 0.007 * b + 0.00001 * (f - 512))
+    assert bs.cal_fail
+    # below band 0 at fine 0: cal_fail; within reach at fine 0: band 0
+    bs = BandSearch()
+    feed(bs, lambda b, f: 1.05 + 0.01 * b + 0.00001 * (f - 512))
+    assert bs.cal_fail
+    bs = BandSearch()
+    feed(bs, lambda b, f: 1.005 + 0.01 * b + 0.0001 * (f - 512))
+    assert bs.band == 0 and not bs.cal_fail
+
+
+def test_band_search_void_window_restarts():
+    bs = BandSearch()
+    bs.start()
+    for _ in range(8 + 30):
+        bs.step(1)
+    bs.step(9)                  # a missing reference edge: void
+    assert bs.win == 0 and bs.voids == 1
+    for _ in range(64):
+        bs.step(1)
+    assert bs.band == 16        # count 64 (not slow) at band 32: bit 5 cleared
+    for _ in range(8):          # settling: no count, no void
+        bs.step(9)
+    assert bs.voids == 1
+    for _ in range(3):
+        bs.step(9)
+    assert bs.done and bs.cal_fail
+
+
+def test_loop_band_search_finds_the_target_band(fig):
+    # 1.2 GHz in the test table: between band 40 (1.1869 GHz) and 41
+    # (1.2075 GHz) at mid-scale; 41 is nearer
+    L = Loop(fig, 24, seed=4)
+    L.run(900, until=lambda L: L.logic.state == REALIGN)
+    assert L.logic.state == REALIGN and L.logic.dlf.band == 41 and L.logic.dlf.fine == 512
+
+
+@pytest.mark.parametrize("scale", [0.5, 3.0])
+def test_loop_cal_fail_beyond_the_range(fig, scale):
+    L = Loop(fig.scaled(scale), 24, seed=4)
+    L.run(1200, until=lambda L: L.logic.state == FAIL)
+    assert L.logic.state == FAIL and L.logic.bs.cal_fail
+
+
+# ------------------------------------------------------------ linear loop
+def closed_form(coeffs, init, k):
+    """e[k] = sum c_i r_i^k for the recursion with characteristic
+    polynomial coeffs, fitted to its first values init."""
+    r = np.roots(coeffs)
+    V = np.array([[ri ** j for ri in r] for j in range(len(init))])
+    c = np.linalg.solve(V, np.array(init, dtype=complex))
+    return np.real(np.array([np.sum(c * r ** j) for j in range(k)]))
+
+
+def test_linear_step_response_one_cycle_latency(fig):
+    # e[k+1] = e[k] - g e[k-1]; roots (1 +- sqrt(1 - 4 g)) / 2
+    g, e0 = 0.2, 100e-12
+    e = np.array(step_response(fig, 24, g, e0, 40))
+    r1, r2 = (1 + math.sqrt(1 - 4 * g)) / 2, (1 - math.sqrt(1 - 4 * g)) / 2
+    A, B = e0 * (1 - r2) / (r1 - r2), e0 * (r1 - 1) / (r1 - r2)
+    k = np.arange(40)
+    want = A * r1 ** k + B * r2 ** k
+    assert np.max(np.abs(e - want)) < 0.2e-12
+    assert e[0] == pytest.approx(e0, abs=1e-15) and e[1] == pytest.approx(e0, abs=0.2e-12)
+    assert e[2] == pytest.approx(0.8 * e0, abs=0.2e-12)
+
+
+def test_linear_step_response_two_cycle_latency(fig):
+    # a decision delay past T/2 is captured a cycle later: e[k+1] = e[k] - g e[k-2]
+    g, e0 = 0.1, 100e-12
+    f2 = fig.with_(det_delay=12e-9)
+    e = np.array(step_response(f2, 20, g, e0, 60))
+    want = closed_form([1, -1, 0, g], [e0, e0, e0], 60)
+    assert np.max(np.abs(e - want)) < 0.2e-12
+    # with one cycle of latency instead the answer differs by far more
+    e1 = np.array(step_response(fig, 20, g, e0, 60))
+    assert np.max(np.abs(e1 - want)) > 5e-12
+
+
+def test_linear_step_response_with_control_delay(fig):
+    # the DCO changes a T after the edge: e[k+1] = e[k] - g (1 - a) e[k-1] - g a e[k-2]
+    g, e0, a = 0.25, 100e-12, 0.5
+    f2 = fig.with_(ctrl_delay=a * 20e-9 * 0.999)
+    e = np.array(step_response(f2, 16, g, e0, 50))
+    a = 0.999 * a
+    want = closed_form([1, -1, g * (1 - a), g * a], [e0, e0, e0 * (1 - g * (1 - a))], 50)
+    assert np.max(np.abs(e - want)) < 0.2e-12
+
+
+def test_linear_sign_matters(fig):
+    # a negative gain (a swapped sign) does not settle
+    e = np.array(step_response(fig, 24, -0.2, 100e-12, 20))
+    assert abs(e[-1]) > 1e-9 or not np.all(np.isfinite(e))
+
+
+# ------------------------------------------------------------ whole loop
+@pytest.mark.parametrize("n", [16, 20, 24])
+def test_cold_start_locks(fig, n):
+    L, t = coldstart(fig, n, 0.5, seed=11, record=True)
+    assert t is not None
+    assert 16.78e-6 < t < 60e-6
+    # in lock: fb within 50 ps of the reference over the last 20 cycles
+    # (offset 0 here), and the DCO at N f_ref within the tracking step
+    L.run(100)
+    ph = np.array([r[6] for r in L.rec[-20:]])
+    fe = np.array([r[7] for r in L.rec[-100:]])
+    assert np.max(np.abs(ph)) < 50e-12
+    assert abs(np.mean(fe)) < 20e-6
+    assert L.logic.lock == 1 and L.logic.state == TRACK
+
+
+def test_relock_goes_through_qualify_realign_and_gear_10(fig):
+    L, t = coldstart(fig, 24, 0.25, seed=12, record=True)
+    L.run(200)
+    fine = L.logic.dlf.fine
+    R, tr = relock_from(L, 2e-6, 0.5)
+    assert tr is not None and tr > 0
+    rec = R.rec[len(L.rec):]
+    states = [r[1] for r in rec]
+    assert states[0] == TRACK and QUALIFY in states
+    q = states.index(QUALIFY)
+    assert states[q:q + 8] == [QUALIFY] * 8 and states[q + 8:q + 12] == [REALIGN] * 4
+    assert states[q + 12] == ACQUIRE and rec[q + 12][2] == 2
+    # holdover held the code: the first returning cycle's fine is the old one, +-1 (sigma-delta)
+    assert abs(rec[0][4] - fine) <= 1
+
+
+def test_command_line_prints_figures(capsys):
+    assert main([CASE, "--positions", "8", "--phases", "1"]) == 0
+    out = capsys.readouterr().out
+    vals = dict(ln.split(" = ") for ln in out.splitlines() if " = " in ln)
+    assert float(vals["coldstart_us"]) > 16.78
+    assert int(vals["coldstart_runs"]) == 24
+    assert math.isfinite(float(vals["relock_us"]))
