@@ -322,8 +322,9 @@ class Analog:
         band, fine, gear, up, dn = codes
         return self.dco.freq(band, fine, gear, up, dn)
 
-    def apply(self, t, lg):
-        """The logic's outputs after an edge, effective at time t."""
+    def apply(self, t, lg, stall_lead=0.0):
+        """The logic's outputs after an edge, effective at time t; stall's
+        fall takes effect stall_lead earlier (0: as the RTL drives it)."""
         if lg.hold and not self.hold:
             self.so = PhaseTrack(t, 0.0, self.fig.f_osc)
             self._era(Era(self.so, self.rng.uniform(0, SO_DIV), SO_DIV, SO_HIGH, 0.0))
@@ -343,7 +344,7 @@ class Analog:
                 era.close_from(era.origin + math.ceil((th - era.origin) / self.n) * self.n)
             if not lg.stall and self.stall:
                 q0 = era.origin % 4
-                th = self.track.theta(t)
+                th = self.track.theta(t - stall_lead)
                 e1 = q0 + 4 * math.ceil((th - q0) / 4 + 1e-12)
                 org = e1 + 4 * (REL_EDGES - 1)
                 self._era(Era(self.track, org, self.n, FB_HIGH_DCO, org))
@@ -406,12 +407,15 @@ class Loop:
         self.k = 0
         self.record = record
         self.rec = []
+        # stall's fall moved earlier than the RTL drives it (s): 0 as built;
+        # T/2 models a stall released from ref_clk's falling edge
+        self.stall_lead = 0.0
 
     def edge(self, t):
         """One reference cycle whose rising edge is at t."""
         lg, an, fig = self.logic, self.an, self.fig
         lg.rise(self.e_q)
-        an.apply(t + fig.ctrl_delay, lg)
+        an.apply(t + fig.ctrl_delay, lg, self.stall_lead)
         j = self.jrng.normal() * self.jit if self.jit > 0 else 0.0
         if self.detector == "bb":
             bit = an.fb_high(t + fig.det_offset - j)

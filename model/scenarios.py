@@ -42,10 +42,13 @@ def _locked_or_failed(L):
     return L.logic.lock or L.logic.state == FAIL
 
 
-def coldstart(fig, n, p, seed, max_cycles=6000, record=False):
-    """One cold start. Returns (loop, t_lock or None)."""
+def coldstart(fig, n, p, seed, max_cycles=6000, record=False, seqp=None, stall_lead=0.0):
+    """One cold start. Returns (loop, t_lock or None). seqp and stall_lead
+    change the logic from the RTL as built, for trying a change out
+    (SeqParams; stall's fall moved earlier by stall_lead s)."""
     s, _ = position_scale(fig, n, p)
-    L = Loop(fig.scaled(s), n, seed=seed, record=record, start_trk=0, start_dco=0)
+    L = Loop(fig.scaled(s), n, seed=seed, record=record, start_trk=0, start_dco=0, seqp=seqp)
+    L.stall_lead = stall_lead
     t = L.run(max_cycles, until=_locked_or_failed)
     if t is None or L.logic.state == FAIL:
         return L, None
@@ -64,7 +67,7 @@ def relock_from(L, gap, phase_frac, max_cycles=4000):
     return R, t - t_back
 
 
-def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1):
+def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1, seqp=None, stall_lead=0.0):
     """coldstart_us and relock_us, worst over N and positions (and return
     phases for relock), with where each worst case was. Every run that does
     not lock makes its figure inf."""
@@ -74,7 +77,7 @@ def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1):
         for i in range(positions):
             p = i / positions
             sd = seed + 1000 * n + i
-            L, t = coldstart(fig, n, p, sd)
+            L, t = coldstart(fig, n, p, sd, seqp=seqp, stall_lead=stall_lead)
             cold.append((math.inf if t is None else t, n, p))
             if t is None:
                 relock.append((math.inf, n, p, math.nan))
