@@ -94,7 +94,7 @@ class Logic:
     sample of the fb count."""
 
     def __init__(self, n, k_q26, mode_ovr=0, start_trk=0, start_dco=0, pband=32, pfine=512,
-                 gsteps=GSTEP_RESET, seqp=None, dlfp=None, bsearch=None):
+                 gsteps=GSTEP_RESET, seqp=None, dlfp=None, bsearch=None, band_search=True):
         if n not in N_MSEL:
             raise ValueError(f"N = {n}: the logic divides by 16, 20 or 24")
         self.n, self.k, self.mode_ovr = n, int(k_q26), mode_ovr
@@ -103,6 +103,7 @@ class Logic:
         self.sp = seqp or SeqParams()
         self.dp = dlfp or DlfParams()
         self.bs = bsearch or BandSearch()
+        self.band_search = band_search      # False: START goes to REALIGN, as the RTL stands
         self.run = 1
         # sequencer registers
         self.state, self.tmr, self.win, self.cacc = IDLE, 0, 0, 0
@@ -156,7 +157,7 @@ class Logic:
         # mode rule: CML iff k * C >= 256 * N
         tspc_auto = (self.k * self.c_count) < (n_val << 8)
         mode_dec = {1: 0, 2: 1}.get(self.mode_ovr, int(tspc_auto))
-        st_after = TRACK if self.start_trk else BAND
+        st_after = TRACK if self.start_trk else (BAND if self.band_search else REALIGN)
 
         state, tmr = self.state, self.tmr
         st_nxt = state
@@ -263,6 +264,8 @@ class Logic:
         self.dco_en = int(after)
         self.msel = msel_n if after else 2
         self.tspc_en = int(after and mode_nxt and st_nxt != START)
+        self.sel_tspc = int(after and mode_nxt and st_nxt not in (START, TSPC_EN))
+        self.cml_pd = int(after and mode_nxt and st_nxt not in (START, TSPC_EN, TSPC_SW))
         self.stall = int(st_nxt == REALIGN and tmr_nxt < 2)
 
 

@@ -85,3 +85,98 @@ def test_dlf_matches_rtl(tmp_path, seed):
     assert any(int(ln.split()[0]) == 0 for ln in rtl), "lower rail not reached"
     assert any(int(ln.split()[-1]) for ln in rtl), "lock not reached"
     assert len(bands) > 5
+
+
+# ------------------------------------------------------------ whole logic
+sys.path.insert(0, ROOT)
+from model.loop import Logic  # noqa: E402
+
+TB_LOGIC = os.path.join(ROOT, "tests", "model_rtl", "tb_logic_vectors.sv")
+RTL_ALL = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
+                 if f.endswith(".sv"))
+
+
+def logic_vectors(seed, n, so_total, p_burst=0.003):
+    """(early, pa, pb) a cycle: fb pulses before and after the falling
+    edge. During the first 140 cycles (bias wait and SELFOSC) about
+    so_total pulses a cycle, with rare bursts that void the window; then
+    mostly one a cycle, with slips, in runs of biased decisions."""
+    rng = np.random.default_rng(seed)
+    out = []
+    while len(out) < n:
+        run = int(rng.integers(10, 300))
+        p_early = float(rng.choice([0.5, 0.5, 0.2, 0.8, 0.0, 1.0]))
+        alt = rng.random() < 0.7
+        blk = int(rng.choice([1, 1, 2, 4, 4, 8]))     # decisions alternate in blocks of blk
+        side = rng.random() < 0.5                     # fb's edge after (1) or before the ref edge
+        if not alt:
+            run = min(run, 60)
+        p_slip = float(rng.choice([0.0, 0.0, 0.0, 0.002, 0.03]))
+        for k in range(run):
+            if len(out) < 140:
+                tot = int(rng.poisson(so_total)) if rng.random() >= p_burst else int(rng.integers(6, 9))
+            else:
+                tot = 1 if rng.random() >= p_slip else int(rng.choice([0, 2, 3, 8]))
+            tot = min(tot, 8)
+            pa = int(rng.integers(0, tot + 1)) if len(out) < 140 else (tot if side else 0)
+            e = (k // blk) % 2 if alt else int(rng.random() < p_early)
+            out.append((e, pa, tot - pa))
+    return out[:n]
+
+
+def logic_model_lines(vec, n, **kw):
+    lg = Logic(n, kw.pop("k", 106), band_search=False, **kw)
+    e_q, count, lines = 0, 0, []
+    for e, pa, pb in vec:
+        lg.rise(e_q)
+        d = lg.dlf
+        lines.append(" ".join(str(int(x)) for x in (
+            lg.state, d.band, d.fine, d.up, d.dn, d.gear, lg.dco_en, lg.hold, lg.tspc_en,
+            lg.sel_tspc, lg.cml_pd, lg.mux_rst_n, lg.msel, lg.stall, lg.bias_en, lg.lock,
+            lg.so_fail or d.cal_fail, lg.mode_tspc, lg.c_count)))
+        e_q = e
+        count += pa
+        lg.sample(count)
+        count += pb
+    return lines
+
+
+CASES = {
+    # name: (seed, SELFOSC pulses a cycle, tb parameters, model keywords)
+    "cml_acquire": (11, 2.0, {}, {}),
+    "tspc_acquire": (12, 0.4, {}, {}),
+    "track_preset": (13, 2.0, {"P_START": 1, "P_PBAND": 40, "P_PFINE": 900},
+                     {"start_trk": 1, "pband": 40, "pfine": 900}),
+    "start_dco_n16": (14, 2.0, {"P_START": 2, "P_NSEL": 0, "P_MODE": 2},
+                      {"start_dco": 1, "mode_ovr": 2}),
+    "voids": (15, 2.0, {}, {}),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_logic_matches_rtl(tmp_path, case):
+    """The model's Logic (sequencer without the band search, as the RTL
+    stands; loop filter; lock detector; fb count synchroniser) against
+    rtl/damlock_logic.sv, cycle by cycle."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp are needed for this check"
+    seed, so_total, params, kw = CASES[case]
+    n = {0: 16, 1: 20}.get(params.get("P_NSEL", 2), 24)
+    vec = logic_vectors(seed, 5000, so_total, 0.05 if case == "voids" else 0.003)
+    vf = tmp_path / "vec.txt"
+    vf.write_text("\n".join(" ".join(str(x) for x in v) for v in vec) + "\n")
+    exe = tmp_path / "tb.vvp"
+    cmd = [iverilog, "-g2012", "-s", "tb_logic_vectors", "-I", os.path.join(ROOT, "rtl"), "-o", str(exe)]
+    cmd += [f"-Ptb_logic_vectors.{k}={v}" for k, v in params.items()]
+    subprocess.run(cmd + [TB_LOGIC, *RTL_ALL], check=True, capture_output=True, text=True)
+    r = subprocess.run([vvp, "-n", str(exe), f"+vec={vf}"], check=True, capture_output=True, text=True)
+    rtl = [ln.strip() for ln in r.stdout.splitlines() if ln.strip() and ln.strip()[0].isdigit()]
+    assert len(rtl) == len(vec)
+    mod = logic_model_lines(vec, n, **kw)
+    for k, (a, b) in enumerate(zip(rtl, mod)):
+        assert a == b, f"cycle {k}: rtl {a!r} model {b!r}"
+    cols = np.array([[int(x) for x in ln.split()] for ln in rtl])
+    reach = {"cml_acquire": (15, 1), "tspc_acquire": (0, 7), "track_preset": (0, 10),
+             "start_dco_n16": (0, 10), "voids": (16, 1)}[case]
+    assert reach[1] in set(cols[:, reach[0]]), f"column {reach[0]} never reached {reach[1]}"
+    assert 2 in set(cols[:, 5]), "gear 10 never reached"

@@ -1,0 +1,75 @@
+`timescale 1ns/1ps
+// tb_logic_vectors: drives rtl/damlock_logic.sv (the whole logic) from a
+// vector file, one line a reference cycle of 20 ns, and prints its outputs
+// and sequencer state 1 ns after each rising edge, for
+// tests/test_model_rtl.py to compare with model/loop.py's Logic.
+// Input line: early pa pb. pa fb pulses come between the rising and the
+// falling edge, pb between the falling and the next rising edge; early is
+// set 1 ns before the falling edge, where the logic captures it.
+// Output line: state band fine up dn gear dco_en hold tspc_en sel_tspc
+//              cml_pd mux_rst_n msel stall bias_en lock cal_fail mode_tspc C
+module tb_logic_vectors #(
+    parameter int P_START = 0,
+    parameter int P_MODE  = 0,
+    parameter int P_NSEL  = 2,
+    parameter int P_PBAND = 32,
+    parameter int P_PFINE = 512,
+    parameter int P_K     = 106
+);
+    logic ref_clk = 1'b0, early = 1'b0, fb_clk = 1'b0, rst_n = 1'b1;
+    logic [5:0] band;
+    logic [9:0] fine, selfosc_count;
+    logic [7:0] rd_data;
+    logic [1:0] gear, msel;
+    logic up, dn, dco_en, hold, tspc_en, sel_tspc, cml_pd, mux_rst_n, stall, bias_en;
+    logic lock, cal_fail, mode_tspc;
+    integer fd, rc, e, pa, pb;
+    string vec;
+
+    damlock_logic #(.P_RUN(1), .P_START(P_START), .P_MODE(P_MODE), .P_NSEL(P_NSEL),
+                    .P_PBAND(P_PBAND), .P_PFINE(P_PFINE), .P_K(P_K)) u (
+        .ref_clk(ref_clk), .early(early), .fb_clk(fb_clk), .clk_q(1'b0), .rst_n(rst_n),
+        .wr_en(1'b0), .wr_addr(4'd0), .wr_data(8'd0),
+        .band(band), .fine(fine), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en), .hold(hold),
+        .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd), .mux_rst_n(mux_rst_n),
+        .msel(msel), .stall(stall), .bias_en(bias_en), .lock(lock), .cal_fail(cal_fail),
+        .mode_tspc(mode_tspc), .selfosc_count(selfosc_count), .rd_data(rd_data));
+
+    task automatic pulses(input integer n);
+        for (int i = 0; i < n; i++) begin
+            #0.5 fb_clk = 1'b1;
+            #0.5 fb_clk = 1'b0;
+        end
+    endtask
+
+    initial begin
+        if (!$value$plusargs("vec=%s", vec)) $fatal(1, "no +vec=FILE");
+        fd = $fopen(vec, "r");
+        if (fd == 0) $fatal(1, "cannot open %s", vec);
+        // reset with real edges; two reference edges and two fb pulses
+        // release the synchronisers, with nothing counted
+        #1 rst_n = 1'b0;
+        #4 rst_n = 1'b1;
+        #5 pulses(2);
+        repeat (2) begin
+            #8 ref_clk = 1'b1;
+            #10 ref_clk = 1'b0;
+            #2;
+        end
+        // now at a rising edge's time: vector cycles
+        while (!$feof(fd)) begin
+            rc = $fscanf(fd, "%d %d %d\n", e, pa, pb);
+            if (rc != 3) $fatal(1, "bad vector line (%0d fields)", rc);
+            ref_clk = 1'b1;
+            #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                        u.state, band, fine, up, dn, gear, dco_en, hold, tspc_en, sel_tspc, cml_pd,
+                        mux_rst_n, msel, stall, bias_en, lock, cal_fail, mode_tspc, selfosc_count);
+            pulses(pa);
+            #(8 - pa) early = e[0];
+            #1 ref_clk = 1'b0;
+            #0.5 pulses(pb);
+            #(9.5 - pb);
+        end
+        $finish;
+    end
+endmodule
