@@ -52,6 +52,21 @@ which change the logic from the RTL as built; worst over the same runs):
 | fb's first edge placed at the reference edge (an ideal REALIGN, stall's fall moved by each N's own amount), gear 10 | 10.48 | not taken |
 | the same, gear 01 | 8.10 | not taken |
 
+**How much rests on assumed figures.** Where fb lands after REALIGN moves
+with the dividers' delay and the logic's control delay, which no bench has
+measured (0.5 ns each assumed in model/corners/tt.toml). The same command
+with both changed (`Figures.with_`, a development script):
+
+| dividers' delay, control delay | relock_us | coldstart_us |
+|---|---|---|
+| 0.2 ns, 0.2 ns | 21.94 | 29.56 |
+| 0.5 ns, 0.5 ns | 19.16 | 30.66 |
+| 1.0 ns, 1.0 ns | 13.76 | 28.98 |
+| 2.0 ns, 1.0 ns | 13.38 | 29.66 |
+
+The row is missed over that whole span; the dividers' delay wants a bench
+figure before the model's relock is taken as more than a direction.
+
 **Fix, proposed (the logic is not this block's; nothing is changed in
 rtl/ here).** Place fb's first edge after REALIGN within a few ns of a
 reference edge for every N (release stall a number of clk_q cycles before
