@@ -44,6 +44,14 @@ def test_corner_file_reads():
     assert fig.f_fine1023[63] == pytest.approx(1.667e9, rel=1e-5)
 
 
+@pytest.mark.parametrize("corner,lo,hi", [("ss", 0.479e9, 1.552e9), ("ff", 0.686e9, 1.812e9)])
+def test_other_corner_files_read(corner, lo, hi):
+    fig = read_figures(os.path.join(os.path.dirname(TT), f"{corner}.toml"))
+    assert fig.corner == corner
+    assert fig.f_fine0[0] == pytest.approx(lo, rel=1e-5)
+    assert fig.f_fine1023[63] == pytest.approx(hi, rel=1e-5)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FigureError):
         read_figures(str(tmp_path / "none.toml"))

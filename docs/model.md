@@ -12,7 +12,7 @@ noise.
 | file | what it holds |
 |---|---|
 | model/figures.py | the figures file (TOML) and its checks; FigureError on anything missing or garbled |
-| model/corners/tt.toml | the typical corner's figures, each with its source |
+| model/corners/tt.toml | the typical corner's figures, each with its source (ss.toml, ff.toml: the same for those corners) |
 | model/dco.py | f(band, fine, gear, up, dn) from the band table and proportional steps; the DCO's phase, integrated exactly between code changes |
 | model/dlf.py | the loop filter (rtl/damlock_dlf.sv) and lock detector (rtl/damlock_lockdet.sv), bit-true |
 | model/bandsearch.py | the band search of the plan (DR-1), cycle by cycle, apart from the rest so it can be matched to the RTL |
@@ -90,6 +90,11 @@ are assumed.
 | coldstart_us | 30.66 | N = 24, target at 0.5 of a band step | at most 40 |
 | relock_us | 19.16 | N = 24 | at most 10: missed (docs/notes/model-realign-relock.md) |
 
+The same command on model/corners/ss.toml and model/corners/ff.toml (built
+the same way from those corners' bench figures, with the same assumed
+jitter, delays and k): ss coldstart_us 29.64 (N = 16), relock_us 16.36
+(N = 24); ff coldstart_us 29.46 (N = 24), relock_us 19.9 (N = 24).
+
 Cold start is 840 cycles (16.8 us) to ACQUIRE (1 + 50 + 72 + 1 + 16 +
 696 + 4), then the ladder (about 9.5 us) and the lock count (about 2.5 us).
 With the jitter input at 0 and 4 ps: coldstart_us 30.54 and 29.80,
@@ -109,6 +114,7 @@ figures (FigureError, exit 1).
 ## Not built
 
 Phase noise by source and integrated jitter (ISF, .noise), the
-bandwidths with noise on, the ss and ff figures files, the comparison with
+bandwidths with noise on, figures files made by the benches at CI's
+corner (the three here are typed in from the notes), the comparison with
 the transistor loop's phase step (model_agreement), and the Tcl bench that
 measures the figures on transistors and runs the model.
