@@ -38,6 +38,7 @@ drift, and any analog block's noise other than the jitter input.
 """
 import math
 from collections import deque
+from dataclasses import replace
 
 import numpy as np
 
@@ -104,6 +105,7 @@ class Logic:
         self.dp = dlfp or DlfParams()
         self.bs = bsearch or BandSearch()
         self.band_search = band_search      # False: START goes to REALIGN, as the RTL stands
+        self.force_gear = None              # a measurement aid, not in the RTL: hold this gear
         self.run = 1
         # sequencer registers
         self.state, self.tmr, self.win, self.cacc = IDLE, 0, 0, 0
@@ -238,6 +240,10 @@ class Logic:
                          self.gsteps, self.dp)
         if regear:
             dlf_n = dlf_regear(dlf_n, sp.RELOCK_GEAR)
+        if self.force_gear is not None and dlf_active:
+            if dlf_n.gear != self.force_gear:
+                dlf_n = dlf_regear(dlf_n, self.force_gear)
+            dlf_n = replace(dlf_n, scnt=0)
         lk_n = lock_next(self.lk, lock_en, dlf_rail(self.dlf, self.dp), e_q, sp.RUN_MAX,
                          sp.LOCK_CYC)
         if st_nxt == BAND and state != BAND:
@@ -413,6 +419,8 @@ class Loop:
         # stall's fall moved earlier than the RTL drives it (s): 0 as built;
         # T/2 models a stall released from ref_clk's falling edge
         self.stall_lead = 0.0
+        # reference phase modulation: ref_pm(k) (s) moves edge k; None: none
+        self.ref_pm = None
 
     def edge(self, t):
         """One reference cycle whose rising edge is at t."""
@@ -440,8 +448,10 @@ class Loop:
         is true after a cycle. Returns the time of that cycle's edge, or
         None."""
         for _ in range(cycles):
-            t = self.t_next
+            tb = self.t_next
+            t = tb + (self.ref_pm(self.k) if self.ref_pm is not None else 0.0)
             self.edge(t)
+            self.t_next = tb + self.T
             if until is not None and until(self):
                 return t
         return None

@@ -268,3 +268,29 @@ def test_command_line_prints_figures(capsys):
     assert float(vals["coldstart_us"]) > 16.78
     assert int(vals["coldstart_runs"]) == 24
     assert math.isfinite(float(vals["relock_us"]))
+
+
+# ------------------------------------------------------------ bandwidth
+@pytest.mark.parametrize("g", [0.2, 0.3])
+def test_bandwidth_of_the_linear_loop(fig, g):
+    # decision at edge k, DCO change at edge k+1, fb edge k+2 moved:
+    # H(z) = g z^-2 / (1 - z^-1 + g z^-2); -3 dB at 2.47 MHz (g = 0.2) and
+    # 5.16 MHz (g = 0.3) at 50 MHz
+    from model.bandwidth import sweep
+    lg = ProportionalLogic(24 * fig.f_ref, g, 1 / fig.f_ref)
+    L = Loop(fig, 24, seed=1, jitter_rms=0.0, logic=lg, detector="linear")
+    L.an.dco_origin = 0.24
+    L.an.dco_lo = -math.inf
+    L.run(50)
+    f3, fs, res = sweep(L, 10e-12, cycles=2048, points=16)
+    z = np.exp(2j * np.pi * np.array(fs) / fig.f_ref)
+    H = g * z ** -2 / (1 - z ** -1 + g * z ** -2)
+    assert np.max(np.abs(np.array([m for m, _ in res]) - np.abs(H))) < 0.002
+    assert f3 == pytest.approx({0.2: 2.47e6, 0.3: 5.16e6}[g], rel=0.03)
+
+
+def test_f3db_interpolation():
+    from model.bandwidth import f3db
+    assert f3db([1e6, 4e6], [1.0, 0.5]) == pytest.approx(math.exp(math.log(1e6) + (1 - 0.7071068) / 0.5 * math.log(4)), rel=1e-6)
+    assert f3db([1e6, 2e6, 4e6], [1.2, 1.5, 0.9]) == math.inf
+    assert f3db([1e6, 2e6, 4e6], [1.2, 1.5, 0.2]) < 4e6

@@ -18,12 +18,13 @@ noise.
 | model/bandsearch.py | the band search of the plan (DR-1), cycle by cycle, apart from the rest so it can be matched to the RTL |
 | model/loop.py | the sequencer (rtl/damlock_seq.sv plus BAND and QUALIFY), the fb count synchroniser, the analog side (DCO, CML self-oscillation, dividers with stall, detector) and the reference |
 | model/scenarios.py | cold start and relock over N, target positions and return phases |
-| model/linear.py | a linearised loop on the same phase engine, for its closed-form test |
+| model/linear.py | a linearised loop on the same phase engine, for its closed-form tests |
+| model/bandwidth.py | each gear's -3 dB of the jitter transfer, noise on |
 | model/__main__.py | the command line |
 
 ## Command
 
-    python3 -m model model/corners/tt.toml [--positions 8] [--phases 8] [--gap-us 2] [--seed 1]
+    python3 -m model model/corners/tt.toml [--positions 8] [--phases 8] [--gap-us 2] [--seed 1] [--bandwidth]
 
 It prints one line without ` = ` naming the run as the model's, then
 `name = value` lines: `coldstart_us` (worst over N = 16, 20, 24 and the
@@ -31,6 +32,11 @@ target positions), where that worst was, `relock_us` (worst over N,
 positions and return phases), where that was, and the count of runs and of
 runs that never locked (an unlocked run makes its figure `inf`). It exits
 1 with a message on a missing or garbled figures file. About 3 s.
+`--bandwidth` adds `bw_gearXX_mhz` for each gear, `bw_track_mhz` (gear 00)
+and `bw_acq_mhz` (the widest of 01, 10, 11), at N = 24 (about 25 s): the
+loop cold-started to lock, held in the gear (a measurement aid the RTL
+does not have), the reference's edges moved by a sine of 0.5 p[gear] T,
+and |H| by lock-in over 8192 cycles at 16 points from 0.2 to 20 MHz.
 
 ## The loop, a reference cycle
 
@@ -89,6 +95,8 @@ are assumed.
 |---|---|---|---|
 | coldstart_us | 30.66 | N = 24, target at 0.5 of a band step | at most 40 |
 | relock_us | 19.16 | N = 24 | at most 10: missed (docs/notes/model-realign-relock.md) |
+| bw_track_mhz | 10.18 | N = 24 | at most 5: missed (docs/notes/model-track-bandwidth.md) |
+| bw_acq_mhz | 4.13 (gear 10) | N = 24 | at most 5; not settled: the gears' limit cycles dominate the transfer (same note) |
 
 The same command on model/corners/ss.toml and model/corners/ff.toml (built
 the same way from those corners' bench figures, with the same assumed
@@ -103,18 +111,25 @@ relock_us 21.14 and 20.78.
 ## Tests
 
 `python3 -m pytest -q tests` (tests/test_model_figures.py,
-tests/test_model_dlf.py, tests/test_model_loop.py): the DCO's phase and a
-fb count of known answers, the SELFOSC count and mode, the sequence's cycle
-count, the band search on known counts (result, neighbour, end bands,
-voids, cal_fail), the loop filter and lock detector against cycles worked
-by hand, a linearised loop against its closed form (one and two cycles of
-latency, a control delay), cold start and relock, and missing or garbled
-figures (FigureError, exit 1).
+tests/test_model_dlf.py, tests/test_model_loop.py, tests/test_model_rtl.py):
+the DCO's phase and a fb count of known answers, the SELFOSC count and
+mode, the sequence's cycle count, the band search on known counts (result,
+neighbour, end bands, voids, cal_fail), the loop filter and lock detector
+against cycles worked by hand, a linearised loop against its closed form
+(one and two cycles of capture latency, a control delay) and its
+bandwidth against H(z), cold start and relock, missing or garbled figures
+(FigureError, exit 1). tests/test_model_rtl.py compiles the RTL with
+Icarus and compares it cycle by cycle with the model on fixed-seed
+vectors: the loop filter and lock detector (3 x 6000 cycles), and the
+whole logic, rtl/damlock_logic.sv, against the model's Logic without the
+band search (5 cases of 5000 cycles: CML and TSPC calibration, TRACK at
+preset codes, straight to START at N = 16, SELFOSC voids to cal_fail). It
+fails where iverilog is missing.
 
 ## Not built
 
-Phase noise by source and integrated jitter (ISF, .noise), the
-bandwidths with noise on, figures files made by the benches at CI's
+Phase noise by source and integrated jitter (ISF, .noise), a settled
+measurement of the acquisition gears' bandwidth, figures files made by the benches at CI's
 corner (the three here are typed in from the notes), the comparison with
 the transistor loop's phase step (model_agreement), and the Tcl bench that
 measures the figures on transistors and runs the model.
