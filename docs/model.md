@@ -1,6 +1,6 @@
 # damlock loop model (model/)
 
-A behavioural model of the whole loop in Python (NumPy, SciPy's pins in
+A behavioural model of the whole loop in Python with NumPy (pinned in
 requirements.txt), one step a reference cycle, written to read like its
 equations. Its figures are model figures, never transistor ones. Random
 jitter enters only as an input (a per-cycle phase noise in seconds at the
@@ -57,7 +57,8 @@ fourth clk_q edge after stall falls (ip/div456.spice).
 
 ## Against the RTL
 
-Bit-true with the RTL as it stands: the loop filter (gears, step registers,
+Bit-true with the RTL as it stands, and compared with it cycle by cycle in
+Icarus (tests/test_model_rtl.py): the loop filter (gears, step registers,
 integral with 10 fractional bits, sigma-delta, rails, slip aid, band hop),
 the lock detector, and the sequencer's states and timers from IDLE to
 TRACK, with the mode rule and the SELFOSC count and voids. Written from the
@@ -82,7 +83,8 @@ plan, not yet in the RTL, and to be matched to it:
 
 ## Figures at typical (model)
 
-Command: `python3 -m model model/corners/tt.toml`, at commit of this file.
+Command: `python3 -m model model/corners/tt.toml --bandwidth`, run on
+commit 9b95dd4 (the model's code has not changed since).
 Inputs: model/corners/tt.toml. The band table is built from the dco
 bench's tt summary (ends, fine range), not measured band by band; gear
 00's proportional step is the dco bench's, the other gears' are the DAC's
@@ -133,3 +135,12 @@ measurement of the acquisition gears' bandwidth, figures files made by the bench
 corner (the three here are typed in from the notes), the comparison with
 the transistor loop's phase step (model_agreement), and the Tcl bench that
 measures the figures on transistors and runs the model.
+
+## Status (work in progress)
+
+What works and is tested: everything above. Open: the band search and
+the relock path are the model's reading of the plan and wait for the RTL
+to be compared with; the figures files are typed in from the notes, with
+the jitter input, the dividers' delay and the control delay assumed; the
+rows relock and bw_track are missed at every figure set run (two notes in
+docs/notes/, model-realign-relock.md and model-track-bandwidth.md).

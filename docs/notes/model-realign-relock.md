@@ -72,6 +72,7 @@ rtl/ here).** Place fb's first edge after REALIGN within a few ns of a
 reference edge for every N (release stall a number of clk_q cycles before
 the edge, set by M, or start div456's count from the reference), and
 enter the relock at gear 01. At tt that gives 8.1 us in the model, with
-little margin against 10 us; the corner with the smallest DCO gain (ss)
-is not run yet. A shorter sign-change count for the relock's gears is the
+little margin against 10 us. As built, the ss and ff figures files (typed
+in from those corners' notes, the same assumed delays) give 16.36 and
+19.9 us; the fixes were tried at tt only. A shorter sign-change count for the relock's gears is the
 other lever; the model takes `SeqParams` and `DlfParams` to try one.
