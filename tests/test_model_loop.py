@@ -294,3 +294,26 @@ def test_f3db_interpolation():
     assert f3db([1e6, 4e6], [1.0, 0.5]) == pytest.approx(math.exp(math.log(1e6) + (1 - 0.7071068) / 0.5 * math.log(4)), rel=1e-6)
     assert f3db([1e6, 2e6, 4e6], [1.2, 1.5, 0.9]) == math.inf
     assert f3db([1e6, 2e6, 4e6], [1.2, 1.5, 0.2]) < 4e6
+
+
+# ------------------------------------------------------------ phase step
+def test_settle_of_a_known_record():
+    from model.phasestep import settle
+    e = np.concatenate([np.linspace(60e-12, 0.0, 13), np.zeros(30)])
+    k, step, lock = settle(e)
+    # 10 % of 60 ps is 6 ps: the ramp reaches 5 ps at k = 12 * 55 / 60 = 11
+    assert (k, step, lock) == (11, pytest.approx(60e-12), 0.0)
+    k2, step2, _ = settle(-e)
+    assert k2 == 11 and step2 == pytest.approx(-60e-12)
+
+
+def test_track_run_starts_at_the_step_and_locks(fig):
+    from model.phasestep import fine_for_target, settle, track_run
+    band, fine = fine_for_target(fig, 24)
+    assert band == 41
+    L, e = track_run(fig, 24, band, fine, 60e-12, 80, jitter_rms=0.0)
+    assert e[0] == pytest.approx(60e-12, abs=0.01e-12)
+    k, step, lock = settle(e)
+    # the tracking gear slews at most 1.25e-4 * 20 ns = 2.5 ps a cycle
+    assert 60e-12 / 2.5e-12 * 0.5 < k < 60
+    assert abs(lock) < 10e-12

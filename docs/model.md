@@ -20,6 +20,7 @@ noise.
 | model/scenarios.py | cold start and relock over N, target positions and return phases |
 | model/linear.py | a linearised loop on the same phase engine, for its closed-form tests |
 | model/bandwidth.py | each gear's -3 dB of the jitter transfer, noise on |
+| model/phasestep.py | the loop bench's tracking run in the model: TRACK at preset codes with a phase step, and its settling |
 | model/__main__.py | the command line |
 
 ## Command
@@ -109,6 +110,24 @@ Cold start is 840 cycles (16.8 us) to ACQUIRE (1 + 50 + 72 + 1 + 16 +
 696 + 4), then the ladder (about 9.5 us) and the lock count (about 2.5 us).
 With the jitter input at 0 and 4 ps: coldstart_us 30.54 and 29.80,
 relock_us 21.14 and 20.78.
+
+## A first look against the transistor loop (not the row)
+
+The loop bench's tracking run at tt (schematic, docs/notes/loop-runtime.md)
+took a 61.0 ps step to within 10 % in 19 reference cycles, phase_pp 13.9 ps,
+lock point -47.0 ps. `model.phasestep.track_run` at the tt figures, N =
+24, band 51, fine 479, fb starting 14 ps after the reference as there,
+jitter input 0 (the transistor run is noiseless), development script:
+
+| DCO free frequency at the codes | settle (cycles) | step (ps) | phase_pp, last 20 (ps) | lock point (ps) |
+|---|---|---|---|---|
+| 1.2 GHz + 0.5 ppm (the table as it is) | 17 (from 16.8 ps) | 62.4 | 10.3 | -45.6 |
+| + 35 ppm (the transistor run's 1.200042 GHz, table scaled) | 14 | 58.9 | 11.0 | -44.9 |
+
+So -10 % to -26 % against 19 cycles: the settling moves with the free
+frequency's offset by more than the row's 20 %, and the model's lock point
+is no independent check (its offset is that run's lock point). The row
+model_agreement needs the figures that the bench measures at the corner.
 
 ## Tests
 
