@@ -116,12 +116,14 @@ relock_us 21.14 and 20.78.
 The loop bench's tracking run at tt (schematic, docs/notes/loop-runtime.md)
 took a 61.0 ps step to within 10 % in 19 reference cycles, phase_pp 13.9 ps,
 lock point -47.0 ps. `model.phasestep.track_run` at the tt figures, N =
-24, band 51, fine 479, fb starting 14 ps after the reference as there,
-jitter input 0 (the transistor run is noiseless), development script:
+24, band 51, fine 479, jitter input 0 (the transistor run is noiseless),
+development script; fb starts 16.8 ps (the offset plus 61 ps) after the
+reference in the first row and 14 ps (as in the transistor run) in the
+second:
 
 | DCO free frequency at the codes | settle (cycles) | step (ps) | phase_pp, last 20 (ps) | lock point (ps) |
 |---|---|---|---|---|
-| 1.2 GHz + 0.5 ppm (the table as it is) | 17 (from 16.8 ps) | 62.4 | 10.3 | -45.6 |
+| 1.2 GHz + 0.5 ppm (the table as it is) | 17 | 62.4 | 10.3 | -45.6 |
 | + 35 ppm (the transistor run's 1.200042 GHz, table scaled) | 14 | 58.9 | 11.0 | -44.9 |
 
 So -10 % to -26 % against 19 cycles: the settling moves with the free
