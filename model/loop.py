@@ -26,10 +26,10 @@ fb's rising edges are the DCO phases origin + m * N. While hold = 1 the CML
 self-oscillates at f_osc and fb is f_osc / 12 (the CML output through the
 TSPC /2 and /6).
 
-REALIGN (ip/div456.spice): stall, retimed by two clk_q flops, holds fb low
-from the first fb edge 8 DCO cycles (two clk_q) after stall rises; after
-stall falls, fb rises at the fourth clk_q edge (two retiming flops, the
-counter's wrap to 0, the registered fb output).
+REALIGN (ip/div456.spice): stall is retimed by two clk_q flops, so fb can
+still rise up to the third clk_q edge after stall rises and not after;
+after stall falls, fb rises at the fourth clk_q edge (two retiming flops,
+the counter's wrap to 0, the registered fb output).
 
 What the model does not hold: the DCO's start drift and settling
 (docs/notes/dco-settling.md), the fine DAC's nonlinearity (the fine gain is
@@ -60,7 +60,7 @@ N_MSEL = {16: 0, 20: 1, 24: 2}
 FB_HIGH_DCO = 8         # fb high for 2 clk_q periods of 4 DCO cycles
 SO_DIV = 12             # CML output to fb in SELFOSC: /2 then /6
 SO_HIGH = 4             # fb high for 2 clk_q periods of 2 CML output cycles
-STALL_SEEN = 8          # DCO cycles (two clk_q) before stall holds the count
+LAST_EDGE_CLKQ = 3      # after stall rises, fb can still rise at the third clk_q edge
 REL_EDGES = 4           # clk_q edges from stall's fall to fb's rise
 
 
@@ -349,8 +349,11 @@ class Analog:
         if self.track is not None:
             era = self.eras[-1]
             if lg.stall and not self.stall:
-                th = self.track.theta(t) + STALL_SEEN
-                era.close_from(era.origin + math.ceil((th - era.origin) / self.n) * self.n)
+                # div456 wraps at edge e2 still (its retimed stall is old
+                # there), so the last fb rise can be e3; none after it
+                q0 = era.origin % 4
+                e1 = q0 + 4 * math.ceil((self.track.theta(t) - q0) / 4 + 1e-12)
+                era.close_from(e1 + 4 * (LAST_EDGE_CLKQ - 1) + 0.5)
             if not lg.stall and self.stall:
                 q0 = era.origin % 4
                 th = self.track.theta(t - stall_lead)

@@ -52,8 +52,8 @@ t_k, and e_q takes the latest ready decision at the falling edge (DR-7).
 
 DCO: f = (f0[band] + (f1[band] - f0[band]) fine / 1023) (1 + p[gear] (up -
 dn)); the fine gain is constant within a band. While hold = 1 the CML
-self-oscillates at `f_osc` and fb is f_osc / 12. REALIGN: stall holds fb
-low from the fb edge 8 DCO cycles after stall rises; fb rises again at the
+self-oscillates at `f_osc` and fb is f_osc / 12. REALIGN: fb's last rise
+can come at the third clk_q edge after stall rises; fb rises again at the
 fourth clk_q edge after stall falls (ip/div456.spice).
 
 ## Against the RTL
