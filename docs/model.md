@@ -76,7 +76,8 @@ plan, not yet in the RTL, and to be matched to it:
   under about two counts of the 64-cycle window (3 %), the scaled count can
   keep the farther of the two bands; at tt the fine range (9.5 % of f)
   covers either.
-- Loss of reference: lor set in the gap; the ref domain sees it after two
+- Loss of reference (from ACQUIRE or TRACK; the model loses it nowhere
+  else): lor set in the gap; the ref domain sees it after two
   returning reference edges (two flops) and the loop filter acts on those
   two; then QUALIFY (8 cycles, loop filter held), REALIGN, ACQUIRE at gear
   10 with the integral, its sigma-delta and the band kept; lor clears on
@@ -85,7 +86,8 @@ plan, not yet in the RTL, and to be matched to it:
 ## Figures at typical (model)
 
 Command: `python3 -m model model/corners/tt.toml --bandwidth`, run on
-commit 9b95dd4 (the model's code has not changed since).
+commits 9b95dd4 and fbf0a4c with the same figures; ss and ff below without
+--bandwidth on fbf0a4c.
 Inputs: model/corners/tt.toml. The band table is built from the dco
 bench's tt summary (ends, fine range), not measured band by band; gear
 00's proportional step is the dco bench's, the other gears' are the DAC's
