@@ -4,6 +4,10 @@
 # build       compile the logic for d_cosim: build/logic/damlock_logic.vvp
 # rtl-test    self-checking Icarus benches in tests/rtl (N passed, N failed,
 #             N listed misses; MISS lines name the requirements not met yet)
+# logic-bench the cocotb bench (tests/cocotb) around the model's analog side,
+#             as signoff runs it (benches/logic.tcl): FAIL, MISS and INFO
+#             lines, then failures = N and reset_unknown = N (run folder:
+#             LOGIC_BENCH_DIR, default build/logic-bench)
 # loop-behav  behavioural loop deck around the logic through d_cosim; prints
 #             its figures (run folder: LOOP_BEHAV_DIR, default build/loop-behav)
 # LOGIC_INC   extra include directories after rtl/ (rtl/damlock_k.svh is
@@ -13,8 +17,9 @@ LOGIC_SRC := $(sort $(wildcard rtl/*.sv))
 LOGIC_IFLAGS := -I rtl $(addprefix -I ,$(LOGIC_INC))
 RTL_TESTS := tb_damlock_logic tb_damlock_selfosc
 LOOP_BEHAV_DIR ?= build/loop-behav
+LOGIC_BENCH_DIR ?= build/logic-bench
 
-.PHONY: build rtl-test loop-behav
+.PHONY: build rtl-test loop-behav logic-bench
 
 build: build/logic/damlock_logic.vvp
 
@@ -32,6 +37,9 @@ rtl-test:
 	  grep -E '^(FAIL|MISS|INFO)|passed, .* failed' build/rtl-test/$$tb.log || true; \
 	  if [ $$rc -ne 0 ]; then echo "$$tb failed (log build/rtl-test/$$tb.log)"; exit 1; fi; \
 	done
+
+logic-bench:
+	SIGNOFF_DIR=$(LOGIC_BENCH_DIR) tclsh benches/logic.tcl
 
 loop-behav:
 	tclsh benches/decks/loop_behav.tcl $(LOOP_BEHAV_DIR) $(LOGIC_INC)

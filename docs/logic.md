@@ -437,6 +437,99 @@ None of them contains ' = '.
   gear 10 and the 64 lock cycles take most of it).
   `tests/rtl/tb_damlock_selfosc.sv` covers C saturation at 1023, void
   windows to cal_fail, and parameter preloads.
+- **`make logic-bench`: the cocotb bench, signoff's bench `logic`.**
+  `tclsh benches/logic.tcl` (also `signoff sim signoff/damlock.toml logic
+  --corner tt`) runs `tests/cocotb/run.py`: it builds `tests/cocotb/tb_logic.sv`
+  (damlock_logic, its outputs packed into two buses, 1 fs precision) with
+  `iverilog -g2012`, and a second build with SELFOSC's window at 512
+  cycles; it runs each case in its own vvp process with cocotb 1.9.2 (two at
+  once), each with a fixed seed and a budget in reference periods of
+  simulated time (past it the case is a time-out). The loops close around
+  `tests/cocotb/analog.py`, the model's analog side at the edges: the DCO
+  from `model/corners/tt.toml`'s band table and proportional steps
+  (model.dco), the CML self-oscillation at its f_osc, the CML and TSPC /2,
+  the glitch-free clkmux (ip/clkmux.spice), the /2 to clk_q, div456 with
+  its retimed msel and stall (ip/div456.spice), the dividers' delay, the
+  detector reading fb's level at the reference edge plus its offset and
+  2 ps rms of jitter, its decision delay, and the logic's ctrl_delay before
+  a code reaches the DCO. These are model figures, not transistor ones.
+  Cases (42) and what each checks:
+  - `reset`: every output of damlock_logic known during and after reset
+    (counted as `reset_unknown`; every case's own reset is counted too),
+    the registers' reset values, a reset asserted in TRACK.
+  - `lock_n16`, `lock_n20`, `lock_n24`: cold start from the RUN write with
+    the product's registers: band search to the nearest band, fine 512 at
+    ACQUIRE, the ladder 11, 10, 01, 00 with each shift at a sign change,
+    lock, CML, no lor; in lock 80 cycles, the DCO at N times the
+    reference within 1e-4 over 64 cycles, fb's phase spread over its last
+    20 edges within 30 ps.
+  - `band_edge_12_13`, `band_edge_40_41`, `band_edge_62_63` (the target
+    midway between two bands), `end_band0_mid`, `end_band0_below` (2 %
+    under), `end_band63_mid`, `end_band63_above` (2 % over): the band
+    table scaled to put N = 24's target there; one of the two bands
+    (edges) or the end band, no cal_fail, lock as above. `beyond_low`,
+    `beyond_high` (5 % past the fine range of band 0 or 63): cal_fail in
+    the pins and STATUS, lock never claimed over 3000 cycles.
+  - `c_ff_rate` (ff's f_osc, 1.397 GHz), `c_dr10_top` (1.6 GHz): C within
+    1.5 of the counted rate (149, 170), CML. `c_saturates`: the 512-cycle
+    window at 1.397 GHz (1192 edges) gives C = 1023, not a wrapped count,
+    and CML (DR-10). `c_void_fail` (3.6 GHz, 6 fb edges a cycle): four
+    voids, C = 1023, cal_fail, no lock.
+  - `mode_tspc_auto`, `mode_cml_auto` (N = 16, C = 36 and 41 about the
+    rule's 38.6), `mode_tspc_n24` (C = 48), `mode_cml_forced`,
+    `mode_tspc_forced` (the MODE register against the count): the mode,
+    the rule k·C >= 256·N, the switch order tspc_en, sel_tspc, cml_pd,
+    then the band search and lock in that mode.
+  - `regs_run1`: every register but RUN written with its complement while
+    run = 1, in BIAS, in the band search and in TRACK, reads back
+    unchanged, msel keeps N = 24, lock; RUN is written at run = 1.
+  - `gear_ladder`: ACQUIRE at preset codes 1.2 % fast (START 4): 11, 10,
+    01, 00 at sign changes, TRACK, lock.
+  - Loss of reference in every state: `lor_idle` (no flag, still IDLE),
+    `lor_bias`, `lor_selfosc`, `lor_selfosc_slow` (f_osc 0.45 GHz),
+    `lor_decide`, `lor_start`, `lor_tspc_en`, `lor_tspc_sw`, `lor_tspc_pd`,
+    `lor_band_first_step` (band 32, fb 36.2 MHz), `lor_band_late`,
+    `lor_band_one_edge`, `lor_realign`, `lor_acquire`, `lor_track`,
+    `lor_hold_qualify` (a second loss in HOLD and one in QUALIFY),
+    `lor_relock_gear01` (a second loss in gear 01 of a relock),
+    `lor_return_phases` (4 return phases): lor (lost_a where lor is still
+    set) within 4 reference periods of the first missing edge; the window
+    void and C or the band right afterwards; holdover holding band and
+    fine with up = dn = 0 and lock 0, the DCO within 0.1 % of 1.2 GHz;
+    HOLD, QUALIFY, REALIGN, ACQUIRE at gear 10 (11 where ACQUIRE was never
+    reached), TRACK with lor cleared, lock; lor2; relock within 10 us in
+    `lor_track` and `lor_return_phases`.
+  - Every case, every cycle: up and dn never both; lock never with lor or
+    cal_fail, never on a rail, never outside TRACK; clk_q's gate closed
+    before REALIGN; lor falling only on entering TRACK or in IDLE; no X or
+    Z on the outputs outside reset.
+  Listed misses (`tests/cases/logic_listed_misses.txt`, one check a line
+  with its reason; a listed check that passes is printed as such, an id
+  that no case runs is an error): `lor_bias:lor_set` (no loss timer runs
+  in BIAS), `lor_return_phases:relock_within_10us` (12.5 to 16.6 us),
+  and a fault this bench found in the logic, `regs_run1:lock_low_on_entering_idle`
+  with `regs_run1:invariant:lock_outside_track`: after run is written 0,
+  lock stays 1 for one reference cycle in IDLE with dco_en already 0
+  (damlock_seq's lock_en is decoded from the state register, and the
+  detector's flag is a flop, so it falls one edge after the state leaves
+  TRACK). It prints FAIL, MISS and INFO lines, then `cases`, `checks`,
+  `failures`, `listed_misses`, `listed_now_pass` and `reset_unknown`; it
+  exits 1 and prints no figure when cocotb, iverilog or vvp is missing,
+  a build fails, a case crashes or times out, or a results or list file
+  is missing or garbled (benches/logic_results.py, tests/test_logic_results.py;
+  the analog side's known answers in tests/test_logic_analog.py).
+  Result (`signoff sim signoff/damlock.toml logic --corner tt`, Icarus 13,
+  cocotb 1.9.2): 42 cases, 711 checks, failures = 0, 4 listed misses,
+  reset_unknown = 0; 47 s wall with two processes, about 90 s of CPU.
+  Model figures from the same run: cold start from the RUN write to lock
+  27.2 to 35.6 us over the lock and band cases; flag times 0.94 to 1.23
+  periods on clk_q (REALIGN on), 1.23 (SELFOSC), 1.76 (SELFOSC, slow CML),
+  1.57 (DECIDE), 3.25 (START), 3.27 to 3.72 (TSPC states), 3.17 (band 32)
+  and 2.64 (band 51); relock from the reference's return 7.89 us in
+  `lor_track`, 12.5 to 16.6 us in `lor_return_phases`, 11.1 to 13.8 us
+  after losses in REALIGN, ACQUIRE and gear 01 of a relock. With the
+  planted fault `tests/faults/logic_lor_timer_on_ref.patch` applied to a
+  copy the same bench prints failures = 34.
 - **Yosys.** `yosys -p "read_slang -I rtl rtl/*.sv --top damlock_logic;
   synth -top damlock_logic"` finishes with one latch, the clock gate's
   (`$_DLATCH_N_`), and 4580 generic cells. The include path must hold
@@ -480,6 +573,8 @@ in the flow. Still open:
 - A flag within 4 reference periods before REALIGN when fb runs below
   about 0.75 of the reference (first binary steps with the target in the
   top bands): the fb_clk timer cannot be faster than 2 to 3 fb periods.
-- The cocotb bench around the model, and the OpenROAD flow (and its SDC,
+- A lock flag that falls as the state leaves TRACK for IDLE (the cocotb
+  bench's listed miss regs_run1).
+- The OpenROAD flow (and its SDC,
   which must hold clk_q at f/4 of the highest band near a target, and
   fb_clk at 175 MHz).
