@@ -138,9 +138,12 @@ async def lock_quality(h, tag, n, hold=80):
     h.check(f"{tag}:phase_spread", spread <= PHASE_PP_MAX, f"{spread * 1e12:.1f} ps")
 
 
-async def cold_start(h, n, tag, expect_band=None, fail=False, lock_needed=True, track=None):
+async def cold_start(h, n, tag, expect_band=None, fail=False, lock_needed=True, track=None,
+                     end=None):
     """RUN = 1 with the product's START (band search); returns the band
-    found or None. Checks REALIGN, the band, and lock or cal_fail."""
+    found or None. Checks REALIGN, the band, and lock or cal_fail; with
+    end = True or False, that the search did or did not count the end band
+    again at its facing fine end."""
     fig = h.fig
     ft = n * fig.f_ref
     t_run = h.now()
@@ -148,6 +151,7 @@ async def cold_start(h, n, tag, expect_band=None, fail=False, lock_needed=True, 
     r = await h.wait_state(S_BAND, 400)
     h.check(f"{tag}:band_search_starts", r is not None)
     h.check(f"{tag}:msel_for_N", r is not None and r.msel == MSEL[n], f"msel {r.msel if r else None}")
+    h.end_seen = 0
     r = await h.wait_state(S_REALIGN, 3000)
     h.check(f"{tag}:band_search_ends_in_realign", r is not None)
     if r is None:
@@ -162,6 +166,8 @@ async def cold_start(h, n, tag, expect_band=None, fail=False, lock_needed=True, 
     elif not fail:
         h.check(f"{tag}:nearest_band", errs[b] <= errs[best] + 0.004, f"band {b}, nearest {best}")
     h.check(f"{tag}:fine_mid_at_acquire", r.fine in (511, 512, 513), f"fine {r.fine}")
+    if end is not None:
+        h.check(f"{tag}:end_band_count" if end else f"{tag}:no_end_band_count", h.end_seen == end)
     if fail:
         locked = 0
         for _ in range(3000):
@@ -223,7 +229,7 @@ def _lock_case(n, seed):
     async def body(h):
         tr = Track()
         await configure(h, n=n)
-        await cold_start(h, n, f"lock_n{n}", track=tr)
+        await cold_start(h, n, f"lock_n{n}", track=tr, end=False)
         h.check(f"lock_n{n}:cml_mode", h.rec.mode_tspc == 0)
         h.check(f"lock_n{n}:no_lor", len(h.lor_rises) == 0, f"{len(h.lor_rises)} rises")
         h.info(f"lock_n{n}: gears {tr.gears}")
@@ -252,24 +258,24 @@ def _geo(d, b):
     return math.sqrt(d.freq(b, 512) * d.freq(b + 1, 512))
 
 
-def _band_case(name, seed, target_of, expect=None, fail=False, end=False):
+def _band_case(name, seed, target_of, expect=None, fail=False, end=None):
     async def body(h):
-        b = await cold_start(h, 24, name, expect_band=expect, fail=fail)
+        b = await cold_start(h, 24, name, expect_band=expect, fail=fail, end=end)
         h.check(f"{name}:no_lor", len(h.lor_rises) == 0, f"{len(h.lor_rises)} rises")
     body.__name__ = name
     body.fig = _scaled_to(target_of)
     return case(budget=7000, seed=seed)(body)
 
 
-band_edge_40_41 = _band_case("band_edge_40_41", 31, lambda d: _geo(d, 40), expect={40, 41})
-band_edge_12_13 = _band_case("band_edge_12_13", 32, lambda d: _geo(d, 12), expect={12, 13})
-band_edge_62_63 = _band_case("band_edge_62_63", 33, lambda d: _geo(d, 62), expect={62, 63})
+band_edge_40_41 = _band_case("band_edge_40_41", 31, lambda d: _geo(d, 40), expect={40, 41}, end=False)
+band_edge_12_13 = _band_case("band_edge_12_13", 32, lambda d: _geo(d, 12), expect={12, 13}, end=False)
+band_edge_62_63 = _band_case("band_edge_62_63", 33, lambda d: _geo(d, 62), expect={62, 63}, end=False)
 end_band0_mid = _band_case("end_band0_mid", 34, lambda d: d.freq(0, 512), expect={0})
-end_band0_below = _band_case("end_band0_below", 35, lambda d: d.freq(0, 512) * 0.98, expect={0})
+end_band0_below = _band_case("end_band0_below", 35, lambda d: d.freq(0, 512) * 0.98, expect={0}, end=True)
 end_band63_mid = _band_case("end_band63_mid", 36, lambda d: d.freq(63, 512), expect={63})
-end_band63_above = _band_case("end_band63_above", 37, lambda d: d.freq(63, 512) * 1.02, expect={63})
-beyond_low = _band_case("beyond_low", 38, lambda d: d.freq(0, 0) * 0.95, expect={0}, fail=True)
-beyond_high = _band_case("beyond_high", 39, lambda d: d.freq(63, 1023) * 1.05, expect={63}, fail=True)
+end_band63_above = _band_case("end_band63_above", 37, lambda d: d.freq(63, 512) * 1.02, expect={63}, end=True)
+beyond_low = _band_case("beyond_low", 38, lambda d: d.freq(0, 0) * 0.95, expect={0}, fail=True, end=True)
+beyond_high = _band_case("beyond_high", 39, lambda d: d.freq(63, 1023) * 1.05, expect={63}, fail=True, end=True)
 
 
 # ------------------------------------------------------------------ C and the mode (DR-10)

@@ -48,7 +48,7 @@ def fs(t):
 class Record:
     """The logic's outputs and state at one reference sense."""
     __slots__ = ("k", "t", "state", "lor", "mode_tspc", "cal_fail", "lock", "rail", "q_arm",
-                 "f_arm", "lost_a", "lor2", "band", "fine", "up", "dn", "gear", "stall", "msel", "bias_en",
+                 "f_arm", "lost_a", "lor2", "end_cnt", "band", "fine", "up", "dn", "gear", "stall", "msel", "bias_en",
                  "dco_en", "hold", "tspc_en", "sel_tspc", "cml_pd", "dco_phase")
 
     def __init__(self, k, t, mon, c, dco_phase):
@@ -63,6 +63,7 @@ class Record:
         self.f_arm = (mon >> 5) & 1
         self.lost_a = (mon >> 4) & 1
         self.lor2 = (mon >> 3) & 1
+        self.end_cnt = (mon >> 2) & 1
         for f in ("band", "fine", "up", "dn", "gear", "stall", "msel", "bias_en", "dco_en", "hold",
                   "tspc_en", "sel_tspc", "cml_pd"):
             setattr(self, f, c[f])
@@ -105,6 +106,7 @@ class Harness:
         self.inv = {"up_dn_both": 0, "lock_with_lor_or_cal_fail": 0, "lock_on_rail": 0,
                     "lock_outside_track": 0, "clk_q_gate_open_before_realign": 0,
                     "lor_fell_outside_track_or_idle": 0, "unknown_output": 0}
+        self.end_seen = 0             # an end-band count seen (cleared by the cases)
         self.lor_rises = []
         self.lost_rises = []
         self.in_reset = False
@@ -225,6 +227,7 @@ class Harness:
         self.n_cycles += 1
         self.rec = r
         self.hist.append(r)
+        self.end_seen |= r.end_cnt
         self._invariants(r)
         self.cyc_evt.set()
 

@@ -44,7 +44,9 @@ module tb_logic #(
     assign ctl = {band, fine, up, dn, gear, dco_en, hold, tspc_en, sel_tspc, cml_pd,
                   mux_rst_n, msel, stall, bias_en};
     // mon: [15:12] state, [11] lor, [10] mode_tspc, [9] cal_fail, [8] lock,
-    // [7] rail, [6] q_arm, [5] f_arm, [4] lost_a, [3] lor2, [2:0] 0
+    // [7] rail, [6] q_arm, [5] f_arm, [4] lost_a, [3] lor2, [2] the band
+    // search counts an end band again at its facing fine end, [1:0] 0
     assign mon = {u_logic.state, lor, mode_tspc, cal_fail, lock, u_logic.rail,
-                  u_logic.q_arm, u_logic.f_arm, u_logic.lost_a, u_logic.lor2, 3'b000};
+                  u_logic.q_arm, u_logic.f_arm, u_logic.lost_a, u_logic.lor2,
+                  u_logic.u_bs.ph == 3'd3, 2'b00};
 endmodule

@@ -467,9 +467,12 @@ None of them contains ' = '.
     midway between two bands), `end_band0_mid`, `end_band0_below` (2 %
     under), `end_band63_mid`, `end_band63_above` (2 % over): the band
     table scaled to put N = 24's target there; one of the two bands
-    (edges) or the end band, no cal_fail, lock as above. `beyond_low`,
+    (edges) or the end band, no cal_fail, lock as above; the end band
+    counted again at its facing fine end for the 2 % cases and not for
+    the edges (nor in `lock_n*`). `beyond_low`,
     `beyond_high` (5 % past the fine range of band 0 or 63): cal_fail in
-    the pins and STATUS, lock never claimed over 3000 cycles.
+    the pins and STATUS, the end band counted again, lock never claimed
+    over 3000 cycles.
   - `c_ff_rate` (ff's f_osc, 1.397 GHz), `c_dr10_top` (1.6 GHz): C within
     1.5 of the counted rate (149, 170), CML. `c_saturates`: the 512-cycle
     window at 1.397 GHz (1192 edges) gives C = 1023, not a wrapped count,
@@ -519,8 +522,8 @@ None of them contains ' = '.
   is missing or garbled (benches/logic_results.py, tests/test_logic_results.py;
   the analog side's known answers in tests/test_logic_analog.py).
   Result (`signoff sim signoff/damlock.toml logic --corner tt`, Icarus 13,
-  cocotb 1.9.2): 42 cases, 711 checks, failures = 0, 4 listed misses,
-  reset_unknown = 0; 47 s wall with two processes, about 90 s of CPU.
+  cocotb 1.9.2): 42 cases, 721 checks, failures = 0, 4 listed misses,
+  reset_unknown = 0; 52 s wall with two processes, about 100 s of CPU.
   Model figures from the same run: cold start from the RUN write to lock
   27.2 to 35.6 us over the lock and band cases; flag times 0.94 to 1.23
   periods on clk_q (REALIGN on), 1.23 (SELFOSC), 1.76 (SELFOSC, slow CML),
