@@ -241,6 +241,37 @@ jumps 10 to 20 ps toward zero and falls back over a few cycles
 pattern stood out). Its cause was not looked at; the sigma-delta's
 pattern and the integral's steps are the first candidates.
 
+## Rerun with the logic in full (lor port)
+
+The logic gained its band search, loss-of-reference timers, holdover and
+relock, and a `lor` output port at the end of its d_cosim outputs, so every
+loop deck changed; the bench was run again at tt and ss, one corner a copy
+of the tree (`signoff sim signoff/damlock.toml loop --corner tt`, then
+`--corner ss`; rtl/ and ip/ as at 3dc1aa7, schematic, 84 tracking cycles):
+
+| corner | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | ratio | power_mw | T2, s of one thread (s a ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 70.7 | 8.0 | 8 | 76 | -40.2 | 19.2 | 24.0004 | 7.975 | 1169 (0.54) |
+| ss | 71.9 | 0.52 | 35 | 49 | -66.9 | 7.4 | 24.0002 | 7.501 | 963 (0.44) |
+
+Run C at tt: C = 129, CML chosen (771 s for 1560 ns). phase_predict_err_ps
+0 at both corners.
+
+At tt the error reaches the lock point's 10 % band at cycle 8 (from +30
+ps), but it does not stay there: it keeps falling to -78 ps by cycle 33
+and comes back to about -40 ps over the next 40 cycles
+(docs/plots/lock_transient.png, from this run). Its slope between
+cycles 14 and 33, about -1 ps a cycle, is a frequency error of about 50
+ppm, half a fine code at tt; the shape is that of the integral taking
+out a preset code's frequency error, but the integral's codes in T2 were
+not read, so that cause is a reading of the shape, not a measurement.
+settle_cycles counts to the first entry into the 10 % band as the
+measurement defines it, so the 8 cycles here say nothing of the swing
+after it; the model's step response, against this run, is where that
+will be judged (step_err_pct, not built yet).
+At ss the error slews at 0.5 to 3 ps a cycle for 40 cycles and holds
+within 10 ps of -67 ps from there.
+
 ## At ff the deck costs three to four times as much (open, in part fixed)
 
 Run: `signoff sim signoff/damlock.toml loop --corner ff`, with
