@@ -17,7 +17,10 @@ in units of 2^-F fine LSB. Slip aid: fb_step != 1 while active adds
 (fb_step = 0) or subtracts ((fb_step - 1) times) R * gear-11 step and puts
 the ladder back to gear 11. Hop zone: within RAIL_ZONE codes of an end for
 RAIL_CYC active cycles, the band hops toward that end (integral to mid,
-gear 11), or cal_fail at band 0 or 63.
+gear 11), or cal_fail at band 0 or 63. Regear (relock, HOLD and QUALIFY):
+gear = rg_gear, the sums and counts cleared, integral and band held, and
+quick set: until a slip, band hop or load every gear shifts after
+SC_RELOCK sign changes.
 """
 from dataclasses import dataclass, replace
 
@@ -32,6 +35,7 @@ class DlfParams:
     SC_SHIFT1: int = 16
     SC_SHIFT2: int = 16
     SC_SHIFT3: int = 8
+    SC_RELOCK: int = 6
     RAIL_CYC: int = 64
     RAIL_ZONE: int = 64
 
@@ -56,6 +60,7 @@ class DlfState:
     scnt: int
     railcnt: int
     cal_fail: int
+    quick: int = 0
 
 
 def dlf_reset(p=DlfParams(), rst_band=32, rst_fine=512):
@@ -63,7 +68,7 @@ def dlf_reset(p=DlfParams(), rst_band=32, rst_fine=512):
     reset values)."""
     return DlfState(integ=rst_fine << p.F, sd=0, fine=rst_fine, band=rst_band, gear=0,
                     up=0, dn=0, rcnt=0, acc=0, last_sgn=0, last_vld=0, scnt=0, railcnt=0,
-                    cal_fail=0)
+                    cal_fail=0, quick=0)
 
 
 def gstep(reg):
@@ -72,8 +77,9 @@ def gstep(reg):
 
 
 def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTEP_RESET,
-             p=DlfParams()):
-    """The registers after one rising edge of ref_clk."""
+             p=DlfParams(), regear=0, rg_gear=2):
+    """The registers after one rising edge of ref_clk (load before regear
+    before active, as the RTL orders them)."""
     F, R = p.F, p.R
     IW = p.IW
     I_MAX = (1 << IW) - 1
@@ -91,7 +97,10 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
     step = gstep(gsel)
     slip_step = (gstep(gsteps[3]) * R) & M22
     slip_mag = slip_step if fb_step == 0 else (slip_step * ((fb_step - 1) & 7)) & M22
-    sc_lim = {3: p.SC_SHIFT3 - 1, 2: p.SC_SHIFT2 - 1}.get(s.gear, p.SC_SHIFT1 - 1) & 0x1F
+    if s.quick:
+        sc_lim = (p.SC_RELOCK - 1) & 0x1F
+    else:
+        sc_lim = {3: p.SC_SHIFT3 - 1, 2: p.SC_SHIFT2 - 1}.get(s.gear, p.SC_SHIFT1 - 1) & 0x1F
 
     d = -1 if e_q else 1
     i_int = s.integ >> F
@@ -103,12 +112,18 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
     rcnt, acc = s.rcnt, s.acc
     last_sgn, last_vld = s.last_sgn, s.last_vld
     scnt, railcnt, cal_fail = s.scnt, s.railcnt, s.cal_fail
+    quick = s.quick
 
     if load:
         integ = (pfine & 0x3FF) << F
         band = pband & 0x3F
         gear = load_gear & 3
         rcnt, acc, last_vld, last_sgn, scnt, railcnt, cal_fail = 0, 0, 0, 0, 0, 0, 0
+        quick = 0
+    elif regear:
+        quick = 1
+        gear = rg_gear & 3
+        rcnt, acc, last_vld, last_sgn, scnt, railcnt = 0, 0, 0, 0, 0, 0
     elif active and fb_step != 1:
         # cycle slip: frequency aid, back to gear 11
         if fb_step == 0:
@@ -118,6 +133,7 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
             integ = sat_sub(s.integ, slip_mag)
             dn = 1
         gear = 3
+        quick = 0
         rcnt, acc, last_vld, scnt = 0, 0, 0, 0
     elif active:
         upd = False
@@ -157,10 +173,10 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
             if s.railcnt >= ((p.RAIL_CYC - 1) & 0xFF):
                 railcnt = 0
                 if zone_hi and s.band != 63:
-                    band, integ, gear = s.band + 1, I_MID, 3
+                    band, integ, gear, quick = s.band + 1, I_MID, 3, 0
                     acc, rcnt, scnt, last_vld = 0, 0, 0, 0
                 elif zone_lo and s.band != 0:
-                    band, integ, gear = s.band - 1, I_MID, 3
+                    band, integ, gear, quick = s.band - 1, I_MID, 3, 0
                     acc, rcnt, scnt, last_vld = 0, 0, 0, 0
                 else:
                     cal_fail = 1
@@ -178,7 +194,7 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
 
     return DlfState(integ=integ, sd=sd, fine=fine, band=band, gear=gear, up=up, dn=dn,
                     rcnt=rcnt, acc=acc, last_sgn=last_sgn, last_vld=last_vld, scnt=scnt,
-                    railcnt=railcnt, cal_fail=cal_fail)
+                    railcnt=railcnt, cal_fail=cal_fail, quick=quick)
 
 
 def dlf_rail(s, p=DlfParams()):
@@ -188,9 +204,9 @@ def dlf_rail(s, p=DlfParams()):
 
 
 def dlf_regear(s, gear):
-    """Relock entry (not in the RTL yet; architecture.md, Holdover): the
-    ladder restarts at `gear` with the integral, its sigma-delta and the
-    band kept, every counter cleared."""
+    """A measurement aid (model.bandwidth holds a gear with it; not a path
+    of the RTL, whose relock regear is dlf_next's regear input): the gear
+    set to `gear`, integral, sigma-delta and band kept, counters cleared."""
     return replace(s, gear=gear & 3, rcnt=0, acc=0, last_vld=0, last_sgn=0, scnt=0, railcnt=0)
 
 

@@ -42,32 +42,31 @@ from dataclasses import replace
 
 import numpy as np
 
-from .bandsearch import FINE_MID, BandSearch
+from .bandsearch import BandSearch
 from .dco import Dco, PhaseTrack
-from .dlf import (GSTEP_RESET, DlfParams, LockState, dlf_next, dlf_rail, dlf_regear, dlf_reset,
-                  lock_next)
+from .dlf import GSTEP_RESET, DlfParams, LockState, dlf_next, dlf_rail, dlf_regear, dlf_reset, lock_next
+from .lor import Domain, Lorlim
 
-# sequencer states: the RTL's codes 0..10, then the model's own
-IDLE, BIAS, SELFOSC, DECIDE, START, TSPC_EN, TSPC_SW, TSPC_PD, REALIGN, ACQUIRE, TRACK = range(11)
-BAND = 11       # band search (not in the RTL yet)
-QUALIFY = 12    # relock: reference present again, before REALIGN (not in the RTL yet)
-FAIL = 13       # cal_fail from the band search: the model stops
+# sequencer states: the RTL's codes (rtl/damlock_seq.sv)
+(IDLE, BIAS, SELFOSC, DECIDE, START, TSPC_EN, TSPC_SW, TSPC_PD, REALIGN, ACQUIRE, TRACK, BAND,
+ HOLD, QUALIFY) = range(14)
 NAMES = ["IDLE", "BIAS", "SELFOSC", "DECIDE", "START", "TSPC_EN", "TSPC_SW", "TSPC_PD",
-         "REALIGN", "ACQUIRE", "TRACK", "BAND", "QUALIFY", "FAIL"]
-AFTER_DEC = {START, TSPC_EN, TSPC_SW, TSPC_PD, REALIGN, ACQUIRE, TRACK, BAND, QUALIFY}
+         "REALIGN", "ACQUIRE", "TRACK", "BAND", "HOLD", "QUALIFY"]
+ARMED = (REALIGN, ACQUIRE, TRACK, HOLD, QUALIFY)     # a loss goes to HOLD
 
 N_MSEL = {16: 0, 20: 1, 24: 2}
+Q_LIM = {0: 6, 1: 7, 2: 9, 3: 9}     # the clk_q timer's limit by msel: 1.5 M
 FB_HIGH_DCO = 8         # fb high for 2 clk_q periods of 4 DCO cycles
 SO_DIV = 12             # CML output to fb in SELFOSC: /2 then /6
 SO_HIGH = 4             # fb high for 2 clk_q periods of 2 CML output cycles
 LAST_EDGE_CLKQ = 3      # after stall rises, fb can still rise at the third clk_q edge
 REL_EDGES = 4           # clk_q edges from stall's fall to fb's rise
+Q_DIV = 4               # clk_q is the DCO over 4 (CML /2, then /2)
 
 
 class SeqParams:
-    """The sequencer's timers (the RTL's defaults), and the model's own for
-    what the RTL does not hold yet (QUALIFY, the relock gear, the edges the
-    loss flag takes into the ref domain)."""
+    """The sequencer's timers and the loss timers' fixed limits (the RTL's
+    parameter defaults, rtl/damlock_logic.sv), the lock detector's counts."""
 
     def __init__(self, **kw):
         self.BIAS_WAIT = 50
@@ -77,9 +76,9 @@ class SeqParams:
         self.SO_VOID_MAX = 4
         self.START_WAIT = 16
         self.TSPC_WAIT = 8
-        self.QUALIFY = 8
-        self.RELOCK_GEAR = 2        # gear 10: the second gear of the ladder
-        self.LOR_SYNC = 2           # flops taking lor into the ref domain
+        self.QUALIFY = 8            # QUAL_CYC
+        self.LOR_FB_LIM = 4
+        self.LOR_FB_LIM_RUN = 2
         self.RUN_MAX = 8
         self.LOCK_CYC = 64
         for k, v in kw.items():
@@ -89,62 +88,107 @@ class SeqParams:
 
 
 class Logic:
-    """The ref_clk domain: registers, sequencer (rtl/damlock_seq.sv, plus
-    BAND and QUALIFY), loop filter and lock detector, fb count
-    synchroniser. rise() is one rising edge; sample() the falling edge's
-    sample of the fb count."""
+    """The logic, rtl/damlock_logic.sv, bit-true: registers' presets,
+    sequencer (damlock_seq), band search (damlock_bsearch), loop filter
+    (damlock_dlf), lock detector, fb count synchroniser, and the loss of
+    reference (timers on fb_clk and gated clk_q, lost_s, lost_y, lor).
 
-    def __init__(self, n, k_q26, mode_ovr=0, start_trk=0, start_dco=0, pband=32, pfine=512,
-                 gsteps=GSTEP_RESET, seqp=None, dlfp=None, bsearch=None, band_search=True):
+    rise(e_q) is one rising edge of ref_clk; sample(count) the falling
+    edge's sample of the fb count; interval(n_fb, n_q) the fb_clk and
+    clk_q rising edges that come before the next rising edge (it returns
+    the clk_q edge, 1-based, at which the loss flag rose, or 0)."""
+
+    def __init__(self, n, k_q26, mode_ovr=0, start_trk=0, start_dco=0, start_acq=0, pband=32,
+                 pfine=512, gsteps=GSTEP_RESET, seqp=None, dlfp=None, bsearch=None,
+                 band_search=True):
         if n not in N_MSEL:
             raise ValueError(f"N = {n}: the logic divides by 16, 20 or 24")
         self.n, self.k, self.mode_ovr = n, int(k_q26), mode_ovr
         self.start_trk, self.start_dco = start_trk, start_dco
+        # band_search=False stands for START register bit 2 (no band search)
+        self.start_acq = int(start_acq or not band_search)
         self.pband, self.pfine, self.gsteps = pband, pfine, tuple(gsteps)
         self.sp = seqp or SeqParams()
         self.dp = dlfp or DlfParams()
         self.bs = bsearch or BandSearch()
-        self.band_search = band_search      # False: START goes to REALIGN, as the RTL stands
+        self.bs_log = []
         self.force_gear = None              # a measurement aid, not in the RTL: hold this gear
         self.run = 1
         # sequencer registers
         self.state, self.tmr, self.win, self.cacc = IDLE, 0, 0, 0
         self.c_count, self.voids, self.mode_tspc, self.so_fail = 0, 0, 0, 0
         self.cnt_prev = 0
+        self.acq_seen = self.rlk = self.lor2 = 0
         # sequencer outputs
         self.bias_en = self.mux_rst_n = self.hold = self.dco_en = 0
         self.tspc_en = self.sel_tspc = self.cml_pd = self.stall = 0
+        self.f_arm = self.q_arm = 0
         self.msel = 2
         # loop filter, lock detector, fb count synchroniser
         self.dlf = dlf_reset(self.dp, pband, pfine)
         self.lk = LockState()
         self.q1 = 0
         self.q = 0
-        # loss of reference (model: the LOR timer is not in the RTL yet)
-        self.lor = 0
-        self.lor_sync = [0] * self.sp.LOR_SYNC
-        self.relock = 0
+        # loss of reference
+        self.lorlim = Lorlim(self.sp.LOR_FB_LIM, self.sp.LOR_FB_LIM_RUN)
+        self.f_lim_r = self.sp.LOR_FB_LIM
+        self.fdom = Domain(1, lim_sync=True, lim_rst=self.sp.LOR_FB_LIM)
+        self.qdom = Domain(2)
+        self.ref_g = 0          # reference edges, mod 4 (the Gray code's order)
+        self.ls1 = self.ls2 = self.lor_r = 0
         self.fb_step = 1
         self.delta = 0
 
     # ------------------------------------------------------------ outputs
     @property
+    def lost_a(self):
+        return int((self.fdom.lost and self.f_arm) or (self.qdom.lost and self.q_arm))
+
+    @property
+    def lost_s(self):
+        return int(self.lost_a or self.ls1 or self.ls2)
+
+    @property
+    def lor(self):
+        return int(self.lor_r or self.lost_s)
+
+    @property
+    def cal_fail(self):
+        return int(self.so_fail or self.dlf.cal_fail or self.bs.fail)
+
+    @property
     def lock(self):
-        return int(self.lk.lock and not self.lor)
+        return int(self.lk.lock and not self.lor and not self.cal_fail)
+
+    @property
+    def up(self):
+        return int(self.dlf.up and not self.lost_s)
+
+    @property
+    def dn(self):
+        return int(self.dlf.dn and not self.lost_s)
 
     def dco_codes(self):
-        """(band, fine, gear, up, dn) on the DCO: the band search's codes in
-        BAND, the loop filter's otherwise."""
-        if self.state == BAND:
-            return self.bs.band, self.bs.fine, self.dlf.gear, 0, 0
+        """(band, fine, gear, up, dn) on the DCO."""
         d = self.dlf
-        return d.band, d.fine, d.gear, d.up, d.dn
+        return d.band, d.fine, d.gear, self.up, self.dn
 
     # ------------------------------------------------------------ edges
     def sample(self, count):
         """Falling edge: the first flop takes the fb count (its Gray code
-        carries the same number)."""
+        carries the same number); stall's flop takes REALIGN's first two
+        cycles."""
         self.q1 = count & 0xFF
+        self.stall = int(self.state == REALIGN and self.tmr < 2)
+
+    def interval(self, n_fb, n_q):
+        """The fb_clk and clk_q rising edges between this rising edge and
+        the next. Returns the clk_q edge at which the flag rose, or 0."""
+        if self.f_arm:
+            self.fdom.edges(n_fb, self.ref_g, self.f_lim_r)
+        if self.q_arm:
+            return self.qdom.edges(n_q, self.ref_g, Q_LIM[self.msel]) if n_q else 0
+        return 0
 
     def rise(self, e_q):
         sp = self.sp
@@ -152,31 +196,35 @@ class Logic:
         delta = (cnt_bin - self.cnt_prev) & 0xFF
         fb_step = 7 if delta > 7 else delta
         self.delta, self.fb_step = delta, fb_step
-        lor_s = self.lor_sync[-1] if self.lor_sync else self.lor
+        lost_a = self.lost_a
+        lost = int(lost_a or self.ls1 or self.ls2)
+        lost_y = self.ls2
         n_val = self.n
         msel_n = N_MSEL[n_val]
 
         # mode rule: CML iff k * C >= 256 * N
         tspc_auto = (self.k * self.c_count) < (n_val << 8)
         mode_dec = {1: 0, 2: 1}.get(self.mode_ovr, int(tspc_auto))
-        st_after = TRACK if self.start_trk else (BAND if self.band_search else REALIGN)
+        st_after = TRACK if self.start_trk else (REALIGN if self.start_acq else BAND)
 
         state, tmr = self.state, self.tmr
         st_nxt = state
         tmr_nxt = tmr if tmr == 0xFF else tmr + 1
         win_nxt, cacc_nxt, c_nxt = self.win, self.cacc, self.c_count
         voids_nxt, mode_nxt, fail_nxt = self.voids, self.mode_tspc, self.so_fail
-        bs_load = False
-        regear = False
-        relock_nxt = self.relock
+        acq_nxt, rlk_nxt, lor2_nxt = self.acq_seen, self.rlk, self.lor2
 
         if not self.run:
             st_nxt, tmr_nxt = IDLE, 0
-        elif lor_s and not self.relock and state in (ACQUIRE, TRACK):
-            st_nxt, tmr_nxt, relock_nxt = QUALIFY, 0, 1
+        elif lost and state in ARMED:
+            st_nxt, tmr_nxt = HOLD, 0
+            if state != HOLD:
+                rlk_nxt = 1
+                if self.rlk:
+                    lor2_nxt = 1
         elif state == IDLE:
             st_nxt = START if self.start_dco else BIAS
-            tmr_nxt, fail_nxt = 0, 0
+            tmr_nxt, fail_nxt, acq_nxt, rlk_nxt, lor2_nxt = 0, 0, 0, 0, 0
             if self.start_dco:
                 mode_nxt = int(self.mode_ovr == 2)
         elif state == BIAS:
@@ -207,72 +255,87 @@ class Logic:
             if tmr >= sp.TSPC_WAIT - 1:
                 st_nxt = {TSPC_EN: TSPC_SW, TSPC_SW: TSPC_PD, TSPC_PD: st_after}[state]
                 tmr_nxt = 0
-        elif state == BAND:
-            self.bs.step(delta)
-            if self.bs.done:
-                st_nxt, tmr_nxt = (FAIL if self.bs.cal_fail else REALIGN), 0
-                bs_load = not self.bs.cal_fail
-        elif state == QUALIFY:
-            if tmr >= sp.QUALIFY - 1:
-                st_nxt, tmr_nxt = REALIGN, 0
         elif state == REALIGN:
             if tmr >= 3:
                 st_nxt, tmr_nxt = ACQUIRE, 0
-                regear = bool(self.relock)
+        elif state == BAND:
+            if self.bs.done:
+                st_nxt, tmr_nxt = REALIGN, 0
         elif state == ACQUIRE:
+            acq_nxt = 1
             if self.dlf.gear == 0:
-                st_nxt, tmr_nxt = TRACK, 0
+                st_nxt, tmr_nxt, rlk_nxt = TRACK, 0, 0
         elif state == TRACK:
+            acq_nxt = 1
             if self.dlf.gear != 0:
                 st_nxt, tmr_nxt = ACQUIRE, 0
-        elif state == FAIL:
-            pass
+        elif state == HOLD:
+            st_nxt, tmr_nxt = QUALIFY, 0
+        elif state == QUALIFY:
+            if tmr >= sp.QUALIFY - 1:
+                st_nxt, tmr_nxt = REALIGN, 0
+        else:
+            st_nxt, tmr_nxt = IDLE, 0
 
-        # loop filter control, from the state register
-        pre = state in (IDLE, BIAS, SELFOSC, DECIDE)
-        dlf_load = pre or (state == START and tmr == 0) or bs_load
-        load_gear = 0 if pre else (0 if self.start_trk else 3)
-        pband, pfine = (self.bs.band, FINE_MID) if bs_load else (self.pband, self.pfine)
-        dlf_active = state in (ACQUIRE, TRACK) and not (lor_s and not self.relock)
-        lock_en = state == TRACK and self.dlf.gear == 0
+        # decodes of the state register (damlock_seq's assigns)
+        bs_en = state == BAND
+        dlf_load = state < START or (state == START and tmr == 0) or bs_en
+        load_gear = 0 if state < START else (0 if self.start_trk else 3)
+        dlf_active = state in (ACQUIRE, TRACK) and not lost
+        regear = state in (HOLD, QUALIFY)
+        rg_gear = 2 if self.acq_seen else 3
+        so_meas = (state == SELFOSC and tmr >= sp.SO_SETTLE and delta <= sp.SO_STEP_MAX
+                   and not lost_y)
+        lor_clr = state == IDLE or (st_nxt == TRACK and state != TRACK)
+        lock_en = state == TRACK and self.dlf.gear == 0 and not lost
+
+        # band search (its codes are loaded into the loop filter in BAND)
+        pband, pfine = (self.bs.band, self.bs.fine) if bs_en else (self.pband, self.pfine)
+        self.bs.step(bs_en, state == IDLE, fb_step, lost_y, self.bs_log)
 
         dlf_n = dlf_next(self.dlf, dlf_load, load_gear, dlf_active, e_q, fb_step, pband, pfine,
-                         self.gsteps, self.dp)
-        if regear:
-            dlf_n = dlf_regear(dlf_n, sp.RELOCK_GEAR)
+                         self.gsteps, self.dp, regear=regear, rg_gear=rg_gear)
         if self.force_gear is not None and dlf_active:
             if dlf_n.gear != self.force_gear:
                 dlf_n = dlf_regear(dlf_n, self.force_gear)
             dlf_n = replace(dlf_n, scnt=0)
         lk_n = lock_next(self.lk, lock_en, dlf_rail(self.dlf, self.dp), e_q, sp.RUN_MAX,
                          sp.LOCK_CYC)
-        if st_nxt == BAND and state != BAND:
-            self.bs.start()
 
-        # loss-of-reference flag: sticky, into the ref domain through flops;
-        # cleared by the handshake once TRACK is reached after the relock
-        if self.lor_sync:
-            self.lor_sync = [self.lor] + self.lor_sync[:-1]
-        if self.relock and st_nxt == TRACK:
-            self.lor, relock_nxt = 0, 0
-            self.lor_sync = [0] * len(self.lor_sync)
+        # the fb timer's limit (ref domain)
+        hold_st = state in (SELFOSC, DECIDE)
+        self.lorlim.step(hold_st, st_nxt != state, so_meas or self.bs.meas, self.bs.chg, fb_step)
+
+        # loss flag flops and lor
+        lor_r = 1 if self.ls2 else (0 if lor_clr else self.lor_r)
+        self.ls1, self.ls2, self.lor_r = lost_a, self.ls1, lor_r
+        self.ref_g = (self.ref_g + 1) & 3
 
         # commit
         self.state, self.tmr, self.win, self.cacc = st_nxt, tmr_nxt, win_nxt, cacc_nxt
         self.c_count, self.voids, self.mode_tspc, self.so_fail = c_nxt, voids_nxt, mode_nxt, fail_nxt
-        self.relock = relock_nxt
+        self.acq_seen, self.rlk, self.lor2 = acq_nxt, rlk_nxt, lor2_nxt
         self.cnt_prev = cnt_bin
         self.q = self.q1
         self.dlf, self.lk = dlf_n, lk_n
-        after = st_nxt in AFTER_DEC
+        after = st_nxt >= START
         self.bias_en = self.mux_rst_n = int(st_nxt != IDLE)
         self.hold = int(st_nxt in (SELFOSC, DECIDE))
         self.dco_en = int(after)
         self.msel = msel_n if after else 2
-        self.tspc_en = int(after and mode_nxt and st_nxt != START)
-        self.sel_tspc = int(after and mode_nxt and st_nxt not in (START, TSPC_EN))
-        self.cml_pd = int(after and mode_nxt and st_nxt not in (START, TSPC_EN, TSPC_SW))
-        self.stall = int(st_nxt == REALIGN and tmr_nxt < 2)
+        self.tspc_en = int(after and mode_nxt and st_nxt >= TSPC_EN)
+        self.sel_tspc = int(after and mode_nxt and st_nxt >= TSPC_SW)
+        self.cml_pd = int(after and mode_nxt and st_nxt >= TSPC_PD)
+        self.f_arm = int(SELFOSC <= st_nxt <= TSPC_PD or st_nxt == BAND)
+        self.q_arm = int(st_nxt >= REALIGN and st_nxt != BAND)
+        # the limit after this edge (damlock_lorlim's lim, from the new state)
+        late = (self.state == SELFOSC and self.win >= sp.SO_WIN - 8) or self.state == DECIDE
+        self.f_lim_r = self.lorlim.lim(self.state in (SELFOSC, DECIDE), late)
+        # a disarmed timer's domain is held in reset
+        if not self.f_arm:
+            self.fdom.reset()
+        if not self.q_arm:
+            self.qdom.reset()
 
 
 class Era:
@@ -384,6 +447,22 @@ class Analog:
         m = max(round((th - e.origin) / self.n), e.first)
         return self.track.time_at(e.origin + m * self.n) + self.tdiv - t
 
+    def clkq_edges(self, t0, t1):
+        """clk_q rising edges (the DCO over 4, on the grid of fb's edges,
+        delayed as fb is) in (t0, t1]; 0 while the DCO is off."""
+        if self.track is None or not self.dco_en:
+            return 0
+        q0 = self.eras[-1].origin % Q_DIV
+        a = math.floor((self.track.theta(t0 - self.tdiv) - q0) / Q_DIV)
+        b = math.floor((self.track.theta(t1 - self.tdiv) - q0) / Q_DIV)
+        return max(0, b - a)
+
+    def clkq_time(self, t0, j):
+        """The time of the j-th clk_q rising edge after t0."""
+        q0 = self.eras[-1].origin % Q_DIV
+        a = math.floor((self.track.theta(t0 - self.tdiv) - q0) / Q_DIV)
+        return self.track.time_at(q0 + Q_DIV * (a + j)) + self.tdiv
+
     def freq_error(self, t, f_target):
         if self.track is None:
             return math.nan
@@ -416,11 +495,12 @@ class Loop:
         self.e_q = 0
         self.dec = deque()
         self.t_next = 0.0
+        self.t_last = 0.0
         self.k = 0
         self.record = record
         self.rec = []
-        # stall's fall moved earlier than the RTL drives it (s): 0 as built;
-        # T/2 models a stall released from ref_clk's falling edge
+        # stall's fall moved earlier than the RTL drives it (s): 0 as built
+        # (a what-if for trying out a change of the logic)
         self.stall_lead = 0.0
         # reference phase modulation: ref_pm(k) (s) moves edge k; None: none
         self.ref_pm = None
@@ -428,6 +508,14 @@ class Loop:
     def edge(self, t):
         """One reference cycle whose rising edge is at t."""
         lg, an, fig = self.logic, self.an, self.fig
+        if self.k > 0 and hasattr(lg, "interval"):
+            # the timers' clock edges since the last rising edge; a loss
+            # flag forces up and dn low at once (through ctrl_delay)
+            t0 = self.t_last
+            j = lg.interval(an.count(t) - an.count(t0), an.clkq_edges(t0, t))
+            if j:
+                an.apply(max(an.clkq_time(t0, j), t0) + fig.ctrl_delay, lg, self.stall_lead)
+        self.t_last = t
         lg.rise(self.e_q)
         an.apply(t + fig.ctrl_delay, lg, self.stall_lead)
         j = self.jrng.normal() * self.jit if self.jit > 0 else 0.0
@@ -439,7 +527,10 @@ class Loop:
         tf = t + self.T / 2
         while self.dec and self.dec[0][0] <= tf:
             self.e_q = self.dec.popleft()[1]
+        stall = lg.stall
         lg.sample(an.count(tf))
+        if lg.stall != stall:
+            an.apply(tf + fig.ctrl_delay, lg, self.stall_lead)
         if self.record:
             self.rec.append((t, lg.state, lg.dlf.gear, lg.dlf.band, lg.dlf.fine, lg.lock,
                              an.phase_error(t), an.freq_error(t, self.f_target)))
@@ -463,6 +554,5 @@ class Loop:
         """The reference stops after the last edge run; the next edge comes
         `gap` seconds after that edge, plus phase_frac of a period. The
         ref domain stands still meanwhile (holdover: codes and up/dn held);
-        the loss flag is set (the LOR timer trips within the gap)."""
-        self.logic.lor = 1
+        the clk_q timer flags the loss within the gap (Logic.interval)."""
         self.t_next = self.t_next - self.T + gap + phase_frac * self.T

@@ -19,7 +19,7 @@ import math
 import numpy as np
 
 from .dco import Dco
-from .loop import FAIL, Loop
+from .loop import Loop
 
 NS = (16, 20, 24)
 
@@ -39,7 +39,7 @@ def position_scale(fig, n, p):
 
 
 def _locked_or_failed(L):
-    return L.logic.lock or L.logic.state == FAIL
+    return L.logic.lock or L.logic.cal_fail
 
 
 def coldstart(fig, n, p, seed, max_cycles=6000, record=False, seqp=None, stall_lead=0.0):
@@ -50,7 +50,7 @@ def coldstart(fig, n, p, seed, max_cycles=6000, record=False, seqp=None, stall_l
     L = Loop(fig.scaled(s), n, seed=seed, record=record, start_trk=0, start_dco=0, seqp=seqp)
     L.stall_lead = stall_lead
     t = L.run(max_cycles, until=_locked_or_failed)
-    if t is None or L.logic.state == FAIL:
+    if t is None or L.logic.cal_fail:
         return L, None
     return L, t
 
@@ -62,7 +62,7 @@ def relock_from(L, gap, phase_frac, max_cycles=4000):
     R.lose_reference(gap, phase_frac)
     t_back = R.t_next
     t = R.run(max_cycles, until=_locked_or_failed)
-    if t is None or R.logic.state == FAIL:
+    if t is None or R.logic.cal_fail:
         return R, None
     return R, t - t_back
 

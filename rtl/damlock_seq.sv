@@ -14,8 +14,9 @@
 // both clocks running), TSPC_PD (cml_pd=1), TSPC_WAIT cycles each] -> by
 // the START register: TRACK at the preset codes (bit 0, no realignment),
 // or REALIGN at the preset codes (bit 2, no band search), or BAND (band
-// search, damlock_bsearch, until it is done) -> REALIGN (stall=1 for two
-// cycles, released just after a ref edge, two more cycles) -> ACQUIRE
+// search, damlock_bsearch, until it is done) -> REALIGN (4 cycles; stall=1
+// for two cycles from the first falling edge, released at the third
+// falling edge) -> ACQUIRE
 // (gear ladder from 11) -> TRACK once the loop filter reaches gear 00. A
 // band hop or slip in the loop filter (gear back to 11) returns TRACK to
 // ACQUIRE.
@@ -30,7 +31,16 @@
 // SELFOSC and band-search windows are voided by their own rules.
 // Loss timers: f_arm arms the one on fb_clk in SELFOSC to BAND; q_arm
 // opens clk_q's gate and arms the one on clk_q from REALIGN on.
-// Every control output is a flop loaded from the next state.
+// Every control output but stall is a flop loaded from the next state.
+// stall is a flop on ref_clk's falling edge, loaded from the state: div456
+// retimes it through two flops on clk_q, wraps and registers fb, so fb
+// rises at the fourth clk_q edge after stall falls, 3 to 4 clk_q periods
+// (0.5 to 0.67 of a reference period at M = 6). Released at a falling
+// edge, fb's first edge lands 0 to 0.5 of a period after a reference
+// edge for M = 4, 5, 6, where the detector (fb's level, high for 2 of M
+// clk_q periods) drives the phase straight toward lock; released at a
+// rising edge it landed 0.33 to 0.5 of a period early at M = 6, where the
+// detector reads late (docs/notes/logic-realign-stall-edge.md).
 module damlock_seq #(
     parameter int BIAS_WAIT   = 50,
     parameter int SO_SETTLE   = 8,
@@ -334,7 +344,6 @@ module damlock_seq #(
             tspc_en   <= 1'b0;
             sel_tspc  <= 1'b0;
             cml_pd    <= 1'b0;
-            stall     <= 1'b0;
             f_arm     <= 1'b0;
             q_arm     <= 1'b0;
         end else begin
@@ -346,10 +355,15 @@ module damlock_seq #(
             tspc_en   <= after_dec && mode_nxt && (st_nxt >= S_TSPC_EN);
             sel_tspc  <= after_dec && mode_nxt && (st_nxt >= S_TSPC_SW);
             cml_pd    <= after_dec && mode_nxt && (st_nxt >= S_TSPC_PD);
-            stall     <= (st_nxt == S_REALIGN) && (tmr_nxt < 8'd2);
             f_arm     <= ((st_nxt >= S_SELFOSC) && (st_nxt <= S_TSPC_PD)) || (st_nxt == S_BAND);
             q_arm     <= (st_nxt >= S_REALIGN) && (st_nxt != S_BAND);
         end
+    end
+
+    // ---- stall: on the falling edge, from REALIGN's first two cycles ----
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) stall <= 1'b0;
+        else        stall <= (state == S_REALIGN) && (tmr < 8'd2);
     end
 
     // ---- loop filter control (internal, decoded from the state) ----

@@ -9,11 +9,11 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model.__main__ import main  # noqa: E402
-from model.bandsearch import BandSearch  # noqa: E402
+from model.bandsearch import P_END, P_FB, P_FN, P_SAR, BandSearch  # noqa: E402
 from model.dco import Dco, PhaseTrack  # noqa: E402
 from model.figures import read_figures  # noqa: E402
 from model.linear import ProportionalLogic, step_response  # noqa: E402
-from model.loop import ACQUIRE, BAND, DECIDE, FAIL, QUALIFY, REALIGN, TRACK, Loop  # noqa: E402
+from model.loop import ACQUIRE, BAND, DECIDE, HOLD, QUALIFY, REALIGN, TRACK, Loop  # noqa: E402
 from model.scenarios import coldstart, position_scale, relock_from  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "model_figures.toml")
@@ -76,106 +76,145 @@ def test_selfosc_count_and_mode(fig):
 
 
 def test_sequence_timing_to_acquire(fig):
-    # 1 IDLE + 50 BIAS + 72 SELFOSC + 1 DECIDE + 16 START + 696 BAND
-    # (6 * (8 + 64) + 8 + 256) + 4 REALIGN: ACQUIRE after edge 839
+    # 1 IDLE + 50 BIAS + 72 SELFOSC + 1 DECIDE + 16 START, BAND from edge
+    # 139; the search takes 960 cycles (6 x (8 + 64) + 2 x (8 + 256)) and
+    # its done flag one more edge; 4 REALIGN: ACQUIRE after edge 1103
     L = Loop(fig.scaled(position_scale(fig, 24, 0.5)[0]), 24, seed=2)
     states = []
-    for k in range(845):
+    for k in range(1110):
         L.run(1)
         states.append(L.logic.state)
     assert states.index(BAND) == 139
-    assert states.index(REALIGN) == 835
-    assert states.index(ACQUIRE) == 839
+    assert states.index(REALIGN) == 1100
+    assert states.index(ACQUIRE) == 1104
 
 
 # ------------------------------------------------------------ band search
-def feed(bs, ratio_of, cycles=2000):
+def feed(bs, ratio_of, cycles=3000, lost_at=()):
     """Drive a band search with per-cycle counts from a fake DCO whose fb
-    runs at ratio_of(band, fine) times the reference."""
-    acc, n = 0.37, 0
-    bs.start()
+    runs at ratio_of(band, fine) times the reference; the codes reach the
+    DCO one cycle after the search sets them (the loop filter's flops).
+    Returns (cycles, windows logged)."""
+    acc, n, log = 0.37, 0, []
+    codes = (bs.band, bs.fine)
     while not bs.done and n < cycles:
-        acc += ratio_of(bs.band, bs.fine)
+        acc += ratio_of(*codes)
         step = int(math.floor(acc))
         acc -= step
-        bs.step(step)
+        codes = (bs.band, bs.fine)
+        bs.step(1, 0, min(step, 7), int(n in lost_at), log)
         n += 1
-    return n
+    return n, log
 
 
 def test_band_search_known_answer():
     # fb / f_ref = 0.9 + 0.01 b at mid-scale: the target (1.0) is band 10
     bs = BandSearch()
-    n = feed(bs, lambda b, f: 0.9 + 0.01 * b + 0.0001 * (f - 512))
+    n, log = feed(bs, lambda b, f: 0.9 + 0.01 * b + 0.0001 * (f - 512))
     assert bs.done and not bs.cal_fail and bs.band == 10 and bs.fine == 512
-    assert n == 6 * (8 + 64) + 8 + 256
-    trials = [x[1] for x in bs.log if x[0] == "bin"]
-    assert trials == [32, 16, 8, 12, 10, 9]
+    assert [x[1] for x in log if x[0] == P_SAR] == [32, 16, 8, 12, 10, 11]
+    # B = 10 counted at W2 reads 256 (exactly the target): no neighbour
+    # window, B kept; six binary windows and one of W2
+    assert [(x[0], x[1], x[3]) for x in log if x[0] != P_SAR] == [(P_FB, 10, 256)]
+    assert n == 6 * (8 + 64) + (8 + 256)
+
+
+def test_band_search_keeps_a_bit_at_the_target_count():
+    # a count of exactly W1 keeps the bit (only a count above W1 clears it)
+    bs = BandSearch()
+    n, log = feed(bs, lambda b, f: 1.0)
+    assert [x[1] for x in log if x[0] == P_SAR] == [32, 48, 56, 60, 62, 63]
+    assert bs.band == 63 and not bs.cal_fail
 
 
 def test_band_search_picks_the_nearer_neighbour():
-    # bands 3 % apart. Band 19 at 0.975 (W1 count 62, slow) and band 20 at
-    # 1.005 (64, fast): band 20 recounted at W2 reads 257, band 19 scaled
-    # 248: keep 20
+    # bands 3 % apart: band 19 at 0.975 and 20 at 1.005. Binary steps end
+    # at B = 19; B at W2 reads 249 (below 256), its neighbour 20 reads 257:
+    # 20 is nearer
     bs = BandSearch()
-    feed(bs, lambda b, f: 0.405 + 0.03 * b)
-    assert bs.b == 19 and bs.band == 20
-    # bands 6 % apart: band 19 at 0.98 (62 or 63, slow, scaled 248 or
-    # 252), band 20 at 1.04 (W2 266): keep 19
+    n, log = feed(bs, lambda b, f: 0.405 + 0.03 * b)
+    assert [x[1] for x in log if x[0] == P_SAR][-1] in (19, 20)
+    assert [(x[0], x[1]) for x in log if x[0] != P_SAR] == [(P_FB, 19), (P_FN, 20)]
+    assert bs.band == 20
+    # bands 6 % apart: band 19 at 0.99 (W2 253) and 20 at 1.05 (269): keep 19
     bs = BandSearch()
-    feed(bs, lambda b, f: 0.98 + 0.06 * (b - 19))
-    assert bs.b == 19 and bs.band == 19
+    n, log = feed(bs, lambda b, f: 0.99 + 0.06 * (b - 19))
+    assert [(x[0], x[1]) for x in log if x[0] != P_SAR] == [(P_FB, 19), (P_FN, 20)]
+    assert bs.band == 19
+    # and the neighbour below when B counts fast: band 20 at 1.02 (W2 261),
+    # 19 at 0.96 (245): 20 kept; band 19 at 0.995 from above: 19
+    bs = BandSearch()
+    n, log = feed(bs, lambda b, f: 1.0 + 0.02 * (b - 19) if b != 20 else 1.02)
+    assert bs.band in (19, 20)
+    fbw = [x for x in log if x[0] in (P_FB, P_FN)]
+    assert len(fbw) in (1, 2)
 
 
 def test_band_search_end_bands():
-    # above band 63 at mid, reached at fine 1023: keep 63
+    # above band 63 at mid, reached at fine 1023: keep 63, no cal_fail
     bs = BandSearch()
-    feed(bs, lambda b, f: 0.5 + 0.0075 * b + 0.0002 * (f - 512))
-    assert bs.band == 63 and not bs.cal_fail
+    n, log = feed(bs, lambda b, f: 0.5 + 0.0075 * b + 0.0002 * (f - 512))
+    assert bs.band == 63 and not bs.cal_fail and bs.fine == 512
+    assert [(x[0], x[2]) for x in log if x[0] == P_END] == [(P_END, 1023)]
     # beyond band 63 even at fine 1023: cal_fail
     bs = BandSearch()
     feed(bs, lambda b, f: 0.5 + 0.007 * b + 0.00001 * (f - 512))
-    assert bs.cal_fail
+    assert bs.cal_fail and bs.band == 63
     # below band 0 at fine 0: cal_fail; within reach at fine 0: band 0
     bs = BandSearch()
     feed(bs, lambda b, f: 1.05 + 0.01 * b + 0.00001 * (f - 512))
-    assert bs.cal_fail
+    assert bs.cal_fail and bs.band == 0
     bs = BandSearch()
-    feed(bs, lambda b, f: 1.005 + 0.01 * b + 0.0001 * (f - 512))
+    n, log = feed(bs, lambda b, f: 1.005 + 0.01 * b + 0.0001 * (f - 512))
     assert bs.band == 0 and not bs.cal_fail
+    assert [(x[0], x[2]) for x in log if x[0] == P_END] == [(P_END, 0)]
 
 
 def test_band_search_void_window_restarts():
     bs = BandSearch()
-    bs.start()
     for _ in range(8 + 30):
-        bs.step(1)
-    bs.step(9)                  # a missing reference edge: void
-    assert bs.win == 0 and bs.voids == 1
-    for _ in range(64):
-        bs.step(1)
-    assert bs.band == 16        # count 64 (not slow) at band 32: bit 5 cleared
-    for _ in range(8):          # settling: no count, no void
-        bs.step(9)
+        bs.step(1, 0, 1, 0)
+    assert bs.win == 30
+    bs.step(1, 0, 4, 0)         # a step above 3: void, back to settling
+    assert (bs.win, bs.tmr, bs.voids) == (0, 0, 1)
+    bs.step(1, 0, 5, 0)         # the same void run: counted once
     assert bs.voids == 1
-    for _ in range(3):
-        bs.step(9)
-    assert bs.done and bs.cal_fail
+    for _ in range(8 + 63):
+        bs.step(1, 0, 1, 0)
+    assert bs.band == 32        # the window has one cycle left
+    bs.step(1, 0, 2, 0)         # count 65 (fast) at band 32: bit 5 cleared
+    assert bs.band == 16 and bs.voids == 0
+    # the loss flag voids too; eight void events in one window set fail
+    for i in range(7):
+        bs.step(1, 0, 1, 1)
+        bs.step(1, 0, 1, 0)
+        assert bs.voids == i + 1 and not bs.done
+    bs.step(1, 0, 1, 1)
+    assert bs.done and bs.cal_fail and bs.fine == 512
+    # fail holds until clr (IDLE), while en is low
+    bs.step(0, 0, 1, 0)
+    assert bs.cal_fail and bs.band == 32
+    bs.step(0, 1, 1, 0)
+    assert not bs.cal_fail
 
 
 def test_loop_band_search_finds_the_target_band(fig):
     # 1.2 GHz in the test table: between band 40 (1.1869 GHz) and 41
     # (1.2075 GHz) at mid-scale; 41 is nearer
     L = Loop(fig, 24, seed=4)
-    L.run(900, until=lambda L: L.logic.state == REALIGN)
+    L.run(1300, until=lambda L: L.logic.state == REALIGN)
     assert L.logic.state == REALIGN and L.logic.dlf.band == 41 and L.logic.dlf.fine == 512
 
 
 @pytest.mark.parametrize("scale", [0.5, 3.0])
 def test_loop_cal_fail_beyond_the_range(fig, scale):
+    # the search ends at the end band with cal_fail; ACQUIRE still runs,
+    # lock is never claimed
     L = Loop(fig.scaled(scale), 24, seed=4)
-    L.run(1200, until=lambda L: L.logic.state == FAIL)
-    assert L.logic.state == FAIL and L.logic.bs.cal_fail
+    L.run(1600)
+    assert L.logic.bs.cal_fail and L.logic.cal_fail and L.logic.state in (ACQUIRE, TRACK)
+    assert L.logic.dlf.band == (63 if scale < 1 else 0)
+    assert not L.logic.lock
 
 
 # ------------------------------------------------------------ linear loop
@@ -253,8 +292,11 @@ def test_relock_goes_through_qualify_realign_and_gear_10(fig):
     assert tr is not None and tr > 0
     rec = R.rec[len(L.rec):]
     states = [r[1] for r in rec]
-    assert states[0] == TRACK and QUALIFY in states
+    # the clk_q timer flags the loss in the gap: HOLD at the first
+    # returning edge, for three edges (the flag, then two ref flops)
+    assert states[:3] == [HOLD] * 3
     q = states.index(QUALIFY)
+    assert q == 3
     assert states[q:q + 8] == [QUALIFY] * 8 and states[q + 8:q + 12] == [REALIGN] * 4
     assert states[q + 12] == ACQUIRE and rec[q + 12][2] == 2
     # holdover held the code: the first returning cycle's fine is the old one, +-1 (sigma-delta)

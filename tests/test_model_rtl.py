@@ -3,6 +3,7 @@ Icarus, cycle by cycle, on fixed-seed random vectors that reach the gears,
 the slip aid, both rails, the band hops, cal_fail and the lock count.
 Needs iverilog and vvp (the project's CI installs them); the test fails
 when they are missing."""
+import math
 import os
 import shutil
 import subprocess
@@ -97,10 +98,11 @@ RTL_ALL = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(R
 
 
 def logic_vectors(seed, n, so_total, p_burst=0.003):
-    """(early, pa, pb) a cycle: fb pulses before and after the falling
-    edge. During the first 140 cycles (bias wait and SELFOSC) about
-    so_total pulses a cycle, with rare bursts that void the window; then
-    mostly one a cycle, with slips, in runs of biased decisions."""
+    """(early, pa, pb, nq, gap, gfb, gq) a cycle: fb pulses before and
+    after the falling edge, no clk_q, no gap. During the first 140 cycles
+    (bias wait and SELFOSC) about so_total pulses a cycle, with rare bursts
+    that void the window; then mostly one a cycle, with slips, in runs of
+    biased decisions."""
     rng = np.random.default_rng(seed)
     out = []
     while len(out) < n:
@@ -120,49 +122,122 @@ def logic_vectors(seed, n, so_total, p_burst=0.003):
             tot = min(tot, 8)
             pa = int(rng.integers(0, tot + 1)) if len(out) < 140 else (tot if side else 0)
             e = (k // blk) % 2 if alt else int(rng.random() < p_early)
-            out.append((e, pa, tot - pa))
+            out.append((e, pa, tot - pa, 0, 0, 0, 0))
     return out[:n]
 
 
+def loop_vectors(seed, n, rate, gaps=None, nq=6, so_total=2.0):
+    """Vectors for the band search and the loss of reference: fb at a
+    rate of `rate(k, rng)` pulses a cycle after SELFOSC (a fractional
+    accumulator; rare slips), nq clk_q pulses every cycle (the logic gates
+    them until REALIGN), and at each cycle k of `gaps` (a dict) a loss of
+    reference of (gap ns, fb pulses, clk_q pulses) after it."""
+    rng = np.random.default_rng(seed)
+    out = []
+    acc = 0.37
+    while len(out) < n:
+        run = int(rng.integers(10, 300))
+        alt = rng.random() < 0.8
+        blk = int(rng.choice([1, 1, 2, 4, 4, 8]))
+        p_early = float(rng.choice([0.5, 0.2, 0.8]))
+        side = rng.random() < 0.5
+        p_slip = float(rng.choice([0.0, 0.0, 0.0, 0.002, 0.02]))
+        for j in range(run):
+            k = len(out)
+            if k < 140:
+                acc += so_total
+                tot = int(acc)
+                acc -= tot
+                pa = tot // 2
+            else:
+                acc += rate(k, rng)
+                tot = int(acc)
+                acc -= tot
+                if rng.random() < p_slip:
+                    tot = int(rng.choice([0, 2, 3, 8]))
+                tot = min(tot, 8)
+                pa = tot if side else 0
+            e = (j // blk) % 2 if alt else int(rng.random() < p_early)
+            g = (gaps or {}).get(k, (0, 0, 0))
+            out.append((e, pa, tot - pa, nq, *g))
+            if len(out) >= n:
+                break
+    return out
+
+
 def logic_model_lines(vec, n, **kw):
-    lg = Logic(n, kw.pop("k", 106), band_search=False, **kw)
+    lg = Logic(n, kw.pop("k", 106), **kw)
     e_q, count, lines = 0, 0, []
-    for e, pa, pb in vec:
+    for e, pa, pb, nq, gap, gfb, gq in vec:
         lg.rise(e_q)
         d = lg.dlf
         lines.append(" ".join(str(int(x)) for x in (
-            lg.state, d.band, d.fine, d.up, d.dn, d.gear, lg.dco_en, lg.hold, lg.tspc_en,
+            lg.state, d.band, d.fine, lg.up, lg.dn, d.gear, lg.dco_en, lg.hold, lg.tspc_en,
             lg.sel_tspc, lg.cml_pd, lg.mux_rst_n, lg.msel, lg.stall, lg.bias_en, lg.lock,
-            lg.so_fail or d.cal_fail, lg.mode_tspc, lg.c_count)))
+            lg.cal_fail, lg.mode_tspc, lg.c_count, lg.lor, lg.lor2)))
         e_q = e
         count += pa
         lg.sample(count)
-        count += pb
+        count += pb + gfb
+        lg.interval(pa + pb + gfb, nq + gq)
     return lines
 
 
+def _rate_steps(levels):
+    """fb's rate a cycle: levels[i] for the i-th stretch of 100 cycles
+    after SELFOSC, the last level from then on."""
+    def rate(k, rng):
+        i = (k - 140) // 100
+        return levels[min(i, len(levels) - 1)]
+    return rate
+
+
+GAP = (2000, 100, 600)          # 2 us: fb at 50 MHz, clk_q at 300 MHz go on
 CASES = {
-    # name: (seed, SELFOSC pulses a cycle, tb parameters, model keywords)
-    "cml_acquire": (11, 2.0, {}, {}),
-    "tspc_acquire": (12, 0.4, {}, {}),
-    "track_preset": (13, 2.0, {"P_START": 1, "P_PBAND": 40, "P_PFINE": 900},
-                     {"start_trk": 1, "pband": 40, "pfine": 900}),
-    "start_dco_n16": (14, 2.0, {"P_START": 2, "P_NSEL": 0, "P_MODE": 2},
-                      {"start_dco": 1, "mode_ovr": 2}),
-    "voids": (15, 2.0, {}, {}),
+    # name: (vectors, tb parameters, model keywords, what must be reached)
+    "cml_acquire": (lambda: logic_vectors(11, 5000, 2.0), {}, {}, {"state": 10}),
+    "tspc_acquire": (lambda: logic_vectors(12, 5000, 0.4), {}, {}, {"state": 7}),
+    "track_preset": (lambda: logic_vectors(13, 5000, 2.0), {"P_START": 1, "P_PBAND": 40, "P_PFINE": 900},
+                     {"start_trk": 1, "pband": 40, "pfine": 900}, {"state": 10}),
+    "start_dco_n16": (lambda: logic_vectors(14, 5000, 2.0), {"P_START": 2, "P_NSEL": 0, "P_MODE": 2},
+                      {"start_dco": 1, "mode_ovr": 2}, {"state": 10}),
+    "voids": (lambda: logic_vectors(15, 5000, 2.0, 0.05), {}, {}, {"cal_fail": 1}),
+    # band search: rates that keep and clear bits, the neighbour step, voids
+    "band_search": (lambda: loop_vectors(21, 5000, lambda k, rng: 1.0 + 0.04 * math.sin(k / 37.0)
+                                         + 0.01 * rng.standard_normal(), {2400: GAP, 3300: GAP}),
+                    {}, {}, {"state": 12}),
+    "band_end_hi": (lambda: loop_vectors(22, 2000, _rate_steps([0.97])), {}, {},
+                    {"band": 63, "cal_fail": 1}),
+    "band_end_lo": (lambda: loop_vectors(23, 2000, _rate_steps([1.05] * 7 + [0.99])), {}, {},
+                    {"band": 0}),
+    "band_gaps": (lambda: loop_vectors(24, 2500, _rate_steps([0.99, 1.01]),
+                                       {30: (300, 40, 0), 100: (300, 30, 0), 200: (100, 9, 0),
+                                        500: (60, 4, 0), 700: (2000, 100, 0)}),
+                  {}, {}, {"state": 9}),
+    # relock: REALIGN and ACQUIRE at the presets, losses in TRACK, ACQUIRE,
+    # HOLD and QUALIFY (a second loss sets lor2)
+    "relock": (lambda: loop_vectors(25, 5000, lambda k, rng: 1.0,
+                                    {900: GAP, 1700: GAP, 1705: GAP, 1720: GAP, 2600: GAP,
+                                     3400: (60, 3, 18), 4200: GAP}),
+               {"P_START": 4}, {"start_acq": 1}, {"state": 12, "lor2": 1}),
+    "relock_n16": (lambda: loop_vectors(26, 4000, lambda k, rng: 1.0, {1500: GAP, 2800: GAP}, nq=4),
+                   {"P_START": 4, "P_NSEL": 0}, {"start_acq": 1}, {"state": 13}),
 }
+COLS = ["state", "band", "fine", "up", "dn", "gear", "dco_en", "hold", "tspc_en", "sel_tspc",
+        "cml_pd", "mux_rst_n", "msel", "stall", "bias_en", "lock", "cal_fail", "mode_tspc", "C",
+        "lor", "lor2"]
 
 
-@pytest.mark.parametrize("case", sorted(CASES))
+@pytest.mark.parametrize("case", list(CASES))
 def test_logic_matches_rtl(tmp_path, case):
-    """The model's Logic (sequencer without the band search, as the RTL
-    stands; loop filter; lock detector; fb count synchroniser) against
-    rtl/damlock_logic.sv, cycle by cycle."""
+    """The model's Logic (sequencer, band search, loop filter, lock
+    detector, fb count synchroniser, loss-of-reference timers and flags)
+    against rtl/damlock_logic.sv, cycle by cycle."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "iverilog and vvp are needed for this check"
-    seed, so_total, params, kw = CASES[case]
+    make, params, kw, reach = CASES[case]
     n = {0: 16, 1: 20}.get(params.get("P_NSEL", 2), 24)
-    vec = logic_vectors(seed, 5000, so_total, 0.05 if case == "voids" else 0.003)
+    vec = make()
     vf = tmp_path / "vec.txt"
     vf.write_text("\n".join(" ".join(str(x) for x in v) for v in vec) + "\n")
     exe = tmp_path / "tb.vvp"
@@ -176,7 +251,8 @@ def test_logic_matches_rtl(tmp_path, case):
     for k, (a, b) in enumerate(zip(rtl, mod)):
         assert a == b, f"cycle {k}: rtl {a!r} model {b!r}"
     cols = np.array([[int(x) for x in ln.split()] for ln in rtl])
-    reach = {"cml_acquire": (15, 1), "tspc_acquire": (0, 7), "track_preset": (0, 10),
-             "start_dco_n16": (0, 10), "voids": (16, 1)}[case]
-    assert reach[1] in set(cols[:, reach[0]]), f"column {reach[0]} never reached {reach[1]}"
-    assert 2 in set(cols[:, 5]), "gear 10 never reached"
+    for name, v in reach.items():
+        assert v in set(cols[:, COLS.index(name)]), f"{name} never reached {v}"
+    if case in ("cml_acquire", "track_preset", "start_dco_n16", "band_search", "relock",
+                "relock_n16"):
+        assert 2 in set(cols[:, 5]), "gear 10 never reached"

@@ -5,8 +5,9 @@
 // the 64 bands (0.6 .. 1.75 GHz); the contract's gains (fine LSB 6e-5 of f,
 // proportional 1.25e-4 / 1.25e-3 / 1.25e-2 / 2.5e-2 of f). The CML
 // self-oscillates at f_osc_ghz while hold=1. Chain: CML or TSPC /2 -> mux
-// (sel_tspc) -> /2 (clk_q) -> /M (msel; stall holds the count, fb low,
-// retimed on clk_q) -> fb. Detector: early = 1 when the last fb rising edge
+// (sel_tspc) -> /2 (clk_q) -> /M (msel; stall holds the count, fb low;
+// both retimed by two flops on clk_q and fb registered, as ip/div456.spice)
+// -> fb. Detector: early = 1 when the last fb rising edge
 // lies less than half a reference period before the ref rising edge,
 // output DET_DELAY after the edge. Phase and ratio are recorded per
 // reference cycle for the benches' checks.
@@ -86,21 +87,26 @@ module loop_model #(
     initial clk_q = 1'b0;
     always @(posedge y) clk_q <= ~clk_q;
 
-    // /M with stall
+    // /M with stall, as ip/div456.spice: msel and stall retimed by two
+    // flops on clk_q; the count s runs 0 .. M-1 and wraps, and holds at
+    // M-1 while the retimed stall is 1; fb is registered, high for s in
+    // {0, 1}. So fb rises at the fourth clk_q edge after stall falls.
     logic [2:0] cnt = 3'd2;
-    logic       stall_r = 1'b0;
-    logic [1:0] msel_r = 2'b10;
+    logic       stall_r1 = 1'b0, stall_r2 = 1'b0;
+    logic [1:0] msel_r1 = 2'b10, msel_r2 = 2'b10;
+    logic       fb_r = 1'b0;
     integer     m;
     always @(posedge clk_q) begin
-        stall_r <= stall;
-        msel_r  <= msel;
-        m = (msel_r == 2'b00) ? 4 : (msel_r == 2'b01) ? 5 : 6;
-        if (stall_r)               cnt <= 3'd7;
-        else if (cnt == 3'd7)      cnt <= 3'd1;
-        else if (cnt + 1 >= m)     cnt <= 3'd0;
+        stall_r1 <= stall;
+        stall_r2 <= stall_r1;
+        msel_r1  <= msel;
+        msel_r2  <= msel_r1;
+        m = (msel_r2 == 2'b00) ? 4 : (msel_r2 == 2'b01) ? 5 : 6;
+        fb_r <= (cnt == 3'd0) || (cnt == 3'd1);
+        if (cnt + 1 >= m)          cnt <= stall_r2 ? cnt : 3'd0;
         else                       cnt <= cnt + 3'd1;
     end
-    assign fb = (cnt == 3'd0) || (cnt == 3'd1);
+    assign fb = fb_r;
 
     // detector and phase record
     realtime t_fb_last = -1.0e6, t_ref_last = -1.0e6;
