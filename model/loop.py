@@ -121,7 +121,8 @@ class Logic:
         self.acq_seen = self.rlk = self.lor2 = 0
         # sequencer outputs
         self.bias_en = self.mux_rst_n = self.hold = self.dco_en = 0
-        self.tspc_en = self.sel_tspc = self.cml_pd = self.stall = 0
+        self.tspc_en = self.sel_tspc = self.cml_pd = 0
+        self.stall_r = self.stall_f = 0
         self.f_arm = self.q_arm = 0
         self.msel = 2
         # loop filter, lock detector, fb count synchroniser
@@ -161,6 +162,12 @@ class Logic:
         return int(self.lk.lock and not self.lor and not self.cal_fail)
 
     @property
+    def stall(self):
+        """The rising-edge flop for M = 4 (N = 16), the falling-edge one
+        for M = 5 and 6."""
+        return self.stall_r if self.msel == 0 else self.stall_f
+
+    @property
     def up(self):
         return int(self.dlf.up and not self.lost_s)
 
@@ -179,7 +186,7 @@ class Logic:
         carries the same number); stall's flop takes REALIGN's first two
         cycles."""
         self.q1 = count & 0xFF
-        self.stall = int(self.state == REALIGN and self.tmr < 2)
+        self.stall_f = int(self.state == REALIGN and self.tmr < 2)
 
     def interval(self, n_fb, n_q):
         """The fb_clk and clk_q rising edges between this rising edge and
@@ -326,6 +333,7 @@ class Logic:
         self.tspc_en = int(after and mode_nxt and st_nxt >= TSPC_EN)
         self.sel_tspc = int(after and mode_nxt and st_nxt >= TSPC_SW)
         self.cml_pd = int(after and mode_nxt and st_nxt >= TSPC_PD)
+        self.stall_r = int(st_nxt == REALIGN and tmr_nxt < 2)
         self.f_arm = int(SELFOSC <= st_nxt <= TSPC_PD or st_nxt == BAND)
         self.q_arm = int(st_nxt >= REALIGN and st_nxt != BAND)
         # the limit after this edge (damlock_lorlim's lim, from the new state)

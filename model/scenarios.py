@@ -8,10 +8,13 @@ way (in log frequency) from one band's centre to the next's, p = 0, 1/P,
 ..., (P-1)/P: the reference and the target stay put, the DCO's band grid
 moves under them by up to one band step.
 
-Relock: after cold start and HOLD cycles in lock, the reference stops for
-`gap` seconds and comes back at phase fractions of a period; the time is
-from the first returning reference edge until lock rises again (holdover,
-QUALIFY, REALIGN, ACQUIRE from the second gear, TRACK, the lock count).
+Relock: after cold start and `hold` cycles in lock (and on until the lock
+flag is up, when a run of equal decisions has dropped it), the reference
+stops for `gap` seconds and comes back at phase fractions of a period; the
+clk_q timer flags the loss in the gap. The time is from the first
+returning reference edge until lock rises again (HOLD, QUALIFY, REALIGN,
+ACQUIRE from gear 10 with the relock's shift count, TRACK, the lock
+count).
 """
 import copy
 import math
@@ -83,6 +86,10 @@ def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1, seqp=None, s
                 relock.append((math.inf, n, p, math.nan))
                 continue
             L.run(hold)
+            if not L.logic.lock:
+                # the lock flag may drop on a run of equal decisions: the
+                # loss is made from lock
+                L.run(1000, until=lambda L: L.logic.lock)
             if not L.logic.lock:
                 relock.append((math.inf, n, p, math.nan))
                 continue

@@ -15,8 +15,8 @@
 // the START register: TRACK at the preset codes (bit 0, no realignment),
 // or REALIGN at the preset codes (bit 2, no band search), or BAND (band
 // search, damlock_bsearch, until it is done) -> REALIGN (4 cycles; stall=1
-// for two cycles from the first falling edge, released at the third
-// falling edge) -> ACQUIRE
+// for two cycles, released at the second rising edge for N = 16 and at the
+// third falling edge for N = 20 and 24) -> ACQUIRE
 // (gear ladder from 11) -> TRACK once the loop filter reaches gear 00. A
 // band hop or slip in the loop filter (gear back to 11) returns TRACK to
 // ACQUIRE.
@@ -32,15 +32,20 @@
 // Loss timers: f_arm arms the one on fb_clk in SELFOSC to BAND; q_arm
 // opens clk_q's gate and arms the one on clk_q from REALIGN on.
 // Every control output but stall is a flop loaded from the next state.
-// stall is a flop on ref_clk's falling edge, loaded from the state: div456
-// retimes it through two flops on clk_q, wraps and registers fb, so fb
-// rises at the fourth clk_q edge after stall falls, 3 to 4 clk_q periods
-// (0.5 to 0.67 of a reference period at M = 6). Released at a falling
-// edge, fb's first edge lands 0 to 0.5 of a period after a reference
-// edge for M = 4, 5, 6, where the detector (fb's level, high for 2 of M
-// clk_q periods) drives the phase straight toward lock; released at a
-// rising edge it landed 0.33 to 0.5 of a period early at M = 6, where the
-// detector reads late (docs/notes/logic-realign-stall-edge.md).
+// stall: div456 retimes it through two flops on clk_q, wraps and registers
+// fb, so fb rises at the fourth clk_q edge after stall falls, 3 to 4 clk_q
+// periods later (3/M to 4/M of a reference period). The detector reads
+// fb's level, high for 2 of M clk_q periods, so fb's first edge must land
+// between 2/M of a period early and half a period late (the fb count is
+// sampled at the falling edge). Released at a rising edge that holds for
+// M = 4 (0 to 0.25 early) but not for M = 5 (0.2 to 0.4 early) or M = 6
+// (0.33 to 0.5 early: read late, pushed the wrong way until a slip);
+// released at a falling edge it holds for M = 5 (0.1 to 0.3 late) and
+// M = 6 (0 to 0.17 late), not for M = 4 (0.25 to 0.5 late: the count's
+// sample). So stall is the mux of a rising-edge flop (msel 00) and a
+// falling-edge flop (msel 01, 10), both loaded from REALIGN's first two
+// cycles (msel changes only at START and on the way to IDLE)
+// (docs/notes/logic-realign-stall-edge.md).
 module damlock_seq #(
     parameter int BIAS_WAIT   = 50,
     parameter int SO_SETTLE   = 8,
@@ -161,6 +166,7 @@ module damlock_seq #(
     logic [3:0] st_after;
     logic       acq_seen, acq_seen_nxt, rlk, rlk_nxt, lor2_nxt;
     logic       armed;
+    logic       stall_r, stall_f;
 
     logic [9:0] cacc_sat;
     assign cacc_sum = {1'b0, cacc} + {3'd0, delta};
@@ -344,6 +350,7 @@ module damlock_seq #(
             tspc_en   <= 1'b0;
             sel_tspc  <= 1'b0;
             cml_pd    <= 1'b0;
+            stall_r   <= 1'b0;
             f_arm     <= 1'b0;
             q_arm     <= 1'b0;
         end else begin
@@ -355,16 +362,19 @@ module damlock_seq #(
             tspc_en   <= after_dec && mode_nxt && (st_nxt >= S_TSPC_EN);
             sel_tspc  <= after_dec && mode_nxt && (st_nxt >= S_TSPC_SW);
             cml_pd    <= after_dec && mode_nxt && (st_nxt >= S_TSPC_PD);
+            stall_r   <= (st_nxt == S_REALIGN) && (tmr_nxt < 8'd2);
             f_arm     <= ((st_nxt >= S_SELFOSC) && (st_nxt <= S_TSPC_PD)) || (st_nxt == S_BAND);
             q_arm     <= (st_nxt >= S_REALIGN) && (st_nxt != S_BAND);
         end
     end
 
-    // ---- stall: on the falling edge, from REALIGN's first two cycles ----
+    // ---- stall: REALIGN's first two cycles, from the rising edge for
+    // M = 4, from the falling edge for M = 5 and 6 ----
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) stall <= 1'b0;
-        else        stall <= (state == S_REALIGN) && (tmr < 8'd2);
+        if (!rst_n) stall_f <= 1'b0;
+        else        stall_f <= (state == S_REALIGN) && (tmr < 8'd2);
     end
+    assign stall = (msel == 2'b00) ? stall_r : stall_f;
 
     // ---- loop filter control (internal, decoded from the state) ----
     assign dlf_load      = (state < S_START) || ((state == S_START) && (tmr == 8'd0)) ||

@@ -161,3 +161,36 @@ def test_lock_after_64_cycles_and_cleared_by_a_run_of_8():
     s = lock_next(s, en=1, rail=0, e_q=1)      # the eighth equal decision in a row
     assert s.lock == 0 and s.cnt == 0
     assert lock_next(LockState(cnt=64, lock=1), en=1, rail=1, e_q=0).lock == 0
+
+
+def alternate(s, updates):
+    """Sums of +4 and -4 in turn (four equal decisions each): every update
+    after the first changes sign. Returns the state and the gear after each
+    update."""
+    gears = []
+    for u in range(updates):
+        for _ in range(4):
+            s = act(s, u % 2)
+        gears.append(s.gear)
+    return s, gears
+
+
+def test_regear_holds_the_integral_and_sets_the_relock_count():
+    s = replace(loaded(0), integ=(600 << 10) + 77, up=1)
+    r = dlf_next(s, load=0, load_gear=0, active=0, e_q=0, fb_step=1, pband=0, pfine=0,
+                 regear=1, rg_gear=2)
+    assert (r.integ, r.band, r.gear, r.quick, r.up, r.dn) == ((600 << 10) + 77, 32, 2, 1, 0, 0)
+    # quick: the sixth sign change shifts (7 updates), not the sixteenth
+    _, gears = alternate(r, 8)
+    assert gears[:6] == [2] * 6 and gears[6] == 1
+    # the cold-start count in gear 10 takes 16 sign changes (17 updates)
+    _, gears = alternate(loaded(2), 18)
+    assert gears[:16] == [2] * 16 and gears[16] == 1
+    # a slip clears quick: back to gear 11 with the cold-start counts
+    q = act(r, 0, fb_step=0)
+    assert (q.gear, q.quick) == (3, 0)
+    # load clears it too; regear from gear 11 when ACQUIRE was never reached
+    assert dlf_next(r, load=1, load_gear=3, active=0, e_q=0, fb_step=1, pband=5, pfine=9).quick == 0
+    r3 = dlf_next(s, load=0, load_gear=0, active=0, e_q=0, fb_step=1, pband=0, pfine=0,
+                  regear=1, rg_gear=3)
+    assert r3.gear == 3 and r3.quick == 1

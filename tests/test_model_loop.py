@@ -1,5 +1,6 @@
 """Known answers for the model's DCO, phase engine, sequencer, band search
 and loop. The figures are tests/cases/model_figures.toml (not a corner)."""
+import copy
 import math
 import os
 import sys
@@ -238,6 +239,9 @@ def test_linear_step_response_one_cycle_latency(fig):
     assert np.max(np.abs(e - want)) < 0.2e-12
     assert e[0] == pytest.approx(e0, abs=1e-15) and e[1] == pytest.approx(e0, abs=0.2e-12)
     assert e[2] == pytest.approx(0.8 * e0, abs=0.2e-12)
+    # a loop gain off by a factor of 2 misses the closed form by far more
+    e2 = np.array(step_response(fig, 24, 2 * g, e0, 40))
+    assert np.max(np.abs(e2 - want)) > 10e-12
 
 
 def test_linear_step_response_two_cycle_latency(fig):
@@ -359,3 +363,64 @@ def test_track_run_starts_at_the_step_and_locks(fig):
     # the tracking gear slews at most 1.25e-4 * 20 ns = 2.5 ps a cycle
     assert 60e-12 / 2.5e-12 * 0.5 < k < 60
     assert abs(lock) < 10e-12
+
+
+# ------------------------------------------------------------ loss timers
+def test_clk_q_timer_flags_at_1p5_m():
+    # M = 6: limit 9. Six clk_q edges a reference period never flag; with
+    # the reference gone the flag rises at the twelfth edge after the last
+    # reference edge (two synchronising flops, the compare flop, then 9
+    # edges without a change), and falls at the third edge after it returns
+    from model.lor import Domain
+    d = Domain(2)
+    g = 0
+    for _ in range(20):
+        g = (g + 1) & 3
+        assert d.edges(6, g, 9) == 0 and not d.lost
+    g = (g + 1) & 3
+    assert d.edges(200, g, 9) == 12 and d.lost
+    g = (g + 1) & 3
+    d.edges(2, g, 9)
+    assert d.lost
+    d.edges(1, g, 9)
+    assert not d.lost
+    # M = 4: limit 6, flag at the ninth edge
+    d = Domain(2)
+    for _ in range(5):
+        g = (g + 1) & 3
+        d.edges(4, g, 6)
+    assert d.edges(50, (g + 1) & 3, 6) == 9
+
+
+def test_fb_timer_limit_two_trips_on_three_edges_a_period():
+    # one synchronising flop: L edges a period never trip a limit of L;
+    # L + 1 do, at the first edge of the next period
+    from model.lor import Domain
+    d = Domain(1, lim_sync=True, lim_rst=2)
+    g = 0
+    for _ in range(10):
+        g = (g + 1) & 3
+        assert d.edges(2, g, 2) == 0
+    g = (g + 1) & 3
+    assert d.edges(3, g, 2) == 0
+    g = (g + 1) & 3
+    assert d.edges(1, g, 2) == 1 and d.lost
+
+
+def test_holdover_forces_up_and_dn_low(fig):
+    # in TRACK the loss flag rises inside the gap: from then on the DCO
+    # runs at band and fine with no proportional step
+    L, t = coldstart(fig, 24, 0.5, seed=13)
+    L.run(50)
+    R = copy.deepcopy(L)
+    R.lose_reference(2e-6, 0.5)
+    t_back = R.t_next
+    band, fine, up, dn = R.logic.dlf.band, R.logic.dlf.fine, R.logic.up, R.logic.dn
+    R.run(1)
+    assert R.logic.lost_a and R.logic.up == 0 and R.logic.dn == 0
+    f_hold = R.an.dco.freq(band, fine)
+    assert R.an.track.freq_at(t_back - 10e-9) == pytest.approx(f_hold, rel=1e-12)
+    # before the flag (the first 2 periods of the gap) the last up/dn held
+    f_prop = R.an.dco.freq(band, fine, R.logic.dlf.gear, up, dn)
+    assert R.an.track.freq_at(L.t_next + 5e-9) == pytest.approx(f_prop, rel=1e-12)
+    assert up or dn

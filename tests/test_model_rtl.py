@@ -1,6 +1,10 @@
-"""model/dlf.py against rtl/damlock_dlf.sv and rtl/damlock_lockdet.sv in
-Icarus, cycle by cycle, on fixed-seed random vectors that reach the gears,
-the slip aid, both rails, the band hops, cal_fail and the lock count.
+"""The model against the RTL in Icarus, cycle by cycle, on fixed-seed
+vectors. model/dlf.py against rtl/damlock_dlf.sv and damlock_lockdet.sv:
+the gears, the relock's regear and shift count, the slip aid, both rails,
+the band hops, cal_fail and the lock count. model/loop.py's Logic against
+rtl/damlock_logic.sv: the sequencer, the band search (its binary steps,
+neighbour, both end bands, voids), the loss-of-reference timers and flags,
+holdover and relocks (losses in TRACK, ACQUIRE, HOLD, QUALIFY, REALIGN).
 Needs iverilog and vvp (the project's CI installs them); the test fails
 when they are missing."""
 import math
@@ -38,6 +42,8 @@ def vectors(seed, n):
         pb = int(rng.choice([int(rng.integers(0, 64)), 0, 63, 1, 62]))
         rail_p = float(rng.choice([0.0, 0.0, 0.05]))
         alt = rng.random() < 0.2          # alternating decisions: the lock count completes
+        p_rg = float(rng.choice([0.0, 0.0, 0.0, 0.02]))    # relock regear, now and then
+        rg = int(rng.integers(2, 4))
         for k in range(run):
             load = int(k == 0 and rng.random() < 0.5) or int(rng.random() < 0.002)
             fb = 1
@@ -46,7 +52,8 @@ def vectors(seed, n):
             out.append((load, int(rng.integers(0, 4)), int(rng.random() < active_p),
                         int(k % 2 if alt else rng.random() < p_early), fb, pb,
                         int(rng.choice([int(rng.integers(0, 1024)), 0, 1023, 40, 990])),
-                        *g, int(rng.random() < 0.995), int(rng.random() < rail_p)))
+                        *g, int(rng.random() < 0.995), int(rng.random() < rail_p),
+                        int(k == 0 and rng.random() < 0.3) or int(rng.random() < p_rg), rg))
     return out[:n]
 
 
@@ -54,11 +61,11 @@ def model_lines(vec):
     s, lk = dlf_reset(), LockState()
     lines = []
     for v in vec:
-        load, lg, act, e, fb, pb, pf, g0, g1, g2, g3, en, rail = v
-        s = dlf_next(s, load, lg, act, e, fb, pb, pf, (g0, g1, g2, g3))
+        load, lg, act, e, fb, pb, pf, g0, g1, g2, g3, en, rail, rgr, rgg = v
+        s = dlf_next(s, load, lg, act, e, fb, pb, pf, (g0, g1, g2, g3), regear=rgr, rg_gear=rgg)
         lk = lock_next(lk, en, rail, e)
         lines.append(f"{s.integ} {s.sd} {s.fine} {s.band} {s.gear} {s.up} {s.dn} {s.rcnt} {s.acc} "
-                     f"{s.last_sgn} {s.last_vld} {s.scnt} {s.railcnt} {s.cal_fail} | "
+                     f"{s.last_sgn} {s.last_vld} {s.scnt} {s.railcnt} {s.cal_fail} {s.quick} | "
                      f"{lk.last} {lk.runlen} {lk.cnt} {lk.lock}")
     return lines
 
@@ -86,6 +93,7 @@ def test_dlf_matches_rtl(tmp_path, seed):
     assert any(int(ln.split()[0]) == 0 for ln in rtl), "lower rail not reached"
     assert any(int(ln.split()[-1]) for ln in rtl), "lock not reached"
     assert len(bands) > 5
+    assert any(int(ln.split()[14]) for ln in rtl), "quick (relock counts) never set"
 
 
 # ------------------------------------------------------------ whole logic
