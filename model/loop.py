@@ -3,6 +3,9 @@
 Each reference cycle k, with its rising edge at t_k and falling edge at
 t_k + T/2, in this order:
 
+0. The loss timers (model.lor) take the fb_clk and clk_q edges since the
+   last rising edge; if the clk_q timer flags a loss there, up and dn fall
+   at that clk_q edge plus ctrl_delay (holdover).
 1. Rising edge: the logic (sequencer, loop filter, lock detector, band
    search) steps on what its flops hold: e_q, the decision captured at the
    last falling edge, and the fb count taken at the last falling edge
@@ -19,7 +22,8 @@ t_k + T/2, in this order:
    one flop e_q takes the latest decision that is ready (DR-7): a delay
    under T/2 gives one cycle of latency, a longer one two.
 4. Falling edge: the fb edge count (fb edges at the detector so far) is
-   sampled for the next rising edge.
+   sampled for the next rising edge, and the falling-edge stall flop
+   (N = 20, 24) takes its value, effective ctrl_delay later.
 
 The DCO's phase is integrated exactly between code changes (dco.PhaseTrack);
 fb's rising edges are the DCO phases origin + m * N. While hold = 1 the CML

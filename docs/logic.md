@@ -103,7 +103,7 @@ needs a `.tran` maximum step of at most 1 ns.
 | TSPC_EN (5) | `tspc_en`=1 (TSPC mode only) | 8 cycles (`TSPC_WAIT`) |
 | TSPC_SW (6) | `sel_tspc`=1, both clocks running | 8 cycles |
 | TSPC_PD (7) | `cml_pd`=1 | 8 cycles |
-| REALIGN (8) | `stall`=1 for 2 cycles, released just after a ref edge, then 2 cycles | 4 cycles |
+| REALIGN (8) | `stall`=1 for 2 cycles (from the rising edge for N = 16, from the falling edge for N = 20, 24; below), then 2 cycles | 4 cycles |
 | ACQUIRE (9) | loop filter active, gears 11 -> 10 -> 01 | gear 00 reached |
 | TRACK (10) | loop filter active in gear 00, lock detector on | back to ACQUIRE if the gear leaves 00 (slip, band hop) |
 | BAND (11) | band search codes on band and fine (damlock_bsearch) | search done |
@@ -129,7 +129,19 @@ From REALIGN on, a loss of reference goes to HOLD (see below); HOLD,
 QUALIFY, REALIGN, ACQUIRE (from gear 10), TRACK is the relock.
 
 Control outputs are flops loaded from the next state (no decode glitches),
-except `up`, `dn`, `lock` and `lor`, which are ANDs or ORs of flops (below).
+except `up`, `dn`, `lock` and `lor`, which are ANDs or ORs of flops (below),
+and `stall`.
+
+**stall.** div456 retimes stall through two flops on clk_q, wraps its
+count and registers fb, so fb rises at the fourth clk_q edge after stall
+falls (3/M to 4/M of a reference period later). The detector reads fb's
+level, high for 2 of M clk_q periods, and the fb count is sampled at the
+falling edge, so fb's first edge after REALIGN must land between 2/M of a
+period early and about half a period late. `stall` is therefore a
+rising-edge flop for msel 00 (N = 16: fb lands 0 to 0.25 of a period
+early) and a falling-edge flop for msel 01 and 10 (N = 20: 0.1 to 0.3
+late; N = 24: 0 to 0.17 late), both loaded from REALIGN's first two
+cycles and chosen by a mux on msel (docs/notes/logic-realign-stall-edge.md).
 
 **Self-oscillation count.** After 8 settling cycles (`SO_SETTLE`), C sums
 `fb_step` over 64 cycles (`SO_WIN`). C is 10 bits and saturates at 1023
@@ -381,7 +393,8 @@ None of them contains ' = '.
 
 - **`make rtl-test`.** `tests/rtl/tb_damlock_logic.sv` closes the logic
   around `tests/rtl/loop_model.sv`: a behavioural DCO with the contract
-  gains, the dividers and a ±T/2 detector. It covers the reset test on
+  gains, the dividers (div456's stall and msel retiming and registered fb)
+  and a ±T/2 detector. It covers the reset test on
   every output (the bench gives rst_n a real falling edge at 1 ns, as the
   d_cosim decks do), the register map, the run interlock, SELFOSC and
   DECIDE (CML and TSPC by the rule, both overrides, N = 16/20/24 msel), a
@@ -398,7 +411,7 @@ None of them contains ' = '.
     (cal_fail, lock never claimed over 3000 cycles). Each lands on the
     nearest band (within 0.4 % of the best), starts ACQUIRE at fine 512,
     locks in that band, and raises no lor. Cold start from the RUN write
-    to lock in this behavioural loop (no corner, no noise): 26.6 to 34.0
+    to lock in this behavioural loop (no corner, no noise): 26.6 to 33.9
     us over M1 to M14 (the row's limit, for the model at the worst
     corner, is 40 us; the architecture's budget 26 us).
   - P: every register but RUN written while run = 1 is ignored.

@@ -14,9 +14,10 @@ noise.
 | model/figures.py | the figures file (TOML) and its checks; FigureError on anything missing or garbled |
 | model/corners/tt.toml | the typical corner's figures, each with its source (ss.toml, ff.toml: the same for those corners) |
 | model/dco.py | f(band, fine, gear, up, dn) from the band table and proportional steps; the DCO's phase, integrated exactly between code changes |
-| model/dlf.py | the loop filter (rtl/damlock_dlf.sv) and lock detector (rtl/damlock_lockdet.sv), bit-true |
-| model/bandsearch.py | the band search of the plan (DR-1), cycle by cycle, apart from the rest so it can be matched to the RTL |
-| model/loop.py | the sequencer (rtl/damlock_seq.sv plus BAND and QUALIFY), the fb count synchroniser, the analog side (DCO, CML self-oscillation, dividers with stall, detector) and the reference |
+| model/dlf.py | the loop filter (rtl/damlock_dlf.sv: gears, slip aid, band hop, the relock's regear and shift count) and lock detector (rtl/damlock_lockdet.sv), bit-true |
+| model/bandsearch.py | the band search, rtl/damlock_bsearch.sv, bit-true |
+| model/lor.py | the loss-of-reference timers on fb_clk and gated clk_q (rtl/damlock_lortimer.sv, damlock_lorlim.sv, damlock_limsync.sv, the reset synchronisers and clk_q's gate), bit-true |
+| model/loop.py | the logic (rtl/damlock_logic.sv: sequencer, band search, loop filter, lock detector, fb count synchroniser, loss flags lost_s, lost_y and lor, holdover), the analog side (DCO, CML self-oscillation, dividers with stall, clk_q, detector) and the reference |
 | model/scenarios.py | cold start and relock over N, target positions and return phases |
 | model/linear.py | a linearised loop on the same phase engine, for its closed-form tests |
 | model/bandwidth.py | each gear's -3 dB of the jitter transfer, noise on |
@@ -32,15 +33,24 @@ It prints one line without ` = ` naming the run as the model's, then
 target positions), where that worst was, `relock_us` (worst over N,
 positions and return phases), where that was, and the count of runs and of
 runs that never locked (an unlocked run makes its figure `inf`). It exits
-1 with a message on a missing or garbled figures file. About 3 s.
+1 with a message on a missing or garbled figures file. About 5 s of one
+thread (8 phases), 14 s with `--phases 32`.
 `--bandwidth` adds `bw_gearXX_mhz` for each gear, `bw_track_mhz` (gear 00)
-and `bw_acq_mhz` (the widest of 01, 10, 11), at N = 24 (about 25 s): the
+and `bw_acq_mhz` (the widest of 01, 10, 11), at N = 24 (about 38 s): the
 loop cold-started to lock, held in the gear (a measurement aid the RTL
 does not have), the reference's edges moved by a sine of 0.5 p[gear] T,
-and |H| by lock-in over 8192 cycles at 16 points from 0.2 to 20 MHz.
+and |H| by lock-in over 8192 cycles at 16 points from 0.2 to 20 MHz
+(the whole run with it: 43 s).
 
 ## The loop, a reference cycle
 
+Before the rising edge t_k the loss timers take the clock edges since
+t_(k-1): fb's edges at the logic and clk_q's (the DCO over 4, on fb's
+grid, delayed as fb is; none while the DCO is off), counted between the
+two reference edges, since the ref domain's values hold in between. If
+the clk_q timer's flag rises there (a loss of reference: 3 + 6, 7 or 9
+clk_q edges with no reference edge for M = 4, 5, 6), up and dn fall at that clk_q edge plus
+`ctrl_delay`, and the DCO runs on at band and fine (holdover).
 At the rising edge t_k the logic steps on what its flops hold (the
 decision e_q taken at the last falling edge, the fb count taken through the
 falling-edge then rising-edge flops); its new codes reach the DCO
@@ -54,67 +64,100 @@ DCO: f = (f0[band] + (f1[band] - f0[band]) fine / 1023) (1 + p[gear] (up -
 dn)); the fine gain is constant within a band. While hold = 1 the CML
 self-oscillates at `f_osc` and fb is f_osc / 12. REALIGN: fb's last rise
 can come at the third clk_q edge after stall rises; fb rises again at the
-fourth clk_q edge after stall falls (ip/div456.spice).
+fourth clk_q edge after stall falls (ip/div456.spice). stall is the
+logic's rising-edge flop for N = 16 and its falling-edge flop for N = 20
+and 24 (rtl/damlock_seq.sv); the model applies a falling-edge change at
+t_k + T/2 + `ctrl_delay`.
 
 ## Against the RTL
 
-Bit-true with the RTL as it stands, and compared with it cycle by cycle in
-Icarus (tests/test_model_rtl.py): the loop filter (gears, step registers,
-integral with 10 fractional bits, sigma-delta, rails, slip aid, band hop),
-the lock detector, and the sequencer's states and timers from IDLE to
-TRACK, with the mode rule and the SELFOSC count and voids. Written from the
-plan, not yet in the RTL, and to be matched to it:
+Bit-true with rtl/ as it stands on this branch (the logic of main at
+3dc1aa7 with the stall change of docs/notes/logic-realign-stall-edge.md),
+and compared with it cycle by cycle in Icarus (tests/test_model_rtl.py,
+fixed seeds):
 
-- BAND, between START (or TSPC_PD) and REALIGN: model/bandsearch.py. Six
-  binary steps at fine 512 (8 settling cycles and a 64-cycle window
-  each; a count below 64 keeps the bit), then band b + 1 counted over 256
-  cycles and the nearer of b (its 64-cycle count times 4) and b + 1 kept;
-  b = 63 counted at fine 1023 and b = 0 at fine 0, cal_fail only if the
-  target lies beyond; a cycle whose count step exceeds 3 voids the window,
-  four voids set cal_fail. 696 cycles without voids. The loop filter is
-  loaded with the band found, fine 512, gear 11. Where the band step is
-  under about two counts of the 64-cycle window (3 %), the scaled count can
-  keep the farther of the two bands; at tt the fine range (9.5 % of f)
-  covers either.
-- Loss of reference (from ACQUIRE or TRACK; the model loses it nowhere
-  else): lor set in the gap; the ref domain sees it after two
-  returning reference edges (two flops) and the loop filter acts on those
-  two; then QUALIFY (8 cycles, loop filter held), REALIGN, ACQUIRE at gear
-  10 with the integral, its sigma-delta and the band kept; lor clears on
-  reaching TRACK. During the gap every ref-domain flop holds, up/dn too.
+- the loop filter and lock detector (rtl/damlock_dlf.sv,
+  damlock_lockdet.sv), 3 x 6000 cycles: gears, step registers, integral
+  with 10 fractional bits, sigma-delta, rails, slip aid, band hop,
+  cal_fail, and the relock's regear (gear 10 or 11, counts cleared, the
+  shift count of 6 until a slip, hop or load);
+- the whole logic (rtl/damlock_logic.sv) against the model's Logic, every
+  output, the state, lor and lor2, in 11 cases (2000 to 5000 cycles): CML
+  and TSPC calibration, TRACK at preset codes, straight to START at
+  N = 16, SELFOSC voids to cal_fail; the band search on a drifting fb
+  rate (binary steps, B and its neighbour at W2), beyond band 63 and
+  below band 0 (the end band counted again at the facing fine end, with
+  and without cal_fail), losses of the reference in SELFOSC and BAND (the
+  fb_clk timer, its measured limit, void windows); relocks after losses in
+  TRACK, ACQUIRE, HOLD, QUALIFY and REALIGN at N = 24 and N = 16 (the
+  clk_q timer, HOLD, QUALIFY, REALIGN, ACQUIRE from gear 10, lor cleared
+  on TRACK, lor2). The bench drives fb pulses before and after the
+  falling edge, clk_q pulses every cycle and reference gaps with fb and
+  clk_q running on.
 
-## Figures at typical (model)
+The model's own choices where the RTL meets the analog side: the timers
+count clock edges between reference edges (their order within a cycle
+does not matter to them); the loss flag's rise time is the clk_q edge at
+which it rises, and only the clk_q timer's rise moves the DCO (up and dn
+are already 0 where the fb_clk timer is armed). A loss of reference is
+made only from lock (model.scenarios); the Logic handles it in any state.
 
-Command: `python3 -m model model/corners/tt.toml --bandwidth`, run on
-commits 9b95dd4 and fbf0a4c with the same figures; ss and ff below without
---bandwidth on fbf0a4c.
-Inputs: model/corners/tt.toml. The band table is built from the dco
-bench's tt summary (ends, fine range), not measured band by band; gear
-00's proportional step is the dco bench's, the other gears' are the DAC's
-unit ratios; the detector's decision delay is the bbpd bench's and its
-offset the loop bench's lock point; k and f_osc are fit_k's; the jitter
-input (2 ps), the dividers' delay (0.5 ns) and the control delay (0.5 ns)
-are assumed.
+## Figures (model)
 
-| figure | value | worst case | row |
+Commands (each prints the figures with where their worst case was), run
+on commit 7f49e0b:
+
+    python3 -m model model/corners/tt.toml
+    python3 -m model model/corners/ss.toml
+    python3 -m model model/corners/ff.toml
+
+Cold start over N = 16, 20, 24 and 8 target positions across a band step
+(24 runs); relock after a 2 us loss of reference over the same runs and
+8 return phases (192 runs). Every run locked.
+
+| corner | coldstart_us (worst at) | relock_us (worst at) | relock_us, `--phases 32` |
 |---|---|---|---|
-| coldstart_us | 30.66 | N = 24, target at 0.5 of a band step | at most 40 |
-| relock_us | 19.16 | N = 24 | at most 10: missed (docs/notes/model-realign-relock.md) |
-| bw_track_mhz | 10.18 | N = 24 | at most 5: missed (docs/notes/model-track-bandwidth.md) |
-| bw_acq_mhz | 4.13 (gear 10) | N = 24 | at most 5; not settled: the gears' limit cycles dominate the transfer (same note) |
+| tt | 34.00 (N = 16, 0.25 of a band step) | 8.58 (N = 20) | 9.12 (N = 20) |
+| ss | 33.64 (N = 20, 0.75) | 9.54 (N = 20) | 10.14 (N = 20): over |
+| ff | 33.98 (N = 24, 0.75) | 7.72 (N = 20) | 9.56 (N = 20) |
 
-The same command on model/corners/ss.toml and model/corners/ff.toml (built
-the same way from those corners' bench figures, with the same assumed
-jitter, delays and k): ss coldstart_us 29.64 (N = 16), relock_us 16.36
-(N = 24); ff coldstart_us 29.46 (N = 24), relock_us 19.9 (N = 24).
+Rows (specification): cold start at most 40 us, relock at most 10 us.
+With 8 return phases both are met at every corner. With 32 (`--phases
+32`, 768 relocks a corner) one relock of 256 at N = 20 at ss takes
+10.14 us: the row is missed there by that case
+(docs/notes/logic-realign-stall-edge.md, "Result"). Cold start is 1100
+cycles (22 us) to REALIGN (1 + 50 + 72 + 1 + 16 + 960 for the band
+search, its done flag one edge more), 4 in REALIGN, then the ladder from
+gear 11 and the lock count. The relock is 3 cycles of HOLD, 8 of
+QUALIFY, 4 of REALIGN, the ladder from gear 10 (100 to 270 cycles) and
+TRACK to lock (140 to 230 cycles).
 
-Cold start is 840 cycles (16.8 us) to ACQUIRE (1 + 50 + 72 + 1 + 16 +
-696 + 4), then the ladder (about 9.5 us) and the lock count (about 2.5 us).
-With the jitter input at 0 and 4 ps: coldstart_us 30.54 and 29.80,
-relock_us 21.14 and 20.78.
+The same command at tt with assumed figures changed (`Figures.with_`, a
+development script over `model.scenarios.figures`): jitter input 0 and
+4 ps give coldstart_us 33.88 and 34.00, relock_us 8.84 and 9.16; the
+dividers' and control delays at 0.2/0.2, 1/1 and 2/1 ns give relock_us
+8.34, 9.30 and 9.18, coldstart_us 33.60, 33.74 and 34.62.
+
+`python3 -m model model/corners/tt.toml --bandwidth` on the same commit:
+bw_track_mhz 9.944 (row: at most 5 MHz, missed;
+docs/notes/model-track-bandwidth.md), bw_acq_mhz 3.924 (gear 01; gear 10
+0.29 and gear 11 0.91 MHz: not settled, the gears' limit cycles dominate
+the transfer, same note).
+
+Inputs: model/corners/X.toml. The band tables are built from the dco
+bench's summaries at each corner (ends, fine range), not measured band
+by band; gear 00's proportional step is the dco bench's, the other
+gears' are the DAC's unit ratios; the detector's decision delay is the
+bbpd bench's and its offset the loop bench's lock point; k and f_osc are
+fit_k's. Assumed, measured by no bench: the jitter input (2 ps rms), the
+dividers' delay (0.5 ns) and the control delay (0.5 ns).
 
 ## A first look against the transistor loop (not the row)
 
+(Run before the band search and the loss timers were in the model.
+`track_run` with the tt figures, N = 24, band 51, fine 479, a 16.8 ps
+start and 60 to 120 cycles gives the same record on that model, commit
+03fab9c, and on this one: TRACK at preset codes passes through neither.)
 The loop bench's tracking run at tt (schematic, docs/notes/loop-runtime.md)
 took a 61.0 ps step to within 10 % in 19 reference cycles, phase_pp 13.9 ps,
 lock point -47.0 ps. `model.phasestep.track_run` at the tt figures, N =
@@ -135,35 +178,37 @@ model_agreement needs the figures that the bench measures at the corner.
 
 ## Tests
 
-`python3 -m pytest -q tests` (tests/test_model_figures.py,
-tests/test_model_dlf.py, tests/test_model_loop.py, tests/test_model_rtl.py):
-the DCO's phase and a fb count of known answers, the SELFOSC count and
-mode, the sequence's cycle count, the band search on known counts (result,
-neighbour, end bands, voids, cal_fail), the loop filter and lock detector
-against cycles worked by hand, a linearised loop against its closed form
-(one and two cycles of capture latency, a control delay) and its
-bandwidth against H(z), cold start and relock, missing or garbled figures
-(FigureError, exit 1). tests/test_model_rtl.py compiles the RTL with
-Icarus and compares it cycle by cycle with the model on fixed-seed
-vectors: the loop filter and lock detector (3 x 6000 cycles), and the
-whole logic, rtl/damlock_logic.sv, against the model's Logic without the
-band search (5 cases of 5000 cycles: CML and TSPC calibration, TRACK at
-preset codes, straight to START at N = 16, SELFOSC voids to cal_fail). It
-fails where iverilog is missing.
+`python3 -m pytest -q tests/test_model_*.py` (79 tests, about 10 s):
+tests/test_model_figures.py (a good file reads; a missing file, bad TOML,
+a missing or unknown key, a wrong type, length or sign, bands that do
+not rise: FigureError, exit 1), tests/test_model_dlf.py (the loop filter
+and lock detector against cycles worked by hand, the relock's regear and
+shift count), tests/test_model_loop.py (the DCO's phase integrated to a
+known count, the fb count of a known frequency, the SELFOSC count and
+mode, the sequence's cycle count to ACQUIRE, the band search on known
+counts: a bit kept at exactly W1, the neighbour above and below, both end
+bands with and without cal_fail, void windows by step and by the loss
+flag and the eighth void; the loss timers' known edges (flag at the
+twelfth clk_q edge for M = 6, the ninth for M = 4, fb limit 2 against 3
+edges a period), holdover's frequency, a linearised loop against its
+closed form with one and two cycles of capture latency and a control
+delay, a factor of 2 in its gain and a swapped sign both caught, its
+bandwidth against H(z), cold start and relock through HOLD, QUALIFY,
+REALIGN and gear 10), tests/test_model_rtl.py (Icarus, above; it fails
+where iverilog is missing).
 
 ## Not built
 
 Phase noise by source and integrated jitter (ISF, .noise), a settled
-measurement of the acquisition gears' bandwidth, figures files made by the benches at CI's
-corner (the three here are typed in from the notes), the comparison with
-the transistor loop's phase step (model_agreement), and the Tcl bench that
-measures the figures on transistors and runs the model.
+measurement of the acquisition gears' bandwidth, figures files made by
+the benches at CI's corner (the three here are typed in from the notes),
+the comparison with the transistor loop's phase step (model_agreement),
+a loss of reference before REALIGN in the scenarios (the Logic handles
+it; the figures make losses from lock only).
 
 ## Status (work in progress)
 
-What works and is tested: everything above. Open: the band search and
-the relock path are the model's reading of the plan and wait for the RTL
-to be compared with; the figures files are typed in from the notes, with
-the jitter input, the dividers' delay and the control delay assumed; the
-rows relock and bw_track are missed at every figure set run (two notes in
-docs/notes/, model-realign-relock.md and model-track-bandwidth.md).
+What works and is tested: everything above. Open: the relock row at ss
+with 32 return phases (10.14 us, one case); the bandwidth row
+(docs/notes/model-track-bandwidth.md); the jitter input and the two
+delays are assumed.

@@ -76,3 +76,16 @@ little margin against 10 us. As built, the ss and ff figures files (typed
 in from those corners' notes, the same assumed delays) give 16.36 and
 19.9 us; the fixes were tried at tt only. A shorter sign-change count for the relock's gears is the
 other lever; the model takes `SeqParams` and `DlfParams` to try one.
+
+**Later: the model against the logic as built, and the fix made.** The
+logic has since gained the loss timers, HOLD and QUALIFY, and the
+relock's shift count of 6 (docs/notes/logic-relock-ladder.md), and the
+model is bit-true with it (tests/test_model_rtl.py). Cause 2 is met by
+that shift count. Cause 1 stayed: 21.94 us at tt, all at N = 24. It is
+mended in the logic: stall falls at a rising edge for N = 16 and at a
+falling edge for N = 20 and 24, where fb's first edge lands on the side
+the detector reads right (docs/notes/logic-realign-stall-edge.md). The
+same command then gives relock 8.58 us (tt), 9.54 us (ss) and 7.72 us
+(ff); docs/model.md has the figures and their runs. The dividers' and
+control delays are still assumed: at tt, 0.2 and 0.2 ns give 8.34 us,
+1 and 1 ns 9.30 us, 2 and 1 ns 9.18 us.
