@@ -70,6 +70,14 @@ def relock_from(L, gap, phase_frac, max_cycles=4000):
     return R, t - t_back
 
 
+def worst(rows):
+    """The row with the largest time (its first item; inf for a run that
+    never locked), the first such row on a tie."""
+    if not rows:
+        raise ValueError("no runs")
+    return max(rows, key=lambda x: x[0])
+
+
 def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1, seqp=None, stall_lead=0.0):
     """coldstart_us and relock_us, worst over N and positions (and return
     phases for relock), with where each worst case was. Every run that does
@@ -97,8 +105,8 @@ def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1, seqp=None, s
                 ph = (j + 0.5) / phases
                 _, tr = relock_from(L, gap, ph)
                 relock.append((math.inf if tr is None else tr, n, p, ph))
-    wc = max(cold, key=lambda x: x[0])
-    wr = max(relock, key=lambda x: x[0])
+    wc = worst(cold)
+    wr = worst(relock)
     return {
         "coldstart_us": wc[0] * 1e6,
         "coldstart_worst_n": wc[1],

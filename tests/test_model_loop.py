@@ -142,13 +142,14 @@ def test_band_search_picks_the_nearer_neighbour():
     n, log = feed(bs, lambda b, f: 0.99 + 0.06 * (b - 19))
     assert [(x[0], x[1]) for x in log if x[0] != P_SAR] == [(P_FB, 19), (P_FN, 20)]
     assert bs.band == 19
-    # and the neighbour below when B counts fast: band 20 at 1.02 (W2 261),
-    # 19 at 0.96 (245): 20 kept; band 19 at 0.995 from above: 19
+    # the neighbour below when B counts fast at W2: band 20 at 1.003 keeps
+    # its bit (W1 count 64), reads 257 at W2; band 19 at 0.97 reads 249:
+    # 20 is kept
     bs = BandSearch()
-    n, log = feed(bs, lambda b, f: 1.0 + 0.02 * (b - 19) if b != 20 else 1.02)
-    assert bs.band in (19, 20)
-    fbw = [x for x in log if x[0] in (P_FB, P_FN)]
-    assert len(fbw) in (1, 2)
+    n, log = feed(bs, lambda b, f: (1.03 + 0.03 * (b - 21)) if b > 20 else
+                  (1.003 if b == 20 else 0.97 - 0.03 * (19 - b)))
+    assert [(x[0], x[1], x[3]) for x in log if x[0] != P_SAR] == [(P_FB, 20, 257), (P_FN, 19, 249)]
+    assert bs.band == 20
 
 
 def test_band_search_end_bands():
@@ -424,3 +425,13 @@ def test_holdover_forces_up_and_dn_low(fig):
     f_prop = R.an.dco.freq(band, fine, R.logic.dlf.gear, up, dn)
     assert R.an.track.freq_at(L.t_next + 5e-9) == pytest.approx(f_prop, rel=1e-12)
     assert up or dn
+
+
+def test_worst_of_runs_in_both_orders():
+    from model.scenarios import worst
+    a, b = (9.5e-6, 16, 0.0), (10.2e-6, 24, 0.5)
+    assert worst([a, b]) == b and worst([b, a]) == b
+    c = (math.inf, 20, 0.25)
+    assert worst([a, c, b]) == c and worst([c, b, a]) == c
+    with pytest.raises(ValueError):
+        worst([])

@@ -178,7 +178,7 @@ model_agreement needs the figures that the bench measures at the corner.
 
 ## Tests
 
-`python3 -m pytest -q tests/test_model_*.py` (79 tests, about 10 s):
+`python3 -m pytest -q tests/test_model_*.py` (80 tests, about 12 s):
 tests/test_model_figures.py (a good file reads; a missing file, bad TOML,
 a missing or unknown key, a wrong type, length or sign, bands that do
 not rise: FigureError, exit 1), tests/test_model_dlf.py (the loop filter
@@ -194,7 +194,8 @@ edges a period), holdover's frequency, a linearised loop against its
 closed form with one and two cycles of capture latency and a control
 delay, a factor of 2 in its gain and a swapped sign both caught, its
 bandwidth against H(z), cold start and relock through HOLD, QUALIFY,
-REALIGN and gear 10), tests/test_model_rtl.py (Icarus, above; it fails
+REALIGN and gear 10, the worst of unequal runs picked in both orders),
+tests/test_model_rtl.py (Icarus, above; it fails
 where iverilog is missing).
 
 ## Not built

@@ -47,6 +47,7 @@ N = 16, 20, 24, 8 positions and 8 return phases: relock 8.58 us (tt),
 10.14 and 9.56 us; at ss one relock of 256 at N = 20 is over 10 us. What
 is left is the ladder from gear 10 (100 to 270 cycles) and the lock count
 in TRACK (140 to 230 cycles: 64 counted cycles after the integral's
-last few LSB settle in gear 00). In the model, a relock shift count of 8
-gave 9.42 us at ss with 32 phases, 4 gave 11.72 us (the bench chose 6 on
-its ±T/2 detector); not changed here.
+last few LSB settle in gear 00). In the model with 32 phases, a relock
+shift count of 8 gave 9.98, 9.42 and 9.28 us (tt, ss, ff) and 4 gave
+11.72 us at ss (the bench chose 6 on its ±T/2 detector): no count clears
+every corner with margin, and it is not changed here.
