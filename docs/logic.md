@@ -452,8 +452,9 @@ None of them contains ' = '.
   windows to cal_fail, and parameter preloads.
 - **Yosys.** `yosys -p "read_slang -I rtl rtl/*.sv --top damlock_logic;
   synth -top damlock_logic"` finishes with one latch, the clock gate's
-  (`$_DLATCH_N_`), and 4580 generic cells. The include path must hold
-  damlock_k.svh.
+  (`$_DLATCH_N_`), and 4569 generic cells, ten of them falling-edge
+  flops (4580 and nine before stall's falling-edge flop). The include
+  path must hold damlock_k.svh.
 - **`make loop-behav`.** `benches/decks/loop_behav.tcl` runs this logic
   through d_cosim in ngspice, around XSPICE behavioural blocks: a d_osc DCO
   with the contract gains, d_fdiv and d_state dividers, and a d_dff
