@@ -230,6 +230,9 @@ CASES = {
                {"P_START": 4}, {"start_acq": 1}, {"state": 12, "lor2": 1}),
     "relock_n16": (lambda: loop_vectors(26, 4000, lambda k, rng: 1.0, {1500: GAP, 2800: GAP}, nq=4),
                    {"P_START": 4, "P_NSEL": 0}, {"start_acq": 1}, {"state": 13}),
+    "relock_n20": (lambda: loop_vectors(27, 3000, lambda k, rng: 1.0, {1200: GAP, 2000: (40, 2, 9), 2600: (20, 1, 4), 2700: (20, 1, 5)},
+                                        nq=5),
+                   {"P_START": 4, "P_NSEL": 1}, {"start_acq": 1}, {"state": 13}),
 }
 COLS = ["state", "band", "fine", "up", "dn", "gear", "dco_en", "hold", "tspc_en", "sel_tspc",
         "cml_pd", "mux_rst_n", "msel", "stall", "bias_en", "lock", "cal_fail", "mode_tspc", "C",
@@ -262,5 +265,5 @@ def test_logic_matches_rtl(tmp_path, case):
     for name, v in reach.items():
         assert v in set(cols[:, COLS.index(name)]), f"{name} never reached {v}"
     if case in ("cml_acquire", "track_preset", "start_dco_n16", "band_search", "relock",
-                "relock_n16"):
+                "relock_n16", "relock_n20"):
         assert 2 in set(cols[:, 5]), "gear 10 never reached"

@@ -82,16 +82,17 @@ fixed seeds):
   cal_fail, and the relock's regear (gear 10 or 11, counts cleared, the
   shift count of 6 until a slip, hop or load);
 - the whole logic (rtl/damlock_logic.sv) against the model's Logic, every
-  output, the state, lor and lor2, in 11 cases (2000 to 5000 cycles): CML
+  output, the state, lor and lor2, in 12 cases (2000 to 5000 cycles): CML
   and TSPC calibration, TRACK at preset codes, straight to START at
   N = 16, SELFOSC voids to cal_fail; the band search on a drifting fb
   rate (binary steps, B and its neighbour at W2), beyond band 63 and
   below band 0 (the end band counted again at the facing fine end, with
   and without cal_fail), losses of the reference in SELFOSC and BAND (the
   fb_clk timer, its measured limit, void windows); relocks after losses in
-  TRACK, ACQUIRE, HOLD, QUALIFY and REALIGN at N = 24 and N = 16 (the
-  clk_q timer, HOLD, QUALIFY, REALIGN, ACQUIRE from gear 10, lor cleared
-  on TRACK, lor2). The bench drives fb pulses before and after the
+  TRACK, ACQUIRE, HOLD, QUALIFY and REALIGN at N = 24, 20 and 16 (the
+  clk_q timer, at N = 20 on both sides of its limit: 9 clk_q edges after
+  a reference edge do not flag, 10 do; HOLD, QUALIFY, REALIGN, ACQUIRE
+  from gear 10, lor cleared on TRACK, lor2). The bench drives fb pulses before and after the
   falling edge, clk_q pulses every cycle and reference gaps with fb and
   clk_q running on.
 
