@@ -179,7 +179,7 @@ model_agreement needs the figures that the bench measures at the corner.
 
 ## Tests
 
-`python3 -m pytest -q tests/test_model_*.py` (80 tests, about 12 s):
+`python3 -m pytest -q tests/test_model_*.py` (81 tests, about 13 s):
 tests/test_model_figures.py (a good file reads; a missing file, bad TOML,
 a missing or unknown key, a wrong type, length or sign, bands that do
 not rise: FigureError, exit 1), tests/test_model_dlf.py (the loop filter
