@@ -8,10 +8,13 @@ way (in log frequency) from one band's centre to the next's, p = 0, 1/P,
 ..., (P-1)/P: the reference and the target stay put, the DCO's band grid
 moves under them by up to one band step.
 
-Relock: after cold start and HOLD cycles in lock, the reference stops for
-`gap` seconds and comes back at phase fractions of a period; the time is
-from the first returning reference edge until lock rises again (holdover,
-QUALIFY, REALIGN, ACQUIRE from the second gear, TRACK, the lock count).
+Relock: after cold start and `hold` cycles in lock (and on until the lock
+flag is up, when a run of equal decisions has dropped it), the reference
+stops for `gap` seconds and comes back at phase fractions of a period; the
+clk_q timer flags the loss in the gap. The time is from the first
+returning reference edge until lock rises again (HOLD, QUALIFY, REALIGN,
+ACQUIRE from gear 10 with the relock's shift count, TRACK, the lock
+count).
 """
 import copy
 import math
@@ -19,7 +22,7 @@ import math
 import numpy as np
 
 from .dco import Dco
-from .loop import FAIL, Loop
+from .loop import Loop
 
 NS = (16, 20, 24)
 
@@ -39,7 +42,7 @@ def position_scale(fig, n, p):
 
 
 def _locked_or_failed(L):
-    return L.logic.lock or L.logic.state == FAIL
+    return L.logic.lock or L.logic.cal_fail
 
 
 def coldstart(fig, n, p, seed, max_cycles=6000, record=False, seqp=None, stall_lead=0.0):
@@ -50,7 +53,7 @@ def coldstart(fig, n, p, seed, max_cycles=6000, record=False, seqp=None, stall_l
     L = Loop(fig.scaled(s), n, seed=seed, record=record, start_trk=0, start_dco=0, seqp=seqp)
     L.stall_lead = stall_lead
     t = L.run(max_cycles, until=_locked_or_failed)
-    if t is None or L.logic.state == FAIL:
+    if t is None or L.logic.cal_fail:
         return L, None
     return L, t
 
@@ -62,9 +65,17 @@ def relock_from(L, gap, phase_frac, max_cycles=4000):
     R.lose_reference(gap, phase_frac)
     t_back = R.t_next
     t = R.run(max_cycles, until=_locked_or_failed)
-    if t is None or R.logic.state == FAIL:
+    if t is None or R.logic.cal_fail:
         return R, None
     return R, t - t_back
+
+
+def worst(rows):
+    """The row with the largest time (its first item; inf for a run that
+    never locked), the first such row on a tie."""
+    if not rows:
+        raise ValueError("no runs")
+    return max(rows, key=lambda x: x[0])
 
 
 def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1, seqp=None, stall_lead=0.0):
@@ -84,14 +95,18 @@ def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1, seqp=None, s
                 continue
             L.run(hold)
             if not L.logic.lock:
+                # the lock flag may drop on a run of equal decisions: the
+                # loss is made from lock
+                L.run(1000, until=lambda L: L.logic.lock)
+            if not L.logic.lock:
                 relock.append((math.inf, n, p, math.nan))
                 continue
             for j in range(phases):
                 ph = (j + 0.5) / phases
                 _, tr = relock_from(L, gap, ph)
                 relock.append((math.inf if tr is None else tr, n, p, ph))
-    wc = max(cold, key=lambda x: x[0])
-    wr = max(relock, key=lambda x: x[0])
+    wc = worst(cold)
+    wr = worst(relock)
     return {
         "coldstart_us": wc[0] * 1e6,
         "coldstart_worst_n": wc[1],

@@ -14,8 +14,9 @@
 // both clocks running), TSPC_PD (cml_pd=1), TSPC_WAIT cycles each] -> by
 // the START register: TRACK at the preset codes (bit 0, no realignment),
 // or REALIGN at the preset codes (bit 2, no band search), or BAND (band
-// search, damlock_bsearch, until it is done) -> REALIGN (stall=1 for two
-// cycles, released just after a ref edge, two more cycles) -> ACQUIRE
+// search, damlock_bsearch, until it is done) -> REALIGN (4 cycles; stall=1
+// for two cycles, released at the second rising edge for N = 16 and at the
+// third falling edge for N = 20 and 24) -> ACQUIRE
 // (gear ladder from 11) -> TRACK once the loop filter reaches gear 00. A
 // band hop or slip in the loop filter (gear back to 11) returns TRACK to
 // ACQUIRE.
@@ -30,7 +31,21 @@
 // SELFOSC and band-search windows are voided by their own rules.
 // Loss timers: f_arm arms the one on fb_clk in SELFOSC to BAND; q_arm
 // opens clk_q's gate and arms the one on clk_q from REALIGN on.
-// Every control output is a flop loaded from the next state.
+// Every control output but stall is a flop loaded from the next state.
+// stall: div456 retimes it through two flops on clk_q, wraps and registers
+// fb, so fb rises at the fourth clk_q edge after stall falls, 3 to 4 clk_q
+// periods later (3/M to 4/M of a reference period). The detector reads
+// fb's level, high for 2 of M clk_q periods, so fb's first edge must land
+// between 2/M of a period early and half a period late (the fb count is
+// sampled at the falling edge). Released at a rising edge that holds for
+// M = 4 (0 to 0.25 early) but not for M = 5 (0.2 to 0.4 early) or M = 6
+// (0.33 to 0.5 early: read late, pushed the wrong way until a slip);
+// released at a falling edge it holds for M = 5 (0.1 to 0.3 late) and
+// M = 6 (0 to 0.17 late), not for M = 4 (0.25 to 0.5 late: the count's
+// sample). So stall is the mux of a rising-edge flop (msel 00) and a
+// falling-edge flop (msel 01, 10), both loaded from REALIGN's first two
+// cycles (msel changes only at START and on the way to IDLE)
+// (docs/notes/logic-realign-stall-edge.md).
 module damlock_seq #(
     parameter int BIAS_WAIT   = 50,
     parameter int SO_SETTLE   = 8,
@@ -151,6 +166,7 @@ module damlock_seq #(
     logic [3:0] st_after;
     logic       acq_seen, acq_seen_nxt, rlk, rlk_nxt, lor2_nxt;
     logic       armed;
+    logic       stall_r, stall_f;
 
     logic [9:0] cacc_sat;
     assign cacc_sum = {1'b0, cacc} + {3'd0, delta};
@@ -334,7 +350,7 @@ module damlock_seq #(
             tspc_en   <= 1'b0;
             sel_tspc  <= 1'b0;
             cml_pd    <= 1'b0;
-            stall     <= 1'b0;
+            stall_r   <= 1'b0;
             f_arm     <= 1'b0;
             q_arm     <= 1'b0;
         end else begin
@@ -346,11 +362,19 @@ module damlock_seq #(
             tspc_en   <= after_dec && mode_nxt && (st_nxt >= S_TSPC_EN);
             sel_tspc  <= after_dec && mode_nxt && (st_nxt >= S_TSPC_SW);
             cml_pd    <= after_dec && mode_nxt && (st_nxt >= S_TSPC_PD);
-            stall     <= (st_nxt == S_REALIGN) && (tmr_nxt < 8'd2);
+            stall_r   <= (st_nxt == S_REALIGN) && (tmr_nxt < 8'd2);
             f_arm     <= ((st_nxt >= S_SELFOSC) && (st_nxt <= S_TSPC_PD)) || (st_nxt == S_BAND);
             q_arm     <= (st_nxt >= S_REALIGN) && (st_nxt != S_BAND);
         end
     end
+
+    // ---- stall: REALIGN's first two cycles, from the rising edge for
+    // M = 4, from the falling edge for M = 5 and 6 ----
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) stall_f <= 1'b0;
+        else        stall_f <= (state == S_REALIGN) && (tmr < 8'd2);
+    end
+    assign stall = (msel == 2'b00) ? stall_r : stall_f;
 
     // ---- loop filter control (internal, decoded from the state) ----
     assign dlf_load      = (state < S_START) || ((state == S_START) && (tmr == 8'd0)) ||

@@ -1,5 +1,6 @@
 """Known answers for the model's DCO, phase engine, sequencer, band search
 and loop. The figures are tests/cases/model_figures.toml (not a corner)."""
+import copy
 import math
 import os
 import sys
@@ -9,11 +10,11 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model.__main__ import main  # noqa: E402
-from model.bandsearch import BandSearch  # noqa: E402
+from model.bandsearch import P_END, P_FB, P_FN, P_SAR, BandSearch  # noqa: E402
 from model.dco import Dco, PhaseTrack  # noqa: E402
 from model.figures import read_figures  # noqa: E402
 from model.linear import ProportionalLogic, step_response  # noqa: E402
-from model.loop import ACQUIRE, BAND, DECIDE, FAIL, QUALIFY, REALIGN, TRACK, Loop  # noqa: E402
+from model.loop import ACQUIRE, BAND, DECIDE, HOLD, QUALIFY, REALIGN, TRACK, Loop  # noqa: E402
 from model.scenarios import coldstart, position_scale, relock_from  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "model_figures.toml")
@@ -76,106 +77,146 @@ def test_selfosc_count_and_mode(fig):
 
 
 def test_sequence_timing_to_acquire(fig):
-    # 1 IDLE + 50 BIAS + 72 SELFOSC + 1 DECIDE + 16 START + 696 BAND
-    # (6 * (8 + 64) + 8 + 256) + 4 REALIGN: ACQUIRE after edge 839
+    # 1 IDLE + 50 BIAS + 72 SELFOSC + 1 DECIDE + 16 START, BAND from edge
+    # 139; the search takes 960 cycles (6 x (8 + 64) + 2 x (8 + 256)) and
+    # its done flag one more edge; 4 REALIGN: ACQUIRE after edge 1103
     L = Loop(fig.scaled(position_scale(fig, 24, 0.5)[0]), 24, seed=2)
     states = []
-    for k in range(845):
+    for k in range(1110):
         L.run(1)
         states.append(L.logic.state)
     assert states.index(BAND) == 139
-    assert states.index(REALIGN) == 835
-    assert states.index(ACQUIRE) == 839
+    assert states.index(REALIGN) == 1100
+    assert states.index(ACQUIRE) == 1104
 
 
 # ------------------------------------------------------------ band search
-def feed(bs, ratio_of, cycles=2000):
+def feed(bs, ratio_of, cycles=3000, lost_at=()):
     """Drive a band search with per-cycle counts from a fake DCO whose fb
-    runs at ratio_of(band, fine) times the reference."""
-    acc, n = 0.37, 0
-    bs.start()
+    runs at ratio_of(band, fine) times the reference; the codes reach the
+    DCO one cycle after the search sets them (the loop filter's flops).
+    Returns (cycles, windows logged)."""
+    acc, n, log = 0.37, 0, []
+    codes = (bs.band, bs.fine)
     while not bs.done and n < cycles:
-        acc += ratio_of(bs.band, bs.fine)
+        acc += ratio_of(*codes)
         step = int(math.floor(acc))
         acc -= step
-        bs.step(step)
+        codes = (bs.band, bs.fine)
+        bs.step(1, 0, min(step, 7), int(n in lost_at), log)
         n += 1
-    return n
+    return n, log
 
 
 def test_band_search_known_answer():
     # fb / f_ref = 0.9 + 0.01 b at mid-scale: the target (1.0) is band 10
     bs = BandSearch()
-    n = feed(bs, lambda b, f: 0.9 + 0.01 * b + 0.0001 * (f - 512))
+    n, log = feed(bs, lambda b, f: 0.9 + 0.01 * b + 0.0001 * (f - 512))
     assert bs.done and not bs.cal_fail and bs.band == 10 and bs.fine == 512
-    assert n == 6 * (8 + 64) + 8 + 256
-    trials = [x[1] for x in bs.log if x[0] == "bin"]
-    assert trials == [32, 16, 8, 12, 10, 9]
+    assert [x[1] for x in log if x[0] == P_SAR] == [32, 16, 8, 12, 10, 11]
+    # B = 10 counted at W2 reads 256 (exactly the target): no neighbour
+    # window, B kept; six binary windows and one of W2
+    assert [(x[0], x[1], x[3]) for x in log if x[0] != P_SAR] == [(P_FB, 10, 256)]
+    assert n == 6 * (8 + 64) + (8 + 256)
+
+
+def test_band_search_keeps_a_bit_at_the_target_count():
+    # a count of exactly W1 keeps the bit (only a count above W1 clears it)
+    bs = BandSearch()
+    n, log = feed(bs, lambda b, f: 1.0)
+    assert [x[1] for x in log if x[0] == P_SAR] == [32, 48, 56, 60, 62, 63]
+    assert bs.band == 63 and not bs.cal_fail
 
 
 def test_band_search_picks_the_nearer_neighbour():
-    # bands 3 % apart. Band 19 at 0.975 (W1 count 62, slow) and band 20 at
-    # 1.005 (64, fast): band 20 recounted at W2 reads 257, band 19 scaled
-    # 248: keep 20
+    # bands 3 % apart: band 19 at 0.975 and 20 at 1.005. Binary steps end
+    # at B = 19; B at W2 reads 249 (below 256), its neighbour 20 reads 257:
+    # 20 is nearer
     bs = BandSearch()
-    feed(bs, lambda b, f: 0.405 + 0.03 * b)
-    assert bs.b == 19 and bs.band == 20
-    # bands 6 % apart: band 19 at 0.98 (62 or 63, slow, scaled 248 or
-    # 252), band 20 at 1.04 (W2 266): keep 19
+    n, log = feed(bs, lambda b, f: 0.405 + 0.03 * b)
+    assert [x[1] for x in log if x[0] == P_SAR][-1] in (19, 20)
+    assert [(x[0], x[1]) for x in log if x[0] != P_SAR] == [(P_FB, 19), (P_FN, 20)]
+    assert bs.band == 20
+    # bands 6 % apart: band 19 at 0.99 (W2 253) and 20 at 1.05 (269): keep 19
     bs = BandSearch()
-    feed(bs, lambda b, f: 0.98 + 0.06 * (b - 19))
-    assert bs.b == 19 and bs.band == 19
+    n, log = feed(bs, lambda b, f: 0.99 + 0.06 * (b - 19))
+    assert [(x[0], x[1]) for x in log if x[0] != P_SAR] == [(P_FB, 19), (P_FN, 20)]
+    assert bs.band == 19
+    # the neighbour below when B counts fast at W2: band 20 at 1.003 keeps
+    # its bit (W1 count 64), reads 257 at W2; band 19 at 0.97 reads 249:
+    # 20 is kept
+    bs = BandSearch()
+    n, log = feed(bs, lambda b, f: (1.03 + 0.03 * (b - 21)) if b > 20 else
+                  (1.003 if b == 20 else 0.97 - 0.03 * (19 - b)))
+    assert [(x[0], x[1], x[3]) for x in log if x[0] != P_SAR] == [(P_FB, 20, 257), (P_FN, 19, 249)]
+    assert bs.band == 20
 
 
 def test_band_search_end_bands():
-    # above band 63 at mid, reached at fine 1023: keep 63
+    # above band 63 at mid, reached at fine 1023: keep 63, no cal_fail
     bs = BandSearch()
-    feed(bs, lambda b, f: 0.5 + 0.0075 * b + 0.0002 * (f - 512))
-    assert bs.band == 63 and not bs.cal_fail
+    n, log = feed(bs, lambda b, f: 0.5 + 0.0075 * b + 0.0002 * (f - 512))
+    assert bs.band == 63 and not bs.cal_fail and bs.fine == 512
+    assert [(x[0], x[2]) for x in log if x[0] == P_END] == [(P_END, 1023)]
     # beyond band 63 even at fine 1023: cal_fail
     bs = BandSearch()
     feed(bs, lambda b, f: 0.5 + 0.007 * b + 0.00001 * (f - 512))
-    assert bs.cal_fail
+    assert bs.cal_fail and bs.band == 63
     # below band 0 at fine 0: cal_fail; within reach at fine 0: band 0
     bs = BandSearch()
     feed(bs, lambda b, f: 1.05 + 0.01 * b + 0.00001 * (f - 512))
-    assert bs.cal_fail
+    assert bs.cal_fail and bs.band == 0
     bs = BandSearch()
-    feed(bs, lambda b, f: 1.005 + 0.01 * b + 0.0001 * (f - 512))
+    n, log = feed(bs, lambda b, f: 1.005 + 0.01 * b + 0.0001 * (f - 512))
     assert bs.band == 0 and not bs.cal_fail
+    assert [(x[0], x[2]) for x in log if x[0] == P_END] == [(P_END, 0)]
 
 
 def test_band_search_void_window_restarts():
     bs = BandSearch()
-    bs.start()
     for _ in range(8 + 30):
-        bs.step(1)
-    bs.step(9)                  # a missing reference edge: void
-    assert bs.win == 0 and bs.voids == 1
-    for _ in range(64):
-        bs.step(1)
-    assert bs.band == 16        # count 64 (not slow) at band 32: bit 5 cleared
-    for _ in range(8):          # settling: no count, no void
-        bs.step(9)
+        bs.step(1, 0, 1, 0)
+    assert bs.win == 30
+    bs.step(1, 0, 4, 0)         # a step above 3: void, back to settling
+    assert (bs.win, bs.tmr, bs.voids) == (0, 0, 1)
+    bs.step(1, 0, 5, 0)         # the same void run: counted once
     assert bs.voids == 1
-    for _ in range(3):
-        bs.step(9)
-    assert bs.done and bs.cal_fail
+    for _ in range(8 + 63):
+        bs.step(1, 0, 1, 0)
+    assert bs.band == 32        # the window has one cycle left
+    bs.step(1, 0, 2, 0)         # count 65 (fast) at band 32: bit 5 cleared
+    assert bs.band == 16 and bs.voids == 0
+    # the loss flag voids too; eight void events in one window set fail
+    for i in range(7):
+        bs.step(1, 0, 1, 1)
+        bs.step(1, 0, 1, 0)
+        assert bs.voids == i + 1 and not bs.done
+    bs.step(1, 0, 1, 1)
+    assert bs.done and bs.cal_fail and bs.fine == 512
+    # fail holds until clr (IDLE), while en is low
+    bs.step(0, 0, 1, 0)
+    assert bs.cal_fail and bs.band == 32
+    bs.step(0, 1, 1, 0)
+    assert not bs.cal_fail
 
 
 def test_loop_band_search_finds_the_target_band(fig):
     # 1.2 GHz in the test table: between band 40 (1.1869 GHz) and 41
     # (1.2075 GHz) at mid-scale; 41 is nearer
     L = Loop(fig, 24, seed=4)
-    L.run(900, until=lambda L: L.logic.state == REALIGN)
+    L.run(1300, until=lambda L: L.logic.state == REALIGN)
     assert L.logic.state == REALIGN and L.logic.dlf.band == 41 and L.logic.dlf.fine == 512
 
 
 @pytest.mark.parametrize("scale", [0.5, 3.0])
 def test_loop_cal_fail_beyond_the_range(fig, scale):
+    # the search ends at the end band with cal_fail; ACQUIRE still runs,
+    # lock is never claimed
     L = Loop(fig.scaled(scale), 24, seed=4)
-    L.run(1200, until=lambda L: L.logic.state == FAIL)
-    assert L.logic.state == FAIL and L.logic.bs.cal_fail
+    L.run(1600)
+    assert L.logic.bs.cal_fail and L.logic.cal_fail and L.logic.state in (ACQUIRE, TRACK)
+    assert L.logic.dlf.band == (63 if scale < 1 else 0)
+    assert not L.logic.lock
 
 
 # ------------------------------------------------------------ linear loop
@@ -199,6 +240,9 @@ def test_linear_step_response_one_cycle_latency(fig):
     assert np.max(np.abs(e - want)) < 0.2e-12
     assert e[0] == pytest.approx(e0, abs=1e-15) and e[1] == pytest.approx(e0, abs=0.2e-12)
     assert e[2] == pytest.approx(0.8 * e0, abs=0.2e-12)
+    # a loop gain off by a factor of 2 misses the closed form by far more
+    e2 = np.array(step_response(fig, 24, 2 * g, e0, 40))
+    assert np.max(np.abs(e2 - want)) > 10e-12
 
 
 def test_linear_step_response_two_cycle_latency(fig):
@@ -253,8 +297,11 @@ def test_relock_goes_through_qualify_realign_and_gear_10(fig):
     assert tr is not None and tr > 0
     rec = R.rec[len(L.rec):]
     states = [r[1] for r in rec]
-    assert states[0] == TRACK and QUALIFY in states
+    # the clk_q timer flags the loss in the gap: HOLD at the first
+    # returning edge, for three edges (the flag, then two ref flops)
+    assert states[:3] == [HOLD] * 3
     q = states.index(QUALIFY)
+    assert q == 3
     assert states[q:q + 8] == [QUALIFY] * 8 and states[q + 8:q + 12] == [REALIGN] * 4
     assert states[q + 12] == ACQUIRE and rec[q + 12][2] == 2
     # holdover held the code: the first returning cycle's fine is the old one, +-1 (sigma-delta)
@@ -317,3 +364,74 @@ def test_track_run_starts_at_the_step_and_locks(fig):
     # the tracking gear slews at most 1.25e-4 * 20 ns = 2.5 ps a cycle
     assert 60e-12 / 2.5e-12 * 0.5 < k < 60
     assert abs(lock) < 10e-12
+
+
+# ------------------------------------------------------------ loss timers
+def test_clk_q_timer_flags_at_1p5_m():
+    # M = 6: limit 9. Six clk_q edges a reference period never flag; with
+    # the reference gone the flag rises at the twelfth edge after the last
+    # reference edge (two synchronising flops, the compare flop, then 9
+    # edges without a change), and falls at the third edge after it returns
+    from model.lor import Domain
+    d = Domain(2)
+    g = 0
+    for _ in range(20):
+        g = (g + 1) & 3
+        assert d.edges(6, g, 9) == 0 and not d.lost
+    g = (g + 1) & 3
+    assert d.edges(200, g, 9) == 12 and d.lost
+    g = (g + 1) & 3
+    d.edges(2, g, 9)
+    assert d.lost
+    d.edges(1, g, 9)
+    assert not d.lost
+    # M = 4: limit 6, flag at the ninth edge
+    d = Domain(2)
+    for _ in range(5):
+        g = (g + 1) & 3
+        d.edges(4, g, 6)
+    assert d.edges(50, (g + 1) & 3, 6) == 9
+
+
+def test_fb_timer_limit_two_trips_on_three_edges_a_period():
+    # one synchronising flop: L edges a period never trip a limit of L;
+    # L + 1 do, at the first edge of the next period
+    from model.lor import Domain
+    d = Domain(1, lim_sync=True, lim_rst=2)
+    g = 0
+    for _ in range(10):
+        g = (g + 1) & 3
+        assert d.edges(2, g, 2) == 0
+    g = (g + 1) & 3
+    assert d.edges(3, g, 2) == 0
+    g = (g + 1) & 3
+    assert d.edges(1, g, 2) == 1 and d.lost
+
+
+def test_holdover_forces_up_and_dn_low(fig):
+    # in TRACK the loss flag rises inside the gap: from then on the DCO
+    # runs at band and fine with no proportional step
+    L, t = coldstart(fig, 24, 0.5, seed=13)
+    L.run(50)
+    R = copy.deepcopy(L)
+    R.lose_reference(2e-6, 0.5)
+    t_back = R.t_next
+    band, fine, up, dn = R.logic.dlf.band, R.logic.dlf.fine, R.logic.up, R.logic.dn
+    R.run(1)
+    assert R.logic.lost_a and R.logic.up == 0 and R.logic.dn == 0
+    f_hold = R.an.dco.freq(band, fine)
+    assert R.an.track.freq_at(t_back - 10e-9) == pytest.approx(f_hold, rel=1e-12)
+    # before the flag (the first 2 periods of the gap) the last up/dn held
+    f_prop = R.an.dco.freq(band, fine, R.logic.dlf.gear, up, dn)
+    assert R.an.track.freq_at(L.t_next + 5e-9) == pytest.approx(f_prop, rel=1e-12)
+    assert up or dn
+
+
+def test_worst_of_runs_in_both_orders():
+    from model.scenarios import worst
+    a, b = (9.5e-6, 16, 0.0), (10.2e-6, 24, 0.5)
+    assert worst([a, b]) == b and worst([b, a]) == b
+    c = (math.inf, 20, 0.25)
+    assert worst([a, c, b]) == c and worst([c, b, a]) == c
+    with pytest.raises(ValueError):
+        worst([])
