@@ -20,6 +20,8 @@ the aim is 75.
 | loop | tt | 1 (code search), then 3 (T1a, T1b, C), then 2 (T1c, C), then 2 (T2, C) | about 32 | about 50 | `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` |
 | loop | ss | 1, then 2, then 1, then 1 | about 27 | about 30 | the same |
 | loop | ff | 1 (code search; the bench then stops, see below) | about 6 | about 6 | `signoff sim signoff/damlock.toml loop --corner ff` |
+| logic | one run, no corner | 2 (vvp) | about 1 | about 2 | `signoff sim signoff/damlock.toml logic --corner tt` (42 cases, 56 s wall) |
+| logic, its fault (tests/faults/logic_lor_timer_on_ref.patch) | one run | 2 | about 1 | about 2 | estimated as the bench's own run; signoff reruns the bench on the patched copy |
 
 The loop bench at tt, in detail (`signoff sim signoff/damlock.toml loop
 --corner tt,ss -j 2`, its cost_* figures, with the ss corner and one ff
