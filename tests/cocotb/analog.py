@@ -21,7 +21,9 @@ writes the clocks it makes into the logic.
 - div456 (ip/div456.spice) on clk_q's rising edges: msel and stall each
   through two flops; the state s counts 0 .. M-1 and wraps when
   s >= M-1; a retimed stall holds s at the wrap; fb = [s in {0, 1}] one
-  clock later.
+  clock later. It starts in a random state (fixed seed) unless a case
+  sets it; a case may also set the DCO's starting phase (dco_start), to
+  line a run up with the model's (model/loop.py).
 - The dividers' delay (figures) is added to clk_q and fb alike: fb here is
   fb at the detector and at the logic.
 - Detector: at a reference rising edge t, early = fb's level at
@@ -104,6 +106,7 @@ class Analog:
         self.fb_level0 = 0
         self.both = 0                # control sets with up and dn both 1
         self.f_osc = fig.f_osc
+        self.dco_start = None        # DCO phase at its start (cycles); None: drawn
 
     # ----------------------------------------------------------- controls
     def _dco_freq(self):
@@ -134,7 +137,10 @@ class Analog:
         run = c["dco_en"] and c["bias_en"]
         ran = old["dco_en"] and old["bias_en"]
         if run and not ran:
-            self.track = PhaseTrack(t, -float(self.rng.uniform(0.0, 1.0)), self._dco_freq())
+            th0 = -float(self.rng.uniform(0.0, 1.0))
+            if self.dco_start is not None:
+                th0 = self.dco_start
+            self.track = PhaseTrack(t, th0, self._dco_freq())
             self.dco_k = 0
         elif ran and not run:
             self.track = None

@@ -16,6 +16,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
+from analog import Div456
 from harness import (S_ACQUIRE, S_BAND, S_BIAS, S_DECIDE, S_HOLD, S_IDLE, S_QUALIFY, S_REALIGN,
                      S_SELFOSC, S_START, S_TRACK, S_TSPC_EN, S_TSPC_PD, S_TSPC_SW, STATE_NAMES,
                      Harness)
@@ -786,3 +787,90 @@ async def lor_return_phases(h):
         h.check(f"lor_return_phases:lock_after_return_{i}", r is not None)
         worst = max(worst, dt)
     h.check("lor_return_phases:relock_within_10us", worst <= 10e-6, f"worst {worst * 1e6:.2f} us")
+
+
+# ------------------------------------------------------------------ the model's relock, the same run
+AGREE_HOLD = 40           # cycles in lock before the loss
+AGREE_GAP = 100           # periods without reference (2 us)
+AGREE_TOL = 2             # reference cycles
+
+
+def model_run(fig, n, pband, pfine, hold, gap_s):
+    """The same run on the loop model (model/loop.py), jitter 0: START
+    register 6 (straight to START, then REALIGN and ACQUIRE at the preset
+    codes), the DCO starting at phase 0 with fb's first edge there; lock,
+    `hold` cycles, the reference away until gap_s after its last edge.
+    Returns (cycles from START to lock, relock time in s), None for a run
+    that did not lock."""
+    from model.loop import START, Loop
+    L = Loop(fig, n, seed=1, jitter_rms=0.0, start_dco=1, start_acq=1, pband=pband, pfine=pfine)
+    L.an.dco_origin = 0.0
+    k0 = []
+    done = lambda L: L.logic.lock or L.logic.cal_fail  # noqa: E731
+    if L.run(6000, until=lambda L: (not k0 and L.logic.state == START and k0.append(L.k)) or done(L)) is None:
+        return None, None
+    if not L.logic.lock:
+        if L.run(6000, until=done) is None or not L.logic.lock:
+            return None, None
+    n_lock = L.k - k0[0]
+    L.run(hold)
+    L.lose_reference(gap_s, 0.0)
+    t_back = L.t_next
+    t = L.run(6000, until=done)
+    if t is None or not L.logic.lock:
+        return n_lock, None
+    return n_lock, t - t_back
+
+
+def _agree_case(n, shift):
+    """Relock after a 2 us loss at N, the reference returning `shift` s
+    off its grid, in the bench and in the loop model on the same run (the
+    DCO's start phase and the divider's state lined up, jitter 0): the
+    cycles from START to lock and the relock time agree within
+    AGREE_TOL reference cycles."""
+    async def body(h):
+        tag = f"relock_model_n{n}"
+        fig = h.fig
+        ft = n * fig.f_ref
+        b, _ = nearest_band(fig, ft)
+        pf = int(round(Dco.from_figures(fig).fine_for(b, ft * 1.003)))
+        h.an.jit = 0.0
+        h.an.dco_start = 0.0
+        h.an.div = Div456(0)
+        await configure(h, n=n, start=6, pband=b, pfine=pf)
+        await h.wr(0x0, 1)
+        r = await h.wait_state(S_START, 8)
+        h.check(f"{tag}:start", r is not None)
+        k0 = h.n_cycles
+        r = await run_to_lock(h, tag, 3000)
+        h.check(f"{tag}:lock", r is not None)
+        if r is None:
+            return
+        n_lock = h.n_cycles - k0
+        await h.cycles(AGREE_HOLD)
+        t_miss = h.ref_off()
+        await h.wait_periods(AGREE_GAP)
+        h.ref_on(shift)
+        t_back = h.ref_base + h.ref_k * h.Tfs
+        gap_s = (t_back - (t_miss - h.Tfs)) * 1e-15
+        r = await run_to_lock(h, tag, 3000)
+        h.check(f"{tag}:relock", r is not None)
+        if r is None:
+            return
+        dt = (r.t - t_back) * 1e-15
+        m_lock, m_dt = model_run(fig, n, b, pf, AGREE_HOLD, gap_s)
+        h.info(f"{tag}: band {b} fine {pf}; START to lock {n_lock} cycles (model {m_lock}); "
+               f"relock {dt * 1e6:.3f} us (model "
+               f"{'none' if m_dt is None else f'{m_dt * 1e6:.3f}'} us), return {shift * 1e9:.1f} ns "
+               f"off the grid")
+        h.check(f"{tag}:start_to_lock_agrees", m_lock is not None and abs(n_lock - m_lock) <= AGREE_TOL,
+                f"{n_lock} against {m_lock} cycles")
+        h.check(f"{tag}:relock_agrees", m_dt is not None and abs(dt - m_dt) <= AGREE_TOL * h.T,
+                f"{dt * 1e6:.3f} against {'none' if m_dt is None else f'{m_dt * 1e6:.3f}'} us")
+    body.__name__ = f"relock_model_n{n}"
+    return body
+
+
+relock_model_n16 = case(budget=5000, seed=101)(_agree_case(16, 7e-9))
+relock_model_n20 = case(budget=5000, seed=102)(_agree_case(20, 7e-9))
+relock_model_n24 = case(budget=5000, seed=103)(_agree_case(24, 7e-9))

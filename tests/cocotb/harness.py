@@ -16,6 +16,7 @@ the cycle's record, which the invariants check and the cases wait on.
 
 Times are kept in integer femtoseconds (tb_logic's precision).
 """
+import bisect
 import json
 import math
 import os
@@ -149,7 +150,8 @@ class Harness:
             now = self.now()
             t_rise = self.next_rise()
             lim = min(self.senses[0] if self.senses else INF, self.ref_sense,
-                      t_rise + self.cd if t_rise < INF else INF)
+                      t_rise + self.cd if t_rise < INF else INF,
+                      self.ref_fall + self.cd if self.ref_fall < INF else INF)
             an.advance(lim * FS if lim < INF else math.inf)
             t_out = fs(an.out[0][0]) if an.out else INF
             t_e = self.early_q[0][0] if self.early_q else INF
@@ -180,12 +182,14 @@ class Harness:
                     if lvl:
                         self._fb_rise(fs(tt))
                 if lvl and overdue:
-                    ts = now + self.cd
-                    if not self.senses or self.senses[-1] < ts:
-                        self.senses.append(ts)
+                    self._add_sense(now + self.cd)
             if self.ref_fall <= now:
                 dut.ref_clk.value = 0
                 self.ref_fall = INF
+                # stall is a falling-edge flop at N = 20 and 24
+                # (rtl/damlock_seq.sv): the analog side takes it ctrl_delay
+                # after this edge, as it takes the rising-edge flops
+                self._add_sense(now + self.cd)
             if self.next_rise() <= now:
                 dut.ref_clk.value = 1
                 self.last_rise = now
@@ -196,6 +200,11 @@ class Harness:
                 self.early_q.append((now + fs(self.fig.det_delay), bit))
             while self.early_q and self.early_q[0][0] <= now:
                 dut.early.value = self.early_q.popleft()[1]
+
+    def _add_sense(self, ts):
+        """An output read (no record) at ts, kept in time order."""
+        if ts not in self.senses:
+            bisect.insort(self.senses, ts)
 
     def _fb_rise(self, t):
         if self.last_rise <= -INF:
