@@ -298,7 +298,7 @@ class Logic:
         so_meas = (state == SELFOSC and tmr >= sp.SO_SETTLE and delta <= sp.SO_STEP_MAX
                    and not lost_y)
         lor_clr = state == IDLE or (st_nxt == TRACK and state != TRACK)
-        lock_en = state == TRACK and self.dlf.gear == 0 and not lost
+        lock_en = state == TRACK and st_nxt == TRACK and self.dlf.gear == 0 and not lost
 
         # band search (its codes are loaded into the loop filter in BAND)
         pband, pfine = (self.bs.band, self.bs.fine) if bs_en else (self.pband, self.pfine)

@@ -389,7 +389,10 @@ module damlock_seq #(
                            (delta <= CW'(SO_STEP_MAX)) && !lost_y;
     assign so_late       = ((state == S_SELFOSC) && (win >= 9'(SO_WIN - 8))) || (state == S_DECIDE);
     assign lor_clr       = (state == S_IDLE) || ((st_nxt == S_TRACK) && (state != S_TRACK));
-    assign lock_en       = (state == S_TRACK) && (dlf_gear == 2'b00) && !lost;
+    // lock_en: the next state as well, so that the detector's flag falls at
+    // the edge that leaves TRACK (run written 0), not one edge later
+    // (docs/notes/logic-lock-after-run0.md)
+    assign lock_en       = (state == S_TRACK) && (st_nxt == S_TRACK) && (dlf_gear == 2'b00) && !lost;
 
 `ifndef SYNTHESIS
     function automatic string st_name(input logic [3:0] s);

@@ -173,11 +173,16 @@ def loop_vectors(seed, n, rate, gaps=None, nq=6, so_total=2.0):
     return out
 
 
-def logic_model_lines(vec, n, **kw):
+def logic_model_lines(vec, n, runs=None, **kw):
+    """The model's output lines; runs {"run0": K, "run1": K}: RUN written
+    in vector cycle K, taken by the register at the next rising edge."""
     lg = Logic(n, kw.pop("k", 106), **kw)
     e_q, count, lines = 0, 0, []
-    for e, pa, pb, nq, gap, gfb, gq in vec:
+    at = {k + 1: int(name == "run1") for name, k in (runs or {}).items()}
+    for i, (e, pa, pb, nq, gap, gfb, gq) in enumerate(vec):
         lg.rise(e_q)
+        if i in at:
+            lg.run = at[i]
         d = lg.dlf
         lines.append(" ".join(str(int(x)) for x in (
             lg.state, d.band, d.fine, lg.up, lg.dn, d.gear, lg.dco_en, lg.hold, lg.tspc_en,
@@ -200,6 +205,7 @@ def _rate_steps(levels):
     return rate
 
 
+RUN0_AT = 2000                  # a cycle in lock for run0_locked's vectors (lock 1978 to 2069)
 GAP = (2000, 100, 600)          # 2 us: fb at 50 MHz, clk_q at 300 MHz go on
 CASES = {
     # name: (vectors, tb parameters, model keywords, what must be reached)
@@ -233,6 +239,11 @@ CASES = {
     "relock_n20": (lambda: loop_vectors(27, 3000, lambda k, rng: 1.0, {1200: GAP, 2000: (40, 2, 9), 2600: (20, 1, 4), 2700: (20, 1, 5)},
                                         nq=5),
                    {"P_START": 4, "P_NSEL": 1}, {"start_acq": 1}, {"state": 13}),
+    # RUN written 0 in TRACK while locked, then 1 again (lock falls with
+    # the state's leaving TRACK; the sequence starts over)
+    "run0_locked": (lambda: logic_vectors(19, 3000, 2.0), {"P_START": 1, "P_PBAND": 40, "P_PFINE": 900},
+                    {"start_trk": 1, "pband": 40, "pfine": 900}, {"state": 1, "lock": 1},
+                    {"run0": RUN0_AT, "run1": RUN0_AT + 40}),
 }
 COLS = ["state", "band", "fine", "up", "dn", "gear", "dco_en", "hold", "tspc_en", "sel_tspc",
         "cml_pd", "mux_rst_n", "msel", "stall", "bias_en", "lock", "cal_fail", "mode_tspc", "C",
@@ -246,7 +257,8 @@ def test_logic_matches_rtl(tmp_path, case):
     against rtl/damlock_logic.sv, cycle by cycle."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "iverilog and vvp are needed for this check"
-    make, params, kw, reach = CASES[case]
+    make, params, kw, reach, *rest = CASES[case]
+    runs = rest[0] if rest else {}
     n = {0: 16, 1: 20}.get(params.get("P_NSEL", 2), 24)
     vec = make()
     vf = tmp_path / "vec.txt"
@@ -255,15 +267,22 @@ def test_logic_matches_rtl(tmp_path, case):
     cmd = [iverilog, "-g2012", "-s", "tb_logic_vectors", "-I", os.path.join(ROOT, "rtl"), "-o", str(exe)]
     cmd += [f"-Ptb_logic_vectors.{k}={v}" for k, v in params.items()]
     subprocess.run(cmd + [TB_LOGIC, *RTL_ALL], check=True, capture_output=True, text=True)
-    r = subprocess.run([vvp, "-n", str(exe), f"+vec={vf}"], check=True, capture_output=True, text=True)
+    r = subprocess.run([vvp, "-n", str(exe), f"+vec={vf}", *(f"+{k}={v}" for k, v in runs.items())],
+                       check=True, capture_output=True, text=True)
     rtl = [ln.strip() for ln in r.stdout.splitlines() if ln.strip() and ln.strip()[0].isdigit()]
     assert len(rtl) == len(vec)
-    mod = logic_model_lines(vec, n, **kw)
+    mod = logic_model_lines(vec, n, runs, **kw)
     for k, (a, b) in enumerate(zip(rtl, mod)):
         assert a == b, f"cycle {k}: rtl {a!r} model {b!r}"
     cols = np.array([[int(x) for x in ln.split()] for ln in rtl])
     for name, v in reach.items():
         assert v in set(cols[:, COLS.index(name)]), f"{name} never reached {v}"
+    if "run0" in runs:
+        # the edge that takes the state from TRACK to IDLE takes lock down too
+        st, lk = cols[:, COLS.index("state")], cols[:, COLS.index("lock")]
+        k = next(i for i in range(runs["run0"], len(st)) if st[i] == 0)
+        assert st[k - 1] == 10 and lk[k - 1] == 1, "not locked in TRACK when RUN was written 0"
+        assert lk[k] == 0, "lock still 1 in IDLE"
     if case in ("cml_acquire", "track_preset", "start_dco_n16", "band_search", "relock",
                 "relock_n16", "relock_n20"):
         assert 2 in set(cols[:, 5]), "gear 10 never reached"

@@ -9,6 +9,9 @@
 // early is set 1 ns before the falling edge, where the logic captures it.
 // nq clk_q pulses (at most 9) come between 1.1 and 19 ns, and in a gap
 // gfb fb pulses and gq clk_q pulses spread over it.
+// +run0=K (optional): RUN is written 0 in vector cycle K (wr_en high from
+// its falling edge to the next one, so the register takes it at the
+// rising edge of cycle K+1); +run1=K writes it 1 again the same way.
 // Output line: state band fine up dn gear dco_en hold tspc_en sel_tspc
 //              cml_pd mux_rst_n msel stall bias_en lock cal_fail mode_tspc C
 //              lor lor2
@@ -21,6 +24,9 @@ module tb_logic_vectors #(
     parameter int P_K     = 106
 );
     logic ref_clk = 1'b0, early = 1'b0, fb_clk = 1'b0, clk_q = 1'b0, rst_n = 1'b1;
+    logic wr_en = 1'b0;
+    logic [7:0] wr_data = 8'd0;
+    integer k_run0 = -1, k_run1 = -1, kc = 0;
     logic [5:0] band;
     logic [9:0] fine, selfosc_count;
     logic [7:0] rd_data;
@@ -34,7 +40,7 @@ module tb_logic_vectors #(
     damlock_logic #(.P_RUN(1), .P_START(P_START), .P_MODE(P_MODE), .P_NSEL(P_NSEL),
                     .P_PBAND(P_PBAND), .P_PFINE(P_PFINE), .P_K(P_K)) u (
         .ref_clk(ref_clk), .early(early), .fb_clk(fb_clk), .clk_q(clk_q), .rst_n(rst_n),
-        .wr_en(1'b0), .wr_addr(4'd0), .wr_data(8'd0),
+        .wr_en(wr_en), .wr_addr(4'd0), .wr_data(wr_data),
         .band(band), .fine(fine), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en), .hold(hold),
         .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd), .mux_rst_n(mux_rst_n),
         .msel(msel), .stall(stall), .bias_en(bias_en), .lock(lock), .cal_fail(cal_fail),
@@ -68,6 +74,8 @@ module tb_logic_vectors #(
         if (!$value$plusargs("vec=%s", vec)) $fatal(1, "no +vec=FILE");
         fd = $fopen(vec, "r");
         if (fd == 0) $fatal(1, "cannot open %s", vec);
+        if (!$value$plusargs("run0=%d", k_run0)) k_run0 = -1;
+        if (!$value$plusargs("run1=%d", k_run1)) k_run1 = -1;
         // reset with real edges; two reference edges and two fb pulses
         // release the synchronisers, with nothing counted
         #1 rst_n = 1'b0;
@@ -93,6 +101,8 @@ module tb_logic_vectors #(
                     pulses(pa);
                     #(8 - pa) early = e[0];
                     #1 ref_clk = 1'b0;
+                    wr_en = (kc == k_run0) || (kc == k_run1);
+                    wr_data = {7'd0, kc == k_run1};
                     #0.5 pulses(pb);
                     #(9.5 - pb);
                 end
@@ -115,6 +125,7 @@ module tb_logic_vectors #(
                 join
                 #(tg + gap - $realtime);
             end
+            kc = kc + 1;
         end
         $finish;
     end
