@@ -20,7 +20,10 @@ RAIL_CYC active cycles, the band hops toward that end (integral to mid,
 gear 11), or cal_fail at band 0 or 63. Regear (relock, HOLD and QUALIFY):
 gear = rg_gear, the sums and counts cleared, integral and band held, and
 quick set: until a slip, band hop or load every gear shifts after
-SC_RELOCK sign changes.
+SC_RELOCK sign changes. Phase-only relock: trk (an active cycle in gear 00
+since the last load, slip or hop) makes a regear set ponly; with ponly in
+gears 10 and 01 the integral holds and the gear shifts after SC_PHASE
+sign changes; a slip, hop or load clears trk and ponly.
 """
 from dataclasses import dataclass, replace
 
@@ -36,6 +39,7 @@ class DlfParams:
     SC_SHIFT2: int = 16
     SC_SHIFT3: int = 8
     SC_RELOCK: int = 6
+    SC_PHASE: int = 2
     RAIL_CYC: int = 64
     RAIL_ZONE: int = 64
 
@@ -61,6 +65,8 @@ class DlfState:
     railcnt: int
     cal_fail: int
     quick: int = 0
+    trk: int = 0
+    ponly: int = 0
 
 
 def dlf_reset(p=DlfParams(), rst_band=32, rst_fine=512):
@@ -68,7 +74,7 @@ def dlf_reset(p=DlfParams(), rst_band=32, rst_fine=512):
     reset values)."""
     return DlfState(integ=rst_fine << p.F, sd=0, fine=rst_fine, band=rst_band, gear=0,
                     up=0, dn=0, rcnt=0, acc=0, last_sgn=0, last_vld=0, scnt=0, railcnt=0,
-                    cal_fail=0, quick=0)
+                    cal_fail=0, quick=0, trk=0, ponly=0)
 
 
 def gstep(reg):
@@ -97,7 +103,10 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
     step = gstep(gsel)
     slip_step = (gstep(gsteps[3]) * R) & M22
     slip_mag = slip_step if fb_step == 0 else (slip_step * ((fb_step - 1) & 7)) & M22
-    if s.quick:
+    i_hold = bool(s.ponly and s.gear != 0)
+    if i_hold:
+        sc_lim = (p.SC_PHASE - 1) & 0x1F
+    elif s.quick:
         sc_lim = (p.SC_RELOCK - 1) & 0x1F
     else:
         sc_lim = {3: p.SC_SHIFT3 - 1, 2: p.SC_SHIFT2 - 1}.get(s.gear, p.SC_SHIFT1 - 1) & 0x1F
@@ -112,16 +121,17 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
     rcnt, acc = s.rcnt, s.acc
     last_sgn, last_vld = s.last_sgn, s.last_vld
     scnt, railcnt, cal_fail = s.scnt, s.railcnt, s.cal_fail
-    quick = s.quick
+    quick, trk, ponly = s.quick, s.trk, s.ponly
 
     if load:
         integ = (pfine & 0x3FF) << F
         band = pband & 0x3F
         gear = load_gear & 3
         rcnt, acc, last_vld, last_sgn, scnt, railcnt, cal_fail = 0, 0, 0, 0, 0, 0, 0
-        quick = 0
+        quick, trk, ponly = 0, 0, 0
     elif regear:
         quick = 1
+        ponly = s.trk
         gear = rg_gear & 3
         rcnt, acc, last_vld, last_sgn, scnt, railcnt = 0, 0, 0, 0, 0, 0
     elif active and fb_step != 1:
@@ -133,7 +143,7 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
             integ = sat_sub(s.integ, slip_mag)
             dn = 1
         gear = 3
-        quick = 0
+        quick, trk, ponly = 0, 0, 0
         rcnt, acc, last_vld, scnt = 0, 0, 0, 0
     elif active:
         upd = False
@@ -141,6 +151,7 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
         if s.gear == 0:
             upd = True
             S = d
+            trk = 1
         else:
             up, dn = s.up, s.dn        # hold the proportional output
             if s.rcnt >= ((R - 1) & 0xF):
@@ -157,7 +168,8 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
                 i_add = sat_add(s.integ, mag)
             elif S < 0:
                 i_add = sat_sub(s.integ, mag)
-            integ = i_add
+            if not i_hold:
+                integ = i_add
             up, dn = int(S > 0), int(S < 0)
             if s.gear != 0 and S != 0:
                 last_sgn = int(S > 0)
@@ -173,10 +185,10 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
             if s.railcnt >= ((p.RAIL_CYC - 1) & 0xFF):
                 railcnt = 0
                 if zone_hi and s.band != 63:
-                    band, integ, gear, quick = s.band + 1, I_MID, 3, 0
+                    band, integ, gear, quick, trk, ponly = s.band + 1, I_MID, 3, 0, 0, 0
                     acc, rcnt, scnt, last_vld = 0, 0, 0, 0
                 elif zone_lo and s.band != 0:
-                    band, integ, gear, quick = s.band - 1, I_MID, 3, 0
+                    band, integ, gear, quick, trk, ponly = s.band - 1, I_MID, 3, 0, 0, 0
                     acc, rcnt, scnt, last_vld = 0, 0, 0, 0
                 else:
                     cal_fail = 1
@@ -194,7 +206,7 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
 
     return DlfState(integ=integ, sd=sd, fine=fine, band=band, gear=gear, up=up, dn=dn,
                     rcnt=rcnt, acc=acc, last_sgn=last_sgn, last_vld=last_vld, scnt=scnt,
-                    railcnt=railcnt, cal_fail=cal_fail, quick=quick)
+                    railcnt=railcnt, cal_fail=cal_fail, quick=quick, trk=trk, ponly=ponly)
 
 
 def dlf_rail(s, p=DlfParams()):

@@ -44,6 +44,14 @@
 // holdover is the frequency the loop had, so the relock's ladder shifts
 // after SC_RELOCK sign changes in every gear. A slip, a band hop or a
 // load clears quick (the counts above apply again).
+// Phase-only relock: trk is set by an active cycle in gear 00 (the ladder
+// has settled the integral on the loop's frequency) and cleared by a load,
+// a slip or a band hop. A regear with trk set also sets ponly: in gears 10
+// and 01 the integral then holds (proportional action only, the frequency
+// held through the holdover is kept) and each gear shifts after SC_PHASE
+// sign changes of S, the second zero crossing of the phase: without the
+// integral there is nothing to settle but the phase. In gear 00 the
+// integral runs again. A slip, a band hop or a load clears ponly.
 // Neither load, regear nor active: integral and gear held, up = dn = 0.
 module damlock_dlf #(
     parameter int RST_BAND = 32,     // codes at reset: the preset registers' reset values
@@ -54,6 +62,7 @@ module damlock_dlf #(
     parameter int SC_SHIFT2 = 16,    // ... gear 10
     parameter int SC_SHIFT3 = 8,     // ... gear 11
     parameter int SC_RELOCK = 6,     // ... any gear while quick (relock)
+    parameter int SC_PHASE  = 2,     // ... gears 10 and 01 while ponly (phase-only relock)
     parameter int RAIL_CYC = 64,
     parameter int RAIL_ZONE = 64
 ) (
@@ -96,6 +105,8 @@ module damlock_dlf #(
     logic [4:0]    scnt, scnt_nxt;
     logic [4:0]    sc_lim;
     logic          quick, quick_nxt;
+    logic          trk, trk_nxt, ponly, ponly_nxt;
+    logic          i_hold;           // ponly in gear 10 or 01: the integral holds
     logic [7:0]    railcnt, railcnt_nxt;
     logic          cal_fail_nxt;
 
@@ -116,8 +127,10 @@ module damlock_dlf #(
     logic [21:0] slip_mag;
     assign slip_step = (22'(gstep3[3:0]) << gstep3[7:4]) * 22'(R);
     assign slip_mag  = (fb_step == 3'd0) ? slip_step : slip_step * 22'(fb_step - 3'd1);
+    assign i_hold = ponly && (gear != 2'b00);
     always_comb begin
-        if (quick) sc_lim = 5'(SC_RELOCK - 1);
+        if (i_hold) sc_lim = 5'(SC_PHASE - 1);
+        else if (quick) sc_lim = 5'(SC_RELOCK - 1);
         else begin
             case (gear)
                 2'b11:   sc_lim = 5'(SC_SHIFT3 - 1);
@@ -171,6 +184,8 @@ module damlock_dlf #(
         railcnt_nxt  = railcnt;
         cal_fail_nxt = cal_fail;
         quick_nxt    = quick;
+        trk_nxt      = trk;
+        ponly_nxt    = ponly;
         upd          = 1'b0;
         s            = 5'sd0;
         s_mag        = 4'd0;
@@ -189,8 +204,11 @@ module damlock_dlf #(
             railcnt_nxt  = 8'd0;
             cal_fail_nxt = 1'b0;
             quick_nxt    = 1'b0;
+            trk_nxt      = 1'b0;
+            ponly_nxt    = 1'b0;
         end else if (regear) begin
             quick_nxt    = 1'b1;
+            ponly_nxt    = trk;
             gear_nxt     = rg_gear;
             rcnt_nxt     = 4'd0;
             acc_nxt      = 5'sd0;
@@ -210,6 +228,8 @@ module damlock_dlf #(
             integ_nxt    = i_add;
             gear_nxt     = 2'b11;
             quick_nxt    = 1'b0;
+            trk_nxt      = 1'b0;
+            ponly_nxt    = 1'b0;
             rcnt_nxt     = 4'd0;
             acc_nxt      = 5'sd0;
             last_vld_nxt = 1'b0;
@@ -219,6 +239,7 @@ module damlock_dlf #(
             if (gear == 2'b00) begin
                 upd = 1'b1;
                 s   = d;
+                trk_nxt = 1'b1;
             end else begin
                 up_nxt = up;      // hold the proportional output
                 dn_nxt = dn;
@@ -242,7 +263,7 @@ module damlock_dlf #(
                 end else if (s < 0) begin
                     i_add = sat_sub(integ, mag);
                 end
-                integ_nxt = i_add;
+                if (!i_hold) integ_nxt = i_add;
                 up_nxt    = (s > 0);
                 dn_nxt    = (s < 0);
                 if (gear != 2'b00 && s != 0) begin
@@ -270,6 +291,8 @@ module damlock_dlf #(
                         integ_nxt = I_MID;
                         gear_nxt  = 2'b11;
                         quick_nxt = 1'b0;
+                        trk_nxt   = 1'b0;
+                        ponly_nxt = 1'b0;
                         acc_nxt   = 5'sd0;
                         rcnt_nxt  = 4'd0;
                         scnt_nxt  = 5'd0;
@@ -279,6 +302,8 @@ module damlock_dlf #(
                         integ_nxt = I_MID;
                         gear_nxt  = 2'b11;
                         quick_nxt = 1'b0;
+                        trk_nxt   = 1'b0;
+                        ponly_nxt = 1'b0;
                         acc_nxt   = 5'sd0;
                         rcnt_nxt  = 4'd0;
                         scnt_nxt  = 5'd0;
@@ -318,6 +343,8 @@ module damlock_dlf #(
             railcnt  <= 8'd0;
             cal_fail <= 1'b0;
             quick    <= 1'b0;
+            trk      <= 1'b0;
+            ponly    <= 1'b0;
         end else begin
             integ    <= integ_nxt;
             sd       <= sd_nxt;
@@ -334,6 +361,8 @@ module damlock_dlf #(
             railcnt  <= railcnt_nxt;
             cal_fail <= cal_fail_nxt;
             quick    <= quick_nxt;
+            trk      <= trk_nxt;
+            ponly    <= ponly_nxt;
         end
     end
 

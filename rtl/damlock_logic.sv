@@ -64,6 +64,7 @@ module damlock_logic #(
     parameter int SC_SHIFT2 = 16,
     parameter int SC_SHIFT3 = 8,
     parameter int SC_RELOCK = 6,
+    parameter int SC_PHASE  = 2,
     parameter int RAIL_CYC = 64,
     parameter int RAIL_ZONE = 64,
     // lock detector
@@ -180,7 +181,7 @@ module damlock_logic #(
 
     damlock_dlf #(.RST_BAND(P_PBAND), .RST_FINE(P_PFINE),
                   .F(DLF_F), .R(DLF_R), .SC_SHIFT1(SC_SHIFT1), .SC_SHIFT2(SC_SHIFT2),
-                  .SC_SHIFT3(SC_SHIFT3), .SC_RELOCK(SC_RELOCK), .RAIL_CYC(RAIL_CYC), .RAIL_ZONE(RAIL_ZONE)) u_dlf (
+                  .SC_SHIFT3(SC_SHIFT3), .SC_RELOCK(SC_RELOCK), .SC_PHASE(SC_PHASE), .RAIL_CYC(RAIL_CYC), .RAIL_ZONE(RAIL_ZONE)) u_dlf (
         .clk(ref_clk), .rst_n(rrst_n),
         .load(dlf_load), .load_gear(dlf_load_gear), .regear(dlf_regear),
         .rg_gear(dlf_rg_gear), .active(dlf_active), .e_q(e_q),

@@ -194,3 +194,41 @@ def test_regear_holds_the_integral_and_sets_the_relock_count():
     r3 = dlf_next(s, load=0, load_gear=0, active=0, e_q=0, fb_step=1, pband=0, pfine=0,
                   regear=1, rg_gear=3)
     assert r3.gear == 3 and r3.quick == 1
+
+
+def test_phase_only_relock_after_tracking():
+    """A regear after an active cycle in gear 00 (trk) sets ponly: in gears
+    10 and 01 the integral holds and the second sign change shifts; in gear
+    00 the integral runs again. Without trk the relock keeps its integral
+    steps and the count of 6."""
+    s = replace(loaded(0), integ=(600 << 10) + 77)
+    assert s.trk == 0
+    t = act(s, 0)                                  # one tracking cycle: trk set
+    assert t.trk == 1 and t.integ == (600 << 10) + 77 + 64      # step0 = 1/16 LSB
+    r = dlf_next(t, load=0, load_gear=0, active=0, e_q=0, fb_step=1, pband=0, pfine=0,
+                 regear=1, rg_gear=2)
+    assert (r.gear, r.quick, r.trk, r.ponly) == (2, 1, 1, 1)
+    # gear 10, then 01: the second sign change shifts (3 updates each), the
+    # integral never moves
+    q, gears = alternate(r, 3)
+    assert gears == [2, 2, 1] and q.integ == t.integ
+    q, gears = alternate(q, 3)
+    assert gears == [1, 1, 0] and q.integ == t.integ
+    # gear 00: the integral runs again
+    assert act(q, 1).integ == t.integ - 64
+    # without trk: the integral moves in gear 10 and the sixth sign change shifts
+    r0 = dlf_next(s, load=0, load_gear=0, active=0, e_q=0, fb_step=1, pband=0, pfine=0,
+                  regear=1, rg_gear=2)
+    assert r0.ponly == 0
+    q0, gears = alternate(r0, 8)
+    assert gears[:6] == [2] * 6 and gears[6] == 1
+    assert act(r0, 0).integ == s.integ      # mid-update: no integral step yet
+    q1 = r0
+    for _ in range(4):
+        q1 = act(q1, 0)
+    assert q1.integ == s.integ + 4 * (4 << 9)   # gear 10: 2 LSB a decision, sum of 4
+    # a slip clears trk and ponly; so does a load
+    sl = act(r, 0, fb_step=0)
+    assert (sl.gear, sl.quick, sl.trk, sl.ponly) == (3, 0, 0, 0)
+    ld = dlf_next(r, load=1, load_gear=3, active=0, e_q=0, fb_step=1, pband=5, pfine=9)
+    assert (ld.trk, ld.ponly) == (0, 0)

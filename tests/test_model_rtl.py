@@ -44,16 +44,22 @@ def vectors(seed, n):
         alt = rng.random() < 0.2          # alternating decisions: the lock count completes
         p_rg = float(rng.choice([0.0, 0.0, 0.0, 0.02]))    # relock regear, now and then
         rg = int(rng.integers(2, 4))
+        # a relock after tracking: loaded in gear 00, active with no slip,
+        # then a regear halfway (the phase-only relock's gears 10 and 01)
+        trk_run = rng.random() < 0.15
         for k in range(run):
             load = int(k == 0 and rng.random() < 0.5) or int(rng.random() < 0.002)
             fb = 1
-            if rng.random() < p_slip:
+            if rng.random() < p_slip and not trk_run:
                 fb = int(rng.choice([0, 2, 3, 7]))
-            out.append((load, int(rng.integers(0, 4)), int(rng.random() < active_p),
-                        int(k % 2 if alt else rng.random() < p_early), fb, pb,
-                        int(rng.choice([int(rng.integers(0, 1024)), 0, 1023, 40, 990])),
-                        *g, int(rng.random() < 0.995), int(rng.random() < rail_p),
-                        int(k == 0 and rng.random() < 0.3) or int(rng.random() < p_rg), rg))
+            v = (load, int(rng.integers(0, 4)), int(rng.random() < active_p),
+                 int(k % 2 if alt else rng.random() < p_early), fb, pb,
+                 int(rng.choice([int(rng.integers(0, 1024)), 0, 1023, 40, 990])),
+                 *g, int(rng.random() < 0.995), int(rng.random() < rail_p),
+                 int(k == 0 and rng.random() < 0.3) or int(rng.random() < p_rg), rg)
+            if trk_run:
+                v = (int(k == 0), 0, 1, *v[3:6], 512, *v[7:13], int(k == run // 2), 2)
+            out.append(v)
     return out[:n]
 
 
@@ -65,7 +71,7 @@ def model_lines(vec):
         s = dlf_next(s, load, lg, act, e, fb, pb, pf, (g0, g1, g2, g3), regear=rgr, rg_gear=rgg)
         lk = lock_next(lk, en, rail, e)
         lines.append(f"{s.integ} {s.sd} {s.fine} {s.band} {s.gear} {s.up} {s.dn} {s.rcnt} {s.acc} "
-                     f"{s.last_sgn} {s.last_vld} {s.scnt} {s.railcnt} {s.cal_fail} {s.quick} | "
+                     f"{s.last_sgn} {s.last_vld} {s.scnt} {s.railcnt} {s.cal_fail} {s.quick} {s.trk} {s.ponly} | "
                      f"{lk.last} {lk.runlen} {lk.cnt} {lk.lock}")
     return lines
 
@@ -94,6 +100,8 @@ def test_dlf_matches_rtl(tmp_path, seed):
     assert any(int(ln.split()[-1]) for ln in rtl), "lock not reached"
     assert len(bands) > 5
     assert any(int(ln.split()[14]) for ln in rtl), "quick (relock counts) never set"
+    assert any(int(ln.split()[16]) and int(ln.split()[4]) in (1, 2) for ln in rtl), \
+        "ponly (phase-only relock) never set in gear 10 or 01"
 
 
 # ------------------------------------------------------------ whole logic

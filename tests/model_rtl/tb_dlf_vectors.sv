@@ -5,7 +5,7 @@
 // Input line: load load_gear active e_q fb_step pband pfine g0 g1 g2 g3 en rail
 //             regear rg_gear
 // Output line: integ sd fine band gear up dn rcnt acc last_sgn last_vld scnt
-//              railcnt cal_fail quick | last runlen cnt lock
+//              railcnt cal_fail quick trk ponly | last runlen cnt lock
 module tb_dlf_vectors;
     logic clk = 1'b0, rst_n = 1'b1;
     logic load, active, e_q, en, rail_in, regear;
@@ -45,9 +45,9 @@ module tb_dlf_vectors;
             pband = a[5]; pfine = a[6]; g0 = a[7]; g1 = a[8]; g2 = a[9]; g3 = a[10];
             en = a[11]; rail_in = a[12]; regear = a[13]; rg_gear = a[14];
             #5 clk = 1'b1;
-            #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d | %0d %0d %0d %0d",
+            #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d | %0d %0d %0d %0d",
                         u.integ, u.sd, fine, band, gear, up, dn, u.rcnt, u.acc, u.last_sgn, u.last_vld,
-                        u.scnt, u.railcnt, cal_fail, u.quick, l.last, l.runlen, l.cnt, lock);
+                        u.scnt, u.railcnt, cal_fail, u.quick, u.trk, u.ponly, l.last, l.runlen, l.cnt, lock);
             #4 clk = 1'b0;
         end
         $finish;
