@@ -235,6 +235,15 @@ A decision is d = -1 for `e_q` = 1 (fb came first: slow down) and +1 for
   Until a slip, band hop or load, every gear then shifts after 6 sign
   changes (`SC_RELOCK`): the integral held through the holdover is the
   loop's frequency (docs/notes/logic-relock-ladder.md).
+- **Phase-only relock.** A flag `trk` is set by an active cycle in gear
+  00 and cleared by a load, a slip or a band hop. A regear with `trk` set
+  also sets `ponly`: in gears 10 and 01 the integral then holds
+  (proportional action only) and each gear shifts at the second sign
+  change of its sum (`SC_PHASE`, 2); gear 00 runs its integral again. So
+  a relock from a settled loop acquires the phase without winding the
+  integral up on the slew (docs/notes/logic-relock-phase-only.md); a
+  relock from a loop that had not reached gear 00 keeps the integral steps
+  and `SC_RELOCK`. A slip, hop or load clears `ponly`.
 - **Rails and band hop.** The rail is an integer part of 0 or 1023; lock
   is never claimed on a rail. The hop zone is within 64 codes of either end
   (`RAIL_ZONE`). After 64 consecutive active cycles in a hop zone
@@ -245,7 +254,10 @@ A decision is d = -1 for `e_q` = 1 (fb came first: slow down) and +1 for
 
 ## Lock detector
 
-On in TRACK with gear 00, off the rails and with no loss flag. The count
+On in TRACK with gear 00, off the rails and with no loss flag, and while
+the next state is TRACK as well (`lock_en` in damlock_seq): the flag falls
+at the edge that leaves TRACK, also for a write of RUN = 0
+(docs/notes/logic-lock-after-run0.md). The count
 clears on a run of 8 equal decisions (`RUN_MAX`). The detector's flag
 (`lock_ref`) = 1 after 64 counted cycles (`LOCK_CYC`), and drops at once
 when any of these fails. The output is `lock` = lock_ref ∧ ¬lor ∧
@@ -357,7 +369,7 @@ Unknown names are an error.
   `SO_SETTLE`, `SO_WIN`, `SO_STEP_MAX`, `SO_VOID_MAX`, `START_WAIT`,
   `TSPC_WAIT`, `BS_SETTLE`, `BS_W1`, `BS_W2`, `BS_STEP_MAX`, `BS_VOID_MAX`,
   `LOR_FB_LIM`, `LOR_FB_LIM_RUN` (fixed limits of the fb_clk timer),
-  `QUAL_CYC`, `SC_RELOCK`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
+  `QUAL_CYC`, `SC_RELOCK`, `SC_PHASE`, `DLF_F`, `DLF_R`, `SC_SHIFT1..3`, `RAIL_CYC`, `RAIL_ZONE`,
   `RUN_MAX`, `LOCK_CYC`.
 
 The loop bench (benches/loop.tcl) starts every run from the DC operating
@@ -445,9 +457,9 @@ None of them contains ' = '.
   throw-away top compiled beside it) also gave 379 passed (before the rail check was added), 0 failed, 2
   listed misses, with no false lor.
   Relock after a 2 us loss in TRACK, from the reference's return to lock,
-  in this behavioural loop: 5.55 to 6.52 us over the 8 returns of O13,
-  7.18 us in O10 (the architecture's budget is 4.5 us; the ladder from
-  gear 10 and the 64 lock cycles take most of it).
+  in this behavioural loop (`make rtl-test` at ce443ac): 3.48 to 4.77 us
+  over the 8 returns of O13, 4.68 us in O10 (5.55 to 6.52 and 7.18 us
+  before the phase-only relock; the architecture's budget is 4.5 us).
   `tests/rtl/tb_damlock_selfosc.sv` covers C saturation at 1023, void
   windows to cal_fail, and parameter preloads.
 - **`make logic-bench`: the cocotb bench, signoff's bench `logic`.**
@@ -465,8 +477,12 @@ None of them contains ' = '.
   its retimed msel and stall (ip/div456.spice), the dividers' delay, the
   detector reading fb's level at the reference edge plus its offset and
   2 ps rms of jitter, its decision delay, and the logic's ctrl_delay before
-  a code reaches the DCO. These are model figures, not transistor ones.
-  Cases (42) and what each checks:
+  a code reaches the DCO. The harness hands the logic's outputs to the
+  analog side `ctrl_delay` after each rising and each falling edge of
+  ref_clk (stall is a falling-edge flop at N = 20 and 24;
+  docs/notes/logic-bench-stall-sense.md), and after clk_q and fb edges
+  while the reference is overdue. These are model figures, not
+  transistor ones. Cases (45) and what each checks:
   - `reset`: every output of damlock_logic known during and after reset
     (counted as `reset_unknown`; every case's own reset is counted too),
     the registers' reset values, a reset asserted in TRACK.
@@ -498,7 +514,14 @@ None of them contains ' = '.
     then the band search and lock in that mode.
   - `regs_run1`: every register but RUN written with its complement while
     run = 1, in BIAS, in the band search and in TRACK, reads back
-    unchanged, msel keeps N = 24, lock; RUN is written at run = 1.
+    unchanged, msel keeps N = 24, lock; RUN is written at run = 1, and
+    lock is 0 in the first IDLE cycle.
+  - `relock_model_n16`, `relock_model_n20`, `relock_model_n24`: one
+    relock run here and in the loop model (model/loop.py) on the same
+    start (START 6 at preset codes 0.3 % fast, the DCO's start phase and
+    div456's state lined up, jitter 0; 40 cycles in lock, 2 us without
+    reference, the return 7 ns off its grid): the cycles from START to
+    lock and the relock times agree within 2 reference cycles.
   - `gear_ladder`: ACQUIRE at preset codes 1.2 % fast (START 4): 11, 10,
     01, 00 at sign changes, TRACK, lock.
   - Loss of reference in every state: `lor_idle` (no flag, still IDLE),
@@ -522,34 +545,40 @@ None of them contains ' = '.
   Listed misses (`tests/cases/logic_listed_misses.txt`, one check a line
   with its reason; a listed check that passes is printed as such, an id
   that no case runs is an error): `lor_bias:lor_set` (no loss timer runs
-  in BIAS), `lor_return_phases:relock_within_10us` (12.5 to 16.6 us),
-  and a fault this bench found in the logic, `regs_run1:lock_low_on_entering_idle`
-  with `regs_run1:invariant:lock_outside_track`: after run is written 0,
-  lock stays 1 for one reference cycle in IDLE with dco_en already 0
-  (damlock_seq's lock_en is decoded from the state register, and the
-  detector's flag is a flop, so it falls one edge after the state leaves
-  TRACK). It prints FAIL, MISS and INFO lines, then `cases`, `checks`,
+  in BIAS). Two misses this bench found in the logic, lock held one
+  cycle into IDLE after a write of RUN = 0
+  (`regs_run1:lock_low_on_entering_idle`,
+  `regs_run1:invariant:lock_outside_track`), are mended
+  (docs/notes/logic-lock-after-run0.md) and off the list;
+  `lor_return_phases:relock_within_10us` passes since the harness reads
+  the falling-edge stall in time and is off it too. It prints FAIL, MISS and INFO lines, then `cases`, `checks`,
   `failures`, `listed_misses`, `listed_now_pass` and `reset_unknown`; it
   exits 1 and prints no figure when cocotb, iverilog or vvp is missing,
   a build fails, a case crashes or times out, or a results or list file
   is missing or garbled (benches/logic_results.py, tests/test_logic_results.py;
   the analog side's known answers in tests/test_logic_analog.py).
-  Result (`signoff sim signoff/damlock.toml logic --corner tt`, Icarus 13,
-  cocotb 1.9.2): 42 cases, 721 checks, failures = 0, 4 listed misses,
-  reset_unknown = 0; 52 s wall with two processes, about 100 s of CPU.
-  Model figures from the same run: cold start from the RUN write to lock
-  27.2 to 35.6 us over the lock and band cases; flag times 0.94 to 1.23
-  periods on clk_q (REALIGN on), 1.23 (SELFOSC), 1.76 (SELFOSC, slow CML),
-  1.57 (DECIDE), 3.25 (START), 3.27 to 3.72 (TSPC states), 3.17 (band 32)
-  and 2.64 (band 51); relock from the reference's return 7.89 us in
-  `lor_track`, 12.5 to 16.6 us in `lor_return_phases`, 11.1 to 13.8 us
-  after losses in REALIGN, ACQUIRE and gear 01 of a relock. With the
-  planted fault `tests/faults/logic_lor_timer_on_ref.patch` applied to a
-  copy the same bench prints failures = 34.
+  Result (`signoff sim signoff/damlock.toml logic --corner tt` at
+  ce443ac, Icarus 13, cocotb 1.9.2): 45 cases, 760 checks, failures = 0,
+  1 listed miss (`lor_bias:lor_set`), reset_unknown = 0; 54 s wall with
+  two processes, about 105 s of CPU. Model figures from the same run: cold
+  start from the RUN write to lock 27.3 to 34.4 us over the lock, band
+  edge and end band cases; flag times 0.90 to 1.23 periods on clk_q
+  (REALIGN on), 1.23 (SELFOSC), 1.76 (SELFOSC, slow CML), 1.57 (DECIDE),
+  3.25 (START), 3.27 to 3.72 (TSPC states), 3.17 (band 32) and 2.64
+  (band 51); relock from the reference's return 4.29 us in `lor_track`,
+  3.68 to 4.19 us over the four returns of `lor_return_phases`, 8.08 and
+  6.13 us after losses in REALIGN and in the first ACQUIRE (no
+  phase-only relock there), 4.30 us after a loss in gear 01 of a relock;
+  `relock_model_n16/20/24` 4.380, 4.620 and 4.200 us, the model the same.
+  With the planted fault `tests/faults/logic_lor_timer_on_ref.patch`
+  applied to a copy of ce443ac, `python3 tests/cocotb/run.py` there
+  prints failures = 38 (34 at the commit before these changes).
 - **Yosys.** `yosys -p "read_slang -I rtl rtl/*.sv --top damlock_logic;
   synth -top damlock_logic"` finishes with one latch, the clock gate's
-  (`$_DLATCH_N_`), and 4569 generic cells, ten of them falling-edge
-  flops (4580 and nine before stall's falling-edge flop). The include
+  (`$_DLATCH_N_`), and 4606 generic cells at ce443ac, ten of them
+  falling-edge flops (4569 before the phase-only relock's two flops and
+  the lock detector's enable from the next state; 4580 and nine falling-edge
+  flops before stall's falling-edge flop). The include
   path must hold damlock_k.svh.
 - **`make loop-behav`.** `benches/decks/loop_behav.tcl` runs this logic
   through d_cosim in ngspice, around XSPICE behavioural blocks: a d_osc DCO
@@ -590,8 +619,9 @@ in the flow. Still open:
 - A flag within 4 reference periods before REALIGN when fb runs below
   about 0.75 of the reference (first binary steps with the target in the
   top bands): the fb_clk timer cannot be faster than 2 to 3 fb periods.
-- A lock flag that falls as the state leaves TRACK for IDLE (the cocotb
-  bench's listed miss regs_run1).
+- A relock that takes a large drift of the DCO during a long holdover
+  out quickly: the phase-only relock leaves it to gear 00 (up to 25 us at
+  ±1000 ppm in the model; docs/notes/logic-relock-phase-only.md).
 - The OpenROAD flow (and its SDC,
   which must hold clk_q at f/4 of the highest band near a target, and
   fb_clk at 175 MHz).

@@ -14,7 +14,7 @@ noise.
 | model/figures.py | the figures file (TOML) and its checks; FigureError on anything missing or garbled |
 | model/corners/tt.toml | the typical corner's figures, each with its source (ss.toml, ff.toml: the same for those corners) |
 | model/dco.py | f(band, fine, gear, up, dn) from the band table and proportional steps; the DCO's phase, integrated exactly between code changes |
-| model/dlf.py | the loop filter (rtl/damlock_dlf.sv: gears, slip aid, band hop, the relock's regear and shift count) and lock detector (rtl/damlock_lockdet.sv), bit-true |
+| model/dlf.py | the loop filter (rtl/damlock_dlf.sv: gears, slip aid, band hop, the relock's regear and shift count, the phase-only relock) and lock detector (rtl/damlock_lockdet.sv), bit-true |
 | model/bandsearch.py | the band search, rtl/damlock_bsearch.sv, bit-true |
 | model/lor.py | the loss-of-reference timers on fb_clk and gated clk_q (rtl/damlock_lortimer.sv, damlock_lorlim.sv, damlock_limsync.sv, the reset synchronisers and clk_q's gate), bit-true |
 | model/loop.py | the logic (rtl/damlock_logic.sv: sequencer, band search, loop filter, lock detector, fb count synchroniser, loss flags lost_s, lost_y and lor, holdover), the analog side (DCO, CML self-oscillation, dividers with stall, clk_q, detector) and the reference |
@@ -71,18 +71,23 @@ t_k + T/2 + `ctrl_delay`.
 
 ## Against the RTL
 
-Bit-true with rtl/ as it stands on this branch (the logic of main at
-3dc1aa7 with the stall change of docs/notes/logic-realign-stall-edge.md),
-and compared with it cycle by cycle in Icarus (tests/test_model_rtl.py,
-fixed seeds):
+Bit-true with rtl/ as it stands at ce443ac (the stall change of
+docs/notes/logic-realign-stall-edge.md, the lock detector's enable of
+docs/notes/logic-lock-after-run0.md and the phase-only relock of
+docs/notes/logic-relock-phase-only.md), and compared with it cycle by
+cycle in Icarus (tests/test_model_rtl.py, fixed seeds):
 
 - the loop filter and lock detector (rtl/damlock_dlf.sv,
   damlock_lockdet.sv), 3 x 6000 cycles: gears, step registers, integral
   with 10 fractional bits, sigma-delta, rails, slip aid, band hop,
-  cal_fail, and the relock's regear (gear 10 or 11, counts cleared, the
-  shift count of 6 until a slip, hop or load);
+  cal_fail, the relock's regear (gear 10 or 11, counts cleared, the
+  shift count of 6 until a slip, hop or load), and the phase-only relock
+  (trk and ponly: the integral held in gears 10 and 01, the second sign
+  change shifting; runs of tracking then a regear in the vectors);
 - the whole logic (rtl/damlock_logic.sv) against the model's Logic, every
-  output, the state, lor and lor2, in 12 cases (2000 to 5000 cycles): CML
+  output, the state, lor and lor2, in 13 cases (2000 to 5000 cycles): RUN
+  written 0 in TRACK while locked and 1 again (lock falls at the edge
+  that takes the state to IDLE), CML
   and TSPC calibration, TRACK at preset codes, straight to START at
   N = 16, SELFOSC voids to cal_fail; the band search on a drifting fb
   rate (binary steps, B and its neighbour at W2), beyond band 63 and
@@ -106,11 +111,12 @@ made only from lock (model.scenarios); the Logic handles it in any state.
 ## Figures (model)
 
 Commands (each prints the figures with where their worst case was), run
-on commit 7f49e0b:
+on commit ce443ac:
 
     python3 -m model model/corners/tt.toml
     python3 -m model model/corners/ss.toml
     python3 -m model model/corners/ff.toml
+    python3 -m model model/corners/X.toml --phases 32     (X = tt, ss, ff)
 
 Cold start over N = 16, 20, 24 and 8 target positions across a band step
 (24 runs); relock after a 2 us loss of reference over the same runs and
@@ -118,26 +124,38 @@ Cold start over N = 16, 20, 24 and 8 target positions across a band step
 
 | corner | coldstart_us (worst at) | relock_us (worst at) | relock_us, `--phases 32` |
 |---|---|---|---|
-| tt | 34.00 (N = 16, 0.25 of a band step) | 8.58 (N = 20) | 9.12 (N = 20) |
-| ss | 33.64 (N = 20, 0.75) | 9.54 (N = 20) | 10.14 (N = 20): over |
-| ff | 33.98 (N = 24, 0.75) | 7.72 (N = 20) | 9.56 (N = 20) |
+| tt | 34.00 (N = 16, 0.25 of a band step) | 5.16 (N = 20, 0.375, phase 0.94) | 5.28 (N = 20) |
+| ss | 33.64 (N = 20, 0.75) | 5.42 (N = 20, 0.875, phase 0.06) | 5.54 (N = 16) |
+| ff | 33.98 (N = 24, 0.75) | 4.94 (N = 20, 0.75, phase 0.94) | 5.16 (N = 20) |
 
 Rows (specification): cold start at most 40 us, relock at most 10 us.
-With 8 return phases both are met at every corner. With 32 (`--phases
-32`, 768 relocks a corner) one relock of 256 at N = 20 at ss takes
-10.14 us: the row is missed there by that case
-(docs/notes/logic-realign-stall-edge.md, "Result"). Cold start is 1100
+Both are met at every corner, with 8 and with 32 return phases (`--phases
+32`, 768 relocks a corner, every one locked). Before the phase-only
+relock (717ed61) the relock was 8.58 / 9.12 us (tt), 9.54 / 10.14 us
+(ss, over with 32 phases) and 7.72 / 9.56 us (ff); cold start is
+unchanged by it (docs/notes/logic-relock-phase-only.md). Cold start is 1100
 cycles (22 us) to REALIGN (1 + 50 + 72 + 1 + 16 + 960 for the band
 search, its done flag one edge more), 4 in REALIGN, then the ladder from
 gear 11 and the lock count. The relock is 3 cycles of HOLD, 8 of
-QUALIFY, 4 of REALIGN, the ladder from gear 10 (100 to 270 cycles) and
-TRACK to lock (140 to 230 cycles).
+QUALIFY, 4 of REALIGN, gear 10 and gear 01 with the integral held (at the
+worst relocks at tt, 32 to 48 and 53 to 73 cycles) and TRACK to lock
+(107 to 135 cycles: the 64-cycle count and gear 00's slew of the phase
+left by gear 01).
 
 The same command at tt with assumed figures changed (`Figures.with_`, a
-development script over `model.scenarios.figures`): jitter input 0 and
-4 ps give coldstart_us 33.88 and 34.00, relock_us 8.84 and 9.16; the
-dividers' and control delays at 0.2/0.2, 1/1 and 2/1 ns give relock_us
-8.34, 9.30 and 9.18, coldstart_us 33.60, 33.74 and 34.62.
+development script over `model.scenarios.figures`, on ce443ac, 8 return
+phases): jitter input 0 and 4 ps give coldstart_us 33.88 and 34.00,
+relock_us 5.06 and 5.46; the dividers' and control delays at 0.2/0.2,
+1/1 and 2/1 ns give relock_us 5.20, 5.28 and 5.32, coldstart_us 33.60,
+33.74 and 34.62. A frequency change of the DCO during the holdover is
+taken out by gear 00 alone: up to 6.9 us at ±300 ppm, up to 25 us at
+±1000 ppm (docs/notes/logic-relock-phase-only.md).
+
+The logic bench (tests/cocotb) closes the same logic around its own
+event-driven copy of the analog side; its cases `relock_model_n16`,
+`relock_model_n20` and `relock_model_n24` run one relock scenario there
+and in this model on the same start (jitter 0) and agree to the cycle
+(docs/notes/logic-bench-stall-sense.md).
 
 `python3 -m model model/corners/tt.toml --bandwidth` on the same commit:
 bw_track_mhz 9.944 (row: at most 5 MHz, missed;
@@ -179,12 +197,12 @@ model_agreement needs the figures that the bench measures at the corner.
 
 ## Tests
 
-`python3 -m pytest -q tests/test_model_*.py` (81 tests, about 13 s):
+`python3 -m pytest -q tests/test_model_*.py` (83 tests, about 10 s):
 tests/test_model_figures.py (a good file reads; a missing file, bad TOML,
 a missing or unknown key, a wrong type, length or sign, bands that do
 not rise: FigureError, exit 1), tests/test_model_dlf.py (the loop filter
 and lock detector against cycles worked by hand, the relock's regear and
-shift count), tests/test_model_loop.py (the DCO's phase integrated to a
+shift count, the phase-only relock), tests/test_model_loop.py (the DCO's phase integrated to a
 known count, the fb count of a known frequency, the SELFOSC count and
 mode, the sequence's cycle count to ACQUIRE, the band search on known
 counts: a bit kept at exactly W1, the neighbour above and below, both end
@@ -210,7 +228,8 @@ it; the figures make losses from lock only).
 
 ## Status (work in progress)
 
-What works and is tested: everything above. Open: the relock row at ss
-with 32 return phases (10.14 us, one case); the bandwidth row
+What works and is tested: everything above. Open: a holdover long
+enough for the DCO to drift by hundreds of ppm relocks slowly (the
+phase-only relock leaves that to gear 00); the bandwidth row
 (docs/notes/model-track-bandwidth.md); the jitter input and the two
 delays are assumed.

@@ -51,3 +51,9 @@ last few LSB settle in gear 00). In the model with 32 phases, a relock
 shift count of 8 gave 9.98, 9.42 and 9.28 us (tt, ss, ff) and 4 gave
 11.72 us at ss (the bench chose 6 on its ±T/2 detector): no count clears
 every corner with margin, and it is not changed here.
+
+**Later.** The cocotb logic bench's harness read this falling-edge flop
+half a period late and so disagreed with the model by about 6 us at
+N = 20 and 24 (docs/notes/logic-bench-stall-sense.md). The relock's
+margin came from the phase-only relock (docs/notes/logic-relock-phase-only.md):
+5.28, 5.54 and 5.16 us with 32 return phases at tt, ss and ff.

@@ -20,3 +20,8 @@ until a slip, band hop or load. Worst over the 8 returns: 10.48 us with
 2, 7.16 with 4, 6.52 with 6, 7.31 with 8, 10.13 with 16; 6 is the
 default. Case O10 (another return) took 7.18 us. The 4.5 us budget is
 not met: the ladder from gear 10 and the 64 lock cycles take most of it.
+
+**Later.** A relock from a loop that had reached gear 00 now holds the
+integral in gears 10 and 01 and shifts each at the second sign change
+(docs/notes/logic-relock-phase-only.md): O13 3.48 to 4.77 us, O10
+4.68 us. `SC_RELOCK` (6) still serves a relock from a loop that had not.
