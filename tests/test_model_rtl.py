@@ -1,8 +1,9 @@
 """The model against the RTL in Icarus, cycle by cycle, on fixed-seed
 vectors. model/dlf.py against rtl/damlock_dlf.sv and damlock_lockdet.sv:
-the gears, the relock's regear and shift count, the slip aid, both rails,
-the band hops, cal_fail and the lock count. model/loop.py's Logic against
-rtl/damlock_logic.sv: the sequencer, the band search (its binary steps,
+the gears, the relock's regear and shift count, the phase-only relock, the
+slip aid, both rails, the band hops, cal_fail and the lock count.
+model/loop.py's Logic against rtl/damlock_logic.sv: the sequencer (and
+RUN written 0 and 1 in TRACK), the band search (its binary steps,
 neighbour, both end bands, voids), the loss-of-reference timers and flags,
 holdover and relocks (losses in TRACK, ACQUIRE, HOLD, QUALIFY, REALIGN).
 Needs iverilog and vvp (the project's CI installs them); the test fails

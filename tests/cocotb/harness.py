@@ -8,7 +8,8 @@ clk_q or fb change, takes the earliest of that, the reference's next edge,
 the detector's next output and the next read of the logic's outputs
 (a "sense"), waits for it and makes it. A sense reads the ctl bus and
 hands the changes to the analog side, effective at the sense's time:
-ctrl_delay after each reference rising edge, and, while the reference is
+ctrl_delay after each reference rising edge and each falling edge (stall
+is a falling-edge flop at N = 20 and 24), and, while the reference is
 overdue (no rising edge for more than 1.05 periods), ctrl_delay after each
 clk_q and fb rising edge (a loss timer's flag forces up and dn low
 between reference edges). Every reference sense also reads mon and makes
