@@ -8,7 +8,8 @@ clk_q or fb change, takes the earliest of that, the reference's next edge,
 the detector's next output and the next read of the logic's outputs
 (a "sense"), waits for it and makes it. A sense reads the ctl bus and
 hands the changes to the analog side, effective at the sense's time:
-ctrl_delay after each reference rising edge, and, while the reference is
+ctrl_delay after each reference rising edge and each falling edge (stall
+is a falling-edge flop at N = 20 and 24), and, while the reference is
 overdue (no rising edge for more than 1.05 periods), ctrl_delay after each
 clk_q and fb rising edge (a loss timer's flag forces up and dn low
 between reference edges). Every reference sense also reads mon and makes
@@ -16,6 +17,7 @@ the cycle's record, which the invariants check and the cases wait on.
 
 Times are kept in integer femtoseconds (tb_logic's precision).
 """
+import bisect
 import json
 import math
 import os
@@ -149,7 +151,8 @@ class Harness:
             now = self.now()
             t_rise = self.next_rise()
             lim = min(self.senses[0] if self.senses else INF, self.ref_sense,
-                      t_rise + self.cd if t_rise < INF else INF)
+                      t_rise + self.cd if t_rise < INF else INF,
+                      self.ref_fall + self.cd if self.ref_fall < INF else INF)
             an.advance(lim * FS if lim < INF else math.inf)
             t_out = fs(an.out[0][0]) if an.out else INF
             t_e = self.early_q[0][0] if self.early_q else INF
@@ -180,12 +183,14 @@ class Harness:
                     if lvl:
                         self._fb_rise(fs(tt))
                 if lvl and overdue:
-                    ts = now + self.cd
-                    if not self.senses or self.senses[-1] < ts:
-                        self.senses.append(ts)
+                    self._add_sense(now + self.cd)
             if self.ref_fall <= now:
                 dut.ref_clk.value = 0
                 self.ref_fall = INF
+                # stall is a falling-edge flop at N = 20 and 24
+                # (rtl/damlock_seq.sv): the analog side takes it ctrl_delay
+                # after this edge, as it takes the rising-edge flops
+                self._add_sense(now + self.cd)
             if self.next_rise() <= now:
                 dut.ref_clk.value = 1
                 self.last_rise = now
@@ -196,6 +201,11 @@ class Harness:
                 self.early_q.append((now + fs(self.fig.det_delay), bit))
             while self.early_q and self.early_q[0][0] <= now:
                 dut.early.value = self.early_q.popleft()[1]
+
+    def _add_sense(self, ts):
+        """An output read (no record) at ts, kept in time order."""
+        if ts not in self.senses:
+            bisect.insort(self.senses, ts)
 
     def _fb_rise(self, t):
         if self.last_rise <= -INF:
