@@ -20,6 +20,9 @@ the aim is 75.
 | loop | tt | 1 (code search), then 3 (T1a, T1b, C), then 2 (T1c, C), then 2 (T2, C) | about 32 | about 50 | `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` |
 | loop | ss | 1, then 2, then 1, then 1 | about 27 | about 30 | the same |
 | loop | ff | 1 (code search; the bench then stops, see below) | about 6 | about 6 | `signoff sim signoff/damlock.toml loop --corner ff` |
+| model | tt | 2 | 6.0 | 11 | `signoff sim signoff/damlock.toml model --corner tt` (651 s of one thread, 1468 simulated ns) |
+| model | ss | 2 | 5.9 | 10 | the same, `--corner ss` (624 s, 1543 ns) |
+| model | ff | 2 | 6.4 | 12 | the same, `--corner ff` (719 s, 1376 ns) |
 
 The loop bench at tt, in detail (`signoff sim signoff/damlock.toml loop
 --corner tt,ss -j 2`, its cost_* figures, with the ss corner and one ff
@@ -35,7 +38,8 @@ fails, and the rows it feeds at ff are on signoff/pending
 (docs/notes/loop-runtime.md).
 
 Sum: about 225 CPU-minutes, about 28 minutes of the 8 cores if they were
-packed perfectly; the loop bench at tt is the longest single chain (about
+packed perfectly, before the model bench, which adds about 33
+(docs/notes/model-bench.md); the loop bench at tt is the longest single chain (about
 38 minutes with other runs beside it) and sets the wall time. The whole
 `.ci/run` on a clean clone at commit 54a7d31 took 34 minutes 19 s wall,
 and at a6e0e0f (84 tracking cycles) 35 minutes 16 s (124 CPU-minutes of
