@@ -10,7 +10,7 @@ figures (coldstart_us, relock_us, ...) after its own. Schematic with the
 core's estimated wire loads; the model's figures are model figures.
 
 Runs: `signoff sim signoff/damlock.toml model --corner tt`, then `--corner
-ss` and `--corner ff`, one at a time, each with other helpers' ngspice runs
+ss` and `--corner ff`, one at a time, each with other ngspice runs
 on the machine beside it. Model: model/ as of commit fbf0a4c (the branch's
 base, 03fab9c).
 
