@@ -43,10 +43,10 @@
 #             the bracket of the flip point narrows from [-300, +100] ps
 #             to under 0.5 ps (5 runs of 3 to 5 test cycles, in an order
 #             that makes most decisions change); the last run adds the
-#             bracket's centre +-2 ps (35 + 2 x 119 + 3 x 79 ns)
+#             bracket's centre +-2 ps (50 + 2 x 119 + 3 x 79 ns)
 #
-# Sum about 1400 simulated ns (about 600 s of one thread at tt and ss,
-# with other runs beside them); the costs measured on this machine are in
+# Sum about 1500 simulated ns (615 to 694 s of one thread at tt, ss and
+# ff, with other runs beside them); the costs measured on this machine are in
 # docs/notes/ci-budget.md and docs/notes/model-bench.md.
 #
 # Figures file ($SIGNOFF_DIR/figures.toml, model/figures.py's format): the
@@ -316,9 +316,10 @@ proc det_run {name offs} {
 set task_detector {
     global R cfg dir vdd tper
     file delete -force det_cycles.txt
-    # calibration: fb's edges and the reference pin's lag behind the start
+    # calibration (50 ns: fb rises first 8 to 21 ns after the start, by
+    # corner and clock): fb's edges and the reference pin's lag behind the start
     # of its source's edge
-    set tstop 35e-9
+    set tstop 50e-9
     set wr [file join $dir det_cal.txt]
     file delete -force $wr
     mb::write det_cal.sp [mb::det_deck $cfg "detector, calibration" \

@@ -8,8 +8,8 @@
 #                  benches/lib/logic.tcl), on a supply of its own; ref_in
 #                  from a PWL source behind 50 Ohm; 500 fF on clk_out.
 #   mb::det_deck   the detector with fb from its real driver: a 600 MHz
-#                  clock (PULSE, 50 ps edges, through two kit inverters, as
-#                  clkmux's output) -> tspc_div2 -> clk_q (the core's 20 fF)
+#                  clock (a sine squared by two kit inverters, as clkmux's
+#                  output) -> tspc_div2 -> clk_q (the core's 20 fF)
 #                  -> div456 (M = 6) -> fb (the core's 25 fF) -> bbpd, whose
 #                  outputs carry the core's wire loads; ref_in from a PWL
 #                  source (100 ps edges) behind 50 Ohm, as in the loop bench.
@@ -209,8 +209,7 @@ proc mb::core_deck {cfg title ctl ref tstop tmax saves wr} {
 }
 
 # The detector fed by div456 (see the head of this file). ref: PWL point
-# list of ref_in's source (behind 50 Ohm). clk_t0: the 600 MHz clock's first
-# rising edge.
+# list of ref_in's source (behind 50 Ohm).
 proc mb::det_deck {cfg title ref tstop tmax saves wr} {
     set vdd [dict get $cfg vdd]
     set T [expr {1.0 / 600e6}]
@@ -222,9 +221,11 @@ proc mb::det_deck {cfg title ref tstop tmax saves wr} {
     lappend L [mb::drv_text]
     lappend L "Vdd VDD 0 {vdd}"
     lappend L "Vddl VDDL 0 {vdd}"
-    lappend L "* the TSPC's clock: 600 MHz, 50 ps edges, through two kit inverters"
-    lappend L "* (the mux output's 3 fF of wire), as clkmux's output gate drives it"
-    lappend L [format "Vck cks 0 PULSE(0 {vdd} 1n 50p 50p %.6e %.6e)" [expr {$T / 2 - 50e-12}] $T]
+    lappend L "* the TSPC's clock: a 600 MHz sine, squared by two kit inverters as"
+    lappend L "* clkmux's output gate would drive it (the mux output's 3 fF of wire). A"
+    lappend L "* sine has no corners: a reference corner that fell within a ps or so of"
+    lappend L "* a clock source's corner stopped ngspice (docs/notes/bbpd-bench-timestep.md)"
+    lappend L [format "Vck cks 0 SIN({vdd/2} {vdd/2} %.6e)" [expr {1.0 / $T}]]
     lappend L "XI1N cki cks 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
     lappend L "XI1P cki cks VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"
     lappend L "XI2N ymux cki 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"

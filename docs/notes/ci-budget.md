@@ -20,9 +20,9 @@ the aim is 75.
 | loop | tt | 1 (code search), then 3 (T1a, T1b, C), then 2 (T1c, C), then 2 (T2, C) | about 32 | about 50 | `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` |
 | loop | ss | 1, then 2, then 1, then 1 | about 27 | about 30 | the same |
 | loop | ff | 1 (code search; the bench then stops, see below) | about 6 | about 6 | `signoff sim signoff/damlock.toml loop --corner ff` |
-| model | tt | 2 | 6.0 | 11 | `signoff sim signoff/damlock.toml model --corner tt` (651 s of one thread, 1468 simulated ns) |
-| model | ss | 2 | 5.9 | 10 | the same, `--corner ss` (624 s, 1543 ns) |
-| model | ff | 2 | 6.4 | 12 | the same, `--corner ff` (719 s, 1376 ns) |
+| model | tt | 2 | 5.7 | 11 | `signoff sim signoff/damlock.toml model --corner tt` (648 s of one thread, 1545 simulated ns) |
+| model | ss | 2 | 5.7 | 10 | the same, `--corner ss` (615 s, 1553 ns) |
+| model | ff | 2 | 6.1 | 12 | the same, `--corner ff` (694 s, 1453 ns) |
 
 The loop bench at tt, in detail (`signoff sim signoff/damlock.toml loop
 --corner tt,ss -j 2`, its cost_* figures, with the ss corner and one ff

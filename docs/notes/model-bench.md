@@ -31,11 +31,11 @@ bench's values replace them at its own runs.
 | prop. step, gears 00/01/10/11 (ppm) | 124/1240/12400/24800 | 110/1076/10611/21136 | 89/890/8900/17800 | 49/467/4252/8370 | 153/1530/15300/30600 | 141/1425/14176/28312 |
 | control delay (ns) | 0.5 assumed | 2.20 | 0.5 assumed | 5.16 | 0.5 assumed | 1.39 |
 | dividers' delay (ns) | 0.5 assumed | 1.006 | 0.5 assumed | 1.256 | 0.5 assumed | 0.798 |
-| detector offset (ps) | -44.2 | -43.9 | -68.6 | -63.4 | -1.6 | -29.8 |
-| decision delay (ns) | 0.63 | 0.630 | 0.84 | 0.843 | 0.47 | 0.468 |
+| detector offset (ps) | -44.2 | -44.0 | -68.6 | -63.4 | -1.6 | -29.8 |
+| decision delay (ns) | 0.63 | 0.631 | 0.84 | 0.844 | 0.47 | 0.469 |
 | f_osc (GHz) | 1.2188 | 1.2173 | 1.030 | 1.0304 | 1.397 | 1.4054 |
 | coldstart_us (model) | 30.66 | 29.72 | 29.64 | 31.74 | 29.46 | 29.54 |
-| relock_us (model) | 19.16 | 12.16 | 16.36 | inf (2 runs unlocked) | 19.9 | 14.24 |
+| relock_us (model) | 19.16 | 12.3 | 16.36 | inf (3 runs unlocked) | 19.9 | 14.24 |
 
 The files' model figures are docs/model.md's (`python3 -m model
 model/corners/CORNER.toml`); the bench's are its own printed lines.
@@ -76,8 +76,8 @@ model/corners/CORNER.toml`); the bench's are its own printed lines.
   docs/notes/dco-settling.md saw the drift differ between bands). The
   table reads as at about 0.3 us after the start; the dco bench reads
   its bands early and sits about 1 % higher.
-- **At ss two cold starts lose lock in the 200 cycles after lock**
-  (relock_unlocked = 2), so relock_us is inf and signoff reads the row
+- **At ss three cold starts lose lock in the 200 cycles after lock**
+  (relock_unlocked = 3), so relock_us is inf and signoff reads the row
   relock as not measured. With the files' figures (ss.toml: 0.5 ns
   control delay, the dco bench's settled steps) the same model locked
   every run.
@@ -100,9 +100,9 @@ bench under `signoff sim`, other runs on the machine beside it:
 
 | corner | simulated ns | s of one thread | bench wall |
 |---|---|---|---|
-| tt | 1468 | 651 | 361 s (6.0 min) |
-| ss | 1543 | 624 | 354 s (5.9 min) |
-| ff | 1376 | 719 | 382 s (6.4 min) |
+| tt | 1545 | 648 | 344 s (5.7 min) |
+| ss | 1553 | 615 | 344 s (5.7 min) |
+| ff | 1453 | 694 | 367 s (6.1 min) |
 
 The whole core costs about 0.7 to 1.0 s of one thread a simulated ns at
 16 ps steps (runs dividers, selfosc); the DCO with its tap loads about
