@@ -22,6 +22,9 @@ the aim is 75.
 | loop | ff | 1 (code search; the bench then stops, see below) | about 6 | about 6 | `signoff sim signoff/damlock.toml loop --corner ff` |
 | logic | one run, no corner | 2 (vvp) | about 1 | about 2 | `signoff sim signoff/damlock.toml logic --corner tt` (42 cases, 56 s wall) |
 | logic, its fault (tests/faults/logic_lor_timer_on_ref.patch) | one run | 2 | about 1 | about 2 | estimated as the bench's own run; signoff reruns the bench on the patched copy |
+| model | tt | 2 | 5.7 | 11 | `signoff sim signoff/damlock.toml model --corner tt` (648 s of one thread, 1545 simulated ns) |
+| model | ss | 2 | 5.7 | 10 | the same, `--corner ss` (615 s, 1553 ns) |
+| model | ff | 2 | 6.1 | 12 | the same, `--corner ff` (694 s, 1453 ns) |
 
 The loop bench at tt, in detail (`signoff sim signoff/damlock.toml loop
 --corner tt,ss -j 2`, its cost_* figures, with the ss corner and one ff
@@ -37,7 +40,8 @@ fails, and the rows it feeds at ff are on signoff/pending
 (docs/notes/loop-runtime.md).
 
 Sum: about 225 CPU-minutes, about 28 minutes of the 8 cores if they were
-packed perfectly; the loop bench at tt is the longest single chain (about
+packed perfectly, before the model bench, which adds about 33
+(docs/notes/model-bench.md); the loop bench at tt is the longest single chain (about
 38 minutes with other runs beside it) and sets the wall time. The whole
 `.ci/run` on a clean clone at commit 54a7d31 took 34 minutes 19 s wall,
 and at a6e0e0f (84 tracking cycles) 35 minutes 16 s (124 CPU-minutes of
