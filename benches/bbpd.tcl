@@ -65,18 +65,6 @@ set fbhigh 8e-9      ;# fb high time
 set tstep 5e-12      ;# maximum time step
 set nbis 8           ;# bisection steps
 
-# one PWL point list as continuation lines, with 0.001 ps resolution
-proc pwl {pts} {
-    set out ""
-    set i 0
-    foreach {t v} $pts {
-        if {$i % 4 == 0} { append out "\n+" }
-        append out [format " %.12e %.6g" $t $v]
-        incr i
-    }
-    return $out
-}
-
 # Write and run a deck whose cycle k has fb's target offset lindex $offs k
 # (seconds); D is the fb driver's delay (source mid-edge to fb pin).
 # Returns the waveform file.
@@ -104,10 +92,10 @@ proc run_deck {name offs D} {
 Vdd VDD 0 {vdd}
 Vpd vpd 0 {vdd}
 * reference: PWL, 150 ps edges, behind 50 Ohm
-Vref refs 0 PWL([pwl $rpts])
+Vref refs 0 PWL([bench::pwl_text $rpts fine])
 Rref refs ref_in 50
 * fb: PWL behind a 1 ns RC, then two kit inverters (rail-to-rail edges)
-Vfb fbs 0 PWL([pwl $fpts])
+Vfb fbs 0 PWL([bench::pwl_text $fpts fine])
 Rfb fbs fbr 10k
 Cfb fbr 0 100f
 XI1N fbi fbr 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

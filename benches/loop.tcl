@@ -157,13 +157,7 @@ proc deck_text {vvp tstop preload release control {k_sh -1} {sh 0.0}} {
     }
     lappend L "Rref refsrc ref_in $rsrc"
     lappend L "Vrst rst_n 0 PWL(0 0 $t_rst 0 [expr {$t_rst + 1e-9}] {vdd})"
-    lappend L "xcore VDD 0 ref_in clk_out ref_clk early fb clk_q"
-    lappend L "+ band0 band1 band2 band3 band4 band5"
-    lappend L "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9"
-    lappend L "+ up dn gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n"
-    lappend L "+ msel0 msel1 stall bias_en damlock_core"
-    lappend L "* the output's load: the link's clock receiver"
-    lappend L "Cload clk_out 0 500f"
+    lappend L {*}[bench::core_lines]
     # clk_q feeds only the logic's loss-of-reference timer, which this bench
     # does not measure (the lor bench's work): it is tied, so the timer stays
     # in reset, and d_cosim is spared an input event every 1.7 ns

@@ -69,16 +69,32 @@ proc bench::pwl_clock {rises period edge vdd} {
     return $pts
 }
 
-# Format a PWL point list as continuation lines.
-proc bench::pwl_text {pts} {
+# Format a PWL point list as continuation lines. With `fine`, times to
+# 0.001 ps (the detector's offsets are placed to a fraction of a ps).
+proc bench::pwl_text {pts {res coarse}} {
+    set fmt [expr {$res eq "fine" ? " %.12e %.6g" : " %.6e %.4g"}]
     set out ""
     set i 0
     foreach {t v} $pts {
         if {$i % 4 == 0} { append out "\n+" }
-        append out [format " %.6e %.4g" $t $v]
+        append out [format $fmt $t $v]
         incr i
     }
     return $out
+}
+
+# damlock_core's instance, on the nets its ports are named for, with the
+# output's load (the link's clock receiver): the lines every deck of the
+# whole core carries.
+proc bench::core_lines {} {
+    return [list \
+        "xcore VDD 0 ref_in clk_out ref_clk early fb clk_q" \
+        "+ band0 band1 band2 band3 band4 band5" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9" \
+        "+ up dn gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n" \
+        "+ msel0 msel1 stall bias_en damlock_core" \
+        "* the output's load: the link's clock receiver" \
+        "Cload clk_out 0 500f"]
 }
 
 # Start an ngspice deck in the background (one process, one thread);

@@ -194,16 +194,10 @@ proc mb::core_deck {cfg title ctl ref tstop tmax saves wr} {
     if {[llength $ref] == 0} {
         lappend L "Vref refsrc 0 0"
     } else {
-        lappend L "Vref refsrc 0 PWL[mb::pwl_fine $ref]"
+        lappend L "Vref refsrc 0 PWL([bench::pwl_text $ref fine])"
     }
     lappend L "Rref refsrc ref_in 50"
-    lappend L "xcore VDD 0 ref_in clk_out ref_clk early fb clk_q"
-    lappend L "+ band0 band1 band2 band3 band4 band5"
-    lappend L "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9"
-    lappend L "+ up dn gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n"
-    lappend L "+ msel0 msel1 stall bias_en damlock_core"
-    lappend L "* the output's load: the link's clock receiver"
-    lappend L "Cload clk_out 0 500f"
+    lappend L {*}[bench::core_lines]
     lappend L {*}[mb::control $tmax $tstop $saves $wr]
     return [join $L \n]
 }
@@ -244,7 +238,7 @@ proc mb::det_deck {cfg title ref tstop tmax saves wr} {
     lappend L "xdiv VDD 0 clk_q msel0 msel1 stall fb div456"
     lappend L "xdiv_w 0 fb div456_wires"
     lappend L "* the reference, 100 ps edges, through its source impedance"
-    lappend L "Vref refsrc 0 PWL[mb::pwl_fine $ref]"
+    lappend L "Vref refsrc 0 PWL([bench::pwl_text $ref fine])"
     lappend L "Rref refsrc ref_in 50"
     lappend L "* the detector on a supply of its own"
     lappend L "Vpd vpd 0 {vdd}"
@@ -254,18 +248,6 @@ proc mb::det_deck {cfg title ref tstop tmax saves wr} {
     return [join $L \n]
 }
 
-# PWL points with 0.001 ps resolution (the detector's offsets are placed to
-# a fraction of a ps)
-proc mb::pwl_fine {pts} {
-    set out ""
-    set i 0
-    foreach {t v} $pts {
-        if {$i % 4 == 0} { append out "\n+" }
-        append out [format " %.12e %.6g" $t $v]
-        incr i
-    }
-    return "($out)"
-}
 
 proc mb::write {path text} {
     set f [open $path w]; puts $f $text; close $f
