@@ -23,7 +23,7 @@ t_k + T/2, in this order:
    under T/2 gives one cycle of latency, a longer one two.
 4. Falling edge: the fb edge count (fb edges at the detector so far) is
    sampled for the next rising edge, and the falling-edge stall flop
-   (N = 20, 24) takes its value, effective ctrl_delay later.
+   (N = 24) takes its value, effective ctrl_delay later.
 
 The DCO's phase is integrated exactly between code changes (dco.PhaseTrack);
 fb's rising edges are the DCO phases origin + m * N. While hold = 1 the CML
@@ -167,9 +167,9 @@ class Logic:
 
     @property
     def stall(self):
-        """The rising-edge flop for M = 4 (N = 16), the falling-edge one
-        for M = 5 and 6."""
-        return self.stall_r if self.msel == 0 else self.stall_f
+        """The rising-edge flop for M = 4 and 5 (N = 16, 20), the
+        falling-edge one for M = 6 (N = 24)."""
+        return self.stall_f if self.msel == 2 else self.stall_r
 
     @property
     def up(self):

@@ -22,7 +22,7 @@ import math
 import numpy as np
 
 from .dco import Dco
-from .loop import Loop
+from .loop import NAMES, Loop
 
 NS = (16, 20, 24)
 
@@ -121,3 +121,37 @@ def figures(fig, positions=8, phases=8, gap=2e-6, hold=200, seed=1, seqp=None, s
         "relock_runs": len(relock),
         "relock_unlocked": sum(1 for r in relock if not math.isfinite(r[0])),
     }
+
+
+def relock_record(fig, n, p, phase, positions=8, gap=2e-6, hold=200, seed=1, max_cycles=4000):
+    """One relock of figures(), cycle by cycle: the run at N = n, target
+    position p (one of i / positions) and return phase `phase`, with the
+    seeds figures() gives it. Returns a list of rows, one a reference
+    cycle from the first returning edge until lock rises (or max_cycles):
+    (t_us from the return, state, gear, ponly, integral minus its value
+    before the loss in fine LSB, fine, up - dn, e_q, the lock detector's
+    count and run length, lock, fb minus ref at the edge in ps, fb_step)."""
+    i = round(p * positions)
+    if n not in NS or not 0 <= i < positions or abs(i / positions - p) > 1e-9:
+        raise ValueError(f"N = {n}, position {p}: not a run of figures() with {positions} positions")
+    L, t = coldstart(fig, n, p, seed + 1000 * n + i)
+    if t is None:
+        raise ValueError(f"N = {n}, position {p}: the cold start does not lock")
+    L.run(hold)
+    if not L.logic.lock:
+        L.run(1000, until=lambda L: L.logic.lock)
+    integ0 = L.logic.dlf.integ
+    R = copy.deepcopy(L)
+    R.lose_reference(gap, phase)
+    t_back = R.t_next
+    rows = []
+    for _ in range(max_cycles):
+        R.run(1)
+        lg, d = R.logic, R.logic.dlf
+        rows.append(((R.t_last - t_back) * 1e6, NAMES[lg.state], d.gear, d.ponly,
+                     (d.integ - integ0) / (1 << lg.dp.F), d.fine, lg.up - lg.dn, R.e_q,
+                     lg.lk.cnt, lg.lk.runlen, lg.lock, R.an.phase_error(R.t_last) * 1e12,
+                     lg.fb_step))
+        if lg.lock or lg.cal_fail:
+            break
+    return rows

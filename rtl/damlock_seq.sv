@@ -15,8 +15,8 @@
 // the START register: TRACK at the preset codes (bit 0, no realignment),
 // or REALIGN at the preset codes (bit 2, no band search), or BAND (band
 // search, damlock_bsearch, until it is done) -> REALIGN (4 cycles; stall=1
-// for two cycles, released at the second rising edge for N = 16 and at the
-// third falling edge for N = 20 and 24) -> ACQUIRE
+// for two cycles, released at the second rising edge for N = 16 and 20 and
+// at the third falling edge for N = 24) -> ACQUIRE
 // (gear ladder from 11) -> TRACK once the loop filter reaches gear 00. A
 // band hop or slip in the loop filter (gear back to 11) returns TRACK to
 // ACQUIRE.
@@ -34,18 +34,25 @@
 // Every control output but stall is a flop loaded from the next state.
 // stall: div456 retimes it through two flops on clk_q, wraps and registers
 // fb, so fb rises at the fourth clk_q edge after stall falls, 3 to 4 clk_q
-// periods later (3/M to 4/M of a reference period). The detector reads
-// fb's level, high for 2 of M clk_q periods, so fb's first edge must land
-// between 2/M of a period early and half a period late (the fb count is
-// sampled at the falling edge). Released at a rising edge that holds for
-// M = 4 (0 to 0.25 early) but not for M = 5 (0.2 to 0.4 early) or M = 6
-// (0.33 to 0.5 early: read late, pushed the wrong way until a slip);
-// released at a falling edge it holds for M = 5 (0.1 to 0.3 late) and
-// M = 6 (0 to 0.17 late), not for M = 4 (0.25 to 0.5 late: the count's
-// sample). So stall is the mux of a rising-edge flop (msel 00) and a
-// falling-edge flop (msel 01, 10), both loaded from REALIGN's first two
-// cycles (msel changes only at START and on the way to IDLE)
-// (docs/notes/logic-realign-stall-edge.md).
+// periods Tq = T/M later, plus d: stall's own delay to div456 and the
+// dividers' delay to the detector. The detector reads fb's level, high for 2
+// Tq after its rise, so it reads right only while fb's first edge lands
+// between 2 Tq early and half a period late (later, the fb count's sample at
+// the falling edge takes the edge in the next cycle: a false slip). d is at
+// least the dividers' delay (0.8 to 1.3 ns over the corners) and has no firm
+// upper bound (the logic's clock-to-output, its driver, the wire), so each M
+// takes the release that stays right from the least d up to the largest.
+// Released at a rising edge, fb lands 3 Tq - T + d to 4 Tq - T + d: for M = 4
+// from -T/4 + d to d (right for d under T/2), for M = 5 from -2 Tq + d to
+// -Tq + d (right for any d above 0 and under 0.7 T), for M = 6 from -T/2 + d
+// (wrong unless d is above T/6). Released at a falling edge, it lands T/2
+// later: for M = 6 from d to T/6 + d (right for d under T/3), for M = 5 from
+// T/10 + d to 3T/10 + d (right only for d under T/5, 4 ns), for M = 4 from
+// T/4 + d to T/2 + d (past the count's sample for any d). So stall is the mux
+// of a rising-edge flop (msel 00, 01) and a falling-edge flop (msel 10), both
+// loaded from REALIGN's first two cycles (msel changes only at START and on
+// the way to IDLE) (docs/notes/logic-realign-stall-edge.md,
+// docs/notes/logic-relock-ss.md).
 module damlock_seq #(
     parameter int BIAS_WAIT   = 50,
     parameter int SO_SETTLE   = 8,
@@ -369,12 +376,12 @@ module damlock_seq #(
     end
 
     // ---- stall: REALIGN's first two cycles, from the rising edge for
-    // M = 4, from the falling edge for M = 5 and 6 ----
+    // M = 4 and 5, from the falling edge for M = 6 ----
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) stall_f <= 1'b0;
         else        stall_f <= (state == S_REALIGN) && (tmr < 8'd2);
     end
-    assign stall = (msel == 2'b00) ? stall_r : stall_f;
+    assign stall = msel[1] ? stall_f : stall_r;   // msel 10 (11 is never set)
 
     // ---- loop filter control (internal, decoded from the state) ----
     assign dlf_load      = (state < S_START) || ((state == S_START) && (tmr == 8'd0)) ||

@@ -14,8 +14,8 @@ from model.bandsearch import P_END, P_FB, P_FN, P_SAR, BandSearch  # noqa: E402
 from model.dco import Dco, PhaseTrack  # noqa: E402
 from model.figures import read_figures  # noqa: E402
 from model.linear import ProportionalLogic, step_response  # noqa: E402
-from model.loop import ACQUIRE, BAND, DECIDE, HOLD, QUALIFY, REALIGN, TRACK, Loop  # noqa: E402
-from model.scenarios import coldstart, position_scale, relock_from  # noqa: E402
+from model.loop import ACQUIRE, BAND, DECIDE, HOLD, QUALIFY, REALIGN, TRACK, Logic, Loop  # noqa: E402
+from model.scenarios import coldstart, position_scale, relock_from, relock_record  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "model_figures.toml")
 
@@ -306,6 +306,46 @@ def test_relock_goes_through_qualify_realign_and_gear_10(fig):
     assert states[q + 12] == ACQUIRE and rec[q + 12][2] == 2
     # holdover held the code: the first returning cycle's fine is the old one, +-1 (sigma-delta)
     assert abs(rec[0][4] - fine) <= 1
+
+
+@pytest.mark.parametrize("msel, r, f, want", [
+    (0, 1, 0, 1), (0, 0, 1, 0),     # N = 16: the rising-edge flop
+    (1, 1, 0, 1), (1, 0, 1, 0),     # N = 20: the rising-edge flop
+    (2, 1, 0, 0), (2, 0, 1, 1),     # N = 24: the falling-edge flop
+])
+def test_stall_flop_by_msel(msel, r, f, want):
+    lg = Logic(24, 106)
+    lg.msel, lg.stall_r, lg.stall_f = msel, r, f
+    assert lg.stall == want
+
+
+def test_relock_record_is_the_figures_run(fig):
+    # the same run as figures() makes for N = 16, position 0.25, phase 0.5
+    rows = relock_record(fig, 16, 0.25, 0.5)
+    L, t = coldstart(fig, 16, 0.25, 1 + 1000 * 16 + 2)
+    L.run(200)
+    if not L.logic.lock:
+        L.run(1000, until=lambda L: L.logic.lock)
+    _, tr = relock_from(L, 2e-6, 0.5)
+    assert rows[-1][10] == 1 and abs(rows[-1][0] - tr * 1e6) < 1e-9
+    states = [r[1] for r in rows]
+    assert states[:3] == ["HOLD"] * 3 and states[3:11] == ["QUALIFY"] * 8
+    assert states[11:15] == ["REALIGN"] * 4 and states[15] == "ACQUIRE" and states[-1] == "TRACK"
+    assert rows[15][2] == 2 and rows[15][3] == 1      # gear 10, phase-only
+    assert all(r[10] == 0 for r in rows[:-1])
+
+
+@pytest.mark.parametrize("arg", ["20,0.3,0.5", "18,0.25,0.5", "20,0.25", "20,0.25,1.5", "x"])
+def test_command_line_trace_relock_refuses_a_garbled_run(arg, capsys):
+    assert main([CASE, "--trace-relock", arg]) == 1
+    assert "--trace-relock" in capsys.readouterr().err
+
+
+def test_command_line_trace_relock(capsys):
+    assert main([CASE, "--trace-relock", "16,0.25,0.5"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[2].split()[1] == "HOLD" and out[-2].split()[10] == "1"
+    assert math.isfinite(float(out[-1].split(" = ")[1]))
 
 
 def test_command_line_prints_figures(capsys):

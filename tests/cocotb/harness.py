@@ -9,7 +9,7 @@ the detector's next output and the next read of the logic's outputs
 (a "sense"), waits for it and makes it. A sense reads the ctl bus and
 hands the changes to the analog side, effective at the sense's time:
 ctrl_delay after each reference rising edge and each falling edge (stall
-is a falling-edge flop at N = 20 and 24), and, while the reference is
+is a falling-edge flop at N = 24), and, while the reference is
 overdue (no rising edge for more than 1.05 periods), ctrl_delay after each
 clk_q and fb rising edge (a loss timer's flag forces up and dn low
 between reference edges). Every reference sense also reads mon and makes
@@ -187,7 +187,7 @@ class Harness:
             if self.ref_fall <= now:
                 dut.ref_clk.value = 0
                 self.ref_fall = INF
-                # stall is a falling-edge flop at N = 20 and 24
+                # stall is a falling-edge flop at N = 24
                 # (rtl/damlock_seq.sv): the analog side takes it ctrl_delay
                 # after this edge, as it takes the rising-edge flops
                 self._add_sense(now + self.cd)

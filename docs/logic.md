@@ -103,7 +103,7 @@ needs a `.tran` maximum step of at most 1 ns.
 | TSPC_EN (5) | `tspc_en`=1 (TSPC mode only) | 8 cycles (`TSPC_WAIT`) |
 | TSPC_SW (6) | `sel_tspc`=1, both clocks running | 8 cycles |
 | TSPC_PD (7) | `cml_pd`=1 | 8 cycles |
-| REALIGN (8) | `stall`=1 for 2 cycles (from the rising edge for N = 16, from the falling edge for N = 20, 24; below), then 2 cycles | 4 cycles |
+| REALIGN (8) | `stall`=1 for 2 cycles (from the rising edge for N = 16, 20, from the falling edge for N = 24; below), then 2 cycles | 4 cycles |
 | ACQUIRE (9) | loop filter active, gears 11 -> 10 -> 01 | gear 00 reached |
 | TRACK (10) | loop filter active in gear 00, lock detector on | back to ACQUIRE if the gear leaves 00 (slip, band hop) |
 | BAND (11) | band search codes on band and fine (damlock_bsearch) | search done |
@@ -134,14 +134,21 @@ and `stall`.
 
 **stall.** div456 retimes stall through two flops on clk_q, wraps its
 count and registers fb, so fb rises at the fourth clk_q edge after stall
-falls (3/M to 4/M of a reference period later). The detector reads fb's
-level, high for 2 of M clk_q periods, and the fb count is sampled at the
-falling edge, so fb's first edge after REALIGN must land between 2/M of a
-period early and about half a period late. `stall` is therefore a
-rising-edge flop for msel 00 (N = 16: fb lands 0 to 0.25 of a period
-early) and a falling-edge flop for msel 01 and 10 (N = 20: 0.1 to 0.3
-late; N = 24: 0 to 0.17 late), both loaded from REALIGN's first two
-cycles and chosen by a mux on msel (docs/notes/logic-realign-stall-edge.md).
+falls (3/M to 4/M of a reference period later), and reaches the detector
+d later, d being stall's own delay to div456 (the logic's clock-to-output
+and its driver, not measured) plus the dividers' delay (0.8 to 1.26 ns in
+the model bench). The detector reads fb's level, high for 2 of M clk_q
+periods, and the fb count is sampled at the falling edge, so fb's first
+edge after REALIGN must land between 2/M of a period early and half a
+period late. `stall` is therefore a rising-edge flop for msel 00 and 01
+(N = 16: fb lands T/4 early to 0 plus d; N = 20: 2/5 to 1/5 of a period
+early plus d, right for any d from 0 to 0.7 T) and a falling-edge flop for
+msel 10 (N = 24: 0 to T/6 late plus d, right for d under T/3), both
+loaded from REALIGN's first two cycles and chosen by a mux on msel[1]
+(docs/notes/logic-realign-stall-edge.md). N = 20 took the falling-edge
+flop until the model bench's ss figures put d past T/5, where its first
+edge fell past the count's sample and the relock started over from gear
+11 (docs/notes/logic-relock-ss.md).
 
 **Self-oscillation count.** After 8 settling cycles (`SO_SETTLE`), C sums
 `fb_step` over 64 cycles (`SO_WIN`). C is 10 bits and saturates at 1023
@@ -479,7 +486,7 @@ None of them contains ' = '.
   2 ps rms of jitter, its decision delay, and the logic's ctrl_delay before
   a code reaches the DCO. The harness hands the logic's outputs to the
   analog side `ctrl_delay` after each rising and each falling edge of
-  ref_clk (stall is a falling-edge flop at N = 20 and 24;
+  ref_clk (stall is a falling-edge flop at N = 24;
   docs/notes/logic-bench-stall-sense.md), and after clk_q and fb edges
   while the reference is overdue. These are model figures, not
   transistor ones. Cases (45) and what each checks:
@@ -570,13 +577,19 @@ None of them contains ' = '.
   6.13 us after losses in REALIGN and in the first ACQUIRE (no
   phase-only relock there), 4.30 us after a loss in gear 01 of a relock;
   `relock_model_n16/20/24` 4.380, 4.620 and 4.200 us, the model the same.
+  With stall from the rising edge at N = 20 (`make logic-bench` on the
+  commit that made it, docs/notes/logic-relock-ss.md): failures = 0, the
+  same listed miss, `relock_model_n20` 4.240 us (the model the same),
+  `relock_model_n16` and `_n24` unchanged, `lor_track` 4.29 us,
+  `lor_return_phases` 3.68 to 4.19 us.
   With the planted fault `tests/faults/logic_lor_timer_on_ref.patch`
   applied to a copy of ce443ac, `python3 tests/cocotb/run.py` there
   prints failures = 38 (34 at the commit before these changes).
 - **Yosys.** `yosys -p "read_slang -I rtl rtl/*.sv --top damlock_logic;
   synth -top damlock_logic"` finishes with one latch, the clock gate's
-  (`$_DLATCH_N_`), and 4606 generic cells at ce443ac, ten of them
-  falling-edge flops (4569 before the phase-only relock's two flops and
+  (`$_DLATCH_N_`), and 4563 generic cells with stall from the rising edge
+  at N = 20 (the mux on msel[1]), ten of them falling-edge flops (4606 at
+  ce443ac and 1a77ff7; 4569 before the phase-only relock's two flops and
   the lock detector's enable from the next state; 4580 and nine falling-edge
   flops before stall's falling-edge flop). The include
   path must hold damlock_k.svh.

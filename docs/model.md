@@ -18,7 +18,7 @@ noise.
 | model/bandsearch.py | the band search, rtl/damlock_bsearch.sv, bit-true |
 | model/lor.py | the loss-of-reference timers on fb_clk and gated clk_q (rtl/damlock_lortimer.sv, damlock_lorlim.sv, damlock_limsync.sv, the reset synchronisers and clk_q's gate), bit-true |
 | model/loop.py | the logic (rtl/damlock_logic.sv: sequencer, band search, loop filter, lock detector, fb count synchroniser, loss flags lost_s, lost_y and lor, holdover), the analog side (DCO, CML self-oscillation, dividers with stall, clk_q, detector) and the reference |
-| model/scenarios.py | cold start and relock over N, target positions and return phases |
+| model/scenarios.py | cold start and relock over N, target positions and return phases; one relock's cycle-by-cycle record |
 | model/linear.py | a linearised loop on the same phase engine, for its closed-form tests |
 | model/bandwidth.py | each gear's -3 dB of the jitter transfer, noise on |
 | model/phasestep.py | the loop bench's tracking run in the model: TRACK at preset codes with a phase step, and its settling |
@@ -27,6 +27,7 @@ noise.
 ## Command
 
     python3 -m model model/corners/tt.toml [--positions 8] [--phases 8] [--gap-us 2] [--seed 1] [--bandwidth]
+    python3 -m model model/corners/tt.toml --trace-relock N,POSITION,PHASE
 
 It prints one line without ` = ` naming the run as the model's, then
 `name = value` lines: `coldstart_us` (worst over N = 16, 20, 24 and the
@@ -41,6 +42,13 @@ loop cold-started to lock, held in the gear (a measurement aid the RTL
 does not have), the reference's edges moved by a sine of 0.5 p[gear] T,
 and |H| by lock-in over 8192 cycles at 16 points from 0.2 to 20 MHz
 (the whole run with it: 43 s).
+`--trace-relock 20,0.375,0.1875` prints instead one relock of those runs
+(N, target position i/P, return phase), a reference cycle a line from
+the first returning edge to lock: time, state, gear, ponly, the integral
+against its value before the loss (fine LSB), fine, up - dn, e_q, the
+lock detector's count and run length, lock, fb minus ref at the edge (ps)
+and fb_step (model.scenarios.relock_record); a position or N that is not
+one of the runs exits 1.
 
 ## The loop, a reference cycle
 
@@ -65,13 +73,19 @@ dn)); the fine gain is constant within a band. While hold = 1 the CML
 self-oscillates at `f_osc` and fb is f_osc / 12. REALIGN: fb's last rise
 can come at the third clk_q edge after stall rises; fb rises again at the
 fourth clk_q edge after stall falls (ip/div456.spice). stall is the
-logic's rising-edge flop for N = 16 and its falling-edge flop for N = 20
-and 24 (rtl/damlock_seq.sv); the model applies a falling-edge change at
-t_k + T/2 + `ctrl_delay`.
+logic's rising-edge flop for N = 16 and 20 and its falling-edge flop for
+N = 24 (rtl/damlock_seq.sv); the model applies a falling-edge change at
+t_k + T/2 + `ctrl_delay`. The model gives stall, like every output of the
+logic, the control delay, which the model bench measures as the DAC's
+step to the ring's frequency; stall's own path (the logic's
+clock-to-output and one driver to div456) has no figure. With the bench's
+ss figures that puts fb's first edge after REALIGN some 4 ns later than
+stall's own path would (docs/notes/logic-relock-ss.md).
 
 ## Against the RTL
 
-Bit-true with rtl/ as it stands at ce443ac (the stall change of
+Bit-true with rtl/ as it stands at ce443ac with stall from the rising
+edge at N = 20 (docs/notes/logic-relock-ss.md; the stall change of
 docs/notes/logic-realign-stall-edge.md, the lock detector's enable of
 docs/notes/logic-lock-after-run0.md and the phase-only relock of
 docs/notes/logic-relock-phase-only.md), and compared with it cycle by
@@ -111,26 +125,36 @@ made only from lock (model.scenarios); the Logic handles it in any state.
 ## Figures (model)
 
 Commands (each prints the figures with where their worst case was), run
-on commit ce443ac:
+with stall from the rising edge at N = 20 (docs/notes/logic-relock-ss.md):
 
-    python3 -m model model/corners/tt.toml
-    python3 -m model model/corners/ss.toml
-    python3 -m model model/corners/ff.toml
-    python3 -m model model/corners/X.toml --phases 32     (X = tt, ss, ff)
+    python3 -m model model/corners/X.toml [--phases 32]               (X = tt, ss, ff)
+    python3 -m model tests/cases/model_bench_X.toml [--phases 32]
 
-Cold start over N = 16, 20, 24 and 8 target positions across a band step
-(24 runs); relock after a 2 us loss of reference over the same runs and
-8 return phases (192 runs). Every run locked.
+model/corners/X.toml are the typed-in corner files;
+tests/cases/model_bench_X.toml are copies of the figures files the model
+bench wrote on transistors at 1a77ff7 (docs/notes/model-bench.md). Cold
+start over N = 16, 20, 24 and 8 target positions across a band step (24
+runs); relock after a 2 us loss of reference over the same runs and 8
+return phases (192 runs), or 32 (768). Every run locked.
 
-| corner | coldstart_us (worst at) | relock_us (worst at) | relock_us, `--phases 32` |
+| figures | coldstart_us (worst at) | relock_us (worst at) | relock_us, `--phases 32` (worst at) |
 |---|---|---|---|
-| tt | 34.00 (N = 16, 0.25 of a band step) | 5.16 (N = 20, 0.375, phase 0.94) | 5.28 (N = 20) |
-| ss | 33.64 (N = 20, 0.75) | 5.42 (N = 20, 0.875, phase 0.06) | 5.54 (N = 16) |
-| ff | 33.98 (N = 24, 0.75) | 4.94 (N = 20, 0.75, phase 0.94) | 5.16 (N = 20) |
+| corner file tt | 34.00 (N = 16, 0.25 of a band step) | 5.08 (N = 20, 0.875, phase 0.31) | 5.12 (N = 20) |
+| corner file ss | 33.86 (N = 20, 0.375) | 5.48 (N = 20, 0.625, phase 0.94) | 5.54 (N = 16) |
+| corner file ff | 33.98 (N = 24, 0.75) | 5.10 (N = 20, 0.75, phase 0.94) | 5.22 (N = 20) |
+| bench tt | 35.48 (N = 20, 0.625) | 5.46 (N = 24, 0.375, phase 0.19) | 5.40 (N = 20) |
+| bench ss | 37.06 (N = 24, 0.25) | 7.02 (N = 24, 0, phase 0.19) | 7.44 (N = 24, 0.375, phase 0.42) |
+| bench ff | 34.00 (N = 16, 0.375) | 5.00 (N = 20, 0, phase 0.94) | 5.32 (N = 24) |
 
 Rows (specification): cold start at most 40 us, relock at most 10 us.
-Both are met at every corner, with 8 and with 32 return phases (`--phases
-32`, 768 relocks a corner, every one locked). Before the phase-only
+Both are met with every file, with 8 and with 32 return phases. With
+stall from the falling edge at N = 20 (1a77ff7) the bench's ss figures
+gave relock 16.30 us (16.12 with `--phases 32`): fb's first edge after
+REALIGN fell past the fb count's sample and a false slip restarted the
+ladder from gear 11 (the model gives stall the bench's 5.16 ns control
+delay; docs/notes/logic-relock-ss.md). The corner files gave 5.16 / 5.28
+(tt), 5.42 / 5.54 (ss) and 4.94 / 5.16 us (ff), cold start 34.00, 33.64
+and 33.98 us. Before the phase-only
 relock (717ed61) the relock was 8.58 / 9.12 us (tt), 9.54 / 10.14 us
 (ss, over with 32 phases) and 7.72 / 9.56 us (ff); cold start is
 unchanged by it (docs/notes/logic-relock-phase-only.md). Cold start is 1100
@@ -138,9 +162,13 @@ cycles (22 us) to REALIGN (1 + 50 + 72 + 1 + 16 + 960 for the band
 search, its done flag one edge more), 4 in REALIGN, then the ladder from
 gear 11 and the lock count. The relock is 3 cycles of HOLD, 8 of
 QUALIFY, 4 of REALIGN, gear 10 and gear 01 with the integral held (at the
-worst relocks at tt, 32 to 48 and 53 to 73 cycles) and TRACK to lock
-(107 to 135 cycles: the 64-cycle count and gear 00's slew of the phase
-left by gear 01).
+worst relocks at tt, 32 to 48 and 53 to 73 cycles, at ce443ac) and TRACK
+to lock (107 to 135 cycles: the 64-cycle count and gear 00's slew of the
+phase left by gear 01). The worst with the bench's ss figures (`python3 -m
+model tests/cases/model_bench_ss.toml --trace-relock 24,0.375,0.421875`):
+15 cycles to ACQUIRE, fb landing 8.14 ns late, 112 cycles in gear 10, 56
+in gear 01, 189 in TRACK (three restarts of the lock count): ss's
+proportional steps are 0.40 to 0.45 of tt's.
 
 The same command at tt with assumed figures changed (`Figures.with_`, a
 development script over `model.scenarios.figures`, on ce443ac, 8 return
@@ -197,7 +225,7 @@ model_agreement needs the figures that the bench measures at the corner.
 
 ## Tests
 
-`python3 -m pytest -q tests/test_model_*.py` (83 tests, about 10 s):
+`python3 -m pytest -q tests/test_model_*.py` (119 tests, about 12 s):
 tests/test_model_figures.py (a good file reads; a missing file, bad TOML,
 a missing or unknown key, a wrong type, length or sign, bands that do
 not rise: FigureError, exit 1), tests/test_model_dlf.py (the loop filter
@@ -213,7 +241,10 @@ edges a period), holdover's frequency, a linearised loop against its
 closed form with one and two cycles of capture latency and a control
 delay, a factor of 2 in its gain and a swapped sign both caught, its
 bandwidth against H(z), cold start and relock through HOLD, QUALIFY,
-REALIGN and gear 10, the worst of unequal runs picked in both orders),
+REALIGN and gear 10, the worst of unequal runs picked in both orders,
+stall's flop by msel with the two flops unequal both ways, the relock
+record against figures()' own run of it and `--trace-relock` refusing a
+run that is not one of figures()'),
 tests/test_model_rtl.py (Icarus, above; it fails
 where iverilog is missing).
 

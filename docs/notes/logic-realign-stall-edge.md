@@ -57,3 +57,9 @@ half a period late and so disagreed with the model by about 6 us at
 N = 20 and 24 (docs/notes/logic-bench-stall-sense.md). The relock's
 margin came from the phase-only relock (docs/notes/logic-relock-phase-only.md):
 5.28, 5.54 and 5.16 us with 32 return phases at tt, ss and ff.
+
+**Later.** With the model bench's ss figures (a control delay of 5.16 ns,
+which the model also gives stall) fb's first edge at N = 20 fell past the
+count's sample in 40 of 64 relocks (16.3 us). N = 20 now releases stall
+from the rising edge, where the landing is right for any delay from 0 to
+0.7 T (docs/notes/logic-relock-ss.md).
