@@ -102,8 +102,9 @@ gate's latch in both; the difference is the optimiser's).
 
 **Tries** (relock_us worst over N = 16, 20, 24, 8 positions and the return
 phases; cold start unchanged unless given; bench = tests/cases/
-model_bench_X.toml, files = model/corners/X.toml; the tries other than
-the fix were switches in a copy of the model, not committed):
+model_bench_X.toml, files = model/corners/X.toml; - = not run; the
+tries other than the fix were made by a development script that swaps
+the model's functions, not committed, on 8 phases):
 
 | change | bench tt / ss / ff, 8 phases | bench, `--phases 32` | files tt / ss / ff, 8 phases | files, `--phases 32` | coldstart_us, bench / files |
 |---|---|---|---|---|---|
