@@ -125,7 +125,10 @@ every try locked.
 **Result (made).** Worst relock over 768 runs a file (`--phases 32`):
 5.40 (tt, N = 20), 7.44 (ss, N = 24, position 0.375, phase 0.42) and
 5.32 us (ff, N = 24) with the bench's figures; 5.12, 5.54 and 5.22 us with
-the corner files. Cold start at most 37.06 us (bench ss, N = 24). The
+the corner files. Cold start at most 37.06 us (bench ss, N = 24). With
+other seeds (`python3 -m model tests/cases/model_bench_ss.toml --phases 32
+--seed 2`): relock 7.80 us (N = 24), cold start 37.18 us, every run
+locked. The
 landings at N = 20 (8 phases): -4.77 to -0.80 ns at tt, -1.40 to 2.24 ns
 at ss, -5.75 to -1.82 ns at ff (bench); -6.85 to -3.21 ns with the tt
 corner file (its d is 1.0 ns, assumed: 1.15 ns from the early edge of the
