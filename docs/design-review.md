@@ -28,7 +28,7 @@ work was done, as the note cited says. A
 | DR-11 | a reference lost before ACQUIRE is never flagged | fb_clk timer in SELFOSC to BAND (docs/logic.md, "Loss of reference"); cases O1 to O7b of tests/rtl; logic-bench cases lor_selfosc, lor_selfosc_slow, lor_decide, lor_start, lor_tspc_en, lor_tspc_sw, lor_tspc_pd, lor_band_first_step, lor_band_late, lor_band_one_edge | flagged in SELFOSC, DECIDE, START, the TSPC states and BAND (logic bench and Icarus); listed misses (on signoff/pending, logic_lor_bias): no flag in BIAS (no clock of the logic but the reference runs there), 4.54 periods with fb at 0.58 of the reference in tests/rtl |
 | DR-12 | calibration starts at reset and may use an N written later | a run bit, 0 at reset, holds the sequencer and the clock mux in reset; every register but RUN is written only while run = 0 (cases B and P of tests/rtl/tb_damlock_logic.sv; logic-bench case regs_run1: writes in BIAS, in the band search and in TRACK ignored); the reset test (every output known after reset, logic.reset_unknown) | passes in Icarus and in the logic bench (reset_unknown 0, dev); lock now falls at the edge that takes the state out of TRACK (it held one cycle after run was written 0: docs/notes/logic-lock-after-run0.md) |
 | DR-13 | no transistor figure checks /4, /5 or the stall | msel codes stated (00 /4, 01 /5, 10 and 11 /6; docs/logic.md, ip/div456.spice); msel and stall retimed on div456's own clock; `div` bench (row div_errors): /4, /5, /6, msel changed mid-run, and stalls at six phases at 300 MHz and 1 GHz | errors = 0 over 188 fb periods at tt, ss and ff (sim) |
-| DR-14 | a second loss during relock is hidden by the sticky lor | every loss returns the relock to HOLD and sets lor2 (docs/logic.md); cases O11 and O12 of tests/rtl; logic-bench cases lor_hold_qualify, lor_relock_gear01, lor_return_phases; relock_us in the model bench | each loss seen within one period and the relock restarts (Icarus, logic bench); relock_us from the model bench (dev): RELOCK_FIGURES |
+| DR-14 | a second loss during relock is hidden by the sticky lor | every loss returns the relock to HOLD and sets lor2 (docs/logic.md); cases O11 and O12 of tests/rtl; logic-bench cases lor_hold_qualify, lor_relock_gear01, lor_return_phases; relock_us in the model bench | each loss seen within one period and the relock restarts (Icarus, logic bench); relock_us, worst over N = 16, 20, 24, 8 target positions and 8 return phases: 5.46 / 7.02 / 5.00 us at tt / ss / ff (dev: `python3 -m model tests/cases/model_bench_CORNER.toml`, the figures the model bench measured at 1a77ff7; 7.44 us at ss over 32 phases), limit 10. At ss it was 16.3 us until REALIGN's stall at N = 20 was released on the rising edge (a false slip after REALIGN: docs/notes/logic-relock-ss.md) |
 | RV-1 | the loop bench could not reach the corners | every run from the operating point (logic preloaded at the operating point, `logic::deck -preload`); `set xtrtol=7` (ngspice had cut trtol to 1 for the XSPICE bridges: 3.3 against 1.2 s of one thread a ns); the tracking run with its phase step written into the reference; docs/notes/loop-runtime.md, docs/notes/ci-budget.md | tracking run (sim, `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`, 84 tracking cycles): tt phase_pp 23.9 ps, ratio 24.0005, a 49 ps step settled in 19 cycles; ss 5.7 ps, 23.9999, a 79 ps step settled in 58 cycles; every run at tt and ss under 21 minutes of one thread; calibration run at tt: C 129, CML. At ff the deck costs 1.89 s a ns (2.67 before dco_rx's copy driver was loaded), so the bench makes no tracking run there (open, on signoff/pending). README.md holds the whole run's figures |
 | RV-2 | preset codes from a deck without the core's tap loads | dco_taps subcircuit shared by damlock_core and the code search; code search at the loop's 40 ps step; the tracking run's two first passes at START's end, and T1c, the tracking deck at the fine code for the target (docs/notes/loop-dco-codes.md, docs/notes/loop-runtime.md) | at tt the core and the search agree to -287 ppm at 40 ps (+0.9 ppm at 10 ps, dev); the tracking run's DCO within 100 ppm of 1.2 GHz at TRACK (sim) |
 | RV-3 | mirrors too small to match | bias cell: 20 uA core on large devices, an 80 uA reference diode of the users' unit, mult on every mirror array (docs/notes/bias-matching.md) | CML current over the 10 samples at tt: sigma/mean 1.5 % (12.6 % before), worst prediction error 9.9 % (11.6 % before) (dev); Pelgrom sums 1.5 to 1.9 % |

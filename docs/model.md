@@ -251,16 +251,21 @@ where iverilog is missing).
 ## Not built
 
 Phase noise by source and integrated jitter (ISF, .noise), a settled
-measurement of the acquisition gears' bandwidth, figures files made by
-the benches at CI's corner (the three here are typed in from the notes),
-the comparison with the transistor loop's phase step (model_agreement),
-a loss of reference before REALIGN in the scenarios (the Logic handles
-it; the figures make losses from lock only).
+measurement of the acquisition gears' bandwidth, the comparison with the
+transistor loop's phase step (model_agreement), a loss of reference
+before REALIGN in the scenarios (the Logic handles it; the figures make
+losses from lock only). The sign-off bench `model` (benches/model.tcl,
+docs/notes/model-bench.md) measures a figures file on transistors at
+each corner and runs the model on it; the three files in model/corners/
+stay as typed in from the benches' notes, and tests/cases/model_bench_*.toml
+are copies of the files that bench wrote at 1a77ff7.
 
-## Status (work in progress)
+## Status
 
-What works and is tested: everything above. Open: a holdover long
-enough for the DCO to drift by hundreds of ppm relocks slowly (the
-phase-only relock leaves that to gear 00); the bandwidth row
-(docs/notes/model-track-bandwidth.md); the jitter input and the two
-delays are assumed.
+Open: a holdover long enough for the DCO to drift by hundreds of ppm
+relocks slowly (the phase-only relock leaves that to gear 00); the
+bandwidth row (docs/notes/model-track-bandwidth.md); the detector's
+jitter input is assumed (2 ps); the model bench's control delay is the
+DAC's step through vtop's pole, and the model gives the same delay to
+REALIGN's stall, whose own path (the logic's flop and one driver) no
+bench measures yet (docs/notes/logic-relock-ss.md).
