@@ -15,7 +15,7 @@ work was done, as the note cited says. A
 
 | DR | finding, in short | covered by | result |
 |---|---|---|---|
-| DR-1 | band search could leave the target out of fine reach; cal_fail undecidable | rtl/damlock_bsearch.sv; cases M1 to M16 of tests/rtl/tb_damlock_logic.sv; the logic bench (cocotb around the model's analog side, `make logic-bench`): lock at N = 16, 20, 24, three band edges, both end bands at mid and 2 % outside, 5 % beyond each end; the model bench's cold start over N = 16, 20, 24 and 8 target positions across a band step | logic: passes in Icarus (`make rtl-test`) and in the logic bench (failures 0, dev: nearest band every time, lock in it; cal_fail and no lock beyond the range; the end band counted again at its facing fine end); coldstart_us from the model bench (dev, `signoff sim signoff/damlock.toml model --corner tt`, then ss, ff): 34.8 / 37.7 / 34.0 us at tt / ss / ff, limit 40 |
+| DR-1 | band search could leave the target out of fine reach; cal_fail undecidable | rtl/damlock_bsearch.sv; cases M1 to M16 of tests/rtl/tb_damlock_logic.sv; the logic bench (cocotb around the model's analog side, `make logic-bench`): lock at N = 16, 20, 24, three band edges, both end bands at mid and 2 % outside, 5 % beyond each end; the model bench's cold start over N = 16, 20, 24 and 8 target positions across a band step | logic: passes in Icarus (`make rtl-test`) and in the logic bench (failures 0, dev: nearest band every time, lock in it; cal_fail and no lock beyond the range; the end band counted again at its facing fine end); coldstart_us, worst over N = 16, 20, 24 and 8 target positions: 35.5 / 37.1 / 34.0 us at tt / ss / ff (dev: `python3 -m model tests/cases/model_bench_CORNER.toml`, the figures the model bench measured at 1a77ff7), limit 40 |
 | DR-2 | 6-bit bank; the DCO's range and band step must fit the kit over corners | `dco` bench at tt, ss, ff on the core's own tap loads (dco_taps): rows dco_low, dco_high, dco_overlap; max_step_pct printed; docs/notes/dco-range.md | rows met at every corner (sim). Budgets not met: f_high at tt 1.667 GHz against the 1.75 GHz budget, top step at ss 3.09 % against 3 % (no row; docs/notes/dco-range.md) |
 | DR-3 | one acquisition step breaks bw_acquire; a ladder of gears | the gear ladder in rtl/damlock_dlf.sv, cases C and D of tests/rtl/tb_damlock_logic.sv and case gear_ladder of the logic bench (each shift at a sign change, 11 to 10 to 01 to 00); bw_acquire, bw_track and relock in the model | ladder: passes in Icarus and in the logic bench; bandwidths: the model alone at the tt corner file (`python3 -m model model/corners/tt.toml --bandwidth`) gives bw_acq 3.9 MHz and bw_track 9.9 MHz (over 5; docs/notes/model-track-bandwidth.md), the bench with noise on not built yet (on signoff/pending); relock: see DR-14 |
 | DR-4 | the CML fmax must hold after extraction; k fitted on the simulated netlist | `cmldiv` at ss: cml_fmax, cml_current; k from `benches/fit_k.tcl` at tt over a +-30 % tail sweep, on the ip/ netlist the benches simulate; extraction and the test that the committed k is the generator's output | schematic at ss (sim): 3.46 GHz, 0.34 mA, against the 2.4 GHz and 0.55 mA targets; k = 1.675. Layout, extraction, the k test: not built yet |
