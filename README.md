@@ -35,30 +35,40 @@ through a glitch-free mux before the loop closes.
 ## Results
 
 The table is `spec/table.md` of the last whole sign-off run: `.ci/run` in
-a clean clone at commit a6e0e0f (35 minutes 16 s wall on this machine's 8
-cores, with other work beside it), `signoff run signoff/damlock.toml` at
-the corners tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C),
-plus 10 mismatch samples at tt for the prediction row. Its verdict was
-`SIGNOFF OPEN`: every item that failed is on `signoff/pending`. "Worst" is
-the worst corner's figure and "Where" names that corner. Every figure
-measured so far comes from the schematic with estimated wire loads (no
-block is drawn or extracted yet) and none from the model, which is not
-built yet. The last three rows are the project's own (div456's ratios and
-stall, the detector's sign and delay).
+a clean clone at commit e913e3b (41 minutes 30 s wall on this machine's 8
+cores; for its first 28 minutes another whole run shared the machine),
+`signoff run signoff/damlock.toml` at the corners tt (1.8 V, 25 C), ss
+(1.71 V, 125 C) and ff (1.89 V, -40 C), plus 10 mismatch samples at tt
+for the prediction row. Its verdict was `SIGNOFF OPEN`: every item that
+failed is on `signoff/pending`. "Worst" is the worst corner's figure and
+"Where" names that corner. Every transistor figure comes from the
+schematic with estimated wire loads (no block is drawn or extracted
+yet). The cold-start and relock rows are the loop model's (model/), run
+by the `model` bench on figures it measured on that schematic at the
+same corner (signoff labels them "on the schematic", the netlist that bench simulates). The
+logic rows come from the cocotb bench around the model's analog side.
+The last three rows are the project's own (div456's ratios and stall,
+the detector's sign and delay).
 
 In that run the closed loop (`loop` bench, every analog block as
-transistors, the logic in Icarus through d_cosim) locked at tt and ss. At
-tt a 49 ps phase step settled in 19 reference cycles, and over the last
-20 of its 84 tracking cycles the spread of fb - ref_in was 23.9 ps with
-24.0005 DCO cycles a reference cycle and 7.98 mW in the analog blocks
-(docs/plots/lock_transient.png: benches/plot_lock.py on that tracking
-run's phase_error.txt, which `signoff sim signoff/damlock.toml loop
---corner tt` at a6e0e0f writes byte for byte the same); the calibration
-run counted C = 129 and
-chose CML. At ss a 79 ps step settled in 58 cycles, then 5.7 ps and
-23.9999. The "Lock" rows hold every corner and show "not measured": at ff
-the bench makes no tracking run in this cut, because the deck costs
-about 1.9 s of one thread a simulated ns there (docs/notes/loop-runtime.md).
+transistors, the logic in Icarus through d_cosim) locked at tt and ss.
+At tt a 70.7 ps phase step first came within 10 % of the lock point
+(-40.2 ps) after 8 reference cycles, then swung on to -78 ps and came
+back over some 40 cycles (docs/plots/lock_transient.png, benches/plot_lock.py
+on that run's phase_error.txt; docs/notes/loop-runtime.md); over the last
+20 of its 84 tracking cycles the spread of fb - ref_in was 19.2 ps, with
+24.0004 DCO cycles a reference cycle and 7.98 mW in the analog blocks.
+The calibration run counted C = 129 and chose CML. At ss a 71.9 ps step
+settled in 35 cycles, then 7.4 ps and 24.0002. At ff the bench makes no
+tracking run in this cut, because the deck costs about 1.9 s of one
+thread a simulated ns there (docs/notes/loop-runtime.md); so the "Lock"
+rows, which hold every corner, show "not measured". The model's cold
+start, worst over N = 16, 20, 24 and 8 target positions, was 35.5 / 37.1
+/ 34.0 us at tt / ss / ff, and its relock after a 2 us loss 5.5 / 7.0 /
+5.0 us. The logic bench ran 45 cases and 760 checks with no failure, one
+listed miss (no loss timer runs in BIAS) and no unknown output after
+reset, and the planted logic fault (tests/faults/logic_lor_timer_on_ref.patch)
+made it fail.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,8 +81,8 @@ about 1.9 s of one thread a simulated ns there (docs/notes/loop-runtime.md).
 | The same prediction error over mismatch samples at typical (transistors) | at most 15 | 9.9255 | % | tt sample 1 | 2.9753 | 9.9255 | met on the schematic |
 | Integrated jitter 10 kHz to 25 MHz at 1.2 GHz, CML mode (model estimate) | at most 12 |  | ps |  |  |  | not measured |
 | Integrated jitter, stretch (model estimate) | at most 9 |  | ps |  |  |  | not measured (stretch) |
-| Cold start to lock, worst of N = 16, 20, 24 (model) | at most 40 |  | us |  |  |  | not measured |
-| Relock after a 2 us loss of reference (model) | at most 10 |  | us |  |  |  | not measured |
+| Cold start to lock, worst of N = 16, 20, 24 (model) | at most 40 | 37.06 | us | ss | 34 | 37.06 | met on the schematic |
+| Relock after a 2 us loss of reference (model) | at most 10 | 7.02 | us | ss | 5 | 7.02 | met on the schematic |
 | Loop bandwidth, widest acquisition gear, noise on (model) | at most 5 |  | MHz |  |  |  | not measured |
 | Loop bandwidth in the tracking gear, noise on (model) | at most 5 |  | MHz |  |  |  | not measured |
 | Loss of reference flagged, reference periods after the first missing edge (transistors) | at most 4 |  | periods |  |  |  | not measured |
@@ -80,16 +90,16 @@ about 1.9 s of one thread a simulated ns there (docs/notes/loop-runtime.md).
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, CML mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle over mismatch samples at typical, worst of the three frequencies, CML mode (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, TSPC mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
-| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 23.936 | ps | tt | 23.936 | 23.936 | met on the schematic |
+| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 19.197 | ps | tt | 19.197 | 19.197 | met on the schematic |
 | Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24 |  | tt | 24 | 24 | met on the schematic |
 | Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
 | Lock in TSPC mode: phase spread over the last 20 reference cycles, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock in TSPC mode: DCO cycles a reference cycle, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
-| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 7.9755 | mW | tt | 7.9755 | 7.9755 | met on the schematic |
+| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 7.9753 | mW | tt | 7.9753 | 7.9753 | met on the schematic |
 | Model against transistors on the loop's phase-step settling time | at most 20 |  | % |  |  |  | not measured |
-| Failed checks of the logic's self-checking bench, loops closed around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Failed checks of the logic's self-checking bench, loops closed around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Antenna violations after routing | at most 0 |  |  |  |  |  | not measured |
 | Slew, capacitance and fanout violations after routing | at most 0 |  |  |  |  |  | not measured |

@@ -9,27 +9,28 @@ yet" means no test covers it today; such an item is also on
 with estimated wire loads: nothing is drawn or extracted yet. A figure
 marked (sim) is the bench's figure in the whole sign-off run recorded in
 README.md (`.ci/run` in a clean clone, the commit README names); a
-figure marked (dev) comes from `signoff sim` of that bench while the
-work was done, as the note cited says. A
+figure marked (dev) comes from a run made while the work was done:
+`signoff sim` of that bench, or the command named beside it, as the
+note cited says. A
 "dev deck" figure comes from a development deck named in the note cited.
 
 | DR | finding, in short | covered by | result |
 |---|---|---|---|
-| DR-1 | band search could leave the target out of fine reach; cal_fail undecidable | rtl/damlock_bsearch.sv; cases M1 to M16 of tests/rtl/tb_damlock_logic.sv; the logic bench (cocotb around the model's analog side, `make logic-bench`): lock at N = 16, 20, 24, three band edges, both end bands at mid and 2 % outside, 5 % beyond each end; the model bench's cold start over N = 16, 20, 24 and 8 target positions across a band step | logic: passes in Icarus (`make rtl-test`) and in the logic bench (failures 0, dev: nearest band every time, lock in it; cal_fail and no lock beyond the range; the end band counted again at its facing fine end); coldstart_us, worst over N = 16, 20, 24 and 8 target positions: 35.5 / 37.1 / 34.0 us at tt / ss / ff (dev: `python3 -m model tests/cases/model_bench_CORNER.toml`, the figures the model bench measured at 1a77ff7), limit 40 |
+| DR-1 | band search could leave the target out of fine reach; cal_fail undecidable | rtl/damlock_bsearch.sv; cases M1 to M16 of tests/rtl/tb_damlock_logic.sv; the logic bench (cocotb around the model's analog side, `make logic-bench`): lock at N = 16, 20, 24, three band edges, both end bands at mid and 2 % outside, 5 % beyond each end; the model bench's cold start over N = 16, 20, 24 and 8 target positions across a band step | logic: passes in Icarus (`make rtl-test`) and in the logic bench (sim, failures 0: nearest band every time, lock in it; cal_fail and no lock beyond the range; the end band counted again at its facing fine end); coldstart_us, worst over N = 16, 20, 24 and 8 target positions: 35.5 / 37.1 / 34.0 us at tt / ss / ff (sim, the model bench on its own figures; the same with `python3 -m model tests/cases/model_bench_CORNER.toml`, the figures that bench measured at 1a77ff7), limit 40 |
 | DR-2 | 6-bit bank; the DCO's range and band step must fit the kit over corners | `dco` bench at tt, ss, ff on the core's own tap loads (dco_taps): rows dco_low, dco_high, dco_overlap; max_step_pct printed; docs/notes/dco-range.md | rows met at every corner (sim). Budgets not met: f_high at tt 1.667 GHz against the 1.75 GHz budget, top step at ss 3.09 % against 3 % (no row; docs/notes/dco-range.md) |
 | DR-3 | one acquisition step breaks bw_acquire; a ladder of gears | the gear ladder in rtl/damlock_dlf.sv, cases C and D of tests/rtl/tb_damlock_logic.sv and case gear_ladder of the logic bench (each shift at a sign change, 11 to 10 to 01 to 00); bw_acquire, bw_track and relock in the model | ladder: passes in Icarus and in the logic bench; bandwidths: the model alone at the tt corner file (`python3 -m model model/corners/tt.toml --bandwidth`) gives bw_acq 3.9 MHz and bw_track 9.9 MHz (over 5; docs/notes/model-track-bandwidth.md), the bench with noise on not built yet (on signoff/pending); relock: see DR-14 |
 | DR-4 | the CML fmax must hold after extraction; k fitted on the simulated netlist | `cmldiv` at ss: cml_fmax, cml_current; k from `benches/fit_k.tcl` at tt over a +-30 % tail sweep, on the ip/ netlist the benches simulate; extraction and the test that the committed k is the generator's output | schematic at ss (sim): 3.46 GHz, 0.34 mA, against the 2.4 GHz and 0.55 mA targets; k = 1.675. Layout, extraction, the k test: not built yet |
 | DR-5 | taps need receivers that switch at the crossing; hold must not fight the DCO | dco_rx on every tap (dummies on t1), tap_dummy copies of the CML's input on t2 and t3; cml_div2 AC-coupled to one V_b with an equaliser; rows duty, duty_mismatch, duty_tspc, selfosc_predict | selfosc_predict (sim): 0.16 / 0.39 / 3.68 % at tt / ss / ff, worst 11.6 % over 10 mismatch samples; dco_rx duty 49.3 % at 1.2 GHz, tt (dev deck, docs/notes/dco-rx-duty.md); duty bench not built yet |
-| DR-6 | the loss-of-reference detector sat on the wrong clock | LOR timer on gated clk_q from REALIGN (1.5·M), on fb_clk before it (rtl/damlock_lortimer.sv); band-search and SELFOSC windows voided; cases O1 to O12 of tests/rtl/tb_damlock_logic.sv; the logic bench's loss cases in every state (lor_idle to lor_return_phases); the logic fault tests/faults/logic_lor_timer_on_ref.patch (the clk_q timer on ref_clk); lor bench | logic: passes in Icarus and in the logic bench (flag 0.94 to 3.72 reference periods after the first missing edge; no false flag in any case; in holdover the DCO within 0.1 % of 1.2 GHz in the model's analog side); the fault makes the logic bench fail (38 failures, dev, by hand on a patched copy); lor bench (transistors) not built yet |
+| DR-6 | the loss-of-reference detector sat on the wrong clock | LOR timer on gated clk_q from REALIGN (1.5·M), on fb_clk before it (rtl/damlock_lortimer.sv); band-search and SELFOSC windows voided; cases O1 to O12 of tests/rtl/tb_damlock_logic.sv; the logic bench's loss cases in every state (lor_idle to lor_return_phases); the logic fault tests/faults/logic_lor_timer_on_ref.patch (the clk_q timer on ref_clk); lor bench | logic: passes in Icarus and in the logic bench (flag 0.94 to 3.72 reference periods after the first missing edge; no false flag in any case; in holdover the DCO within 0.1 % of 1.2 GHz in the model's analog side); the fault makes the logic bench fail (sim: signoff's faults check caught it; 38 failures by hand on a patched copy, dev); lor bench (transistors) not built yet |
 | DR-7 | `early` sampled on the edge that starts the next decision | rtl/damlock_logic.sv captures `early` once on ref_clk's falling edge into the one flop that feeds the loop filter; `bbpd` bench: decision delay at tt, ss, ff (row bbpd_delay, at most 5 ns of the 10 ns half period) | decision delay (sim) 0.63 / 0.84 / 0.47 ns at tt / ss / ff; no wrong sign at 10 ps and more |
 | DR-8 | the loop bench measured the sequencer's timers and ran too long | START register bit 1 (straight to START from the operating point) and bit 0 (TRACK at preset codes, no realign); `loop` bench: every run from the operating point, a phase step written into the reference source (fb - ref_in +7 ps at TRACK's first decision, 49 ps from the lock point at tt), the calibration run with the product's SELFOSC window (docs/notes/loop-runtime.md) | see RV-1 |
 | DR-9 | bandwidth over 5 MHz; fine LSB too coarse | tracking step of two DAC units; 10-bit DAC with a first-order sigma-delta on 10 fractional bits (rtl/damlock_dlf.sv); bw_track in the model | DAC and sigma-delta built and in the loop; fine LSB 93 ppm at tt (over the 60 ppm aimed at, see docs/notes/dco-range.md); bandwidth not built yet (model) |
 | DR-10 | the self-oscillation count could wrap at ff | M = 6 in SELFOSC and C saturating at 1023 (tests/rtl/tb_damlock_selfosc.sv; logic-bench cases c_ff_rate, c_dr10_top, c_saturates with a 512-cycle window, c_void_fail); `cmldiv` at ff prints f_osc and the count | passes in Icarus and in the logic bench (ff's 1.397 GHz gives C = 149, 1.6 GHz 170, the 512-cycle window saturates at 1023 with no wrap, four voids set cal_fail); at ff (sim) f_osc 1.397 GHz, C = 149; the chain after the CML divided 1.41 GHz at ff (dev deck) |
 | DR-11 | a reference lost before ACQUIRE is never flagged | fb_clk timer in SELFOSC to BAND (docs/logic.md, "Loss of reference"); cases O1 to O7b of tests/rtl; logic-bench cases lor_selfosc, lor_selfosc_slow, lor_decide, lor_start, lor_tspc_en, lor_tspc_sw, lor_tspc_pd, lor_band_first_step, lor_band_late, lor_band_one_edge | flagged in SELFOSC, DECIDE, START, the TSPC states and BAND (logic bench and Icarus); listed misses (on signoff/pending, logic_lor_bias): no flag in BIAS (no clock of the logic but the reference runs there), 4.54 periods with fb at 0.58 of the reference in tests/rtl |
-| DR-12 | calibration starts at reset and may use an N written later | a run bit, 0 at reset, holds the sequencer and the clock mux in reset; every register but RUN is written only while run = 0 (cases B and P of tests/rtl/tb_damlock_logic.sv; logic-bench case regs_run1: writes in BIAS, in the band search and in TRACK ignored); the reset test (every output known after reset, logic.reset_unknown) | passes in Icarus and in the logic bench (reset_unknown 0, dev); lock now falls at the edge that takes the state out of TRACK (it held one cycle after run was written 0: docs/notes/logic-lock-after-run0.md) |
+| DR-12 | calibration starts at reset and may use an N written later | a run bit, 0 at reset, holds the sequencer and the clock mux in reset; every register but RUN is written only while run = 0 (cases B and P of tests/rtl/tb_damlock_logic.sv; logic-bench case regs_run1: writes in BIAS, in the band search and in TRACK ignored); the reset test (every output known after reset, logic.reset_unknown) | passes in Icarus and in the logic bench (sim: failures 0, reset_unknown 0); lock now falls at the edge that takes the state out of TRACK (it held one cycle after run was written 0: docs/notes/logic-lock-after-run0.md) |
 | DR-13 | no transistor figure checks /4, /5 or the stall | msel codes stated (00 /4, 01 /5, 10 and 11 /6; docs/logic.md, ip/div456.spice); msel and stall retimed on div456's own clock; `div` bench (row div_errors): /4, /5, /6, msel changed mid-run, and stalls at six phases at 300 MHz and 1 GHz | errors = 0 over 188 fb periods at tt, ss and ff (sim) |
-| DR-14 | a second loss during relock is hidden by the sticky lor | every loss returns the relock to HOLD and sets lor2 (docs/logic.md); cases O11 and O12 of tests/rtl; logic-bench cases lor_hold_qualify, lor_relock_gear01, lor_return_phases; relock_us in the model bench | each loss seen within one period and the relock restarts (Icarus, logic bench); relock_us, worst over N = 16, 20, 24, 8 target positions and 8 return phases: 5.46 / 7.02 / 5.00 us at tt / ss / ff (dev: `python3 -m model tests/cases/model_bench_CORNER.toml`, the figures the model bench measured at 1a77ff7; 7.44 us at ss over 32 phases), limit 10. At ss it was 16.3 us until REALIGN's stall at N = 20 was released on the rising edge (a false slip after REALIGN: docs/notes/logic-relock-ss.md) |
-| RV-1 | the loop bench could not reach the corners | every run from the operating point (logic preloaded at the operating point, `logic::deck -preload`); `set xtrtol=7` (ngspice had cut trtol to 1 for the XSPICE bridges: 3.3 against 1.2 s of one thread a ns); the tracking run with its phase step written into the reference; docs/notes/loop-runtime.md, docs/notes/ci-budget.md | tracking run (sim, `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`, 84 tracking cycles): tt phase_pp 23.9 ps, ratio 24.0005, a 49 ps step settled in 19 cycles; ss 5.7 ps, 23.9999, a 79 ps step settled in 58 cycles; every run at tt and ss under 21 minutes of one thread; calibration run at tt: C 129, CML. At ff the deck costs 1.89 s a ns (2.67 before dco_rx's copy driver was loaded), so the bench makes no tracking run there (open, on signoff/pending). README.md holds the whole run's figures |
+| DR-14 | a second loss during relock is hidden by the sticky lor | every loss returns the relock to HOLD and sets lor2 (docs/logic.md); cases O11 and O12 of tests/rtl; logic-bench cases lor_hold_qualify, lor_relock_gear01, lor_return_phases; relock_us in the model bench | each loss seen within one period and the relock restarts (Icarus, logic bench); relock_us, worst over N = 16, 20, 24, 8 target positions and 8 return phases: 5.46 / 7.02 / 5.00 us at tt / ss / ff (sim, the model bench on its own figures; the same with `python3 -m model tests/cases/model_bench_CORNER.toml`; 7.44 us at ss over 32 phases, dev), limit 10. At ss it was 16.3 us until REALIGN's stall at N = 20 was released on the rising edge (a false slip after REALIGN: docs/notes/logic-relock-ss.md) |
+| RV-1 | the loop bench could not reach the corners | every run from the operating point (logic preloaded at the operating point, `logic::deck -preload`); `set xtrtol=7` (ngspice had cut trtol to 1 for the XSPICE bridges: 3.3 against 1.2 s of one thread a ns); the tracking run with its phase step written into the reference; docs/notes/loop-runtime.md, docs/notes/ci-budget.md | tracking run (sim, 84 tracking cycles): tt phase_pp 19.2 ps, ratio 24.0004, a 70.7 ps step first within 10 % of the lock point after 8 cycles, then a swing to -78 ps and back over some 40 cycles (docs/notes/loop-runtime.md, "Rerun with the logic in full"); ss 7.4 ps, 24.0002, a 71.9 ps step settled in 35 cycles; every run at tt and ss under 20 minutes of one thread; calibration run at tt: C 129, CML. At ff the deck costs 1.89 s a ns (2.67 before dco_rx's copy driver was loaded), so the bench makes no tracking run there (open, on signoff/pending). README.md holds the whole run's figures |
 | RV-2 | preset codes from a deck without the core's tap loads | dco_taps subcircuit shared by damlock_core and the code search; code search at the loop's 40 ps step; the tracking run's two first passes at START's end, and T1c, the tracking deck at the fine code for the target (docs/notes/loop-dco-codes.md, docs/notes/loop-runtime.md) | at tt the core and the search agree to -287 ppm at 40 ps (+0.9 ppm at 10 ps, dev); the tracking run's DCO within 100 ppm of 1.2 GHz at TRACK (sim) |
 | RV-3 | mirrors too small to match | bias cell: 20 uA core on large devices, an 80 uA reference diode of the users' unit, mult on every mirror array (docs/notes/bias-matching.md) | CML current over the 10 samples at tt: sigma/mean 1.5 % (12.6 % before), worst prediction error 9.9 % (11.6 % before) (dev); Pelgrom sums 1.5 to 1.9 % |
 | RV-4 | install steps and records | `.ci/run` installs the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib, cocotb), installs tcl where tclsh is missing, names a missing ngspice with d_cosim (a smoke deck), signoff or kit; notes name runs by commands | `.ci/run` on a clean clone (README.md) |

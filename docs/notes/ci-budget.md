@@ -46,5 +46,9 @@ packed perfectly, before the model bench, which adds about 33
 `.ci/run` on a clean clone at commit 54a7d31 took 34 minutes 19 s wall,
 and at a6e0e0f (84 tracking cycles) 35 minutes 16 s (124 CPU-minutes of
 user time as `time` counted it), each with other work on the machine
-beside it. The wall time of each
+beside it. With the logic and model benches and the logic fault, the
+whole run at 249372f took 58 minutes 15 s (206 CPU-minutes of user
+time), with two model-bench runs and for its last 28 minutes a second
+whole run beside it; that second run, at e913e3b, took 41 minutes 30 s,
+alone on the machine for its last 14. The wall time of each
 landing is recorded in README.md.
