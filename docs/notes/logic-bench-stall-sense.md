@@ -9,7 +9,7 @@ while the model (`python3 -m model model/corners/tt.toml`) gave 5.6 to
 6.8 us at N = 24 and 8.58 us at its worst over N. Both claim to follow
 ip/div456.spice and the same figures file (model/corners/tt.toml).
 
-**Run.** `PATH=/tmp/logic-venv/bin:$PATH python3 tests/cocotb/run.py
+**Run.** `python3 tests/cocotb/run.py
 lor_track lor_return_phases` (the bench's two relock cases) on b9eafc8;
 the model's relock at N = 24 from `model.scenarios` (coldstart, then
 `relock_from` at 8 return phases; a development script, not committed).
