@@ -50,5 +50,5 @@ beside it. With the logic and model benches and the logic fault, the
 whole run at 249372f took 58 minutes 15 s (206 CPU-minutes of user
 time), with two model-bench runs and for its last 28 minutes a second
 whole run beside it; that second run, at e913e3b, took 41 minutes 30 s,
-alone on the machine for its last 14. The wall time of each
+alone on the machine for its last 14. The run at 5eae7d9 (docs changed since e913e3b), alone on the machine, took 38 minutes 33 s (178 CPU-minutes of user time) and printed the same table. The wall time of each
 landing is recorded in README.md.
