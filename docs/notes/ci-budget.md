@@ -13,6 +13,7 @@ the aim is 75.
 | dco | tt | 2 | 7.0 | 14 | `signoff sim signoff/damlock.toml dco --corner tt` |
 | dco | ss | 2 | 6.0 | 12 | the same, `--corner ss` |
 | dco | ff | 2 | 10.2 | 20 | the same, `--corner ff` |
+| dco, DAC dynamics (added to each dco run) | each corner and temperature end the bench runs at (6 or 7 runs) | 2 | about 9 each (6 transients of 227 ns, two at a time: 1362 simulated ns) | about 18 each, about 110 in all | estimate before the bench: development runs of the same decks at about 0.8 s of one thread a simulated ns with six to eight other processes on the machine |
 | cmldiv | tt, ss, ff | 1 | about 5 each | 15 | `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff` |
 | cmldiv | 10 samples at tt | 1 | about 5 each | 50 | the same, `--corner tt --samples 10` |
 | div | tt, ss, ff | 1 | about 2 each | 6 | `signoff sim signoff/damlock.toml div --corner tt` |
@@ -52,3 +53,12 @@ time), with two model-bench runs and for its last 28 minutes a second
 whole run beside it; that second run, at e913e3b, took 41 minutes 30 s,
 alone on the machine for its last 14. The run at 5eae7d9 (docs changed since e913e3b), alone on the machine, took 38 minutes 33 s (178 CPU-minutes of user time) and printed the same table. The wall time of each
 landing is recorded in README.md.
+
+DAC dynamics on the dco bench (rows carry_kick_lsb and prop_settle_pct,
+docs/notes/dco-dac-dump.md): three transients for the carries (toggled,
+held low, held high; the three carries one after another in each) and
+three for the proportional steps (a run without a step, the gear-00 step,
+the gear-11 step held 200 ns), 227 ns each, two at a time, at every run
+of the dco bench. Estimated before the bench was written, from
+development decks of the same size: about 18 CPU-minutes a run under
+load, about 110 CPU-minutes over the six temperature-end runs CI makes.
