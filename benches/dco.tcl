@@ -20,6 +20,13 @@
 # kdco_fine_ppm (fine LSB gain of the band nearest 1.2 GHz, over its full
 # fine range, ppm of f) and prop_track_ppm (gear-00 proportional step at
 # that band, fine mid-scale: half of f(up) - f(dn), ppm of f).
+# DAC dynamics at that band (docs/notes/dco-dac-dump.md): carry_kick_lsb
+# (the worst by magnitude of carry_kick_256_lsb, _512 and _768, signed:
+# the mean frequency with the fine code toggled once a reference period
+# across the carry into that code, against the two codes held, in fine
+# LSB), prop_settle_pct (the lower of prop_settle_00_pct and
+# prop_settle_11_pct: the step 8 to 20 ns after it, share of the same step
+# held 200 ns) and prop_step_11_ppm (the gear-11 step held, ppm of f).
 
 source [file join [file dirname [file normalize [info script]]] lib dco.tcl]
 
@@ -113,9 +120,86 @@ lassign $fud fup fdn
 set prop [expr {($fup - $fdn) / ($fup + $fdn) * 1e6}]
 if {!($prop > 0)} { bench::fail "up (f = $fup Hz) does not raise f above dn (f = $fdn Hz)" }
 
+# DAC dynamics (docs/notes/dco-dac-dump.md), at the same band, each run
+# 207 or 227 ns at T/50 of the band, two at a time.
+# Carries: the fine code toggles once a reference period (20 ns) across
+# 255 <-> 256, then 511 <-> 512, then 767 <-> 768 (60 ns each: c, c - 1, c),
+# against two runs that hold c - 1 and c on the same timeline; each carry
+# is read over [20, 60] ns of its part (codes c - 1 and c, 20 ns each), the
+# same window in all three runs, so the start drift cancels. The kick is
+# the toggled run's mean frequency against the mean of the two held, in
+# fine LSB of this band (kfine); the row takes the worst by magnitude.
+set t0 [expr {$dco::t_start + 20e-9}]
+set tmx [expr {$p / 50.0}]
+# reltol 1e-4: at ff (-40 C) the default left the difference of two runs
+# wandering by about 10 ppm in 4 ns windows (the gear-00 step is about
+# 150 ppm there); at 1e-4 it holds within 1 ppm, for about 20 % more time
+set dac_opts "reltol=1e-4"
+set carries {256 512 768}
+proc carry_run {kind} {
+    global best t0 carries
+    set c0 [lindex $carries 0]
+    set first [expr {($kind eq "high") ? $c0 : $c0 - 1}]
+    set segs [list [list $best $first 0 0 0]]
+    set dwell [list $t0]
+    foreach c $carries {
+        foreach code [list $c [expr {$c - 1}] $c] {
+            switch -- $kind {
+                toggled { set x $code }
+                low     { set x [expr {$c - 1}] }
+                high    { set x $c }
+            }
+            lappend segs [list $best $x 0 0 0]
+            lappend dwell 20e-9
+        }
+    }
+    return [list $segs $dwell]
+}
+set cwin {}
+for {set k 0} {$k < [llength $carries]} {incr k} {
+    set a [expr {$t0 + 60e-9 * $k + 20e-9}]
+    lappend cwin [list $a [expr {$a + 40e-9}]]
+}
+# Proportional steps at fine 512: a run without a step (gear 00: at rest
+# the DAC's current does not depend on the gear), and up from t0 with
+# gear 00 and with gear 11, held 200 ns; each read 8 to 20 ns after the
+# step and 188 to 200 ns after it.
+set pwin [list [list [expr {$t0 + 8e-9}] [expr {$t0 + 20e-9}]] \
+              [list [expr {$t0 + 188e-9}] [expr {$t0 + 200e-9}]]]
+proc prop_run {up gear} {
+    global best t0
+    return [list [list [list $best 512 0 0 $gear] [list $best 512 $up 0 $gear]] [list $t0 200e-9]]
+}
+set jobs {}
+set dacf {}
+foreach {name spec win} [list \
+        dac_carry_tog [carry_run toggled] $cwin  dac_carry_low [carry_run low] $cwin \
+        dac_carry_high [carry_run high] $cwin     dac_step_ref [prop_run 0 0] $pwin \
+        dac_step_00 [prop_run 1 0] $pwin          dac_step_11 [prop_run 1 3] $pwin] {
+    lassign $spec segs dwell
+    lappend jobs [dco::start_windows $hdr $net $root $dir $name $segs $dwell $win $tmx $vdd $dac_opts]
+    if {[llength $jobs] == 2} {
+        foreach j $jobs { lappend dacf {*}[dco::finish_segments $j] }
+        set jobs {}
+    }
+}
+lassign $dacf tg0 tg1 tg2 lo0 lo1 lo2 hi0 hi1 hi2 re ref s0e s0h s1e s1h
+set out [bench::measure carry --lsb $kfine --values $tg0 $tg1 $tg2 $lo0 $lo1 $lo2 $hi0 $hi1 $hi2]
+lassign $out kick k256 k512 k768
+set out [bench::measure settle --values $s0e $re $s0h $ref $s1e $re $s1h $ref]
+lassign $out settle set00 set11
+
 bench::figure f_low_ghz [expr {$f_low / 1e9}]
 bench::figure f_high_ghz [expr {$f_high / 1e9}]
 bench::figure overlap_pct $overlap
 bench::figure max_step_pct $step
 bench::figure kdco_fine_ppm [expr {$kfine / $bc * 1e6}]
 bench::figure prop_track_ppm $prop
+bench::figure carry_kick_lsb [expr {abs($kick)}]
+bench::figure carry_kick_256_lsb $k256
+bench::figure carry_kick_512_lsb $k512
+bench::figure carry_kick_768_lsb $k768
+bench::figure prop_settle_pct $settle
+bench::figure prop_settle_00_pct $set00
+bench::figure prop_settle_11_pct $set11
+bench::figure prop_step_11_ppm [expr {($s1h - $ref) / $ref * 1e6}]
