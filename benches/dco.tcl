@@ -120,8 +120,8 @@ lassign $fud fup fdn
 set prop [expr {($fup - $fdn) / ($fup + $fdn) * 1e6}]
 if {!($prop > 0)} { bench::fail "up (f = $fup Hz) does not raise f above dn (f = $fdn Hz)" }
 
-# DAC dynamics (docs/notes/dco-dac-dump.md), at the same band, each run
-# 207 or 227 ns at T/50 of the band, two at a time.
+# DAC dynamics (docs/notes/dco-dac-dump.md), at the same band: six runs of
+# 207 or 227 ns, two at a time.
 # Carries: the fine code toggles once a reference period (20 ns) across
 # 255 <-> 256, then 511 <-> 512, then 767 <-> 768 (60 ns each: c, c - 1, c),
 # against two runs that hold c - 1 and c on the same timeline; each carry
@@ -130,11 +130,15 @@ if {!($prop > 0)} { bench::fail "up (f = $fup Hz) does not raise f above dn (f =
 # the toggled run's mean frequency against the mean of the two held, in
 # fine LSB of this band (kfine); the row takes the worst by magnitude.
 set t0 [expr {$dco::t_start + 20e-9}]
-set tmx [expr {$p / 50.0}]
-# reltol 1e-4: at ff (-40 C) the default left the difference of two runs
-# wandering by about 10 ppm in 4 ns windows (the gear-00 step is about
-# 150 ppm there); at 1e-4 it holds within 1 ppm, for about 20 % more time
-set dac_opts "reltol=1e-4"
+# Time step: T/50 for the carries (a kick of 1 LSB is about 4 ps of phase
+# in a 40 ns window); T/100 for the steps, read in 12 ns windows, where a
+# gear-00 step is 75 to 150 ppm: at T/50 the difference of the two runs
+# wandered by 5 to 10 ppm from window to window at tt and ff (the ring's
+# phase carries the integration error once the step size varies; at
+# T/100 the step stays at its limit and the difference holds within 0.5
+# ppm; docs/notes/dco-dac-dump.md)
+set tmx_carry [expr {$p / 50.0}]
+set tmx_step [expr {$p / 100.0}]
 set carries {256 512 768}
 proc carry_run {kind} {
     global best t0 carries
@@ -172,12 +176,12 @@ proc prop_run {up gear} {
 }
 set jobs {}
 set dacf {}
-foreach {name spec win} [list \
-        dac_carry_tog [carry_run toggled] $cwin  dac_carry_low [carry_run low] $cwin \
-        dac_carry_high [carry_run high] $cwin     dac_step_ref [prop_run 0 0] $pwin \
-        dac_step_00 [prop_run 1 0] $pwin          dac_step_11 [prop_run 1 3] $pwin] {
+foreach {name spec win tmx} [list \
+        dac_carry_tog [carry_run toggled] $cwin $tmx_carry  dac_carry_low [carry_run low] $cwin $tmx_carry \
+        dac_carry_high [carry_run high] $cwin $tmx_carry    dac_step_ref [prop_run 0 0] $pwin $tmx_step \
+        dac_step_00 [prop_run 1 0] $pwin $tmx_step          dac_step_11 [prop_run 1 3] $pwin $tmx_step] {
     lassign $spec segs dwell
-    lappend jobs [dco::start_windows $hdr $net $root $dir $name $segs $dwell $win $tmx $vdd $dac_opts]
+    lappend jobs [dco::start_windows $hdr $net $root $dir $name $segs $dwell $win $tmx $vdd]
     if {[llength $jobs] == 2} {
         foreach j $jobs { lappend dacf {*}[dco::finish_segments $j] }
         set jobs {}
