@@ -315,6 +315,25 @@ def max_step_pct(lows, highs):
     return float(np.max(100.0 * np.diff(mid) / mid[:-1]))
 
 
+def drift_pct(f_cold, f_hot, f_ref):
+    """Frequency change at fixed codes across the temperature range, as a
+    share (%) of f_ref: |f_hot - f_cold| / f_ref * 100. f_cold and f_hot
+    are the frequencies at the two ends of the range (either order gives
+    the same figure), f_ref the frequency at the run's own temperature.
+    MeasureError on a value that is not a finite positive number."""
+    vals = []
+    for name, x in (("cold", f_cold), ("hot", f_hot), ("reference", f_ref)):
+        try:
+            v = float(x)
+        except (TypeError, ValueError) as e:
+            raise MeasureError(f"{name} frequency {x!r} is not a number") from e
+        if not (math.isfinite(v) and v > 0):
+            raise MeasureError(f"{name} frequency {x!r} is not a finite positive number")
+        vals.append(v)
+    fc, fh, fr = vals
+    return abs(fh - fc) / fr * 100.0
+
+
 # --------------------------------------------------------------- dividers
 def clock_index(clk_edges, times):
     """Fractional clock-cycle index of each of `times`: k + (t - e[k]) /
@@ -389,7 +408,7 @@ def _edges_of(cols, args, edge="rise"):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "step", "worst"])
+    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "step", "worst", "drift"])
     p.add_argument("file", nargs="?")
     p.add_argument("--col")
     p.add_argument("--col2", help="second column: the first minus it (a differential pair)")
@@ -407,6 +426,11 @@ def main(argv=None):
     p.add_argument("--out", help="step: file for the per-cycle errors (ref edge, error)")
     a = p.parse_args(argv)
     try:
+        if a.what == "drift":
+            if not a.values or len(a.values) != 3:
+                raise MeasureError("drift needs --values F_COLD F_HOT F_REF (three frequencies)")
+            print(repr(float(drift_pct(*a.values))))
+            return 0
         if a.what == "worst":
             if a.target is None or not a.values:
                 raise MeasureError("worst needs --target and --values")

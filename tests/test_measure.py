@@ -194,6 +194,37 @@ def test_overlap_and_step_known():
         m.overlap_pct([1.2, 1.0], [1.3, 1.1])
 
 
+def test_drift_pct_known_and_either_order():
+    # 1.17 GHz cold, 1.23 GHz hot, 1.20 GHz at the run's temperature: 5 %
+    assert m.drift_pct(1.17e9, 1.23e9, 1.2e9) == pytest.approx(5.0)
+    assert m.drift_pct(1.23e9, 1.17e9, 1.2e9) == pytest.approx(5.0)
+    # the share is of the reference, not of either end: a factor of 2 in
+    # the reference halves the figure
+    assert m.drift_pct(1.17e9, 1.23e9, 2.4e9) == pytest.approx(2.5)
+    # the RV-10 figures at tt (0.966 and 1.492 GHz, 1.196 at 25 C): 44 %
+    assert m.drift_pct(0.966e9, 1.492e9, 1.196e9) == pytest.approx(43.98, abs=0.01)
+    assert m.drift_pct(1.2e9, 1.2e9, 1.2e9) == 0.0
+
+
+@pytest.mark.parametrize("vals", [
+    (0.0, 1.2e9, 1.2e9), (1.2e9, -1.0, 1.2e9), (1.2e9, 1.2e9, 0.0),
+    (float("nan"), 1.2e9, 1.2e9), (1.2e9, float("inf"), 1.2e9),
+    ("x", 1.2e9, 1.2e9), (None, 1.2e9, 1.2e9)])
+def test_drift_pct_fails_on_bad_input(vals):
+    with pytest.raises(m.MeasureError):
+        m.drift_pct(*vals)
+
+
+def test_drift_cli(capsys):
+    assert m.main(["drift", "--values", "1.17e9", "1.23e9", "1.2e9"]) == 0
+    assert float(capsys.readouterr().out) == pytest.approx(5.0)
+    # two values, four values, or a garbled one: exit 1, nothing printed
+    for bad in (["1.17e9", "1.23e9"], ["1", "2", "3", "4"], ["1.17e9", "abc", "1.2e9"]):
+        assert m.main(["drift", "--values", *bad]) == 1
+        assert capsys.readouterr().out == ""
+    assert m.main(["drift"]) == 1
+
+
 # ------------------------------------------------------------- dividers
 def test_clock_index_known():
     clk = np.arange(40) * 1e-9 + 0.2e-9          # 1 GHz, first edge 0.2 ns
