@@ -1,9 +1,13 @@
 * dco: damlock's digitally controlled ring oscillator (parent cell).
 * Ports: VDD VSS vbp vbn dco_en band0..band5 fine0..fine9 up dn gear0 gear1
 *        t1p t1n t2p t2n t3p t3n
-*   vbp     bias cell's pfet gate; not used since the local bias line vbpl
-*           (below) took over its load
-*   vbn     bias cell's nfet gate: mirrored into the local bias line vbpl
+*   vbp     the bias cell's DCO line (an nfet gate, the users' unit W=1 L=1
+*           at about 4.9 uA, temperature-compensated: ip/bias.spice):
+*           mirrored into the local bias line vbpl (below)
+*   vbn     the bias cell's nfet gate for the CML tails; not used here
+*           since the local line moved to vbp (its current rose about
+*           85 % from -40 to 125 C and the ring's frequency with it,
+*           docs/notes/dco-header-tc.md)
 *   dco_en  1 runs the ring; 0 opens the ring's supply (vring) from the
 *           current-fed node (vtop), pulls vring to VSS and holds t1p
 *           low: every tap is static at VSS; the header and DAC current
@@ -40,29 +44,30 @@ XBW3 VSS band0 band5 dco_bank_wires
 * DAC: fine, proportional and gear, into vtop
 XDAC VDD VSS vbpl fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1 vtop dco_dac
 XDW VSS vtop vbpl dco_dac_wires
-* header: the local line's unit (XMLP: W=2 L=1, about 5 uA) m=244, about 1.2 mA;
-* with the DAC's about 0.15 mA it sets 1.2 GHz near band 48 at tt;
+* header: the local line's unit (XMLP: W=2 L=1, about 5 uA) m=244, about 1.1 mA;
+* with the DAC's about 0.15 mA it sets 1.2 GHz at band 51, fine 512 at tt;
 * L = 1 um for its output resistance and low flicker, and a saturation
 * voltage near 0.15 V, so it stays a current source with vtop up to about
 * VDD - 0.25 V
 * Matching: 488 um2 (mult = m, which the kit's mismatch reads as area),
 * sigma(VT) 5.856 mV*um / sqrt(488) = 0.27 mV (kit:
 * sw_mm_vth0_sky130_fd_pr__pfet_01v8), gm/I 7.3/V: 0.19 % against vbpl.
-* The header's current: 1.75 % in all (bias cell 1.5 %, XMLN 0.74 %,
-* XMLP 0.53 %, this 0.19 %; docs/notes/bias-matching.md).
+* The header's current: 2.3 % in all (the bias cell's DCO line 2.1 %,
+* XMLN 0.74 %, XMLP 0.53 %, this 0.19 %; docs/notes/dco-header-tc.md).
 XMH vtop vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=244 m=244
 * local bias: the header and the DAC hang about 70 pF of gate on their bias
 * line, which the bias cell's 5 uA could charge only over microseconds at
 * power-up. A local diode (the header's unit, W=2 L=1, m=32) fed by an
-* nfet mirror of vbn (the bias cell's unit W=1 L=1, m=32: about 160 uA)
+* nfet mirror of the bias cell's DCO line vbp (its unit W=1 L=1, m=32:
+* about 150 uA, moving under 3 % from -40 to 125 C)
 * makes that line, vbpl, at 5 uA a pfet unit (what the header and the DAC
-* were sized on), and charges it within about 0.3 us. vbp is unused here.
+* were sized on), and charges it within about 0.3 us.
 * Matching (mult = m): XMLN 32 um2, sigma(VT) 3.356 mV*um * 1.348 /
 * sqrt(32) = 0.80 mV (kit: sw_mm_vth0_sky130_fd_pr__nfet_01v8 and the
 * delvto geometry factor), gm/I 9.2/V: 0.74 %; XMLP 64 um2, sigma(VT)
 * 5.856 mV*um / sqrt(64) = 0.73 mV, gm/I 7.3/V: 0.53 % on the header and
 * the DAC.
-XMLN vbpl vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+XMLN vbpl vbp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
 XMLP vbpl vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32
 * enable: en_b = not dco_en (drives the two switch gates, about 0.3 pF)
 XMEN enb dco_en VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; switches the 160 um pfet within 0.2 ns
