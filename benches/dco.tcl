@@ -18,8 +18,11 @@
 # overlap_pct (smallest overlap of adjacent bands' fine ranges, share of
 # the band step), max_step_pct (largest band step, % of f),
 # kdco_fine_ppm (fine LSB gain of the band nearest 1.2 GHz, over its full
-# fine range, ppm of f) and prop_track_ppm (gear-00 proportional step at
-# that band, fine mid-scale: half of f(up) - f(dn), ppm of f).
+# fine range, ppm of f), prop_track_ppm (gear-00 proportional step at
+# that band, fine mid-scale: half of f(up) - f(dn), ppm of f) and
+# drift_pct (that band at fine 512, run at -40 and at 125 C: the change
+# |f(125) - f(-40)| as a share of f at this run's own temperature, %;
+# benches/measure.py drift_pct).
 
 source [file join [file dirname [file normalize [info script]]] lib dco.tcl]
 
@@ -113,9 +116,51 @@ lassign $fud fup fdn
 set prop [expr {($fup - $fdn) / ($fup + $fdn) * 1e6}]
 if {!($prop > 0)} { bench::fail "up (f = $fup Hz) does not raise f above dn (f = $fdn Hz)" }
 
+# drift_pct: the same band at fine 512, each temperature in its own short
+# run from a copy of the corner's header with its .temp line changed (the
+# models, supply and netlist are the corner's); all read in the same
+# window after the start, so the start drift (docs/notes/dco-settling.md)
+# is alike in each and cancels. At -40 and 125 C, and at this run's own
+# temperature unless it is one of those; two runs at once.
+proc header_at {hdr dir temp} {
+    set f [open $hdr]; set text [read $f]; close $f
+    set n [regsub -all -line {^\s*\.temp\s+\S+\s*$} $text ".temp $temp" text]
+    if {$n != 1} { bench::fail "$hdr has $n .temp lines, not one: cannot set the temperature" }
+    set path [file join $dir header_t$temp.spice]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
+}
+set t_run [dict get $cenv temp]
+if {![string is double -strict $t_run]} { bench::fail "run temperature '$t_run' is not a number" }
+set dtemps {-40 125}
+if {abs($t_run + 40) > 0.01 && abs($t_run - 125) > 0.01} { lappend dtemps $t_run }
+set dwell [list [expr {$dco::t_start + 10e-9 + 8 * $p}]]
+set win [list [expr {8 * $p}]]
+set fdrift [dict create]
+set pending {}
+foreach t $dtemps {
+    set h [expr {$t == $t_run ? $hdr : [header_at $hdr $dir $t]}]
+    set tag [string map {- m . p} $t]
+    lappend pending $t [dco::start_segments $h $net $root $dir dco_drift_t$tag \
+        [list [list $best 512 0 0 0]] $dwell $win [expr {$p / 50.0}] $vdd]
+    if {[llength $pending] == 4} {
+        foreach {tt r} $pending { dict set fdrift $tt [lindex [dco::finish_segments $r] 0] }
+        set pending {}
+    }
+}
+foreach {tt r} $pending { dict set fdrift $tt [lindex [dco::finish_segments $r] 0] }
+set f_ref [expr {abs($t_run + 40) <= 0.01 ? [dict get $fdrift -40] :
+    (abs($t_run - 125) <= 0.01 ? [dict get $fdrift 125] : [dict get $fdrift $t_run])}]
+set drift [bench::measure drift --values [dict get $fdrift -40] [dict get $fdrift 125] $f_ref]
+set f [open [file join $dir dco_drift.txt] w]
+puts $f "# band $best fine 512: temperature (C) and f (Hz); run temperature $t_run C"
+foreach t $dtemps { puts $f "$t [dict get $fdrift $t]" }
+close $f
+
 bench::figure f_low_ghz [expr {$f_low / 1e9}]
 bench::figure f_high_ghz [expr {$f_high / 1e9}]
 bench::figure overlap_pct $overlap
 bench::figure max_step_pct $step
 bench::figure kdco_fine_ppm [expr {$kfine / $bc * 1e6}]
 bench::figure prop_track_ppm $prop
+bench::figure drift_pct $drift
