@@ -169,3 +169,7 @@ core's 5 pF too slowly at ss); MD3 clamps n1 in power-down.
 - Development decks (start-up, Monte Carlo, sensitivities, DCO at fixed
   codes) are not in the repository; each is described where its figure
   stands.
+
+Later: the DCO's local line moved from vbn to the bias cell's new
+temperature-compensated line vbp; its header's sigma(I)/I is now 2.3 to
+2.6 % (docs/notes/dco-header-tc.md). vbn and its users are unchanged.

@@ -23,3 +23,6 @@ The same start-up devices remain, but MS2 now senses the core's node n1
 rather than vbn (vbn, driven by the reference's larger pfet, rose first
 and released the kick too early), MS3 is W 0.42 / L 0.6, and MD3 clamps
 n1 in power-down; the start-up times are in bias-bench-results.md.
+
+Later still: the cell gained the DCO line vbp, two loops with a start-up
+kick each; vbn's start-up is unchanged (docs/notes/dco-header-tc.md).

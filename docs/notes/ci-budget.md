@@ -13,8 +13,8 @@ the aim is 75.
 | dco | tt | 2 | 7.0 | 14 | `signoff sim signoff/damlock.toml dco --corner tt` |
 | dco | ss | 2 | 6.0 | 12 | the same, `--corner ss` |
 | dco | ff | 2 | 10.2 | 20 | the same, `--corner ff` |
-| dco | tt, ss and ff, each at -40 and 125 C (the range rows' `at`) | 2 | about 7 to 10 each (estimate: as the corner's own run) | about 100 for the six | `signoff sim signoff/damlock.toml dco --corner tt,ss,ff --at temp=-40` and `--at temp=125` |
-| dco, drift_pct's runs, inside each of the nine dco runs above | every corner and temperature | 2 | about 0.5 (estimate: three runs of about 30 simulated ns of the DCO deck, about 20 s of one thread each with the models' load) | about 1 each, about 9 in all | the same |
+| dco | tt, ss and ff, each at -40 and 125 C (the range rows' `at`) | 2 | 2.2 to 2.7 each, with two to four other runs on the machine (7 to 10 with six to eight, as the corners' own runs above) | about 5 each here, up to 20 on a full machine; up to 100 for the six | `signoff sim signoff/damlock.toml dco --corner tt,ss,ff -j 1` (the rows' `at` adds the six) |
+| dco, drift_pct's runs, inside each of the nine dco runs above | every corner and temperature | 2 | 0.2 to 0.4 (two or three runs of about 30 simulated ns) | under 1 each, under 9 in all | the same |
 | cmldiv | tt, ss, ff | 1 | about 5 each | 15 | `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff` |
 | cmldiv | 10 samples at tt | 1 | about 5 each | 50 | the same, `--corner tt --samples 10` |
 | div | tt, ss, ff | 1 | about 2 each | 6 | `signoff sim signoff/damlock.toml div --corner tt` |

@@ -1,5 +1,41 @@
 # dco: measured range at each corner (DR-2)
 
+## Over the temperature range, with the compensated header current (RV-10)
+
+`signoff sim signoff/damlock.toml dco --corner tt,ss,ff -j 1` (each
+corner at its own temperature and, by the rows' `at`, at -40 and 125 C;
+the same as `--corner X --at temp=-40` and `--at temp=125`), schematic
+with the wire estimates, the core's tap loads as below; the DCO's local
+line fed from the bias cell's temperature-compensated line vbp
+(docs/notes/dco-header-tc.md). drift_pct: the band nearest 1.2 GHz at
+fine 512, run at -40 and at 125 C, |f(125) - f(-40)| over f at the run's
+own temperature.
+
+| corner | T (C) | f_low (GHz) | f_high (GHz) | min overlap (% of step) | max step (%) | fine LSB near 1.2 GHz (ppm) | gear-00 step (ppm) | drift_pct (%), band |
+|---|---|---|---|---|---|---|---|---|
+| tt 1.80 V | -40 | 0.541 | 1.665 | 323 | 2.72 | 113 | 154 | 0.43, 51 |
+| tt 1.80 V | 25 | 0.560 | 1.649 | 259 | 2.63 | 94 | 120 | 0.43, 51 |
+| tt 1.80 V | 125 | 0.571 | 1.594 | 201 | 2.49 | 75 | 96 | 0.57, 52 |
+| ss 1.71 V | -40 | 0.406 | 1.432 | 169 | 3.43 | 89 | 139 | 1.73, 59 |
+| ss 1.71 V | 125 | 0.438 | 1.423 | 120 | 3.14 | 69 | 92 | 1.90, 58 |
+| ff 1.89 V | -40 | 0.713 | 1.868 | 429 | 2.12 | 109 | 148 | 0.93, 41 |
+| ff 1.89 V | 125 | 0.736 | 1.767 | 315 | 1.91 | 78 | 103 | 0.95, 41 |
+
+(ss's own temperature is 125 C and ff's -40 C: those runs gave the same
+figures as the at-temperature rows.) Every locked row holds at every
+corner and temperature: nearest, f_low at ff 125 C, 0.736 GHz against
+0.8 (8 %), and f_high at ss 125 C, 1.423 GHz against 1.2 (19 %). Before
+(design review RV-10, cells of b06f6b0): ss -40 C 0.277 to 1.043 GHz,
+ff 125 C 1.126 to 2.640 GHz, both failing. Budgets not met: the top
+step at ss, 3.43 % at -40 C and 3.14 % at 125 C against 3 % (no row);
+f_high at tt, 1.649 GHz against 1.75. The fine LSB and the gear-00 step
+still fall about a third from -40 to 125 C at each corner (the DAC's
+L = 10 unit against the header's L = 1 on the same line). Codes for
+1.2 GHz at tt, 25 C, at the loop's 40 ps step: band 51, fine 562,
+1.20024 GHz (`tclsh benches/dev/find_codes.tcl tt 25 1.2e9`).
+
+The tables below are from before this change (the line on vbn).
+
 Bench `dco` (benches/dco.tcl), run with `signoff sim signoff/damlock.toml
 dco --corner X`, one corner a run: every band at fine 0 and fine 1023,
 each band read after the band code steps (benches/lib/dco.tcl). Schematic
