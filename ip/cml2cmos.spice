@@ -1,31 +1,55 @@
 * cml2cmos: CML to rail-to-rail CMOS converter after the CML divide-by-two.
 * Ports: VDD VSS inp inn vb out
-*   inp/inn CML pair (VDD-0.2 V common mode; 0.4 V swing a side when
-*           dividing, about 0.2 V when self-oscillating)
+*   inp/inn CML pair: common mode 0.12 to 0.32 V below VDD; 0.4 V swing a
+*           side when dividing, 0.13 to 0.37 V when self-oscillating
+*           (0.13 V at ss, 1.71 V, -40 C)
 *   vb      NMOS bias gate (the bias cell's vbn: each nfet_01v8 W=1 L=1 on
-*           it sinks about 5 uA); the tail is 12 units, about 60 uA
+*           it sinks about 5 uA at tt, 2.8 uA at ss -40 C); the tail is 12
+*           units, about 60 uA at tt
 *   out     CMOS clock, in phase with inp
-* Stage 1: lvt NMOS pair into a self-biased PMOS mirror (the diode sets its
-* own operating point, no second bias line). Stage 2: a push-pull stage fed
-* from both of stage 1's nodes, whose currents match at balance, so its
-* switching point tracks stage 1 over corners, where a plain inverter's
-* threshold would not. Two inverters square the result.
+* Stage 1: lvt NMOS pair into a self-biased PMOS mirror. The pair's gates
+* are AC-coupled and biased at 0.65 VDD (docs/notes/cml-converter-cold.md):
+* driven straight from the CML, their sources sat near 0.9 V while the
+* PMOS diode's drop (1.03 V at ss, -40 C) put the drains lower, so the
+* pair had no gain there. Stage 2: a push-pull stage fed from both of
+* stage 1's nodes, whose currents match at balance, so its switching point
+* tracks stage 1 over corners, where a plain inverter's threshold would
+* not. Two inverters square the result.
 * Every MOSFET is one finger: ad=as=W*0.29, pd=ps=2*(W+0.29).
 .subckt cml2cmos VDD VSS inp inn vb out
-* Input pair: lvt W=2 steers the 60 uA tail fully with a 0.2 V swing and
-* loads the divider's output with a few fF.
-XM1 x inn s VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 y inp s VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Mirror load, self-biased: W=3 pfet at 30 uA, so its source-gate drop
-* (about 0.8 V at ss, 125 C) leaves the input pair out of triode at every
-* corner (W=1 put x 1.1 V below VDD at ff, -40 C and stage 1 lost its gain).
+* Coupling capacitors: 4x4 um MIM, about 34 fF (29 to 40 fF); top plate (c0, the less
+* parasitic) on the CML side, so its load stays the pair's gate seen
+* through 34 fF (about 3.5 fF a side at 1.5 GHz, as the direct gate was);
+* the gate keeps about 0.92 of the swing.
+XCP inp g2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCN inn g1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Gate bias resistors to vg: res_xhigh_po w=0.35 l=14, about 103 kOhm at
+* tt (88 kOhm at ff, 118 kOhm at ss), so the coupling's time
+* constant is 3 to 5 ns: its corner (30 to 60 MHz) sits a decade below the
+* lowest CML output (0.4 GHz), and a differential level held by a stopped
+* divider (cp high, cn low before hold starts it oscillating) fades within
+* about 10 ns. They carry no DC current, so their mismatch adds no offset.
+XRP g2 vg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
+XRN g1 vg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
+* vg = 0.65 VDD (1.11 V at 1.71 V) from res_xhigh_po 20 um over 37 um
+* (about 420 kOhm, 4.3 uA at tt): the tail node sits 0.30 to 0.53 V and the pair
+* keeps 0.38 to 0.60 V of drain-source at balance, at every corner and
+* temperature (ss -40 C is the tightest on both).
+XRT VDD vg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
+XRB vg VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=37
+* Input pair: lvt W=2 steers the tail fully with 0.1 V a side.
+XM1 x g1 s VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 y g2 s VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mirror load, self-biased: W=3 pfet at 30 uA (the diode drops 0.66 V at
+* ff, 125 C to 1.03 V at ss, -40 C; the gate bias above leaves room for
+* it). W=1 dropped 1.1 V at ff, -40 C.
 XM3 x x VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM4 y x VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Tail: bias unit (nfet_01v8 W=1 L=1) times 12, about 60 uA. Matching:
 * 12 um2 (mult = m), gm/I 9.2/V, sigma(VT) 3.356 mV*um * 1.348 / sqrt(12) =
 * 1.31 mV (kit: sw_mm_vth0_sky130_fd_pr__nfet_01v8, delvto geometry
 * factor): 1.2 % of the tail; with the bias cell's reference and core 1.9 %
-* (docs/notes/bias-matching.md). The tail node sits near 0.65 to 0.9 V.
+* (docs/notes/bias-matching.md).
 XMT s vb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
 * Stage 2, push-pull: pfet M5 (2x the mirror, W=6) on y pulls z up; nfet M6
 * pulls it down, driven from the diode node x through M8 (a copy of the
