@@ -9,32 +9,37 @@
 *   out     CMOS clock, in phase with inp
 * Stage 1: lvt NMOS pair into a self-biased PMOS mirror. The pair's gates
 * are AC-coupled and biased at 0.65 VDD (docs/notes/cml-converter-cold.md):
-* driven straight from the CML, their sources sat near 0.9 V while the
-* PMOS diode's drop (1.03 V at ss, -40 C) put the drains lower, so the
-* pair had no gain there. Stage 2: a push-pull stage fed from both of
+* driven straight from the CML, their sources sat 0.6 to 0.9 V, and the
+* PMOS diode's drop (1.03 V at ss, -40 C) left the drains 0.06 V above
+* them there: the pair ran in triode with no gain. Stage 2: a push-pull stage fed from both of
 * stage 1's nodes, whose currents match at balance, so its switching point
 * tracks stage 1 over corners, where a plain inverter's threshold would
 * not. Two inverters square the result.
 * Every MOSFET is one finger: ad=as=W*0.29, pd=ps=2*(W+0.29).
 .subckt cml2cmos VDD VSS inp inn vb out
-* Coupling capacitors: 4x4 um MIM, about 34 fF (29 to 40 fF); top plate (c0, the less
-* parasitic) on the CML side, so its load stays the pair's gate seen
-* through 34 fF (about 3.5 fF a side at 1.5 GHz, as the direct gate was);
-* the gate keeps about 0.92 of the swing.
+* Coupling capacitors: 4x4 um MIM, about 34 fF (29 to 40 fF); top plate
+* (c0, the less parasitic) on the CML side, so its load stays the pair's
+* gate and the bias resistor seen through 34 fF (about 4 fF a side at
+* 1.5 GHz, as the direct gate was); the gate keeps 0.84 to 0.91 of the
+* swing at 1.5 GHz.
 XCP inp g2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCN inn g1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* Gate bias resistors to vg: res_xhigh_po w=0.35 l=14, about 103 kOhm at
-* tt (88 kOhm at ff, 118 kOhm at ss), so the coupling's time
-* constant is 3 to 5 ns: its corner (30 to 60 MHz) sits a decade below the
-* lowest CML output (0.4 GHz), and a differential level held by a stopped
-* divider (cp high, cn low before hold starts it oscillating) fades within
-* about 10 ns. They carry no DC current, so their mismatch adds no offset.
-XRP g2 vg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
-XRN g1 vg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=14
+* Gate bias resistors to vg: res_high_po w=0.35 l=60, about 61 kOhm at tt
+* (52 to 71 kOhm over corners and temperature), so the coupling's time
+* constant (with the gate and the resistor's own 1 fF) is 1.7 to 3.1 ns:
+* its corner (50 to 95 MHz) sits four times below the lowest CML output
+* in use (0.4 GHz), and a differential level held by a stopped divider
+* (cp high, cn low before hold starts it oscillating) fades within about
+* 10 ns. They carry no DC current, so their mismatch adds no offset. Not
+* res_xhigh_po: with no current through it, its voltage-dependent body
+* left the cmldiv chain deck's operating point unfinished after 20 minutes
+* at tt, -40 C (docs/notes/cml-converter-cold.md); res_high_po is linear.
+XRP g2 vg VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRN g1 vg VSS sky130_fd_pr__res_high_po w=0.35 l=60
 * vg = 0.65 VDD (1.11 V at 1.71 V) from res_xhigh_po 20 um over 37 um
-* (about 420 kOhm, 4.3 uA at tt): the tail node sits 0.30 to 0.53 V and the pair
-* keeps 0.38 to 0.60 V of drain-source at balance, at every corner and
-* temperature (ss -40 C is the tightest on both).
+* (about 420 kOhm, 4.3 uA at tt): the tail node sits 0.30 to 0.53 V and
+* the pair keeps 0.38 to 0.60 V of drain-source at balance, at every
+* corner and temperature (ss -40 C is the tightest on both).
 XRT VDD vg VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
 XRB vg VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=37
 * Input pair: lvt W=2 steers the tail fully with 0.1 V a side.
