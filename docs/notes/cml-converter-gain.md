@@ -25,3 +25,7 @@ with the bias cell).
 Runs: dev decks h3.sp (cml_div2 in hold with the converter) at tt and
 ff, and c2c.sp (converter alone, sine drive) at tt, ss, ff, in the run
 folder.
+
+A third failure, at slow and cold (the input pair without headroom under
+the PMOS diode, so no count at ss, -40 C), and its fix, an AC-coupled
+input pair: docs/notes/cml-converter-cold.md.
