@@ -18,15 +18,13 @@
 # overlap_pct (smallest overlap of adjacent bands' fine ranges, share of
 # the band step), max_step_pct (largest band step, % of f),
 # kdco_fine_ppm (fine LSB gain of the band nearest 1.2 GHz, over its full
-# fine range, ppm of f) and prop_track_ppm (gear-00 proportional step at
-# that band, fine mid-scale: half of f(up) - f(dn), ppm of f).
-# DAC dynamics at that band (docs/notes/dco-dac-dump.md): carry_kick_lsb
-# (the worst by magnitude of carry_kick_256_lsb, _512 and _768, signed:
-# the mean frequency with the fine code toggled once a reference period
-# across the carry into that code, against the two codes held, in fine
-# LSB), prop_settle_pct (the lower of prop_settle_00_pct and
-# prop_settle_11_pct: the step 8 to 20 ns after it, share of the same step
-# held 200 ns) and prop_step_11_ppm (the gear-11 step held, ppm of f).
+# fine range, ppm of f), prop_track_ppm (gear-00 proportional step at
+# that band, fine mid-scale: half of f(up) - f(dn), ppm of f) and
+# drift_pct (that band at fine 512, run at -40 and at 125 C: the change
+# |f(125) - f(-40)| as a share of f at this run's own temperature, %;
+# benches/measure.py drift_pct). The DAC's dynamics are bench dac's
+# (benches/dac.tcl), which runs at the corners alone, not at the range
+# rows' temperature ends.
 
 source [file join [file dirname [file normalize [info script]]] lib dco.tcl]
 
@@ -120,78 +118,46 @@ lassign $fud fup fdn
 set prop [expr {($fup - $fdn) / ($fup + $fdn) * 1e6}]
 if {!($prop > 0)} { bench::fail "up (f = $fup Hz) does not raise f above dn (f = $fdn Hz)" }
 
-# DAC dynamics (docs/notes/dco-dac-dump.md), at the same band: six runs of
-# 207 or 227 ns, two at a time.
-# Carries: the fine code toggles once a reference period (20 ns) across
-# 255 <-> 256, then 511 <-> 512, then 767 <-> 768 (60 ns each: c, c - 1, c),
-# against two runs that hold c - 1 and c on the same timeline; each carry
-# is read over [20, 60] ns of its part (codes c - 1 and c, 20 ns each), the
-# same window in all three runs, so the start drift cancels. The kick is
-# the toggled run's mean frequency against the mean of the two held, in
-# fine LSB of this band (kfine); the row takes the worst by magnitude.
-set t0 [expr {$dco::t_start + 20e-9}]
-# Time step: T/50 for the carries (a kick of 1 LSB is about 4 ps of phase
-# in a 40 ns window); T/100 for the steps, read in 12 ns windows, where a
-# gear-00 step is 75 to 150 ppm: at T/50 the difference of the two runs
-# wandered by 5 to 10 ppm from window to window at tt and ff (the ring's
-# phase carries the integration error once the step size varies; at
-# T/100 the step stays at its limit and the difference holds within 0.5
-# ppm; docs/notes/dco-dac-dump.md)
-set tmx_carry [expr {$p / 50.0}]
-set tmx_step [expr {$p / 100.0}]
-set carries {256 512 768}
-proc carry_run {kind} {
-    global best t0 carries
-    set c0 [lindex $carries 0]
-    set first [expr {($kind eq "high") ? $c0 : $c0 - 1}]
-    set segs [list [list $best $first 0 0 0]]
-    set dwell [list $t0]
-    foreach c $carries {
-        foreach code [list $c [expr {$c - 1}] $c] {
-            switch -- $kind {
-                toggled { set x $code }
-                low     { set x [expr {$c - 1}] }
-                high    { set x $c }
-            }
-            lappend segs [list $best $x 0 0 0]
-            lappend dwell 20e-9
-        }
-    }
-    return [list $segs $dwell]
+# drift_pct: the same band at fine 512, each temperature in its own short
+# run from a copy of the corner's header with its .temp line changed (the
+# models, supply and netlist are the corner's); all read in the same
+# window after the start, so the start drift (docs/notes/dco-settling.md)
+# is alike in each and cancels. At -40 and 125 C, and at this run's own
+# temperature unless it is one of those; two runs at once.
+proc header_at {hdr dir temp} {
+    set f [open $hdr]; set text [read $f]; close $f
+    set n [regsub -all -line {^\s*\.temp\s+\S+\s*$} $text ".temp $temp" text]
+    if {$n != 1} { bench::fail "$hdr has $n .temp lines, not one: cannot set the temperature" }
+    set path [file join $dir header_t$temp.spice]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
 }
-set cwin {}
-for {set k 0} {$k < [llength $carries]} {incr k} {
-    set a [expr {$t0 + 60e-9 * $k + 20e-9}]
-    lappend cwin [list $a [expr {$a + 40e-9}]]
-}
-# Proportional steps at fine 512: a run without a step (gear 00: at rest
-# the DAC's current does not depend on the gear), and up from t0 with
-# gear 00 and with gear 11, held 200 ns; each read 8 to 20 ns after the
-# step and 188 to 200 ns after it.
-set pwin [list [list [expr {$t0 + 8e-9}] [expr {$t0 + 20e-9}]] \
-              [list [expr {$t0 + 188e-9}] [expr {$t0 + 200e-9}]]]
-proc prop_run {up gear} {
-    global best t0
-    return [list [list [list $best 512 0 0 $gear] [list $best 512 $up 0 $gear]] [list $t0 200e-9]]
-}
-set jobs {}
-set dacf {}
-foreach {name spec win tmx} [list \
-        dac_carry_tog [carry_run toggled] $cwin $tmx_carry  dac_carry_low [carry_run low] $cwin $tmx_carry \
-        dac_carry_high [carry_run high] $cwin $tmx_carry    dac_step_ref [prop_run 0 0] $pwin $tmx_step \
-        dac_step_00 [prop_run 1 0] $pwin $tmx_step          dac_step_11 [prop_run 1 3] $pwin $tmx_step] {
-    lassign $spec segs dwell
-    lappend jobs [dco::start_windows $hdr $net $root $dir $name $segs $dwell $win $tmx $vdd]
-    if {[llength $jobs] == 2} {
-        foreach j $jobs { lappend dacf {*}[dco::finish_segments $j] }
-        set jobs {}
+set t_run [dict get $cenv temp]
+if {![string is double -strict $t_run]} { bench::fail "run temperature '$t_run' is not a number" }
+set dtemps {-40 125}
+if {abs($t_run + 40) > 0.01 && abs($t_run - 125) > 0.01} { lappend dtemps $t_run }
+set dwell [list [expr {$dco::t_start + 10e-9 + 8 * $p}]]
+set win [list [expr {8 * $p}]]
+set fdrift [dict create]
+set pending {}
+foreach t $dtemps {
+    set h [expr {$t == $t_run ? $hdr : [header_at $hdr $dir $t]}]
+    set tag [string map {- m . p} $t]
+    lappend pending $t [dco::start_segments $h $net $root $dir dco_drift_t$tag \
+        [list [list $best 512 0 0 0]] $dwell $win [expr {$p / 50.0}] $vdd]
+    if {[llength $pending] == 4} {
+        foreach {tt r} $pending { dict set fdrift $tt [lindex [dco::finish_segments $r] 0] }
+        set pending {}
     }
 }
-lassign $dacf tg0 tg1 tg2 lo0 lo1 lo2 hi0 hi1 hi2 re ref s0e s0h s1e s1h
-set out [bench::measure carry --lsb $kfine --values $tg0 $tg1 $tg2 $lo0 $lo1 $lo2 $hi0 $hi1 $hi2]
-lassign $out kick k256 k512 k768
-set out [bench::measure settle --values $s0e $re $s0h $ref $s1e $re $s1h $ref]
-lassign $out settle set00 set11
+foreach {tt r} $pending { dict set fdrift $tt [lindex [dco::finish_segments $r] 0] }
+set f_ref [expr {abs($t_run + 40) <= 0.01 ? [dict get $fdrift -40] :
+    (abs($t_run - 125) <= 0.01 ? [dict get $fdrift 125] : [dict get $fdrift $t_run])}]
+set drift [bench::measure drift --values [dict get $fdrift -40] [dict get $fdrift 125] $f_ref]
+set f [open [file join $dir dco_drift.txt] w]
+puts $f "# band $best fine 512: temperature (C) and f (Hz); run temperature $t_run C"
+foreach t $dtemps { puts $f "$t [dict get $fdrift $t]" }
+close $f
 
 bench::figure f_low_ghz [expr {$f_low / 1e9}]
 bench::figure f_high_ghz [expr {$f_high / 1e9}]
@@ -199,11 +165,4 @@ bench::figure overlap_pct $overlap
 bench::figure max_step_pct $step
 bench::figure kdco_fine_ppm [expr {$kfine / $bc * 1e6}]
 bench::figure prop_track_ppm $prop
-bench::figure carry_kick_lsb [expr {abs($kick)}]
-bench::figure carry_kick_256_lsb $k256
-bench::figure carry_kick_512_lsb $k512
-bench::figure carry_kick_768_lsb $k768
-bench::figure prop_settle_pct $settle
-bench::figure prop_settle_00_pct $set00
-bench::figure prop_settle_11_pct $set11
-bench::figure prop_step_11_ppm [expr {($s1h - $ref) / $ref * 1e6}]
+bench::figure drift_pct $drift

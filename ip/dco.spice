@@ -1,9 +1,13 @@
 * dco: damlock's digitally controlled ring oscillator (parent cell).
 * Ports: VDD VSS vbp vbn dco_en band0..band5 fine0..fine9 up dn gear0 gear1
 *        t1p t1n t2p t2n t3p t3n
-*   vbp     bias cell's pfet gate; not used since the local bias line vbpl
-*           (below) took over its load
-*   vbn     bias cell's nfet gate: mirrored into the local bias line vbpl
+*   vbp     the bias cell's DCO line (an nfet gate, the users' unit W=1 L=1
+*           at about 4.9 uA, temperature-compensated: ip/bias.spice):
+*           mirrored into the local bias line vbpl (below)
+*   vbn     the bias cell's nfet gate for the CML tails; not used here
+*           since the local line moved to vbp (its current rose about
+*           85 % from -40 to 125 C and the ring's frequency with it,
+*           docs/notes/dco-header-tc.md)
 *   dco_en  1 runs the ring; 0 opens the ring's supply (vring) from the
 *           current-fed node (vtop), pulls vring to VSS and holds t1p
 *           low: every tap is static at VSS; the header and DAC current
@@ -40,16 +44,16 @@ XBW3 VSS band0 band5 dco_bank_wires
 * DAC: fine, proportional and gear, into vtop
 XDAC VDD VSS vbpl fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1 vtop dco_dac
 XDW VSS vtop vbpl dco_dac_wires
-* header: the local line's unit (XMLP: W=2 L=1, about 5 uA) m=244, about 1.2 mA;
-* with the DAC's about 0.15 mA it sets 1.2 GHz near band 48 at tt;
+* header: the local line's unit (XMLP: W=2 L=1, about 5 uA) m=244, about 1.1 mA;
+* with the DAC's about 0.15 mA it sets 1.2 GHz at band 51, fine 512 at tt;
 * L = 1 um for its output resistance and low flicker, and a saturation
 * voltage near 0.15 V, so it stays a current source with vtop up to about
 * VDD - 0.25 V
 * Matching: 488 um2 (mult = m, which the kit's mismatch reads as area),
 * sigma(VT) 5.856 mV*um / sqrt(488) = 0.27 mV (kit:
 * sw_mm_vth0_sky130_fd_pr__pfet_01v8), gm/I 7.3/V: 0.19 % against vbpl.
-* The header's current: 1.75 % in all (bias cell 1.5 %, XMLN 0.74 %,
-* XMLP 0.53 %, this 0.19 %; docs/notes/bias-matching.md).
+* The header's current: 2.3 % in all (the bias cell's DCO line 2.1 %,
+* XMLN 0.74 %, XMLP 0.53 %, this 0.19 %; docs/notes/dco-header-tc.md).
 XMH vtop vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=244 m=244
 * local bias line vbpl: the header and the DAC hang about 50 pF of gate
 * on it (the kit's cgg at tt: header 2.7 pF, the DAC's unit sources about
@@ -58,8 +62,9 @@ XMH vtop vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 * (1/gm about 0.9 kOhm) held only with 50 pF x 0.9 kOhm, about 45 ns: a
 * kick on the line (a DAC segment's drain moving, through its gate-drain
 * capacitance) then held the header's current off for tens of ns (RV-8).
-* Now the line is regulated: XMLN (an nfet mirror of vbn, the bias cell's
-* unit W=1 L=1, m=32: about 160 uA) sinks from vlx, XMLP (32 header units,
+* Now the line is regulated: XMLN (an nfet mirror of the bias cell's DCO
+* line vbp, its unit W=1 L=1, m=32: about 150 uA, moving under 3 % from
+* -40 to 125 C; docs/notes/dco-header-tc.md) sinks from vlx, XMLP (32 header units,
 * gate on vbpl) sources into vlx, and the native follower XMLF drives
 * vbpl from vlx, so the loop puts vbpl where 32 header units carry XMLN's
 * current: 5 uA a unit, what the header and the DAC were sized on. XMLF's
@@ -85,7 +90,7 @@ XMH vtop vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 * delvto geometry factor), gm/I 9.2/V: 0.74 %; XMLP 64 um2, sigma(VT)
 * 5.856 mV*um / sqrt(64) = 0.73 mV, gm/I 7.3/V: 0.53 % on the header and
 * the DAC.
-XMLN vlx vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+XMLN vlx vbp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
 XMLP vlx vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32
 XMLF VDD vlx vbpl VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 ; native follower: about 90 uA at a gate-source voltage near 0 V
 XMLR vbpl VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2 mult=1 ; about 6 kOhm: XMLF's 90 uA at 0.56 V (tt)

@@ -14,6 +14,8 @@ the aim is 75.
 | dco | ss | 2 | 6.0 | 12 | the same, `--corner ss` |
 | dco | ff | 2 | 10.2 | 20 | the same, `--corner ff` |
 | dco, DAC dynamics (added to each dco run) | each corner and temperature end the bench runs at (6 or 7 runs) | 2 | about 9 each (6 transients of 227 ns, two at a time: 1362 simulated ns) | about 18 each, about 110 in all | estimate before the bench: development runs of the same decks at about 0.8 s of one thread a simulated ns with six to eight other processes on the machine |
+| dco | tt, ss and ff, each at -40 and 125 C (the range rows' `at`) | 2 | 2.2 to 2.7 each, with two to four other runs on the machine (7 to 10 with six to eight, as the corners' own runs above) | about 5 each here, up to 20 on a full machine; up to 100 for the six | `signoff sim signoff/damlock.toml dco --corner tt,ss,ff -j 1` (the rows' `at` adds the six) |
+| dco, drift_pct's runs, inside each of the nine dco runs above | every corner and temperature | 2 | 0.2 to 0.4 (two or three runs of about 30 simulated ns) | under 1 each, under 9 in all | the same |
 | cmldiv | tt, ss, ff | 1 | about 5 each | 15 | `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff` |
 | cmldiv | 10 samples at tt | 1 | about 5 each | 50 | the same, `--corner tt --samples 10` |
 | div | tt, ss, ff | 1 | about 2 each | 6 | `signoff sim signoff/damlock.toml div --corner tt` |
