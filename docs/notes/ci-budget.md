@@ -13,7 +13,7 @@ the aim is 75.
 | dco | tt | 2 | 7.0 | 14 | `signoff sim signoff/damlock.toml dco --corner tt` |
 | dco | ss | 2 | 6.0 | 12 | the same, `--corner ss` |
 | dco | ff | 2 | 10.2 | 20 | the same, `--corner ff` |
-| dco, DAC dynamics (added to each dco run) | each corner and temperature end the bench runs at (6 or 7 runs) | 2 | about 9 each (6 transients of 227 ns, two at a time: 1362 simulated ns) | about 18 each, about 110 in all | estimate before the bench: development runs of the same decks at about 0.8 s of one thread a simulated ns with six to eight other processes on the machine |
+| dac | tt, ss, ff (no temperature ends: its rows carry no `at`) | 2 | 13.3 for the three at once | 60 for the three (user time) | `signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3`, with two to four other ngspice processes on the machine |
 | dco | tt, ss and ff, each at -40 and 125 C (the range rows' `at`) | 2 | 2.2 to 2.7 each, with two to four other runs on the machine (7 to 10 with six to eight, as the corners' own runs above) | about 5 each here, up to 20 on a full machine; up to 100 for the six | `signoff sim signoff/damlock.toml dco --corner tt,ss,ff -j 1` (the rows' `at` adds the six) |
 | dco, drift_pct's runs, inside each of the nine dco runs above | every corner and temperature | 2 | 0.2 to 0.4 (two or three runs of about 30 simulated ns) | under 1 each, under 9 in all | the same |
 | cmldiv | tt, ss, ff | 1 | about 5 each | 15 | `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff` |
@@ -56,11 +56,10 @@ whole run beside it; that second run, at e913e3b, took 41 minutes 30 s,
 alone on the machine for its last 14. The run at 5eae7d9 (docs changed since e913e3b), alone on the machine, took 38 minutes 33 s (178 CPU-minutes of user time) and printed the same table. The wall time of each
 landing is recorded in README.md.
 
-DAC dynamics on the dco bench (rows carry_kick_lsb and prop_settle_pct,
-docs/notes/dco-dac-dump.md): three transients for the carries (toggled,
-held low, held high; the three carries one after another in each) and
-three for the proportional steps (a run without a step, the gear-00 step,
-the gear-11 step held 200 ns), 227 ns each, two at a time, at every run
-of the dco bench. Estimated before the bench was written, from
-development decks of the same size: about 18 CPU-minutes a run under
-load, about 110 CPU-minutes over the six temperature-end runs CI makes.
+DAC dynamics, bench dac (rows carry_kick_lsb and prop_settle_pct,
+docs/notes/dco-dac-dump.md): the band search for 1.2 GHz and the fine
+gain, then three transients for the carries (toggled, held low, held
+high; the three carries one after another in each) and three for the
+proportional steps (a run without a step, the gear-00 step, the gear-11
+step held 200 ns), 207 or 227 ns each, two at a time, once at each of
+tt, ss and ff.
