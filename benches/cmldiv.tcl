@@ -52,14 +52,17 @@ namespace eval cmldiv {
     variable ws 64           ;# counting window, reference periods
     variable mdiv 6          ;# div456 in SELFOSC
     variable ts_osc 100e-9   ;# start of the counting window
+    variable osc_step 14e-12 ;# largest step of the self-oscillation runs: 50 a period to 1.43 GHz
 }
 
-# The deck. cfg: dict with hdr net dir vdd corner. mode: clock (f Hz) or
-# selfosc. Returns the deck's text.
+# The deck. cfg: dict with hdr net dir vdd corner (and div2, a copy of
+# cml_div2 in place of ip/cml_div2.spice, for benches/cml_sens.tcl's
+# perturbed copies). mode: clock (f Hz) or selfosc. Returns the deck's text.
 proc cmldiv::deck {cfg mode f tstop tstep wr vecs chain} {
     variable vtap; variable rtap; variable edge
     set vdd [dict get $cfg vdd]
     set root $bench::root
+    set div2 [expr {[dict exists $cfg div2] ? [dict get $cfg div2] : [file join $root ip cml_div2.spice]}]
     if {$mode eq "clock"} {
         set T [expr {1.0 / $f}]
         set tr [expr {min($edge, 0.4 * $T)}]
@@ -91,10 +94,18 @@ Xdiv VDD VSS clk_q msel0 msel1 stall fb div456
 Cwfb fb VSS 25f"
     set mux_in "* clkmux's input a: its NAND gate and inverter, about 3 fF
 Cmuxa cmos_a VSS 3f"
+    # With the chain, Newton, gmin and source stepping all fail at tt, -40
+    # and 125 C (some node of the static chain has no DC path), and the
+    # transient operating point that ngspice falls back to can run for
+    # longer than the bench may (over 10 minutes at tt, -40 C): 1 TOhm
+    # from every node to ground lets gmin stepping find the point at once,
+    # and draws at most a picoampere.
+    set chain_opt "* every node 1 TOhm to ground: see cmldiv::deck
+.options rshunt=1e12"
     return "* cmldiv bench: $mode [format %.4g $f] Hz, corner [dict get $cfg corner]
 .include [dict get $cfg hdr]
 .include [dict get $cfg net]
-.include [file join $root ip cml_div2.spice]
+.include $div2
 Vdd VDD 0 {vdd}
 Vcml VDDC 0 {vdd}
 Vss VSS 0 0
@@ -129,7 +140,7 @@ Cwcp cp VSS 2f
 Cwcn cn VSS 2f
 Xc2c VDD VSS cp cn vbn cmos_a cml2cmos
 Cwa cmos_a VSS 3f
-[expr {$chain ? $chain_text : $mux_in}]
+[expr {$chain ? "$chain_text\n$chain_opt" : $mux_in}]
 .save [join $vecs]
 .options method=trap
 .control
@@ -166,10 +177,31 @@ proc cmldiv::py {script args} {
 
 # Divide at f? Returns {pass mean_current_A}.
 proc cmldiv::try_f {cfg tag f} {
+    set job [cmldiv::try_f_start $cfg $tag $f]
+    return [cmldiv::try_f_end $job]
+}
+
+# try_f in two halves, so that a caller can run two at once: start writes
+# the deck and starts ngspice; end waits for it and judges the run.
+proc cmldiv::try_f_start {cfg tag f} {
     set T [expr {1.0 / $f}]
     set tset [expr {0.2e-9 + max(15e-9, 16 * $T)}]
     set tstop [expr {$tset + 33 * $T}]
-    set wr [cmldiv::run $cfg $tag clock $f $tstop [expr {$T / 50}] "v(cmos_a) i(Vcml)"]
+    set dir [dict get $cfg dir]
+    set sp [file join $dir cmldiv_$tag.sp]
+    set wr [file join $dir cmldiv_$tag.txt]
+    set fh [open $sp w]
+    puts $fh [cmldiv::deck $cfg clock $f $tstop [expr {$T / 50}] $wr "v(cmos_a) i(Vcml)" 0]
+    close $fh
+    file delete -force $wr
+    set job [bench::ngspice_start $sp [file join $dir cmldiv_$tag.log]]
+    return [list $job $sp $wr [dict get $cfg vdd] $tset $T $f]
+}
+
+proc cmldiv::try_f_end {fjob} {
+    lassign $fjob job sp wr vdd tset T f
+    bench::ngspice_wait $job
+    if {![file readable $wr]} { bench::fail "$sp wrote no waveform" }
     set py {
 import sys
 sys.path.insert(0, sys.argv[1])
@@ -183,7 +215,7 @@ ok = all(x == 4 for x in n)
 i = -m.mean_between(t, m.column(c, "i(vcml)"), tset, tset + 32 * T)
 print(int(ok), repr(i), " ".join(str(x) for x in n))
 }
-    set out [cmldiv::py $py $wr [dict get $cfg vdd] $tset $T]
+    set out [cmldiv::py $py $wr $vdd $tset $T]
     lassign $out ok i
     puts stderr [format "cmldiv: %.4f GHz: %s (rising edges per 8 input periods: %s)" \
         [expr {$f / 1e9}] [expr {$ok ? "divides" : "fails"}] [lrange $out 2 end]]
@@ -219,7 +251,7 @@ proc cmldiv::fmax {cfg {tag fmax}} {
 #   CMLDIV_COUNT=chain in the environment, run 2 carries the whole chain
 #   and C is fb's rising edges in the window, counted (about 5x the time).
 proc cmldiv::selfosc {cfg {tag selfosc}} {
-    variable fref; variable ws; variable mdiv; variable ts_osc
+    variable fref; variable ws; variable mdiv; variable ts_osc; variable osc_step
     set vdd [dict get $cfg vdd]
     set py_chain {
 import sys
@@ -240,7 +272,7 @@ na = [m.count_edges(a, x, y) for x, y in zip(fb[:-1], fb[1:])]
 print(int(all(k == 2 * M for k in n) and all(k == 2 * M for k in na)), len(n),
       repr(float(m.frequency(d, t0))), repr(float(m.frequency(a, t0))), " ".join(str(k) for k in n))
 }
-    set wr [cmldiv::run $cfg ${tag}_chain selfosc 0 160e-9 10e-12 {v(cp) v(cn) v(cmos_a) v(fb)} 1]
+    set wr [cmldiv::run $cfg ${tag}_chain selfosc 0 160e-9 $osc_step {v(cp) v(cn) v(cmos_a) v(fb)} 1]
     set out [cmldiv::py $py_chain $wr $vdd 40e-9 $mdiv]
     lassign $out ok nper fd fa
     puts stderr [format "cmldiv: self-oscillation (chain run) %.4f GHz at the CML output, %.4f GHz after cml2cmos; CML periods in each of %d fb periods: %s" \
@@ -253,7 +285,7 @@ print(int(all(k == 2 * M for k in n) and all(k == 2 * M for k in na)), len(n),
     set tstop [expr {$ts_osc + $win + 5e-9}]
     set full [expr {[info exists ::env(CMLDIV_COUNT)] && $::env(CMLDIV_COUNT) eq "chain"}]
     set vecs [expr {$full ? {v(cp) v(cn) v(fb)} : {v(cp) v(cn)}}]
-    set wr [cmldiv::run $cfg ${tag}_count selfosc 0 $tstop 10e-12 $vecs $full]
+    set wr [cmldiv::run $cfg ${tag}_count selfosc 0 $tstop $osc_step $vecs $full]
     set py_count {
 import sys
 sys.path.insert(0, sys.argv[1])
@@ -279,6 +311,47 @@ print(C, n, repr(float(m.frequency(dw))))
         bench::fail "fb count $C does not match [expr {$n / (2.0 * $mdiv)}] from the CML output"
     }
     return [list $C $fosc]
+}
+
+# A kit header for the tools that run outside signoff (benches/fit_k.tcl at
+# tt, benches/cml_sens.tcl): the models, .temp and .param vdd, as signoff
+# writes them for the project's corners (tt 1.8 V 25 C; ss 1.71 V 125 C,
+# res and cap high; ff 1.89 V -40 C, res and cap low), from $PDK_ROOT;
+# temp, if given, in place of the corner's; seed, if given, draws that
+# mismatch sample (MC_MM_SWITCH=1, .option seed), as signoff's samples do.
+# Writes path and returns it.
+proc cmldiv::kit_header {path {corner tt} {temp ""} {seed ""}} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { bench::fail "PDK_ROOT is not set" }
+    set pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    if {![file isdirectory $pdk]} { bench::fail "no kit models under $pdk" }
+    switch -- $corner {
+        tt { lassign {nom nom typical typical 1.8 25} r c rr cc vdd t0 }
+        ss { lassign {high high high high 1.71 125} r c rr cc vdd t0 }
+        ff { lassign {low low low low 1.89 -40} r c rr cc vdd t0 }
+        default { bench::fail "no header for corner $corner" }
+    }
+    if {$temp eq ""} { set temp $t0 }
+    set fh [open $path w]
+    puts $fh "* $corner temp=$temp seed=$seed, written by cmldiv::kit_header
+.param MC_MM_SWITCH=[expr {$seed eq "" ? 0 : 1}]
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1"
+    foreach f [list continuous/parameters_fet_$corner.spice continuous/parameters_res_$r.spice \
+               continuous/parameters_cap_$c.spice continuous/models_global.spice \
+               continuous/models_fet.spice continuous/models_bjt.spice \
+               continuous/models_diodes.spice continuous/models_resistors.spice \
+               continuous/models_capacitors.spice corners/$corner.spice \
+               corners/$corner/specialized_cells.spice rescap/res_${rr}__cap_$cc.spice \
+               rescap/res_${rr}__cap_${cc}__lin.spice] {
+        set p [file join $pdk $f]
+        if {![file readable $p]} { bench::fail "kit file missing: $p" }
+        puts $fh ".include $p"
+    }
+    puts $fh ".option seed=[expr {$seed eq "" ? 1 : $seed}]\n.temp $temp\n.param vdd=$vdd"
+    close $fh
+    return $path
 }
 
 # k from rtl/damlock_k.svh (K_RESET in unsigned Q2.6).

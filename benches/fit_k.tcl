@@ -25,35 +25,12 @@ set ::cmldiv_no_main 1
 source [file join [file dirname [file normalize [info script]]] cmldiv.tcl]
 
 set root $bench::root
-if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { bench::fail "PDK_ROOT is not set" }
-set pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-if {![file isdirectory $pdk]} { bench::fail "no kit models under $pdk" }
 set dir [expr {[info exists ::env(FIT_K_DIR)] && $::env(FIT_K_DIR) ne "" ? $::env(FIT_K_DIR) : [file join $root build fit_k]}]
 set dir [file normalize $dir]
 file mkdir $dir
 
 # tt header: the models, .temp and .param vdd, as signoff writes them
-set hdr [file join $dir hdr_tt.spice]
-set fh [open $hdr w]
-puts $fh "* tt, written by benches/fit_k.tcl
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1"
-foreach f {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
-           continuous/parameters_cap_nom.spice continuous/models_global.spice
-           continuous/models_fet.spice continuous/models_bjt.spice
-           continuous/models_diodes.spice continuous/models_resistors.spice
-           continuous/models_capacitors.spice corners/tt.spice
-           corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice
-           rescap/res_typical__cap_typical__lin.spice} {
-    set p [file join $pdk $f]
-    if {![file readable $p]} { bench::fail "kit file missing: $p" }
-    puts $fh ".include $p"
-}
-puts $fh ".option seed=1\n.temp 25\n.param vdd=1.8"
-close $fh
+set hdr [cmldiv::kit_header [file join $dir hdr_tt.spice] tt]
 
 # the latch's tail multiplier
 set lf [open [file join $root ip cml_latch.spice]]; set latch [read $lf]; close $lf
