@@ -94,14 +94,17 @@ Xdiv VDD VSS clk_q msel0 msel1 stall fb div456
 Cwfb fb VSS 25f"
     set mux_in "* clkmux's input a: its NAND gate and inverter, about 3 fF
 Cmuxa cmos_a VSS 3f"
-    # With the chain, Newton, gmin and source stepping all fail at tt, -40
-    # and 125 C (some node of the static chain has no DC path), and the
-    # transient operating point that ngspice falls back to can run for
-    # longer than the bench may (over 10 minutes at tt, -40 C): 1 TOhm
-    # from every node to ground lets gmin stepping find the point at once,
-    # and draws at most a picoampere.
-    set chain_opt "* every node 1 TOhm to ground: see cmldiv::deck
-.options rshunt=1e12"
+    # With the chain, Newton, gmin and source stepping can all fail
+    # (tt at -40 and 125 C with no shunt; ff at 125 C with 1 TOhm), and the
+    # transient operating point that ngspice then falls back to ran for
+    # over 20 minutes, the bench's limit: the self-oscillating latches
+    # never settle while it ramps. 1 GOhm from every node to ground lets
+    # gmin stepping find the point at all nine corner and temperature
+    # pairs and at the 20 mismatch samples at tt (operating point only,
+    # under signoff's ngspice settings), and draws at most 1.9 nA a node
+    # (docs/notes/cml-selfosc-mismatch.md).
+    set chain_opt "* every node 1 GOhm to ground: see cmldiv::deck
+.options rshunt=1e9"
     return "* cmldiv bench: $mode [format %.4g $f] Hz, corner [dict get $cfg corner]
 .include [dict get $cfg hdr]
 .include [dict get $cfg net]

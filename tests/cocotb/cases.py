@@ -391,9 +391,22 @@ async def cold_start_after_start(h, n, tag):
     return r.band
 
 
-# N = 16: CML iff k*C >= 4096, k = 106: C >= 38.6
-mode_tspc_auto = _mode_case("mode_tspc_auto", 51, 16, 36 * 12 * 50e6 / 64, None, 1)
-mode_cml_auto = _mode_case("mode_cml_auto", 52, 16, 41 * 12 * 50e6 / 64, None, 0)
+def _k_reset():
+    """K_RESET from rtl/damlock_k.svh (written by benches/fit_k.tcl)."""
+    import re
+    with open(os.path.join(ROOT, "rtl", "damlock_k.svh")) as fh:
+        m = re.search(r"localparam\s+logic\s*\[7:0\]\s*K_RESET\s*=\s*8'd([0-9]+)\s*;", fh.read())
+    if m is None:
+        raise RuntimeError("rtl/damlock_k.svh holds no K_RESET = 8'dNN")
+    return int(m.group(1))
+
+
+# N = 16: CML iff k*C >= 4096. The two automatic cases straddle the
+# threshold of the committed k: C = ceil(4096 / k) - 2 and + 2 (k = 93:
+# C >= 44.04, so C = 43 and 47).
+_C_EDGE = 4096 / _k_reset()
+mode_tspc_auto = _mode_case("mode_tspc_auto", 51, 16, (math.ceil(_C_EDGE) - 2) * 12 * 50e6 / 64, None, 1)
+mode_cml_auto = _mode_case("mode_cml_auto", 52, 16, (math.ceil(_C_EDGE) + 2) * 12 * 50e6 / 64, None, 0)
 mode_tspc_n24 = _mode_case("mode_tspc_n24", 53, 24, 0.45e9, None, 1)
 mode_cml_forced = _mode_case("mode_cml_forced", 54, 24, 0.45e9, 1, 0)
 mode_tspc_forced = _mode_case("mode_tspc_forced", 55, 24, 1.2188e9, 2, 1)
