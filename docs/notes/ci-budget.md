@@ -16,8 +16,8 @@ the aim is 75.
 | dac | tt, ss, ff (no temperature ends: its rows carry no `at`) | 2 | 13.3 for the three at once | 60 for the three (user time) | `signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3`, with two to four other ngspice processes on the machine |
 | dco | tt, ss and ff, each at -40 and 125 C (the range rows' `at`) | 2 | 2.2 to 2.7 each, with two to four other runs on the machine (7 to 10 with six to eight, as the corners' own runs above) | about 5 each here, up to 20 on a full machine; up to 100 for the six | `signoff sim signoff/damlock.toml dco --corner tt,ss,ff -j 1` (the rows' `at` adds the six) |
 | dco, drift_pct's runs, inside each of the nine dco runs above | every corner and temperature | 2 | 0.2 to 0.4 (two or three runs of about 30 simulated ns) | under 1 each, under 9 in all | the same |
-| cmldiv | tt, ss, ff | 1 | about 5 each | 15 | `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff` |
-| cmldiv | 10 samples at tt | 1 | about 5 each | 50 | the same, `--corner tt --samples 10` |
+| cmldiv | tt, ss, ff, each at its own temperature and at -40 and 125 C (selfosc_predict's `at`): 9 runs | 1 to 2 (the fmax bisection two runs at once) | 31 for the nine, two at a time, with two to six other ngspice processes on the machine | 22 for the nine (user time; the ninth, ff at 125 C, hung in the transient operating point until signoff's 20-minute limit with the 1 TOhm shunt) | `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0`; ff at 125 C with 1 GOhm alone: `signoff sim signoff/damlock.toml cmldiv --corner ff --at temp=125 --samples 0`, 6 minutes wall |
+| cmldiv | 20 samples at tt (selfosc_predict_mismatch), with the tt runs at -40, 25 and 125 C | 1 to 2 | about 5 each | 67 for the 23 runs (user time) | `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 20 -j 4`: 19 minutes wall |
 | div | tt, ss, ff | 1 | about 2 each | 6 | `signoff sim signoff/damlock.toml div --corner tt` |
 | bbpd | tt, ss, ff | 1 | about 2 each | 6 | `signoff sim signoff/damlock.toml bbpd --corner ss,ff` |
 | loop | tt | 1 (code search), then 3 (T1a, T1b, C), then 2 (T1c, C), then 2 (T2, C) | about 32 | about 50 | `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` |
