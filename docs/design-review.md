@@ -19,8 +19,8 @@ note cited says. A
 | DR-1 | band search could leave the target out of fine reach; cal_fail undecidable | rtl/damlock_bsearch.sv; cases M1 to M16 of tests/rtl/tb_damlock_logic.sv; the logic bench (cocotb around the model's analog side, `make logic-bench`): lock at N = 16, 20, 24, three band edges, both end bands at mid and 2 % outside, 5 % beyond each end; the model bench's cold start over N = 16, 20, 24 and 8 target positions across a band step | logic: passes in Icarus (`make rtl-test`) and in the logic bench (sim, failures 0: nearest band every time, lock in it; cal_fail and no lock beyond the range; the end band counted again at its facing fine end); coldstart_us, worst over N = 16, 20, 24 and 8 target positions: 35.5 / 37.1 / 34.0 us at tt / ss / ff (sim, the model bench on its own figures; the same with `python3 -m model tests/cases/model_bench_CORNER.toml`, the figures that bench measured at 1a77ff7), limit 40 |
 | DR-2 | 6-bit bank; the DCO's range and band step must fit the kit over corners | `dco` bench at tt, ss, ff on the core's own tap loads (dco_taps): rows dco_low, dco_high, dco_overlap; max_step_pct printed; docs/notes/dco-range.md | rows met at every corner (sim). Budgets not met: f_high at tt 1.667 GHz against the 1.75 GHz budget, top step at ss 3.09 % against 3 % (no row; docs/notes/dco-range.md) |
 | DR-3 | one acquisition step breaks bw_acquire; a ladder of gears | the gear ladder in rtl/damlock_dlf.sv, cases C and D of tests/rtl/tb_damlock_logic.sv and case gear_ladder of the logic bench (each shift at a sign change, 11 to 10 to 01 to 00); bw_acquire, bw_track and relock in the model | ladder: passes in Icarus and in the logic bench; bandwidths: the model alone at the tt corner file (`python3 -m model model/corners/tt.toml --bandwidth`) gives bw_acq 3.9 MHz and bw_track 9.9 MHz (over 5; docs/notes/model-track-bandwidth.md), the bench with noise on not built yet (on signoff/pending); relock: see DR-14 |
-| DR-4 | the CML fmax must hold after extraction; k fitted on the simulated netlist | `cmldiv` at ss: cml_fmax, cml_current; k from `benches/fit_k.tcl` at tt over a +-30 % tail sweep, on the ip/ netlist the benches simulate; extraction and the test that the committed k is the generator's output | schematic at ss (sim): 3.46 GHz, 0.34 mA, against the 2.4 GHz and 0.55 mA targets; k = 1.675. Layout, extraction, the k test: not built yet |
-| DR-5 | taps need receivers that switch at the crossing; hold must not fight the DCO | dco_rx on every tap (dummies on t1), tap_dummy copies of the CML's input on t2 and t3; cml_div2 AC-coupled to one V_b with an equaliser; rows duty, duty_mismatch, duty_tspc, selfosc_predict | selfosc_predict (sim): 0.16 / 0.39 / 3.68 % at tt / ss / ff, worst 11.6 % over 10 mismatch samples; dco_rx duty 49.3 % at 1.2 GHz, tt (dev deck, docs/notes/dco-rx-duty.md); duty bench not built yet |
+| DR-4 | the CML fmax must hold after extraction; k fitted on the simulated netlist | `cmldiv` at ss: cml_fmax, cml_current; k from `benches/fit_k.tcl` at tt over a +-30 % tail sweep, on the ip/ netlist the benches simulate; extraction and the test that the committed k is the generator's output | schematic at ss (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0`): 2.51 GHz, 0.30 mA, against the 2.4 GHz and 0.55 mA targets; k = 1.4576 (`make fit-k`, stored 93/64), residuals within 1.4 % over the tail sweep. Layout, extraction, the k test: not built yet |
+| DR-5 | taps need receivers that switch at the crossing; hold must not fight the DCO | dco_rx on every tap (dummies on t1), tap_dummy copies of the CML's input on t2 and t3; cml_div2 AC-coupled to one V_b with an equaliser; rows duty, duty_mismatch, duty_tspc, selfosc_predict | selfosc_predict (dev, RV-12): at most 4.24 % over tt, ss, ff at their own temperatures and at -40 and 125 C, at most 2.16 % over 20 mismatch samples at tt (RV-13); dco_rx duty 49.3 % at 1.2 GHz, tt (dev deck, docs/notes/dco-rx-duty.md); duty bench not built yet |
 | DR-6 | the loss-of-reference detector sat on the wrong clock | LOR timer on gated clk_q from REALIGN (1.5·M), on fb_clk before it (rtl/damlock_lortimer.sv); band-search and SELFOSC windows voided; cases O1 to O12 of tests/rtl/tb_damlock_logic.sv; the logic bench's loss cases in every state (lor_idle to lor_return_phases); the logic fault tests/faults/logic_lor_timer_on_ref.patch (the clk_q timer on ref_clk); lor bench | logic: passes in Icarus and in the logic bench (flag 0.94 to 3.72 reference periods after the first missing edge; no false flag in any case; in holdover the DCO within 0.1 % of 1.2 GHz in the model's analog side); the fault makes the logic bench fail (sim: signoff's faults check caught it; 38 failures by hand on a patched copy, dev); lor bench (transistors) not built yet |
 | DR-7 | `early` sampled on the edge that starts the next decision | rtl/damlock_logic.sv captures `early` once on ref_clk's falling edge into the one flop that feeds the loop filter; `bbpd` bench: decision delay at tt, ss, ff (row bbpd_delay, at most 5 ns of the 10 ns half period) | decision delay (sim) 0.63 / 0.84 / 0.47 ns at tt / ss / ff; no wrong sign at 10 ps and more |
 | DR-8 | the loop bench measured the sequencer's timers and ran too long | START register bit 1 (straight to START from the operating point) and bit 0 (TRACK at preset codes, no realign); `loop` bench: every run from the operating point, a phase step written into the reference source (fb - ref_in +7 ps at TRACK's first decision, 49 ps from the lock point at tt), the calibration run with the product's SELFOSC window (docs/notes/loop-runtime.md) | see RV-1 |
@@ -36,3 +36,8 @@ note cited says. A
 | RV-4 | install steps and records | `.ci/run` installs the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib, cocotb), installs tcl where tclsh is missing, names a missing ngspice with d_cosim (a smoke deck), signoff or kit; notes name runs by commands | `.ci/run` on a clean clone (README.md) |
 | RV-5 | the logic's fastest clock is not the one the flow times | clk_q gated until REALIGN (at the band found; REALIGN's stall would stop the fb_clk timer, so the clk_q timer takes over there, one stage before ACQUIRE), loss timers on fb_clk before it; SDC at the fastest rates | gate: no gated clk_q edge before REALIGN in any case of `make rtl-test` or of the logic bench (a check of every cycle); flow and SDC not built yet (on signoff/pending) |
 | RV-6 | a layout fault no check can see | a via or tail contact left out in the drawn divider, its entry rebuilding the layout | not built yet (nothing is drawn); on signoff/pending |
+| RV-7 | every code change that turns a DAC segment on pulls its charge out of vtop (off current dumped into VSS, binary MSBs) | a regulated dump node and thermometer MSBs, with bench `dac` (rows carry_kick_lsb, prop_settle_pct), built at merge 049e54e and taken out by its revert 5dabfc5 (docs/notes/dco-dac-step-overshoot.md) | open, on signoff/pending (dac_dump_node). The attempt (dev, `signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3` at 049e54e): carry kick 0.16 / 0.44 / 0.09 LSB at tt / ss / ff (27.3 LSB at tt before), 0.97 at ss -40 C; taken out for RV-8's overshoot at ss |
+| RV-8 | the proportional step settles over tens of nanoseconds | the same attempt's regulated local line (tau 3.3 ns from the sizes at tt); the model bench's control delay; docs/notes/dco-dac-step-overshoot.md | open, on signoff/pending (dac_prop_settle). The attempt read 98.4 to 99.5 % at 8 to 20 ns on bench dac (dev), but its gear-11 step overshoots about 17 % at ss and the model bench's fitted control delay there was -0.37 ns, which the model refuses (dev, `signoff sim signoff/damlock.toml model --corner tt,ss,ff -j 3` at 3aa02fa) |
+| RV-10 | the DCO's frequency at fixed codes rises about 0.2 % a degree; the range rows fail at the temperature ends | the bias cell's temperature-compensated DCO line vbp (a PTAT and a CTAT loop; docs/notes/dco-header-tc.md); `dco` bench at tt, ss, ff and at -40 and 125 C: rows dco_low, dco_high, dco_overlap with `at`, project row drift_pct (docs/notes/dco-range.md) | drift at fixed codes 0.42 / 1.90 / 0.93 % at tt / ss / ff (limit 5; dev, `signoff sim signoff/damlock.toml dco --corner tt,ss,ff`); the range rows met at both temperature ends at every corner (dev). Bias cell power 0.318 mW at ff, over its 0.3 mW budget (no row) |
+| RV-12 | at slow and cold the converter never switches on the self-oscillation | cml2cmos's input pair AC-coupled (MIM) and biased at 0.65 VDD through res_high_po (docs/notes/cml-converter-cold.md); `cmldiv` at every corner and at -40 and 125 C (row selfosc_predict with `at`); the chain deck's 1 GOhm shunt for its operating point (docs/notes/cml-selfosc-mismatch.md) | the chain counts at all nine corner and temperature pairs; selfosc_predict at most 4.24 % (ss -40 C), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0` and, for ff 125 C, `--corner ff --at temp=125`) |
+| RV-13 | over mismatch the self-oscillation moves five times more than fmax | the sensitivities (`CML_SENS_FMAX=1 tclsh benches/cml_sens.tcl`); a long, unequal clock pair and a weak tracking pair in cml_latch; k refit (`make fit-k`: 1.4576, K_RESET 93); row selfosc_predict_mismatch over 20 samples (docs/notes/cml-selfosc-mismatch.md) | sigma(f_osc) estimate 0.92 % (8.54 % before); over 20 samples at tt the prediction error is at most 2.16 % (19.48 % before), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 20 -j 4`); cml_fmax at ss 2.51 GHz (3.43 before; at least 1.8, DR-4's target 2.4) |
