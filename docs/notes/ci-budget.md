@@ -54,3 +54,10 @@ time), with two model-bench runs and for its last 28 minutes a second
 whole run beside it; that second run, at e913e3b, took 41 minutes 30 s,
 alone on the machine for its last 14. The run at 5eae7d9 (docs changed since e913e3b), alone on the machine, took 38 minutes 33 s (178 CPU-minutes of user time) and printed the same table. The wall time of each
 landing is recorded in README.md.
+
+With the dco bench at every corner and temperature end (nine runs), the
+cmldiv bench at nine and 20 mismatch samples, the whole `.ci/run` at
+cb68ded took 59 minutes 18 s wall, alone on the machine (the loop at tt
+and ss, each about 45 minutes of chained runs, set it). The margin to
+the 75-minute aim is about 16 minutes: a new bench that runs beside the
+loop fits, one that runs after it does not.
