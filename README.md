@@ -60,8 +60,9 @@ cycles a reference cycle and 8.05 mW in the analog blocks. The
 calibration run counted C = 119 and chose CML. **At ss the tracking run
 did not settle**: fb - ref_in was still walking about 1.5 ps a cycle over
 its last 20 cycles, so the bench stopped on its settling check and the
-"Lock" rows show "not measured" (docs/notes/loop-ss-slew.md; the cause
-is not found yet). At ff the bench makes no tracking run in this cut,
+"Lock" rows show "not measured" (docs/notes/loop-ss-slew.md: the
+logic decided up at every tracking cycle, slewing from a start 85 ppm
+slow, and had not arrived). At ff the bench makes no tracking run in this cut,
 because the deck costs about 1.9 s of one thread a simulated ns there
 (docs/notes/loop-runtime.md). Both are on signoff/pending. The model's
 cold start, worst over N = 16, 20, 24 and 8 target positions, was 35.7 /

@@ -25,20 +25,31 @@ cycles, then walks down at about 1.5 ps a cycle and has not arrived
 after 84 cycles. A bang-bang loop at its lock point would dither about
 it instead.
 
+The logic's decisions in the same run (up or dn read 15 ns after each
+ref_in edge): none before TRACK, then **up at every one of the 84
+tracking cycles**, never dn. So the loop was not dithering about a wrong
+point: it was still slewing. It entered TRACK with the DCO at 1.199898
+GHz free (fine 788), 85 ppm slow, so fb first fell behind (the error
+rose to +24 ps) while the integral path walked the frequency up, about
+2 ppm a cycle; it then moved toward the detector's offset at about 1.5
+ps a cycle and would have reached it some 7 cycles after the run ended.
+
 What is known, and what is not:
 - The gear-00 step at ss is 63.7 ppm (model bench at ss, `signoff sim
   signoff/damlock.toml model --corner ss` at cb68ded), against 49.5 ppm
   in the model bench's earlier ss figures (tests/cases/model_bench_ss.toml),
-  so a smaller step is not the cause.
+  so a smaller proportional step is not the cause.
 - With the DAC attempt of docs/notes/dco-dac-step-overshoot.md in the
   loop (merge 049e54e), the same bench at ss locked (spread 6.7 ps,
   settled after 25 cycles; `signoff sim signoff/damlock.toml loop
   --corner tt,ss -j 2` at 3aa02fa).
-- The cause was not separated: candidates are a slow drift of the DCO
-  over the run (the header's new compensated line, or the DCO's local
-  line with the old diode), and the detector's offset at ss with the new
-  latch's edges. The next run to make: the tracking deck at ss with the
-  loop open (fixed codes), to read the DCO's drift over 2 us.
+- Not separated yet: why the preset left the DCO 85 ppm slow at ss (T1c
+  chose fine 788 from the phase at edge 19 of runs at 672 and 768, which
+  aims at the phase rather than the frequency; at 60 ppm a code the
+  frequency could be within 30 ppm), and whether the integral's rate at
+  ss is what the model assumes. The next runs: the model's own tracking
+  run from the same start (85 ppm slow, -2 ps) at the ss figures, and
+  T1c choosing the code by frequency.
 
 The lock and count rows stay on signoff/pending with this reason; at tt
 they are met.
