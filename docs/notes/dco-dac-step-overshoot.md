@@ -52,19 +52,31 @@ At ss the step overshoots by about 17 % at 5 ns and droops below its
 200 ns value (1.58 %, bench dac) by 20 ns. The dac bench, which reads
 the up step alone against a run without a step, gave 98.4 % there: the
 overshoot comes with the dn step, which steers 43 uA more into vdump.
-The likely path, not yet separated by a run: vdump rises until the
-regulator's sink takes the extra current (its loop crosses over near
-11 MHz), and the rise couples into vbpl through the gate-drain
-capacitance of every unit source pointing to vdump (about half the
-fine units at code 512), so the whole header current dips while the
-line recovers. The dac bench's reading (the mean of 8 to 20 ns) averages
-the overshoot and the droop and does not see it.
+A diagnostic run of the same two decks with the attempt's netlists and
+vdump, vtop and the line saved (ss; the model bench's prop_g3_up and
+prop_g3_dn decks of that run, ip/dco.spice from 049e54e; 31 ns each)
+shows the cause: **the dump node had not settled when the step came.**
+At 9 ns, 1 ns before the step, vdump sat at 1363.8 mV against vtop's
+1304.2 mV, 60 mV off, and still falling; the regulator held it within 3
+mV only at DC (the DAC alone). The run starts from the operating point,
+where the ring is not yet running, and vtop moves as it starts; at ss
+the regulator follows that move over tens of nanoseconds. With up, 43 uA
+less went into vdump and it fell to vtop's voltage by 15 ns; with dn, 43
+uA more held it up (1362.9 mV at 15 ns, 1326.5 mV at 30 ns). Segments
+switching between two nodes 60 mV apart move their drains' charge into
+or out of vtop, and the up and dn runs differ by more than the step
+itself. The line vbpl moved under 1 mV in both runs, so the regulated
+line is not the path. The dac bench starts its steps later (its runs
+begin 20 ns after the start), so it did not see this.
 
 ## What is left
 
-- Hold vdump against the proportional parts' change of current: a
-  faster regulator, or the proportional parts' current kept constant
-  into vdump (the up and dn parts exchanging it), so that the gear step
-  leaves vdump where it was.
+- A dump-node regulator that follows vtop within a few nanoseconds at ss
+  (more tail current, less Miller capacitance, or the sink driven from a
+  faster stage), and the proportional parts' current kept constant
+  into vdump (the up and dn parts exchanging it), so that a step leaves
+  vdump where it was.
+- A bench figure for vdump - vtop over the DAC's runs, so that an offset
+  like this one is read, not inferred.
 - Then the dac bench and the model bench at tt, ss and ff, and the loop
   at tt and ss, before it comes back.
