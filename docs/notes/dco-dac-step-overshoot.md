@@ -66,8 +66,9 @@ uA more held it up (1362.9 mV at 15 ns, 1326.5 mV at 30 ns). Segments
 switching between two nodes 60 mV apart move their drains' charge into
 or out of vtop, and the up and dn runs differ by more than the step
 itself. The line vbpl moved under 1 mV in both runs, so the regulated
-line is not the path. The dac bench starts its steps later (its runs
-begin 20 ns after the start), so it did not see this.
+line is not the path. The dac bench steps 27 ns after the start (the
+DCO deck's 7 ns start plus 20 ns), when vdump is nearer vtop, and it
+reads the up step alone, so it did not see this.
 
 ## What is left
 
