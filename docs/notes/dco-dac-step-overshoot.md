@@ -67,8 +67,9 @@ switching between two nodes 60 mV apart move their drains' charge into
 or out of vtop, and the up and dn runs differ by more than the step
 itself. The line vbpl moved under 1 mV in both runs, so the regulated
 line is not the path. The dac bench steps 27 ns after the start (the
-DCO deck's 7 ns start plus 20 ns), when vdump is nearer vtop, and it
-reads the up step alone, so it did not see this.
+DCO deck's 7 ns start plus 20 ns) and reads the up step alone, which
+pulls vdump toward vtop, so it did not see this; vdump was not read in
+its runs.
 
 ## What is left
 
