@@ -14,7 +14,7 @@
 * tracking pair gets about 0.6 of the tail in hold, so the ring runs nearly
 * linear and its frequency hardly depends on the split); the tracking pair
 * is weak (W = 2, L = 0.3) and the loads high (about 3.2 kOhm) to bring the
-* frequency back down (output 0.90 / 1.12 / 1.36 GHz at ss / tt / ff -40 C)
+* frequency back down (output 0.89 / 1.12 / 1.36 GHz at ss 125 C / tt 25 C / ff -40 C)
 * while a driven clock still divides to 2.5 GHz at ss.
 * Mismatch: docs/notes/cml-selfosc-mismatch.md (benches/cml_sens.tcl).
 * Every MOSFET is one finger: ad=as=W*0.29, pd=ps=2*(W+0.29).

@@ -38,6 +38,8 @@ note cited says. A
 | RV-6 | a layout fault no check can see | a via or tail contact left out in the drawn divider, its entry rebuilding the layout | not built yet (nothing is drawn); on signoff/pending |
 | RV-7 | every code change that turns a DAC segment on pulls its charge out of vtop (off current dumped into VSS, binary MSBs) | a regulated dump node and thermometer MSBs, with bench `dac` (rows carry_kick_lsb, prop_settle_pct), built at merge 049e54e and taken out by its revert 5dabfc5 (docs/notes/dco-dac-step-overshoot.md) | open, on signoff/pending (dac_dump_node). The attempt (dev, `signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3` at 049e54e): carry kick 0.16 / 0.44 / 0.09 LSB at tt / ss / ff (27.3 LSB at tt before), 0.97 at ss -40 C; taken out for RV-8's overshoot at ss |
 | RV-8 | the proportional step settles over tens of nanoseconds | the same attempt's regulated local line (tau 3.3 ns from the sizes at tt); the model bench's control delay; docs/notes/dco-dac-step-overshoot.md | open, on signoff/pending (dac_prop_settle). The attempt read 98.4 to 99.5 % at 8 to 20 ns on bench dac (dev), but its gear-11 step overshoots about 17 % at ss and the model bench's fitted control delay there was -0.37 ns, which the model refuses (dev, `signoff sim signoff/damlock.toml model --corner tt,ss,ff -j 3` at 3aa02fa). Cause, from a diagnostic run of the same decks: the dump node was still 60 mV off vtop at ss when the step came; its regulator follows the ring's start over tens of ns |
+| RV-9 | the tracking gear is twice as wide as the specification allows (bw_track 10.2 MHz at the tt figures, a two-cycle latency) | bw_track and bw_acquire from the noise estimate | open, not built: the noise estimate and the bandwidth rows are on signoff/pending (damlock:spec:jitter, bw_acquire, bw_track); the tracking step is unchanged |
 | RV-10 | the DCO's frequency at fixed codes rises about 0.2 % a degree; the range rows fail at the temperature ends | the bias cell's temperature-compensated DCO line vbp (a PTAT and a CTAT loop; docs/notes/dco-header-tc.md); `dco` bench at tt, ss, ff and at -40 and 125 C: rows dco_low, dco_high, dco_overlap with `at`, project row drift_pct (docs/notes/dco-range.md) | drift at fixed codes 0.42 / 1.90 / 0.93 % at tt / ss / ff (limit 5; dev, `signoff sim signoff/damlock.toml dco --corner tt,ss,ff`); the range rows met at both temperature ends at every corner (dev). In the whole run at cb68ded (sim): drift_pct at most 1.91 % (ss), the range rows met at both temperature ends at every corner. Bias cell power 0.318 mW at ff, over its 0.3 mW budget (no row). In that run the loop at ss did not settle in its 84 tracking cycles: up at every cycle, slewing from a start 85 ppm slow (docs/notes/loop-ss-slew.md, on signoff/pending) |
+| RV-11 | the loop at ff cannot be run; some node has no DC path worth the name | lock and count at ff in CI | open: at ff the loop bench still stops after its code search (signoff/pending, damlock:spec:lock and count). The node was not found. The cmldiv bench's chain deck (the CML divider, converter, mux, TSPC /2 and div456, no DCO) also needs 1 GOhm from every node to ground for its operating point (benches/cmldiv.tcl; docs/notes/cml-selfosc-mismatch.md): the same symptom without the DAC, so its dump nodes are not the only candidate; the TSPC stages' dynamic nodes are one more, not yet checked |
 | RV-12 | at slow and cold the converter never switches on the self-oscillation | cml2cmos's input pair AC-coupled (MIM) and biased at 0.65 VDD through res_high_po (docs/notes/cml-converter-cold.md); `cmldiv` at every corner and at -40 and 125 C (row selfosc_predict with `at`); the chain deck's 1 GOhm shunt for its operating point (docs/notes/cml-selfosc-mismatch.md) | the chain counts at all nine corner and temperature pairs; selfosc_predict at most 4.24 % (ss -40 C), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0` and, for ff 125 C, `--corner ff --at temp=125`; sim: 4.24 % at ss -40 C in the whole run at cb68ded) |
 | RV-13 | over mismatch the self-oscillation moves five times more than fmax | the sensitivities (`CML_SENS_FMAX=1 tclsh benches/cml_sens.tcl`); a long, unequal clock pair and a weak tracking pair in cml_latch; k refit (`make fit-k`: 1.4576, K_RESET 93); row selfosc_predict_mismatch over 20 samples (docs/notes/cml-selfosc-mismatch.md) | sigma(f_osc) estimate 0.92 % (8.54 % before); over 20 samples at tt the prediction error is at most 2.16 % (19.48 % before), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 20 -j 4`; sim: 2.16 % in the whole run at cb68ded); cml_fmax at ss 2.51 GHz (3.43 before; at least 1.8, DR-4's target 2.4) |
