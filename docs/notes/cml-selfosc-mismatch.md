@@ -59,13 +59,20 @@ figure is the whole pair's.)
 - V_b at about 0.8 VDD from a res_xhigh_po divider (w=0.7, l=5.27 and
   27.83) in cml_div2, so the tail node stays near 0.24 V at ss and 125 C;
   a pfet equaliser with its own hold inverter.
-- The chain deck in benches/cmldiv.tcl carries `.options rshunt=1e12`
-  (1 TOhm from every node to ground): with the new latch the chain's
+- The chain deck in benches/cmldiv.tcl carries `.options rshunt=1e9`
+  (1 GOhm from every node to ground). With the new latch the chain's
   operating point at tt and -40 C failed Newton, gmin and source
-  stepping, and the transient operating point ran for over 20 minutes
-  (`signoff sim signoff/damlock.toml cmldiv --corner tt --at temp=-40`
-  without the option: the run was ended by signoff's time limit). The
-  option draws at most a picoampere.
+  stepping with no shunt, and the transient operating point that
+  ngspice falls back to ran until signoff's 20-minute limit (`signoff
+  sim signoff/damlock.toml cmldiv --corner tt --at temp=-40`). With 1
+  TOhm the same happened at ff and 125 C (`signoff sim
+  signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0`). With
+  1 GOhm the operating point was found at all nine corner and
+  temperature pairs and the 20 samples at tt (the chain decks of those
+  runs, operating point only, under signoff's ngspice settings). The
+  shunt draws at most 1.9 nA a node. It is a simulator aid, not a
+  circuit fix: the node without a DC path was not found (RV-11 in
+  docs/design-review.md).
 
 ## After
 
