@@ -22,7 +22,9 @@
 # that band, fine mid-scale: half of f(up) - f(dn), ppm of f) and
 # drift_pct (that band at fine 512, run at -40 and at 125 C: the change
 # |f(125) - f(-40)| as a share of f at this run's own temperature, %;
-# benches/measure.py drift_pct).
+# benches/measure.py drift_pct). The DAC's dynamics are bench dac's
+# (benches/dac.tcl), which runs at the corners alone, not at the range
+# rows' temperature ends.
 
 source [file join [file dirname [file normalize [info script]]] lib dco.tcl]
 

@@ -315,6 +315,81 @@ def max_step_pct(lows, highs):
     return float(np.max(100.0 * np.diff(mid) / mid[:-1]))
 
 
+# --------------------------------------------------------------- DAC dynamics
+def _freqs(values, what):
+    """Finite, positive frequencies (Hz) as floats; MeasureError otherwise."""
+    try:
+        fs = [float(x) for x in values]
+    except (TypeError, ValueError) as e:
+        raise MeasureError(f"{what}: not a number in {values!r}") from e
+    if not fs:
+        raise MeasureError(f"{what}: no frequencies")
+    for x in fs:
+        if not (math.isfinite(x) and x > 0):
+            raise MeasureError(f"{what}: {x!r} is not a positive finite frequency")
+    return fs
+
+
+def held_mean(f_low, f_high):
+    """Mean frequency (Hz) of the two neighbouring codes, each held: the
+    frequency a toggle between them should give if it cost nothing."""
+    a, b = _freqs([f_low, f_high], "held pair")
+    return (a + b) / 2.0
+
+
+def carry_kick_lsb(f_toggled, f_low, f_high, lsb_hz):
+    """Shift of the mean frequency when the code toggles between two
+    neighbours (once a reference period), against the mean of the two
+    codes held, read in the same window: (f_toggled - held_mean) / lsb_hz,
+    in fine LSB (lsb_hz: the band's fine gain, Hz a code). Signed: a toggle
+    that runs slow is negative."""
+    (ft,) = _freqs([f_toggled], "toggled")
+    try:
+        k = float(lsb_hz)
+    except (TypeError, ValueError) as e:
+        raise MeasureError(f"fine gain {lsb_hz!r} is not a number") from e
+    if not (math.isfinite(k) and k > 0):
+        raise MeasureError(f"fine gain {lsb_hz!r} Hz a code is not positive")
+    return (ft - held_mean(f_low, f_high)) / k
+
+
+def carry_kicks(toggled, lows, highs, lsb_hz):
+    """Each carry's kick (carry_kick_lsb) and the worst by magnitude, sign
+    kept: returns (worst, [kicks]). toggled[k], lows[k], highs[k]: carry
+    k's toggled run and its two held codes, read in one window."""
+    t = _freqs(toggled, "toggled")
+    lo = _freqs(lows, "held low codes")
+    hi = _freqs(highs, "held high codes")
+    if not len(t) == len(lo) == len(hi):
+        raise MeasureError(f"{len(t)} toggled, {len(lo)} low and {len(hi)} high frequencies: "
+                           "need one of each a carry")
+    ks = [carry_kick_lsb(a, b, c, lsb_hz) for a, b, c in zip(t, lo, hi)]
+    return worst_from(ks, 0.0), ks
+
+
+def step_settle_pct(step_early, ref_early, step_held, ref_held):
+    """Share (%) of a frequency step that is there early: the run with the
+    step against the run without it, early window, over the same difference
+    once the step has been held (late window). The two runs share their
+    start, so its drift cancels in each difference. The held step must be
+    positive (the bench steps up); MeasureError otherwise."""
+    se, re_, sh, rh = _freqs([step_early, ref_early, step_held, ref_held], "step runs")
+    held = sh - rh
+    if not held > 0:
+        raise MeasureError(f"the held step {held:g} Hz is not positive: the step did not raise f")
+    return 100.0 * (se - re_) / held
+
+
+def least(values):
+    """The smallest of the values (the worst of shares that must be at least
+    a limit); MeasureError on none or a non-finite one."""
+    try:
+        vals = [float(x) for x in values]
+    except (TypeError, ValueError) as e:
+        raise MeasureError(f"not a number in {values!r}") from e
+    if not vals or not all(math.isfinite(x) for x in vals):
+        raise MeasureError("no values, or a value that is not finite")
+    return min(vals)
 def drift_pct(f_cold, f_hot, f_ref):
     """Frequency change at fixed codes across the temperature range, as a
     share (%) of f_ref: |f_hot - f_cold| / f_ref * 100. f_cold and f_hot
@@ -408,7 +483,7 @@ def _edges_of(cols, args, edge="rise"):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "step", "worst", "drift"])
+    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "step", "worst", "carry", "settle", "drift"])
     p.add_argument("file", nargs="?")
     p.add_argument("--col")
     p.add_argument("--col2", help="second column: the first minus it (a differential pair)")
@@ -424,8 +499,28 @@ def main(argv=None):
     p.add_argument("--values", nargs="*")
     p.add_argument("--windows", help="file of (from, to) windows, one a line (freqs)")
     p.add_argument("--out", help="step: file for the per-cycle errors (ref edge, error)")
+    p.add_argument("--lsb", type=float, help="carry: the fine gain, Hz a code")
     a = p.parse_args(argv)
     try:
+        if a.what == "carry":
+            # --values: the toggled runs' frequencies, then the held low codes',
+            # then the held high codes', one a carry in each group
+            v = a.values or []
+            if a.lsb is None or len(v) == 0 or len(v) % 3:
+                raise MeasureError("carry needs --lsb and 3 x N --values (toggled, low, high)")
+            n = len(v) // 3
+            worst, ks = carry_kicks(v[:n], v[n:2 * n], v[2 * n:], a.lsb)
+            print(" ".join(repr(float(x)) for x in [worst] + ks))
+            return 0
+        if a.what == "settle":
+            # --values: for each step, four frequencies: with the step and
+            # without it in the early window, then the same in the late one
+            v = a.values or []
+            if len(v) == 0 or len(v) % 4:
+                raise MeasureError("settle needs 4 x N --values (step early, ref early, step held, ref held)")
+            ps = [step_settle_pct(*v[4 * k:4 * k + 4]) for k in range(len(v) // 4)]
+            print(" ".join(repr(float(x)) for x in [least(ps)] + ps))
+            return 0
         if a.what == "drift":
             if not a.values or len(a.values) != 3:
                 raise MeasureError("drift needs --values F_COLD F_HOT F_REF (three frequencies)")

@@ -55,20 +55,47 @@ XDW VSS vtop vbpl dco_dac_wires
 * The header's current: 2.3 % in all (the bias cell's DCO line 2.1 %,
 * XMLN 0.74 %, XMLP 0.53 %, this 0.19 %; docs/notes/dco-header-tc.md).
 XMH vtop vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=244 m=244
-* local bias: the header and the DAC hang about 70 pF of gate on their bias
-* line, which the bias cell's 5 uA could charge only over microseconds at
-* power-up. A local diode (the header's unit, W=2 L=1, m=32) fed by an
-* nfet mirror of the bias cell's DCO line vbp (its unit W=1 L=1, m=32:
-* about 150 uA, moving under 3 % from -40 to 125 C)
-* makes that line, vbpl, at 5 uA a pfet unit (what the header and the DAC
-* were sized on), and charges it within about 0.3 us.
+* local bias line vbpl: the header and the DAC hang about 50 pF of gate
+* on it (the kit's cgg at tt: header 2.7 pF, the DAC's unit sources about
+* 47 pF), which the bias cell's 5 uA could charge only over microseconds
+* at power-up, and which a plain diode of 32 header units at 160 uA
+* (1/gm about 0.9 kOhm) held only with 50 pF x 0.9 kOhm, about 45 ns: a
+* kick on the line (a DAC segment's drain moving, through its gate-drain
+* capacitance) then held the header's current off for tens of ns (RV-8).
+* Now the line is regulated: XMLN (an nfet mirror of the bias cell's DCO
+* line vbp, its unit W=1 L=1, m=32: about 150 uA, moving under 3 % from
+* -40 to 125 C; docs/notes/dco-header-tc.md) sinks from vlx, XMLP (32 header units,
+* gate on vbpl) sources into vlx, and the native follower XMLF drives
+* vbpl from vlx, so the loop puts vbpl where 32 header units carry XMLN's
+* current: 5 uA a unit, what the header and the DAC were sized on. XMLF's
+* gate-source voltage is near zero (native device), so vlx sits within
+* about 5 mV of vbpl (tt), where the diode had its drain: XMLP and XMLN
+* keep the drain voltages they had, and the header's current is unchanged
+* (vbpl 0.5631 V against 0.5630 V with the diode, tt, 1.35 V on vtop).
+* Time constant, from the sizes (tt): a kick on vbpl is taken out by
+* XMLF's gm (0.80 mS at about 90 uA, set by XMLR) times the loop's gain
+* at high frequency, 1 + gm(XMLP) x R (gm 1.1 mS; R = XMLZ, about 26
+* kOhm, in parallel with vlx's own 45 kOhm: 16 kOhm): about 0.8 mS x 19 =
+* 15 mS against 50 pF, tau = 3.3 ns. Simulated (10 fC into vbpl, the
+* line, the header and the DAC into 1.35 V): 84 % gone after 5 ns at tt,
+* 74 % at ss, 98 % at ff, 96 % at ss -40 C, 74 % at ff 125 C; the rest,
+* a 2 to 4 % undershoot, settles with XMLZ x XMLC, about 40 ns. XMLC
+* takes vlx's impedance down to XMLZ's above about 4 MHz, so the loop
+* crosses over (near 50 MHz) with margin; at DC vlx keeps its full gain.
+* Power: XMLF's 90 uA.
+* XMLF, XMLR, XMLZ and XMLC do not set the line's voltage (no DC current
+* at vlx but XMLP's and XMLN's), so they add no mismatch.
 * Matching (mult = m): XMLN 32 um2, sigma(VT) 3.356 mV*um * 1.348 /
 * sqrt(32) = 0.80 mV (kit: sw_mm_vth0_sky130_fd_pr__nfet_01v8 and the
 * delvto geometry factor), gm/I 9.2/V: 0.74 %; XMLP 64 um2, sigma(VT)
 * 5.856 mV*um / sqrt(64) = 0.73 mV, gm/I 7.3/V: 0.53 % on the header and
 * the DAC.
-XMLN vbpl vbp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
-XMLP vbpl vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32
+XMLN vlx vbp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+XMLP vlx vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=32 m=32
+XMLF VDD vlx vbpl VSS sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 ; native follower: about 90 uA at a gate-source voltage near 0 V
+XMLR vbpl VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2 mult=1 ; about 6 kOhm: XMLF's 90 uA at 0.56 V (tt)
+XMLZ vlx vlz VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.5 mult=1 ; about 26 kOhm: the loop's gain above 4 MHz
+XMLC vlz VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=1 ; about 1.6 pF to VDD (vbpl's reference): with XMLZ, 41 ns
 * enable: en_b = not dco_en (drives the two switch gates, about 0.3 pF)
 XMEN enb dco_en VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; switches the 160 um pfet within 0.2 ns
 XMEP enb dco_en VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; 2x the nfet

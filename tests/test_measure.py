@@ -441,3 +441,119 @@ def test_step_cli(tmp_path):
     assert rows[0][1] == pytest.approx(60e-12, abs=0.2e-12)
     assert m.main(["step", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(fb)",
                    "--level", "0.9"]) == 1
+
+
+# ------------------------------------------------------------- DAC dynamics
+def chirp(freq_of_t, t_end, dt=2e-12):
+    """A sine whose frequency follows freq_of_t (a function of time, Hz),
+    phase-continuous, sampled every dt; returns t, v (0..1.8)."""
+    t = np.arange(0.0, t_end, dt)
+    f = freq_of_t(t)
+    ph = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2.0 * dt)))
+    return t, 0.9 + 0.9 * np.sin(2 * np.pi * ph)
+
+
+def test_carry_kick_known_and_signed():
+    # held codes at 1.000 and 1.0001 GHz (mean 1.00005), LSB 100 kHz
+    assert m.carry_kick_lsb(1.00025e9, 1.0e9, 1.0001e9, 100e3) == pytest.approx(2.0, abs=1e-9)
+    assert m.carry_kick_lsb(0.99985e9, 1.0e9, 1.0001e9, 100e3) == pytest.approx(-2.0, abs=1e-9)
+    # the held pair's order does not matter; the toggled run's side does
+    assert m.carry_kick_lsb(1.00025e9, 1.0001e9, 1.0e9, 100e3) == pytest.approx(2.0, abs=1e-9)
+    assert m.held_mean(1.0e9, 1.0001e9) == pytest.approx(1.00005e9, rel=1e-12)
+
+
+def test_carry_kick_from_waveforms_known():
+    # Toggled run: the code alternates every 20 ns between codes at f0 and
+    # f0 + lsb, and every toggle also costs 5 ps of phase (a slow kick):
+    # over a whole 40 ns period the mean frequency is f0 + lsb/2 - 2 x 5 ps
+    # / 40 ns x f0, i.e. -2.5e-4 of f0 = -2.5 LSB at lsb = 1e-4 f0.
+    f0, lsb, kick_s = 1.0e9, 100e3, 5e-12
+    t_end, per = 200e-9, 20e-9
+
+    def toggled(t):
+        f = np.where((t // per) % 2 == 0, f0, f0 + lsb)
+        # the phase lost at each toggle, spread over 1 ns after it
+        after = (t % per) < 1e-9
+        return f - np.where(after & (t > per / 2), f0 * kick_s / 1e-9, 0.0)
+
+    win = (40e-9, 200e-9 - 1e-12)
+    fs = []
+    for fn in (toggled, lambda t: np.full_like(t, f0), lambda t: np.full_like(t, f0 + lsb)):
+        t, v = chirp(fn, t_end)
+        fs.append(m.window_frequencies(m.crossings(t, v, 0.9, "rise"), [win])[0])
+    k = m.carry_kick_lsb(fs[0], fs[1], fs[2], lsb)
+    assert k == pytest.approx(-2.5, abs=0.1)
+
+
+def test_carry_kicks_worst_in_both_orders():
+    lo = [1.0e9, 1.0e9, 1.0e9]
+    hi = [1.0001e9, 1.0001e9, 1.0001e9]
+    tog = [1.00005e9 + 30e3, 1.00005e9 - 80e3, 1.00005e9 + 50e3]   # +0.3, -0.8, +0.5 LSB
+    worst, ks = m.carry_kicks(tog, lo, hi, 100e3)
+    assert ks == pytest.approx([0.3, -0.8, 0.5], abs=1e-6)
+    assert worst == pytest.approx(-0.8, abs=1e-6)
+    worst, _ = m.carry_kicks(tog[::-1], lo, hi, 100e3)
+    assert worst == pytest.approx(-0.8, abs=1e-6)
+    worst, _ = m.carry_kicks([1.00005e9 + 90e3, 1.00005e9 + 20e3], lo[:2], hi[:2], 100e3)
+    assert worst == pytest.approx(0.9, abs=1e-6)
+    worst, _ = m.carry_kicks([1.00005e9 + 20e3, 1.00005e9 + 90e3], lo[:2], hi[:2], 100e3)
+    assert worst == pytest.approx(0.9, abs=1e-6)
+
+
+def test_carry_kick_fails_on_bad_input():
+    bad = [
+        lambda: m.carry_kick_lsb(float("nan"), 1e9, 1e9, 1e5),
+        lambda: m.carry_kick_lsb(1e9, -1e9, 1e9, 1e5),
+        lambda: m.carry_kick_lsb(1e9, 1e9, 1e9, 0.0),
+        lambda: m.carry_kick_lsb(1e9, 1e9, 1e9, -1e5),
+        lambda: m.carry_kick_lsb("x", 1e9, 1e9, 1e5),
+        lambda: m.carry_kicks([1e9, 1e9], [1e9], [1e9, 1e9], 1e5),
+        lambda: m.carry_kicks([], [], [], 1e5),
+    ]
+    for f in bad:
+        with pytest.raises(m.MeasureError):
+            f()
+
+
+def test_step_settle_known_and_signed():
+    # reference drifts by -1 MHz between the windows; the step is 100 kHz
+    # held and 90 kHz early: 90 %
+    assert m.step_settle_pct(1.00009e9, 1.0e9, 0.9991e9, 0.999e9) == pytest.approx(90.0, abs=1e-6)
+    # early below the reference: a negative share, not a positive one
+    assert m.step_settle_pct(0.99995e9, 1.0e9, 0.9991e9, 0.999e9) == pytest.approx(-50.0, abs=1e-6)
+    # overshoot reads above 100
+    assert m.step_settle_pct(1.00012e9, 1.0e9, 0.9991e9, 0.999e9) == pytest.approx(120.0, abs=1e-6)
+
+
+def test_step_settle_fails_on_bad_input():
+    for args in [(1e9, 1e9, 1e9, 1e9),              # no held step
+                 (1e9, 1e9, 0.999e9, 1e9),          # held step down
+                 (float("inf"), 1e9, 1.1e9, 1e9),
+                 (1e9, 0.0, 1.1e9, 1e9)]:
+        with pytest.raises(m.MeasureError):
+            m.step_settle_pct(*args)
+
+
+def test_least_in_both_orders():
+    assert m.least([95.0, 88.0]) == 88.0
+    assert m.least([88.0, 95.0]) == 88.0
+    with pytest.raises(m.MeasureError):
+        m.least([])
+    with pytest.raises(m.MeasureError):
+        m.least([90.0, float("nan")])
+
+
+def test_carry_and_settle_cli(capsys):
+    assert m.main(["carry", "--lsb", "100e3", "--values",
+                   "1.00008e9", "1.00025e9", "1e9", "1e9", "1e9", "1.0001e9", "1.0001e9"]) == 1
+    assert m.main(["carry", "--lsb", "100e3", "--values",
+                   "1.00008e9", "1.00025e9", "1e9", "1e9", "1.0001e9", "1.0001e9"]) == 0
+    out = capsys.readouterr().out.split()
+    assert [float(x) for x in out] == pytest.approx([2.0, 0.3, 2.0], abs=1e-6)
+    assert m.main(["settle", "--values", "1.00009e9", "1e9", "0.9991e9", "0.999e9",
+                   "1.00097e9", "1e9", "1.000999e9", "0.999999e9"]) == 0
+    out = capsys.readouterr().out.split()
+    assert [float(x) for x in out] == pytest.approx([90.0, 90.0, 97.0], abs=1e-6)
+    assert m.main(["settle", "--values", "1e9", "1e9", "1e9"]) == 1
+    assert m.main(["settle", "--values", "1e9", "1e9", "oops", "1e9"]) == 1
+    assert m.main(["carry", "--values", "1e9", "1e9", "1e9"]) == 1

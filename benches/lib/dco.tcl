@@ -151,6 +151,19 @@ proc dco::finish_segments {started} {
     return [dco::read_segments $run]
 }
 
+# The same as start_segments, with the frequency windows given outright
+# (a list of {from to} pairs, s) in place of one a segment: finish_segments
+# then returns one frequency a window.
+proc dco::start_windows {hdr netlist root dir name segs dwell windows tmax vdd} {
+    set run [dco::write_segments $hdr $netlist $root $dir $name $segs $dwell $dwell $tmax $vdd]
+    lassign $run deck log wr wf nm nseg
+    set f [open $wf w]
+    foreach w $windows { puts $f [format "%.9e %.9e" {*}$w] }
+    close $f
+    set run [list $deck $log $wr $wf $nm [llength $windows]]
+    return [list $run [bench::ngspice_start $deck $log]]
+}
+
 # Write a run's deck and its window file; returns {deck log wave windows
 # name count}.
 proc dco::write_segments {hdr netlist root dir name segs dwell win tmax vdd} {

@@ -1,0 +1,126 @@
+# dac.tcl: the DCO's DAC dynamics (run by signoff as bench `dac`, one corner
+# a run): the carry kick and the proportional step's settling, on the DCO
+# loaded by its real next stages (benches/lib/dco.tcl: the core's own tap
+# loads and wires, bias from the bias cell, every control from a kit
+# inverter pair sized as the logic's output driver, 50 ps edges).
+#
+# The band: dco::find_codes for 1.2 GHz at the corner (the band whose fine
+# mid-scale is nearest 1.2 GHz; five short transients); its fine gain
+# kfine, Hz a code, from codes 384 and 640 of that band (find_codes'
+# hz_per_lsb), which straddle the carries read here.
+#
+# Figures (benches/measure.py carry_kicks, step_settle_pct, least):
+#   carry_kick_lsb      the worst by magnitude of carry_kick_256_lsb, _512
+#                       and _768 (printed signed): the mean frequency with
+#                       the fine code toggled once a reference period across
+#                       the carry into that code, against the two codes
+#                       held, in fine LSB
+#   prop_settle_pct     the lower of prop_settle_00_pct and
+#                       prop_settle_11_pct: the gear's up step 8 to 20 ns
+#                       after it, share of the same step held 200 ns, each
+#                       against a run without the step
+#   prop_step_11_ppm    the gear-11 step held 200 ns, ppm of f
+#   kdac_fine_ppm       kfine, ppm of f; band_1g2 the band
+# The rows hold at every corner; the range rows' temperature ends are the
+# dco bench's (docs/notes/dco-dac-dump.md gives this bench's figures at
+# ss and ff at -40 and 125 C from `signoff sim ... dac --at temp=...`).
+
+source [file join [file dirname [file normalize [info script]]] lib dco.tcl]
+
+set cenv [bench::corner]
+set hdr [dict get $cenv hdr]
+set net [dict get $cenv net]
+set dir [dict get $cenv dir]
+set vdd [dict get $cenv vdd]
+set root $bench::root
+file mkdir $dir
+
+set ends [dco::ends $hdr $net $root $dir $vdd]
+set codes [dco::find_codes $hdr $net $root $dir 1.2e9 $ends]
+set best [dict get $codes band]
+set kfine [dict get $codes hz_per_lsb]
+set p [dco::period $ends $best]
+
+# DAC dynamics (docs/notes/dco-dac-dump.md), at the same band: six runs of
+# 207 or 227 ns, two at a time.
+# Carries: the fine code toggles once a reference period (20 ns) across
+# 255 <-> 256, then 511 <-> 512, then 767 <-> 768 (60 ns each: c, c - 1, c),
+# against two runs that hold c - 1 and c on the same timeline; each carry
+# is read over [20, 60] ns of its part (codes c - 1 and c, 20 ns each), the
+# same window in all three runs, so the start drift cancels. The kick is
+# the toggled run's mean frequency against the mean of the two held, in
+# fine LSB of this band (kfine); the row takes the worst by magnitude.
+set t0 [expr {$dco::t_start + 20e-9}]
+# Time step: T/50 for the carries (a kick of 1 LSB is about 4 ps of phase
+# in a 40 ns window); T/100 for the steps, read in 12 ns windows, where a
+# gear-00 step is 75 to 150 ppm: at T/50 the difference of the two runs
+# wandered by 5 to 10 ppm from window to window at tt and ff (the ring's
+# phase carries the integration error once the step size varies; at
+# T/100 the step stays at its limit and the difference holds within 0.5
+# ppm; docs/notes/dco-dac-dump.md)
+set tmx_carry [expr {$p / 50.0}]
+set tmx_step [expr {$p / 100.0}]
+set carries {256 512 768}
+proc carry_run {kind} {
+    global best t0 carries
+    set c0 [lindex $carries 0]
+    set first [expr {($kind eq "high") ? $c0 : $c0 - 1}]
+    set segs [list [list $best $first 0 0 0]]
+    set dwell [list $t0]
+    foreach c $carries {
+        foreach code [list $c [expr {$c - 1}] $c] {
+            switch -- $kind {
+                toggled { set x $code }
+                low     { set x [expr {$c - 1}] }
+                high    { set x $c }
+            }
+            lappend segs [list $best $x 0 0 0]
+            lappend dwell 20e-9
+        }
+    }
+    return [list $segs $dwell]
+}
+set cwin {}
+for {set k 0} {$k < [llength $carries]} {incr k} {
+    set a [expr {$t0 + 60e-9 * $k + 20e-9}]
+    lappend cwin [list $a [expr {$a + 40e-9}]]
+}
+# Proportional steps at fine 512: a run without a step (gear 00: at rest
+# the DAC's current does not depend on the gear), and up from t0 with
+# gear 00 and with gear 11, held 200 ns; each read 8 to 20 ns after the
+# step and 188 to 200 ns after it.
+set pwin [list [list [expr {$t0 + 8e-9}] [expr {$t0 + 20e-9}]] \
+              [list [expr {$t0 + 188e-9}] [expr {$t0 + 200e-9}]]]
+proc prop_run {up gear} {
+    global best t0
+    return [list [list [list $best 512 0 0 $gear] [list $best 512 $up 0 $gear]] [list $t0 200e-9]]
+}
+set jobs {}
+set dacf {}
+foreach {name spec win tmx} [list \
+        dac_carry_tog [carry_run toggled] $cwin $tmx_carry  dac_carry_low [carry_run low] $cwin $tmx_carry \
+        dac_carry_high [carry_run high] $cwin $tmx_carry    dac_step_ref [prop_run 0 0] $pwin $tmx_step \
+        dac_step_00 [prop_run 1 0] $pwin $tmx_step          dac_step_11 [prop_run 1 3] $pwin $tmx_step] {
+    lassign $spec segs dwell
+    lappend jobs [dco::start_windows $hdr $net $root $dir $name $segs $dwell $win $tmx $vdd]
+    if {[llength $jobs] == 2} {
+        foreach j $jobs { lappend dacf {*}[dco::finish_segments $j] }
+        set jobs {}
+    }
+}
+lassign $dacf tg0 tg1 tg2 lo0 lo1 lo2 hi0 hi1 hi2 re ref s0e s0h s1e s1h
+set out [bench::measure carry --lsb $kfine --values $tg0 $tg1 $tg2 $lo0 $lo1 $lo2 $hi0 $hi1 $hi2]
+lassign $out kick k256 k512 k768
+set out [bench::measure settle --values $s0e $re $s0h $ref $s1e $re $s1h $ref]
+lassign $out settle set00 set11
+
+bench::figure band_1g2 $best
+bench::figure kdac_fine_ppm [expr {$kfine / [dict get $codes f_meas] * 1e6}]
+bench::figure carry_kick_lsb [expr {abs($kick)}]
+bench::figure carry_kick_256_lsb $k256
+bench::figure carry_kick_512_lsb $k512
+bench::figure carry_kick_768_lsb $k768
+bench::figure prop_settle_pct $settle
+bench::figure prop_settle_00_pct $set00
+bench::figure prop_settle_11_pct $set11
+bench::figure prop_step_11_ppm [expr {($s1h - $ref) / $ref * 1e6}]

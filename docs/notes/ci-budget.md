@@ -13,6 +13,7 @@ the aim is 75.
 | dco | tt | 2 | 7.0 | 14 | `signoff sim signoff/damlock.toml dco --corner tt` |
 | dco | ss | 2 | 6.0 | 12 | the same, `--corner ss` |
 | dco | ff | 2 | 10.2 | 20 | the same, `--corner ff` |
+| dac | tt, ss, ff (no temperature ends: its rows carry no `at`) | 2 | 13.3 for the three at once | 60 for the three (user time) | `signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3`, with two to four other ngspice processes on the machine |
 | dco | tt, ss and ff, each at -40 and 125 C (the range rows' `at`) | 2 | 2.2 to 2.7 each, with two to four other runs on the machine (7 to 10 with six to eight, as the corners' own runs above) | about 5 each here, up to 20 on a full machine; up to 100 for the six | `signoff sim signoff/damlock.toml dco --corner tt,ss,ff -j 1` (the rows' `at` adds the six) |
 | dco, drift_pct's runs, inside each of the nine dco runs above | every corner and temperature | 2 | 0.2 to 0.4 (two or three runs of about 30 simulated ns) | under 1 each, under 9 in all | the same |
 | cmldiv | tt, ss, ff, each at its own temperature and at -40 and 125 C (selfosc_predict's `at`): 9 runs | 1 to 2 (the fmax bisection two runs at once) | 31 for the nine, two at a time, with two to six other ngspice processes on the machine | 22 for the nine (user time; the ninth, ff at 125 C, hung in the transient operating point until signoff's 20-minute limit with the 1 TOhm shunt) | `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0`; ff at 125 C with 1 GOhm alone: `signoff sim signoff/damlock.toml cmldiv --corner ff --at temp=125 --samples 0`, 6 minutes wall |
@@ -61,3 +62,11 @@ cb68ded took 59 minutes 18 s wall, alone on the machine (the loop at tt
 and ss, each about 45 minutes of chained runs, set it). The margin to
 the 75-minute aim is about 16 minutes: a new bench that runs beside the
 loop fits, one that runs after it does not.
+
+DAC dynamics, bench dac (rows carry_kick_lsb and prop_settle_pct,
+docs/notes/dco-dac-dump.md): the band search for 1.2 GHz and the fine
+gain, then three transients for the carries (toggled, held low, held
+high; the three carries one after another in each) and three for the
+proportional steps (a run without a step, the gear-00 step, the gear-11
+step held 200 ns), 207 or 227 ns each, two at a time, once at each of
+tt, ss and ff.
