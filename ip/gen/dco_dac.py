@@ -211,8 +211,9 @@ REGULATOR = """* ---- dump node regulator. vdump takes the off current of every 
 *      carry kick there.
 *      The sink is a follower: the lvt pfet XRS, source and body on vdump,
 *      drain on VSS, so vdump sits a source-gate voltage above XRS's gate
-*      ro and is a low-impedance node by itself (1/gm, about 0.4 to 1.2
-*      kOhm from the keep-alive's 40 uA to the full 290 uA at tt): a
+*      ro and is a low-impedance node by itself (1/gm, about 1 kOhm
+*      at ss -40 C and 165 uA, from a 43 uA step moving it about 40 mV
+*      before the loop answers): a
 *      change of the off current moves it at once by only tens of mV, and
 *      back within the loop's time constant, not the tens of ns of a
 *      current-sink drain.
@@ -220,16 +221,20 @@ REGULATOR = """* ---- dump node regulator. vdump takes the off current of every 
 *      matched nfet followers to an lvt pfet pair on an nfet mirror, whose
 *      output is ro itself (one high-impedance node, so one dominant pole).
 *      Time constant from the sizes (tt): the pair's gm, about 0.25 mS at
-*      20 uA a side, over ro's capacitance, XRC's 0.2 pF and XRS's
-*      gate-drain and bootstrapped gate-source part, about 0.25 pF: 1e9
-*      rad/s, tau about 1 ns; the next poles are the followers' outputs
+*      20 uA a side, over ro's capacitance, XRC's 0.2 pF and the part of
+*      XRS's gate (48 um2, about 0.4 pF) that its source does not follow,
+*      about 0.3 pF: about 8e8 rad/s, tau about 1.2 ns from the sizes
+*      (simulated, a gear-11 step's dip in vdump is back within about 8
+*      to 15 ns at ss); the next poles are the followers' outputs
 *      (about 0.25 mS over the pair's 0.3 pF of gate, 8e8 rad/s at 20 uA)
 *      and vdump itself (XRS's gm over about 0.3 pF, 2e9 rad/s and more),
 *      so the phase margin is set by XRC: its value was chosen on the
 *      transient (docs/notes/dco-dac-step-overshoot.md).
-*      DC gain about 60 (the pair's gm against XRB's and XRLB's output
-*      resistance), against XRS's source-gate voltage moving about 0.2 V
-*      from 40 to 290 uA: about 3 mV of systematic offset over the code.
+*      Offset, development decks (the DCO loaded as in bench dac): vdump
+*      sits 6 to 10 mV above vtop at ss -40 C and ff 125 C (fine 512 and
+*      0; tt not read); the cause is not separated (a 20 kOhm filter on
+*      both followers' gates did not move it, so the ring's ripple at
+*      their gates is not it).
 *      Current: 130 uA, all of it from copies of the line's unit on vbp.
 XRBP nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 ; 2 line units, about 10 uA, into
 XRBN nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 ; its nfet diode: the followers' sinks
@@ -242,7 +247,7 @@ XRA ra lt rt rt sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 XRB ro ld rt rt sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 ; pair, vdump's side (the output's): vdump up -> less current here -> ro down -> vdump down
 XRLA ra ra VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 ; mirror load, diode: W/L 4 at 20 uA
 XRLB ro ra VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 ; mirror load, output
-XRS VSS ro vdump vdump sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 ; the dump follower: W/L 137 keeps its source-gate voltage near 0.75 V at 290 uA, so ro stays above about 0.4 V at vtop 1.2 V; lvt at its minimum length
+XRS VSS ro vdump vdump sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 ; the dump follower, lvt, W/L 48: its source-gate voltage puts ro at 0.4 to 0.7 V from ss -40 C to ff 125 C (development decks), inside the loop's output range (with L=0.35, W/L 137, ro reached the range's top at ff 125 C and vdump sat 49 to 84 mV below vtop)
 XRK vdump vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; keep-alive, 8 line units, about 40 uA: XRS always conducts (at code 1023 with up in gear 11 there is no off current), so vdump always has a real DC path and a low impedance
 XRC ro VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 ; the dominant pole's capacitor, about 0.2 pF"""
 
