@@ -212,7 +212,7 @@ REGULATOR = """* ---- dump node regulator. vdump takes the off current of every 
 *      The sink is a follower: the lvt pfet XRS, source and body on vdump,
 *      drain on VSS, so vdump sits a source-gate voltage above XRS's gate
 *      ro and is a low-impedance node by itself (1/gm, about 1 kOhm
-*      at ss -40 C and 165 uA, from a 43 uA step moving it about 40 mV
+*      at ss -40 C and 165 uA, from a 43 uA step moving it about 35 mV
 *      before the loop answers): a
 *      change of the off current moves it at once by only tens of mV, and
 *      back within the loop's time constant, not the tens of ns of a
