@@ -36,8 +36,8 @@ note cited says. A
 | RV-4 | install steps and records | `.ci/run` installs the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib, cocotb), installs tcl where tclsh is missing, names a missing ngspice with d_cosim (a smoke deck), signoff or kit; notes name runs by commands | `.ci/run` on a clean clone (README.md) |
 | RV-5 | the logic's fastest clock is not the one the flow times | clk_q gated until REALIGN (at the band found; REALIGN's stall would stop the fb_clk timer, so the clk_q timer takes over there, one stage before ACQUIRE), loss timers on fb_clk before it; SDC at the fastest rates | gate: no gated clk_q edge before REALIGN in any case of `make rtl-test` or of the logic bench (a check of every cycle); flow and SDC not built yet (on signoff/pending) |
 | RV-6 | a layout fault no check can see | a via or tail contact left out in the drawn divider, its entry rebuilding the layout | not built yet (nothing is drawn); on signoff/pending |
-| RV-7 | every code change that turns a DAC segment on pulls its charge out of vtop (off current dumped into VSS, binary MSBs) | a regulated dump node and thermometer MSBs, with bench `dac` (rows carry_kick_lsb, prop_settle_pct), built at merge 049e54e and taken out by its revert 5dabfc5 (docs/notes/dco-dac-step-overshoot.md) | open, on signoff/pending (dac_dump_node). The attempt (dev, `signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3` at 049e54e): carry kick 0.16 / 0.44 / 0.09 LSB at tt / ss / ff (27.3 LSB at tt before), 0.97 at ss -40 C; taken out for RV-8's overshoot at ss |
-| RV-8 | the proportional step settles over tens of nanoseconds | the same attempt's regulated local line (tau 3.3 ns from the sizes at tt); the model bench's control delay; docs/notes/dco-dac-step-overshoot.md | open, on signoff/pending (dac_prop_settle). The attempt read 98.4 to 99.5 % at 8 to 20 ns on bench dac (dev), but its gear-11 step overshoots about 17 % at ss and the model bench's fitted control delay there was -0.37 ns, which the model refuses (dev, `signoff sim signoff/damlock.toml model --corner tt,ss,ff -j 3` at 3aa02fa). Cause, from a diagnostic run of the same decks: the dump node was still 60 mV off vtop at ss when the step came; its regulator follows the ring's start over tens of ns |
+| RV-7 | every code change that turns a DAC segment on pulls its charge out of vtop (off current dumped into VSS, binary MSBs) | the off current into a dump node that a follower and a one-pole loop hold at vtop's voltage, thermometer MSBs (commits cffadfa, c1c9b86; docs/notes/dco-dac-dump.md, docs/notes/dco-dac-step-overshoot.md); bench `dac`, row carry_kick_lsb | met: 0.16 / 0.27 / 0.11 LSB at tt / ss / ff (`signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3` at c1c9b86; 27.3 LSB at tt before), and at the ends CI does not run 0.79 at ss -40 C and 0.09 at ff 125 C (`... dac --corner ss --at temp=-40`, `... --corner ff --at temp=125`). The whole `.ci/run` at the landing runs the row at tt, ss and ff |
+| RV-8 | the proportional step settles over tens of nanoseconds | the regulated local line (tau 3.3 ns from the sizes at tt) and the follower dump node (the first attempt's slow dump node overshot at ss, docs/notes/dco-dac-step-overshoot.md); bench `dac`, row prop_settle_pct; the model bench's control delay | met at the locked corners: 95.7 / 94.5 / 99.9 % at tt / ss / ff (the same run at c1c9b86; 76.0 % at tt before), 98.5 % at ff 125 C; **missed at ss -40 C: 88.8 %** on the gear-11 step, with three recorded attempts (90.06, 88.4, 88.8 %), on signoff/pending (dac_prop_settle_cold), open there. The model bench's control delay is positive at every corner again: 0.78 / 0.67 / 0.92 ns (`signoff sim signoff/damlock.toml model --corner tt,ss,ff -j 3` at c1c9b86); the loop at ss locks (10.6 ps, `... loop --corner tt,ss -j 2` at cffadfa) |
 | RV-9 | the tracking gear is twice as wide as the specification allows (bw_track 10.2 MHz at the tt figures, a two-cycle latency) | bw_track and bw_acquire from the noise estimate | open, not built: the noise estimate and the bandwidth rows are on signoff/pending (damlock:spec:jitter, bw_acquire, bw_track); the tracking step is unchanged |
 | RV-10 | the DCO's frequency at fixed codes rises about 0.2 % a degree; the range rows fail at the temperature ends | the bias cell's temperature-compensated DCO line vbp (a PTAT and a CTAT loop; docs/notes/dco-header-tc.md); `dco` bench at tt, ss, ff and at -40 and 125 C: rows dco_low, dco_high, dco_overlap with `at`, project row drift_pct (docs/notes/dco-range.md) | drift at fixed codes 0.42 / 1.90 / 0.93 % at tt / ss / ff (limit 5; dev, `signoff sim signoff/damlock.toml dco --corner tt,ss,ff`); the range rows met at both temperature ends at every corner (dev). In the whole run at cb68ded (sim): drift_pct at most 1.91 % (ss), the range rows met at both temperature ends at every corner. Bias cell power 0.318 mW at ff, over its 0.3 mW budget (no row). In that run the loop at ss did not settle in its 84 tracking cycles: up at every cycle, slewing from a start 85 ppm slow (docs/notes/loop-ss-slew.md, on signoff/pending) |
 | RV-11 | the loop at ff cannot be run; some node has no DC path worth the name | lock and count at ff in CI | open: at ff the loop bench still stops after its code search (signoff/pending, damlock:spec:lock and count). The node was not found. The cmldiv bench's chain deck (the CML divider, converter, mux, TSPC /2 and div456, no DCO) also needs 1 GOhm from every node to ground for its operating point (benches/cmldiv.tcl; docs/notes/cml-selfosc-mismatch.md): the same symptom without the DAC, so its dump nodes are not the only candidate; the TSPC stages' dynamic nodes are one more, not yet checked |

@@ -70,3 +70,12 @@ high; the three carries one after another in each) and three for the
 proportional steps (a run without a step, the gear-00 step, the gear-11
 step held 200 ns), 207 or 227 ns each, two at a time, once at each of
 tt, ss and ff.
+
+The dac bench came back with the DAC's second attempt (commits cffadfa,
+c1c9b86). In a development run with the loop at tt and ss and the dac
+bench at tt, ss and ff all on the machine at once (16 to 18 ngspice
+processes on 8 cores), the model bench at tt, ss and ff (`-j 3`) did not
+finish within its 20 minutes; its time-out is now 30. The loop at tt in
+the same crowd took 66 minutes wall (its tracking run 50 of them), against
+about 32 with six to eight other processes: the loop sets CI's wall time,
+and every bench beside it lengthens it.

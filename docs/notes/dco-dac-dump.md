@@ -54,32 +54,37 @@ and 90 %.
      4-unit keep-alive. vdump was a high-impedance node: at ss it was
      still 60 mV off vtop 10 ns after the start, and the gear-11 step
      overshot (docs/notes/dco-dac-step-overshoot.md).
-   - Now (commit cffadfa): vdump is the source of an lvt pfet follower
-     XRS (source and body on vdump, drain on VSS, W/L 137), so it is a
-     low-impedance node by itself (about 0.4 to 1.2 kOhm from the
-     keep-alive's 40 uA to the full 290 uA at tt). The loop sets XRS's
-     gate ro directly: lvt nfet followers of iout and vdump shift both
-     down to an lvt pfet pair (tail 40 uA) on an nfet mirror whose output
-     is ro, with 0.2 pF from ro to VSS as the one dominant pole: from the
-     sizes, the pair's gm (about 0.25 mS) over about 0.25 pF (XRC and
-     the part of XRS's gate that its source does not follow), tau about
-     1 ns at tt; simulated, slower (below). The lvt followers keep the pair's tail high enough that
-     the output device stays saturated at ss and 125 C, where XRS's gate
-     sits near 0.9 V (with nfet_01v8 followers the offset there was 15 mV
-     at 30 ns after the start, 7 mV with lvt). An 8-unit keep-alive XRK
-     (40 uA) keeps XRS conducting at code 1023 with up in gear 11. Its
-     current is 130 uA. vdump is an internal net of the cell: the
-     schematic carries no wire estimate for it.
-   - Development decks (the DCO loaded as in bench dac, band 59, fine 512,
-     a gear-11 step 10 ns after the start, 31 ns each; not committed: they
-     are the dac bench's deck with the codes changed), ss at 125 C:
-     vdump - vtop in the run without a step -24 mV at 9 ns, -5 to -7 mV
-     from 20 ns on; the step's half difference of up and dn 1.56 / 1.54 /
-     1.50 / 1.55 / 1.59 % of f at 5 / 8 / 12 / 16 / 20 ns after it,
-     against 1.85 / 1.77 / 1.59 / 1.50 / 1.48 % with the first cut: no
-     overshoot. At ss and -40 C a gear-11 up step moved vdump 16 to 21 mV
-     below vtop for about 3 ns, and back within about 8 ns: slower than
-     the 1 ns the sizes give.
+   - Now (commits cffadfa and c1c9b86): vdump is the source of an lvt
+     pfet follower XRS (source and body on vdump, drain on VSS, W=48
+     L=1), so it is a low-impedance node by itself (about 1 kOhm at ss
+     -40 C). The loop sets XRS's gate ro directly: lvt nfet followers of
+     iout and vdump shift both down to an lvt pfet pair (tail 40 uA) on
+     an nfet mirror whose output is ro, with 0.2 pF from ro to VSS; one
+     dominant pole, tau about 1.2 ns from the sizes (the pair's gm over
+     ro's capacitance). An 8-unit keep-alive XRK (40 uA) keeps XRS
+     conducting at code 1023 with up in gear 11. Its current is 130 uA.
+     vdump is an internal net of the cell: the schematic carries no wire
+     estimate for it.
+   - Development decks (bench dac's deck with the codes changed: band 59,
+     fine 512 or 0, a gear-11 step; not committed), how the sizes were
+     chosen:
+     - XRS at L=0.35 (W/L 137) left ro near the top of the loop's output
+       range at ss and 125 C (0.92 V; vdump 5 to 7 mV below vtop) and
+       beyond it at ff and 125 C (vdump 49 to 84 mV below vtop over the
+       carry run; carry_kick_lsb still 0.64 there). A pfet_01v8 follower
+       put ro at the range's floor instead (0.19 to 0.31 V, vdump 14 to
+       24 mV above vtop). The lvt follower at L=1 puts ro at 0.39 to 0.68
+       V from ss -40 C to ff 125 C.
+     - With it vdump sits 6.5 to 10 mV above vtop at ss -40 C and ff 125
+       C (fine 512 and fine 0). The cause is not separated: a 20 kOhm
+       filter on both followers' gates did not move it, so it is not the
+       ring's ripple rectified by the followers; tt and ff -40 C were
+       not read.
+     - The level shifters: nfet_01v8 followers left 15 mV of offset at
+       ss and 125 C, 30 ns after the start, with XRS at L=0.35; the lvt
+       followers 7 mV.
+     - A gear-11 up step (43 uA less into vdump) moves vdump about 35 mV
+       below vtop at ss -40 C, and back within about 13 ns.
 2. **Thermometer MSBs.** fine9..6 drive 15 segments of 64 units through
    a matched AOI21 decode; fine5..0 stay binary. A carry at a multiple of
    64 hands one 64-unit segment over against at most 63 binary units.
@@ -104,8 +109,13 @@ and 90 %.
 
 The DAC's dynamics moved to their own bench `dac` (benches/dac.tcl),
 which finds the band for 1.2 GHz, takes the fine gain from codes 384 and
-640, and makes the six runs the rows read. `signoff sim
-signoff/damlock.toml dac --corner tt,ss,ff -j 3`:
+640, and makes the six runs the rows read. **The figures of the DAC now
+in the product (commit c1c9b86) are in docs/notes/dco-dac-step-overshoot.md,
+"The follower at L=1"**: carry_kick_lsb 0.16 / 0.27 / 0.11 LSB and
+prop_settle_pct 95.7 / 94.5 / 99.9 % at tt / ss / ff; at ss -40 C 0.79
+LSB and 88.8 % (a miss, on signoff/pending), at ff 125 C 0.09 LSB and
+98.5 %. The tables below are the first cut's (049e54e), `signoff sim
+signoff/damlock.toml dac --corner tt,ss,ff -j 3` at that commit:
 
 | corner | band | fine gain, ppm a code | kick 256 / 512 / 768, LSB | carry_kick_lsb | settle gear 00 / 11, % | gear-11 step, ppm |
 |---|---|---|---|---|---|---|
@@ -126,8 +136,8 @@ The corners' own temperatures are the locked ones: ss at 125 C and ff at
 | ff, -40 C | 41 | 109.6 | -0.09 / -0.03 / -0.09 | 0.09 | 99.5 / 99.9 | 29519 |
 | ff, 125 C | 41 | 75.7 | -0.05 / -0.02 / -0.14 | 0.14 | 99.5 / 99.7 | 19842 |
 
-Both rows hold at both ends at ss and ff, but **at ss and -40 C the
-margins are thin**: the carry kick is 0.97 LSB against 1, and the gear-11
+With the first cut both rows held at both ends at ss and ff, but **at ss and -40 C the
+margins were thin**: the carry kick is 0.97 LSB against 1, and the gear-11
 step reads 90.06 % against 90. There the unit sources have only about
 0.3 V across them and sit near triode, so a segment's drain carries the
 most charge, and the regulator's offset matters most (see fix 1). The

@@ -1,10 +1,11 @@
-# dco_dac: a regulated dump node whose gear-11 step overshoots at ss
+# dco_dac: a regulated dump node whose gear-11 step overshot at ss
 
-Status: **not in the product.** The DAC on main still dumps its off
-current into VSS (RV-7) and its proportional step still creeps (RV-8);
-both stay on signoff/pending (keys dac_dump_node and dac_prop_settle).
-This note records the first attempt and why it was taken out again. All
-figures are from the schematic (no layout extracted).
+Status: **the second attempt is in the product** (commits cffadfa and
+c1c9b86; docs/notes/dco-dac-dump.md, fix 1): the off current goes to a
+dump node held at vtop's voltage, the MSBs are thermometer-coded, and the
+proportional step settles without the overshoot. This note records the
+first attempt, why it was taken out, and the second. All figures are
+from the schematic (no layout extracted).
 
 ## The attempt (merge 049e54e, taken out by its revert 5dabfc5)
 
@@ -82,3 +83,117 @@ its runs.
   like this one is read, not inferred.
 - Then the dac bench and the model bench at tt, ss and ff, and the loop
   at tt and ss, before it comes back.
+
+## The second attempt (commit cffadfa)
+
+The dump node became a low-impedance node by itself: vdump is the
+source of an lvt pfet follower (XRS) whose gate the loop sets, one
+dominant pole, lvt nfet level shifters (docs/notes/dco-dac-dump.md, fix
+1, and the comments in ip/gen/dco_dac.py). The proportional parts still
+steer between iout and vdump, so a step changes vdump's current by up to
+43 uA; the follower takes that at about 1 kOhm and the loop restores it.
+
+Development decks (bench dac's deck with the codes changed: band 59,
+fine 512, gear 11, the step 10 ns after the start; not committed), ss at
+125 C, the half difference of the up and dn steps, % of f:
+
+| ns after the step | 1 | 3 | 5 | 8 | 12 | 16 | 20 |
+|---|---|---|---|---|---|---|---|
+| first attempt | 1.01 | 1.76 | 1.85 | 1.77 | 1.59 | 1.50 | 1.48 |
+| second attempt | 0.58 | 1.41 | 1.58 | 1.56 | 1.49 | 1.55 | 1.59 |
+
+The overshoot is gone. vdump - vtop in the run without a step: +66 mV at
+2 ns, -24 mV at 9 ns, within -5 to -7 mV from 20 ns on.
+
+Bench dac at the commit, `signoff sim signoff/damlock.toml dac --corner
+tt,ss,ff -j 3` (schematic):
+
+| corner | band | fine gain, ppm a code | kick 256 / 512 / 768, LSB | carry_kick_lsb | settle gear 00 / 11, % | gear-11 step, ppm |
+|---|---|---|---|---|---|---|
+| tt | 51 | 90.7 | -0.13 / 0.05 / -0.12 | 0.13 | 98.5 / 99.4 | 24289 |
+| ss | 58 | 62.8 | -0.33 / -0.19 / -0.39 | 0.39 | 95.3 / 96.9 | 15826 |
+| ff | 41 | 109.4 | -0.14 / 0.04 / -0.04 | 0.14 | 100.3 / 100.1 | 29530 |
+
+The model bench at the same commit, `signoff sim signoff/damlock.toml
+model --corner tt,ss,ff -j 3` (schematic): control delay 1.25 / 1.35 /
+0.91 ns at tt / ss / ff (all positive; -0.37 ns at ss with the first
+attempt), cold start 34.28 / 34.48 / 34.54 us, relock 5.12 to 5.36 us.
+
+The loop bench at cffadfa, `signoff sim signoff/damlock.toml loop
+--corner tt,ss -j 2` (schematic, with the dac bench and development
+decks beside it on the machine): at tt a 55.3 ps step settled in 11
+cycles, spread 11.2 ps over the last 20, 24.0002 DCO cycles a reference
+cycle, 8.43 mW; **at ss it locked again**: a 66.3 ps step settled in 24
+cycles, spread 10.6 ps, lock point -64.3 ps, 24.0 cycles, 7.54 mW
+(docs/notes/loop-ss-slew.md).
+
+### The follower at L=1 (commit c1c9b86)
+
+At ff and 125 C the follower of cffadfa (L=0.35) put its gate at the
+top of the loop's output range, and vdump sat 49 to 84 mV below vtop
+(development deck: bench dac's carry run with vdump, vtop and ro saved;
+bench dac there still read carry_kick_lsb 0.64 and prop_settle_pct 99.8
+%, `signoff sim signoff/damlock.toml dac --corner ff --at temp=125` at
+cffadfa). At L=1 the gate sits inside the range at every corner and end
+read (docs/notes/dco-dac-dump.md, fix 1). Bench dac at c1c9b86, `signoff
+sim signoff/damlock.toml dac --corner tt,ss,ff -j 3`:
+
+| corner | band | fine gain, ppm a code | kick 256 / 512 / 768, LSB | carry_kick_lsb | settle gear 00 / 11, % | gear-11 step, ppm |
+|---|---|---|---|---|---|---|
+| tt | 51 | 91.0 | -0.00 / 0.16 / 0.03 | 0.16 | 95.7 / 98.7 | 24289 |
+| ss | 58 | 61.1 | -0.00 / 0.27 / 0.18 | 0.27 | 94.5 / 95.0 | 15825 |
+| ff | 41 | 109.5 | -0.05 / 0.11 / 0.03 | 0.11 | 99.9 / 100.2 | 29530 |
+
+The model bench at c1c9b86 (with the 30-minute time-out), `signoff sim
+signoff/damlock.toml model --corner tt,ss,ff -j 3` (schematic): control
+delay 0.78 / 0.67 / 0.92 ns at tt / ss / ff, gear-00 step 118.8 / 76.0 /
+147.0 ppm, cold start 34.18 / 34.70 / 34.20 us, relock 5.28 / 5.50 /
+5.14 us, no run unlocked. The loop at c1c9b86 was run only in the whole
+`.ci/run` (README.md).
+
+At the temperature ends that CI does not run (`signoff sim
+signoff/damlock.toml dac --corner ss --at temp=-40` and `... --corner ff
+--at temp=125`, at c1c9b86, schematic):
+
+| corner, temperature | band | fine gain, ppm a code | kick 256 / 512 / 768, LSB | carry_kick_lsb | settle gear 00 / 11, % | gear-11 step, ppm |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 59 | 95.3 | 0.61 / 0.79 / 0.64 | 0.79 | 91.8 / **88.8** | 25369 |
+| ff, 125 C | 42 | 76.6 | -0.03 / 0.09 / -0.02 | 0.09 | 98.5 / 99.6 | 19833 |
+
+(ss at 125 C and ff at -40 C are the locked corners of the table above.)
+
+**prop_settle_pct misses at ss and -40 C: 88.8 % against 90**, on the
+gear-11 step. The rows carry no `at`, so CI checks the three locked
+corners only, where they are met; the miss is on signoff/pending
+(dac_prop_settle_cold). Recorded attempts at that point:
+
+1. The first attempt (049e54e): 95.5 / 90.06 % (met by 0.06 %), with a
+   slow, high-impedance dump node; taken out for its overshoot at ss.
+2. cffadfa (follower at L=0.35): 87.2 / 88.4 %.
+3. c1c9b86 (follower at L=1): 91.8 / 88.8 %.
+
+Besides these, in development decks at ss -40 C (gear-11 step 27 ns
+after the start, 110 ns, the step's frequency against a run without it):
+the line's native follower XMLF doubled (m=2, XMLR halved) raised the
+step's mean over the bench's window by about 1.5 % of the step; that and
+a smaller XRC (0.1 pF) with a 16-unit keep-alive, the same; neither was
+committed.
+
+What the development decks show as the cause: at ss and -40 C the ring
+sits at vtop 1.435 V on a 1.71 V supply, so the header's and the DAC's
+sources have about 0.25 V across them and sit near triode, with a large
+gate-drain capacitance. The step raises vtop by about 9 mV over about 5
+ns; every source's drain follows it (the on sources' drains are vtop,
+the off sources' are vdump, which the loop moves with vtop), and the
+charge through their gate-drain capacitance lifts the local line vbpl by
+about 0.6 mV for about 10 ns, which takes about 0.4 % off the header's
+1.1 mA: about 12 % of a 43 uA gear-11 step, in the window the row reads.
+A second, smaller part: the step's frequency still rises by about 5 %
+of the step from 20 to 80 ns after it, while vbpl has returned, with
+vtop; its source (the ring's tap loads are the first suspect) was not
+found. With the first attempt's slow dump node the off sources' drains
+did not follow vtop within the window, which is why its figure there was
+higher; but a dump node that does not follow vtop is what made its step
+overshoot at ss. Ways left open: a line regulator with more gain at 20
+to 100 MHz, or a ring that sits lower on the supply at ss and -40 C so
+that the sources leave triode.

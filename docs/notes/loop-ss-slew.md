@@ -53,3 +53,14 @@ What is known, and what is not:
 
 The lock and count rows stay on signoff/pending with this reason; at tt
 they are met.
+
+## After the DAC's second attempt
+
+With the DAC of docs/notes/dco-dac-step-overshoot.md (second attempt,
+commit cffadfa) the loop at ss locked again: `signoff sim
+signoff/damlock.toml loop --corner tt,ss -j 2` at cffadfa, a 66.3 ps step
+settled in 24 cycles, spread 10.6 ps over the last 20, lock point -64.3
+ps, 24.0 DCO cycles a reference cycle (schematic). The two runs named
+above (the model's tracking run from the ss start, and T1c choosing the
+code by frequency) were not made; why the preset left the DCO 85 ppm slow
+at cb68ded was not separated.
