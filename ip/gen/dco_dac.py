@@ -141,64 +141,33 @@ HEADER = """* dco_dac: the DCO's current DAC into the ring supply.
 .subckt dco_dac VDD VSS vbp fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1 iout"""
 
 # The gear decode and the up/dn selects (static CMOS gates).
-GEAR = """* ---- gear decode: G1 = gear0 | gear1, G2 = gear1, G3 = gear0 & gear1
-XOAG1 g1b gear0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; NOR pull-down
-XOBG1 g1b gear1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; NOR pull-down
-XQAG1 noG1 gear0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1 ; NOR pull-up, 4x for the series pair
-XQBG1 g1b gear1 noG1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1 ; NOR pull-up
-XING1 g1 g1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPG1 g1 g1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XNAG3 g3b gear0 naG3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down, 2x for the series pair
-XNBG3 naG3 gear1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down
-XPAG3 g3b gear0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XPBG3 g3b gear1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XING3 g3 g3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPG3 g3 g3b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-* ---- up/dn select: uKb = not(up & GK), uK = its complement; the same for dn
-XINU0 u0b up VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPU0 u0b up VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XINU0b u0 u0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPU0b u0 u0b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XIND0 d0b dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPD0 d0b dn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XIND0b d0 d0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPD0b d0 d0b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XNAU1 u1b up naU1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down, 2x for the series pair
-XNBU1 naU1 g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down
-XPAU1 u1b up VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XPBU1 u1b g1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XINU1 u1 u1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPU1 u1 u1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XNAD1 d1b dn naD1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down, 2x for the series pair
-XNBD1 naD1 g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down
-XPAD1 d1b dn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XPBD1 d1b g1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XIND1 d1 d1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPD1 d1 d1b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XNAU2 u2b up naU2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down, 2x for the series pair
-XNBU2 naU2 gear1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down
-XPAU2 u2b up VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XPBU2 u2b gear1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XINU2 u2 u2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPU2 u2 u2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XNAD2 d2b dn naD2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down, 2x for the series pair
-XNBD2 naD2 gear1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down
-XPAD2 d2b dn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XPBD2 d2b gear1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XIND2 d2 d2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPD2 d2 d2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XNAU3 u3b up naU3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down, 2x for the series pair
-XNBU3 naU3 g3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down
-XPAU3 u3b up VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XPBU3 u3b g3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XINU3 u3 u3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPU3 u3 u3b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet
-XNAD3 d3b dn naD3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down, 2x for the series pair
-XNBD3 naD3 g3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-down
-XPAD3 d3b dn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XPBD3 d3b g3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; NAND pull-up
-XIND3 d3 d3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; static control inverter, minimum
-XIPD3 d3 d3b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; 2x the nfet"""
+def ctl_inv(tag, a, y):
+    return [n(f"IN{tag}", y, a, "VSS", 0.42, 0.15, c="static control inverter, minimum"),
+            p(f"IP{tag}", y, a, "VDD", 0.84, 0.15, c="2x the nfet")]
+
+def ctl_nand(tag, a, b, y):
+    return [n(f"NA{tag}", y, a, f"na{tag}", 0.84, 0.15, c="NAND pull-down, 2x for the series pair"),
+            n(f"NB{tag}", f"na{tag}", b, "VSS", 0.84, 0.15, c="NAND pull-down"),
+            p(f"PA{tag}", y, a, "VDD", 0.84, 0.15, c="NAND pull-up"),
+            p(f"PB{tag}", y, b, "VDD", 0.84, 0.15, c="NAND pull-up")]
+
+def gear_decode():
+    L = ["* ---- gear decode: G1 = gear0 | gear1, G2 = gear1, G3 = gear0 & gear1"]
+    L += [n("OAG1", "g1b", "gear0", "VSS", 0.42, 0.15, c="NOR pull-down"),
+          n("OBG1", "g1b", "gear1", "VSS", 0.42, 0.15, c="NOR pull-down"),
+          p("QAG1", "noG1", "gear0", "VDD", 1.68, 0.15, c="NOR pull-up, 4x for the series pair"),
+          p("QBG1", "g1b", "gear1", "noG1", 1.68, 0.15, c="NOR pull-up")]
+    L += ctl_inv("G1", "g1b", "g1")
+    L += ctl_nand("G3", "gear0", "gear1", "g3b")
+    L += ctl_inv("G3", "g3b", "g3")
+    L.append("* ---- up/dn select: uKb = not(up & GK), uK = its complement; the same for dn")
+    L += ctl_inv("U0", "up", "u0b") + ctl_inv("U0b", "u0b", "u0")
+    L += ctl_inv("D0", "dn", "d0b") + ctl_inv("D0b", "d0b", "d0")
+    for k, g in [(1, "g1"), (2, "gear1"), (3, "g3")]:
+        L += ctl_nand(f"U{k}", "up", g, f"u{k}b") + ctl_inv(f"U{k}", f"u{k}b", f"u{k}")
+        L += ctl_nand(f"D{k}", "dn", g, f"d{k}b") + ctl_inv(f"D{k}", f"d{k}b", f"d{k}")
+    return L
+
 
 # The dump-node regulator (vdump held at iout's voltage).
 REGULATOR = """* ---- dump node regulator. vdump takes the off current of every segment
@@ -290,7 +259,7 @@ out = body
 def full(reg):
     L = []
     L += body
-    L += GEAR.split("\n")
+    L += gear_decode()
     L.append("* ---- proportional segments: U rest in vdump and go to iout on up; D rest")
     L.append("*      in iout and go to vdump on dn (segment k acts from gear k up)")
     for k, u in enumerate([2, 18, 180, 200]):
