@@ -337,6 +337,17 @@ def held_mean(f_low, f_high):
     return (a + b) / 2.0
 
 
+def _positive(x, what):
+    """x as a float; MeasureError unless it is a finite positive number."""
+    try:
+        v = float(x)
+    except (TypeError, ValueError) as e:
+        raise MeasureError(f"{what} {x!r} is not a number") from e
+    if not (math.isfinite(v) and v > 0):
+        raise MeasureError(f"{what} {x!r} is not a finite positive number")
+    return v
+
+
 def carry_kick_lsb(f_toggled, f_low, f_high, lsb_hz):
     """Shift of the mean frequency when the code toggles between two
     neighbours (once a reference period), against the mean of the two
@@ -344,12 +355,7 @@ def carry_kick_lsb(f_toggled, f_low, f_high, lsb_hz):
     in fine LSB (lsb_hz: the band's fine gain, Hz a code). Signed: a toggle
     that runs slow is negative."""
     (ft,) = _freqs([f_toggled], "toggled")
-    try:
-        k = float(lsb_hz)
-    except (TypeError, ValueError) as e:
-        raise MeasureError(f"fine gain {lsb_hz!r} is not a number") from e
-    if not (math.isfinite(k) and k > 0):
-        raise MeasureError(f"fine gain {lsb_hz!r} Hz a code is not positive")
+    k = _positive(lsb_hz, "fine gain (Hz a code)")
     return (ft - held_mean(f_low, f_high)) / k
 
 
@@ -396,16 +402,8 @@ def drift_pct(f_cold, f_hot, f_ref):
     are the frequencies at the two ends of the range (either order gives
     the same figure), f_ref the frequency at the run's own temperature.
     MeasureError on a value that is not a finite positive number."""
-    vals = []
-    for name, x in (("cold", f_cold), ("hot", f_hot), ("reference", f_ref)):
-        try:
-            v = float(x)
-        except (TypeError, ValueError) as e:
-            raise MeasureError(f"{name} frequency {x!r} is not a number") from e
-        if not (math.isfinite(v) and v > 0):
-            raise MeasureError(f"{name} frequency {x!r} is not a finite positive number")
-        vals.append(v)
-    fc, fh, fr = vals
+    fc, fh, fr = (_positive(x, f"{name} frequency") for name, x in
+                  (("cold", f_cold), ("hot", f_hot), ("reference", f_ref)))
     return abs(fh - fc) / fr * 100.0
 
 
