@@ -79,3 +79,11 @@ finish within its 20 minutes; its time-out is now 30. The loop at tt in
 the same crowd took 66 minutes wall (its tracking run 50 of them), against
 about 32 with six to eight other processes: the loop sets CI's wall time,
 and every bench beside it lengthens it.
+
+The whole `.ci/run` at 8714a3e (clean clone, alone on the machine but for
+its own runs): signoff started the benches in the order damlock.toml
+listed them, as far as the run's folders show; the loop, listed fourth
+behind dco (nine runs), dac (three) and cmldiv (nine and 20 samples),
+began its runs 26 minutes after the run began, and with 12 to 15 ngspice
+processes on the 8 cores its first passes took 15 to 20 minutes and T1c
+about 15. The loop and the model are now listed first (commit b6ad44e).
