@@ -87,3 +87,11 @@ behind dco (nine runs), dac (three) and cmldiv (nine and 20 samples),
 began its runs 26 minutes after the run began, and with 12 to 15 ngspice
 processes on the 8 cores its first passes took 15 to 20 minutes and T1c
 about 15. The loop and the model are now listed first (commit b6ad44e).
+
+That run (`.ci/run` at 8714a3e, clean clone) took 107 minutes wall (512
+CPU-minutes of user time) and ended SIGNOFF FAIL on time-outs alone: the
+loop at tt had not finished after 80 minutes, the model at ff after 30,
+the dac bench at tt, ss and ff after 30. The time-outs are now loop 100,
+model 60, dac 60 minutes, and the loop and model start first; the
+75-minute aim is missed by that run, and the next whole run, at the
+commit after these changes, has not been made.
