@@ -79,7 +79,7 @@ set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at
 # for a slip if TRACK had begun.
 set start_wait 22         ;# START cycles: TRACK's first decision is at edge ks + start_wait
 set m_stop 17             ;# T1, T2: the stop, m_stop cycles after the DCO starts
-set track_cycles 84       ;# cycles of TRACK: slewing from the step (at ss over 56 cycles for 80 ps), then 20 and more in lock
+set track_cycles 60       ;# cycles of TRACK: the step settled in 11 cycles at tt and 24 at ss (cffadfa), then 20 and more in lock
 set so_settle 8           ;# run C: the product's SELFOSC timers
 set so_win 64
 set tmax 40e-12           ;# time step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)

@@ -6,6 +6,37 @@
 namespace eval bench {
     variable env
     variable root [file normalize [pwd]]
+    variable running {}       ;# rc files of the runs started and not yet ended
+}
+
+# How many ngspice processes this bench may run at once: DAMLOCK_SPICE_JOBS
+# from the environment (signoff/damlock.toml sets it in each bench's
+# command), 2 where it is not set. signoff runs up to `make test`'s
+# SIGNOFF_JOBS benches at once; with one process a bench the machine's
+# cores are not oversubscribed (docs/notes/ci-budget.md). Fails on a value
+# that is not a positive integer.
+proc bench::spice_jobs {} {
+    if {![info exists ::env(DAMLOCK_SPICE_JOBS)] || $::env(DAMLOCK_SPICE_JOBS) eq ""} { return 2 }
+    set n $::env(DAMLOCK_SPICE_JOBS)
+    if {![string is integer -strict $n] || $n < 1} {
+        bench::fail "DAMLOCK_SPICE_JOBS is '$n', not a positive integer"
+    }
+    return $n
+}
+
+# Wait until fewer than `bench::spice_jobs` of this bench's runs are going.
+proc bench::slot {} {
+    variable running
+    set n [bench::spice_jobs]
+    while 1 {
+        set still {}
+        foreach rc $running {
+            if {![file exists $rc] || [file size $rc] == 0} { lappend still $rc }
+        }
+        set running $still
+        if {[llength $running] < $n} return
+        after 1000
+    }
 }
 
 # Read the corner signoff gives; fail if any of it is missing.
@@ -33,6 +64,7 @@ proc bench::fail {msg} {
 # Run one ngspice deck in batch mode; fail on a non-zero exit or on any
 # error, a failed measure or a time-step failure in its log.
 proc bench::ngspice {deck log} {
+    bench::slot
     if {[catch {exec ngspice -b $deck >& $log} err opts]} {
         set code [dict get $opts -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -97,13 +129,17 @@ proc bench::core_lines {} {
         "Cload clk_out 0 500f"]
 }
 
-# Start an ngspice deck in the background (one process, one thread);
+# Start an ngspice deck in the background (one process, one thread), once
+# a slot is free (bench::slot: it may wait for the bench's earlier runs);
 # bench::ngspice_wait returns its log's text once it has ended, and fails
 # the bench as bench::ngspice does.
 proc bench::ngspice_start {deck log} {
+    variable running
+    bench::slot
     set rc $log.rc
     file delete -force $rc
     exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $rc &
+    lappend running $rc
     return [list $deck $log $rc]
 }
 

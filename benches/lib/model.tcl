@@ -24,7 +24,7 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] dco.tcl]
 
 namespace eval mb {
-    variable slots 2
+    variable slots [bench::spice_jobs]
     variable jobs {}          ;# running: {deck log rc pidfile shpid}
     variable core_ctl {band0 band1 band2 band3 band4 band5
         fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
