@@ -18,7 +18,7 @@
 #      on the core's own tap loads at this bench's time step
 #      (dco::find_codes); T1b runs 96 fine codes away. ngspice stops
 #      m_stop reference cycles after the DCO starts and measures the DCO's
-#      free frequency in this deck from two fb periods; the two runs give
+#      free frequency in this deck over k_free fb periods; the two runs give
 #      the fine code for 1.2 GHz.
 #  T1c T2's own deck at that fine code, stopped where T1 stops: fb's phase
 #      at edge ks + m_stop and the free frequency there.
@@ -69,16 +69,28 @@ set edge 100e-12          ;# reference edges, 0-100 %
 set rsrc 50               ;# reference source impedance, Ohm
 set t0 10e-9              ;# first reference edge (edge 0)
 set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at edge 1
-# After the DCO starts from the operating point its frequency falls by about
-# 1 % over some 300 ns while the bias lines take up the switching blocks'
-# kick-back (vbn, then the DCO's local line vbpl; docs/notes/loop-runtime.md),
-# so START lasts 22 cycles and the free frequency and the phase are read
-# near its end. The reference is moved five cycles before TRACK: the cycle
+# After the DCO starts from the operating point (edge 2, 50 ns) its
+# frequency settles while the bias lines take up the switching blocks'
+# kick-back (vbn, then the DCO's local line vbpl). With the DAC's
+# regulated local line, fb's periods in the tracking runs of
+# `signoff sim signoff/damlock.toml loop --corner tt,ss` at cffadfa put the
+# DCO within 0.03 % of its free frequency from about 130 ns at tt and 110
+# ns at ss, and it stayed there until TRACK (docs/notes/loop-runtime.md);
+# before the regulated line it fell about 1 % over some 300 ns, and START
+# lasted 22 cycles. START now lasts 16 cycles (the logic's own
+# START_WAIT): the free frequency and the phase are read at edge 13 (270
+# ns), the frequency over the k_free fb periods before it (from about 150
+# ns). Single fb periods wander by 100 to 300 ppm in these decks (the
+# edges' timing error at the 40 ps step); over two periods, as before,
+# T1a and T1b set a fine code that ran 300 ppm slow at tt in the whole
+# run at c49c39c, and the loop spent its first 35 tracking cycles on it.
+# The reference is moved five cycles before TRACK: the cycle
 # it lengthens or shortens can hold two fb edges or none, which the logic's
 # fb count (two flops of synchroniser, then a cycle's difference) would take
 # for a slip if TRACK had begun.
-set start_wait 22         ;# START cycles: TRACK's first decision is at edge ks + start_wait
-set m_stop 17             ;# T1, T2: the stop, m_stop cycles after the DCO starts
+set start_wait 16         ;# START cycles: TRACK's first decision is at edge ks + start_wait
+set m_stop 11             ;# T1, T2: the stop, m_stop cycles after the DCO starts
+set k_free 6              ;# fb periods over which T1 and T2 read the free frequency
 set track_cycles 60       ;# cycles of TRACK: the step settled in 11 cycles at tt and 24 at ss (cffadfa), then 20 and more in lock
 set so_settle 8           ;# run C: the product's SELFOSC timers
 set so_win 64
@@ -199,20 +211,23 @@ proc cost {run t_ms simulated {t_end_ms {}}} {
 
 # ---- the tracking runs' measurement, m_stop cycles after START's first
 # edge (ks): fb's phase against ref_in's crossing at edge tk and the DCO's
-# free frequency from the two fb periods before it. T1 runs end at ts_meas,
+# free frequency from the k_free fb periods before it. T1 runs end at ts_meas,
 # 3 ns after that cycle's falling edge; T2 measures the same from its own
 # waveforms after its run.
 set tk [expr {$t0 + ($ks + $m_stop) * $Tref}]
 set ts_meas [expr {$tk + $Tref / 2.0 + 3e-9}]
 set ctl_measure [join [list \
     "let tk = $tk" \
-    "let tlo0 = tk - [expr {2 * $Tref + $Tref / 2.0}]" \
+    "let tlo0 = tk - [expr {$k_free * $Tref + $Tref / 2.0}]" \
     "let tlo1 = tk - [expr {$Tref / 2.0}]" \
     "meas tran tfb0 when v(fb)=$lvl rise=1 from=\$&tlo0" \
     "meas tran tfb1 when v(fb)=$lvl rise=1 from=\$&tlo1" \
     "let tlr = tk - 1e-9" \
     "meas tran tref1 when v(ref_in)=$lvl rise=1 from=\$&tlr" \
-    "let ffree = [expr {2 * $N}] / (tfb1 - tfb0)" \
+    "* fb periods between the two edges: k_free, or one more or less when" \
+    "* an edge sits at its window's start (the DCO is within 5 % of 1.2 GHz)" \
+    "let kf = floor((tfb1 - tfb0) / $Tref + 0.5)" \
+    "let ffree = kf * $N / (tfb1 - tfb0)" \
     "* fb's phase at the pins: its edge less ref_in's crossing (about 50 ps" \
     "* after the source's nominal edge: half its 100 ps ramp, and the 50 Ohm)" \
     "let e1 = tfb1 - tref1" \
