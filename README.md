@@ -35,10 +35,10 @@ through a glitch-free mux before the loop closes.
 ## Results
 
 The table is `spec/table.md` of the last whole sign-off run: `.ci/run` in
-a clean clone at commit cb68ded (59 minutes 18 s wall on this machine's 8
+a clean clone at commit c49c39c (70 minutes 47 s wall on this machine's 8
 cores, alone on the machine), `signoff run signoff/damlock.toml` at the
 corners tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), the
-range, drift and prediction rows also at -40 and 125 C at every corner
+range and prediction rows also at -40 and 125 C at every corner
 ("Where" names the temperature when it is not the corner's own), plus 20
 mismatch samples at tt for the prediction row. Its verdict was `SIGNOFF
 OPEN`: every item that failed is on `signoff/pending`. "Worst" is the
@@ -49,42 +49,46 @@ model's (model/), run by the `model` bench on figures it measured on
 that schematic at the same corner (signoff labels them "on the
 schematic", the netlist that bench simulates). The logic rows come from
 the cocotb bench around the model's analog side. div456's ratios and
-stall, the detector's sign and delay, and the DCO's drift at fixed codes
-are the project's own rows.
+stall, the detector's sign and delay, the DCO's drift at fixed codes and
+the DAC's carry kick and proportional settling are the project's own
+rows.
 
 In that run the closed loop (`loop` bench, every analog block as
-transistors, the logic in Icarus through d_cosim) locked at tt: a 56.0
-ps phase step settled in 29 cycles, and over the last 20 of its 84
-tracking cycles the spread of fb - ref_in was 17.1 ps, with 23.9998 DCO
-cycles a reference cycle and 8.05 mW in the analog blocks. The
-calibration run counted C = 119 and chose CML. **At ss the tracking run
-did not settle**: fb - ref_in was still walking about 1.5 ps a cycle over
-its last 20 cycles, so the bench stopped on its settling check and the
-"Lock" rows show "not measured" (docs/notes/loop-ss-slew.md: the
-logic decided up at every tracking cycle, slewing from a start 85 ppm
-slow, and had not arrived). At ff the bench makes no tracking run in this cut,
-because the deck costs about 1.9 s of one thread a simulated ns there
-(docs/notes/loop-runtime.md). Both are on signoff/pending. The model's
-cold start, worst over N = 16, 20, 24 and 8 target positions, was 35.7 /
-36.7 / 34.8 us at tt / ss / ff, and its relock after a 2 us loss 5.4 /
-6.5 / 5.0 us. The logic bench ran 45 cases and 760 checks with no
-failure, one listed miss (no loss timer runs in BIAS) and no unknown
-output after reset, and the planted logic fault
-(tests/faults/logic_lor_timer_on_ref.patch) made it fail.
+transistors, the logic in Icarus through d_cosim) met its rows at tt and
+ss. At tt, over the last 20 of its 60 tracking cycles, the spread of fb -
+ref_in was 26.1 ps, with 24.0008 DCO cycles a reference cycle and 8.43
+mW in the analog blocks; but that tracking run began with the DCO about
+300 ppm slow (the bench read the free frequency over two fb periods) and
+was still pulling in toward the detector's balance at its end, so its
+step figures are not a clean step response (docs/notes/loop-runtime.md;
+the bench reads six periods since 38c6b9f). At ss a 68.9 ps step settled
+in 36 cycles, with a spread of 8.96 ps and 23.9996 DCO cycles a reference
+cycle. The calibration run at tt counted C = 119 and chose CML. At ff the
+bench makes no tracking run in this cut, because the deck costs too much
+there (docs/notes/loop-runtime.md); lock and count at ff are on
+signoff/pending. The model's cold start, worst over N = 16, 20, 24 and 8
+target positions, was 34.18 / 34.70 / 34.20 us at tt / ss / ff, and its
+relock after a 2 us loss 5.28 / 5.50 / 5.14 us. The logic bench ran 45
+cases and 760 checks with no failure, one listed miss (no loss timer runs
+in BIAS) and no unknown output after reset, and the planted logic fault
+(tests/faults/logic_lor_timer_on_ref.patch) made it fail. The DAC's
+proportional settling misses at ss and -40 C (88.8 %, a temperature end
+that the row does not name and CI does not run), with three recorded
+attempts; it is on signoff/pending (docs/notes/dco-dac-step-overshoot.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DCO lowest frequency, all bands and fine codes (transistors) | at most 0.8 | 0.73528 | GHz | ff temp=125 | 0.40509 | 0.73528 | met on the schematic |
-| DCO highest frequency, all bands and fine codes (transistors) | at least 1.2 | 1.4179 | GHz | ss temp=125 | 1.4179 | 1.8594 | met on the schematic |
-| Smallest overlap of adjacent bands, share of the band step (transistors) | at least 25 | 121.32 | % | ss temp=125 | 121.32 | 431.69 | met on the schematic |
+| DCO lowest frequency, all bands and fine codes (transistors) | at most 0.8 | 0.73371 | GHz | ff temp=125 | 0.40693 | 0.73371 | met on the schematic |
+| DCO highest frequency, all bands and fine codes (transistors) | at least 1.2 | 1.4055 | GHz | ss temp=125 | 1.4055 | 1.8606 | met on the schematic |
+| Smallest overlap of adjacent bands, share of the band step (transistors) | at least 25 | 103.58 | % | ss temp=125 | 103.58 | 429.23 | met on the schematic |
 | CML divide-by-two maximum input frequency at 1.71 V, 125 C, slow (transistors) | at least 1.8 | 2.5078 | GHz | ss | 2.5078 | 2.5078 | met on the schematic |
 | CML divide-by-two supply current at 1.71 V, 125 C, slow (transistors) | at most 0.6 | 0.30254 | mA | ss | 0.30254 | 0.30254 | met on the schematic |
 | Maximum frequency predicted from self-oscillation against the swept value, no trim (transistors) | at most 15 | 4.2353 | % | ss temp=-40 | 0.039841 | 4.2353 | met on the schematic |
 | The same prediction error over mismatch samples at typical (transistors) | at most 15 | 2.1644 | % | tt sample 17 | 0.3116 | 2.1644 | met on the schematic |
 | Integrated jitter 10 kHz to 25 MHz at 1.2 GHz, CML mode (model estimate) | at most 12 |  | ps |  |  |  | not measured |
 | Integrated jitter, stretch (model estimate) | at most 9 |  | ps |  |  |  | not measured (stretch) |
-| Cold start to lock, worst of N = 16, 20, 24 (model) | at most 40 | 36.66 | us | ss | 34.82 | 36.66 | met on the schematic |
-| Relock after a 2 us loss of reference (model) | at most 10 | 6.54 | us | ss | 5.02 | 6.54 | met on the schematic |
+| Cold start to lock, worst of N = 16, 20, 24 (model) | at most 40 | 34.7 | us | ss | 34.18 | 34.7 | met on the schematic |
+| Relock after a 2 us loss of reference (model) | at most 10 | 5.5 | us | ss | 5.14 | 5.5 | met on the schematic |
 | Loop bandwidth, widest acquisition gear, noise on (model) | at most 5 |  | MHz |  |  |  | not measured |
 | Loop bandwidth in the tracking gear, noise on (model) | at most 5 |  | MHz |  |  |  | not measured |
 | Loss of reference flagged, reference periods after the first missing edge (transistors) | at most 4 |  | periods |  |  |  | not measured |
@@ -92,13 +96,13 @@ output after reset, and the planted logic fault
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, CML mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle over mismatch samples at typical, worst of the three frequencies, CML mode (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, TSPC mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
-| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 17.091 | ps | tt | 17.091 | 17.091 | met on the schematic |
-| Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24 |  | tt | 24 | 24 | met on the schematic |
+| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 26.057 | ps | tt | 26.057 | 26.057 | met on the schematic |
+| Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24.001 |  | tt | 24.001 | 24.001 | met on the schematic |
 | Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
 | Lock in TSPC mode: phase spread over the last 20 reference cycles, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock in TSPC mode: DCO cycles a reference cycle, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
-| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.0507 | mW | tt | 8.0507 | 8.0507 | met on the schematic |
+| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.427 | mW | tt | 8.427 | 8.427 | met on the schematic |
 | Model against transistors on the loop's phase-step settling time | at most 20 |  | % |  |  |  | not measured |
 | Failed checks of the logic's self-checking bench, loops closed around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -111,7 +115,9 @@ output after reset, and the planted logic fault
 | div456 divides by 4, 5 and 6 as msel says, and a stall at any phase only lengthens an fb period (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bang-bang detector decisions of the wrong sign at offsets of 10 ps and more (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Detector decision delay, reference edge to early settled, against the half period the logic allows (DR-7) (transistors) | at most 5 | 0.84349 | ns | ss | 0.46507 | 0.84349 | met on the schematic |
-| DCO frequency change at fixed codes (the band nearest 1.2 GHz, fine 512) from -40 to 125 C, as a share of f at the corner's own temperature (RV-10) (transistors) | at most 5 | 1.9074 | % | ss | 0.38941 | 1.9074 | met on the schematic |
+| DCO mean frequency with the fine code toggled once a reference period across 255/256, 511/512 and 767/768, against the two codes held: the worst shift, in fine LSB of the band nearest 1.2 GHz (RV-7) (transistors) | at most 1 | 0.27278 | LSB | ss | 0.11425 | 0.27278 | met on the schematic |
+| DCO gear-00 and gear-11 proportional steps 8 to 20 ns after each, share of the same step held 200 ns, each against a run without the step: the worse (RV-8) (transistors) | at least 90 | 94.513 | % | ss | 94.513 | 99.933 | met on the schematic |
+| DCO frequency change at fixed codes (the band nearest 1.2 GHz, fine 512) from -40 to 125 C, as a share of f at the corner's own temperature (RV-10) (transistors) | at most 5 | 1.2898 | % | ff | 0.15176 | 1.2898 | met on the schematic |
 
 ## Commands
 

@@ -36,10 +36,10 @@ note cited says. A
 | RV-4 | install steps and records | `.ci/run` installs the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib, cocotb), installs tcl where tclsh is missing, names a missing ngspice with d_cosim (a smoke deck), signoff or kit; notes name runs by commands | `.ci/run` on a clean clone (README.md) |
 | RV-5 | the logic's fastest clock is not the one the flow times | clk_q gated until REALIGN (at the band found; REALIGN's stall would stop the fb_clk timer, so the clk_q timer takes over there, one stage before ACQUIRE), loss timers on fb_clk before it; SDC at the fastest rates | gate: no gated clk_q edge before REALIGN in any case of `make rtl-test` or of the logic bench (a check of every cycle); flow and SDC not built yet (on signoff/pending) |
 | RV-6 | a layout fault no check can see | a via or tail contact left out in the drawn divider, its entry rebuilding the layout | not built yet (nothing is drawn); on signoff/pending |
-| RV-7 | every code change that turns a DAC segment on pulls its charge out of vtop (off current dumped into VSS, binary MSBs) | the off current into a dump node that a follower and a one-pole loop hold at vtop's voltage, thermometer MSBs (commits cffadfa, c1c9b86; docs/notes/dco-dac-dump.md, docs/notes/dco-dac-step-overshoot.md); bench `dac`, row carry_kick_lsb | met: 0.16 / 0.27 / 0.11 LSB at tt / ss / ff (`signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3` at c1c9b86; 27.3 LSB at tt before), and at the ends CI does not run 0.79 at ss -40 C and 0.09 at ff 125 C (`... dac --corner ss --at temp=-40`, `... --corner ff --at temp=125`). The whole `.ci/run` at the landing runs the row at tt, ss and ff |
-| RV-8 | the proportional step settles over tens of nanoseconds | the regulated local line (tau 3.3 ns from the sizes at tt) and the follower dump node (the first attempt's slow dump node overshot at ss, docs/notes/dco-dac-step-overshoot.md); bench `dac`, row prop_settle_pct; the model bench's control delay | met at the locked corners: 95.7 / 94.5 / 99.9 % at tt / ss / ff (the same run at c1c9b86; 76.0 % at tt before), 98.5 % at ff 125 C; **missed at ss -40 C: 88.8 %** on the gear-11 step, with three recorded attempts (90.06, 88.4, 88.8 %), on signoff/pending (dac_prop_settle_cold), open there. The model bench's control delay is positive at every corner again: 0.78 / 0.67 / 0.92 ns (`signoff sim signoff/damlock.toml model --corner tt,ss,ff -j 3` at c1c9b86); the loop at ss locks (10.6 ps, `... loop --corner tt,ss -j 2` at cffadfa) |
+| RV-7 | every code change that turns a DAC segment on pulls its charge out of vtop (off current dumped into VSS, binary MSBs) | the off current into a dump node that a follower and a one-pole loop hold at vtop's voltage, thermometer MSBs (commits cffadfa, c1c9b86; docs/notes/dco-dac-dump.md, docs/notes/dco-dac-step-overshoot.md); bench `dac`, row carry_kick_lsb | met: 0.16 / 0.27 / 0.11 LSB at tt / ss / ff (`signoff sim signoff/damlock.toml dac --corner tt,ss,ff -j 3` at c1c9b86; 27.3 LSB at tt before), and at the ends CI does not run 0.79 at ss -40 C and 0.09 at ff 125 C (`... dac --corner ss --at temp=-40`, `... --corner ff --at temp=125`). In the whole `.ci/run` at c49c39c (sim, clean clone): 0.16 / 0.27 / 0.11 LSB at tt / ss / ff |
+| RV-8 | the proportional step settles over tens of nanoseconds | the regulated local line (tau 3.3 ns from the sizes at tt) and the follower dump node (the first attempt's slow dump node overshot at ss, docs/notes/dco-dac-step-overshoot.md); bench `dac`, row prop_settle_pct; the model bench's control delay | met at the locked corners: 95.7 / 94.5 / 99.9 % at tt / ss / ff (the same run at c1c9b86; 76.0 % at tt before), 98.5 % at ff 125 C; **missed at ss -40 C: 88.8 %** on the gear-11 step, with three recorded attempts (90.06, 88.4, 88.8 %), on signoff/pending (dac_prop_settle_cold), open there. The model bench's control delay is positive at every corner again: 0.78 / 0.67 / 0.92 ns (`signoff sim signoff/damlock.toml model --corner tt,ss,ff -j 3` at c1c9b86); the loop at ss locks (10.6 ps, `... loop --corner tt,ss -j 2` at cffadfa). In the whole `.ci/run` at c49c39c (sim): prop_settle_pct 95.7 / 94.5 / 99.9 %, control delay 0.78 / 0.67 / 0.92 ns, cold start 34.18 / 34.70 / 34.20 us, relock 5.28 / 5.50 / 5.14 us; lock and count met at tt (26.1 ps, 24.0008) and ss (8.96 ps, 23.9996), the tt run starting 300 ppm slow and still pulling in at its end (docs/notes/loop-runtime.md, mended in the bench at 38c6b9f) |
 | RV-9 | the tracking gear is twice as wide as the specification allows (bw_track 10.2 MHz at the tt figures, a two-cycle latency) | bw_track and bw_acquire from the noise estimate | open, not built: the noise estimate and the bandwidth rows are on signoff/pending (damlock:spec:jitter, bw_acquire, bw_track); the tracking step is unchanged |
-| RV-10 | the DCO's frequency at fixed codes rises about 0.2 % a degree; the range rows fail at the temperature ends | the bias cell's temperature-compensated DCO line vbp (a PTAT and a CTAT loop; docs/notes/dco-header-tc.md); `dco` bench at tt, ss, ff and at -40 and 125 C: rows dco_low, dco_high, dco_overlap with `at`, project row drift_pct (docs/notes/dco-range.md) | drift at fixed codes 0.42 / 1.90 / 0.93 % at tt / ss / ff (limit 5; dev, `signoff sim signoff/damlock.toml dco --corner tt,ss,ff`); the range rows met at both temperature ends at every corner (dev). In the whole run at cb68ded (sim): drift_pct at most 1.91 % (ss), the range rows met at both temperature ends at every corner. Bias cell power 0.318 mW at ff, over its 0.3 mW budget (no row). In that run the loop at ss did not settle in its 84 tracking cycles: up at every cycle, slewing from a start 85 ppm slow (docs/notes/loop-ss-slew.md, on signoff/pending) |
+| RV-10 | the DCO's frequency at fixed codes rises about 0.2 % a degree; the range rows fail at the temperature ends | the bias cell's temperature-compensated DCO line vbp (a PTAT and a CTAT loop; docs/notes/dco-header-tc.md); `dco` bench at tt, ss, ff and at -40 and 125 C: rows dco_low, dco_high, dco_overlap with `at`, project row drift_pct (docs/notes/dco-range.md) | drift at fixed codes 0.42 / 1.90 / 0.93 % at tt / ss / ff (limit 5; dev, `signoff sim signoff/damlock.toml dco --corner tt,ss,ff`); the range rows met at both temperature ends at every corner (dev). In the whole run at cb68ded (sim): drift_pct at most 1.91 % (ss), the range rows met at both temperature ends at every corner. Bias cell power 0.318 mW at ff, over its 0.3 mW budget (no row). In that run the loop at ss did not settle in its 84 tracking cycles: up at every cycle, slewing from a start 85 ppm slow (docs/notes/loop-ss-slew.md, on signoff/pending). In the whole `.ci/run` at c49c39c (sim, with the DAC of c1c9b86): drift_pct 1.10 / 0.15 / 1.29 % at tt / ss / ff; dco_low at most 0.734 GHz (ff 125 C), dco_high at least 1.406 GHz (ss 125 C), overlap at least 103.6 % (ss 125 C), all met |
 | RV-11 | the loop at ff cannot be run; some node has no DC path worth the name | lock and count at ff in CI | open: at ff the loop bench still stops after its code search (signoff/pending, damlock:spec:lock and count). The node was not found. The cmldiv bench's chain deck (the CML divider, converter, mux, TSPC /2 and div456, no DCO) also needs 1 GOhm from every node to ground for its operating point (benches/cmldiv.tcl; docs/notes/cml-selfosc-mismatch.md): the same symptom without the DAC, so its dump nodes are not the only candidate; the TSPC stages' dynamic nodes are one more, not yet checked |
 | RV-12 | at slow and cold the converter never switches on the self-oscillation | cml2cmos's input pair AC-coupled (MIM) and biased at 0.65 VDD through res_high_po (docs/notes/cml-converter-cold.md); `cmldiv` at every corner and at -40 and 125 C (row selfosc_predict with `at`); the chain deck's 1 GOhm shunt for its operating point (docs/notes/cml-selfosc-mismatch.md) | the chain counts at all nine corner and temperature pairs; selfosc_predict at most 4.24 % (ss -40 C), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0` and, for ff 125 C, `--corner ff --at temp=125`; sim: 4.24 % at ss -40 C in the whole run at cb68ded) |
 | RV-13 | over mismatch the self-oscillation moves five times more than fmax | the sensitivities (`CML_SENS_FMAX=1 tclsh benches/cml_sens.tcl`); a long, unequal clock pair and a weak tracking pair in cml_latch; k refit (`make fit-k`: 1.4576, K_RESET 93); row selfosc_predict_mismatch over 20 samples (docs/notes/cml-selfosc-mismatch.md) | sigma(f_osc) estimate 0.92 % (8.54 % before); over 20 samples at tt the prediction error is at most 2.16 % (19.48 % before), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 20 -j 4`; sim: 2.16 % in the whole run at cb68ded); cml_fmax at ss 2.51 GHz (3.43 before; at least 1.8, DR-4's target 2.4) |

@@ -8,6 +8,11 @@ other ngspice processes running (schematic, the cells of this commit's
 parents). CPU-minutes = processes x wall. CI's own limit is 120 minutes;
 the aim is 75.
 
+The table and the paragraphs after it up to the last section were
+measured before the DAC's second attempt, at two processes a bench; the
+last section ("The whole run at c49c39c") gives the current costs and
+processes.
+
 | bench | corner / sample | processes at once | wall, min | CPU-min | measured by |
 |---|---|---|---|---|---|
 | dco | tt | 2 | 7.0 | 14 | `signoff sim signoff/damlock.toml dco --corner tt` |
@@ -95,3 +100,64 @@ the dac bench at tt, ss and ff after 30. The time-outs are now loop 100,
 model 60, dac 60 minutes, and the loop and model start first; the
 75-minute aim is missed by that run, and the next whole run, at the
 commit after these changes, has not been made.
+
+## The whole run at c49c39c: processes a bench, and what each run cost
+
+The DAC's second attempt (RV-7, RV-8) doubled the cost of every deck that
+holds the DCO. The dco bench's drift deck at tt (`dco_drift_t25.spice`,
+23.8 simulated ns at T/50, from `signoff sim signoff/damlock.toml dco
+--corner tt`), rerun by `ngspice -b` alone on the machine: 18.5 s with
+the DAC of 2006dfc (417 devices), 10.0 s with the DAC and ip/dco.spice of
+dcb5140 (the binary DAC before RV-7, 130 devices); ngspice's `rusage`
+gives 11.4 s of its 16.9 s of analysis to loading the matrix (device
+evaluation), so the cost follows the device count. The table above was
+measured before that DAC: the dco, dac, model and loop benches now cost
+about twice what it says. ngspice's `bypass=1` made the same deck 28 %
+faster but moved its frequency by 0.16 % (1.19375 against 1.19182 GHz),
+so it is not used.
+
+The same deck in copies at once (one thread each): 18.5 s alone; 18.8 to
+23.6 s with 4 at once; 21.1 to 26.0 s with 8; 32.1 to 40.7 s with 12. Up
+to 8 processes on the 8 cores a run costs up to 1.3x its time alone;
+beyond 8, time-sharing adds in proportion. In the whole run at 8714a3e,
+each bench ran two ngspice processes at once and signoff ran 8 benches:
+12 to 20 processes, and the loop's first passes at tt took 1189 s
+against 268 s alone (4.4x).
+
+Since c49c39c every bench but the loop runs one ngspice process at a time
+(DAMLOCK_SPICE_JOBS=1 in its command in signoff/damlock.toml, held by
+benches/lib/bench.tcl), and the loop three. signoff starts the runs in
+this order, as the run's folders show: the dco bench at the six
+temperature ends, the cmldiv runs (ss, the six temperature ends, then the
+20 samples), the model at tt, ss and ff, the loop at tt, ss and ff, the
+logic, div and bbpd benches, the dac bench and the dco bench at its three
+corners; the order of benches in signoff/damlock.toml does not set it.
+
+`.ci/run` at c49c39c on a clean clone, with an empty HOME, alone on the
+machine: **70 minutes 47 s wall** (447 CPU-minutes of user time), verdict
+SIGNOFF OPEN (every failed item on signoff/pending). Wall minutes of each
+run, from its folder's times (at most 8 to 11 ngspice processes at once):
+
+| bench | runs | wall, min each | started, min after the run began |
+|---|---|---|---|
+| dco | six temperature ends | 11 to 12 | 0.7 |
+| cmldiv | ss, six temperature ends, 20 samples | about 3 | 0.7 to 18.6 |
+| model | tt, ss, ff | 23 to 26 | 18.8 to 20.1 |
+| loop | tt, ss | 16 and 19 to T2's start, then T2 | 20.5 |
+| loop | ff (code search, then it stops) | 4 | 21.9 |
+| logic | one | 1 | 22.3 |
+| div | tt, ss, ff | 3 | 22.4 to 26.1 |
+| bbpd | tt, ss, ff | 1 | 26.2 to 27.8 |
+| dac | tt, ss, ff | 24 to 27 | 28.3 to 29.4 |
+| dco | tt, ss, ff | 9 to 10 | 42.6 to 45.7 |
+
+The loop sets the wall time: at tt its code search, first passes (660 s
+for 403 ns, 1.64 s a ns), T1c (450 s) and tracking run (1795 s for 1702
+ns, 60 cycles) ran from 20.5 to about 69 minutes; at ss T2 took 1531 s.
+The logic fault's rerun took 56 s after it. The loop then had 60
+tracking cycles (84 before): the step settled in 11 cycles at tt and 24 at
+ss at cffadfa, and 32 and 36 in this run (docs/notes/loop-runtime.md).
+
+From 38c6b9f the loop's START lasts 16 cycles instead of 22 and its first
+passes stop at edge 13 instead of 19: 283 simulated ns for T1a, T1b and
+T1c instead of 403, and 120 ns less in T2 (docs/notes/loop-runtime.md).

@@ -334,3 +334,47 @@ decision to the lock point) was not a clean step response. These are
 figures of one run outside the sign-off; the sign-off's bench still
 stops at ff, because T2 alone is over the 40 minutes a run may take.
 
+
+## A fine code 300 ppm slow at tt, and a shorter START (c49c39c, 38c6b9f)
+
+In the whole `.ci/run` at c49c39c (schematic, the DAC of c1c9b86, 60
+tracking cycles) the loop at tt met its rows (phase_pp_ps 26.1, ratio
+24.0008, power_mw 8.43) but did not show a clean step response: from
++9 ps at TRACK's first decision fb - ref_in walked away from the
+detector's balance (about -45 ps at cffadfa) to +110 ps over some 35
+cycles, stayed near +105 ps for about 20 and fell to +88 ps at the end,
+so the bench's lock point (+103 ps, the mean of the last 20 cycles) and
+its step (-94.4 ps, settled after 32 cycles) describe a loop still
+pulling in, not one at its lock point. At ss the same run stepped 68.9
+ps and settled in 36 cycles to -65.3 ps (phase_pp_ps 8.96).
+
+Cause: T2 started with the DCO about 300 ppm slow. fb's periods in its
+START (runt2.txt) averaged -304 ppm from 130 to 400 ns at fine 391, the
+code that T1a (fine 407) and T1b (fine 503) gave for 1.2 GHz; T1c read
+1.199658 GHz there. Single fb periods in these decks wander by 100 to
+300 ppm (the edges' timing error at the 40 ps step), and T1 read the free
+frequency over two fb periods, so the fine code could be off by a few
+codes; 300 ppm is about 5.7 ps of phase a reference cycle, more than the
+tracking gear's 4.25 ps proportional step, and the integral took the
+first 35 cycles to take it up.
+
+Fix (38c6b9f): T1 and T2 read the free frequency over six fb periods
+(k_free; the count of periods between the two edges is rounded from
+their spacing). The DCO needs the time: with the regulated local line,
+fb's periods at cffadfa were within 0.03 % of the free frequency from
+about 130 ns at tt and 110 ns at ss, so START now lasts 16 cycles (the
+logic's own START_WAIT) and T1 stops at edge 13 (270 ns); the six
+periods run from about 150 to 270 ns. T1a, T1b and T1c are 283 simulated
+ns instead of 403, and T2 120 ns shorter.
+
+Result (`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` at
+38c6b9f, schematic, alone on the machine but for its own five processes):
+
+| corner | T1c free frequency | phase_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | ratio | power_mw | T1, T1c, T2: s of one thread |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.199977 GHz (-19 ppm) | 53.7 | 14 | 46 | -46.9 | 13.6 | 23.9998 | 8.43 | 324, 282, 1609 (283, 283, 1582 ns) |
+| ss | 1.200049 GHz (+41 ppm) | 66.6 | 16 | 44 | -64.1 | 7.6 | 23.9999 | 7.54 | 260, 232, 1303 |
+
+At tt the fine code is now 395 where two periods gave 391; the step
+falls to the detector's balance and stays there (fb - ref_in over the
+last 20 cycles from -54 to -40 ps). Run C at tt: C = 119, CML.
