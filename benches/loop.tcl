@@ -91,7 +91,10 @@ set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at
 set start_wait 16         ;# START cycles: TRACK's first decision is at edge ks + start_wait
 set m_stop 11             ;# T1, T2: the stop, m_stop cycles after the DCO starts
 set k_free 6              ;# fb periods over which T1 and T2 read the free frequency
-set track_cycles 60       ;# cycles of TRACK: the step settled in 11 cycles at tt and 24 at ss (cffadfa), then 20 and more in lock
+# cycles of TRACK: the step settled in 14 cycles at tt and 16 at ss at
+# 38c6b9f (11 and 24 at cffadfa); 48 leave the last-20 window after a
+# settling of up to 28 cycles (docs/notes/loop-runtime.md)
+set track_cycles 48
 set so_settle 8           ;# run C: the product's SELFOSC timers
 set so_win 64
 set tmax 40e-12           ;# time step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)
