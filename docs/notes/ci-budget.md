@@ -161,3 +161,15 @@ ss at cffadfa, and 32 and 36 in this run (docs/notes/loop-runtime.md).
 From 38c6b9f the loop's START lasts 16 cycles instead of 22 and its first
 passes stop at edge 13 instead of 19: 283 simulated ns for T1a, T1b and
 T1c instead of 403, and 120 ns less in T2 (docs/notes/loop-runtime.md).
+
+The whole run at 74b3996 (38c6b9f's loop, 60 tracking cycles, clean
+clone) was stopped at 51 minutes: the loop began 21.3 minutes in, as
+before, but its first passes ran at 2.07 s a ns at tt (584 s for 283 ns)
+and T1c at 2.0 (565 s), beside the model's three band sweeps at fine
+1023 and the dac bench, so that T2 at tt began 44 minutes in and would
+have ended near 80. The machine is close to its throughput there (about
+450 CPU-minutes of user time on 8 cores), and the loop's chain sets the
+end. From 73d4854 every bench but the loop runs at nice 19 (so the
+loop's three or fewer processes are not time-shared with the others'),
+and the tracking run lasts 48 cycles (the step settled in 14 cycles at
+tt and 16 at ss at 38c6b9f): T2 at 1342 simulated ns.

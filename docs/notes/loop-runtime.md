@@ -378,3 +378,7 @@ Result (`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` at
 At tt the fine code is now 395 where two periods gave 391; the step
 falls to the detector's balance and stays there (fb - ref_in over the
 last 20 cycles from -54 to -40 ps). Run C at tt: C = 119, CML.
+
+From 73d4854 the tracking run lasts 48 cycles instead of 60 (CI's wall
+time, docs/notes/ci-budget.md): the last-20 window then follows a
+settling of up to 28 cycles, against 14 and 16 in the run above.
