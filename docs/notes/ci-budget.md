@@ -173,3 +173,26 @@ end. From 73d4854 every bench but the loop runs at nice 19 (so the
 loop's three or fewer processes are not time-shared with the others'),
 and the tracking run lasts 48 cycles (the step settled in 14 cycles at
 tt and 16 at ss at 38c6b9f): T2 at 1342 simulated ns.
+
+The whole run at 73d4854 (nice 19, 48 cycles; clean clone): the loop
+began 24.5 minutes in; its first passes at tt took 570 s for 283 ns (2.0
+s a ns) and T1c 494 s, no faster than at 74b3996 beside benches at the
+same priority, so memory traffic, not time-sharing, slows the loop's
+decks when eight or more ngspice processes run. The niced benches were
+starved instead: the model's runs were still going 40 minutes after they
+began, and the dco bench's three corners began 77 minutes into the run,
+after the loop had ended at ss (T2 2052 s for 1342 ns; step 68.7 ps
+settled in 17 cycles, phase_pp_ps 7.69, ratio 23.9995). That run had not
+ended when this was written, about 78 minutes in; its end and verdict are
+not recorded here. nice is taken out again (the commit after 887567c),
+back to the scheduling of the run at c49c39c (70 minutes 47 s) with the
+shorter loop of 38c6b9f and 73d4854; that configuration has not been run
+whole.
+
+What would bring the whole run reliably under 75 minutes, not made yet:
+end the tracking run 20 cycles after its error first falls to 10 % of
+the step (planned for the loop at every corner), start the calibration
+run C (1550 simulated ns at tt) with T2 rather than with the first
+passes, so that the chain's first passes run beside one process fewer,
+and find why the dco bench's fine-1023 sweeps cost twice its fine-0
+sweeps.
