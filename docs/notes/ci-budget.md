@@ -182,9 +182,10 @@ decks when eight or more ngspice processes run. The niced benches were
 starved instead: the model's runs were still going 40 minutes after they
 began, and the dco bench's three corners began 77 minutes into the run,
 after the loop had ended at ss (T2 2052 s for 1342 ns; step 68.7 ps
-settled in 17 cycles, phase_pp_ps 7.69, ratio 23.9995). That run had not
-ended when this was written, about 78 minutes in; its end and verdict are
-not recorded here. nice is taken out again (the commit after 887567c),
+settled in 17 cycles, phase_pp_ps 7.69, ratio 23.9995). The loop at tt
+settled a 54.3 ps step in 14 cycles (phase_pp_ps 13.6, ratio 23.9998;
+T2 2594 s for 1342 ns, 1.93 s a ns). The run ended SIGNOFF OPEN after
+98 minutes 13 s, over the 75-minute aim. nice is taken out again (the commit after 887567c),
 back to the scheduling of the run at c49c39c (70 minutes 47 s) with the
 shorter loop of 38c6b9f and 73d4854; that configuration has not been run
 whole.
