@@ -129,15 +129,15 @@ puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_mea
 # At ff the loop's runs are not made in this cut: there the deck costs
 # about 1.9 s of one thread a simulated ns (T1 at ff: 403 ns in 761 s, with
 # dco_rx's copy driver loaded; 2.7 s before, docs/notes/loop-runtime.md),
-# so T1c and T2 together (1865 simulated ns, START 16 cycles and 60
-# tracking cycles) would take about 59 minutes of one thread at that cost,
+# so T1c and T2 together (1625 simulated ns, START 16 cycles and 48
+# tracking cycles) would take about 51 minutes of one thread at that cost,
 # measured before the DAC's second attempt doubled the DCO's (T2 alone
-# about 50), over the 40 minutes a run may take. The bench fails here
+# about 43), over the 40 minutes a run may take. The bench fails here
 # at ff, and the rows it feeds at ff stay on signoff/pending with that
 # reason.
 if {$corner eq "ff"} {
     bench::fail "the tracking runs are not made at ff in this cut: about 1.9 s of one thread a simulated ns there,\
- so T1c and T2 would take about 59 minutes of one thread (docs/notes/loop-runtime.md)"
+ so T1c and T2 would take about 51 minutes of one thread (docs/notes/loop-runtime.md)"
 }
 
 # the drive bits that are 1 at given codes (band, fine)
