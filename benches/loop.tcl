@@ -11,23 +11,25 @@
 # that are 1 in the starting state are preloaded until the logic's own
 # outputs hold them (logic::deck -preload). One ngspice thread a run:
 #
-#  T1a, T1b  tracking, first pass, two runs at once: START register 3
-#      (from IDLE straight to START: DCO on at the preset codes, no SELFOSC;
-#      the MODE register forces CML), the DLF holding the preset. The preset
-#      band and fine codes for 1.2 GHz come from a code search at the corner
-#      on the core's own tap loads at this bench's time step
-#      (dco::find_codes); T1b runs 96 fine codes away. ngspice stops
-#      m_stop reference cycles after the DCO starts and measures the DCO's
-#      free frequency in this deck over k_free fb periods; the two runs give
-#      the fine code for 1.2 GHz.
-#  T1c T2's own deck at that fine code, stopped where T1 stops: fb's phase
-#      at edge ks + m_stop and the free frequency there.
-#  T2  tracking run: the same deck to its end. From T1c's phase, the reference
-#      (a PWL clock, 100 ps edges, behind 50 Ohm) has its edges from
-#      ks + m_stop + 1 on moved so that fb - ref_in is e0_ps at TRACK's
-#      first decision. The loop then moves the phase to its lock point:
-#      that is the phase step whose response is measured. It tracks for
-#      track_cycles reference cycles. No run pauses.
+#  T1  tracking, first pass: START register 3 (from IDLE straight to
+#      START: DCO on at the preset codes, no SELFOSC; the MODE register
+#      forces CML), the DLF holding the preset. The preset band and fine
+#      codes for 1.2 GHz come from a code search at the corner on the core's
+#      own tap loads at this bench's time step (dco::find_codes). ngspice
+#      stops m_stop reference cycles after the DCO starts and measures the
+#      DCO's free frequency f1 in this deck over k_free fb periods, and fb's
+#      phase against ref_in at that edge.
+#  T2  tracking run: the same deck at the same codes, with the reference's
+#      period set to N / f1, so that the loop starts TRACK with no frequency
+#      error (the lock is at 24 x that reference, within 0.5 % of 1.2 GHz;
+#      printed as f_lock_ghz). Nothing in START depends on the reference but
+#      the edge at which the logic starts the DCO (edge ks), so fb's phase
+#      at edge ks + m_stop is T1's less m_stop times the period's change.
+#      From that phase the reference (a PWL clock, 100 ps edges, behind 50
+#      Ohm) has its edges from ks + m_stop + 1 on moved so that fb - ref_in
+#      is e0_ps at TRACK's first decision. The loop then moves the phase to
+#      its lock point: that is the phase step whose response is measured.
+#      It tracks for track_cycles reference cycles. No run pauses.
 #  C   calibration, tt only, beside the T runs: START register 0 with the
 #      bias wait at one cycle (the operating point has settled the bias),
 #      SELFOSC with the product's timers (8 settling cycles, a 64-cycle
@@ -48,13 +50,16 @@
 # first falls to 10 % of the step) and settled_cycles (cycles from there to
 # the end). Run C prints selfosc_count (C) and mode_cml (1: DECIDE chose
 # CML). phase_predict_err_ps is T2's measured phase at edge ks + m_stop less
-# T1c's (0 when the two decks agree to that edge). Each run's cost is printed (cost_*: wall seconds of its one ngspice
-# process, simulated ns, and their ratio).
+# the phase predicted from T1 (0 when the two decks agree to that edge);
+# f_lock_ghz is N over T2's reference period, ref_offset_ppm that period's
+# offset from 20 ns. Each run's cost is printed (cost_*: wall seconds of
+# its one ngspice process, simulated ns, and their ratio).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib bench.tcl]
 source [file join $here lib dco.tcl]
 source [file join $here lib logic.tcl]
+source [file join $here lib loopmeas.tcl]
 
 set E [bench::corner]
 dict with E {}
@@ -81,9 +86,10 @@ set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at
 # START_WAIT): the free frequency and the phase are read at edge 13 (270
 # ns), the frequency over the k_free fb periods before it (from about 150
 # ns). Single fb periods wander by 100 to 300 ppm in these decks (the
-# edges' timing error at the 40 ps step); over two periods, as before,
-# T1a and T1b set a fine code that ran 300 ppm slow at tt in the whole
-# run at c49c39c, and the loop spent its first 35 tracking cycles on it.
+# edges' timing error at the 40 ps step); read over two periods, as
+# before, the free frequency set a fine code that ran 300 ppm slow at tt
+# in the whole run at c49c39c, and the loop spent its first 35 tracking
+# cycles on it.
 # The reference is moved five cycles before TRACK: the cycle
 # it lengthens or shortens can hold two fb edges or none, which the logic's
 # fb count (two flops of synchroniser, then a cycle's difference) would take
@@ -91,10 +97,14 @@ set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at
 set start_wait 16         ;# START cycles: TRACK's first decision is at edge ks + start_wait
 set m_stop 11             ;# T1, T2: the stop, m_stop cycles after the DCO starts
 set k_free 6              ;# fb periods over which T1 and T2 read the free frequency
-# cycles of TRACK: the step settled in 14 cycles at tt and 16 at ss at
-# 38c6b9f (11 and 24 at cffadfa); 48 leave the last-20 window after a
-# settling of up to 28 cycles (docs/notes/loop-runtime.md)
+# cycles of TRACK: the step settled in 14 cycles at tt and 16 and 17 at
+# ss at 38c6b9f and 73d4854 (11 and 24 at cffadfa, where the fine code
+# left a frequency error); 48 leave the last-20 window after a settling
+# of up to 28 cycles. With 40, at ss the error was still drifting 0.4 ps
+# a cycle over the last 20 (the integral taking up the DCO's 31 ppm from
+# the reference; docs/notes/loop-runtime.md)
 set track_cycles 48
+set f_lock_tol 0.005      ;# T2's reference: within 0.5 % of 50 MHz, or the bench fails
 set so_settle 8           ;# run C: the product's SELFOSC timers
 set so_win 64
 set tmax 40e-12           ;# time step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)
@@ -129,15 +139,16 @@ puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_mea
 # At ff the loop's runs are not made in this cut: there the deck costs
 # about 1.9 s of one thread a simulated ns (T1 at ff: 403 ns in 761 s, with
 # dco_rx's copy driver loaded; 2.7 s before, docs/notes/loop-runtime.md),
-# so T1c and T2 together (1625 simulated ns, START 16 cycles and 48
-# tracking cycles) would take about 51 minutes of one thread at that cost,
-# measured before the DAC's second attempt doubled the DCO's (T2 alone
-# about 43), over the 40 minutes a run may take. The bench fails here
-# at ff, and the rows it feeds at ff stay on signoff/pending with that
-# reason.
+# measured before the DAC's second attempt doubled the cost of every deck
+# that holds the DCO. T2 alone (1342 simulated ns: START 16 cycles, 48
+# tracking cycles) would take about 42 minutes of one thread at 1.9 s a ns,
+# and about twice that with the DAC of now, over the 40 minutes a run may
+# take. The bench fails here at ff, and the rows it feeds at ff stay on
+# signoff/pending with that reason.
 if {$corner eq "ff"} {
-    bench::fail "the tracking runs are not made at ff in this cut: about 1.9 s of one thread a simulated ns there,\
- so T1c and T2 would take about 51 minutes of one thread (docs/notes/loop-runtime.md)"
+    bench::fail "the tracking runs are not made at ff in this cut: about 1.9 s of one thread a simulated ns there before the\
+ DAC's second attempt, which doubled the DCO decks' cost, so T2 alone would take about 42 minutes of one thread at that\
+ cost and about twice that now (docs/notes/loop-runtime.md)"
 }
 
 # the drive bits that are 1 at given codes (band, fine)
@@ -148,9 +159,12 @@ proc code_bits {band fine} {
     return $l
 }
 
-# ---- the deck, common to every run
-proc deck_text {vvp tstop preload release control {k_sh -1} {sh 0.0}} {
-    global hdr net root Tref edge rsrc t_rst t0 tmax
+# ---- the deck, common to every run. Tr: the reference's period; with
+# k_sh >= 0 the reference is a PWL clock whose edges from k_sh on are moved
+# by sh (the phase step, written into the source, so that no run pauses:
+# docs/notes/loop-runtime.md), its times to 0.001 ps
+proc deck_text {vvp tstop preload release control Tr {k_sh -1} {sh 0.0}} {
+    global hdr net root edge rsrc t_rst t0 tmax
     set L {}
     lappend L "* damlock closed loop, transistors, written by benches/loop.tcl"
     lappend L ".include $hdr"
@@ -160,17 +174,15 @@ proc deck_text {vvp tstop preload release control {k_sh -1} {sh 0.0}} {
     lappend L "* the logic's output drivers have their own supply, so that Vdd reads"
     lappend L "* the analog blocks alone"
     lappend L "Vddl VDDL 0 {vdd}"
-    lappend L "* the reference: 50 MHz, 100 ps edges, through its source impedance"
+    lappend L "* the reference: period [format %.6f [expr {$Tr * 1e9}]] ns, 100 ps edges, through its source impedance"
     if {$k_sh < 0} {
-        lappend L "Vref refsrc 0 PULSE(0 {vdd} $t0 $edge $edge [expr {$Tref / 2.0 - $edge}] $Tref)"
+        lappend L "Vref refsrc 0 PULSE(0 {vdd} $t0 $edge $edge [expr {$Tr / 2.0 - $edge}] $Tr)"
     } else {
-        # edges k_sh and later moved by sh: the phase step, written into the
-        # source, so that no run pauses (docs/notes/loop-runtime.md)
         set rises {}
-        for {set k 0} {$t0 + $k * $Tref < $tstop + $Tref} {incr k} {
-            lappend rises [expr {$t0 + $k * $Tref + ($k >= $k_sh ? $sh : 0.0)}]
+        for {set k 0} {$t0 + $k * $Tr < $tstop + $Tr} {incr k} {
+            lappend rises [expr {$t0 + $k * $Tr + ($k >= $k_sh ? $sh : 0.0)}]
         }
-        lappend L "Vref refsrc 0 PWL[bench::pwl_text [bench::pwl_clock $rises $Tref $edge $::vdd]]"
+        lappend L "Vref refsrc 0 PWL[bench::pwl_text [bench::pwl_clock $rises $Tr $edge $::vdd] fine]"
     }
     lappend L "Rref refsrc ref_in $rsrc"
     lappend L "Vrst rst_n 0 PWL(0 0 $t_rst 0 [expr {$t_rst + 1e-9}] {vdd})"
@@ -214,36 +226,32 @@ proc cost {run t_ms simulated {t_end_ms {}}} {
     bench::figure cost_${run}_s_per_ns [expr {$wall / ($simulated * 1e9)}]
 }
 
-# ---- the tracking runs' measurement, m_stop cycles after START's first
-# edge (ks): fb's phase against ref_in's crossing at edge tk and the DCO's
-# free frequency from the k_free fb periods before it. T1 runs end at ts_meas,
+# ---- the tracking runs' measurement (benches/lib/loopmeas.tcl), m_stop
+# cycles after START's first edge (ks), for a reference of period Tr: fb's
+# phase against ref_in's crossing at edge ks + m_stop (about 50 ps after
+# the source's nominal edge: half its 100 ps ramp, and the 50 Ohm) and
+# the DCO's free frequency from the k_free fb periods before it. T1 ends
 # 3 ns after that cycle's falling edge; T2 measures the same from its own
 # waveforms after its run.
-set tk [expr {$t0 + ($ks + $m_stop) * $Tref}]
-set ts_meas [expr {$tk + $Tref / 2.0 + 3e-9}]
-set ctl_measure [join [list \
-    "let tk = $tk" \
-    "let tlo0 = tk - [expr {$k_free * $Tref + $Tref / 2.0}]" \
-    "let tlo1 = tk - [expr {$Tref / 2.0}]" \
-    "meas tran tfb0 when v(fb)=$lvl rise=1 from=\$&tlo0" \
-    "meas tran tfb1 when v(fb)=$lvl rise=1 from=\$&tlo1" \
-    "let tlr = tk - 1e-9" \
-    "meas tran tref1 when v(ref_in)=$lvl rise=1 from=\$&tlr" \
-    "* fb periods between the two edges: k_free, or one more or less when" \
-    "* an edge sits at its window's start (the DCO is within 5 % of 1.2 GHz)" \
-    "let kf = floor((tfb1 - tfb0) / $Tref + 0.5)" \
-    "let ffree = kf * $N / (tfb1 - tfb0)" \
-    "* fb's phase at the pins: its edge less ref_in's crossing (about 50 ps" \
-    "* after the source's nominal edge: half its 100 ps ramp, and the 50 Ohm)" \
-    "let e1 = tfb1 - tref1" \
-    "print ffree e1"] "\n"]
-set t_track [expr {$t0 + ($ks + $start_wait) * $Tref}]
-set tstopT [expr {$t_track + ($track_cycles + 0.6) * $Tref}]
+proc t_meas {Tr} {
+    global t0 ks m_stop
+    return [lm::t_meas $t0 $ks $m_stop $Tr]
+}
+proc ctl_measure {Tr} {
+    global t0 ks m_stop k_free lvl N
+    return [lm::control $t0 $ks $m_stop $k_free $N $lvl $Tr]
+}
 set preT [concat {bias_en msel1} [code_bits $band $fine]]
-set relT [expr {$t0 + ($ks + 0.5) * $Tref}]
-set overT [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 3 P_PBAND $band START_WAIT $start_wait]
+set overT [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 3 P_PBAND $band START_WAIT $start_wait P_PFINE $fine]
+# the preload's release: mid-cycle after edge ks, where the logic's own
+# outputs hold the preset
+proc t_release {Tr} {
+    global t0 ks
+    return [expr {$t0 + ($ks + 0.5) * $Tr}]
+}
 
-# ---- run C: SELFOSC and DECIDE with the product's timers (tt only)
+# ---- run C: SELFOSC and DECIDE with the product's timers (tt only), on
+# the 50 MHz reference
 set run_c [expr {$corner eq "tt"}]
 if {$run_c} {
     set vvpC [logic::build [file join $dir logic_c] [list P_RUN 1 P_NSEL 2 P_MODE 0 P_START 0 \
@@ -256,81 +264,61 @@ if {$run_c} {
         "save v(ref_in) v(fb) v(dco_en) v(hold) i(vdd)" \
         "run" \
         "rusage all" \
-        "quit"] "\n"]]
+        "quit"] "\n"] $Tref]
     set msC [clock milliseconds]
     set jobC [bench::ngspice_start runc.sp runc.log]
 }
 
-# ---- runs T1a and T1b, at once: the DCO's free frequency at the preset and
-# at dfine_b codes from it, in this deck, at START's end; the fine code for
-# the target comes from the two (the code search's fine gain, read in its
-# first nanoseconds, is off by several percent while the bias settles)
-set dfine_b [expr {$fine > 1023 - 96 ? -96 : 96}]
-set t1 {}
-foreach {tag f1} [list a $fine b [expr {$fine + $dfine_b}]] {
-    set vvp [logic::build [file join $dir logic_t1$tag] [concat $overT [list P_PFINE $f1]]]
-    write_file runt1$tag.sp [deck_text $vvp $ts_meas [concat {bias_en msel1} [code_bits $band $f1]] \
-        $relT [join [list "save v(ref_in) v(fb) v(dco_en)" "run" $ctl_measure "rusage all" "quit"] "\n"]]
-    lappend t1 $tag [bench::ngspice_start runt1$tag.sp runt1$tag.log]
-}
+# ---- run T1: the DCO's free frequency and fb's phase at the preset codes,
+# at edge ks + m_stop, on the 50 MHz reference
+set vvpT [logic::build [file join $dir logic_t] $overT]
+set ts1 [expr {[t_meas $Tref] + $Tref / 2.0 + 3e-9}]
+write_file runt1.sp [deck_text $vvpT $ts1 $preT [t_release $Tref] \
+    [join [list "save v(ref_in) v(fb) v(dco_en)" "run" [ctl_measure $Tref] "rusage all" "quit"] "\n"] $Tref]
 set ms [clock milliseconds]
-set logA [bench::ngspice_wait [dict get $t1 a]]
-set logB [bench::ngspice_wait [dict get $t1 b]]
-set fa [printed $logA ffree]
-set fb_ [printed $logB ffree]
-set ea [printed $logA e1]
-set eb [printed $logB e1]
-cost t1 $ms $ts_meas
-set k_set [expr {($fb_ - $fa) / $dfine_b}]
-if {!($k_set > 0)} { bench::fail "runs T1a, T1b: the fine gain at START's end, $k_set Hz a code, is not positive" }
-set fine2 [expr {$fine + round(($f_target - $fa) / $k_set)}]
-if {$fine2 < 0 || $fine2 > 1023} { bench::fail "runs T1: fine code $fine2 for 1.2 GHz is outside the DAC" }
-puts "runs T1: DCO free at [format %.7g $fa] Hz at fine $fine, [format %.7g $fb_] Hz at fine [expr {$fine + $dfine_b}]\
- ([format %.4g $k_set] Hz a code); fine $fine2 for the target"
+set log1 [bench::ngspice_wait [bench::ngspice_start runt1.sp runt1.log]]
+cost t1 $ms $ts1
+set f1 [printed $log1 ffree]
+set e1a [printed $log1 e1]
+puts "run T1: DCO free at [format %.7g $f1] Hz at band $band, fine $fine;\
+ fb - ref_in [format %.1f [expr {$e1a * 1e12}]] ps at edge [expr {$ks + $m_stop}]"
+if {abs($f1 / $f_target - 1.0) > $f_lock_tol} {
+    bench::fail "run T1: the preset codes leave the DCO at [format %.7g $f1] Hz, more than\
+ [expr {$f_lock_tol * 100}] % from [format %.4g $f_target] Hz"
+}
 
-# ---- run T1c: T2's own deck at fine2, stopped where T1 stops. fb's phase
-# at edge ks + m_stop is measured, not interpolated: the interpolation
-# between T1a and T1b missed T2's phase there by 0.8 to 1.2 ns at tt and
-# ss (docs/notes/loop-runtime.md).
-# T2 is this deck to the edge, so it reaches the same phase there
-# (phase_predict_err_ps). The edges from ks + m_stop + 1 on move so that
-# fb - ref_in is e0_ps at TRACK's first decision; the move is in START,
-# long enough before TRACK for the logic's fb count to have passed it.
-# No run pauses: a pause requested while ngspice was processing the
-# logic's events ended runs with "Too many iterations without convergence"
-# (docs/notes/loop-runtime.md).
-proc wrap {x lo} {
-    global Tref
-    return [expr {$x - $Tref * floor(($x - $lo) / $Tref)}]
+# ---- run T2: the reference's period N / f1. The DCO starts at edge ks, so
+# every fb edge of T1 comes ks periods' change later, and ref_in's edge
+# ks + m_stop comes (ks + m_stop) changes later: fb - ref_in there is T1's
+# less m_stop times the change. The edges from ks + m_stop + 1 on move so
+# that fb - ref_in is e0_ps at TRACK's first decision, start_wait - m_stop
+# cycles on, where the DCO, free at the reference's N-th multiple, keeps
+# the phase. The move is in START, long enough before TRACK for the
+# logic's fb count to have passed it.
+proc wrap {x lo Tr} {
+    return [expr {$x - $Tr * floor(($x - $lo) / $Tr)}]
 }
+set T2r [expr {$N / $f1}]
+set dT [expr {$T2r - $Tref}]
+set e2 [expr {$e1a - $m_stop * $dT}]
 set k_sh [expr {$ks + $m_stop + 1}]
-set vvpT2 [logic::build [file join $dir logic_t2] [concat $overT [list P_PFINE $fine2]]]
-set preT2 [concat {bias_en msel1} [code_bits $band $fine2]]
-write_file runt1c.sp [deck_text $vvpT2 $ts_meas $preT2 $relT \
-    [join [list "save v(ref_in) v(fb) v(dco_en)" "run" $ctl_measure "rusage all" "quit"] "\n"] $k_sh 0.0]
-set ms [clock milliseconds]
-set logC1 [bench::ngspice_wait [bench::ngspice_start runt1c.sp runt1c.log]]
-cost t1c $ms $ts_meas
-set e2 [printed $logC1 e1]
-set fc [printed $logC1 ffree]
-puts "runs T1: fb - ref_in at edge [expr {$ks + $m_stop}]: [format %.1f [expr {$ea * 1e12}]] ps at fine $fine,\
- [format %.1f [expr {$eb * 1e12}]] ps at fine [expr {$fine + $dfine_b}],\
- [format %.1f [expr {$e2 * 1e12}]] ps at fine $fine2 (T1c, DCO free at [format %.7g $fc] Hz)"
-# to TRACK's first decision at T1c's free frequency
-set etr [expr {$e2 + ($start_wait - $m_stop) * ($N / $fc - $Tref)}]
-set shift [wrap [expr {$etr - $e0_ps * 1e-12}] [expr {-$Tref / 2.0 + 3.5e-9}]]
-puts "run T2: fb - ref_in at edge [expr {$ks + $m_stop}] expected [format %.1f [expr {$e2 * 1e12}]] ps;\
- reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"
+set shift [wrap [expr {$e2 - $e0_ps * 1e-12}] [expr {-$T2r / 2.0 + 3.5e-9}] $T2r]
+bench::figure f_lock_ghz [expr {$N / $T2r / 1e9}]
+bench::figure ref_offset_ppm [expr {($Tref / $T2r - 1.0) * 1e6}]
+puts "run T2: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in at edge [expr {$ks + $m_stop}]\
+ expected [format %.1f [expr {$e2 * 1e12}]] ps; reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"
+set t_track2 [expr {$t0 + ($ks + $start_wait) * $T2r + $shift}]
+set tstopT [expr {$t0 + ($ks + $start_wait + $track_cycles + 0.6) * $T2r + $shift}]
 set ctlT [join [list \
     "save v(ref_in) v(fb) v(up) v(dn) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd)" \
     "run" \
-    $ctl_measure \
+    [ctl_measure $T2r] \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata runt2.txt v(ref_in) v(fb) v(up) v(dn) v(xcore.t3p) v(xcore.t3n) i(vdd)" \
     "rusage all" \
     "quit"] "\n"]
-write_file runt2.sp [deck_text $vvpT2 $tstopT $preT2 $relT $ctlT $k_sh $shift]
+write_file runt2.sp [deck_text $vvpT $tstopT $preT [t_release $T2r] $ctlT $T2r $k_sh $shift]
 set ms [clock milliseconds]
 set logT [bench::ngspice_wait [bench::ngspice_start runt2.sp runt2.log]]
 cost t2 $ms $tstopT
@@ -342,9 +330,8 @@ puts "run T2: fb - ref_in [format %.1f [expr {$e1 * 1e12}]] ps at edge [expr {$k
  DCO free at [format %.7g $ffree] Hz"
 bench::figure phase_predict_err_ps [expr {($e1 - $e2) * 1e12}]
 if {![regexp -line {DAMLOCK STATE TRACK t (\S+)} $logT -> t_tr_log]} { bench::fail "run T2 never reached TRACK" }
-# every reference edge from k_sh on moved by the shift
-set t_track2 [expr {$t_track + $shift}]
-if {abs($t_tr_log - $t_track2) > $Tref / 4.0} {
+# every reference edge from k_sh on moved by the shift (t_track2)
+if {abs($t_tr_log - $t_track2) > $T2r / 4.0} {
     bench::fail "run T2 entered TRACK at $t_tr_log s, not at edge [expr {$ks + $start_wait}] ($t_track2 s)"
 }
 if {[regexp -line {DAMLOCK (GEAR|BANDHOP|CALFAIL)[^\n]*} $logT line]} {
@@ -361,7 +348,7 @@ set pwr [expr {-$idd * $vdd * 1e3}]
 # the step response from TRACK's first decision (the reference edge at
 # t_track, which ref_in crosses a little before the logic's clock)
 lassign [bench::measure step runt2.txt --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl \
-    --from [expr {$t_track2 - $Tref / 2.0}] --n 20 --out phase_error.txt] settle after step slew elock
+    --from [expr {$t_track2 - $T2r / 2.0}] --n 20 --out phase_error.txt] settle after step slew elock
 
 bench::figure phase_step_ps [expr {$step * 1e12}]
 bench::figure track_step_ps [expr {$slew * 1e12}]

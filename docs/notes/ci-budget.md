@@ -197,3 +197,19 @@ run C (1550 simulated ns at tt) with T2 rather than with the first
 passes, so that the chain's first passes run beside one process fewer,
 and find why the dco bench's fine-1023 sweeps cost twice its fine-0
 sweeps.
+
+## The loop with one first pass (the commit after a60ce50)
+
+The whole run at a60ce50 landed green in 86 minutes (5182 s, CI's own
+record), over the 75-minute aim; the loop's chain at tt (code search,
+T1a and T1b, T1c, T2: 1908 simulated ns after the search) set it. From
+the commit after a60ce50 the tracking run's reference follows the DCO's
+free frequency at the preset codes (docs/notes/loop-runtime.md), and T1b
+and T1c are gone: the chain is the code search (about 1 minute), T1 (283
+simulated ns) and T2 (1342 ns), 1625 ns, and each of tt and ss runs 566
+simulated ns less (about 10 to 20 CPU-minutes a corner at 1 to 2 s a
+ns). The loop now runs at most two ngspice processes (T1 or T2, and run
+C beside them at tt). Alone on the machine but for its own three
+processes (`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`):
+tt T1 280 s, T2 1081 s, C 1102 s; ss T1 208 s, T2 941 s; about 23
+minutes wall for the two corners.

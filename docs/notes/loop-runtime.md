@@ -382,3 +382,72 @@ last 20 cycles from -54 to -40 ps). Run C at tt: C = 119, CML.
 From 73d4854 the tracking run lasts 48 cycles instead of 60 (CI's wall
 time, docs/notes/ci-budget.md): the last-20 window then follows a
 settling of up to 28 cycles, against 14 and 16 in the run above.
+
+## T2's reference follows the DCO: one first pass instead of three
+
+The chain of runs at tt (code search, T1a and T1b, T1c, T2) set the whole
+`.ci/run`'s wall time: 86 minutes for the run at a60ce50, over the
+75-minute aim. T1c was there only because fb's phase at edge 13 could
+not be carried from T1a and T1b to the fine code for the target (the
+divider chain's first edge falls a CML cycle apart at different codes,
+above), and T1a and T1b only to find that code.
+
+Change: T2 runs at the preset codes themselves, as T1 does, and its
+reference period is N over the free frequency that T1 read (the
+reference is the bench's stimulus; the loop then locks at 24 times it,
+within 0.5 % of 1.2 GHz or the bench fails, printed as f_lock_ghz and
+ref_offset_ppm). Nothing in START depends on the reference but the edge
+at which the logic starts the DCO (edge ks = 2), so every fb edge of T1
+comes ks period changes later in T2 and ref_in's edge 13 comes 13 later:
+fb - ref_in at edge 13 is T1's less m_stop (11) times the change
+(benches/loop.tcl; phase_predict_err_ps checks it in T2's own
+waveforms). The reference's PWL times are written to 0.001 ps. T1b and
+T1c are gone: the chain is the code search, T1 (283 simulated ns) and T2
+(1342 ns), against 283 + 283 + 1342 ns before, and each corner runs 566
+simulated ns less. The in-deck read of the free frequency and the phase
+moved to benches/lib/loopmeas.tcl, with known-answer tests on PULSE
+signals (tests/test_loopmeas.py: the six-period read 200 ppm slow and
+fast, seven periods counted when fb runs 4 % fast, the sign of fb -
+ref_in both ways, a missing fb edge and garbled settings fail).
+
+First run (`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`,
+schematic, 40 tracking cycles, beside the model, dac and dco benches at
+tt):
+
+| corner | T1 free frequency | ref_offset_ppm | phase_predict_err_ps | T2's own read | phase_step_ps | settle_cycles | lock_point_ps | phase_pp_ps | ratio | power_mw | T1, T2: s of one thread |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.201312 GHz | +1094 | 7.4 | 1.201215 GHz (-81 ppm) | 58.8 | 18 | -49.5 | 20.9 | 23.9996 | 8.43 | 282, 1143 (283, 1182 ns) |
+| ss | 1.197004 GHz | -2496 | -4.7 | 1.197041 GHz (+31 ppm) | 56.3 | (failed) | | | | | 230, 888 |
+
+At ss the step reached the detector's balance (about -70 ps) after some
+18 cycles, but over the last 20 of the 40 cycles the error still moved
+8.5 ps (the measurement's limit: 10 % of the step, 5.6 ps), the integral
+taking up the DCO's offset from the reference, so step_response failed
+and the bench with it. The offset is the free-frequency read's own
+spread: T1 and T2 read the same window of nominally the same deck 31
+ppm (ss) and -81 ppm (tt) apart, and single fb periods wander by 100 to
+400 ppm in these decks (from T2's START: tt -410 to +457 ppm, ss -261
+to +106 ppm after 150 ns). The fine code chosen by the three-run chain
+carried the same read plus up to half a fine LSB (46 ppm at tt), and
+settled in 14 to 17 cycles with 48 tracking cycles. The tracking run
+keeps 48 cycles (1342 simulated ns).
+
+Second run, 48 tracking cycles (`signoff sim signoff/damlock.toml loop
+--corner tt,ss -j 2`, schematic, alone on the machine but for its own
+three processes; T1 as in the first run, to the digit):
+
+| corner | phase_predict_err_ps | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | ratio | power_mw | f_lock_ghz | T1, T2: s of one thread (s a ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.4 | 58.9 | 2.64 | 18 | 30 | -49.6 | 20.3 | 24.0003 | 8.43 | 1.20131 | 280 (0.99), 1081 (0.80) |
+| ss | -4.7 | 54.0 | 3.44 | 14 | 34 | -65.9 | 7.85 | 23.9999 | 7.53 | 1.19700 | 208 (0.74), 941 (0.70) |
+
+Run C at tt: C = 119, CML (1102 s for 1560 ns). At ss the error reaches
+-70 ps at cycle 17 and rises to about -65 ps by cycle 35, where it stays
+(-63 to -68 ps over the last 20 cycles). At tt it reaches -50 ps at
+cycle 18 and then wanders between -61 and -40 ps with a period of some
+10 to 15 cycles (docs/plots/lock_transient.png, from this run), where
+the run at 38c6b9f (fine 395, 1.2000 GHz) held -54 to -40 ps: phase_pp_ps
+20.3 against 13.6. The preset code here is 407 and the lock 1094 ppm
+above 1.2 GHz; which of the two (or the integral's path through a
+different set of DAC segments) makes the larger wander was not
+separated.
