@@ -35,7 +35,7 @@ through a glitch-free mux before the loop closes.
 ## Results
 
 The table is `spec/table.md` of the last whole sign-off run: `.ci/run` in
-a clean clone at commit c49c39c (70 minutes 47 s wall on this machine's 8
+a clean clone at commit c3635dd (60 minutes 47 s wall on this machine's 8
 cores, alone on the machine), `signoff run signoff/damlock.toml` at the
 corners tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), the
 range and prediction rows also at -40 and 125 C at every corner
@@ -55,19 +55,20 @@ rows.
 
 In that run the closed loop (`loop` bench, every analog block as
 transistors, the logic in Icarus through d_cosim) met its rows at tt and
-ss. At tt, over the last 20 of its 60 tracking cycles, the spread of fb -
-ref_in was 26.1 ps, with 24.0008 DCO cycles a reference cycle and 8.43
-mW in the analog blocks; but that tracking run began with the DCO about
-300 ppm slow (the bench read the free frequency over two fb periods) and
-was still pulling in toward the detector's balance at its end, so its
-step figures are not a clean step response (docs/notes/loop-runtime.md;
-the bench reads six periods since 38c6b9f). At ss a 68.9 ps step settled
-in 36 cycles, with a spread of 8.96 ps and 23.9996 DCO cycles a reference
-cycle. The calibration run at tt counted C = 119 and chose CML. At ff the
-bench makes no tracking run in this cut, because the deck costs too much
-there (docs/notes/loop-runtime.md); lock and count at ff are on
-signoff/pending. The model's cold start, worst over N = 16, 20, 24 and 8
-target positions, was 34.18 / 34.70 / 34.20 us at tt / ss / ff, and its
+ss. Its tracking run starts TRACK at the preset codes with the
+reference's period set to 24 over the DCO's free frequency there (the
+reference is the bench's stimulus; the lock was at 1.20131 GHz at tt and
+1.19700 GHz at ss, within the bench's 0.5 % of 1.2 GHz;
+docs/notes/loop-runtime.md). At tt a 58.9 ps phase step settled in 18
+cycles to the detector's balance (-49.6 ps); over the last 20 of its 48
+tracking cycles the spread of fb - ref_in was 20.3 ps, with 24.0003 DCO
+cycles a reference cycle and 8.43 mW in the analog blocks. At ss a 54.0
+ps step settled in 14 cycles, with a spread of 7.85 ps and 23.9999 DCO
+cycles a reference cycle. The calibration run at tt counted C = 119 and
+chose CML. At ff the bench makes no tracking run in this cut, because
+the deck costs too much there (docs/notes/loop-runtime.md); lock and
+count at ff are on signoff/pending. The model's cold start, worst over N
+= 16, 20, 24 and 8 target positions, was 34.18 / 34.70 / 34.20 us at tt / ss / ff, and its
 relock after a 2 us loss 5.28 / 5.50 / 5.14 us. The logic bench ran 45
 cases and 760 checks with no failure, one listed miss (no loss timer runs
 in BIAS) and no unknown output after reset, and the planted logic fault
@@ -96,13 +97,13 @@ attempts; it is on signoff/pending (docs/notes/dco-dac-step-overshoot.md).
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, CML mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle over mismatch samples at typical, worst of the three frequencies, CML mode (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, TSPC mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
-| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 26.057 | ps | tt | 26.057 | 26.057 | met on the schematic |
-| Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24.001 |  | tt | 24.001 | 24.001 | met on the schematic |
+| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 20.285 | ps | tt | 20.285 | 20.285 | met on the schematic |
+| Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24 |  | tt | 24 | 24 | met on the schematic |
 | Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
 | Lock in TSPC mode: phase spread over the last 20 reference cycles, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock in TSPC mode: DCO cycles a reference cycle, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
-| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.427 | mW | tt | 8.427 | 8.427 | met on the schematic |
+| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.4337 | mW | tt | 8.4337 | 8.4337 | met on the schematic |
 | Model against transistors on the loop's phase-step settling time | at most 20 |  | % |  |  |  | not measured |
 | Failed checks of the logic's self-checking bench, loops closed around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |

@@ -213,3 +213,27 @@ C beside them at tt). Alone on the machine but for its own three
 processes (`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`):
 tt T1 280 s, T2 1081 s, C 1102 s; ss T1 208 s, T2 941 s; about 23
 minutes wall for the two corners.
+
+The whole `.ci/run` at c3635dd on a clean clone, with an empty HOME,
+alone on the machine: **60 minutes 47 s wall** (442 CPU-minutes of user
+time), verdict SIGNOFF OPEN (every failed item on signoff/pending).
+Minutes after the run began, from each run's folder (its cells file
+written, its command log's last write):
+
+| bench | runs | started | ended |
+|---|---|---|---|
+| dco | six temperature ends | 0.6 | 9.6 to 11.4 |
+| cmldiv | ss, six temperature ends, 20 samples (about 3 to 4 minutes each) | 0.6 to 16.7 | 3.7 to 20.1 |
+| model | tt, ss, ff | 17.1 to 18.1 | 41.8 to 45.4 |
+| loop | tt, ss | 19.8 | 59.2 and 54.6 |
+| loop | ff (code search, then it stops) | 19.9 | 23.3 |
+| logic | one | 20.0 | 21.1 |
+| div | tt, ss, ff | 20.1 to 22.9 | 22.9 to 26.0 |
+| bbpd | tt, ss, ff | 23.3 to 24.6 | 24.6 to 26.0 |
+| dac | tt, ss, ff | 24.9 to 26.0 | 56.0 to 59.8 |
+| dco | tt, ss, ff | 41.8 to 45.4 | 54.8 to 58.7 |
+
+The loop at tt: T1 364 s (1.29 s a ns), T2 1936 s for 1343 ns (1.44 s a
+ns); at ss T1 328 s, T2 1699 s. The loop at tt and the dac bench end
+together near 60 minutes; the logic fault's rerun (56 s) follows. The
+margin to the 75-minute aim is about 14 minutes.
