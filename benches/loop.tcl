@@ -51,8 +51,8 @@
 # the end). Run C prints selfosc_count (C) and mode_cml (1: DECIDE chose
 # CML). phase_predict_err_ps is T2's measured phase at edge ks + m_stop less
 # the phase predicted from T1 (0 when the two decks agree to that edge);
-# f_lock_ghz is N over T2's reference period, ref_offset_ppm that period's
-# offset from 20 ns. Each run's cost is printed (cost_*: wall seconds of
+# f_lock_ghz is N over T2's reference period, ref_offset_ppm T2's
+# reference frequency's offset from 50 MHz (positive: faster). Each run's cost is printed (cost_*: wall seconds of
 # its one ngspice process, simulated ns, and their ratio).
 
 set here [file dirname [file normalize [info script]]]

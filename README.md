@@ -62,7 +62,8 @@ reference is the bench's stimulus; the lock was at 1.20131 GHz at tt and
 docs/notes/loop-runtime.md). At tt a 58.9 ps phase step settled in 18
 cycles to the detector's balance (-49.6 ps); over the last 20 of its 48
 tracking cycles the spread of fb - ref_in was 20.3 ps, with 24.0003 DCO
-cycles a reference cycle and 8.43 mW in the analog blocks. At ss a 54.0
+cycles a reference cycle and 8.43 mW in the analog blocks (at the lock's
+1.20131 GHz, 0.11 % above the power row's 1.2 GHz). At ss a 54.0
 ps step settled in 14 cycles, with a spread of 7.85 ps and 23.9999 DCO
 cycles a reference cycle. The calibration run at tt counted C = 119 and
 chose CML. At ff the bench makes no tracking run in this cut, because

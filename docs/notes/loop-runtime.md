@@ -209,7 +209,7 @@ schematic, e0_ps +7, 56 tracking cycles):
 | ss | 0 | 35.8 | 33 | -19.7 | 26.0 | 24.0007 | 7.476 |
 
 At tt the error falls from +14 ps to the lock point in 19 cycles and
-stays within about 10 ps of it for the last 37 (docs/plots/lock_transient.png).
+stays within about 10 ps of it for the last 37 (docs/plots/lock_transient.png as committed then; the plot now shows the last run of this note).
 At ss it does not settle to one point: after the step it wanders between
 -7 and -33 ps over spans of 20 cycles, where the previous run (e0_ps -4)
 ended at -68.6 ps with 8.2 ps of spread. The tracking gear's slew at ss
@@ -236,7 +236,7 @@ At ss a 79 ps step takes 58 cycles to settle (track_step_ps 0.35 over its
 first 8 cycles); at tt 19.
 At tt the error in lock is not flat: about every 10 reference cycles it
 jumps 10 to 20 ps toward zero and falls back over a few cycles
-(docs/plots/lock_transient.png), which sets most of the 23.9 ps spread
+(docs/plots/lock_transient.png as committed then), which sets most of the 23.9 ps spread
 (13.9 ps in the run before the copy driver was loaded, where no such
 pattern stood out). Its cause was not looked at; the sigma-delta's
 pattern and the integral's steps are the first candidates.
@@ -260,7 +260,7 @@ Run C at tt: C = 129, CML chosen (771 s for 1560 ns). phase_predict_err_ps
 At tt the error reaches the lock point's 10 % band at cycle 8 (from +30
 ps), but it does not stay there: it keeps falling to -78 ps by cycle 33
 and comes back to about -40 ps over the next 40 cycles
-(docs/plots/lock_transient.png, from this run). Its slope between
+(docs/plots/lock_transient.png as committed then, from this run). Its slope between
 cycles 14 and 33, about -1 ps a cycle, is a frequency error of about 50
 ppm, half a fine code at tt; the shape is that of the integral taking
 out a preset code's frequency error, but the integral's codes in T2 were
@@ -445,7 +445,8 @@ Run C at tt: C = 119, CML (1102 s for 1560 ns). At ss the error reaches
 -70 ps at cycle 17 and rises to about -65 ps by cycle 35, where it stays
 (-63 to -68 ps over the last 20 cycles). At tt it reaches -50 ps at
 cycle 18 and then wanders between -61 and -40 ps with a period of some
-10 to 15 cycles (docs/plots/lock_transient.png, from this run), where
+10 to 15 cycles (docs/plots/lock_transient.png, from this run; the whole `.ci/run` at c3635dd gave the same
+errors to the picosecond), where
 the run at 38c6b9f (fine 395, 1.2000 GHz) held -54 to -40 ps: phase_pp_ps
 20.3 against 13.6. The preset code here is 407 and the lock 1094 ppm
 above 1.2 GHz; which of the two (or the integral's path through a
