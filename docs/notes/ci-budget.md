@@ -237,3 +237,12 @@ The loop at tt: T1 364 s (1.29 s a ns), T2 1936 s for 1343 ns (1.44 s a
 ns); at ss T1 328 s, T2 1699 s. The loop at tt and the dac bench end
 together near 60 minutes; the logic fault's rerun (56 s) follows. The
 margin to the 75-minute aim is about 14 minutes.
+
+A second whole run, at ed82f3f (a comment and docs changed since
+c3635dd), on a fresh clone with an empty HOME and CI=true: **71 minutes
+7 s wall**, 518 CPU-minutes of user time, SIGNOFF OPEN, with the loop's
+figures to the digit as at c3635dd (T2 2188 s at tt, 1964 s at ss,
+against 1936 and 1699). The same code ran 10 minutes longer and used 76
+more CPU-minutes of user time; why was not found. The margin to the 75-minute aim
+was 4 minutes in that run: the loop at ff and the new benches still to
+come will not fit beside it without more cuts.
