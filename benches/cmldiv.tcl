@@ -244,9 +244,12 @@ proc cmldiv::fmax {cfg {tag fmax}} {
 
 # Self-oscillation and its count. Returns {C f_osc_Hz}.
 # Run 1 (chain): the whole chain to fb, 40 ns of start then 120 ns in
-#   which every fb period must span exactly 2 * M = 12 periods of the CML
-#   output, and cml2cmos must give one edge per CML period: the chain
-#   divides f_osc correctly, edge by edge.
+#   which every fb period must span 2 * M = 12 periods of the CML output
+#   (within half a period), and of cml2cmos's output: the chain divides
+#   f_osc correctly, period by period. The periods are counted from the
+#   periods themselves, interpolated at fb's edges, so that an fb edge
+#   that coincides with a CML edge counts as 12 and not as 13 then 11
+#   (measure.py periods_within).
 # Run 2 (count): the counting window, W_s = 64 reference periods from
 #   ts_osc, on the CML and cml2cmos with its real input (clkmux's a input
 #   as its 3 fF): C = floor(CML output periods in the window / 12), the
@@ -265,15 +268,22 @@ c = m.read_wrdata(sys.argv[2])
 vdd, t0, M = float(sys.argv[3]), float(sys.argv[4]), int(sys.argv[5])
 t = c["time"]
 fb = m.crossings(t, m.column(c, "v(fb)"), vdd / 2, "rise")
-fb = fb[fb >= t0]
 d = m.crossings(t, m.column(c, "v(cp)") - m.column(c, "v(cn)"), 0.0, "rise")
 a = m.crossings(t, m.column(c, "v(cmos_a)"), vdd / 2, "rise")
+if len(d) < 2 or len(a) < 2:
+    raise SystemExit(f"{len(d)} CML and {len(a)} cml2cmos edges")
+# fb edges after t0 that the CML and cml2cmos edges span (an fb edge in
+# the run's last CML period has no CML edge after it)
+fb = fb[(fb >= t0) & (fb <= min(d[-1], a[-1]))]
 if len(fb) < 6:
     raise SystemExit(f"only {len(fb)} fb edges after {t0:g} s")
-n = [m.count_edges(d, x, y) for x, y in zip(fb[:-1], fb[1:])]
-na = [m.count_edges(a, x, y) for x, y in zip(fb[:-1], fb[1:])]
-print(int(all(k == 2 * M for k in n) and all(k == 2 * M for k in na)), len(n),
-      repr(float(m.frequency(d, t0))), repr(float(m.frequency(a, t0))), " ".join(str(k) for k in n))
+# CML periods in each fb period, from the periods themselves (measure.py
+# periods_within): a count of edges inside each fb period takes an edge
+# that coincides with fb's into one period or the next (RV-17)
+n = m.periods_within(d, fb)
+na = m.periods_within(a, fb)
+print(int(bool(np.all(np.abs(n - 2 * M) < 0.5) and np.all(np.abs(na - 2 * M) < 0.5))), len(n),
+      repr(float(m.frequency(d, t0))), repr(float(m.frequency(a, t0))), " ".join(f"{k:.2f}" for k in n))
 }
     set wr [cmldiv::run $cfg ${tag}_chain selfosc 0 160e-9 $osc_step {v(cp) v(cn) v(cmos_a) v(fb)} 1]
     set out [cmldiv::py $py_chain $wr $vdd 40e-9 $mdiv]

@@ -161,6 +161,33 @@ def count_edges(edges, t_from, t_to):
     return int(np.count_nonzero((e >= t_from) & (e < t_to)))
 
 
+def periods_within(clk_edges, fb_edges):
+    """The count of clk periods inside each period of fb, from the periods
+    themselves: for each pair of consecutive fb edges, the clk cycle index
+    at the second less that at the first, each interpolated between the two
+    clk edges around it. A clock divided exactly by M reads M in every fb
+    period, also where fb's edges fall within a picosecond of clk's (where a
+    count of clk edges in [fb_k, fb_k+1) takes the coincident edge into one
+    period or the next and reads M+1 and M-1). Fails where clk's edges do
+    not span fb's or there are fewer than two fb edges."""
+    clk = np.asarray(clk_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if len(fb) < 2:
+        raise MeasureError(f"{len(fb)} fb edges: need 2")
+    if len(clk) < 2 or clk[0] > fb[0] or clk[-1] < fb[-1]:
+        raise MeasureError("clk edges do not span the fb edges")
+    if np.any(np.diff(clk) <= 0) or np.any(np.diff(fb) <= 0):
+        raise MeasureError("edges not in rising order")
+
+    def cycles_at(t):
+        k = int(np.searchsorted(clk, t, side="right")) - 1
+        k = min(k, len(clk) - 2)
+        return k + (t - clk[k]) / (clk[k + 1] - clk[k])
+
+    c = np.array([cycles_at(t) for t in fb])
+    return np.diff(c)
+
+
 # --------------------------------------------------------------- loop
 def phase_errors(ref_edges, fb_edges, n=20):
     """fb edge minus the nearest ref edge (s), for each of the last n ref

@@ -113,6 +113,42 @@ def test_too_few_edges_fail():
         m.frequency(m.crossings(t, v, 0.9))
 
 
+def test_periods_within_coincident_edges():
+    """A clock of 885.0 ps divided exactly by 12, with every fb edge within
+    0.2 ps of a clk edge, alternately before and after it: the edge count in
+    [fb_k, fb_k+1) reads 13 and 11, the periods read 12."""
+    T = 885.0e-12
+    clk = 1e-9 + np.arange(0, 12 * 10 + 2) * T
+    fb = np.array([clk[12 * k] + (0.2e-12 if k % 2 else -0.2e-12) for k in range(1, 11)])
+    counted = [m.count_edges(clk, a, b) for a, b in zip(fb[:-1], fb[1:])]
+    assert 13 in counted and 11 in counted  # the count the bench used to take
+    n = m.periods_within(clk, fb)
+    assert len(n) == 9
+    assert np.all(np.abs(n - 12.0) < 1e-3)
+
+
+def test_periods_within_catches_a_wrong_ratio():
+    """fb from a chain that divides by 6 or by 24 reads 6 or 24, not 12;
+    one period that swallowed a clk cycle reads 13 there alone."""
+    T = 885.0e-12
+    clk = np.arange(0, 400) * T
+    assert np.allclose(m.periods_within(clk, clk[5:300:6]), 6.0)
+    assert np.allclose(m.periods_within(clk, clk[5:300:24]), 24.0)
+    fb = np.concatenate([clk[0:49:12], clk[61:200:12]])
+    n = m.periods_within(clk, fb)
+    assert np.allclose(n, [12, 12, 12, 12, 13] + [12] * (len(n) - 5))
+
+
+def test_periods_within_fails_on_bad_input():
+    clk = np.arange(0, 100) * 1e-9
+    with pytest.raises(m.MeasureError):
+        m.periods_within(clk, [5e-9])            # one fb edge
+    with pytest.raises(m.MeasureError):
+        m.periods_within(clk, [5e-9, 150e-9])    # clk stops before fb
+    with pytest.raises(m.MeasureError):
+        m.periods_within(clk[::-1], [5e-9, 50e-9])  # garbled order
+
+
 def test_count_edges_window():
     edges = np.arange(0, 100) * 1e-9
     assert m.count_edges(edges, 10e-9, 20e-9) == 10
