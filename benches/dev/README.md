@@ -17,3 +17,10 @@ and prints a table. Run from the project's root, for example:
 ring_tc.tcl feeds the DCO's local line from an ideal current sink in place
 of XMLN: it characterises the ring against its feed current and is no
 bench of the product.
+
+chain_op.tcl (docs/notes/cmldiv-chain-op.md) writes the cmldiv bench's
+chain deck reduced to its operating point, with and without the bench's
+1 GOhm shunt and with the TSPC cells and the mux left out in turn, and
+prints how ngspice found each operating point:
+
+    tclsh benches/dev/chain_op.tcl tt -40
