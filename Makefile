@@ -15,7 +15,7 @@
 LOGIC_INC ?=
 LOGIC_SRC := $(sort $(wildcard rtl/*.sv))
 LOGIC_IFLAGS := -I rtl $(addprefix -I ,$(LOGIC_INC))
-RTL_TESTS := tb_damlock_logic tb_damlock_selfosc
+RTL_TESTS := tb_damlock_logic tb_damlock_selfosc tb_damlock_dacsel
 LOOP_BEHAV_DIR ?= build/loop-behav
 LOGIC_BENCH_DIR ?= build/logic-bench
 

@@ -151,11 +151,16 @@ if {$corner eq "ff"} {
  cost and about twice that now (docs/notes/loop-runtime.md)"
 }
 
-# the drive bits that are 1 at given codes (band, fine)
+# the drive bits that are 1 at given codes (band, fine): the fine code as
+# the logic drives it, six binary LSBs and the thermometer selects of its
+# top four bits (dco::bit)
 proc code_bits {band fine} {
     set l {}
-    for {set i 0} {$i < 6} {incr i} { if {($band >> $i) & 1} { lappend l band$i } }
-    for {set i 0} {$i < 10} {incr i} { if {($fine >> $i) & 1} { lappend l fine$i } }
+    foreach b $dco::ctl_names {
+        if {[regexp {^(band|fine|seg)[0-9]+$} $b] && [dco::bit $b [list $band $fine 0 0 0]]} {
+            lappend l $b
+        }
+    }
     return $l
 }
 

@@ -1,8 +1,12 @@
 * damlock_core: every analog block of damlock, wired as in architecture.md.
 *
 * Ports: VDD VSS ref_in clk_out | to the logic: ref_clk early fb clk_q |
-*        from the logic: band0..5 fine0..9 up dn gear0 gear1 dco_en hold
+*        from the logic: band0..5 fine0..5 seg1..15 up dn gear0 gear1 dco_en hold
 *        tspc_en sel_tspc cml_pd mux_rst_n msel0 msel1 stall bias_en
+*
+* fine0..5 are the DCO's integral code's binary LSBs and seg1..15 its
+* thermometer selects (segK = 1 when the code's top four bits are at least
+* K), decoded and registered in the logic (rtl/damlock_dlf.sv).
 *
 * Path: bias -> vbn vbp (mirrors in each user). dco -> three tap pairs:
 *   t1 -> cml_div2 (AC-coupled, hold equaliser) -> cml2cmos -> clkmux a
@@ -25,7 +29,8 @@
 
 .subckt damlock_core VDD VSS ref_in clk_out ref_clk early fb clk_q
 + band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ fine0 fine1 fine2 fine3 fine4 fine5
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
 + up dn gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n
 + msel0 msel1 stall bias_en
 
@@ -33,8 +38,11 @@ xbias VDD VSS bias_en vbn vbp bias
 xbias_w VSS vbn vbp bias_wires
 
 xdco VDD VSS vbp vbn dco_en band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ fine0 fine1 fine2 fine3 fine4 fine5
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
 + up dn gear0 gear1 t1p t1n t2p t2n t3p t3n dco
+xdco_cw VSS fine0 fine1 fine2 fine3 fine4 fine5
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 dco_code_wires
 
 * The taps' loads, up to the mux inputs cmos_a, cmos_b and the pin clk_out
 xtaps VDD VSS vbn t1p t1n t2p t2n t3p t3n hold cml_pd tspc_en
@@ -92,6 +100,34 @@ xob_w VSS clk_out outbuf_wires
 * Estimated from a compact floorplan: about 0.2 fF/um of minimum metal 1/2
 * plus the via stacks. Nets that cross to the logic (ref_clk, early, fb,
 * clk_q) run about 100 um to its edge.
+.subckt dco_code_wires VSS fine0 fine1 fine2 fine3 fine4 fine5
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
+* the DAC's 21 code wires (6 binary bits, 15 thermometer selects), each
+* from the logic's edge to the DAC's input buffer, about 100 um: 20 fF
+* each, the same on every wire, so the logic's drivers see equal loads
+Cfine0 fine0 VSS 20f
+Cfine1 fine1 VSS 20f
+Cfine2 fine2 VSS 20f
+Cfine3 fine3 VSS 20f
+Cfine4 fine4 VSS 20f
+Cfine5 fine5 VSS 20f
+Cseg1 seg1 VSS 20f
+Cseg2 seg2 VSS 20f
+Cseg3 seg3 VSS 20f
+Cseg4 seg4 VSS 20f
+Cseg5 seg5 VSS 20f
+Cseg6 seg6 VSS 20f
+Cseg7 seg7 VSS 20f
+Cseg8 seg8 VSS 20f
+Cseg9 seg9 VSS 20f
+Cseg10 seg10 VSS 20f
+Cseg11 seg11 VSS 20f
+Cseg12 seg12 VSS 20f
+Cseg13 seg13 VSS 20f
+Cseg14 seg14 VSS 20f
+Cseg15 seg15 VSS 20f
+.ends dco_code_wires
+
 .subckt bias_wires VSS vbn vbp
 * vbn and vbp run to every block, about 150 um each
 Cvbn vbn VSS 30f

@@ -1,5 +1,6 @@
 * dco: damlock's digitally controlled ring oscillator (parent cell).
-* Ports: VDD VSS vbp vbn dco_en band0..band5 fine0..fine9 up dn gear0 gear1
+* Ports: VDD VSS vbp vbn dco_en band0..band5 fine0..fine5 seg1..seg15 up dn
+*        gear0 gear1
 *        t1p t1n t2p t2n t3p t3n
 *   vbp     the bias cell's DCO line (an nfet gate, the users' unit W=1 L=1
 *           at about 4.9 uA, temperature-compensated: ip/bias.spice):
@@ -12,8 +13,10 @@
 *           current-fed node (vtop), pulls vring to VSS and holds t1p
 *           low: every tap is static at VSS; the header and DAC current
 *           goes into a replica load meanwhile
-*   band    6-bit bank, 63 fastest; fine 10-bit integral DAC; up/dn/gear
-*           proportional step (see dco_dac)
+*   band    6-bit bank, 63 fastest; fine0..fine5 and seg1..seg15 the
+*           integral DAC's binary LSBs and thermometer selects (the logic
+*           decodes the 10-bit code); up/dn/gear proportional step (see
+*           dco_dac)
 *   tKp/tKn stage K's outputs: t1 = stage 1 (input t3), t2, t3; each pair
 *           swings 0 to vring (about 1.3 V at tt) and crosses near vring/2
 * The three dco_stage and their dco_bank run from vring, which a 15 ohm
@@ -24,8 +27,9 @@
 * every band. Leaves come from the deck's netlist; no .include here.
 * Every MOSFET is one finger, m parallel: ad=as=W*0.29, pd=ps=2*(W+0.29).
 .subckt dco VDD VSS vbp vbn dco_en band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1
-+ t1p t1n t2p t2n t3p t3n
++ fine0 fine1 fine2 fine3 fine4 fine5
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
++ up dn gear0 gear1 t1p t1n t2p t2n t3p t3n
 * ring: each side is a three-inverter ring; the stages' cross-coupled pairs
 * lock the sides in antiphase
 XS1 VDD VSS vring t3p t3n t1p t1n dco_stage
@@ -42,7 +46,9 @@ XBW2 VSS band0 band5 dco_bank_wires
 XB3 VDD VSS t3p t3n band0 band1 band2 band3 band4 band5 dco_bank
 XBW3 VSS band0 band5 dco_bank_wires
 * DAC: fine, proportional and gear, into vtop
-XDAC VDD VSS vbpl fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1 vtop dco_dac
+XDAC VDD VSS vbpl fine0 fine1 fine2 fine3 fine4 fine5
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
++ up dn gear0 gear1 vtop dco_dac
 XDW VSS vtop vbpl dco_dac_wires
 * header: the local line's unit (XMLP: W=2 L=1, about 5 uA) m=244, about 1.1 mA;
 * with the DAC's about 0.15 mA it sets 1.2 GHz at band 51, fine 512 at tt;

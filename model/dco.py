@@ -5,7 +5,8 @@
 
 f0 and f1 are the band's frequencies at fine 0 and fine 1023 (the dco
 bench's table), so the fine gain of a band is (f1 - f0) / 1023 per code,
-taken as constant across the DAC. p[gear] is the proportional step of the
+taken as constant across the DAC. The DAC takes the code as its six
+binary LSBs and 15 thermometer selects (dac_code sums them as it does). p[gear] is the proportional step of the
 DAC's up/dn segment as a share of f, for the gear the logic drives
 (gear 00, 01, 10, 11). up and dn are never both 1 (the RTL drives one, the
 other or neither).
@@ -19,6 +20,15 @@ import bisect
 import numpy as np
 
 FINE_MAX = 1023
+
+
+def dac_code(fine_lo, seg):
+    """The code the DAC adds up, in fine LSB: 64 units for every one of
+    the 15 thermometer selects at 1 (seg, bit k-1 for segment k) and the
+    six binary LSBs fine_lo."""
+    if not (0 <= fine_lo < 64) or not (0 <= seg < 1 << 15):
+        raise ValueError(f"DAC inputs out of range: fine_lo {fine_lo}, seg {seg:#x}")
+    return 64 * bin(seg).count("1") + fine_lo
 
 
 class Dco:

@@ -13,7 +13,10 @@ steps down after SC_SHIFT sign changes of S, at the update where the sign
 changed. Integral: 10 integer bits (fine) and F fractional bits,
 saturating. fine = integer part + carry of a first-order sigma-delta on the
 fractional bits. Steps: register {exp[7:4], mant[3:0]}, step = mant << exp
-in units of 2^-F fine LSB. Slip aid: fb_step != 1 while active adds
+in units of 2^-F fine LSB. The DAC takes the code as fine[5:0] and 15
+thermometer selects of fine[9:6] (seg, bit k-1 for segment k, on when
+fine[9:6] >= k), registered beside fine, so both change on one edge.
+Slip aid: fb_step != 1 while active adds
 (fb_step = 0) or subtracts ((fb_step - 1) times) R * gear-11 step and puts
 the ladder back to gear 11. Hop zone: within RAIL_ZONE codes of an end for
 RAIL_CYC active cycles, the band hops toward that end (integral to mid,
@@ -48,6 +51,12 @@ class DlfParams:
         return 10 + self.F
 
 
+def therm(fine):
+    """The 15 thermometer selects of a 10-bit code's top four bits, as an
+    int: bit k-1 (segment k) is 1 when fine >> 6 is at least k."""
+    return (1 << ((fine >> 6) & 15)) - 1
+
+
 @dataclass(frozen=True)
 class DlfState:
     integ: int
@@ -67,6 +76,7 @@ class DlfState:
     quick: int = 0
     trk: int = 0
     ponly: int = 0
+    seg: int = 0        # the DAC's thermometer selects, therm(fine), registered with it
 
 
 def dlf_reset(p=DlfParams(), rst_band=32, rst_fine=512):
@@ -74,7 +84,7 @@ def dlf_reset(p=DlfParams(), rst_band=32, rst_fine=512):
     reset values)."""
     return DlfState(integ=rst_fine << p.F, sd=0, fine=rst_fine, band=rst_band, gear=0,
                     up=0, dn=0, rcnt=0, acc=0, last_sgn=0, last_vld=0, scnt=0, railcnt=0,
-                    cal_fail=0, quick=0, trk=0, ponly=0)
+                    cal_fail=0, quick=0, trk=0, ponly=0, seg=therm(rst_fine))
 
 
 def gstep(reg):
@@ -206,7 +216,8 @@ def dlf_next(s, load, load_gear, active, e_q, fb_step, pband, pfine, gsteps=GSTE
 
     return DlfState(integ=integ, sd=sd, fine=fine, band=band, gear=gear, up=up, dn=dn,
                     rcnt=rcnt, acc=acc, last_sgn=last_sgn, last_vld=last_vld, scnt=scnt,
-                    railcnt=railcnt, cal_fail=cal_fail, quick=quick, trk=trk, ponly=ponly)
+                    railcnt=railcnt, cal_fail=cal_fail, quick=quick, trk=trk, ponly=ponly,
+                    seg=therm(fine))
 
 
 def dlf_rail(s, p=DlfParams()):

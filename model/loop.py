@@ -47,7 +47,7 @@ from dataclasses import replace
 import numpy as np
 
 from .bandsearch import BandSearch
-from .dco import Dco, PhaseTrack
+from .dco import Dco, PhaseTrack, dac_code
 from .dlf import GSTEP_RESET, DlfParams, LockState, dlf_next, dlf_rail, dlf_regear, dlf_reset, lock_next
 from .lor import Domain, Lorlim
 
@@ -180,9 +180,10 @@ class Logic:
         return int(self.dlf.dn and not self.lost_s)
 
     def dco_codes(self):
-        """(band, fine, gear, up, dn) on the DCO."""
+        """(band, fine, gear, up, dn) on the DCO; fine as the DAC adds up the
+        logic's outputs fine[5:0] and the thermometer selects."""
         d = self.dlf
-        return d.band, d.fine, d.gear, self.up, self.dn
+        return d.band, dac_code(d.fine & 63, d.seg), d.gear, self.up, self.dn
 
     # ------------------------------------------------------------ edges
     def sample(self, count):

@@ -19,6 +19,10 @@
 // (error feedback) on the fractional bits, at f_ref. The code of the
 // decision captured at the falling edge is at the output after the next
 // rising edge (half a reference period).
+// DAC selects: seg[k] = (fine[9:6] >= k), k = 1..15, the thermometer decode
+// of the code's top four bits, taken from fine_nxt and registered beside
+// fine, so the DAC's 15 selects and fine[5:0] all change on the same edge
+// from flops (the DAC adds 64 units a select and the binary LSBs).
 // Steps from registers: {exp[7:4], mant[3:0]}: step = mant << exp, in units
 // of 2^-F fine LSB.
 // Rail: integer part at 0 or 1023 (rail: lock is never claimed there).
@@ -83,6 +87,7 @@ module damlock_dlf #(
     input  logic [7:0] gstep3,
     output logic [5:0] band,
     output logic [9:0] fine,
+    output logic [15:1] seg,
     output logic       up,
     output logic       dn,
     output logic [1:0] gear,
@@ -96,6 +101,7 @@ module damlock_dlf #(
     logic [IW-1:0] integ, integ_nxt;
     logic [F-1:0]  sd, sd_nxt;
     logic [9:0]    fine_nxt;
+    logic [15:1]   seg_nxt;
     logic [5:0]    band_nxt;
     logic [1:0]    gear_nxt;
     logic          up_nxt, dn_nxt;
@@ -326,11 +332,20 @@ module damlock_dlf #(
     assign fine_sum = {1'b0, integ_nxt[IW-1:F]} + 11'(load ? 1'b0 : sd_sum[F]);
     assign fine_nxt = fine_sum[10] ? 10'h3FF : fine_sum[9:0];
 
+    // ---- thermometer decode of fine's top four bits for the DAC ----
+    function automatic logic [15:1] therm(input logic [3:0] t);
+        logic [15:1] v;
+        for (int k = 1; k <= 15; k++) v[k] = (t >= 4'(k));
+        return v;
+    endfunction
+    assign seg_nxt = therm(fine_nxt[9:6]);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integ    <= {10'(RST_FINE), {F{1'b0}}};
             sd       <= '0;
             fine     <= 10'(RST_FINE);
+            seg      <= therm(4'(RST_FINE >> 6));
             band     <= 6'(RST_BAND);
             gear     <= 2'b00;
             up       <= 1'b0;
@@ -349,6 +364,7 @@ module damlock_dlf #(
             integ    <= integ_nxt;
             sd       <= sd_nxt;
             fine     <= fine_nxt;
+            seg      <= seg_nxt;
             band     <= band_nxt;
             gear     <= gear_nxt;
             up       <= up_nxt;

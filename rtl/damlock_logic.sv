@@ -23,9 +23,14 @@
 // that feeds every loop-filter path.
 // rst_n: asynchronous assert, synchronous release in each domain.
 //
+// The DCO's integral code (10 bits, code below) reaches the DAC as fine[5:0],
+// its binary LSBs, and seg[15:1], the thermometer selects of its top four
+// bits (seg[k] = 1 when code[9:6] >= k), both straight from the loop
+// filter's flops (damlock_dlf), so they change on the same ref_clk edge.
+//
 // d_cosim maps the ports in this order: inputs, then outputs, each vector
 // MSB first. Keep the list as it is (docs/logic.md has it); lor was added
-// at the end, and benches/lib/logic.tcl lists it there.
+// at the end, and benches/lib/logic.tcl lists it there; seg follows fine.
 module damlock_logic #(
     // register reset values (a preload standing in for register writes)
     parameter int P_RUN    = 0,
@@ -82,7 +87,8 @@ module damlock_logic #(
     input  logic [7:0] wr_data,
     // outputs (d_cosim output order)
     output logic [5:0] band,
-    output logic [9:0] fine,
+    output logic [5:0] fine,
+    output logic [15:1] seg,
     output logic       up,
     output logic       dn,
     output logic [1:0] gear,
@@ -129,6 +135,7 @@ module damlock_logic #(
     logic       clk_qg, qrst_n, flrst_n, lost_q, lost_f, lost_a;
     logic       ls1, ls2, lost_s, lost_y, lor_r;
     logic       lock_ref, up_r, dn_r;
+    logic [9:0] code;              // the DCO's integral code (loop filter)
     logic [3:0] q_lim;
     logic       st_chg, so_meas, so_late, bs_meas, bs_chg;
     logic [2:0] f_lim_r, f_lim;
@@ -188,7 +195,7 @@ module damlock_logic #(
         .fb_step(fb_step),
         .pband(ld_band), .pfine(ld_fine),
         .gstep0(gstep0), .gstep1(gstep1), .gstep2(gstep2), .gstep3(gstep3),
-        .band(band), .fine(fine), .up(up_r), .dn(dn_r), .gear(gear),
+        .band(band), .fine(code), .seg(seg), .up(up_r), .dn(dn_r), .gear(gear),
         .rail(rail), .cal_fail(dlf_cal_fail)
     );
 
@@ -284,6 +291,7 @@ module damlock_logic #(
     end
     assign lor = lor_r | lost_s;
 
+    assign fine     = code[5:0];
     assign up       = up_r & ~lost_s;
     assign dn       = dn_r & ~lost_s;
     assign cal_fail = so_fail | dlf_cal_fail | bs_fail;

@@ -11,7 +11,7 @@ import pytest
 HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, ".."))
 sys.path.insert(0, os.path.join(HERE, "cocotb"))
-from analog import Analog, Div456, unpack_ctl  # noqa: E402
+from analog import Analog, Div456, is_therm, unpack_ctl  # noqa: E402
 from model.figures import read_figures  # noqa: E402
 
 FIG = read_figures(os.path.join(HERE, "..", "model", "corners", "tt.toml"))
@@ -126,7 +126,23 @@ def test_detector_sign():
 
 
 def test_unpack_ctl():
-    word = (41 << 24) | (456 << 14) | (1 << 13) | (3 << 10) | (1 << 9) | (2 << 2) | 1
+    # fine 456 = 7 x 64 + 8: selects 1 to 7 on, binary LSBs 8
+    word = (41 << 35) | (0x7F << 20) | (8 << 14) | (1 << 13) | (3 << 10) | (1 << 9) | (2 << 2) | 1
     c = unpack_ctl(word)
     assert (c["band"], c["fine"], c["up"], c["dn"], c["gear"], c["dco_en"]) == (41, 456, 1, 0, 3, 1)
+    assert (c["seg"], c["fine_lo"]) == (0x7F, 8)
     assert (c["msel"], c["bias_en"], c["stall"], c["hold"]) == (2, 1, 0, 0)
+
+
+def test_unpack_ctl_selects_add_up():
+    # the analog side adds 64 a select, as the DAC does, thermometer or not
+    assert unpack_ctl((0x4001 << 20) | (63 << 14))["fine"] == 2 * 64 + 63
+    assert unpack_ctl(0x7FFF << 20)["fine"] == 960
+    assert unpack_ctl(0)["fine"] == 0
+
+
+def test_is_therm():
+    assert all(is_therm((1 << n) - 1) for n in range(16))
+    assert not is_therm(0b10)
+    assert not is_therm(0b101)
+    assert not is_therm(0x7FFE)

@@ -72,7 +72,7 @@ def model_lines(vec):
         s = dlf_next(s, load, lg, act, e, fb, pb, pf, (g0, g1, g2, g3), regear=rgr, rg_gear=rgg)
         lk = lock_next(lk, en, rail, e)
         lines.append(f"{s.integ} {s.sd} {s.fine} {s.band} {s.gear} {s.up} {s.dn} {s.rcnt} {s.acc} "
-                     f"{s.last_sgn} {s.last_vld} {s.scnt} {s.railcnt} {s.cal_fail} {s.quick} {s.trk} {s.ponly} | "
+                     f"{s.last_sgn} {s.last_vld} {s.scnt} {s.railcnt} {s.cal_fail} {s.quick} {s.trk} {s.ponly} {s.seg} | "
                      f"{lk.last} {lk.runlen} {lk.cnt} {lk.lock}")
     return lines
 
@@ -194,7 +194,7 @@ def logic_model_lines(vec, n, runs=None, **kw):
             lg.run = at[i]
         d = lg.dlf
         lines.append(" ".join(str(int(x)) for x in (
-            lg.state, d.band, d.fine, lg.up, lg.dn, d.gear, lg.dco_en, lg.hold, lg.tspc_en,
+            lg.state, d.band, lg.dco_codes()[1], lg.up, lg.dn, d.gear, lg.dco_en, lg.hold, lg.tspc_en,
             lg.sel_tspc, lg.cml_pd, lg.mux_rst_n, lg.msel, lg.stall, lg.bias_en, lg.lock,
             lg.cal_fail, lg.mode_tspc, lg.c_count, lg.lor, lg.lor2)))
         e_q = e

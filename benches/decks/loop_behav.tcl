@@ -5,7 +5,8 @@
 #   tclsh benches/decks/loop_behav.tcl ?rundir? ?include_dir ...?
 #
 # Behavioural blocks (contract gains, docs/logic.md):
-#   DCO      d_osc, f = f_band * (1 + 6e-5 * (fine - 512)) * (1 + p(gear) * (up - dn))
+#   DCO      d_osc, f = f_band * (1 + 6e-5 * (fine - 512)) * (1 + p(gear) * (up - dn)),
+#            fine = fine[5:0] + 64 x the thermometer selects at 1
 #            with f_band = 0.6 GHz * (1.75 / 0.6) ^ (band / 63), p = 1.25e-4,
 #            1.25e-3, 1.25e-2, 2.5e-2 for gear 00..11; about 1 kHz when dco_en = 0.
 #   CML /2   d_fdiv of the DCO, off when hold or cml_pd; while hold = 1 a
@@ -114,7 +115,10 @@ proc behav_text {refpath divpath f_osc} {
     foreach i {0 1 2 3 4 5} { lappend b "2**$i*u(v(band$i)-{vdd/2})" }
     set bandx [join $b +]
     set fl {}
-    foreach i {0 1 2 3 4 5 6 7 8 9} { lappend fl "2**$i*u(v(fine$i)-{vdd/2})" }
+    # the fine code as the DAC adds it up: six binary LSBs and 64 codes for
+    # each thermometer select the logic drives
+    foreach i {0 1 2 3 4 5} { lappend fl "2**$i*u(v(fine$i)-{vdd/2})" }
+    for {set k 1} {$k <= 15} {incr k} { lappend fl "64*u(v(seg$k)-{vdd/2})" }
     set finex [join $fl +]
     set t {}
     lappend t "* ---- behavioural DCO, dividers and detector (this deck only) ----"

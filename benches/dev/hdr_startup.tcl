@@ -19,7 +19,8 @@ set L [list "* bias start-up into the DCO" ".include $hdr" ".include $net" ".inc
 lappend L "VDD VDD 0 $vdd" "Vdco VDD vdco 0" \
     "Ven en_a 0 PWL(0 0 20n 0 20.1n $vdd 1.5u $vdd 1.5001u 0 2u 0 2.0001u $vdd)" "Ren en_a en 1k" \
     "Xb VDD 0 en vbn vbp bias" "Cvbn vbn 0 0.5p" "Cvbp vbp 0 30f" \
-    "Xdco vdco 0 vbp vbn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 t1p t1n t2p t2n t3p t3n dco" \
+    "* dco_en 0, band 0, fine 512: fine0..5 low, seg1..8 high, seg9..15 low" \
+    "Xdco vdco 0 vbp vbn 0 0 0 0 0 0 0 0 0 0 0 0 0 [lrepeat 8 vdd] [lrepeat 7 0] 0 0 0 0 t1p t1n t2p t2n t3p t3n dco" \
     ".options method=trap" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
 set runs {}
 foreach T $temps {

@@ -122,7 +122,8 @@ proc bench::core_lines {} {
     return [list \
         "xcore VDD 0 ref_in clk_out ref_clk early fb clk_q" \
         "+ band0 band1 band2 band3 band4 band5" \
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9" \
+        "+ fine0 fine1 fine2 fine3 fine4 fine5" \
+        "+ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15" \
         "+ up dn gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n" \
         "+ msel0 msel1 stall bias_en damlock_core" \
         "* the output's load: the link's clock receiver" \

@@ -23,8 +23,13 @@
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval dco {
+    # the DCO's code inputs: the fine code's six binary LSBs and the 15
+    # thermometer selects of its top four bits, which the logic decodes
+    # (rtl/damlock_dlf.sv); a bench that drives a fine code decodes it here
+    # (dco::bit), as its stimulus
     variable ctl_names {band0 band1 band2 band3 band4 band5
-        fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
+        fine0 fine1 fine2 fine3 fine4 fine5
+        seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
         up dn gear0 gear1}
     # settle after dco_en rises: vtop charges its 2 pF and the ring starts
     # near 3 ns. With the core's tap loads f then creeps up (+0.4 % from
@@ -36,12 +41,18 @@ namespace eval dco {
     variable t_band 0.4e-9
 }
 
-# The bit value (0/1) of control `name` for a segment {band fine up dn gear}.
+# The bit value (0/1) of control `name` for a segment {band fine up dn gear}:
+# fine0..fine5 are the fine code's bits 0 to 5, segK is 1 when the code's
+# top four bits (fine >> 6) are at least K, as the logic decodes them.
 proc dco::bit {name seg} {
     lassign $seg band fine up dn gear
+    if {![string is integer -strict $fine] || $fine < 0 || $fine > 1023} {
+        error "dco::bit: fine code '$fine' is not an integer from 0 to 1023"
+    }
     switch -regexp -matchvar m -- $name {
-        {^band([0-9])$} { return [expr {($band >> [lindex $m 1]) & 1}] }
-        {^fine([0-9])$} { return [expr {($fine >> [lindex $m 1]) & 1}] }
+        {^band([0-5])$} { return [expr {($band >> [lindex $m 1]) & 1}] }
+        {^fine([0-5])$} { return [expr {($fine >> [lindex $m 1]) & 1}] }
+        {^seg([1-9]|1[0-5])$} { return [expr {($fine >> 6) >= [lindex $m 1] ? 1 : 0}] }
         {^up$}          { return [expr {$up & 1}] }
         {^dn$}          { return [expr {$dn & 1}] }
         {^gear([01])$}  { return [expr {($gear >> [lindex $m 1]) & 1}] }
@@ -108,8 +119,12 @@ XP2 y m VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58
 Xbias VDD 0 bias_en vbn vbp bias
 Xbias_w 0 vbn vbp bias_wires
 Xdco vdco 0 vbp vbn dco_en band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1
-+ t1p t1n t2p t2n t3p t3n dco
++ fine0 fine1 fine2 fine3 fine4 fine5
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
++ up dn gear0 gear1 t1p t1n t2p t2n t3p t3n dco
+* the code wires from the logic, as in damlock_core
+Xdco_cw 0 fine0 fine1 fine2 fine3 fine4 fine5
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 dco_code_wires
 * the core's tap loads (ip/damlock_core.spice), ending at the mux inputs
 * cmos_a, cmos_b (with their wires) and the pin clk_out
 Xtaps VDD 0 vbn t1p t1n t2p t2n t3p t3n hold cml_pd tspc_en

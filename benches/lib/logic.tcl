@@ -13,8 +13,9 @@
 #       vdd/2) from the analog nets ref_clk early fb clk_q rst_n, d_cosim, and
 #       per control output a dac_bridge (50 ps edges) followed by logic_drv (a
 #       kit inverter pair sized like a small standard-cell buffer) onto the
-#       nets named as damlock_core's ports: band0..band5 fine0..fine9 up dn
-#       gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n msel0 msel1
+#       nets named as damlock_core's ports: band0..band5 fine0..fine5
+#       seg1..seg15 (the DAC's thermometer selects, decoded in the logic) up
+#       dn gear0 gear1 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n msel0 msel1
 #       stall bias_en. Status outputs reach analog nets logic_lock,
 #       logic_cal_fail, logic_mode_tspc and logic_lor through dac_bridges
 #       only.
@@ -23,7 +24,7 @@
 #       the netlist; a path with a capital letter is refused).
 #       -clk_q 0 ties the logic's clk_q input low (for a deck whose logic
 #       has nothing on clk_q).
-#       -preload BITS (names of drive bits, e.g. {bias_en band5 fine9}): the
+#       -preload BITS (names of drive bits, e.g. {bias_en band5 seg8}): the
 #       logic's outputs are 0 at ngspice's DC operating point (d_cosim runs
 #       no Icarus step there), so a run that must start from the operating
 #       point of a later state names the bits that are 1 in that state; each
@@ -112,7 +113,8 @@ proc logic::in_bits {} {
 proc logic::out_bits {} {
     set l {}
     foreach i {5 4 3 2 1 0} { lappend l band$i }
-    foreach i {9 8 7 6 5 4 3 2 1 0} { lappend l fine$i }
+    foreach i {5 4 3 2 1 0} { lappend l fine$i }
+    foreach i {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1} { lappend l seg$i }
     lappend l up dn gear1 gear0 dco_en hold tspc_en sel_tspc cml_pd mux_rst_n \
         msel1 msel0 stall bias_en lock cal_fail mode_tspc
     foreach i {9 8 7 6 5 4 3 2 1 0} { lappend l selfosc_count$i }
@@ -125,7 +127,7 @@ proc logic::out_bits {} {
 proc logic::drive_bits {} {
     set l {}
     foreach b [logic::out_bits] {
-        if {[regexp {^(band|fine|up$|dn$|gear|dco_en|hold|tspc_en|sel_tspc|cml_pd|mux_rst_n|msel|stall|bias_en)} $b]} {
+        if {[regexp {^(band|fine|seg|up$|dn$|gear|dco_en|hold|tspc_en|sel_tspc|cml_pd|mux_rst_n|msel|stall|bias_en)} $b]} {
             lappend l $b
         }
     }

@@ -5,6 +5,8 @@ in it: the cocotb harness (harness.py) feeds it the logic's outputs and
 writes the clocks it makes into the logic.
 
 - DCO: f(band, fine, gear, up, dn) from the figures file's band table and
+  (fine: the code the DAC adds up from the logic's thermometer selects seg
+  and binary LSBs fine_lo, unpack_ctl)
   proportional steps (model.dco.Dco); its phase is integrated exactly
   between code changes (model.dco.PhaseTrack). It runs while dco_en and
   bias_en are 1 and starts at a random fraction of a cycle (fixed seed).
@@ -39,22 +41,32 @@ goes to an output queue with its time.
 import math
 from collections import deque
 
-from model.dco import Dco, PhaseTrack
+from model.dco import Dco, PhaseTrack, dac_code
 
-CTL_FIELDS = ("band", "fine", "up", "dn", "gear", "dco_en", "hold", "tspc_en", "sel_tspc",
-              "cml_pd", "mux_rst_n", "msel", "stall", "bias_en")
+# the logic's outputs that the analog side takes: seg is the DAC's 15
+# thermometer selects (segment k as bit k-1), fine_lo its six binary LSBs
+CTL_FIELDS = ("band", "seg", "fine_lo", "up", "dn", "gear", "dco_en", "hold", "tspc_en",
+              "sel_tspc", "cml_pd", "mux_rst_n", "msel", "stall", "bias_en")
 # widths, MSB first, as tb_logic.sv packs ctl
-CTL_WIDTHS = (6, 10, 1, 1, 2, 1, 1, 1, 1, 1, 1, 2, 1, 1)
+CTL_WIDTHS = (6, 15, 6, 1, 1, 2, 1, 1, 1, 1, 1, 1, 2, 1, 1)
 
 
 def unpack_ctl(word):
-    """The ctl bus of tb_logic.sv as a dict."""
+    """The ctl bus of tb_logic.sv as a dict, with fine: the code the DAC
+    adds up from the selects and the binary LSBs (model.dco.dac_code)."""
     out = {}
     shift = sum(CTL_WIDTHS)
     for name, w in zip(CTL_FIELDS, CTL_WIDTHS):
         shift -= w
         out[name] = (word >> shift) & ((1 << w) - 1)
+    out["fine"] = dac_code(out["fine_lo"], out["seg"])
     return out
+
+
+def is_therm(seg):
+    """seg (15 selects, segment k as bit k-1) is a thermometer pattern:
+    segments 1 to n on and the rest off, for some n from 0 to 15."""
+    return seg & (seg + 1) == 0
 
 
 class Div456:

@@ -504,13 +504,15 @@ async def holdover(h, tag, n_half=120):
     """While the reference is away: band and fine hold, up = dn = 0, lock 0."""
     lg = h.lg
     await h.wait_periods(4.5)
-    b0, f0 = int(lg.band.value), int(lg.fine.value)
+    # the fine code as the DAC sees it: binary LSBs and thermometer selects
+    b0, f0, s0 = int(lg.band.value), int(lg.fine.value), int(lg.seg.value)
     bad = 0
     ph0 = h.an.dco_phase(h.now() * 1e-15)
     t0 = h.now()
     for _ in range(n_half):
         await h.wait_periods(0.5)
-        if (int(lg.band.value) != b0 or int(lg.fine.value) != f0 or int(lg.up.value)
+        if (int(lg.band.value) != b0 or int(lg.fine.value) != f0 or int(lg.seg.value) != s0
+                or int(lg.up.value)
                 or int(lg.dn.value) or int(lg.lock.value)):
             bad += 1
     h.check(f"{tag}:holdover_holds_codes", bad == 0, f"{bad} samples moved")

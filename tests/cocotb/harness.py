@@ -28,7 +28,7 @@ import cocotb
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from analog import Analog, unpack_ctl
+from analog import Analog, is_therm, unpack_ctl
 
 FS = 1e-15
 INF = 1 << 62
@@ -38,7 +38,7 @@ S_IDLE, S_BIAS, S_SELFOSC, S_DECIDE, S_START, S_TSPC_EN, S_TSPC_SW, S_TSPC_PD, \
 STATE_NAMES = ["IDLE", "BIAS", "SELFOSC", "DECIDE", "START", "TSPC_EN", "TSPC_SW", "TSPC_PD",
                "REALIGN", "ACQUIRE", "TRACK", "BAND", "HOLD", "QUALIFY"]
 
-OUTPUTS = ["band", "fine", "up", "dn", "gear", "dco_en", "hold", "tspc_en", "sel_tspc", "cml_pd",
+OUTPUTS = ["band", "fine", "seg", "up", "dn", "gear", "dco_en", "hold", "tspc_en", "sel_tspc", "cml_pd",
            "mux_rst_n", "msel", "stall", "bias_en", "lock", "cal_fail", "mode_tspc",
            "selfosc_count", "rd_data", "lor"]
 
@@ -50,7 +50,7 @@ def fs(t):
 class Record:
     """The logic's outputs and state at one reference sense."""
     __slots__ = ("k", "t", "state", "lor", "mode_tspc", "cal_fail", "lock", "rail", "q_arm",
-                 "f_arm", "lost_a", "lor2", "end_cnt", "band", "fine", "up", "dn", "gear", "stall", "msel", "bias_en",
+                 "f_arm", "lost_a", "lor2", "end_cnt", "band", "fine", "seg", "up", "dn", "gear", "stall", "msel", "bias_en",
                  "dco_en", "hold", "tspc_en", "sel_tspc", "cml_pd", "dco_phase")
 
     def __init__(self, k, t, mon, c, dco_phase):
@@ -66,7 +66,7 @@ class Record:
         self.lost_a = (mon >> 4) & 1
         self.lor2 = (mon >> 3) & 1
         self.end_cnt = (mon >> 2) & 1
-        for f in ("band", "fine", "up", "dn", "gear", "stall", "msel", "bias_en", "dco_en", "hold",
+        for f in ("band", "fine", "seg", "up", "dn", "gear", "stall", "msel", "bias_en", "dco_en", "hold",
                   "tspc_en", "sel_tspc", "cml_pd"):
             setattr(self, f, c[f])
         self.dco_phase = dco_phase
@@ -107,7 +107,8 @@ class Harness:
         self.reset_bits_checked = 0
         self.inv = {"up_dn_both": 0, "lock_with_lor_or_cal_fail": 0, "lock_on_rail": 0,
                     "lock_outside_track": 0, "clk_q_gate_open_before_realign": 0,
-                    "lor_fell_outside_track_or_idle": 0, "unknown_output": 0}
+                    "lor_fell_outside_track_or_idle": 0, "unknown_output": 0,
+                    "dac_selects_not_thermometer": 0}
         self.end_seen = 0             # an end-band count seen (cleared by the cases)
         self.lor_rises = []
         self.lost_rises = []
@@ -248,6 +249,8 @@ class Harness:
         inv = self.inv
         if r.up and r.dn:
             inv["up_dn_both"] += 1
+        if not is_therm(r.seg):
+            inv["dac_selects_not_thermometer"] += 1
         if r.lock and (r.lor or r.cal_fail):
             inv["lock_with_lor_or_cal_fail"] += 1
         if r.lock and r.rail:

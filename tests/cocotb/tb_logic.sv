@@ -18,11 +18,14 @@ module tb_logic #(
     input  logic       wr_en,
     input  logic [3:0] wr_addr,
     input  logic [7:0] wr_data,
-    output logic [29:0] ctl,
+    output logic [40:0] ctl,
     output logic [15:0] mon
 );
     logic [5:0] band;
-    logic [9:0] fine;
+    // the DAC's inputs: fine[5:0] and the thermometer selects (the analog
+    // side adds them up, analog.py unpack_ctl)
+    logic [5:0] fine_lo;
+    logic [15:1] seg;
     logic       up, dn;
     logic [1:0] gear;
     logic       dco_en, hold, tspc_en, sel_tspc, cml_pd, mux_rst_n, stall, bias_en;
@@ -34,14 +37,14 @@ module tb_logic #(
     damlock_logic #(.SO_WIN(SO_WIN)) u_logic (
         .ref_clk(ref_clk), .early(early), .fb_clk(fb_clk), .clk_q(clk_q), .rst_n(rst_n),
         .wr_en(wr_en), .wr_addr(wr_addr), .wr_data(wr_data),
-        .band(band), .fine(fine), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en),
+        .band(band), .fine(fine_lo), .seg(seg), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en),
         .hold(hold), .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd),
         .mux_rst_n(mux_rst_n), .msel(msel), .stall(stall), .bias_en(bias_en),
         .lock(lock), .cal_fail(cal_fail), .mode_tspc(mode_tspc),
         .selfosc_count(selfosc_count), .rd_data(rd_data), .lor(lor)
     );
 
-    assign ctl = {band, fine, up, dn, gear, dco_en, hold, tspc_en, sel_tspc, cml_pd,
+    assign ctl = {band, seg, fine_lo, up, dn, gear, dco_en, hold, tspc_en, sel_tspc, cml_pd,
                   mux_rst_n, msel, stall, bias_en};
     // mon: [15:12] state, [11] lor, [10] mode_tspc, [9] cal_fail, [8] lock,
     // [7] rail, [6] q_arm, [5] f_arm, [4] lost_a, [3] lor2, [2] the band

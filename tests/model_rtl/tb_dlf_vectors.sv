@@ -5,7 +5,8 @@
 // Input line: load load_gear active e_q fb_step pband pfine g0 g1 g2 g3 en rail
 //             regear rg_gear
 // Output line: integ sd fine band gear up dn rcnt acc last_sgn last_vld scnt
-//              railcnt cal_fail quick trk ponly | last runlen cnt lock
+//              railcnt cal_fail quick trk ponly seg | last runlen cnt lock
+//              (seg: the DAC's thermometer selects, segment k as bit k-1)
 module tb_dlf_vectors;
     logic clk = 1'b0, rst_n = 1'b1;
     logic load, active, e_q, en, rail_in, regear;
@@ -16,6 +17,7 @@ module tb_dlf_vectors;
     logic [7:0] g0, g1, g2, g3;
     logic [5:0] band;
     logic [9:0] fine;
+    logic [15:1] seg;
     logic up, dn, rail, cal_fail, lock;
     logic [1:0] gear;
     integer fd, rc, a[0:14];
@@ -25,7 +27,7 @@ module tb_dlf_vectors;
                    .rg_gear(rg_gear), .active(active),
                    .e_q(e_q), .fb_step(fb_step), .pband(pband), .pfine(pfine),
                    .gstep0(g0), .gstep1(g1), .gstep2(g2), .gstep3(g3),
-                   .band(band), .fine(fine), .up(up), .dn(dn), .gear(gear), .rail(rail),
+                   .band(band), .fine(fine), .seg(seg), .up(up), .dn(dn), .gear(gear), .rail(rail),
                    .cal_fail(cal_fail));
     damlock_lockdet l (.clk(clk), .rst_n(rst_n), .en(en), .rail(rail_in), .e_q(e_q), .lock(lock));
 
@@ -45,9 +47,9 @@ module tb_dlf_vectors;
             pband = a[5]; pfine = a[6]; g0 = a[7]; g1 = a[8]; g2 = a[9]; g3 = a[10];
             en = a[11]; rail_in = a[12]; regear = a[13]; rg_gear = a[14];
             #5 clk = 1'b1;
-            #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d | %0d %0d %0d %0d",
+            #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d | %0d %0d %0d %0d",
                         u.integ, u.sd, fine, band, gear, up, dn, u.rcnt, u.acc, u.last_sgn, u.last_vld,
-                        u.scnt, u.railcnt, cal_fail, u.quick, u.trk, u.ponly, l.last, l.runlen, l.cnt, lock);
+                        u.scnt, u.railcnt, cal_fail, u.quick, u.trk, u.ponly, seg, l.last, l.runlen, l.cnt, lock);
             #4 clk = 1'b0;
         end
         $finish;

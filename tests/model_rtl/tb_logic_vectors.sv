@@ -12,7 +12,8 @@
 // +run0=K (optional): RUN is written 0 in vector cycle K (wr_en high from
 // its falling edge to the next one, so the register takes it at the
 // rising edge of cycle K+1); +run1=K writes it 1 again the same way.
-// Output line: state band fine up dn gear dco_en hold tspc_en sel_tspc
+// Output line (fine: the code the DAC adds up from fine[5:0] and the
+// thermometer selects): state band fine up dn gear dco_en hold tspc_en sel_tspc
 //              cml_pd mux_rst_n msel stall bias_en lock cal_fail mode_tspc C
 //              lor lor2
 module tb_logic_vectors #(
@@ -28,7 +29,13 @@ module tb_logic_vectors #(
     logic [7:0] wr_data = 8'd0;
     integer k_run0 = -1, k_run1 = -1, kc = 0;
     logic [5:0] band;
-    logic [9:0] fine, selfosc_count;
+    logic [9:0] selfosc_count;
+    // the DAC's inputs: fine[5:0] and the thermometer selects; fine is the
+    // code they add up (64 units a select), as the DAC sums it
+    logic [5:0] fine_lo;
+    logic [15:1] seg;
+    logic [9:0] fine;
+    assign fine = 10'(64 * $countones(seg)) + 10'(fine_lo);
     logic [7:0] rd_data;
     logic [1:0] gear, msel;
     logic up, dn, dco_en, hold, tspc_en, sel_tspc, cml_pd, mux_rst_n, stall, bias_en;
@@ -41,7 +48,7 @@ module tb_logic_vectors #(
                     .P_PBAND(P_PBAND), .P_PFINE(P_PFINE), .P_K(P_K)) u (
         .ref_clk(ref_clk), .early(early), .fb_clk(fb_clk), .clk_q(clk_q), .rst_n(rst_n),
         .wr_en(wr_en), .wr_addr(4'd0), .wr_data(wr_data),
-        .band(band), .fine(fine), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en), .hold(hold),
+        .band(band), .fine(fine_lo), .seg(seg), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en), .hold(hold),
         .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd), .mux_rst_n(mux_rst_n),
         .msel(msel), .stall(stall), .bias_en(bias_en), .lock(lock), .cal_fail(cal_fail),
         .mode_tspc(mode_tspc), .selfosc_count(selfosc_count), .rd_data(rd_data), .lor(lor));

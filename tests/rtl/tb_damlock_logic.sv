@@ -19,7 +19,12 @@ module tb_damlock_logic;
     logic       fb, clk_q, early;
 
     logic [5:0] band;
+    // the DAC's inputs: fine[5:0] and the thermometer selects; fine is the
+    // code they add up (64 units a select), as the DAC sums it
+    logic [5:0] fine_lo;
+    logic [15:1] seg;
     logic [9:0] fine;
+    assign fine = 10'(64 * $countones(seg)) + 10'(fine_lo);
     logic       up, dn;
     logic [1:0] gear;
     logic       dco_en, hold, tspc_en, sel_tspc, cml_pd, mux_rst_n, stall, bias_en;
@@ -32,7 +37,7 @@ module tb_damlock_logic;
     damlock_logic dut (
         .ref_clk(ref_clk), .early(early), .fb_clk(fb), .clk_q(clk_q), .rst_n(rst_n),
         .wr_en(wr_en), .wr_addr(wr_addr), .wr_data(wr_data),
-        .band(band), .fine(fine), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en),
+        .band(band), .fine(fine_lo), .seg(seg), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en),
         .hold(hold), .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd),
         .mux_rst_n(mux_rst_n), .msel(msel), .stall(stall), .bias_en(bias_en),
         .lock(lock), .cal_fail(cal_fail), .mode_tspc(mode_tspc),
@@ -45,6 +50,21 @@ module tb_damlock_logic;
         .cml_pd(cml_pd), .mux_rst_n(mux_rst_n), .msel(msel), .stall(stall),
         .bias_en(bias_en), .fb(fb), .clk_q(clk_q), .early(early)
     );
+
+    // the DAC's selects at the top: seg is the thermometer decode of the
+    // loop filter's code (dut.code), fine_lo its six LSBs, and both change
+    // only in the time step of a ref_clk rising edge
+    realtime t_redge = -1.0;
+    integer n_sel_bad = 0, n_sel_off = 0, n_sel_chg = 0;
+    always @(posedge ref_clk) t_redge = $realtime;
+    always @(fine_lo or seg) begin
+        n_sel_chg = n_sel_chg + 1;
+        if (rst_n && $realtime != t_redge) n_sel_off = n_sel_off + 1;
+    end
+    always @(negedge ref_clk) begin
+        if (rst_n && !(fine_lo === dut.code[5:0] && seg === ((15'd1 << dut.code[9:6]) - 15'd1)))
+            n_sel_bad = n_sel_bad + 1;
+    end
 
     // ---------------- bookkeeping ----------------
     integer n_pass = 0, n_fail = 0, n_miss = 0;
@@ -157,7 +177,7 @@ module tb_damlock_logic;
     function automatic bit outputs_known();
         // XOR reduction is x when any bit is x or z ($isunknown of a
         // concatenation is wrong in this Icarus)
-        return (^{band, fine, up, dn, gear, dco_en, hold, tspc_en, sel_tspc,
+        return (^{band, fine_lo, seg, up, dn, gear, dco_en, hold, tspc_en, sel_tspc,
                   cml_pd, mux_rst_n, msel, stall, bias_en, lock, cal_fail,
                   mode_tspc, selfosc_count, rd_data, lor}) !== 1'bx;
     endfunction
@@ -975,6 +995,9 @@ module tb_damlock_logic;
         // O14 no false lor in TRACK at N = 16 (M = 4: the timer trips at 6 clk_q cycles)
         // and in TSPC mode: covered by M9 (N = 16, lock, no lor) and O6.
 
+        check(n_sel_bad == 0 && n_sel_chg > 100,
+              "DAC selects: thermometer decode of the code's top four bits, fine = its LSBs, at every falling edge");
+        check(n_sel_off == 0, "DAC selects and fine change only at ref_clk rising edges");
         $display("%0d passed, %0d failed, %0d listed misses", n_pass, n_fail, n_miss);
         if (n_fail != 0) $fatal(1, "tb_damlock_logic: failures");
         $finish;

@@ -10,7 +10,12 @@ module tb_damlock_selfosc;
 
     logic       ref_clk = 1'b0, fb_clk = 1'b0, rst_n = 1'b0;
     logic [5:0] band;
+    // the DAC's inputs: fine[5:0] and the thermometer selects; fine is the
+    // code they add up (64 units a select), as the DAC sums it
+    logic [5:0] fine_lo;
+    logic [15:1] seg;
     logic [9:0] fine;
+    assign fine = 10'(64 * $countones(seg)) + 10'(fine_lo);
     logic       up, dn, dco_en, hold, tspc_en, sel_tspc, cml_pd, mux_rst_n, stall, bias_en;
     logic [1:0] gear, msel;
     logic       lock, cal_fail, mode_tspc;
@@ -24,7 +29,7 @@ module tb_damlock_selfosc;
     ) dut (
         .ref_clk(ref_clk), .early(1'b0), .fb_clk(fb_clk), .clk_q(1'b0), .rst_n(rst_n),
         .wr_en(1'b0), .wr_addr(4'hE), .wr_data(8'h00),
-        .band(band), .fine(fine), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en),
+        .band(band), .fine(fine_lo), .seg(seg), .up(up), .dn(dn), .gear(gear), .dco_en(dco_en),
         .hold(hold), .tspc_en(tspc_en), .sel_tspc(sel_tspc), .cml_pd(cml_pd),
         .mux_rst_n(mux_rst_n), .msel(msel), .stall(stall), .bias_en(bias_en),
         .lock(lock), .cal_fail(cal_fail), .mode_tspc(mode_tspc),
@@ -49,7 +54,7 @@ module tb_damlock_selfosc;
         fb_half = 0.5 / fb_ghz;
         rst_n = 1'b0;
         repeat (3) @(posedge ref_clk);
-        check((^{band, fine, up, dn, gear, dco_en, hold, tspc_en, sel_tspc, cml_pd,
+        check((^{band, fine_lo, seg, up, dn, gear, dco_en, hold, tspc_en, sel_tspc, cml_pd,
                  mux_rst_n, msel, stall, bias_en, lock, cal_fail, mode_tspc,
                  selfosc_count, rd_data}) !== 1'bx, "no unknown output in reset");
         @(negedge ref_clk) rst_n = 1'b1;

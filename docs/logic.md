@@ -29,11 +29,21 @@ order, each vector MSB first (`band[5:0]` is `band5 band4 ... band0`).
 Inputs (18 bits): `ref_clk early fb_clk clk_q rst_n wr_en wr_addr[3:0]
 wr_data[7:0]`.
 
-Outputs (52 bits): `band[5:0] fine[9:0] up dn gear[1:0] dco_en hold tspc_en
-sel_tspc cml_pd mux_rst_n msel[1:0] stall bias_en lock cal_fail mode_tspc
-selfosc_count[9:0] rd_data[7:0] lor`. `lor` was added at the end of the
-list with the loss-of-reference timer; every deck built by
-`benches/lib/logic.tcl` takes the new order from `logic::out_bits`.
+Outputs (63 bits): `band[5:0] fine[5:0] seg[15:1] up dn gear[1:0] dco_en
+hold tspc_en sel_tspc cml_pd mux_rst_n msel[1:0] stall bias_en lock
+cal_fail mode_tspc selfosc_count[9:0] rd_data[7:0] lor`. `lor` was added
+at the end of the list with the loss-of-reference timer; every deck built
+by `benches/lib/logic.tcl` takes the new order from `logic::out_bits`.
+
+The DCO's 10-bit integral code (the loop filter's `fine` register, `code`
+in damlock_logic) reaches the DAC as `fine[5:0]`, its six binary LSBs, and
+`seg[15:1]`, the thermometer selects of its top four bits: `seg[k]` = 1
+when code[9:6] >= k, each select switching one 64-unit segment of the DAC
+(ip/dco_dac.spice). The loop filter decodes the selects from its next code
+and registers them beside the code, so every select and every binary bit
+comes from a flop and changes on the same ref_clk edge (the decode sat in
+the DAC as static gates before; docs/notes/dco-dac-decode-in-logic.md).
+The code the DAC adds up is 64 x (selects at 1) + fine[5:0].
 
 `rd_data` is the register at `wr_addr` (combinational read on the write
 address). `clk_q` feeds the loss-of-reference timer only.
@@ -451,8 +461,13 @@ None of them contains ' = '.
     integral sat on a rail for 5881 reference cycles over the whole run,
     counted by a throw-away monitor), lor falling only on entering
     TRACK or in IDLE, clk_q gated before REALIGN, up and dn never both.
-  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 380 passed, 0
-  failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed. The
+  - The DAC's selects at the top, every falling edge of every case:
+    `seg` is the thermometer decode of the code's top four bits and
+    `fine` its six LSBs, and both change only in the time step of a
+    ref_clk rising edge.
+  Result (Icarus 13, `make rtl-test`): tb_damlock_logic 382 passed, 0
+  failed, 2 listed misses; tb_damlock_selfosc 12 passed, 0 failed;
+  tb_damlock_dacsel 6 passed, 0 failed. The
   listed misses: no flag for a loss in BIAS (no clock of the logic runs
   there), and 4.51 reference periods to the flag in the first binary step
   with fb at 29.5 MHz (limit 4). Flag times printed: 0.87 to 1.27
@@ -469,6 +484,13 @@ None of them contains ' = '.
   before the phase-only relock; the architecture's budget is 4.5 us).
   `tests/rtl/tb_damlock_selfosc.sv` covers C saturation at 1023, void
   windows to cal_fail, and parameter preloads.
+  `tests/rtl/tb_damlock_dacsel.sv` loads every code 0..1023 into the loop
+  filter in rising, falling and a fixed-seed random order: the 15 selects
+  equal the thermometer decode of fine[9:6] (written out segment by
+  segment in the bench), 64 a select plus fine[5:0] is the code, and fine
+  and the selects change only at rising edges. A decode with > for >=,
+  and selects decoded from the registered code (one cycle late), each
+  made it fail (throw-away copies of rtl/, not kept).
 - **`make logic-bench`: the cocotb bench, signoff's bench `logic`.**
   `tclsh benches/logic.tcl` (also `signoff sim signoff/damlock.toml logic
   --corner tt`) runs `tests/cocotb/run.py`: it builds `tests/cocotb/tb_logic.sv`
