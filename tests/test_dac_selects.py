@@ -83,3 +83,44 @@ def test_bench_bad_code_fails(code, tmp_path):
     r = tcl(f"puts [dco::bit seg1 [list 3 {code} 0 0 0]]", tmp_path)
     assert r.returncode != 0
     assert "fine code" in r.stderr
+
+
+def dac_gate_loads():
+    """Gate connections of each net in ip/dco_dac.spice: net -> list of
+    (kind, W, L) of the MOSFETs whose gate it is."""
+    text = (ROOT / "ip" / "dco_dac.spice").read_text().replace("\n+", " ")
+    ports, loads = None, {}
+    for ln in text.splitlines():
+        ln = ln.split(";")[0].strip()
+        t = ln.split()
+        if not t:
+            continue
+        if t[0] == ".subckt":
+            ports = t[2:]
+        elif t[0].startswith("X") and "fet" in ln:
+            kv = dict(x.split("=") for x in t if "=" in x)
+            model = [x for x in t if "sky130_fd_pr__" in x][0]
+            loads.setdefault(t[2], []).append((model.split("__")[1], float(kv["w"]), float(kv["l"])))
+    return ports, loads
+
+
+def test_dac_ports_are_the_new_selects():
+    ports, _ = dac_gate_loads()
+    assert ports == (["VDD", "VSS", "vbp"] + [f"fine{k}" for k in range(6)]
+                     + [f"seg{k}" for k in range(1, 16)] + ["up", "dn", "gear0", "gear1", "iout"])
+
+
+def test_every_select_sees_one_minimum_inverter():
+    _, loads = dac_gate_loads()
+    inv = sorted([("nfet_01v8", 0.42, 0.15), ("pfet_01v8", 0.84, 0.15)])
+    for n in [f"fine{k}" for k in range(6)] + [f"seg{k}" for k in range(1, 16)]:
+        assert sorted(loads.get(n, [])) == inv, n
+
+
+def test_dac_has_no_decode_gates():
+    # every gate net of the code path is an input, a buffer output, a
+    # restored select or a driver output: no AOI or NAND node of a decode
+    _, loads = dac_gate_loads()
+    code_nets = [n for n in loads if n.startswith(("nf", "ns", "sel", "go", "gd"))]
+    assert len([n for n in code_nets if n.startswith(("nf", "ns"))]) == 21
+    assert not any(n.startswith(("tb", "A1", "A2", "A3", "B1", "B2", "B3")) for n in loads)
