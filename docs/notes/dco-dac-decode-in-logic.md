@@ -92,7 +92,53 @@ below it have one). Neither toggle was run here.
 
 ## Figures
 
-FIGURES
+All transistor figures are from the schematic (with the wire estimates;
+nothing is drawn). The ip/ and benches/ files of the runs are those of
+21e7652 (unchanged since).
+
+Bench dac, `signoff sim signoff/damlock.toml dac --corner tt` (the rows
+carry_kick_lsb, limit at most 1 LSB, and prop_settle_pct, at least 90 %),
+against the same bench on the DAC with its own decode (c1c9b86,
+docs/notes/dco-dac-step-overshoot.md):
+
+| corner | band | fine gain, ppm a code | kick 256 / 512 / 768, LSB | carry_kick_lsb | settle gear 00 / 11, % | gear-11 step, ppm |
+|---|---|---|---|---|---|---|
+| tt, decode in the logic | 51 | 90.98 | 0.055 / -0.023 / -0.082 | 0.082 | 95.73 / 98.67 | 24289 |
+| tt, decode in the DAC (c1c9b86) | 51 | 91.0 | -0.00 / 0.16 / 0.03 | 0.16 | 95.7 / 98.7 | 24289 |
+DACROWS
+The band, the fine gain and the proportional figures are unchanged, as
+they should be (no current, size or bias moved); the carries, which
+hand 64-unit segments over against the binary ones, moved by up to
+0.18 LSB, the largest at 512 (511 <-> 512 changes all four top bits,
+which went through the decode's two levels of gates).
+
+Bench dco, `signoff sim signoff/damlock.toml dco --corner tt -j 1` (tt at
+25 C and, by the rows' `at`, at -40 and 125 C):
+
+| T (C) | f_low (GHz) | f_high (GHz) | min overlap (% of step) | max step (%) | fine LSB near 1.2 GHz (ppm) | gear-00 step (ppm) | drift_pct (%) |
+|---|---|---|---|---|---|---|---|
+| -40 | 0.54094 | 1.6628 | 325.77 | 2.7123 | 112.36 | 154.35 | 1.232 |
+| 25 | 0.55828 | 1.6381 | 256.6 | 2.6226 | 91.083 | 119.93 | 1.1004 |
+| 125 | 0.5691 | 1.5800 | 191.28 | 2.4955 | 70.978 | 89.522 | 1.2495 |
+
+The rows dco_low, dco_high, dco_overlap and drift_pct are met at tt
+(0.569 GHz at most 0.8 at 125 C, 1.580 GHz at least 1.2 at 125 C,
+191 % at least 25, 1.10 % at most 5).
+
+The logic (no corner): `make rtl-test`: tb_damlock_logic 382 passed, 0
+failed, 2 listed misses (the two of before); tb_damlock_selfosc 12
+passed; tb_damlock_dacsel 6 passed. `make logic-bench`: 45 cases, 805
+checks (760 before, plus the new invariant in each case), failures = 0,
+listed_misses = 1 (`lor_bias:lor_set`, as before), reset_unknown = 0.
+Every case's INFO lines and cycle count are the same as the same bench's
+at 1ca28a3 (both runs' results files compared case by case), so the
+logic bench's loops, closed around the analog side that now adds up the
+selects, ran bit for bit as before. The planted logic fault
+(tests/faults/logic_lor_timer_on_ref.patch, applied to a copy) makes the
+bench print failures = 38. `python3 -m pytest -q tests`: every test
+passes (including the model against the RTL, cycle by cycle, with the
+selects compared).
+LOOPFIG
 
 ## Not run
 
