@@ -19,7 +19,13 @@
 #      stops m_stop reference cycles after the DCO starts and measures the
 #      DCO's free frequency f1 in this deck over k_free fb periods, and fb's
 #      phase against ref_in at that edge.
-#  T2  tracking run: the same deck at the same codes, with the reference's
+#  T1' where T1's f1 is more than 0.1 % (f_fix_tol) from 1.2 GHz, the fine
+#      code is corrected from f1 at the code search's fine gain
+#      (lm::correct_fine; the bench fails if the code leaves 0..1023) and
+#      T1 runs once more at it (runt1r.sp); its f1 and phase replace T1's.
+#      Printed: both reads, both codes (fine_correction_codes) and the fine
+#      gain in the core from the two reads (fine_gain_core_hz).
+#  T2  tracking run: the same deck at the last T1's codes, with the reference's
 #      period set to N / f1, so that the loop starts TRACK with no frequency
 #      error (the lock is at 24 x that reference, within 0.5 % of 1.2 GHz;
 #      printed as f_lock_ghz). Nothing in START depends on the reference but
@@ -40,6 +46,7 @@
 #
 # Figures of run T2, over its last 20 reference cycles:
 #   phase_pp_ps  spread of (fb edge - ref edge) at the detector's inputs
+#   phase_rms_ps rms of the same 20 errors about their mean
 #   ratio        DCO cycles between the first and last of the last 21 ref edges, / 20
 #   power_mw     mean supply power of damlock_core (the analog blocks; the
 #                logic's drivers have a supply of their own)
@@ -52,8 +59,17 @@
 # CML). phase_predict_err_ps is T2's measured phase at edge ks + m_stop less
 # the phase predicted from T1 (0 when the two decks agree to that edge);
 # f_lock_ghz is N over T2's reference period, ref_offset_ppm T2's
-# reference frequency's offset from 50 MHz (positive: faster). Each run's cost is printed (cost_*: wall seconds of
-# its one ngspice process, simulated ns, and their ratio).
+# reference frequency's offset from 50 MHz (positive: faster);
+# t1_offset_ppm and t1r_offset_ppm are T1's and T1''s reads' offsets from
+# 1.2 GHz. Each run's cost is printed (cost_*: wall seconds of its one
+# ngspice process, simulated ns, and their ratio). runt2.txt keeps, beside
+# ref_in, fb, the DCO's tap t3 and i(vdd), the DAC code's drive nets at
+# damlock_core's pins (fine0..fine9, up, dn, gear0, gear1), so that T2's
+# codes can be replayed cycle by cycle.
+#
+# At ff the bench stops after its code search (the cost, below) unless
+# DAMLOCK_LOOP_AT_FF=1 is set for a development run outside CI
+# (docs/notes/crossings.md).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib bench.tcl]
@@ -105,6 +121,7 @@ set k_free 6              ;# fb periods over which T1 and T2 read the free frequ
 # the reference; docs/notes/loop-runtime.md)
 set track_cycles 48
 set f_lock_tol 0.005      ;# T2's reference: within 0.5 % of 50 MHz, or the bench fails
+set f_fix_tol 0.001       ;# T1's read more than 0.1 % from 1.2 GHz: the fine code is corrected and T1 rerun
 set so_settle 8           ;# run C: the product's SELFOSC timers
 set so_win 64
 set tmax 40e-12           ;# time step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)
@@ -145,10 +162,20 @@ puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_mea
 # and about twice that with the DAC of now, over the 40 minutes a run may
 # take. The bench fails here at ff, and the rows it feeds at ff stay on
 # signoff/pending with that reason.
+# DAMLOCK_LOOP_AT_FF=1 in the environment lifts this stop for a
+# development run outside CI (docs/notes/crossings.md): signoff's command
+# for the bench does not set it, so CI keeps the stop; the run prints that
+# the stop was lifted.
+set lift_ff [expr {[info exists ::env(DAMLOCK_LOOP_AT_FF)] ? $::env(DAMLOCK_LOOP_AT_FF) : ""}]
+if {$lift_ff ni {"" 0 1}} { bench::fail "DAMLOCK_LOOP_AT_FF is '$lift_ff': 1 lifts the stop at ff, 0 or unset keeps it" }
 if {$corner eq "ff"} {
-    bench::fail "the tracking runs are not made at ff in this cut: about 1.9 s of one thread a simulated ns there before the\
+    if {$lift_ff eq "1"} {
+        puts "the stop at ff is lifted (DAMLOCK_LOOP_AT_FF=1): a development run, not the sign-off's"
+    } else {
+        bench::fail "the tracking runs are not made at ff in this cut: about 1.9 s of one thread a simulated ns there before the\
  DAC's second attempt, which doubled the DCO decks' cost, so T2 alone would take about 42 minutes of one thread at that\
  cost and about twice that now (docs/notes/loop-runtime.md)"
+    }
 }
 
 # the drive bits that are 1 at given codes (band, fine)
@@ -241,8 +268,6 @@ proc ctl_measure {Tr} {
     global t0 ks m_stop k_free lvl N
     return [lm::control $t0 $ks $m_stop $k_free $N $lvl $Tr]
 }
-set preT [concat {bias_en msel1} [code_bits $band $fine]]
-set overT [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 3 P_PBAND $band START_WAIT $start_wait P_PFINE $fine]
 # the preload's release: mid-cycle after edge ks, where the logic's own
 # outputs hold the preset
 proc t_release {Tr} {
@@ -270,22 +295,63 @@ if {$run_c} {
 }
 
 # ---- run T1: the DCO's free frequency and fb's phase at the preset codes,
-# at edge ks + m_stop, on the 50 MHz reference
-set vvpT [logic::build [file join $dir logic_t] $overT]
-set ts1 [expr {[t_meas $Tref] + $Tref / 2.0 + 3e-9}]
-write_file runt1.sp [deck_text $vvpT $ts1 $preT [t_release $Tref] \
-    [join [list "save v(ref_in) v(fb) v(dco_en)" "run" [ctl_measure $Tref] "rusage all" "quit"] "\n"] $Tref]
-set ms [clock milliseconds]
-set log1 [bench::ngspice_wait [bench::ngspice_start runt1.sp runt1.log]]
-cost t1 $ms $ts1
-set f1 [printed $log1 ffree]
-set e1a [printed $log1 e1]
-puts "run T1: DCO free at [format %.7g $f1] Hz at band $band, fine $fine;\
- fb - ref_in [format %.1f [expr {$e1a * 1e12}]] ps at edge [expr {$ks + $m_stop}]"
-if {abs($f1 / $f_target - 1.0) > $f_lock_tol} {
-    bench::fail "run T1: the preset codes leave the DCO at [format %.7g $f1] Hz, more than\
- [expr {$f_lock_tol * 100}] % from [format %.4g $f_target] Hz"
+# at edge ks + m_stop, on the 50 MHz reference. A run at fine code `fn`
+# (its logic in folder logic_NAME, its deck runNAME.sp, LABEL in the log) returns the
+# free frequency, fb - ref_in at edge ks + m_stop and the compiled logic.
+proc run_t1 {name label fn} {
+    global dir band start_wait Tref
+    set vvp [logic::build [file join $dir logic_$name] [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 3 \
+        P_PBAND $band START_WAIT $start_wait P_PFINE $fn]]
+    set pre [concat {bias_en msel1} [code_bits $band $fn]]
+    set ts [expr {[t_meas $Tref] + $Tref / 2.0 + 3e-9}]
+    write_file run$name.sp [deck_text $vvp $ts $pre [t_release $Tref] \
+        [join [list "save v(ref_in) v(fb) v(dco_en)" "run" [ctl_measure $Tref] "rusage all" "quit"] "\n"] $Tref]
+    set ms [clock milliseconds]
+    set log [bench::ngspice_wait [bench::ngspice_start run$name.sp run$name.log]]
+    cost $name $ms $ts
+    set f [printed $log ffree]
+    set e [printed $log e1]
+    puts "run $label: DCO free at [format %.7g $f] Hz ([format %+.0f [expr {($f / $::f_target - 1.0) * 1e6}]] ppm)\
+ at band $band, fine $fn; fb - ref_in [format %.1f [expr {$e * 1e12}]] ps at edge [expr {$::ks + $::m_stop}]"
+    return [list $f $e $vvp]
 }
+lassign [run_t1 t1 T1 $fine] f1 e1a vvpT
+bench::figure t1_offset_ppm [expr {($f1 / $f_target - 1.0) * 1e6}]
+
+# ---- run T1' (t1r): where T1's read of the free frequency in the core is
+# more than f_fix_tol from the target, the fine code is corrected from that
+# read at the code search's fine gain (benches/lib/loopmeas.tcl
+# lm::correct_fine) and T1 is run once more at the corrected code; T2 then
+# runs at that code, from T1''s read. The code search reads the DCO alone
+# on the core's tap loads in its first nanoseconds; in the core, after 16
+# cycles of START, the DCO ran +0.11 % from 1.2 GHz at tt and -0.25 % at
+# ss (docs/notes/loop-runtime.md), and at ss, -40 C +0.64 %
+# (docs/notes/crossings.md). The fine gain in the core is printed from the
+# two reads (fine_gain_core_hz), beside the search's; each read spreads by
+# some 30 to 80 ppm, so over a correction of ten codes the gain in the
+# core is known to about 10 %.
+set fine0 $fine
+if {[catch {lm::correct_fine $fine $f1 $f_target $k_lsb $f_fix_tol} fine]} {
+    bench::fail "run T1: $fine"
+}
+bench::figure fine_correction_codes [expr {$fine - $fine0}]
+if {$fine != $fine0} {
+    puts "run T1: the read is more than [expr {$f_fix_tol * 100}] % from [format %.4g $f_target] Hz:\
+ fine $fine0 -> $fine at [format %.4g $k_lsb] Hz a code (the code search's gain)"
+    set f1_first $f1
+    lassign [run_t1 t1r T1' $fine] f1 e1a vvpT
+    bench::figure t1r_offset_ppm [expr {($f1 / $f_target - 1.0) * 1e6}]
+    bench::figure fine_gain_core_hz [expr {($f1 - $f1_first) / ($fine - $fine0)}]
+    puts "correction: band $band, fine $fine0 -> $fine; free frequency [format %.7g $f1_first] Hz (T1)\
+ -> [format %.7g $f1] Hz (T1'); fine gain in the core [format %.4g [expr {($f1 - $f1_first) / ($fine - $fine0)}]] Hz a code,\
+ the code search's [format %.4g $k_lsb]"
+}
+puts "preset for T2: band $band, fine $fine"
+if {abs($f1 / $f_target - 1.0) > $f_lock_tol} {
+    bench::fail "run T1[expr {$fine != $fine0 ? {'} : {}}]: the preset codes (band $band, fine $fine) leave the DCO at\
+ [format %.7g $f1] Hz, more than [expr {$f_lock_tol * 100}] % from [format %.4g $f_target] Hz"
+}
+set preT [concat {bias_en msel1} [code_bits $band $fine]]
 
 # ---- run T2: the reference's period N / f1. The DCO starts at edge ks, so
 # every fb edge of T1 comes ks periods' change later, and ref_in's edge
@@ -309,13 +375,21 @@ puts "run T2: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in
  expected [format %.1f [expr {$e2 * 1e12}]] ps; reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"
 set t_track2 [expr {$t0 + ($ks + $start_wait) * $T2r + $shift}]
 set tstopT [expr {$t0 + ($ks + $start_wait + $track_cycles + 0.6) * $T2r + $shift}]
+# runt2.txt holds, beside the reference, fb, the DCO's tap and the supply
+# current, the logic's drive nets of the DAC's code as they reach
+# damlock_core (the outputs of its logic_drv drivers, benches/lib/logic.tcl):
+# fine0..fine9, up, dn, gear0 and gear1, so that T2's codes can be read
+# back cycle by cycle (the band stays at the preset: a band hop fails the
+# bench)
+set codenets {}
+foreach b {fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1} { lappend codenets v($b) }
 set ctlT [join [list \
-    "save v(ref_in) v(fb) v(up) v(dn) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd)" \
+    "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
     "run" \
     [ctl_measure $T2r] \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "wrdata runt2.txt v(ref_in) v(fb) v(up) v(dn) v(xcore.t3p) v(xcore.t3n) i(vdd)" \
+    "wrdata runt2.txt v(ref_in) v(fb) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
     "rusage all" \
     "quit"] "\n"]
 write_file runt2.sp [deck_text $vvpT $tstopT $preT [t_release $T2r] $ctlT $T2r $k_sh $shift]
@@ -339,6 +413,7 @@ if {[regexp -line {DAMLOCK (GEAR|BANDHOP|CALFAIL)[^\n]*} $logT line]} {
 }
 
 set pp [bench::measure phase_pp runt2.txt --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl --n 20]
+set prms [bench::measure phase_rms runt2.txt --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl --n 20]
 set ra [bench::measure ratio runt2.txt --ref v(ref_in) --ref-level $lvl --col v(xcore.t3p) --col2 v(xcore.t3n) --n 20]
 set refs [bench::measure edges runt2.txt --col v(ref_in) --level $lvl]
 set ta [lindex $refs end-20]
@@ -357,6 +432,7 @@ bench::figure settle_cycles $settle
 bench::figure settled_cycles $after
 bench::figure lock_point_ps [expr {$elock * 1e12}]
 bench::figure phase_pp_ps [expr {$pp * 1e12}]
+bench::figure phase_rms_ps [expr {$prms * 1e12}]
 bench::figure ratio $ra
 bench::figure power_mw $pwr
 

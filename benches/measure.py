@@ -186,6 +186,13 @@ def phase_pp(ref_edges, fb_edges, n=20):
     return float(e.max() - e.min())
 
 
+def phase_rms(ref_edges, fb_edges, n=20):
+    """Rms of fb - ref about its mean over the last n reference cycles (s):
+    the same errors as phase_pp, sqrt(mean((e - mean(e))^2))."""
+    e = phase_errors(ref_edges, fb_edges, n)
+    return float(np.sqrt(np.mean((e - e.mean()) ** 2)))
+
+
 def ratio(ref_edges, dco_edges, n=20):
     """DCO edges between the first and the last of the last n+1 reference
     edges, over n: the division ratio in lock. Counts rising DCO edges in
@@ -481,7 +488,7 @@ def _edges_of(cols, args, edge="rise"):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "step", "worst", "carry", "settle", "drift"])
+    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "phase_rms", "ratio", "step", "worst", "carry", "settle", "drift"])
     p.add_argument("file", nargs="?")
     p.add_argument("--col")
     p.add_argument("--col2", help="second column: the first minus it (a differential pair)")
@@ -490,7 +497,7 @@ def main(argv=None):
     p.add_argument("--skip", type=float, default=0.0)
     p.add_argument("--from", dest="t_from", type=float)
     p.add_argument("--to", dest="t_to", type=float)
-    p.add_argument("--ref", help="reference column (phase_pp, ratio)")
+    p.add_argument("--ref", help="reference column (phase_pp, phase_rms, ratio, step)")
     p.add_argument("--ref-level", type=float)
     p.add_argument("--n", type=int, default=20)
     p.add_argument("--target", type=float)
@@ -562,12 +569,12 @@ def main(argv=None):
                         f.write(f"{float(t)!r} {float(e)!r}\n")
             # settle cycles, cycles after it, step (s), slew (s a cycle), lock point (s)
             print(r["settle"], r["after"], repr(r["step"]), repr(r["slew"]), repr(r["e_lock"]))
-        elif a.what in ("phase_pp", "ratio"):
+        elif a.what in ("phase_pp", "phase_rms", "ratio"):
             if not a.ref or a.ref_level is None:
                 raise MeasureError(f"{a.what} needs --ref and --ref-level")
             ref = crossings(cols["time"], column(cols, a.ref), a.ref_level, "rise")
             other = _edges_of(cols, a)
-            f = phase_pp if a.what == "phase_pp" else ratio
+            f = {"phase_pp": phase_pp, "phase_rms": phase_rms, "ratio": ratio}[a.what]
             print(repr(float(f(ref, other, a.n))))
     except MeasureError as e:
         print(f"measure: {e}", file=sys.stderr)

@@ -110,3 +110,41 @@ def test_garbled_settings_fail(tmp_path, args):
     r = subprocess.run(["tclsh", str(t)], capture_output=True, text=True, timeout=30)
     assert r.returncode != 0
     assert "lm::control" in r.stderr
+
+
+# ------------------------------------------------------------- the fine code's correction
+def correct(tmp_path, args):
+    t = tmp_path / "c.tcl"
+    t.write_text(f"source {{{LIB / 'loopmeas.tcl'}}}\nputs [lm::correct_fine {args}]\n")
+    return subprocess.run(["tclsh", str(t)], capture_output=True, text=True, timeout=30)
+
+
+@pytest.mark.parametrize("args,want", [
+    # 1.3128 MHz fast at 106 kHz a code: 12.38 codes down, rounded to 12
+    ("407 1.2013128e9 1.2e9 106e3 0.001", 395),
+    # 2.9952 MHz slow at 67 kHz a code: 44.7 codes up, 45
+    ("400 1.1970048e9 1.2e9 67e3 0.001", 445),
+    # 0.9 MHz (750 ppm) fast: within 0.1 %, the code stays
+    ("500 1.2009e9 1.2e9 100e3 0.001", 500),
+    # the same read with a 0.05 % tolerance: 9 codes down
+    ("500 1.2009e9 1.2e9 100e3 0.0005", 491),
+])
+def test_correct_fine_known(tmp_path, args, want):
+    r = correct(tmp_path, args)
+    assert r.returncode == 0, r.stderr
+    assert int(r.stdout.strip()) == want
+
+
+@pytest.mark.parametrize("args", [
+    "1000 1.19e9 1.2e9 100e3 0.001",     # needs 1100: above 1023
+    "20 1.21e9 1.2e9 100e3 0.001",       # needs -80: below 0
+    "500 1.19e9 1.2e9 0 0.001",          # no gain
+    "500 1.19e9 1.2e9 -100e3 0.001",     # a negative gain would move the wrong way
+    "500 x 1.2e9 100e3 0.001",           # garbled read
+    "500.5 1.19e9 1.2e9 100e3 0.001",    # not a code
+    "500 1.19e9 1.2e9 100e3",            # a setting missing
+])
+def test_correct_fine_fails(tmp_path, args):
+    r = correct(tmp_path, args)
+    assert r.returncode != 0
+    assert "correct_fine" in r.stderr

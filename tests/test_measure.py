@@ -139,6 +139,55 @@ def test_phase_pp_fails_without_fb_near_ref():
         m.phase_pp(ref, fb, 20)
 
 
+def test_phase_rms_known():
+    ref = np.arange(30) * 20e-9
+    # the last 20 errors alternate +15 and -5 ps: mean +5, rms about it 10 ps
+    # (the rms about zero would be 11.2, the spread 20)
+    fb = ref + np.where(np.arange(30) % 2 == 0, 15e-12, -5e-12)
+    assert m.phase_rms(ref, fb, 20) == pytest.approx(10e-12, rel=1e-6)
+    # 10 ps with one cycle at -30 ps: mean 8, rms sqrt((19 * 2^2 + 38^2) / 20) = sqrt(76)
+    fb = ref + 10e-12
+    fb[-5] = ref[-5] - 30e-12
+    assert m.phase_rms(ref, fb, 20) == pytest.approx(np.sqrt(76.0) * 1e-12, rel=1e-6)
+    # only the last 20 cycles count: an error before them changes nothing
+    fb[2] = ref[2] + 500e-12
+    assert m.phase_rms(ref, fb, 20) == pytest.approx(np.sqrt(76.0) * 1e-12, rel=1e-6)
+    # a constant error has no rms, whatever its sign
+    assert m.phase_rms(ref, ref - 40e-12, 20) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_phase_rms_fails_on_missing_edges():
+    ref = np.arange(30) * 20e-9
+    with pytest.raises(m.MeasureError):          # the last ref edge has no fb edge
+        m.phase_rms(ref, ref[:-1] + 10e-12, 20)
+    with pytest.raises(m.MeasureError):          # fewer than 21 ref edges
+        m.phase_rms(ref[:15], ref[:15] + 10e-12, 20)
+
+
+def test_phase_rms_cli(tmp_path, capsys):
+    tref = 20e-9
+    ref = 2e-9 + np.arange(26) * tref
+    fbe = ref + np.where(np.arange(26) % 2 == 0, 15e-12, -5e-12)
+    t = np.arange(0.0, ref[-1] + 12e-9, 5e-12)
+
+    def clk(edges):
+        v = np.zeros_like(t)
+        for e in edges:
+            v += np.clip((t - e) / 20e-12 + 0.5, 0, 1) - np.clip((t - e - 10e-9) / 20e-12 + 0.5, 0, 1)
+        return 1.8 * v
+    p = write(tmp_path, "r.txt", ["time", "v(ref_in)", "v(fb)"], zip(t, clk(ref), clk(fbe)))
+    args = ["--ref", "v(ref_in)", "--ref-level", "0.9", "--col", "v(fb)", "--level", "0.9"]
+    assert m.main(["phase_rms", p] + args) == 0
+    assert float(capsys.readouterr().out.strip()) == pytest.approx(10e-12, abs=0.05e-12)
+    # a missing column, a missing reference and a garbled file fail
+    assert m.main(["phase_rms", p, "--ref", "v(ref_in)", "--ref-level", "0.9", "--col", "v(nope)",
+                   "--level", "0.9"]) == 1
+    assert m.main(["phase_rms", p, "--col", "v(fb)", "--level", "0.9"]) == 1
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(ref_in) v(fb)\n0 0 0\n1e-9 0.5\n")
+    assert m.main(["phase_rms", str(bad)] + args) == 1
+
+
 def test_ratio_known():
     ref = np.arange(30) * 20e-9 + 1e-9
     dco = np.arange(0, 30 * 24 + 10) * (20e-9 / 24)

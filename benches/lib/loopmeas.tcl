@@ -14,6 +14,13 @@
 #     e1     tfb1 - tref1 (s): negative when fb's edge comes first
 #   and print ffree and e1. A crossing that is not found is a failed
 #   measure, which bench::check_log takes for an error.
+#   lm::correct_fine  the fine code that moves the DCO from a read f_read
+#                 to f_target at a fine gain of k_lsb Hz a code:
+#                 fine + round((f_target - f_read) / k_lsb) where f_read is
+#                 more than tol (relative) from f_target, else fine itself.
+#                 Errors (Tcl error, message starting lm::correct_fine) on
+#                 a setting that is not a number, a gain that is not
+#                 positive, and a corrected code outside 0..1023.
 # Known-answer tests: tests/test_loopmeas.py.
 
 namespace eval lm {}
@@ -43,4 +50,21 @@ proc lm::control {t0 ks m_stop k_free N lvl Tr} {
         "* fb's phase at the pins: its edge less ref_in's crossing" \
         "let e1 = tfb1 - tref1" \
         "print ffree e1"] "\n"]
+}
+
+proc lm::correct_fine {fine f_read f_target k_lsb tol} {
+    foreach {name v} [list fine $fine f_read $f_read f_target $f_target k_lsb $k_lsb tol $tol] {
+        if {![string is double -strict $v]} { error "lm::correct_fine: $name '$v' is not a number" }
+    }
+    if {![string is integer -strict $fine]} { error "lm::correct_fine: fine code '$fine' is not an integer" }
+    if {!($f_read > 0) || !($f_target > 0) || !($k_lsb > 0) || !($tol >= 0)} {
+        error "lm::correct_fine: read $f_read Hz, target $f_target Hz, gain $k_lsb Hz a code, tolerance $tol"
+    }
+    if {abs($f_read / $f_target - 1.0) <= $tol} { return $fine }
+    set new [expr {$fine + int(round(($f_target - $f_read) / $k_lsb))}]
+    if {$new < 0 || $new > 1023} {
+        error "lm::correct_fine: the read [format %.7g $f_read] Hz at fine $fine needs fine $new at\
+ [format %.4g $k_lsb] Hz a code for [format %.7g $f_target] Hz, outside the fine range 0..1023"
+    }
+    return $new
 }
