@@ -268,11 +268,15 @@ proc ctl_measure {Tr} {
     global t0 ks m_stop k_free lvl N
     return [lm::control $t0 $ks $m_stop $k_free $N $lvl $Tr]
 }
-# the preload's release: mid-cycle after edge ks, where the logic's own
-# outputs hold the preset
+# the preload's release: a quarter cycle after edge ks, where the logic's
+# own outputs hold the preset and the reference is high. At mid-cycle, as
+# before, the release fell on the reference's falling edge: with a period of
+# 20.000900 ns (tt, fine 395) the two PWL breakpoints came within 1e-20 s
+# (the release's time is written to six digits) and T2 stopped at 60 ns
+# with "Timestep too small" on vref's branch
 proc t_release {Tr} {
     global t0 ks
-    return [expr {$t0 + ($ks + 0.5) * $Tr}]
+    return [expr {$t0 + ($ks + 0.25) * $Tr}]
 }
 
 # ---- run C: SELFOSC and DECIDE with the product's timers (tt only), on
