@@ -452,3 +452,88 @@ the run at 38c6b9f (fine 395, 1.2000 GHz) held -54 to -40 ps: phase_pp_ps
 above 1.2 GHz; which of the two (or the integral's path through a
 different set of DAC segments) makes the larger wander was not
 separated.
+
+## T1': the fine code corrected from the read in the core (RV-18)
+
+The code search reads the DCO alone, on the core's tap loads, in its
+first nanoseconds; T1 reads it in the core after 16 cycles of START. The
+two disagree: at ss, -40 C the search's code left the DCO 0.64 % fast in
+T1, over the bench's 0.5 % guard, and the bench stopped before tracking.
+Change: where T1's read is more than 0.1 % (f_fix_tol) from 1.2 GHz, the
+fine code is corrected from that read at the code search's fine gain
+(benches/lib/loopmeas.tcl lm::correct_fine, with tests in
+tests/test_loopmeas.py: known corrections both ways, a read inside the
+tolerance left alone, codes outside 0..1023 and garbled settings fail)
+and T1 runs once more at the corrected code (T1', runt1r.sp). T2 runs at
+that code from T1''s read; the 0.5 % guard applies to T1''s read. The
+bench prints both reads, both codes, fine_correction_codes and the fine
+gain in the core from the two reads (fine_gain_core_hz). T1' adds one
+first pass (283 simulated ns) to the chain wherever it runs; at tt and ss
+it runs at their own temperatures too (T1 reads +0.11 % and -0.25 %).
+
+T2 also prints phase_rms_ps (the rms of the same 20 errors as
+phase_pp_ps about their mean; benches/measure.py phase_rms), and
+runt2.txt keeps the DAC code's drive nets at damlock_core's pins
+(fine0..fine9, up, dn, gear0, gear1) for a replay of T2's codes.
+
+A seventh trap: the preload's release on the reference's edge. The first
+tt run of this bench (commit aee18ed) stopped in T2 at 60.002 ns with
+"Timestep too small ... trouble with node vref#branch": the corrected
+code gave a reference period of 20.000900 ns, and the preload's release,
+then at mid-cycle after edge 2 (t0 + 2.5 periods) and written to six
+digits, fell within 1e-20 s of the reference's falling edge, two PWL
+breakpoints ngspice could not step between. The release is now a
+quarter cycle after edge 2 (commit cd04381), where the reference is high
+and no breakpoint is near. At mid-cycle T1 had read 1.201312 GHz at tt,
+at the quarter cycle 1.201330 GHz (15 ppm apart: the two decks' time
+steps differ, as the reads' spread below).
+
+Runs (schematic, 48 tracking cycles; the machine held eight to ten other
+ngspice processes throughout, so the costs are two to three times those
+of a quiet machine):
+- tt: `signoff sim signoff/damlock.toml loop --corner tt` at cd04381
+  (80.5 minutes wall, code search to the end);
+- ss: `signoff sim signoff/damlock.toml loop --corner tt,ss -j 2` at
+  aee18ed (the mid-cycle release, which at ss's period fell 0.5 ps off the
+  reference's edge and ran; 74 minutes wall). Its tt corner stopped as
+  above.
+
+| corner | search: fine, gain | T1 read | corrected fine | T1' read | gain in the core | T2's own read | phase_predict_err_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 407, 108.4 kHz | 1.201330 GHz (+1109 ppm) | 395 (-12) | 1.199894 GHz (-88 ppm) | 119.7 kHz | 1.199948 GHz | -6.8 |
+| ss | 335, 74.2 kHz | 1.197004 GHz (-2496 ppm) | 375 (+40) | 1.200052 GHz (+43 ppm) | 76.2 kHz | 1.200034 GHz | 0.77 |
+
+The search's gain was 9 % (tt) and 3 % (ss) under the gain in the core,
+within what two reads of 30 to 90 ppm spread give over 12 and 40 codes;
+one correction brought both corners within 0.01 % of 1.2 GHz.
+
+| corner | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | phase_rms_ps | ratio | power_mw | f_lock_ghz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 40.3 | 4.20 | 15 | 33 | -46.3 | 13.94 | 3.70 | 23.9994 | 8.43 | 1.19989 |
+| ss | (failed, below) | | | | | 10.79 * | 3.12 * | 23.9995 * | 7.54 * | 1.20005 |
+
+\* not printed by the bench, which stopped at the step measurement before
+its figures: computed from that run's runt2.txt with benches/measure.py's
+phase_pp, phase_rms, ratio and mean_between on the same columns and
+window as the bench.
+
+At tt the error falls from -6 ps to the detector's balance in 15 cycles
+and holds -54 to -40 ps over the last 20: 13.9 ps, against 20.3 at fine
+407 and +1094 ppm (the run at c3635dd) and 13.6 at 38c6b9f (fine 395, as
+here). Code and offset changed together, so which of the two made the
+larger spread at fine 407 is still not separated.
+At ss the step from +5 ps to the balance (about -66 ps) slewed at about
+3 ps a cycle for 25 cycles, overshot to -73 ps at cycle 29 and came back
+to -65 ps by the end; over the last 20 of the 48 cycles the error still
+moved 8.4 ps, over 10 % of the 72 ps step and over the 5.9 ps spread about
+its line, so step_response failed and the bench with it. Its step was
+larger than at c3635dd (54 ps) and its slew slower than at tt (the fine
+gain is 0.64 of tt's); the tracking run's length, not the correction,
+decides this, and at ss 48 cycles are too few for a 72 ps step.
+
+Costs (cost_* figures, one thread each, s and s a simulated ns):
+
+| corner | T1 | T1' | T2 | C |
+|---|---|---|---|---|
+| tt | 665 (2.35) | 793 (2.80) | 3287 (2.44) | 3684 (2.36) |
+| ss | 729 (2.58) | 589 (2.08) | 3047 (2.25) | - |
