@@ -265,6 +265,163 @@ def step_response(ref_edges, fb_edges, t_start, n_last=20, frac=0.1, n_slew=8):
             "after": len(e) - 1 - settle, "slew": float(abs(e[0] - e[n_slew]) / n_slew)}
 
 
+# --------------------------------------------------------------- replay
+def window_errors(ref_edges, fb_edges, t_from, n):
+    """fb minus the nearest reference edge (s) for the n reference edges
+    from the first at or after t_from. Every one must have an fb edge
+    within half a reference period; MeasureError otherwise, or when fewer
+    than n reference edges follow t_from. Returns (times, errors)."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if n < 2:
+        raise MeasureError(f"a window of {n} cycles: need 2 or more")
+    if len(ref) < 2 or len(fb) < 1:
+        raise MeasureError("too few ref or fb edges")
+    tref = float(np.median(np.diff(ref)))
+    sel = ref[ref >= t_from][:n]
+    if len(sel) < n:
+        raise MeasureError(f"{len(sel)} reference edges from {t_from:g} s: need {n}")
+    errs = []
+    for r in sel:
+        k = int(np.argmin(np.abs(fb - r)))
+        d = fb[k] - r
+        if abs(d) > tref / 2:
+            raise MeasureError(f"no fb edge within half a period of the ref edge at {r:g} s")
+        errs.append(d)
+    return sel, np.array(errs)
+
+
+def detrend(errors):
+    """The errors less their least-squares line over the cycle index: what
+    is left when a constant frequency offset (a straight ramp of phase)
+    and a constant phase are taken out."""
+    e = np.asarray(errors, dtype=float)
+    if len(e) < 3 or not np.all(np.isfinite(e)):
+        raise MeasureError(f"{len(e)} errors, or one not finite: need 3 or more finite values")
+    k = np.arange(len(e), dtype=float)
+    slope, icpt = np.polyfit(k, e, 1)
+    return e - (slope * k + icpt)
+
+
+def phase_figures(errors):
+    """Spread and rms of a window's per-cycle phase errors (s): pp (max -
+    min), rms (about their mean), and the same of the detrended errors
+    (pp_detr, rms_detr: about the least-squares line, so that a constant
+    frequency offset between fb and the reference does not count), and
+    the line's slope (s a cycle)."""
+    e = np.asarray(errors, dtype=float)
+    r = detrend(e)
+    k = np.arange(len(e), dtype=float)
+    slope = float(np.polyfit(k, e, 1)[0])
+    return {"pp": float(np.ptp(e)), "rms": float(np.std(e)),
+            "pp_detr": float(np.ptp(r)), "rms_detr": float(np.sqrt(np.mean(r ** 2))),
+            "slope": slope}
+
+
+def mean_frequency(edges, t_from, t_to):
+    """Mean frequency (Hz) of a clock between two times: its cycles between
+    them, counted from its same-direction edges with the fractional cycle
+    at each end interpolated, over t_to - t_from. The edges must span the
+    window."""
+    e = np.asarray(edges, dtype=float)
+    if not t_to > t_from:
+        raise MeasureError(f"empty or reversed window {t_from:g}..{t_to:g} s")
+    if len(e) < 2 or e[0] > t_from or e[-1] < t_to:
+        raise MeasureError("the clock's edges do not span the window")
+    if np.any(np.diff(e) <= 0):
+        raise MeasureError("clock edges do not rise in time")
+
+    def cycles_at(t):
+        k = min(int(np.searchsorted(e, t, side="right") - 1), len(e) - 2)
+        return k + (t - e[k]) / (e[k + 1] - e[k])
+
+    return float((cycles_at(t_to) - cycles_at(t_from)) / (t_to - t_from))
+
+
+def largest_difference(a, b):
+    """The largest |a[k] - b[k]| of two equal-length series (s)."""
+    x = np.asarray(a, dtype=float)
+    y = np.asarray(b, dtype=float)
+    if len(x) != len(y) or len(x) == 0:
+        raise MeasureError(f"series of {len(x)} and {len(y)} values: need the same, non-zero")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a value that is not finite")
+    return float(np.max(np.abs(x - y)))
+
+
+def read_pairs(path):
+    """(time, value) rows, two numbers a line, as two arrays."""
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    rows = []
+    for i, parts in enumerate(lines, start=1):
+        if len(parts) != 2:
+            raise MeasureError(f"{path}:{i}: need two numbers")
+        try:
+            rows.append((float(parts[0]), float(parts[1])))
+        except ValueError as e:
+            raise MeasureError(f"{path}:{i}: not a number") from e
+    a = np.array(rows)
+    return a[:, 0], a[:, 1]
+
+
+def sample_bits(t, v, times, vdd):
+    """A logic net's bit at each of `times`: 1 at or above 0.8 vdd, 0 at
+    or below 0.2 vdd; MeasureError where it lies between (an edge at the
+    sampling time) or a time is outside the data."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    x = np.asarray(times, dtype=float)
+    if len(x) and (x.min() < t[0] or x.max() > t[-1]):
+        raise MeasureError(f"a sampling time outside the data {t[0]:g}..{t[-1]:g} s")
+    vs = np.interp(x, t, v)
+    bits = []
+    for tk, vk in zip(x, vs):
+        if vk >= 0.8 * vdd:
+            bits.append(1)
+        elif vk <= 0.2 * vdd:
+            bits.append(0)
+        else:
+            raise MeasureError(f"undecided bit at {tk:g} s: {vk:g} V")
+    return bits
+
+
+def code_words(cols, words, times, vdd):
+    """Codes of buses at each of `times`: words is a list of (name, [bit
+    columns, LSB first]); returns a list of rows, one a time, each a list
+    of the words' integer values in the order given."""
+    if not words:
+        raise MeasureError("no words to read")
+    vals = []
+    for name, bitcols in words:
+        if not bitcols:
+            raise MeasureError(f"word {name} has no bits")
+        w = np.zeros(len(times), dtype=int)
+        for i, c in enumerate(bitcols):
+            w += np.array(sample_bits(cols["time"], column(cols, c), times, vdd), dtype=int) << i
+        vals.append(w)
+    return [[int(v[k]) for v in vals] for k in range(len(times))]
+
+
+def edge_lags(ref_edges, edges):
+    """For each edge, its time after the latest reference edge before it
+    (s); edges before the first reference edge are left out."""
+    ref = np.asarray(ref_edges, dtype=float)
+    e = np.asarray(edges, dtype=float)
+    if len(ref) == 0:
+        raise MeasureError("no reference edges")
+    e = e[e > ref[0]]
+    if len(e) == 0:
+        raise MeasureError("no edge after the first reference edge")
+    k = np.searchsorted(ref, e, side="left") - 1
+    return e - ref[k]
+
+
 def mean_between(t, v, t_from, t_to):
     """Time average of v over [t_from, t_to] (trapezoidal)."""
     t = np.asarray(t, dtype=float)
@@ -481,8 +638,10 @@ def _edges_of(cols, args, edge="rise"):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "step", "worst", "carry", "settle", "drift"])
+    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "ratio", "step", "worst", "carry", "settle", "drift",
+                                    "window", "wdiff", "codes", "lags"])
     p.add_argument("file", nargs="?")
+    p.add_argument("file2", nargs="?", help="wdiff: the second errors file")
     p.add_argument("--col")
     p.add_argument("--col2", help="second column: the first minus it (a differential pair)")
     p.add_argument("--level", type=float)
@@ -498,8 +657,23 @@ def main(argv=None):
     p.add_argument("--windows", help="file of (from, to) windows, one a line (freqs)")
     p.add_argument("--out", help="step: file for the per-cycle errors (ref edge, error)")
     p.add_argument("--lsb", type=float, help="carry: the fine gain, Hz a code")
+    p.add_argument("--dco", help="window: the DCO's column (with --dco2 for its complement)")
+    p.add_argument("--dco2")
+    p.add_argument("--word", action="append", default=[],
+                   help="codes: NAME=COL0,COL1,... (bit columns, LSB first); repeat for each word")
+    p.add_argument("--at", type=float, help="codes: sampling point after each reference edge, in periods")
+    p.add_argument("--vdd", type=float, help="codes: the logic's supply (V)")
     a = p.parse_args(argv)
     try:
+        if a.what == "wdiff":
+            # two errors files (ref edge, error) of one window: the largest
+            # per-cycle difference, as measured and detrended
+            if not a.file or not a.file2:
+                raise MeasureError("wdiff needs two errors files")
+            _, ea = read_pairs(a.file)
+            _, eb = read_pairs(a.file2)
+            print(repr(largest_difference(ea, eb)), repr(largest_difference(detrend(ea), detrend(eb))))
+            return 0
         if a.what == "carry":
             # --values: the toggled runs' frequencies, then the held low codes',
             # then the held high codes', one a carry in each group
@@ -529,7 +703,7 @@ def main(argv=None):
                 raise MeasureError("worst needs --target and --values")
             print(repr(float(worst_from(a.values, a.target))))
             return 0
-        if not a.file or not a.col:
+        if not a.file or (not a.col and a.what != "codes"):
             raise MeasureError("a file and --col are needed")
         cols = read_wrdata(a.file)
         if a.what == "freq":
@@ -562,6 +736,61 @@ def main(argv=None):
                         f.write(f"{float(t)!r} {float(e)!r}\n")
             # settle cycles, cycles after it, step (s), slew (s a cycle), lock point (s)
             print(r["settle"], r["after"], repr(r["step"]), repr(r["slew"]), repr(r["e_lock"]))
+        elif a.what == "window":
+            # the replay window: phase errors at the n reference edges from
+            # --from, and the DCO's mean frequency over the n periods that
+            # end at the last of them (the cycles whose ends they are).
+            # Prints pp rms pp_detr rms_detr (s), the line's slope (s a
+            # cycle) and the frequency (Hz)
+            if not a.ref or a.ref_level is None or a.t_from is None or not a.dco:
+                raise MeasureError("window needs --ref, --ref-level, --from and --dco")
+            ref = crossings(cols["time"], column(cols, a.ref), a.ref_level, "rise")
+            times, errs = window_errors(ref, _edges_of(cols, a), a.t_from, a.n)
+            before = ref[ref < times[0]]
+            if len(before) < 1:
+                raise MeasureError("no reference edge before the window's first")
+            dv = column(cols, a.dco)
+            if a.dco2:
+                dv = dv - column(cols, a.dco2)
+                dlvl = 0.0
+            else:
+                dlvl = a.level
+            f = mean_frequency(crossings(cols["time"], dv, dlvl, "rise"), before[-1], times[-1])
+            fig = phase_figures(errs)
+            if a.out:
+                with open(a.out, "w") as fo:
+                    for t, e in zip(times, errs):
+                        fo.write(f"{float(t)!r} {float(e)!r}\n")
+            print(" ".join(repr(float(x)) for x in
+                           (fig["pp"], fig["rms"], fig["pp_detr"], fig["rms_detr"], fig["slope"], f)))
+        elif a.what == "codes":
+            # the codes in each of n reference cycles from --from, read at
+            # --at periods after each reference edge: one line a cycle
+            if not a.ref or a.ref_level is None or a.t_from is None or a.at is None or a.vdd is None:
+                raise MeasureError("codes needs --ref, --ref-level, --from, --at and --vdd")
+            if not a.word:
+                raise MeasureError("codes needs at least one --word NAME=COL,...")
+            words = []
+            for w in a.word:
+                name, sep, cs = w.partition("=")
+                if not sep or not name or not cs:
+                    raise MeasureError(f"--word {w!r} is not NAME=COL0,COL1,...")
+                words.append((name, cs.split(",")))
+            ref = crossings(cols["time"], column(cols, a.ref), a.ref_level, "rise")
+            sel = ref[ref >= a.t_from][:a.n]
+            if len(sel) < a.n:
+                raise MeasureError(f"{len(sel)} reference edges from {a.t_from:g} s: need {a.n}")
+            tref = float(np.median(np.diff(ref)))
+            print(" ".join(n for n, _ in words))
+            for row in code_words(cols, words, sel + a.at * tref, a.vdd):
+                print(" ".join(str(x) for x in row))
+        elif a.what == "lags":
+            # each edge of --col (both directions) after the latest ref edge
+            if not a.ref or a.ref_level is None:
+                raise MeasureError("lags needs --ref and --ref-level")
+            ref = crossings(cols["time"], column(cols, a.ref), a.ref_level, "rise")
+            e = np.sort(np.concatenate((_edges_of(cols, a, "rise"), _edges_of(cols, a, "fall"))))
+            print(" ".join(repr(float(x)) for x in edge_lags(ref, e)))
         elif a.what in ("phase_pp", "ratio"):
             if not a.ref or a.ref_level is None:
                 raise MeasureError(f"{a.what} needs --ref and --ref-level")

@@ -557,3 +557,190 @@ def test_carry_and_settle_cli(capsys):
     assert m.main(["settle", "--values", "1e9", "1e9", "1e9"]) == 1
     assert m.main(["settle", "--values", "1e9", "1e9", "oops", "1e9"]) == 1
     assert m.main(["carry", "--values", "1e9", "1e9", "1e9"]) == 1
+
+
+# ------------------------------------------------------------- replay window
+def test_window_errors_known_and_signed():
+    ref = np.arange(40) * 20e-9 + 5e-9
+    fb = ref + 3e-12
+    fb[12] = ref[12] - 7e-12          # fb first: negative
+    times, e = m.window_errors(ref, fb, ref[10] - 1e-9, 5)
+    assert times[0] == pytest.approx(ref[10])
+    assert len(e) == 5
+    assert e[2] == pytest.approx(-7e-12)
+    assert e[0] == pytest.approx(3e-12)
+
+
+def test_window_errors_fail():
+    ref = np.arange(40) * 20e-9
+    fb = ref + 3e-12
+    with pytest.raises(m.MeasureError):
+        m.window_errors(ref, fb, ref[30], 20)       # too few edges left
+    with pytest.raises(m.MeasureError):
+        m.window_errors(ref, fb[:25], ref[10], 20)  # an edge without fb
+    with pytest.raises(m.MeasureError):
+        m.window_errors(ref, fb, ref[0], 1)
+
+
+def test_detrend_and_figures_known():
+    r = m.detrend([0.0, 1.0, 0.0])
+    assert list(r) == pytest.approx([-1 / 3, 2 / 3, -1 / 3])
+    f = m.phase_figures([0.0, 1.0, 0.0])
+    assert f["pp"] == pytest.approx(1.0) and f["pp_detr"] == pytest.approx(1.0)
+    assert f["rms_detr"] == pytest.approx(np.sqrt(6 / 27))
+    # alternating +-1 ps: rms 1 ps about the mean, spread 2 ps
+    alt = np.array([1e-12, -1e-12] * 10)
+    f = m.phase_figures(alt)
+    assert f["rms"] == pytest.approx(1e-12) and f["pp"] == pytest.approx(2e-12)
+    # a ramp of 5 ps a cycle (fb falling behind: positive slope) on top of
+    # it: the measured spread grows by 19 x 5 ps, the detrended figures
+    # are those of the alternation about its own line
+    k = np.arange(20)
+    g = m.phase_figures(alt + 5e-12 * k)
+    assert g["slope"] == pytest.approx(5e-12 + m.phase_figures(alt)["slope"])
+    assert g["slope"] > 0
+    assert g["pp"] > 90e-12
+    assert g["pp_detr"] == pytest.approx(f["pp_detr"])
+    assert g["rms_detr"] == pytest.approx(f["rms_detr"])
+    assert f["pp_detr"] == pytest.approx(2e-12, rel=0.1)
+    assert m.phase_figures(-5e-12 * k)["slope"] == pytest.approx(-5e-12)
+    assert m.phase_figures(-5e-12 * k)["pp_detr"] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_detrend_fails_on_bad_input():
+    with pytest.raises(m.MeasureError):
+        m.detrend([1.0, 2.0])
+    with pytest.raises(m.MeasureError):
+        m.detrend([1.0, float("nan"), 2.0])
+
+
+def test_mean_frequency_known():
+    dco = np.arange(0, 2000) / 1.2e9 + 0.3e-9
+    assert m.mean_frequency(dco, 10.1e-9, 410.37e-9) == pytest.approx(1.2e9, rel=1e-9)
+    dco2 = np.arange(0, 1000) / 0.6e9 + 0.3e-9
+    assert m.mean_frequency(dco2, 10.1e-9, 410.37e-9) == pytest.approx(0.6e9, rel=1e-9)
+
+
+def test_mean_frequency_fails():
+    dco = np.arange(0, 100) / 1.2e9
+    with pytest.raises(m.MeasureError):
+        m.mean_frequency(dco, 10e-9, 200e-9)    # edges end before the window
+    with pytest.raises(m.MeasureError):
+        m.mean_frequency(dco, 50e-9, 10e-9)     # reversed
+
+
+def test_largest_difference_either_order():
+    a = [1e-12, 2e-12, -3e-12]
+    b = [1.5e-12, 2e-12, -1e-12]
+    assert m.largest_difference(a, b) == pytest.approx(2e-12)
+    assert m.largest_difference(b, a) == pytest.approx(2e-12)
+    with pytest.raises(m.MeasureError):
+        m.largest_difference(a, b[:2])
+    with pytest.raises(m.MeasureError):
+        m.largest_difference([], [])
+
+
+def test_sample_bits_and_words_known():
+    t = np.linspace(0, 100e-9, 10001)
+    # bit 0 high from 30 ns, bit 1 high until 60 ns
+    b0 = np.clip((t - 30e-9) / 50e-12, 0, 1) * 1.8
+    b1 = 1.8 - np.clip((t - 60e-9) / 50e-12, 0, 1) * 1.8
+    cols = {"time": t, "v(b0)": b0, "v(b1)": b1}
+    rows = m.code_words(cols, [("w", ["v(b0)", "v(b1)"]), ("hi", ["v(b1)"])],
+                        [10e-9, 40e-9, 70e-9], 1.8)
+    assert rows == [[2, 1], [3, 1], [1, 0]]
+    with pytest.raises(m.MeasureError):
+        m.sample_bits(t, b0, [30.025e-9], 1.8)      # mid-edge: undecided
+    with pytest.raises(m.MeasureError):
+        m.sample_bits(t, b0, [200e-9], 1.8)
+    with pytest.raises(m.MeasureError):
+        m.code_words(cols, [], [10e-9], 1.8)
+
+
+def test_edge_lags_known():
+    ref = np.array([0.0, 20e-9, 40e-9])
+    lags = m.edge_lags(ref, [-1e-9, 0.35e-9, 20.4e-9, 45e-9])
+    assert list(lags) == pytest.approx([0.35e-9, 0.4e-9, 5e-9])
+    with pytest.raises(m.MeasureError):
+        m.edge_lags(ref, [-1e-9])
+
+
+def _clk(t, edges, high=10e-9, edge=20e-12):
+    v = np.zeros_like(t)
+    for e in edges:
+        v += np.clip((t - e) / edge + 0.5, 0, 1) - np.clip((t - e - high) / edge + 0.5, 0, 1)
+    return 1.8 * v
+
+
+def test_window_and_wdiff_cli(tmp_path):
+    import io, contextlib
+    ref = np.arange(30) * 20e-9 + 5e-9
+    # fb: +2 ps and -2 ps alternately, plus 0.5 ps a cycle of drift
+    fb = ref + np.array([2e-12 if k % 2 == 0 else -2e-12 for k in range(30)]) + 0.5e-12 * np.arange(30)
+    dco = np.arange(0, 30 * 24 + 30) * (20e-9 / 24) + 1e-9    # 1.2 GHz
+    t = np.arange(0.0, ref[-1] + 12e-9, 5e-12)
+    dv = _clk(t, dco, high=(20e-9 / 48))
+    p = write(tmp_path, "w.txt", ["time", "v(ref)", "v(fb)", "v(d)"], zip(t, _clk(t, ref), _clk(t, fb), dv))
+    out = tmp_path / "e.err"
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = m.main(["window", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(fb)", "--level", "0.9",
+                     "--from", repr(float(ref[10] - 1e-9)), "--n", "10", "--dco", "v(d)", "--out", str(out)])
+    assert rc == 0
+    pp, rms, ppd, rmsd, slope, f = (float(x) for x in buf.getvalue().split())
+    # cycles 10..19: +2 + 0.5 k at even k, -2 + 0.5 k at odd: 11 ps at 18, 3.5 ps at 11
+    assert pp == pytest.approx(7.5e-12, abs=0.2e-12)
+    assert slope == pytest.approx(0.5e-12 - 4e-12 / 33, abs=0.02e-12)   # the alternation leans the line
+    # the alternation about its own least-squares line (an even count of
+    # +-2 ps leans the line by -4/33 ps a cycle): 4.85 ps, not 4
+    k = np.arange(10)
+    alt = np.array([2e-12, -2e-12] * 5)
+    res = alt - np.polyval(np.polyfit(k, alt, 1), k)
+    assert ppd == pytest.approx(np.ptp(res), abs=0.2e-12)
+    assert ppd == pytest.approx(4.85e-12, abs=0.05e-12)
+    assert f == pytest.approx(1.2e9, rel=1e-5)
+    rows = [[float(x) for x in ln.split()] for ln in out.read_text().splitlines()]
+    assert len(rows) == 10 and rows[0][0] == pytest.approx(ref[10], abs=1e-12)
+    # a second run 1 ps later on one cycle only
+    q = tmp_path / "f.err"
+    q.write_text("".join(f"{r[0]!r} {r[1] + (1e-12 if k == 4 else 0.0)!r}\n" for k, r in enumerate(rows)))
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        assert m.main(["wdiff", str(out), str(q)]) == 0
+    raw, det = (float(x) for x in buf.getvalue().split())
+    assert raw == pytest.approx(1e-12, rel=1e-6)
+    assert 0.5e-12 < det <= 1e-12
+    bad = tmp_path / "bad.err"
+    bad.write_text("1.0 2.0\n3.0\n")
+    assert m.main(["wdiff", str(out), str(bad)]) == 1
+    assert m.main(["wdiff", str(out)]) == 1
+    # a window past the data's end fails
+    assert m.main(["window", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(fb)", "--level", "0.9",
+                   "--from", repr(float(ref[25])), "--n", "10", "--dco", "v(d)"]) == 1
+
+
+def test_codes_cli(tmp_path):
+    import io, contextlib
+    ref = np.arange(6) * 20e-9 + 5e-9
+    t = np.arange(0.0, 130e-9, 10e-12)
+    # code changes 0.4 ns after each ref edge: fine bit 0 toggles, up = not bit 0
+    b0 = np.zeros_like(t)
+    for k, r in enumerate(ref):
+        b0 = np.where(t >= r + 0.4e-9, float(k % 2), b0)
+    up = 1.0 - b0
+    p = write(tmp_path, "c.txt", ["time", "v(ref)", "v(f0)", "v(up)"], zip(t, _clk(t, ref), 1.8 * b0, 1.8 * up))
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = m.main(["codes", p, "--ref", "v(ref)", "--ref-level", "0.9", "--from", "0", "--n", "5",
+                     "--at", "0.5", "--vdd", "1.8", "--word", "fine=v(f0)", "--word", "up=v(up)"])
+    assert rc == 0
+    lines = buf.getvalue().splitlines()
+    assert lines[0] == "fine up"
+    assert [ln.split() for ln in lines[1:]] == [["0", "1"], ["1", "0"], ["0", "1"], ["1", "0"], ["0", "1"]]
+    assert m.main(["codes", p, "--ref", "v(ref)", "--ref-level", "0.9", "--from", "0", "--n", "5",
+                   "--at", "0.5", "--vdd", "1.8", "--word", "fine"]) == 1
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        assert m.main(["lags", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(up)", "--level", "0.9"]) == 0
+    lags = [float(x) for x in buf.getvalue().split()]
+    assert len(lags) == 5 and all(x == pytest.approx(0.4e-9, abs=15e-12) for x in lags)

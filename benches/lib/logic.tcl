@@ -245,6 +245,16 @@ proc logic::deck {vvp args} {
         lappend t "alg_o_$b \[lg_d_$b\] \[logic_$b\] lg_dac"
     }
     lappend t ""
+    lappend t {*}[logic::drv_lines]
+    return "[join $t \n]\n"
+}
+
+# The subcircuit logic_drv (the lines of its definition): the logic's
+# output driver that logic::deck puts after each control output's
+# dac_bridge. A deck that drives damlock_core's control nets from sources
+# (benches/dev/replay.tcl) puts the same driver after each source.
+proc logic::drv_lines {} {
+    set t {}
     lappend t "* logic_drv: the logic's output driver, an inverter pair like a small"
     lappend t "* standard-cell buffer (about 1 kOhm out)."
     lappend t ".subckt logic_drv VDD VSS in out"
@@ -255,5 +265,5 @@ proc logic::deck {vvp args} {
     lappend t "Xn2 out mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88"
     lappend t "Xp2 out mid VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58"
     lappend t ".ends logic_drv"
-    return "[join $t \n]\n"
+    return $t
 }

@@ -1,0 +1,132 @@
+"""benches/dev/replay.tcl: the synthetic code sequence (the tracking gear's
+integral and sigma-delta), the sequence file's checks, and the table's
+choice of step limit by the rule, on made-up run results. No ngspice."""
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+REPLAY = ROOT / "benches" / "dev" / "replay.tcl"
+
+
+def replay(tmp_path, *args):
+    env = dict(os.environ)
+    env["DEV_DIR"] = str(tmp_path)
+    return subprocess.run(["tclsh", str(REPLAY), *map(str, args)], capture_output=True,
+                          text=True, env=env, cwd=ROOT, timeout=60)
+
+
+def rows_of(path):
+    rows = []
+    head = {}
+    for ln in Path(path).read_text().splitlines():
+        p = ln.split()
+        if not p or p[0] == "#":
+            continue
+        if p[0] == "row":
+            rows.append([int(x) for x in p[1:]])
+        else:
+            head[p[0]] = float(p[1])
+    return head, rows
+
+
+def test_synth_known_pattern(tmp_path):
+    seq = tmp_path / "s.seq"
+    r = replay(tmp_path, "synth", seq, 52, 407, 0.40, 20e-9, 6, 20, 0.35e-9)
+    assert r.returncode == 0, r.stderr
+    head, rows = rows_of(seq)
+    assert head["band"] == 52 and head["window"] == 20
+    assert head["period"] == pytest.approx(20e-9) and head["lag"] == pytest.approx(0.35e-9)
+    assert len(rows) == 26
+    # decisions +-+-++-+-- from row 1: up for +, dn for -, never both
+    pat = [1, -1, 1, -1, 1, 1, -1, 1, -1, -1]
+    for k, (fine, up, dn, gear) in enumerate(rows[1:], start=1):
+        d = pat[(k - 1) % 10]
+        assert (up, dn) == ((1, 0) if d > 0 else (0, 1))
+        assert gear == 0
+    # the integral stays within 407.40 +- 2/16: the sigma-delta gives 407
+    # or 408, 408 about 40 % of the time (0.35 to 0.45 over 25 rows)
+    fines = [row[0] for row in rows[1:]]
+    assert set(fines) == {407, 408}
+    share = sum(f == 408 for f in fines) / len(fines)
+    assert 0.3 <= share <= 0.5
+    # a higher fraction gives more 408s (not swapped)
+    seq2 = tmp_path / "s2.seq"
+    assert replay(tmp_path, "synth", seq2, 52, 407, 0.80, 20e-9, 6, 20, 0.35e-9).returncode == 0
+    _, rows2 = rows_of(seq2)
+    share2 = sum(row[0] == 408 for row in rows2[1:]) / len(rows2[1:])
+    assert share2 > 0.7
+
+
+@pytest.mark.parametrize("text", [
+    "period 20e-9\nlag 0.35e-9\nband 52\nwindow 3\nrow 407 1 0 0\nrow 407 0 1 0\n",           # no lead-in
+    "period 20e-9\nlag 0.35e-9\nband 52\nrow 407 1 0 0\n" * 1,                                # no window line
+    "period 20e-9\nlag 0.35e-9\nband 52\nwindow 3\n" + "row 407 1 0\n" * 5,                   # short row
+    "period 20e-9\nlag 0.35e-9\nband 52\nwindow 3\n" + "row 1024 1 0 0\n" * 5,                # fine out of range
+    "period 20e-9\nlag 0.35e-9\nband 52\nwindow 3\nfoo 1\n" + "row 407 1 0 0\n" * 5,          # unknown line
+    "period x\nlag 0.35e-9\nband 52\nwindow 3\n" + "row 407 1 0 0\n" * 5,                     # garbled number
+])
+def test_garbled_sequence_fails_before_a_run(tmp_path, text):
+    seq = tmp_path / "bad.seq"
+    seq.write_text(text)
+    r = replay(tmp_path, "run", "tt", 40, seq, "bad")
+    assert r.returncode == 1
+    assert "dev:" in r.stderr
+    assert not (tmp_path / "replay" / "bad.sp").exists()
+
+
+def test_missing_inputs_fail(tmp_path):
+    assert replay(tmp_path, "run", "tt", 40, tmp_path / "none.seq", "x").returncode == 1
+    assert replay(tmp_path, "extract", tmp_path / "none.txt", tmp_path / "o.seq", 52, "tt").returncode == 1
+    assert replay(tmp_path, "table", "a").returncode == 1
+    assert replay(tmp_path, "table", "a", "b").returncode == 1     # no such results
+    assert replay(tmp_path, "run", "tt", "-8", tmp_path / "none.seq", "x").returncode == 1
+
+
+def fake_run(tmp_path, name, tmax, pp, rms, errs, f=1.2e9, seq="/x/s.seq"):
+    d = tmp_path / "replay"
+    d.mkdir(exist_ok=True)
+    (d / f"{name}.res").write_text(
+        f"name {name} corner tt tmax_ps {tmax} seq {seq} phase_pp_ps {pp + 50} phase_rms_ps {rms + 9} "
+        f"phase_pp_detr_ps {pp} phase_rms_detr_ps {rms} slope_ps_cycle 1.0 f_mean_hz {f} up_lag_ps 410 "
+        f"sim_ns 527 wall_s 100 cpu_s 99 points 1000 rejected 10 iterations 5000 s_per_ns 0.19\n")
+    (d / f"{name}.err").write_text("".join(f"{20e-9 * k!r} {e * 1e-12!r}\n" for k, e in enumerate(errs)))
+
+
+BASE = [1.0, -1.0, 0.5, -0.5, 1.0, 0.0, -1.0, 0.3, 0.2, -0.2]
+
+
+def test_table_picks_the_limit_by_the_rule_in_any_order(tmp_path):
+    # 40 -> 16 moves pp by 0.5 ps; 16 -> 8 by 0.05 ps and rms by 0.02: 16 ps
+    fake_run(tmp_path, "a40", 40, 4.0, 1.50, [x + 0.4 * (k == 3) for k, x in enumerate(BASE)])
+    fake_run(tmp_path, "a16", 16, 3.5, 1.30, [x + 0.03 * (k == 5) for k, x in enumerate(BASE)])
+    fake_run(tmp_path, "a8", 8, 3.45, 1.28, BASE)
+    for order in (["a40", "a16", "a8"], ["a8", "a40", "a16"]):
+        r = replay(tmp_path, "table", *order)
+        assert r.returncode == 0, r.stderr
+        lines = r.stdout.splitlines()
+        body = [ln for ln in lines if ln.startswith("| ") and ln[2].isdigit()]
+        assert [ln.split("|")[1].strip() for ln in body] == ["40", "16", "8"]
+        # the largest per-cycle difference from the 8 ps run: 0.40 ps at 40 ps
+        assert "0.40 (" in body[0]
+        assert lines[-1] == "rule (0.1 ps): 16 ps"
+
+
+def test_table_rule_not_reached_and_rms_counts(tmp_path):
+    # pp within 0.1 ps between 16 and 8, rms moves 0.15: not reached
+    fake_run(tmp_path, "b40", 40, 4.0, 1.50, BASE)
+    fake_run(tmp_path, "b16", 16, 3.5, 1.45, BASE)
+    fake_run(tmp_path, "b8", 8, 3.45, 1.30, BASE)
+    r = replay(tmp_path, "table", "b16", "b8", "b40")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines()[-1] == "rule (0.1 ps): not yet reached; the finest limit tried is 8 ps"
+
+
+def test_table_refuses_runs_of_different_sequences(tmp_path):
+    fake_run(tmp_path, "c40", 40, 4.0, 1.5, BASE, seq="/x/one.seq")
+    fake_run(tmp_path, "c16", 16, 3.9, 1.5, BASE, seq="/x/two.seq")
+    r = replay(tmp_path, "table", "c40", "c16")
+    assert r.returncode == 1
+    assert "different sequences" in r.stderr
