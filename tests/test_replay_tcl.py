@@ -109,8 +109,10 @@ def test_table_picks_the_limit_by_the_rule_in_any_order(tmp_path):
         lines = r.stdout.splitlines()
         body = [ln for ln in lines if ln.startswith("| ") and ln[2].isdigit()]
         assert [ln.split("|")[1].strip() for ln in body] == ["40", "16", "8"]
-        # the largest per-cycle difference from the 8 ps run: 0.40 ps at 40 ps
-        assert "0.40 (" in body[0]
+        # the largest per-cycle difference from the 8 ps run: 0.40 ps at 40
+        # ps as measured, less about its line's share once detrended
+        assert "(0.40)" in body[0]
+        assert "| 0.00 (0.00) |" in body[2]
         assert lines[-1] == "rule (0.1 ps): 16 ps"
 
 

@@ -15,22 +15,25 @@
 # bias_en 1, msel 10 (M = 6), hold, tspc_en, sel_tspc, cml_pd and stall 0;
 # dco_en and mux_rst_n are 0 at the DC operating point (the ring does not
 # start from it; the clock mux sits in reset there, as in the loop deck)
-# and rise so that fb's first edge comes near ref_in's edge 1 (fb_start). band is held; fine, up, dn and gear
+# and rise so that fb's first regular edge comes near ref_in's edge 2
+# (fb_start). band is held; fine, up, dn and gear
 # follow the sequence, one row a reference cycle.
 #
 # A sequence file (written by `synth` or `extract` below) holds lines
 #   period P     the reference period (s)
+#   start T      (optional) dco_en and mux_rst_n rise at T (s); without
+#                it, where fb_start puts fb's edges near ref_in's
 #   lag D        the sources' edges start D after each reference edge (s)
 #   band B       the band code, held
 #   window W     the last W rows are the measured window
 #   row FINE UP DN GEAR   one a reference cycle, in order
 # Row k holds from reference edge k (plus lag) to edge k + 1 (plus lag);
 # row 0 holds at the DC operating point too. Reference edge 0 is at t0.
-# The rows before the window are the lead-in: the DCO starts some 6 ns
-# before edge 1, and its frequency settles within 0.03 % some 80 ns after
-# its start (docs/notes/loop-runtime.md), so a lead-in of 6 rows (the
-# window's first edge, 7, some 125 ns after the start) is the default of
-# `synth` and `extract`.
+# The rows before the window are the lead-in: the DCO starts 20 ns before
+# edge 2, and its frequency settles within 0.03 % some 80 ns after its
+# start (docs/notes/loop-runtime.md), so a lead-in of 6 rows (the window's
+# first edge, 7, some 120 ns after the start) is the default of `synth`
+# and `extract`.
 # The window: fb - ref_in at the W reference edges that end its W cycles
 # (the loop bench's last-20 figures read the same edges), their spread
 # and rms as measured and less their least-squares line (the replay is
@@ -39,7 +42,7 @@
 # (t3p - t3n) over the W periods (benches/measure.py window).
 #
 # Usage, from the project's root:
-#   tclsh benches/dev/replay.tcl synth SEQ [BAND FINE FRAC PERIOD LEAD WIN LAG]
+#   tclsh benches/dev/replay.tcl synth SEQ [BAND FINE FRAC PERIOD LEAD WIN LAG [START]]
 #       a synthetic sequence: the tracking gear's integral (1/16 LSB a
 #       decision) and first-order sigma-delta on fine, from FINE + FRAC, with
 #       the decisions of a fixed ten-cycle pattern (+-+-++-+--), up/dn from
@@ -74,20 +77,23 @@ namespace eval replay {
     variable t_src 50e-12     ;# the sources' edges (a dac_bridge's)
     # port crossing less the source's edge start: half the source's edge and
     # logic_drv's two inverters on the core's control net; the replay's own
-    # up net crossed about this long after its source's edge started (tt,
+    # up net crossed 59 ps after its source's edge started (tt,
     # 40 ps step limit, the synthetic sequence)
-    variable drv_delay 60e-12
+    variable drv_delay 59e-12
     variable rule_ps 0.1      ;# architecture.md's rule, at tt
-    # open-loop, fb's phase is set by when the DCO starts: fb first crossed
-    # VDD/2 5.755 ns after dco_en's source edge began (tt, 40 ps step
-    # limit, the synthetic sequence), and ref_in crossed 50 ps after each
-    # source edge began. dco_en and mux_rst_n rise so that fb's first edge
-    # comes at ref_in's edge 1 less 45 ps, near the loop's lock point at
-    # tt (lock_point_ps about -45 to -50, docs/notes/loop-runtime.md), so
-    # that the code changes fall where they fall in lock. The DCO's own
-    # frequency at each step limit then moves fb over the run (the mean
-    # frequency in the results)
-    variable fb_start 5.755e-9
+    # open-loop, fb's phase is set by when the DCO starts: fb's first
+    # regular rising edge (the divider's edges before it are the
+    # operating point's settling) crossed VDD/2 19.919 ns after dco_en's
+    # source edge began, when that was at 19.2 ns (tt, 40 ps step limit,
+    # the synthetic sequence; started at 5.35 ns, before the operating
+    # point's settling had ended, it came 25.75 ns after). ref_in crosses
+    # 50 ps after each source edge begins. dco_en and mux_rst_n rise so
+    # that this fb edge comes at ref_in's edge 2 less 45 ps, near the
+    # loop's lock point at tt (lock_point_ps about -45 to -50,
+    # docs/notes/loop-runtime.md), so that the code changes fall after
+    # fb's edges as they do in lock. The DCO's own frequency at each step
+    # limit then moves fb over the run (the slope in the results)
+    variable fb_start 19.919e-9
     variable ref_cross 50e-12
     variable lock_point -45e-12
     variable static {bias_en 1 msel1 1 msel0 0 hold 0 tspc_en 0 sel_tspc 0 cml_pd 0 stall 0}
@@ -101,10 +107,11 @@ proc replay::measure {args} {
 }
 
 # ---- sequence files
-proc replay::write_seq {path period lag band win rows comment} {
+proc replay::write_seq {path period lag band win rows comment {start {}}} {
     set f [open $path w]
     foreach c $comment { puts $f "# $c" }
     puts $f [format "period %.9e" $period]
+    if {$start ne ""} { puts $f [format "start %.9e" $start] }
     puts $f [format "lag %.6e" $lag]
     puts $f "band $band"
     puts $f "window $win"
@@ -123,7 +130,7 @@ proc replay::read_seq {path} {
         if {$l eq "" || [string index $l 0] eq "#"} continue
         set k [lindex $l 0]
         switch -- $k {
-            period - lag {
+            period - lag - start {
                 if {[llength $l] != 2 || ![string is double -strict [lindex $l 1]]} { dev::fail "$path:$n: '$l'" }
                 dict set d $k [lindex $l 1]
             }
@@ -156,7 +163,7 @@ proc replay::read_seq {path} {
 }
 
 # ---- synthetic sequence: gear 00's integral and sigma-delta (rtl/damlock_dlf.sv)
-proc replay::synth {path band fine frac period lead win lag} {
+proc replay::synth {path band fine frac period lead win lag {start {}}} {
     set F 10
     set one [expr {1 << $F}]
     set step [expr {4 << 4}]          ;# P_GSTEP0 'h44: 1/16 LSB
@@ -175,7 +182,7 @@ proc replay::synth {path band fine frac period lead win lag} {
     }
     replay::write_seq $path $period $lag $band $win $rows [list \
         "synthetic sequence, benches/dev/replay.tcl synth $band $fine $frac $period $lead $win $lag" \
-        "gear 00: integral from $fine + $frac, 1/16 LSB a decision, decisions +-+-++-+-- repeated"]
+        "gear 00: integral from $fine + $frac, 1/16 LSB a decision, decisions +-+-++-+-- repeated"] $start
 }
 
 # ---- a recorded run's codes
@@ -244,7 +251,11 @@ proc replay::deck {seq hdr net vdd tmax wave} {
     variable ref_cross
     variable lock_point
     # row k from edge k + lag; row 0 at the operating point and until edge 1
-    set t_on [expr {$t0 + $Tr + $ref_cross + $lock_point - $fb_start}]
+    if {[dict exists $seq start]} {
+        set t_on [dict get $seq start]
+    } else {
+        set t_on [expr {$t0 + 2 * $Tr + $ref_cross + $lock_point - $fb_start}]
+    }
     set times {}
     for {set k 0} {$k < $nr} {incr k} { lappend times [expr {$t0 + $k * $Tr + $lag}] }
     set tstop [expr {$t0 + $nr * $Tr + 2e-9}]
@@ -302,7 +313,7 @@ proc replay::deck {seq hdr net vdd tmax wave} {
     lappend L "quit"
     lappend L ".endc"
     lappend L ".end"
-    return [list [join $L "\n"] $tstop]
+    return [list [join $L "\n"] $tstop $t_on]
 }
 
 proc replay::rusage {log name} {
@@ -324,14 +335,15 @@ proc replay::run {corner tmax_ps seqfile name} {
         {bias dco_stage dco_bank dco_dac dco_rx cml_latch cml2cmos tspc_div2 clkmux div456 bbpd outbuf}]
     set wave [file join $dir $name.txt]
     file delete -force $wave
-    lassign [replay::deck $seq $hdr $net $vdd [expr {$tmax_ps * 1e-12}] $wave] text tstop
+    lassign [replay::deck $seq $hdr $net $vdd [expr {$tmax_ps * 1e-12}] $wave] text tstop t_on
     set deck [file join $dir $name.sp]
     set f [open $deck w]; puts $f $text; close $f
     set ms [clock milliseconds]
     dev::ngspice $deck
     set wall [expr {([clock milliseconds] - $ms) / 1000.0}]
     set f [open [file join $dir $name.meta] w]
-    puts $f [list corner $corner tmax_ps $tmax_ps seq [file normalize $seqfile] tstop $tstop wall $wall]
+    puts $f [list corner $corner tmax_ps $tmax_ps seq [file normalize $seqfile] tstop $tstop wall $wall \
+        t_on $t_on]
     close $f
     replay::window $name
 }
@@ -399,14 +411,14 @@ proc replay::table {names} {
     set dir [dev::dir replay]
     set fine [lindex $runs end]
     set ef [file join $dir [dict get $fine name].err]
-    puts "| step limit, ps | phase_pp_ps | phase_rms_ps | phase_pp_ps detrended | phase_rms_ps detrended | mean frequency, GHz | largest per-cycle difference from [dict get $fine tmax_ps] ps, ps (detrended) | points | rejected | iterations | s a simulated ns |"
+    puts "| step limit, ps | phase_pp_ps | phase_rms_ps | phase_pp_ps detrended | phase_rms_ps detrended | mean frequency, GHz | largest per-cycle difference from [dict get $fine tmax_ps] ps, detrended (as measured), ps | points | rejected | iterations | s a simulated ns |"
     puts "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach r $runs {
         lassign [replay::measure wdiff [file join $dir [dict get $r name].err] $ef] dr dd
         puts [format "| %g | %.2f | %.2f | %.2f | %.2f | %.6f | %.2f (%.2f) | %d | %d | %d | %.2f |" \
             [dict get $r tmax_ps] [dict get $r phase_pp_ps] [dict get $r phase_rms_ps] \
             [dict get $r phase_pp_detr_ps] [dict get $r phase_rms_detr_ps] [expr {[dict get $r f_mean_hz] / 1e9}] \
-            [expr {$dr * 1e12}] [expr {$dd * 1e12}] [dict get $r points] [dict get $r rejected] \
+            [expr {$dd * 1e12}] [expr {$dr * 1e12}] [dict get $r points] [dict get $r rejected] \
             [dict get $r iterations] [dict get $r s_per_ns]]
     }
     # the rule: from the coarsest, the first limit whose next finer run
@@ -434,7 +446,7 @@ set cmd [lindex $argv 0]
 switch -- $cmd {
     synth {
         set a [lrange $argv 1 end]
-        if {[llength $a] != 1 && [llength $a] != 8} { dev::fail "synth SEQ \[BAND FINE FRAC PERIOD LEAD WIN LAG\]" }
+        if {[llength $a] != 1 && [llength $a] != 8 && [llength $a] != 9} { dev::fail "synth SEQ \[BAND FINE FRAC PERIOD LEAD WIN LAG \[START\]\]" }
         if {[llength $a] == 1} { lappend a 52 407 0.40 19.97819e-9 6 20 0.35e-9 }
         replay::synth {*}$a
     }

@@ -1,6 +1,7 @@
 # benches/dev: development scripts
 
-Scripts that made the figures of docs/notes/dco-header-tc.md. They are not
+Scripts that made the figures of docs/notes/dco-header-tc.md, and
+replay.tcl, the step-limit convergence run of docs/notes/loop-step-limit.md. They are not
 benches of signoff and CI does not run them. Each writes its decks and
 waveforms under build/dev/ (DEV_DIR overrides), builds its model header from
 $PDK_ROOT the way signoff does (benches/dev/devlib.tcl; the locked corners'
@@ -13,6 +14,9 @@ and prints a table. Run from the project's root, for example:
     tclsh benches/dev/line_tc.tcl ff
     tclsh benches/dev/hdr_startup.tcl ss "-40 125"
     tclsh benches/dev/hdr_mc.tcl tt 200
+    tclsh benches/dev/replay.tcl synth build/dev/replay/synth.seq
+    tclsh benches/dev/replay.tcl run tt 40 build/dev/replay/synth.seq synth40
+    tclsh benches/dev/replay.tcl table synth40 synth16 synth8
 
 ring_tc.tcl feeds the DCO's local line from an ideal current sink in place
 of XMLN: it characterises the ring against its feed current and is no
