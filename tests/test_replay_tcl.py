@@ -132,3 +132,54 @@ def test_table_refuses_runs_of_different_sequences(tmp_path):
     r = replay(tmp_path, "table", "c40", "c16")
     assert r.returncode == 1
     assert "different sequences" in r.stderr
+
+
+def test_extract_known_codes(tmp_path):
+    # a recorded run: 30 reference cycles of 20 ns (edges of 100 ps), the
+    # codes changing 0.41 ns after each edge: fine = 400 + k % 3, up on even
+    # cycles, dn on odd, gear 00
+    import numpy as np
+    T, n = 20e-9, 30
+    t = np.arange(0.0, n * T + 5e-9, 25e-12)
+    ref_e = 1e-9 + T * np.arange(n + 1)
+    ref = np.zeros_like(t)
+    for e in ref_e:
+        ref += np.clip((t - e) / 100e-12, 0, 1) - np.clip((t - e - T / 2) / 100e-12, 0, 1)
+    cyc = np.floor((t - 1e-9 - 0.41e-9) / T).astype(int)      # the cycle whose codes hold at t
+    cyc = np.clip(cyc, 0, n)
+    fine = 400 + cyc % 3
+    cols = {"v(ref_in)": 1.8 * ref}
+    for i in range(10):
+        cols[f"v(fine{i})"] = 1.8 * ((fine >> i) & 1)
+    cols["v(up)"] = 1.8 * (cyc % 2 == 0)
+    cols["v(dn)"] = 1.8 * (cyc % 2 == 1)
+    cols["v(gear0)"] = 0.0 * t
+    cols["v(gear1)"] = 0.0 * t
+    wave = tmp_path / "runt2.txt"
+    with open(wave, "w") as f:
+        f.write("time " + " ".join(cols) + "\n")
+        data = np.column_stack([t] + list(cols.values()))
+        np.savetxt(f, data, fmt="%.6e")
+    seq = tmp_path / "rec.seq"
+    r = replay(tmp_path, "extract", wave, seq, 52, "tt", 6, 20)
+    assert r.returncode == 0, r.stderr
+    head, rows = rows_of(seq)
+    assert len(rows) == 26 and head["window"] == 20 and head["band"] == 52
+    assert head["period"] == pytest.approx(T, rel=1e-6)
+    # the rows are the cycles from edge n - 26 (= 4) on
+    for j, (fi, up, dn, g) in enumerate(rows):
+        k = n - 26 + j
+        assert fi == 400 + k % 3
+        assert (up, dn) == ((1, 0) if k % 2 == 0 else (0, 1))
+        assert g == 0
+    # the lag: the codes' crossings 0.36 ns after ref_in's (at half its 100 ps
+    # ramp), less the 59 ps by which the replay's own nets cross later
+    assert head["lag"] == pytest.approx(0.41e-9 - 0.05e-9 - 59e-12, abs=15e-12)
+    # a waveform without the code nets fails
+    bad = tmp_path / "bad.txt"
+    with open(bad, "w") as f:
+        f.write("time v(ref_in)\n")
+        np.savetxt(f, np.column_stack([t, 1.8 * ref]), fmt="%.6e")
+    assert replay(tmp_path, "extract", bad, tmp_path / "b.seq", 52, "tt", 6, 20).returncode == 1
+    # too short a run for the rows asked
+    assert replay(tmp_path, "extract", wave, tmp_path / "c.seq", 52, "tt", 20, 20).returncode == 1

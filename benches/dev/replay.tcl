@@ -15,24 +15,27 @@
 # bias_en 1, msel 10 (M = 6), hold, tspc_en, sel_tspc, cml_pd and stall 0;
 # dco_en and mux_rst_n are 0 at the DC operating point (the ring does not
 # start from it; the clock mux sits in reset there, as in the loop deck)
-# and rise so that fb's first regular edge comes near ref_in's edge 2
-# (fb_start). band is held; fine, up, dn and gear
+# and rise at t_on; reference edge 0 is placed so that fb's edges come
+# near ref_in's (t_on, fb_first below). band is held; fine, up, dn and gear
 # follow the sequence, one row a reference cycle.
 #
 # A sequence file (written by `synth` or `extract` below) holds lines
 #   period P     the reference period (s)
-#   start T      (optional) dco_en and mux_rst_n rise at T (s); without
-#                it, where fb_start puts fb's edges near ref_in's
+#   start T      (optional) dco_en and mux_rst_n rise at T (s); t_on
+#                without it
+#   t0 T         (optional) reference edge 0 at T (s); without it 5 ns
+#                with a start line, else where fb_first puts fb's edges
+#                near ref_in's
 #   lag D        the sources' edges start D after each reference edge (s)
 #   band B       the band code, held
 #   window W     the last W rows are the measured window
 #   row FINE UP DN GEAR   one a reference cycle, in order
 # Row k holds from reference edge k (plus lag) to edge k + 1 (plus lag);
 # row 0 holds at the DC operating point too. Reference edge 0 is at t0.
-# The rows before the window are the lead-in: the DCO starts 20 ns before
-# edge 2, and its frequency settles within 0.03 % some 80 ns after its
+# The rows before the window are the lead-in: the DCO starts 9 ns before
+# edge 1, and its frequency settles within 0.03 % some 80 ns after its
 # start (docs/notes/loop-runtime.md), so a lead-in of 6 rows (the window's
-# first edge, 7, some 120 ns after the start) is the default of `synth`
+# first edge, 7, some 130 ns after the start) is the default of `synth`
 # and `extract`.
 # The window: fb - ref_in at the W reference edges that end its W cycles
 # (the loop bench's last-20 figures read the same edges), their spread
@@ -75,25 +78,31 @@ namespace eval replay {
     variable edge 100e-12     ;# reference edges, 0-100 %, as in the loop bench
     variable rsrc 50          ;# reference source impedance (Ohm)
     variable t_src 50e-12     ;# the sources' edges (a dac_bridge's)
-    # port crossing less the source's edge start: half the source's edge and
-    # logic_drv's two inverters on the core's control net; the replay's own
-    # up net crossed 59 ps after its source's edge started (tt,
-    # 40 ps step limit, the synthetic sequence)
+    # a sequence's lag is its sources' edge start after the reference's
+    # source edge; a recorded run gives its nets' crossings after ref_in's
+    # crossing. The replay's up net crossed 409 ps after ref_in's crossing
+    # with a lag of 350 ps (tt, 40 ps step limit, the synthetic sequence):
+    # 109 ps from the source's edge start (half its 50 ps edge, logic_drv
+    # and the core's load) less ref_in's 50 ps. A recorded lag less this
+    # difference is the lag that reproduces it
     variable drv_delay 59e-12
     variable rule_ps 0.1      ;# architecture.md's rule, at tt
-    # open-loop, fb's phase is set by when the DCO starts: fb's first
-    # regular rising edge (the divider's edges before it are the
-    # operating point's settling) crossed VDD/2 19.919 ns after dco_en's
-    # source edge began, when that was at 19.2 ns (tt, 40 ps step limit,
-    # the synthetic sequence; started at 5.35 ns, before the operating
-    # point's settling had ended, it came 25.75 ns after). ref_in crosses
-    # 50 ps after each source edge begins. dco_en and mux_rst_n rise so
-    # that this fb edge comes at ref_in's edge 2 less 45 ps, near the
-    # loop's lock point at tt (lock_point_ps about -45 to -50,
-    # docs/notes/loop-runtime.md), so that the code changes fall after
-    # fb's edges as they do in lock. The DCO's own frequency at each step
-    # limit then moves fb over the run (the slope in the results)
-    variable fb_start 19.919e-9
+    # open-loop, fb's phase is set by when the DCO starts. Before it starts
+    # the divider chain's output moves by itself after the operating point
+    # (fb crossed VDD/2 rising at 8.9 and 19.7 ns with the DCO stopped),
+    # so fb's first regular edge does not follow dco_en by a fixed delay:
+    # 19.9 ns after dco_en's source edge at 19.2 ns, 9.1 ns after it at
+    # 25.0 ns (tt, 40 ps step limit). Without start and t0 lines, dco_en
+    # and mux_rst_n rise at t_on (25.042 ns), fb's first regular edge then
+    # crossed at fb_first (34.131 ns), and reference edge 1 is placed to
+    # cross 45 ps after it, near the loop's lock point at tt
+    # (lock_point_ps about -45 to -50, docs/notes/loop-runtime.md), so
+    # that the code changes fall after fb's edges as they do in lock.
+    # ref_in crosses ref_cross after each source edge begins. The DCO's
+    # own frequency at each step limit then moves fb over the run (the
+    # slope in the results)
+    variable t_on 25.042e-9
+    variable fb_first 34.131e-9
     variable ref_cross 50e-12
     variable lock_point -45e-12
     variable static {bias_en 1 msel1 1 msel0 0 hold 0 tspc_en 0 sel_tspc 0 cml_pd 0 stall 0}
@@ -107,11 +116,12 @@ proc replay::measure {args} {
 }
 
 # ---- sequence files
-proc replay::write_seq {path period lag band win rows comment {start {}}} {
+proc replay::write_seq {path period lag band win rows comment {start {}} {t0 {}}} {
     set f [open $path w]
     foreach c $comment { puts $f "# $c" }
     puts $f [format "period %.9e" $period]
     if {$start ne ""} { puts $f [format "start %.9e" $start] }
+    if {$t0 ne ""} { puts $f [format "t0 %.9e" $t0] }
     puts $f [format "lag %.6e" $lag]
     puts $f "band $band"
     puts $f "window $win"
@@ -130,7 +140,7 @@ proc replay::read_seq {path} {
         if {$l eq "" || [string index $l 0] eq "#"} continue
         set k [lindex $l 0]
         switch -- $k {
-            period - lag - start {
+            period - lag - start - t0 {
                 if {[llength $l] != 2 || ![string is double -strict [lindex $l 1]]} { dev::fail "$path:$n: '$l'" }
                 dict set d $k [lindex $l 1]
             }
@@ -160,6 +170,25 @@ proc replay::read_seq {path} {
         dev::fail "$path: period or lag out of range"
     }
     return $d
+}
+
+# reference edge 0: the sequence's t0 line; else 5 ns with a start line,
+# or where edge 1 crosses 45 ps after fb's first regular edge without one
+proc replay::t0_of {seq} {
+    variable t0
+    variable fb_first
+    variable ref_cross
+    variable lock_point
+    if {[dict exists $seq t0]} { return [dict get $seq t0] }
+    if {[dict exists $seq start]} { return $t0 }
+    return [expr {$fb_first - $lock_point - $ref_cross - [dict get $seq period]}]
+}
+
+# dco_en's and mux_rst_n's source edge: the sequence's start line, or t_on
+proc replay::t_on_of {seq} {
+    variable t_on
+    if {[dict exists $seq start]} { return [dict get $seq start] }
+    return $t_on
 }
 
 # ---- synthetic sequence: gear 00's integral and sigma-delta (rtl/damlock_dlf.sv)
@@ -197,7 +226,9 @@ proc replay::extract_seq {wave path band corner lead win} {
     if {[llength $refs] < $nr + 2} { dev::fail "$wave: [llength $refs] reference edges, need [expr {$nr + 2}]" }
     # rows: the cycles from edge end-(nr+1) (0-based end: the last edge)
     set tfirst [lindex $refs end-$nr]
-    set period [expr {([lindex $refs end] - [lindex $refs 0]) / ([llength $refs] - 1)}]
+    # the period over the rows' span (the tracking run moves its edges once,
+    # before TRACK, for the phase step)
+    set period [expr {([lindex $refs end] - $tfirst) / double($nr)}]
     set fine_cols {}
     for {set i 0} {$i < 10} {incr i} { lappend fine_cols v(fine$i) }
     set out [replay::measure codes $wave --ref v(ref_in) --ref-level $lvl --from [expr {$tfirst - 1e-9}] \
@@ -238,7 +269,7 @@ proc replay::pwl {times vals vdd} {
 }
 
 proc replay::deck {seq hdr net vdd tmax wave} {
-    variable t0
+    set t0 [replay::t0_of $seq]
     variable edge
     variable rsrc
     variable static
@@ -247,15 +278,8 @@ proc replay::deck {seq hdr net vdd tmax wave} {
     set band [dict get $seq band]
     set rows [dict get $seq rows]
     set nr [llength $rows]
-    variable fb_start
-    variable ref_cross
-    variable lock_point
     # row k from edge k + lag; row 0 at the operating point and until edge 1
-    if {[dict exists $seq start]} {
-        set t_on [dict get $seq start]
-    } else {
-        set t_on [expr {$t0 + 2 * $Tr + $ref_cross + $lock_point - $fb_start}]
-    }
+    set t_on [replay::t_on_of $seq]
     set times {}
     for {set k 0} {$k < $nr} {incr k} { lappend times [expr {$t0 + $k * $Tr + $lag}] }
     set tstop [expr {$t0 + $nr * $Tr + 2e-9}]
@@ -351,7 +375,6 @@ proc replay::run {corner tmax_ps seqfile name} {
 # The figures of a run that has ended (its deck, log, waveforms and .meta
 # under the run folder): the window and the cost, into NAME.res.
 proc replay::window {name} {
-    variable t0
     set dir [dev::dir replay]
     set mf [file join $dir $name.meta]
     if {![file readable $mf]} { dev::fail "no run $name ($mf)" }
@@ -364,6 +387,7 @@ proc replay::window {name} {
     set f [open [file join $dir $name.log]]; set log [read $f]; close $f
     if {[regexp -line {Too many iterations[^\n]*} $log line]} { dev::fail "'$line' in $name.log" }
     # the window: the last W cycles, ending at edge nr
+    set t0 [replay::t0_of $seq]
     set Tr [dict get $seq period]
     set nr [llength [dict get $seq rows]]
     set w [dict get $seq window]
