@@ -396,13 +396,20 @@ proc replay::window {name} {
     set errf [file join $dir $name.err]
     lassign [replay::measure window $wave --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl \
         --from $tfrom --n $w --dco v(xcore.t3p) --dco2 v(xcore.t3n) --out $errf] pp rms ppd rmsd slope fmean
-    set lags [lsort -real [replay::measure lags $wave --ref v(ref_in) --ref-level $lvl --col v(up) --level $lvl]]
-    set lag_up [lindex $lags [expr {[llength $lags] / 2}]]
+    # up's crossings after ref_in's (a sequence that never changes up has none)
+    if {[catch {exec python3 [file join $dev::root benches measure.py] lags $wave --ref v(ref_in) \
+            --ref-level $lvl --col v(up) --level $lvl 2>@1} out]} {
+        if {![string match "*no edge after the first reference edge*" $out]} { dev::fail "measure lags: $out" }
+        set up_lag_ps none
+    } else {
+        set lags [lsort -real [string trim $out]]
+        set up_lag_ps [expr {[lindex $lags [expr {[llength $lags] / 2}]] * 1e12}]
+    }
     set res [dict create name $name corner $corner tmax_ps $tmax_ps seq [file normalize $seqfile] \
         phase_pp_ps [expr {$pp * 1e12}] phase_rms_ps [expr {$rms * 1e12}] \
         phase_pp_detr_ps [expr {$ppd * 1e12}] phase_rms_detr_ps [expr {$rmsd * 1e12}] \
         slope_ps_cycle [expr {$slope * 1e12}] f_mean_hz $fmean \
-        up_lag_ps [expr {$lag_up * 1e12}] \
+        up_lag_ps $up_lag_ps \
         sim_ns [expr {$tstop * 1e9}] wall_s $wall \
         cpu_s [replay::rusage $log {Transient analysis time}] \
         points [replay::rusage $log {Accepted timepoints}] \
