@@ -183,3 +183,17 @@ def test_extract_known_codes(tmp_path):
     assert replay(tmp_path, "extract", bad, tmp_path / "b.seq", 52, "tt", 6, 20).returncode == 1
     # too short a run for the rows asked
     assert replay(tmp_path, "extract", wave, tmp_path / "c.seq", 52, "tt", 20, 20).returncode == 1
+
+
+def test_hold_keeps_the_first_row_and_the_timing(tmp_path):
+    seq = tmp_path / "s.seq"
+    assert replay(tmp_path, "synth", seq, 52, 407, 0.40, 20e-9, 6, 20, 0.35e-9, 19.2e-9).returncode == 0
+    out = tmp_path / "h.seq"
+    r = replay(tmp_path, "hold", seq, out)
+    assert r.returncode == 0, r.stderr
+    h0, r0 = rows_of(seq)
+    h1, r1 = rows_of(out)
+    assert h1 == h0 and h1["start"] == pytest.approx(19.2e-9)
+    assert len(r1) == len(r0) and all(row == r0[0] for row in r1)
+    assert len({tuple(x) for x in r0}) > 1
+    assert replay(tmp_path, "hold", tmp_path / "none.seq", out).returncode == 1

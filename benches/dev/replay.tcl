@@ -57,6 +57,8 @@
 #       period after each reference edge; lag from the up and dn nets'
 #       crossings after the reference edges, less the drivers' delay
 #       (drv_delay below). Defaults LEAD 6, WIN 20.
+#   tclsh benches/dev/replay.tcl hold SEQ_IN SEQ_OUT
+#       the same sequence with every row its first (the codes held)
 #   tclsh benches/dev/replay.tcl run CORNER TMAX_PS SEQ NAME
 #       one run at the step limit; writes under build/dev/replay/ (DEV_DIR
 #       overrides) NAME.sp, NAME.log, NAME.txt (waveforms), NAME.err (the
@@ -486,6 +488,18 @@ switch -- $cmd {
         if {[llength $a] == 4} { lappend a 6 20 }
         if {[llength $a] != 6} { dev::fail "extract WAVE SEQ BAND CORNER \[LEAD WIN\]" }
         replay::extract_seq {*}$a
+    }
+    hold {
+        # the same sequence with every row its first: the codes held (a check
+        # of the deck's phase at fixed codes)
+        if {[llength $argv] != 3} { dev::fail "hold SEQ_IN SEQ_OUT" }
+        lassign [lrange $argv 1 end] in out
+        set d [replay::read_seq $in]
+        set rows [lrepeat [llength [dict get $d rows]] [lindex [dict get $d rows] 0]]
+        set start [expr {[dict exists $d start] ? [dict get $d start] : ""}]
+        set t0 [expr {[dict exists $d t0] ? [dict get $d t0] : ""}]
+        replay::write_seq $out [dict get $d period] [dict get $d lag] [dict get $d band] [dict get $d window] \
+            $rows [list "$in with every row its first (codes held): benches/dev/replay.tcl hold"] $start $t0
     }
     run {
         if {[llength $argv] != 5} { dev::fail "run CORNER TMAX_PS SEQ NAME" }
