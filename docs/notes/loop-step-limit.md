@@ -1,0 +1,185 @@
+# loop: the step limit of a deck of the loop's kind (convergence run)
+
+The rule (architecture.md, from RV-15): a deck of the loop's kind takes its
+time step limit from a convergence run on a window with code changes in it,
+the limit at which halving it moves the phase figures by less than a tenth
+of the tracking step that bw_track ≤ 4 MHz needs: about 1 ps a cycle at
+tt, so 0.1 ps. The loop bench runs at 40 ps (21 steps a 1.2 GHz cycle).
+
+## The deck: benches/dev/replay.tcl
+
+The whole damlock_core on transistors, as the loop bench's decks hold it
+(benches/loop.tcl's deck_text, bench::core_lines: the 500 fF output load,
+the reference a PULSE clock of 100 ps edges behind 50 Ohm), with the
+logic left out: every control net of the core is driven through
+logic_drv, the kit-inverter driver that benches/lib/logic.tcl puts after
+each dac_bridge, from a PWL source with the dac_bridge's 50 ps edges.
+band is held; fine0..fine9, up, dn and gear follow a code sequence, one
+row a reference cycle, each change a fixed lag after the reference's
+source edge; the other controls are held as in TRACK in CML mode, N = 24,
+msel 10. dco_en and mux_rst_n are 0 at the DC operating point (taken at
+the first row's codes) and rise once. With no XSPICE 'A' device in the
+deck, trtol stays at 7, as the loop deck gets it with `set xtrtol=7`. The
+only thing that changes between the runs of one sequence is the `.tran`
+step limit. Left out, as a development deck for one measurement may: the
+logic (d_cosim and its bridges), which in the loop deck loads none of the
+core's nets.
+
+The replay is open-loop. At each step limit the DCO runs at that limit's
+own frequency (mean frequency below), so fb - ref_in ramps across the
+window at a slope the loop would take up with its integral (and at the
+step limit of the code search, which sets the preset codes). The phase
+figures are therefore given twice: as measured, and detrended (less their
+least-squares line over the cycle index: a constant phase and a constant
+frequency offset removed), and the rule is applied to the detrended ones
+and to the largest per-cycle difference of the detrended fb - ref_in
+against the finest run. Figures (benches/measure.py `window` and `wdiff`):
+fb - ref_in at the reference edges that end the window's 20 cycles (the
+edges the loop bench's last-20 figures read), phase_pp_ps (max - min),
+phase_rms_ps (about the mean), the DCO's mean frequency over the 20
+periods from t3p - t3n, and the cost from `rusage all` (transient
+analysis seconds, accepted and rejected time points, transient
+iterations). Every run ran beside the other helpers' ngspice runs (load
+average 9 to 11 on the 8 cores), so the seconds a simulated ns are those
+of a loaded machine; their ratios between limits are the figure to carry.
+
+Lead-in: the DCO starts from the operating point, and its frequency
+settles within 0.03 % some 80 ns after the start (loop-runtime.md). Each
+sequence has 6 rows of lead-in before its 20-row window, so the window
+begins 120 to 130 ns after the DCO starts.
+
+## Synthetic sequence (tt)
+
+Band 52, fine from 407.40: the tracking gear's integral (1/16 LSB a
+decision) and first-order sigma-delta as rtl/damlock_dlf.sv computes them,
+on a fixed ten-cycle pattern of decisions (+-+-++-+--), up or dn from each
+decision, gear 00: fine toggles 407 ↔ 408 and up/dn change at almost every
+edge. Reference period 19.97819 ns (the tracking run's at 1.20131 GHz),
+codes changing 350 ps after each reference source edge (the replay's up
+net then crosses 409 ps after ref_in's crossing). In this set the DCO
+started at 19.23 ns (a start line), and fb's edges fell 5.86 ns before
+ref_in's, so the codes changed some 6.2 ns after each fb edge rather than
+0.4 ns as in lock.
+
+| step limit, ps | phase_pp_ps | phase_rms_ps | phase_pp_ps detrended | phase_rms_ps detrended | mean frequency, GHz | largest per-cycle difference from 4 ps, detrended, ps | points | rejected | transient iterations | s a simulated ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 40 | 16.81 | 4.97 | 9.54 | 2.31 | 1.201371 | 4.69 | 16123 | 2246 | 100164 | 1.57 |
+| 16 | 1522.39 | 462.34 | 5.22 | 1.67 | 1.206153 | 1.17 | 33597 | 724 | 151803 | 2.08 |
+| 8 | 1787.84 | 542.89 | 4.19 | 1.21 | 1.207003 | 0.19 | 66248 | 0 | 247880 | 3.58 |
+| 4 | 1857.81 | 564.10 | 4.02 | 1.20 | 1.207226 | 0 | 132088 | 0 | 426537 | 6.77 |
+
+(526.4 simulated ns a run; the measured spread and rms at 16 ps and
+below are the ramp of the DCO's own frequency, 80 to 98 ps a cycle
+against the reference.) Halving, from `replay.tcl table synth40 synth16
+synth8 synth4`:
+
+| from, to | phase_pp_ps moves (detrended) | phase_rms_ps moves (detrended) | largest per-cycle difference (detrended) | mean frequency |
+|---|---|---|---|---|
+| 40 -> 16 ps | 4.32 ps | 0.64 ps | 4.84 ps | -3965 ppm |
+| 16 -> 8 ps | 1.02 ps | 0.47 ps | 1.35 ps | -704 ppm |
+| 8 -> 4 ps | 0.17 ps | 0.008 ps | 0.19 ps | -185 ppm |
+
+By the rule the limit is not yet reached: from 8 to 4 ps phase_rms_ps
+moves 0.008 ps but phase_pp_ps 0.17 ps and single cycles up to 0.19 ps,
+over the 0.1 ps. Each halving from 16 ps cut the per-cycle difference
+about seven times (1.35, then 0.19 ps); if that held once more, 4 to 2 ps
+would move them some 0.03 ps and 4 ps would meet the rule, but no 2 ps
+run was made (at about twice the cost of 4 ps, some two hours of one
+thread on the loaded machine), so that is an extrapolation, not a
+figure.
+
+The detrended errors of the 16, 8 and 4 ps runs follow the decisions'
+pattern (cycles 4 to 9 about +1.5 ps, 10 to 13 about -2 ps at 8 ps); a
+second-order fit takes no more than 0.02 ps off their spread, so they are
+not the DCO's start-up drift. The 40 ps run's errors do not follow it:
+single cycles jump by 6 to 8 ps against their neighbours (cycle 3: -5.8
+ps where 8 ps gives -1.2). The DCO's frequency moves with the limit as
+RV-15 found on the DCO alone: 0.47 % slower at 40 ps than at 4 ps.
+
+## The same deck with the codes held (tt)
+
+The synthetic sequence with every row its first (407, up; `replay.tcl
+hold`): no code changes at all, so a circuit without numerical error would
+give a straight ramp.
+
+| step limit, ps | phase_pp_ps | phase_rms_ps | phase_pp_ps detrended | phase_rms_ps detrended | mean frequency, GHz | largest per-cycle difference from 8 ps, detrended, ps | points | rejected | transient iterations | s a simulated ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 40 | 43.79 | 12.97 | 12.01 | 2.79 | 1.201441 | 6.40 | 15962 | 2211 | 99465 | 1.66 |
+| 8 | 1820.77 | 552.70 | 0.66 | 0.15 | 1.207099 | 0 | 66099 | 0 | 247581 | 3.55 |
+
+At 40 ps the whole core's fb wanders by 12 ps (detrended, 2.8 ps rms)
+with its codes held, single cycles moving by up to 7.7 ps against their
+neighbours; at 8 ps the same deck holds within 0.66 ps (0.15 ps rms). The DCO alone at 40 ps
+held each 24-cycle group within 0.10 ps (RV-15's run), so the error is in
+the core around it (the divider chain from cml_div2 to div456, whose
+edges are all at the 40 ps limit, or the DCO loaded by it). With codes
+held it is as large as with the synthetic codes changing: at 40 ps the
+wander of the loop's lock (RV-15: 20.3 ps, 5.97 ps rms at tt) is not set
+by the code changes alone.
+
+## Recorded sequence (tt)
+
+Not run yet: the loop bench's tracking run at tt with its code nets saved
+had not ended.
+
+## The limit chosen
+
+Not yet reached by the rule on the synthetic window: the finest limit
+tried is 4 ps, and 8 to 4 ps still moves phase_pp_ps by 0.17 ps (phase_rms_ps
+by 0.008 ps). Of the limits tried, 4 ps is the one a deck of the loop's
+kind can take until a 2 ps run settles it; 8 ps is within 0.2 ps of it
+on every cycle, and 40 ps, the loop bench's limit now, is 4.7 ps off on a
+single cycle and wanders 12 ps with its codes held, so the lock figures
+of the tracking run at 40 ps (phase_pp_ps 20.3 at tt) measure the deck's
+numerical error as much as the loop.
+
+## Cost
+
+Seconds of transient analysis a simulated ns, one thread, with eight to
+eleven other ngspice runs on the 8 cores (the whole core alone costs
+about half these: loop-runtime.md, 0.8 s a ns at 40 ps):
+
+| step limit, ps | steps a 1.2 GHz cycle | s a simulated ns | against 40 ps |
+|---|---|---|---|
+| 40 | 21 | 1.57 | 1 |
+| 16 | 52 | 2.08 | 1.3 |
+| 8 | 104 | 3.58 | 2.3 |
+| 4 | 208 | 6.77 | 4.3 |
+
+At 40 ps the step control rejects 2246 points (14 % of those accepted)
+and takes 6.2 iterations a point; at 8 and 4 ps it rejects none and
+takes 3.7 and 3.2, so the cost grows more slowly than the count of
+steps. For the loop bench's tracking run (T2, 1342 simulated ns) that is
+about 80 minutes of one thread at 8 ps and 150 at 4 ps on a loaded
+machine (about 40 and 75 alone), over the 30 minutes a corner after
+which the specification's two-run form serves (a behavioural settling
+run fitted at the corner, and ten reference cycles on transistors
+started in lock). Ten reference cycles from the operating point with a
+130 ns lead-in (about 340 simulated ns) would take some 20 minutes of
+one thread at 8 ps and 38 at 4 ps on a loaded machine.
+
+## Seen on the way
+
+- With the DCO stopped after the operating point, fb still moves: it
+  crossed VDD/2 rising at 8.9 and 19.7 ns (tt, every replay run), so the
+  divider chain's output is not still while its clock is stopped and the
+  clock mux is in reset. Its first regular edge after dco_en rises came
+  19.9 ns after dco_en's source edge at 19.2 ns and 9.1 ns after it at
+  25.0 ns. The cause was not looked at (TSPC's dynamic nodes are the
+  first suspects).
+
+## Commands
+
+From the project's root (each run writes under build/dev/replay/; NAME.res
+holds its figures):
+
+    tclsh benches/dev/replay.tcl synth build/dev/replay/synth.seq 52 407 0.40 19.97819e-9 6 20 0.35e-9 19.22819e-9
+    tclsh benches/dev/replay.tcl run tt 40 build/dev/replay/synth.seq synth40
+    tclsh benches/dev/replay.tcl run tt 16 build/dev/replay/synth.seq synth16
+    tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/synth.seq synth8
+    tclsh benches/dev/replay.tcl run tt 4 build/dev/replay/synth.seq synth4
+    tclsh benches/dev/replay.tcl table synth40 synth16 synth8 synth4
+    tclsh benches/dev/replay.tcl hold build/dev/replay/synth.seq build/dev/replay/fixed.seq
+    tclsh benches/dev/replay.tcl run tt 40 build/dev/replay/fixed.seq fixed40
+    tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/fixed.seq fixed8
+    tclsh benches/dev/replay.tcl table fixed40 fixed8
