@@ -109,18 +109,38 @@ give a straight ramp.
 
 At 40 ps the whole core's fb wanders by 12 ps (detrended, 2.8 ps rms)
 with its codes held, single cycles moving by up to 7.7 ps against their
-neighbours; at 8 ps the same deck holds within 0.66 ps (0.15 ps rms). The DCO alone at 40 ps
-held each 24-cycle group within 0.10 ps (RV-15's run), so the error is in
-the core around it (the divider chain from cml_div2 to div456, whose
-edges are all at the 40 ps limit, or the DCO loaded by it). With codes
-held it is as large as with the synthetic codes changing: at 40 ps the
-wander of the loop's lock (RV-15: 20.3 ps, 5.97 ps rms at tt) is not set
-by the code changes alone.
+neighbours; at 8 ps the same deck holds within 0.66 ps (0.15 ps rms).
+Where it arises was read once from the same waveforms with a few lines
+of NumPy over benches/measure.py's crossings (not kept in the project;
+the DCO's t3p - t3n edge nearest each fb edge in the window, every
+24th): at 40 ps those DCO edges wander 6.2 ps about their own
+line, and the delay from each to fb's edge (the divider chain from
+cml_div2 to div456) 9.0 ps peak to peak; at 8 ps 0.64 and 0.10 ps. So at
+40 ps both the DCO in the core and the chain after it add numerical
+phase, with no code change at all, and they add about as much as the
+synthetic codes' changes do: the wander of the loop's lock at 40 ps
+(RV-15: 20.3 ps, 5.97 ps rms at tt) is not set by the code changes alone.
 
 ## Recorded sequence (tt)
 
-Not run yet: the loop bench's tracking run at tt with its code nets saved
-had not ended.
+The window: the last 20 cycles of the loop bench's tracking run T2 at tt
+and the 6 before them, from a run of `signoff sim signoff/damlock.toml
+loop --corner tt` with benches/loop.tcl as changed to keep the code nets
+(fine0..fine9, up, dn, gear0, gear1 at the core's pins) in runt2.txt
+(cd04381, not yet on the main line; preset band 52, fine 395 after T1's
+correction; reference period 20.001767 ns; 40 ps step limit). Read half
+a period after each reference edge (`replay.tcl extract`): fine toggles
+394 ↔ 395, dn on 18 of the 26 cycles, gear 00; up and dn crossed 383 ps
+after ref_in's edges there, and 384 ps in the replay. That run's own
+figures over the same 20 cycles: phase_pp_ps 13.94, phase_rms_ps 3.70,
+the DCO at 1.199862 GHz, lock_point_ps -46.3. In the replay fb's edges
+fell some 790 ps after ref_in's at 40 ps (the start placement was
+measured at fine 407 and a 19.978 ns reference), so the codes changed
+about 0.4 ns before fb's edges rather than 0.4 ns after.
+
+At 40 ps (536.2 simulated ns): phase_pp_ps 16.71, phase_rms_ps 6.02,
+detrended 18.29 and 3.88, the DCO at 1.199908 GHz. The 16 and 8 ps runs
+of this window had not ended when this was written.
 
 ## The limit chosen
 
@@ -183,3 +203,11 @@ holds its figures):
     tclsh benches/dev/replay.tcl run tt 40 build/dev/replay/fixed.seq fixed40
     tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/fixed.seq fixed8
     tclsh benches/dev/replay.tcl table fixed40 fixed8
+    tclsh benches/dev/replay.tcl extract RUNT2 build/dev/replay/rec.seq 52 tt
+    tclsh benches/dev/replay.tcl run tt 40 build/dev/replay/rec.seq rec40
+    tclsh benches/dev/replay.tcl run tt 16 build/dev/replay/rec.seq rec16
+    tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/rec.seq rec8
+    tclsh benches/dev/replay.tcl table rec40 rec16 rec8
+
+(RUNT2: runt2.txt of the loop bench at tt with the code nets kept, as
+above; a waveform file, not committed.)
