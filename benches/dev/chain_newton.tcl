@@ -15,6 +15,7 @@
 # Usage: tclsh benches/dev/chain_newton.tcl CORNER TEMP [TSTOP_NS [FREQ [EXTRA [TAG [KEEP]]]]]
 # Figures: docs/notes/loop-runtime.md.
 source [file join [file dirname [file normalize [info script]]] devlib.tcl]
+source [file join [file dirname [file normalize [info script]]] proflib.tcl]
 lassign $argv c temp tstop_ns freq extra tag keep
 if {$keep eq ""} { set keep {mux tsq div} }
 if {$tstop_ns eq ""} { set tstop_ns 30 }
@@ -29,24 +30,7 @@ set net [dev::cells [file join $dir cells_$tag.spice] {clkmux tspc_div2 div456}]
 if {[info exists ::env(SHUNT)] && $::env(SHUNT) ne ""} {
     lassign [split $::env(SHUNT) :] scell snodes
     set f [open $net]; set t [read $f]; close $f
-    set out {}; set in 0; set nodes {}
-    foreach l [split $t "\n"] {
-        if {[regexp -nocase "^\\.subckt\\s+$scell\\s+(.*)$" $l -> ports]} { set in 1; set ports [string tolower $ports] }
-        if {$in && [regexp -nocase {^\.ends} $l]} {
-            if {$snodes ne ""} { set nodes [split $snodes ,] }
-            set i 0
-            foreach n [lsort -unique $nodes] { lappend out "Rsh[incr i] $n VSS 1e9" }
-            set in 0
-        }
-        if {$in && [regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130} $l -> d g so b]} {
-            foreach n [list $d $g $so] {
-                set n [string tolower $n]
-                if {[lsearch -exact $ports $n] < 0} { lappend nodes $n }
-            }
-        }
-        lappend out $l
-    }
-    set f [open $net w]; puts $f [join $out "\n"]; close $f
+    set f [open $net w]; puts $f [shunt_cell $t $scell [split $snodes ,]]; close $f
 }
 set vdd [dict get [dict get $dev::corners $c] vdd]
 set per [expr {1.0 / $freq}]

@@ -91,3 +91,27 @@ proc rusage_figures {log} {
     dict set R op_iter [expr {[dict get $R total_iter] - [dict get $R tran_iter]}]
     return $R
 }
+
+# text with a 1 GOhm resistor to VSS on nodes of subckt `cell` (for a
+# diagnosis only, never in the product): on the nodes listed, or with no
+# list on every internal node (a MOSFET's drain, gate or source that is not
+# a port)
+proc shunt_cell {text cell {nodes {}}} {
+    set L [split $text "\n"]
+    lassign [sub_range $L $cell] s e
+    set ports [string tolower [ports_of $text $cell]]
+    if {[llength $nodes] == 0} {
+        foreach l [lrange $L $s $e] {
+            if {[regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__[np]fet} $l -> d g so b]} {
+                foreach n [list $d $g $so] {
+                    set n [string tolower $n]
+                    if {[lsearch -exact $ports $n] < 0} { lappend nodes $n }
+                }
+            }
+        }
+    }
+    set add {}
+    set i 0
+    foreach n [lsort -unique $nodes] { lappend add "Rshunt[incr i] $n VSS 1e9" }
+    return [add $text $cell $add]
+}
