@@ -17,3 +17,22 @@ and prints a table. Run from the project's root, for example:
 ring_tc.tcl feeds the DCO's local line from an ideal current sink in place
 of XMLN: it characterises the ring against its feed current and is no
 bench of the product.
+
+Scripts of docs/notes/loop-runtime.md ("Where the time goes: the
+profile"). profile.tcl writes the loop bench's T1 deck from the netlists of
+the folder given (the project's ip/, or an older commit's in a git
+worktree) and runs it, as it is (base) or with one block left out for the
+measurement only (its header says what replaces each block); a variant
+needs the base run of the same folder and corner first. profile_table.tcl
+prints one corner's table. chain_newton.tcl, dco_newton.tcl and
+rx_newton.tcl are short decks for Newton's cost of the clock chain after
+the mux, the DCO on its taps and one dco_rx; their SHUNT (1 GOhm on a
+cell's nodes) and DROP options are diagnoses, never product changes.
+
+    tclsh benches/dev/profile.tcl tt ip base
+    tclsh benches/dev/profile.tcl ff ip rx
+    tclsh benches/dev/profile_table.tcl ff ip
+    tclsh benches/dev/chain_newton.tcl ff -40 30 600e6 {} plain
+    SHUNT=dco_rx tclsh benches/dev/dco_newton.tcl ff -40 41 524 20 sh_rx
+    DROP="xrx1 xrx2 xrx3" tclsh benches/dev/dco_newton.tcl ff -40 41 524 20 dr_rx
+    tclsh benches/dev/rx_newton.tcl ff -40 20 1.2e9

@@ -72,7 +72,9 @@ tracking run at tt never locked (two runs; the DCO slowed by some 600 ppm
 over 500 ns of TRACK while the detector asked for up every cycle), where
 the same run without it locked at ss (the bench's run, below). The cause
 was not found; the ff tracking run stays slow (over 40 minutes of one
-thread), and lock and count at ff are open on signoff/pending.
+thread), and lock and count at ff are open on signoff/pending. The
+profile (below, "Where the time goes") finds a third of it at dco_rx's
+copy output outd, and most of the rest at the mux output ymux.
 
 ## A fifth trap: pausing a run while the logic's events are processed
 
@@ -452,3 +454,172 @@ the run at 38c6b9f (fine 395, 1.2000 GHz) held -54 to -40 ps: phase_pp_ps
 above 1.2 GHz; which of the two (or the integral's path through a
 different set of DAC segments) makes the larger wander was not
 separated.
+
+## Where the time goes: the profile
+
+Deck: `tclsh benches/dev/profile.tcl CORNER ip VARIANT` (at d19bc65;
+schematic): the loop bench's T1 deck (the whole damlock_core, the logic
+through d_cosim, START register 3, the 50 MHz reference behind 50 Ohm,
+`set xtrtol=7`, trap, the 40 ps step limit) from its DC operating point to
+100 ns, with `rusage all`. The DCO starts at 50.3 ns; before that the
+chain after the CML divider runs on the divider's free-running output.
+Preset codes from the code search at the corner (dco::find_codes at 40
+ps): tt band 52, fine 407 (the loop bench's own search,
+`signoff sim signoff/damlock.toml loop --corner tt` at 1ca28a3); ss (125
+C) band 59, fine 338 and ff (-40 C) band 41, fine 524
+(`tclsh benches/dev/find_codes.tcl ss 125 1.2e9 40e-12`, `... ff -40 ...`).
+The script takes the netlists' folder as its argument (the logic from the
+rtl/ beside it), so an older commit's cost at the same step limit is
+`git worktree add ../old COMMIT; tclsh benches/dev/profile.tcl tt ../old/ip base`.
+Tables: `tclsh benches/dev/profile_table.tcl CORNER ip`. Every run shared
+the 8 cores with six to eight other ngspice runs (load average 7 to 12):
+the counts are exact, the seconds are not (two runs of the same tt deck
+took 154.6 and 115.9 s of analysis).
+
+### The base deck at each corner
+
+| corner | accepted points | rejected | transient iterations | a point | operating point | load s (device evaluation) | analysis s | netlist load s | elapsed s | s a simulated ns (analysis / elapsed) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2838 | 247 | 16919 | 5.96 | 168, direct | 116.0 / 87.8 | 154.6 / 115.9 | 56.2 / 56.5 | 199.0 / 161.2 | 1.16 to 1.55 / 1.61 to 1.99 |
+| ss | 2723 | 144 | 13788 | 5.06 | 324, direct | 108.4 | 148.4 | 69.7 | 204.3 | 1.48 / 2.04 |
+| ff | 3624 | 858 | 48540 | 13.39 | 12494 (direct, gmin and source stepping failed; transient op) | 323.3 / 268.6 | 514.9 / 417.9 | 66.8 / 51.0 | 568.0 / 459.1 | 4.18 to 5.15 / 4.59 to 5.68 |
+
+(tt and ff: two runs of the same deck each, identical counts.) The 40 ps limit alone makes 25 points a
+ns: tt takes 26.8 a ns before the DCO starts and 29.9 after, ss 26.4 and
+28.0, ff 30.9 and 41.7 (points counted in each run's waveform file). At tt
+and ss the step limit sets the points, and the cost is the device
+evaluations: load time is three quarters of the analysis. The netlist's
+expansion (`Subckt and Param expansion time`, the kit's parameter
+expressions for each MOSFET instance) takes 45 to 70 s of every run before
+the first point, one run's fixed cost: about a sixth of T1 (283 ns), and
+most of a short kick run.
+
+Budget from these figures (one thread, beside other runs): tt about 1.2
+to 1.6 s a simulated ns and ss about 1.5, each plus about 1 minute to load;
+ff about 4.2 to 5.2 s a simulated ns plus load. ff costs 2.7 to 4.4
+times tt here, more than the 2 to 2.5 measured on the tracking runs: the 100 ns window holds the
+operating point (about 65 s of ff's analysis at its load time an
+iteration) and ff's trouble grows once the DCO runs (steps under 8 ps:
+96 before the start, 277 after).
+
+### By block (one block left out at a time, measurement only)
+
+What replaces each block is in the header of benches/dev/profile.tcl:
+stand-in clocks are behavioural sources (a B source, which sets no
+breakpoints; a first ring variant with PULSE sources took 5772 points
+against 2838, all of them the sources' corners) through a kit inverter
+pair of logic_drv's sizes, at the base run's frequency and first edge;
+each left-out input is loaded by its gate capacitance; bias is two DC
+sources at the operating point; the logic's drivers replay the base run's
+bridge outputs from PWL sources. The DCO keeps running (or its taps are
+driven) and the chain keeps clocking in every variant, so every block
+switches about as often as in base; the waveforms still move (f_dco:
+leaving the receivers out runs the DCO 2 % slow at tt and 1.5 % at ff,
+the CML divider's tap_dummy 0.5 % fast and 0.8 %). Columns: base less
+variant.
+
+| block left out | MOSFETs | tt: fewer points | tt: fewer iterations | tt: iterations a point | tt: analysis s | ff: fewer points | ff: fewer iterations | ff: iterations a point | ff: analysis s | ff: operating point iterations |
+|---|---|---|---|---|---|---|---|---|---|---|
+| none (base) | about 1200 with the logic's drivers | (2838) | (16919) | 5.96 | 116, 155 | (3624) | (48540) | 13.39 | 418, 515 | 12494 |
+| bias | 43 | -6 | -102 | 5.98 | 105 | 14 | 816 | 13.22 | 399 | 5282 |
+| DCO ring (3 stages, 3 band banks) | 96 | -20 | -168 | 5.98 | 123 | -35 | -444 | 13.39 | 389 | 8584 |
+| dco_dac | 416 | -2 | -59 | 5.98 | 96 | 3 | 686 | 13.22 | 215 | 9364 |
+| the three dco_rx | 78 | 9 | 539 | 5.79 | 116 | 409 | 17393 | 9.69 | 311 | 8378 |
+| cml_div2 (latches) | 23 | -19 | -242 | 6.01 | 140 | 45 | 3533 | 12.58 | 430 | 9537 |
+| cml2cmos | 13 | -9 | 220 | 5.87 | 124 | 25 | 3120 | 12.62 | 600 | 18853 |
+| clkmux | 116 | -59 | -137 | 5.89 | 100 | no figure (below) | | | | |
+| both tspc_div2 | 40 | -2 | 903 | 5.64 | 124 | 164 | 7460 | 11.87 | 299 | 6157 |
+| div456 | 180 | 12 | 673 | 5.75 | 104 | 11 | 860 | 13.20 | 345 | 3567 |
+| bbpd | 54 | 13 | 172 | 5.93 | 127 | 29 | 154 | 13.46 | 345 | 8699 |
+| outbuf | 8 | 179 | 1287 | 5.88 | 112 | 233 | 709 | 14.11 | 346 | 9817 |
+| logic (d_cosim and its bridges) | 0 | 9 | 47 | 5.96 | 116 | 9 | -134 | 13.46 | 272 | 2363 |
+
+clkmux at ff has no figure: with ymux from the stand-in the operating
+point did not converge (gmin stepping, source stepping and a transient
+op, 34 times over, in 25 minutes); the run was stopped. ss was not run by
+block (time). The operating point's iterations at ff move between 2363
+and 18853 from one variant to the next with no block to blame: at ff, -40
+C direct Newton, dynamic and true gmin stepping and source stepping fail
+in every variant (source stepping reports a singular matrix at
+xcore.xtaps.xcd2.dp, tap_dummy's coupling node) and ngspice's transient
+op finds the point.
+
+Read:
+- At tt no block sets the points (2659 to 2897 in every variant; the 40
+  ps limit does) nor the iterations a point (5.6 to 6.0). The cost is the
+  device count: the seconds move within the two base runs' spread but
+  for the DAC (416 of the core's MOSFETs; 96 s of analysis and 28.5 s
+  of netlist load against 116 to 155 and 56) and the mux and div456 (116
+  and 180 MOSFETs, 100 and 104 s). The largest count is outbuf's: its 500
+  fF drive costs 148 rejected points and 1287 iterations (8 %).
+- At ff the receivers carry the trap: without the three dco_rx the deck
+  takes 9.69 iterations a point and 17393 fewer iterations (36 %); both
+  TSPC dividers 7460 (15 %), cml_div2 and cml2cmos about 3500 each; the
+  DAC, the ring, div456, bbpd, bias and the logic under 2 % each. In seconds
+  the DAC is again the largest single block (215 s against 418 to 515).
+
+### The ff Newton trap: dco_rx's copy output outd
+
+Short decks (schematic; commands at d19bc65):
+- The DCO on its taps' loads (the code search's deck, 20 ns, 40 ps;
+  `tclsh benches/dev/dco_newton.tcl ff -40 41 524 20`): 15.09 iterations a
+  point, 190 rejected, against 5.82 and 69 at tt 25 C (band 52, fine 407)
+  and 6.65 and 91 at tt -40 C. So the trap is in the DCO's half, with no
+  mux chain and no logic.
+- No floating node: 1 GOhm to VSS on every internal node of one cell at
+  a time (`SHUNT=CELL tclsh benches/dev/dco_newton.tcl ff -40 41 524 20 TAG`,
+  a diagnosis only) left it at 14.95 to 15.25 for dco_bank, dco_dac,
+  dco_rx, outbuf, cml_latch, cml2cmos, dco_stage, tspc_div2 and bias.
+- Leaving out what hangs on the taps (`DROP="..." tclsh
+  benches/dev/dco_newton.tcl ...`, outputs held by 10 kOhm): outbuf 17.27,
+  cml_div2 and cml2cmos 15.62, the TSPC fallback 15.17, the dummy
+  receiver xrx1 alone 12.71, the three receivers 4.55 (9 rejected), all of
+  them 4.06.
+- One dco_rx alone (`tclsh benches/dev/rx_newton.tcl ff -40 20 1.2e9`;
+  inputs at the taps' levels through 1 kOhm, output loaded as rx3's):
+  9.42 iterations a point, 38 rejected, against 4.84 and 0 at tt 25 C.
+  With its copy driver and the copy's load (XOB*, XOD*) left out, 5.48;
+  without the cross-coupled pair, 9.40; 10 fF more on out, 9.37; 3 fF on
+  outd (the CELL argument: a copy of ip/dco_rx.spice with
+  `Cprof_outd outd VSS 3f` added), 5.55 at ff and 4.77 at tt.
+- The whole profile deck with that line in each receiver (a copy of ip/
+  with it, `tclsh benches/dev/profile.tcl ff COPY/ip base`): ff 9.86
+  iterations a point, 32084 transient iterations against 48540 (-34 %),
+  3253 points against 3624, 757 rejected against 858, 266 s of analysis;
+  tt 5.92 and 16803 (unchanged).
+
+The node is outd, the copy driver's output in each dco_rx. Its load is
+the copy of outbuf's first-stage gates (XODN, XODP) and the drivers'
+junctions, about 3 fF; the real output out carries the same gates and 3
+fF of wire (dco_rx_wires), so the copy's edge is the faster of the two,
+and at ff, -40 C it is where Newton needs its iterations. (No 1 GOhm
+shunt moved these decks, unlike rshunt in the whole deck above; that
+was not rerun.) The copy is there to load zb as out loads za; it does that only with out's whole load. Proposed
+fix (in ip/dco_rx.spice, which this work does not touch): give outd the
+real output's load, wire included (a kit cap_mim_m3_1 of about 1.2 x 1.2
+um, about 3 fF, beside XOD, or outd as a port with a dco_rx_wires
+instance in the parent), then rerun the dco, dac and loop benches (the
+taps' loads and the DCO's frequency move: this what-if ran the DCO at
+1.2030 against 1.2025 GHz at ff). Not done here.
+
+Part of what remains at ff (9.86 against 5.92 at tt) is in the chain after
+the mux (both TSPC dividers left out: 15 % of the iterations). The chain alone (clkmux, tspc_div2 xtsq and div456 with the core's
+wires, 600 MHz in, 30 ns; `tclsh benches/dev/chain_newton.tcl ff -40 30
+600e6 {} TAG KEEP`): 7.49 iterations a point at ff -40 C against 5.02 at tt
+25 C; `.option rshunt=1e9` 7.69 (no floating node); kept alone, the mux
+4.90, xtsq 5.16, div456 4.79; the mux with xtsq 7.16, xtsq with div456
+6.46: the mux and xtsq together are the trouble, at the node between
+them, ymux: the mux's output NAND (2.52 um fingers,
+commented as driving about 20 fF) into xtsq's clock gate with 3 fF of
+wire (clkmux_wires). With ymux at 20 fF (`{Cx ymux 0 17f}`) the chain takes
+6.65 (tt 5.11) and the mux with xtsq 5.47. The whole profile deck with both what-ifs
+(3 fF on outd and clkmux_wires at 20 fF, a copy of ip/): ff 8.65 iterations
+a point, 28418 transient iterations (against 32084 with outd's alone and
+48540 as it is), 3287 points, 301 s of analysis; at tt 17614 iterations
+(6.00 a point), 2934 points and 424 rejected, against 16919, 2838 and
+247 as it is. Neither estimate of the ymux
+wire comes from a floorplan (the clkmux bench of
+docs/notes/clockcells-bench-results.md loaded y with 20 fF; the core has 3
+fF since the first cut), so neither clkmux_wires nor clkmux.spice was
+changed: the wire's length is for the floorplan to give, and a smaller
+NAND would be a weaker block.
