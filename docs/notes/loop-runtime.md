@@ -536,8 +536,12 @@ variant.
 
 clkmux at ff has no figure: with ymux from the stand-in the operating
 point did not converge (gmin stepping, source stepping and a transient
-op, 34 times over, in 25 minutes); the run was stopped. ss was not run by
-block (time). The operating point's iterations at ff move between 2363
+op, 34 times over, in 25 minutes); the run was stopped. At ss (`tclsh
+benches/dev/profile_table.tcl ss ip`, one base run) every variant takes
+2702 to 2716 points and 4.92 to 5.13 iterations a point, but outbuf's
+(2606 points, 34 rejected against 144, 946 fewer iterations); its analysis
+seconds run from 64 (the DAC left out) to 116 against the base run's 148,
+which ran under a heavier load than any variant. The operating point's iterations at ff move between 2363
 and 18853 from one variant to the next with no block to blame: at ff, -40
 C direct Newton, dynamic and true gmin stepping and source stepping fail
 in every variant (source stepping reports a singular matrix at
