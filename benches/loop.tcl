@@ -64,7 +64,7 @@
 # 1.2 GHz. Each run's cost is printed (cost_*: wall seconds of its one
 # ngspice process, simulated ns, and their ratio). runt2.txt keeps, beside
 # ref_in, fb, the DCO's tap t3 and i(vdd), the DAC code's drive nets at
-# damlock_core's pins (fine0..fine9, up, dn, gear0, gear1), so that T2's
+# damlock_core's pins (fine0..fine5, seg1..seg15, up, dn, gear0, gear1), so that T2's
 # codes can be replayed cycle by cycle.
 #
 # At ff the bench stops after its code search (the cost, below) unless
@@ -387,11 +387,13 @@ set tstopT [expr {$t0 + ($ks + $start_wait + $track_cycles + 0.6) * $T2r + $shif
 # runt2.txt holds, beside the reference, fb, the DCO's tap and the supply
 # current, the logic's drive nets of the DAC's code as they reach
 # damlock_core (the outputs of its logic_drv drivers, benches/lib/logic.tcl):
-# fine0..fine9, up, dn, gear0 and gear1, so that T2's codes can be read
+# fine0..fine5, seg1..seg15, up, dn, gear0 and gear1, so that T2's codes can be read
 # back cycle by cycle (the band stays at the preset: a band hop fails the
 # bench)
 set codenets {}
-foreach b {fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1} { lappend codenets v($b) }
+foreach b $dco::ctl_names {
+    if {[regexp {^(fine|seg)[0-9]+$|^up$|^dn$|^gear[01]$} $b]} { lappend codenets v($b) }
+}
 set ctlT [join [list \
     "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
     "run" \

@@ -136,7 +136,9 @@ def test_table_refuses_runs_of_different_sequences(tmp_path):
 
 def test_extract_known_codes(tmp_path):
     # a recorded run: 30 reference cycles of 20 ns (edges of 100 ps), the
-    # codes changing 0.41 ns after each edge: fine = 400 + k % 3, up on even
+    # codes changing 0.41 ns after each edge: fine = 447 + k % 3 (across the
+    # carry at 448 = 7 x 64), driven as the logic drives it (six binary
+    # LSBs and the thermometer selects of the top four bits), up on even
     # cycles, dn on odd, gear 00
     import numpy as np
     T, n = 20e-9, 30
@@ -147,10 +149,12 @@ def test_extract_known_codes(tmp_path):
         ref += np.clip((t - e) / 100e-12, 0, 1) - np.clip((t - e - T / 2) / 100e-12, 0, 1)
     cyc = np.floor((t - 1e-9 - 0.41e-9) / T).astype(int)      # the cycle whose codes hold at t
     cyc = np.clip(cyc, 0, n)
-    fine = 400 + cyc % 3
+    fine = 447 + cyc % 3
     cols = {"v(ref_in)": 1.8 * ref}
-    for i in range(10):
+    for i in range(6):
         cols[f"v(fine{i})"] = 1.8 * ((fine >> i) & 1)
+    for k in range(1, 16):
+        cols[f"v(seg{k})"] = 1.8 * ((fine >> 6) >= k)
     cols["v(up)"] = 1.8 * (cyc % 2 == 0)
     cols["v(dn)"] = 1.8 * (cyc % 2 == 1)
     cols["v(gear0)"] = 0.0 * t
@@ -169,7 +173,7 @@ def test_extract_known_codes(tmp_path):
     # the rows are the cycles from edge n - 26 (= 4) on
     for j, (fi, up, dn, g) in enumerate(rows):
         k = n - 26 + j
-        assert fi == 400 + k % 3
+        assert fi == 447 + k % 3
         assert (up, dn) == ((1, 0) if k % 2 == 0 else (0, 1))
         assert g == 0
     # the lag: the codes' crossings 0.36 ns after ref_in's (at half its 100 ps

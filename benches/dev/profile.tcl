@@ -223,7 +223,13 @@ switch -- $variant {
         set cg_all [gate_cap $celltext dco_dac vbp]
         set cg_kept [expr {($on * (0.42 * 10 * 8.4 + 0.42 * 0.6) + 400 * (0.42 * 15 * 8.4 + 0.42 * 0.6)) * 1e-15}]
         lappend L [capline prof_vbpl vbpl [expr {$cg_all - $cg_kept}]]
-        foreach p {fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 up dn gear0 gear1} {
+        # every code input the DAC of this ip/ folder has (fine0..fine9 before
+        # the decode moved into the logic; fine0..fine5 and seg1..seg15 after)
+        if {![regexp -line -nocase {^\.subckt\s+dco_dac\s+(.*)$} $celltext -> ports]} {
+            dev::fail "no .subckt dco_dac in the cells"
+        }
+        foreach p $ports {
+            if {$p in {VDD VSS vbp iout}} continue
             lappend L [capline prof_$p $p [gate_cap $celltext dco_dac $p]]
         }
         set dco [add $dco dco $L]

@@ -53,7 +53,8 @@
 #   tclsh benches/dev/replay.tcl extract WAVE SEQ BAND CORNER [LEAD WIN]
 #       the last WIN cycles of a recorded tracking run and LEAD before them:
 #       WAVE is a wrdata file with v(ref_in), v(up), v(dn), v(fine0) ..
-#       v(fine9), v(gear0), v(gear1) (the core's control nets), read half a
+#       v(fine5), v(seg1) .. v(seg15), v(gear0), v(gear1) (the core's
+#       control nets; the code is 64 x the selects on plus the LSBs), read half a
 #       period after each reference edge; lag from the up and dn nets'
 #       crossings after the reference edges, less the drivers' delay
 #       (drv_delay below). Defaults LEAD 6, WIN 20.
@@ -231,15 +232,29 @@ proc replay::extract_seq {wave path band corner lead win} {
     # the period over the rows' span (the tracking run moves its edges once,
     # before TRACK, for the phase step)
     set period [expr {([lindex $refs end] - $tfirst) / double($nr)}]
-    set fine_cols {}
-    for {set i 0} {$i < 10} {incr i} { lappend fine_cols v(fine$i) }
+    # the code as the logic drives it: six binary LSBs (fine0..fine5) and
+    # the 15 thermometer selects of its top four bits (seg1..seg15)
+    set lo_cols {}
+    for {set i 0} {$i < 6} {incr i} { lappend lo_cols v(fine$i) }
+    set seg_words {}
+    for {set k 1} {$k <= 15} {incr k} { lappend seg_words --word seg$k=v(seg$k) }
     set out [replay::measure codes $wave --ref v(ref_in) --ref-level $lvl --from [expr {$tfirst - 1e-9}] \
-        --n $nr --at 0.5 --vdd $vdd --word fine=[join $fine_cols ,] --word up=v(up) --word dn=v(dn) \
-        --word gear=v(gear0),v(gear1)]
+        --n $nr --at 0.5 --vdd $vdd --word lo=[join $lo_cols ,] --word up=v(up) --word dn=v(dn) \
+        --word gear=v(gear0),v(gear1) {*}$seg_words]
     set lines [lrange [split $out "\n"] 1 end]
     if {[llength $lines] != $nr} { dev::fail "$wave: [llength $lines] rows of codes for $nr cycles" }
     set rows {}
-    foreach l $lines { lappend rows $l }
+    foreach l $lines {
+        lassign $l lo up dn gear
+        set segs [lrange $l 4 end]
+        # the selects must be a thermometer code: k on implies k-1 on
+        set top 0
+        foreach s $segs { if {$s} { incr top } }
+        for {set k 0} {$k < 15} {incr k} {
+            if {[lindex $segs $k] != ($k < $top)} { dev::fail "$wave: selects $segs are not a thermometer code" }
+        }
+        lappend rows [list [expr {64 * $top + $lo}] $up $dn $gear]
+    }
     # the lag: up's and dn's crossings after the reference edges in the rows' span
     set lags {}
     foreach c {v(up) v(dn)} {
@@ -302,9 +317,14 @@ proc replay::deck {seq hdr net vdd tmax wave} {
         if {[regexp {^band([0-9])$} $b -> i]} {
             set vals [list [expr {($band >> $i) & 1}]]
             set src "[expr {(($band >> $i) & 1) * $vdd}]"
-        } elseif {[regexp {^fine([0-9])$} $b -> i]} {
+        } elseif {[regexp {^fine([0-5])$} $b -> i]} {
             set vals {}
             foreach r $rows { lappend vals [expr {([lindex $r 0] >> $i) & 1}] }
+            set src [replay::pwl $times $vals $vdd]
+        } elseif {[regexp {^seg([0-9]+)$} $b -> k]} {
+            # thermometer select k: on when the code's top four bits are at least k
+            set vals {}
+            foreach r $rows { lappend vals [expr {([lindex $r 0] >> 6) >= $k}] }
             set src [replay::pwl $times $vals $vdd]
         } elseif {$b eq "up" || $b eq "dn"} {
             set j [expr {$b eq "up" ? 1 : 2}]
