@@ -225,9 +225,11 @@ switch -- $variant {
         lappend L [capline prof_vbpl vbpl [expr {$cg_all - $cg_kept}]]
         # every code input the DAC of this ip/ folder has (fine0..fine9 before
         # the decode moved into the logic; fine0..fine5 and seg1..seg15 after)
-        if {![regexp -line -nocase {^\.subckt\s+dco_dac\s+(.*)$} $celltext -> ports]} {
+        # (the .subckt line with its + continuation lines)
+        if {![regexp -nocase {\n\.subckt\s+dco_dac\s+([^\n]*(?:\n\+[^\n]*)*)} "\n$celltext" -> ports]} {
             dev::fail "no .subckt dco_dac in the cells"
         }
+        set ports [string map {"\n+" " "} $ports]
         foreach p $ports {
             if {$p in {VDD VSS vbp iout}} continue
             lappend L [capline prof_$p $p [gate_cap $celltext dco_dac $p]]
