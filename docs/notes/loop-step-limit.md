@@ -39,7 +39,7 @@ edges the loop bench's last-20 figures read), phase_pp_ps (max - min),
 phase_rms_ps (about the mean), the DCO's mean frequency over the 20
 periods from t3p - t3n, and the cost from `rusage all` (transient
 analysis seconds, accepted and rejected time points, transient
-iterations). Every run ran beside the other helpers' ngspice runs (load
+iterations). Every run ran beside other ngspice runs on the machine (load
 average 9 to 11 on the 8 cores), so the seconds a simulated ns are those
 of a loaded machine; their ratios between limits are the figure to carry.
 
@@ -138,19 +138,39 @@ fell some 790 ps after ref_in's at 40 ps (the start placement was
 measured at fine 407 and a 19.978 ns reference), so the codes changed
 about 0.4 ns before fb's edges rather than 0.4 ns after.
 
-At 40 ps (536.2 simulated ns): phase_pp_ps 16.71, phase_rms_ps 6.02,
-detrended 18.29 and 3.88, the DCO at 1.199908 GHz. The 16 and 8 ps runs
-of this window had not ended when this was written.
+| step limit, ps | phase_pp_ps | phase_rms_ps | phase_pp_ps detrended | phase_rms_ps detrended | mean frequency, GHz | largest per-cycle difference from 8 ps, detrended, ps | points | rejected | transient iterations | s a simulated ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 40 | 16.71 | 6.02 | 18.29 | 3.88 | 1.199908 | 7.64 | 16382 | 2223 | 101508 | 1.27 |
+| 16 | 1499.70 | 456.76 | 7.61 | 2.22 | 1.204635 | 1.27 | 34204 | 765 | 154334 | 2.18 |
+| 8 | 1764.12 | 537.46 | 8.32 | 2.37 | 1.205482 | 0 | 67460 | 0 | 252255 | 3.49 |
+
+(536.2 simulated ns a run.) Halving, from `replay.tcl table rec40 rec16
+rec8`: 40 -> 16 ps moves phase_pp_ps by 10.68 ps and phase_rms_ps by
+1.67 ps (detrended), single cycles by up to 8.64 ps, the mean frequency
+-3924 ppm; 16 -> 8 ps by 0.71 ps and 0.15 ps, single cycles by up to
+1.27 ps, -703 ppm. No 4 ps run of this window was made (about an hour of
+one thread on the loaded machine, past the time this work had). At 40 ps
+the replay spreads 16.7 ps where the closed run it replays spread 13.9 ps
+over the same cycles; at 16 and 8 ps the detrended spread is 7.6 and
+8.3 ps, so in this window the lock's own wander (the codes' pattern)
+is some 8 ps peak to peak and 2.3 ps rms, and the 40 ps deck roughly
+doubles it. At 16 and 8 ps the DCO's own frequency took fb's edges 1.4
+to 2.9 ns ahead of ref_in's over the window (open loop), so there the
+codes changed some 1.8 to 3.3 ns after fb's edges.
 
 ## The limit chosen
 
-Not yet reached by the rule on the synthetic window: the finest limit
-tried is 4 ps, and 8 to 4 ps still moves phase_pp_ps by 0.17 ps (phase_rms_ps
-by 0.008 ps). Of the limits tried, 4 ps is the one a deck of the loop's
-kind can take until a 2 ps run settles it; 8 ps is within 0.2 ps of it
-on every cycle, and 40 ps, the loop bench's limit now, is 4.7 ps off on a
-single cycle and wanders 12 ps with its codes held, so the lock figures
-of the tracking run at 40 ps (phase_pp_ps 20.3 at tt) measure the deck's
+Not yet reached by the rule. On the synthetic window the finest limit
+tried is 4 ps, and 8 to 4 ps still moves phase_pp_ps by 0.17 ps
+(phase_rms_ps by 0.008 ps, single cycles by 0.19 ps); on the recorded
+window the finest tried is 8 ps, and 16 to 8 ps moves phase_pp_ps by
+0.71 ps (phase_rms_ps 0.15 ps, single cycles 1.27 ps). Of the limits
+tried, 4 ps is the one a deck of the loop's kind can take until a 2 ps
+run (and a 4 ps run of the recorded window) settles it; 8 ps is within
+0.2 ps of 4 ps on every cycle of the synthetic window. 40 ps, the loop
+bench's limit now, is 4.7 to 7.6 ps off on single cycles and wanders
+12 ps with its codes held, so the lock figures of the tracking run at
+40 ps (phase_pp_ps 20.3 and 13.9 at tt in two runs) measure the deck's
 numerical error as much as the loop.
 
 ## Cost
