@@ -1,0 +1,91 @@
+# The loop at the crossings: ss at -40 C and ff at 125 C (outside CI)
+
+For the current-fed ring, slow-and-cold and fast-and-hot bound the DCO's
+range (the locked corners pair slow with hot and fast with cold). The
+loop's rows lock and count run at tt, ss and ff at their own
+temperatures only; these two runs are the loop bench once at each
+crossing, outside CI. Every figure here is from the schematic (estimated
+wire loads), made by the loop bench (benches/loop.tcl) at commit cd04381,
+48 tracking cycles, 40 ps step limit. The machine held eight to ten other
+ngspice processes throughout, so the costs are two to three times those
+of a quiet machine.
+
+Commands (from the project's root):
+- ss, -40 C: `signoff sim signoff/damlock.toml loop --corner ss --at
+  temp=-40 --out build/cross_ss_m40`
+- ff, 125 C: `DAMLOCK_LOOP_AT_FF=1 signoff sim signoff/damlock.toml loop
+  --corner ff --at temp=125 --out build/cross_ff_125` (the variable lifts
+  the bench's stop at ff for this development run; CI's command does not
+  set it, and the bench keeps the stop)
+
+## Why the bench could not run there before
+
+At ss, -40 C the code search (the DCO alone on the core's tap loads, in
+its first nanoseconds) put the DCO at 1.19994 GHz with band 59, fine 438,
+and T1 then read it in the core 0.64 % fast, over the bench's 0.5 %
+guard. The bench now corrects the fine code from T1's read where it is
+more than 0.1 % off and runs T1 once more (T1', docs/notes/loop-runtime.md).
+
+## The correction
+
+| crossing | search: band, fine, gain | T1 read | corrected fine | T1' read | gain in the core |
+|---|---|---|---|---|---|
+| ss, -40 C | 59, 438, 111.7 kHz | 1.207613 GHz (+6344 ppm) | 370 (-68) | 1.199653 GHz (-289 ppm) | 117.1 kHz |
+| ff, 125 C | 42, 501, 90.95 kHz | 1.200923 GHz (+769 ppm) | none (within 0.1 %) | - | - |
+
+At ss, -40 C one correction at the search's gain (5 % under the gain in
+the core) brought the read from +0.63 % to -0.03 %; T2 then ran at fine
+370 with its reference at N / 1.199653 GHz (f_lock_ghz 1.19965,
+ref_offset_ppm -289). At ff, 125 C T1 read +0.077 %, and T2 ran at the
+search's code (f_lock_ghz 1.20092, ref_offset_ppm +769).
+
+## Lock and count
+
+| crossing | phase_pp_ps | phase_rms_ps | ratio | power_mw | f_lock_ghz | phase_predict_err_ps | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | 20.66 | 6.69 | 24.0005 | 4.76 | 1.19965 | 13.5 | 126.2 | 2.80 | 28 | 20 | -86.4 |
+| ff, 125 C | 41.57 * | 11.61 * | 24.0015 * | 10.22 * | 1.20092 | 15.7 | (failed, below) | | | | |
+
+At ss, -40 C the loop locks: both rows' limits (at most 50 ps, 23.9 to
+24.1) are met there. T2's own read of the free frequency was 1.199535
+GHz, 98 ppm under T1''s, and the prediction of fb's phase at edge 13 was
+13.5 ps off, so TRACK began at +40 ps instead of +7 and the step was
+126 ps. The error slewed at 2.8 ps a cycle to -93 ps by cycle 31 (28
+cycles to the 10 % band), stayed near -93 for some 8 cycles, and rose
+to -73 ps by cycle 45 before falling to -83 at the end: over the last
+20 cycles it spans -93.7 to -73.0 ps. step_response accepted the tail
+(its line moves 14.0 ps over the last 20 cycles, over 10 % of the step
+but under the 19.3 ps spread about that line), but
+with 20 settled cycles the lock figures sit on the end of the settling,
+not on a held lock point; a longer tracking run at this crossing is
+where the spread of a held lock would be read.
+
+At ff, 125 C the bench failed at the step measurement ("the last 20
+cycles still slew: their error moves 35.2 ps", step 46.4 ps, spread
+about the line 24.7 ps), so it printed no lock figures; the row's
+figures marked * were computed from that run's runt2.txt with
+benches/measure.py's phase_pp, phase_rms, ratio and mean_between on the
+bench's columns and window (vdd 1.89 V), not printed by the bench. From
++25 ps at TRACK's first decision the error fell steadily, about 1.5 ps a
+cycle, to -47 ps at cycle 46 and -26 at the last: no lock point was
+reached in 48 cycles, and the 41.6 ps spread is a slewing tail, not a
+lock. T2's own read was 1.200841 GHz, 68 ppm under T1's (the reference
+followed T1's, +769 ppm): a frequency offset the integral had to take up,
+as at ss in the run of docs/notes/loop-runtime.md. Lock at ff, 125 C is
+therefore not shown by this run.
+
+## Costs
+
+cost_* figures (wall seconds of one ngspice thread, and s a simulated
+ns), and each command's wall time from its start to its last figure:
+
+| crossing | code search | T1 (283 ns) | T1' (283 ns) | T2 | whole command |
+|---|---|---|---|---|---|
+| ss, -40 C | about 2 minutes | 599 (2.11) | 543 (1.92) | 1906 for 1353 ns (1.41) | 53 minutes |
+| ff, 125 C | about 1.5 minutes | 482 (1.70) | not run | 2847 for 1350 ns (2.11) | 60 minutes |
+
+At ff, 125 C the deck ran at 1.7 s a ns in T1 and 2.1 in T2, about tt's
+2.35 and 2.44 in the same hours: the Newton trouble at ff is a cold one (docs/notes/loop-runtime.md,
+the fourth trap: the code search's deck at ff, -40 C took 12.1 iterations a point, at ff, 25 C 5.3),
+and this crossing is hot. The bench's stop at ff stays for ff at its own
+temperature, -40 C, which these runs did not measure.
