@@ -118,8 +118,15 @@ set k_free 6              ;# fb periods over which T1 and T2 read the free frequ
 # left a frequency error); 48 leave the last-20 window after a settling
 # of up to 28 cycles. With 40, at ss the error was still drifting 0.4 ps
 # a cycle over the last 20 (the integral taking up the DCO's 31 ppm from
-# the reference; docs/notes/loop-runtime.md)
-set track_cycles 48
+# the reference; docs/notes/loop-runtime.md). With the fine code
+# corrected in T1' the ss run at aee18ed took a 72 ps step and its last 20
+# of 48 cycles still moved 8.4 ps (the measurement's limit: 10 % of the
+# step, 7.2 ps), so the bench failed there (docs/notes/crossings.md): 60
+# leave the window after a settling of up to 40 cycles. (Ending the run 20
+# cycles after the error has held within 10 % for 10 cycles, with a cap,
+# needs a run that stops on its own error, which this bench does not
+# have yet.)
+set track_cycles 60
 set f_lock_tol 0.005      ;# T2's reference: within 0.5 % of 50 MHz, or the bench fails
 set f_fix_tol 0.001       ;# T1's read more than 0.1 % from 1.2 GHz: the fine code is corrected and T1 rerun
 set so_settle 8           ;# run C: the product's SELFOSC timers
