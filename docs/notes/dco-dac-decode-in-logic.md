@@ -105,7 +105,15 @@ docs/notes/dco-dac-step-overshoot.md):
 |---|---|---|---|---|---|---|
 | tt, decode in the logic | 51 | 90.98 | 0.055 / -0.023 / -0.082 | 0.082 | 95.73 / 98.67 | 24289 |
 | tt, decode in the DAC (c1c9b86) | 51 | 91.0 | -0.00 / 0.16 / 0.03 | 0.16 | 95.7 / 98.7 | 24289 |
-DACROWS
+| ss, decode in the logic | 58 | 61.12 | 0.065 / 0.099 / 0.017 | 0.099 | 94.51 / 95.04 | 15825 |
+| ss, decode in the DAC (c1c9b86) | 58 | 61.1 | -0.00 / 0.27 / 0.18 | 0.27 | 94.5 / 95.0 | 15825 |
+| ff, decode in the logic | 41 | 109.5 | -0.027 / -0.046 / -0.039 | 0.046 | 99.93 / 100.16 | 29530 |
+| ff, decode in the DAC (c1c9b86) | 41 | 109.5 | -0.05 / 0.11 / 0.03 | 0.11 | 99.9 / 100.2 | 29530 |
+
+(ss: `signoff sim signoff/damlock.toml dac --corner ss`; ff: `signoff sim
+signoff/damlock.toml dac --corner ff`, each one process, the two at once;
+the 21 code wires' 20 fF estimates are in these runs and not in
+c1c9b86's.) Both rows are met at tt, ss and ff.
 The band, the fine gain and the proportional figures are unchanged, as
 they should be (no current, size or bias moved); the carries, which
 hand 64-unit segments over against the binary ones, moved by up to
@@ -138,8 +146,17 @@ selects, ran bit for bit as before. The planted logic fault
 bench print failures = 38. `python3 -m pytest -q tests`: every test
 passes (including the model against the RTL, cycle by cycle, with the
 selects compared).
-LOOPFIG
+
 
 ## Not run
 
-NOTRUN
+- The loop bench (`signoff sim signoff/damlock.toml loop --corner tt`):
+  not run, so lock and count with the new core, and its cost figures
+  cost_t1_s_per_ns and cost_t2_s_per_ns against T1 0.99 and T2 0.80 s a
+  simulated ns (docs/notes/loop-runtime.md), are not measured. The
+  core's cost per simulated ns after the move is therefore not measured
+  either; only the device counts above are.
+- The model bench, the dco bench at ss and ff, and the dac bench at the
+  temperature ends (ss at -40 C, where prop_settle_pct misses on
+  signoff/pending, and ff at 125 C).
+- RV-16's toggles (31 <-> 32, 63 <-> 64) and `make loop-behav`.
