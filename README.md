@@ -6,7 +6,7 @@ on SKY130 at 1.8 V. From a 50 MHz reference it makes the link's forwarded
 clock at 0.8, 1.0 or 1.2 GHz (N = 16, 20 or 24) from -40 to 125 °C. It is a
 bang-bang digital PLL: a StrongARM phase detector, a three-stage
 pseudo-differential ring DCO with a switched MIM band bank and a current-DAC
-fine path, and a digital loop filter with a ladder of gears and a
+fine path (its thermometer selects decoded and registered in the logic), and a digital loop filter with a ladder of gears and a
 first-order sigma-delta. Its first divide-by-two is a static CML
 master-slave pair; at start-up its clock inputs are held equal, its
 self-oscillation is counted against the reference through the rest of the
@@ -23,7 +23,7 @@ through a glitch-free mux before the loop closes.
               ▲ fb                                      fb_clk ──►│          and mode decision, registers (run bit)   │
               │                                                   │ fb_clk:  Gray edge counter                         │
  [div456 ÷4/5/6, stall] ◄─ clk_q ◄─ [tspc_div2] ◄─ [clkmux] ◄─┐   └─┬──────────────────────────────────────────────────┘
-                                                      ▲ b     │ a   │ band[5:0] fine[9:0] up dn gear[1:0] dco_en hold
+                                                      ▲ b     │ a   │ band[5:0] fine[5:0] seg[15:1] up dn gear[1:0] dco_en hold
         ┌─ t1 ─ MIM ─ [cml_div2: 2× cml_latch] ─► [cml2cmos] ─┘     │ tspc_en sel_tspc cml_pd mux_rst_n msel[1:0] stall
  [dco] ─┤        R to V_b, equaliser on hold                        │
  3 stages├─ t2 ─ [dco_rx] ─► [tspc_div2, the TSPC fallback] ─► clkmux b
