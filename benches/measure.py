@@ -117,22 +117,8 @@ def window_frequencies(edges, windows):
 
 def read_windows(path):
     """(t_from, t_to) pairs from a text file, two numbers a line."""
-    try:
-        with open(path) as f:
-            lines = [ln.split() for ln in f.read().splitlines() if ln.strip()]
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}") from e
-    if not lines:
-        raise MeasureError(f"{path} holds no windows")
-    wins = []
-    for i, parts in enumerate(lines, start=1):
-        if len(parts) != 2:
-            raise MeasureError(f"{path}:{i}: a window is two numbers")
-        try:
-            wins.append((float(parts[0]), float(parts[1])))
-        except ValueError as e:
-            raise MeasureError(f"{path}:{i}: not a number") from e
-    return wins
+    t_from, t_to = read_pairs(path)
+    return [(float(x), float(y)) for x, y in zip(t_from, t_to)]
 
 
 def duty_pct(rise, fall, skip=0.0):
