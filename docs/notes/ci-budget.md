@@ -246,3 +246,53 @@ against 1936 and 1699). The same code ran 10 minutes longer and used 76
 more CPU-minutes of user time; why was not found. The margin to the 75-minute aim
 was 4 minutes in that run: the loop at ff and the new benches still to
 come will not fit beside it without more cuts.
+
+## The runs the later work adds: a budget from the profile (estimates)
+
+Written before the cost cut's target is set, from the profile of the
+loop's T1 deck (docs/notes/loop-runtime.md, "Where the time goes":
+`tclsh benches/dev/profile.tcl CORNER ip base` at d19bc65, schematic,
+40 ps limit, on a machine loaded with seven to eleven other runs) and
+the convergence run's cost ratios (docs/notes/loop-step-limit.md: 1,
+1.3, 2.3 and 4.3 times the 40 ps cost at 40, 16, 8 and 4 ps). Cost of
+the whole core, one thread, loaded machine: tt 1.4 s a simulated ns
+(0.8 alone), ss 1.5, ff 4.7 (2.7 to 4.4 times tt), each plus about 1
+minute to load the netlist. These are estimates, not runs; every figure
+below is simulated ns times those costs.
+
+| run | simulated ns | at 40 ps: tt / ss / ff, CPU-min | at 8 ps: tt / ss / ff, CPU-min |
+|---|---|---|---|
+| loop: code search, T1, T1' (283 ns each), T2 (60 cycles, 1582 ns) | 2150 | 51 / 55 / 170 | 116 / 124 / 390 |
+| loop, the two-run form's transistor part: ten reference cycles from the operating point with a 130 ns lead-in, started in lock | 340 | 9 / 10 / 28 | 19 / 21 / 62 |
+| loop_tspc: as the loop (or its two-run form) | 2150 (340) | 51 / 55 / 170 (9 / 10 / 28) | 116 / 124 / 390 (19 / 21 / 62) |
+| lor: TRACK from the operating point at preset codes, 5 cycles in lock, 20 periods lost, 5 restored | 700 | 17 / 18 / 55 | 38 / 41 / 127 |
+| noise: the kick deck (the DCO alone on its taps, 20 to 50 kicks, at 4 ps or less), about 200 ns | 200 | - | about 10 to 20 a corner at 4 ps (the DCO alone is some 40 % of the core's devices) |
+| noise: `.noise` at 8 bias points, DCO, receivers, dividers, detector | - | a few minutes a corner (each `.noise` one operating point) | |
+| duty: three frequencies into 500 fF, CML and TSPC, about 60 ns each, at every corner and temperature end (9) and 20 samples at tt | 360 a run | about 9 a run; 29 runs, about 260 | |
+| faults: each reruns its row at every corner the row holds (signoff runs them last) | | the logic fault 2; a block fault aimed at a bench of about 5 CPU-min a corner, 15 | |
+
+What follows:
+- At 40 ps the loop at ff alone (about 170 CPU-minutes, T2 some 125
+  minutes of one thread) is over the 40 minutes a run may take; so is
+  T2 at tt and ss at 8 ps (about 85 minutes). The whole transistor
+  tracking run cannot stay at every corner at a converged step limit:
+  the specification's two-run form (a behavioural settling run fitted
+  at the corner, and ten reference cycles on transistors started in
+  lock) serves there, about 19 / 21 / 62 CPU-minutes at 8 ps, and ff
+  still needs its Newton trap mended (dco_rx's outd and the ymux wire
+  cut ff's iterations by 41 % in the profile's what-if) to come under
+  40 minutes a run.
+- Summed at 8 ps with the two-run form for loop and loop_tspc, lor at
+  three corners, the noise runs and duty: about 60 + 60 + 205 + 60 +
+  260, some 650 CPU-minutes on top of today's run (about 450), some 140
+  minutes of the 8 cores if packed perfectly: over CI's 120-minute
+  limit. The cuts that the profile points at (the DAC's decode, done;
+  the ff trap; the netlist's load time, a minute a run) and fewer duty
+  runs (its temperature ends and samples are the largest single item)
+  are what must bring it under 75.
+- signoff starts the runs of the rows' temperature ends and samples
+  first (dco, cmldiv), then the model's and the loop's corners, then
+  the project's own rows' benches, and the faults last (the whole run at
+  c3635dd, table above). A new bench's corners start with the loop's,
+  so the loop's chain at tt (search, T1, T1', T2: about 55 minutes in a
+  whole run) still sets the wall time.
