@@ -283,8 +283,8 @@ What follows:
   cut ff's iterations by 41 % in the profile's what-if) to come under
   40 minutes a run.
 - Summed at 8 ps with the two-run form for loop and loop_tspc, lor at
-  three corners, the noise runs and duty: about 60 + 60 + 205 + 60 +
-  260, some 650 CPU-minutes on top of today's run (about 450), some 140
+  three corners, the noise runs and duty: about 100 + 100 + 205 + 60 +
+  260, some 730 CPU-minutes on top of today's run (about 450), some 150
   minutes of the 8 cores if packed perfectly: over CI's 120-minute
   limit. The cuts that the profile points at (the DAC's decode, done;
   the ff trap; the netlist's load time, a minute a run) and fewer duty
