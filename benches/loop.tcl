@@ -160,15 +160,15 @@ set fine [dict get $codes fine]
 set k_lsb [dict get $codes hz_per_lsb]
 puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_meas]] Hz, fine LSB [format %.4g $k_lsb] Hz"
 
-# At ff the loop's runs are not made in this cut: there the deck costs
-# about 1.9 s of one thread a simulated ns (T1 at ff: 403 ns in 761 s, with
-# dco_rx's copy driver loaded; 2.7 s before, docs/notes/loop-runtime.md),
-# measured before the DAC's second attempt doubled the cost of every deck
-# that holds the DCO. T2 alone (1342 simulated ns: START 16 cycles, 48
-# tracking cycles) would take about 42 minutes of one thread at 1.9 s a ns,
-# and about twice that with the DAC of now, over the 40 minutes a run may
-# take. The bench fails here at ff, and the rows it feeds at ff stay on
-# signoff/pending with that reason.
+# At ff the loop's runs are not made in this cut: the profile deck (T1's
+# deck from its operating point, 100 simulated ns, 40 ps limit) cost 4.2
+# to 5.2 s of one thread a simulated ns at ff against 1.2 to 1.6 at tt on
+# a loaded machine (`tclsh benches/dev/profile.tcl ff ip base`,
+# docs/notes/loop-runtime.md, "Where the time goes"), so T2 (1582
+# simulated ns: START 16 cycles, 60 tracking cycles) would take some two
+# hours of one thread, over the 40 minutes a run may take. The bench
+# fails here at ff, and the rows it feeds at ff stay on signoff/pending
+# with that reason.
 # DAMLOCK_LOOP_AT_FF=1 in the environment lifts this stop for a
 # development run outside CI (docs/notes/crossings.md): signoff's command
 # for the bench does not set it, so CI keeps the stop; the run prints that
@@ -179,9 +179,9 @@ if {$corner eq "ff"} {
     if {$lift_ff eq "1"} {
         puts "the stop at ff is lifted (DAMLOCK_LOOP_AT_FF=1): a development run, not the sign-off's"
     } else {
-        bench::fail "the tracking runs are not made at ff in this cut: about 1.9 s of one thread a simulated ns there before the\
- DAC's second attempt, which doubled the DCO decks' cost, so T2 alone would take about 42 minutes of one thread at that\
- cost and about twice that now (docs/notes/loop-runtime.md)"
+        bench::fail "the tracking runs are not made at ff in this cut: the profile deck costs 4.2 to 5.2 s of one thread a\
+ simulated ns there (1.2 to 1.6 at tt), so T2 (1582 simulated ns) would take some two hours of one thread, over the 40\
+ minutes a run may take (docs/notes/loop-runtime.md)"
     }
 }
 
