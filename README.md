@@ -35,48 +35,26 @@ through a glitch-free mux before the loop closes.
 ## Results
 
 The table is `spec/table.md` of the last whole sign-off run: `.ci/run` in
-a clean clone at commit c3635dd (60 minutes 47 s wall on this machine's 8
-cores, alone on the machine), `signoff run signoff/damlock.toml` at the
-corners tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), the
-range and prediction rows also at -40 and 125 C at every corner
-("Where" names the temperature when it is not the corner's own), plus 20
-mismatch samples at tt for the prediction row. Its verdict was `SIGNOFF
-OPEN`: every item that failed is on `signoff/pending`. "Worst" is the
-worst corner's figure and "Where" names that corner. Every transistor
-figure comes from the schematic with estimated wire loads (no block is
-drawn or extracted yet). The cold-start and relock rows are the loop
-model's (model/), run by the `model` bench on figures it measured on
-that schematic at the same corner (signoff labels them "on the
-schematic", the netlist that bench simulates). The logic rows come from
-the cocotb bench around the model's analog side. div456's ratios and
-stall, the detector's sign and delay, the DCO's drift at fixed codes and
-the DAC's carry kick and proportional settling are the project's own
-rows.
-
-In that run the closed loop (`loop` bench, every analog block as
-transistors, the logic in Icarus through d_cosim) met its rows at tt and
-ss. Its tracking run starts TRACK at the preset codes with the
-reference's period set to 24 over the DCO's free frequency there (the
-reference is the bench's stimulus; the lock was at 1.20131 GHz at tt and
-1.19700 GHz at ss, within the bench's 0.5 % of 1.2 GHz;
-docs/notes/loop-runtime.md). At tt a 58.9 ps phase step settled in 18
-cycles to the detector's balance (-49.6 ps); over the last 20 of its 48
-tracking cycles the spread of fb - ref_in was 20.3 ps, with 24.0003 DCO
-cycles a reference cycle and 8.43 mW in the analog blocks (at the lock's
-1.20131 GHz, 0.11 % above the power row's 1.2 GHz). At ss a 54.0
-ps step settled in 14 cycles, with a spread of 7.85 ps and 23.9999 DCO
-cycles a reference cycle. The calibration run at tt counted C = 119 and
-chose CML. At ff the bench makes no tracking run in this cut, because
-the deck costs too much there (docs/notes/loop-runtime.md); lock and
-count at ff are on signoff/pending. The model's cold start, worst over N
-= 16, 20, 24 and 8 target positions, was 34.18 / 34.70 / 34.20 us at tt / ss / ff, and its
-relock after a 2 us loss 5.28 / 5.50 / 5.14 us. The logic bench ran 45
-cases and 760 checks with no failure, one listed miss (no loss timer runs
-in BIAS) and no unknown output after reset, and the planted logic fault
-(tests/faults/logic_lor_timer_on_ref.patch) made it fail. The DAC's
-proportional settling misses at ss and -40 C (88.8 %, a temperature end
-that the row does not name and CI does not run), with three recorded
-attempts; it is on signoff/pending (docs/notes/dco-dac-step-overshoot.md).
+a clean clone at commit 1191b46 (89 minutes 33 s wall on this machine's 8
+cores, alone on the machine, with an empty HOME: over the 75-minute aim,
+within CI's 120), `signoff run signoff/damlock.toml` at the corners tt
+(1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), the range and
+prediction rows also at -40 and 125 C at every corner, plus 20 mismatch
+samples at tt for the prediction row. Its verdict was `SIGNOFF OPEN`:
+every item that failed is on `signoff/pending`. Every transistor figure
+comes from the schematic with estimated wire loads (nothing is drawn or
+extracted yet); the cold-start and relock rows are the loop model's, run
+by the `model` bench on figures it measured on that schematic at the same
+corner. In that run the closed loop (every analog block as transistors,
+the logic in Icarus through d_cosim, the DAC's thermometer selects from
+the logic, 60 tracking cycles at the 40 ps step limit) met lock and count
+at tt (14.8 ps, 4.06 ps rms, 24.0002, 8.43 mW; the fine code corrected
+from 407 to 395 by T1') and ss (7.11 ps, 2.25 ps rms, 23.9999; 335 to
+375). The step limit is not converged (docs/notes/loop-step-limit.md:
+with its codes held the core's fb wanders 12 ps at 40 ps), so these lock
+figures are partly numerical; at ff the loop makes no tracking run
+(signoff/pending). The earlier run at c3635dd is described in
+docs/notes/ci-budget.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +68,7 @@ attempts; it is on signoff/pending (docs/notes/dco-dac-step-overshoot.md).
 | Integrated jitter 10 kHz to 25 MHz at 1.2 GHz, CML mode (model estimate) | at most 12 |  | ps |  |  |  | not measured |
 | Integrated jitter, stretch (model estimate) | at most 9 |  | ps |  |  |  | not measured (stretch) |
 | Cold start to lock, worst of N = 16, 20, 24 (model) | at most 40 | 34.7 | us | ss | 34.18 | 34.7 | met on the schematic |
-| Relock after a 2 us loss of reference (model) | at most 10 | 5.5 | us | ss | 5.14 | 5.5 | met on the schematic |
+| Relock after a 2 us loss of reference (model) | at most 10 | 5.44 | us | ss | 5.06 | 5.44 | met on the schematic |
 | Loop bandwidth, widest acquisition gear, noise on (model) | at most 5 |  | MHz |  |  |  | not measured |
 | Loop bandwidth in the tracking gear, noise on (model) | at most 5 |  | MHz |  |  |  | not measured |
 | Loss of reference flagged, reference periods after the first missing edge (transistors) | at most 4 |  | periods |  |  |  | not measured |
@@ -98,13 +76,13 @@ attempts; it is on signoff/pending (docs/notes/dco-dac-step-overshoot.md).
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, CML mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle over mismatch samples at typical, worst of the three frequencies, CML mode (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, TSPC mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
-| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 20.285 | ps | tt | 20.285 | 20.285 | met on the schematic |
+| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 14.782 | ps | tt | 14.782 | 14.782 | met on the schematic |
 | Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24 |  | tt | 24 | 24 | met on the schematic |
 | Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
 | Lock in TSPC mode: phase spread over the last 20 reference cycles, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock in TSPC mode: DCO cycles a reference cycle, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
-| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.4337 | mW | tt | 8.4337 | 8.4337 | met on the schematic |
+| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.427 | mW | tt | 8.427 | 8.427 | met on the schematic |
 | Model against transistors on the loop's phase-step settling time | at most 20 |  | % |  |  |  | not measured |
 | Failed checks of the logic's self-checking bench, loops closed around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -117,7 +95,7 @@ attempts; it is on signoff/pending (docs/notes/dco-dac-step-overshoot.md).
 | div456 divides by 4, 5 and 6 as msel says, and a stall at any phase only lengthens an fb period (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bang-bang detector decisions of the wrong sign at offsets of 10 ps and more (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Detector decision delay, reference edge to early settled, against the half period the logic allows (DR-7) (transistors) | at most 5 | 0.84349 | ns | ss | 0.46507 | 0.84349 | met on the schematic |
-| DCO mean frequency with the fine code toggled once a reference period across 255/256, 511/512 and 767/768, against the two codes held: the worst shift, in fine LSB of the band nearest 1.2 GHz (RV-7) (transistors) | at most 1 | 0.27278 | LSB | ss | 0.11425 | 0.27278 | met on the schematic |
+| DCO mean frequency with the fine code toggled once a reference period across 255/256, 511/512 and 767/768, against the two codes held: the worst shift, in fine LSB of the band nearest 1.2 GHz (RV-7) (transistors) | at most 1 | 0.099219 | LSB | ss | 0.045822 | 0.099219 | met on the schematic |
 | DCO gear-00 and gear-11 proportional steps 8 to 20 ns after each, share of the same step held 200 ns, each against a run without the step: the worse (RV-8) (transistors) | at least 90 | 94.513 | % | ss | 94.513 | 99.933 | met on the schematic |
 | DCO frequency change at fixed codes (the band nearest 1.2 GHz, fine 512) from -40 to 125 C, as a share of f at the corner's own temperature (RV-10) (transistors) | at most 5 | 1.2898 | % | ff | 0.15176 | 1.2898 | met on the schematic |
 

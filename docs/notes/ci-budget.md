@@ -296,3 +296,18 @@ What follows:
   c3635dd, table above). A new bench's corners start with the loop's,
   so the loop's chain at tt (search, T1, T1', T2: about 55 minutes in a
   whole run) still sets the wall time.
+
+## The whole run at 1191b46
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, alone on the
+machine: **89 minutes 33 s wall** (5373 s), exit 0, SIGNOFF OPEN (every
+failed item on signoff/pending), over the 75-minute aim and within CI's
+120. The loop's chain at tt set it: the code search, T1 (283 ns), T1'
+(the fine code corrected, 283 ns) and T2 (60 tracking cycles, 1585
+simulated ns, 1.59 s a ns; ss 1.36 s a ns), and the loop began some 25
+minutes into the run. T1' and the 12 more tracking cycles added about
+20 minutes of the chain against c3635dd; the DAC's decode in the logic
+did not take back as much (T1 at tt 1.82 s a ns in this run against 1.29
+at c3635dd, on a machine as loaded). Cutting the chain (the two-run form,
+the T2 length rule) is owed (signoff/pending, loop_cost_target,
+loop_t2_length).
