@@ -97,6 +97,10 @@ foreach p {dco cml_div2 damlock_core} {
 }
 set srcroot [file dirname $ipdir]
 if {![file isdirectory [file join $srcroot rtl]]} { dev::fail "no rtl/ beside $ipdir" }
+# the logic's bridge goes with its rtl: the tree's own benches/lib/logic.tcl
+# where it has one (an older commit's logic has other outputs)
+set own_logic [file join $srcroot benches lib logic.tcl]
+if {[file readable $own_logic]} { source $own_logic }
 set logic::root $srcroot
 if {$tstop_ns eq ""} { set tstop_ns 100 }
 if {![string is double -strict $tstop_ns] || $tstop_ns <= 0} { dev::fail "TSTOP_NS '$tstop_ns' is not a positive number" }
@@ -325,11 +329,36 @@ puts $f ".ends prof_sd"
 close $f
 
 # ---- the deck (benches/loop.tcl deck_text, run T1's form: PULSE reference)
+# the code bits the logic of this tree drives high for BAND FINE: a logic
+# with seg1..seg15 drives fine[5:0] binary and the segments as a thermometer
+# of fine[9:6] (benches/lib/dco.tcl, dco::bit); an older logic without them
+# drives fine[9:0] binary
 proc code_bits {band fine} {
+    set drive [logic::drive_bits]
     set l {}
     for {set i 0} {$i < 6} {incr i} { if {($band >> $i) & 1} { lappend l band$i } }
-    for {set i 0} {$i < 10} {incr i} { if {($fine >> $i) & 1} { lappend l fine$i } }
+    if {"seg1" in $drive} {
+        for {set i 0} {$i < 6} {incr i} { if {($fine >> $i) & 1} { lappend l fine$i } }
+        for {set k 1} {$k <= 15} {incr k} { if {($fine >> 6) >= $k} { lappend l seg$k } }
+    } else {
+        for {set i 0} {$i < 10} {incr i} { if {($fine >> $i) & 1} { lappend l fine$i } }
+    }
+    foreach b $l { if {$b ni $drive} { dev::fail "code bit $b is not driven by the logic in [file join $::srcroot rtl]" } }
     return $l
+}
+# damlock_core's instance on the nets its ports in IPDIR are named for (the
+# core's port list changed when the decode moved into the logic), with the
+# output's load of bench::core_lines
+proc core_lines_of {celltext_core} {
+    if {![regexp -nocase {\n\.subckt\s+damlock_core\s+([^\n]*(?:\n\+[^\n]*)*)} "\n$celltext_core" -> ports]} {
+        dev::fail "no .subckt damlock_core in the core's netlist"
+    }
+    set ports [string map {"\n+" " "} $ports]
+    # the bench's ground is node 0
+    set ports [lmap p $ports { expr {$p eq "VSS" ? "0" : $p} }]
+    set L [list "xcore [join $ports] damlock_core"]
+    foreach l [bench::core_lines] { if {[string match "Cload *" $l] || [string match "\\* *" $l]} { lappend L $l } }
+    return $L
 }
 set preT [concat {bias_en msel1} [code_bits $band $fine]]
 set overT [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 3 P_PBAND $band START_WAIT $start_wait P_PFINE $fine]
@@ -344,7 +373,7 @@ lappend L "Vddl VDDL 0 {vdd}"
 lappend L "Vref refsrc 0 PULSE(0 {vdd} $t0 $edge $edge [expr {$Tref / 2.0 - $edge}] $Tref)"
 lappend L "Rref refsrc ref_in $rsrc"
 lappend L "Vrst rst_n 0 PWL(0 0 $t_rst 0 [expr {$t_rst + 1e-9}] {vdd})"
-lappend L {*}[bench::core_lines]
+lappend L {*}[core_lines_of [dict get $parent damlock_core]]
 set vvp [logic::build [file join $top logic] $overT]
 set ltext [logic::deck $vvp -vdd VDDL -vss 0 -preload $preT -release $trel -clk_q 0]
 if {$variant ne "logic"} {

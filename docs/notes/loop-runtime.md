@@ -712,3 +712,33 @@ docs/notes/clockcells-bench-results.md loaded y with 20 fF; the core has 3
 fF since the first cut), so neither clkmux_wires nor clkmux.spice was
 changed: the wire's length is for the floorplan to give, and a smaller
 NAND would be a weaker block.
+
+### The cost against 1ca28a3's deck, side by side (the cut's target)
+
+Two runs started together, alone on the machine but for each other (load
+average 0.3 before, 1.6 during): `tclsh benches/dev/profile.tcl tt ip base`
+at this commit (1128 devices in the core, the thermometer decode in the
+logic) and `git worktree add ../old 1ca28a3; tclsh benches/dev/profile.tcl
+tt ../old/ip base` (1199 devices: the DAC's 417 with its decode). The
+script builds each deck from its own tree: the core's instance from that
+tree's damlock_core ports, the logic and its bridge from that tree's rtl/
+and benches/lib/logic.tcl, the preset codes (band 52, fine 407) as the
+same current in both (fine[9:0] binary into the old DAC; fine[5:0] and
+seg1..seg15 into the new). Schematic, 100 simulated ns, 40 ps limit:
+
+| deck | accepted | rejected | transient iterations | a point | load s | analysis s | netlist s | wall s | s a simulated ns |
+|---|---|---|---|---|---|---|---|---|---|
+| 1ca28a3 | 2838 | 247 | 16919 | 5.96 | 74.6 | 97.9 | 44.4 | 133.8 | 1.338 |
+| now | 2847 | 271 | 17049 | 5.99 | 71.4 | 93.5 | 40.8 | 124.9 | 1.249 |
+| ratio | | | 1.008 | | 0.957 | 0.955 | | 0.933 | 0.933 |
+
+The cost ratio is 0.93 (0.955 of analysis), against the target of at most
+0.6: the decode's 92 devices were 8 % of the core's, and the device
+evaluations follow the count (load time is three quarters of the
+analysis; the iterations did not change). A ratio of 0.6 needs some 450
+fewer devices at the same iterations, or fewer points. The largest blocks
+now: dco_dac 325 (21 paths of input buffer, inverter, two steering
+drivers and the steering pair, beside the sources), div456 180, clkmux
+116, dco_bank 3 x 36, dco_rx 3 x 26, bbpd 54, bias 49. None of them was
+cut further here: a smaller circuit for the same function was not
+designed. The target is not met (pending loop_cost_target).
