@@ -35,7 +35,12 @@
 #      Ohm) has its edges from ks + m_stop + 1 on moved so that fb - ref_in
 #      is e0_ps at TRACK's first decision. The loop then moves the phase to
 #      its lock point: that is the phase step whose response is measured.
-#      It tracks for track_cycles reference cycles. No run pauses.
+#      It tracks until the error has held (benches/lib/loopmeas.tcl
+#      lm::track_stop: the run pauses at each tracking cycle's middle and
+#      reads that cycle's error; it has held when each of hold_cycles
+#      errors lies within hold_frac of the step about their mean), then
+#      for after_cycles more, and stops; the bench fails where no window
+#      holds by TRACK's cycle cap_cycles. No other run pauses.
 #  C   calibration, tt only, beside the T runs: START register 0 with the
 #      bias wait at one cycle (the operating point has settled the bias),
 #      SELFOSC with the product's timers (8 settling cycles, a 64-cycle
@@ -55,7 +60,9 @@
 # point), track_step_ps (the phase the loop takes back a cycle while it
 # slews), phase_step_steps, settle_cycles (cycles until |error - lock point|
 # first falls to 10 % of the step) and settled_cycles (cycles from there to
-# the end). Run C prints selfosc_count (C) and mode_cml (1: DECIDE chose
+# the end), hold_cycle (TRACK's cycle at which the error had held, where
+# the run's stop was set) and track_cycles (TRACK's cycles run: hold_cycle
+# + after_cycles). Run C prints selfosc_count (C) and mode_cml (1: DECIDE chose
 # CML). phase_predict_err_ps is T2's measured phase at edge ks + m_stop less
 # the phase predicted from T1 (0 when the two decks agree to that edge);
 # f_lock_ghz is N over T2's reference period, ref_offset_ppm T2's
@@ -113,20 +120,21 @@ set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at
 set start_wait 16         ;# START cycles: TRACK's first decision is at edge ks + start_wait
 set m_stop 11             ;# T1, T2: the stop, m_stop cycles after the DCO starts
 set k_free 6              ;# fb periods over which T1 and T2 read the free frequency
-# cycles of TRACK: the step settled in 14 cycles at tt and 16 and 17 at
-# ss at 38c6b9f and 73d4854 (11 and 24 at cffadfa, where the fine code
-# left a frequency error); 48 leave the last-20 window after a settling
-# of up to 28 cycles. With 40, at ss the error was still drifting 0.4 ps
-# a cycle over the last 20 (the integral taking up the DCO's 31 ppm from
-# the reference; docs/notes/loop-runtime.md). With the fine code
-# corrected in T1' the ss run at aee18ed took a 72 ps step and its last 20
-# of 48 cycles still moved 8.4 ps (the measurement's limit: 10 % of the
-# step, 7.2 ps), so the bench failed there (docs/notes/crossings.md): 60
-# leave the window after a settling of up to 40 cycles. (Ending the run 20
-# cycles after the error has held within 10 % for 10 cycles, with a cap,
-# needs a run that stops on its own error, which this bench does not
-# have yet.)
-set track_cycles 60
+# The tracking run's length: it ends after_cycles reference cycles after
+# its error has held, each of hold_cycles errors within hold_frac of the
+# step about their mean (lm::track_stop; measure.py hold_cycle makes the
+# same decision from a waveform), so that the last-20 window of the lock
+# row holds lock and not the settling tail, at every corner.
+# settle_cycles still counts to the first 10 % crossing. On the errors of
+# the whole run at 1191b46 (60 fixed cycles; phase_error.txt) the rule
+# holds at cycle 19 at tt (the run would end at 39) and 31 at ss (51),
+# where ss's last 20 of a fixed 48 still moved 8.4 ps at aee18ed
+# (docs/notes/crossings.md). cap_cycles: the hold must come by TRACK's
+# cycle 50 (the run is then at most 70 cycles), or the bench fails.
+set hold_cycles 10
+set hold_frac 0.1
+set after_cycles 20
+set cap_cycles 50
 set f_lock_tol 0.005      ;# T2's reference: within 0.5 % of 50 MHz, or the bench fails
 set f_fix_tol 0.001       ;# T1's read more than 0.1 % from 1.2 GHz: the fine code is corrected and T1 rerun
 set so_settle 8           ;# run C: the product's SELFOSC timers
@@ -390,7 +398,9 @@ bench::figure ref_offset_ppm [expr {($Tref / $T2r - 1.0) * 1e6}]
 puts "run T2: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in at edge [expr {$ks + $m_stop}]\
  expected [format %.1f [expr {$e2 * 1e12}]] ps; reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"
 set t_track2 [expr {$t0 + ($ks + $start_wait) * $T2r + $shift}]
-set tstopT [expr {$t0 + ($ks + $start_wait + $track_cycles + 0.6) * $T2r + $shift}]
+# the deck's end: the cap's hold and its after_cycles (the run stops itself
+# before, at its hold)
+set tstopT [lm::track_tstop $t_track2 $T2r $cap_cycles $after_cycles]
 # runt2.txt holds, beside the reference, fb, the DCO's tap and the supply
 # current, the logic's drive nets of the DAC's code as they reach
 # damlock_core (the outputs of its logic_drv drivers, benches/lib/logic.tcl):
@@ -403,7 +413,7 @@ foreach b $dco::ctl_names {
 }
 set ctlT [join [list \
     "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
-    "run" \
+    [lm::track_stop $t_track2 $T2r $lvl $hold_cycles $hold_frac $after_cycles $cap_cycles] \
     [ctl_measure $T2r] \
     "set wr_singlescale" \
     "set wr_vecnames" \
@@ -413,7 +423,29 @@ set ctlT [join [list \
 write_file runt2.sp [deck_text $vvpT $tstopT $preT [t_release $T2r] $ctlT $T2r $k_sh $shift]
 set ms [clock milliseconds]
 set logT [bench::ngspice_wait [bench::ngspice_start runt2.sp runt2.log]]
-cost t2 $ms $tstopT
+if {[regexp -line {DAMLOCK_T2 (CAP|NOEDGE) cycle (\S+)} $logT -> why jc]} {
+    if {$why eq "CAP"} {
+        bench::fail "run T2: the error did not hold ($hold_cycles cycles within [expr {$hold_frac * 100}] % of the step) by TRACK's cycle $cap_cycles"
+    }
+    bench::fail "run T2: no fb or ref_in edge in TRACK's cycle $jc"
+}
+if {![regexp -line {DAMLOCK_T2 HOLD cycle (\S+) step (\S+) spread (\S+)} $logT -> jhold hstep hspread]} {
+    bench::fail "run T2 printed no hold (see runt2.log)"
+}
+if {![regexp -line {DAMLOCK_T2 END t (\S+)} $logT -> t_endT] || ![string is double -strict $t_endT]} {
+    bench::fail "run T2 printed no end time (see runt2.log)"
+}
+set jhold [expr {int(round($jhold))}]
+set t_want [expr {$t_track2 + ($jhold + $after_cycles + 0.6) * $T2r}]
+if {abs($t_endT - $t_want) > 1e-9} {
+    bench::fail "run T2 ended at $t_endT s, not 0.6 periods after TRACK's cycle [expr {$jhold + $after_cycles}] ($t_want s)"
+}
+puts "run T2: the error held at TRACK's cycle $jhold ($hold_cycles cycles within\
+ [format %.2f [expr {$hspread * 1e12}]] ps of their mean, step [format %.1f [expr {$hstep * 1e12}]] ps);\
+ the run ended $after_cycles cycles later, at [format %.1f [expr {$t_endT * 1e9}]] ns"
+bench::figure hold_cycle $jhold
+bench::figure track_cycles [expr {$jhold + $after_cycles}]
+cost t2 $ms $t_endT
 
 # ---- run T2's figures
 set e1 [printed $logT e1]

@@ -285,6 +285,35 @@ def step_response(ref_edges, fb_edges, t_start, n_last=20, frac=0.1, n_slew=8):
             "after": len(e) - 1 - settle, "slew": float(abs(e[0] - e[n_slew]) / n_slew)}
 
 
+def hold_cycle(errors, n_hold=10, frac=0.1):
+    """The cycle at which a phase step's error has held, the rule by which
+    the loop bench's tracking run stops (benches/lib/loopmeas.tcl,
+    lm::track_stop, makes the same decision inside the deck).
+
+    errors: the per-cycle errors from the first decision of the tracking
+    gear (errors[0] holds the step). The error has held at cycle j (j >=
+    n_hold - 1) when each of the n_hold errors j - n_hold + 1 .. j lies
+    within frac * |errors[0] - m| of their mean m: the window's mean stands
+    for the lock point, and the step is taken from it. Returns the first
+    such j, or -1 when no window holds. MeasureError on fewer than n_hold
+    errors, n_hold under 2, or frac outside (0, 1)."""
+    e = np.asarray(errors, dtype=float)
+    if n_hold < 2:
+        raise MeasureError(f"a hold of {n_hold} cycles: need 2 or more")
+    if not 0.0 < frac < 1.0:
+        raise MeasureError(f"the hold's fraction {frac:g} is not between 0 and 1")
+    if e.ndim != 1 or len(e) < n_hold:
+        raise MeasureError(f"{e.size} errors: need at least {n_hold}")
+    if not np.all(np.isfinite(e)):
+        raise MeasureError("an error is not a finite number")
+    for j in range(n_hold - 1, len(e)):
+        w = e[j - n_hold + 1:j + 1]
+        m = float(np.mean(w))
+        if float(np.max(np.abs(w - m))) <= frac * abs(e[0] - m):
+            return j
+    return -1
+
+
 # --------------------------------------------------------------- replay
 def window_errors(ref_edges, fb_edges, t_from, n):
     """fb minus the nearest reference edge (s) for the n reference edges

@@ -5,13 +5,17 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import textwrap
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "benches" / "lib"
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 
 # the loop bench's settings: edge 0 at 10 ns, ks 2, m_stop 11 (the read at
 # edge 13, 270 ns), k_free 6, N 24, level 0.9 V, a 20 ns reference
@@ -148,3 +152,129 @@ def test_correct_fine_fails(tmp_path, args):
     r = correct(tmp_path, args)
     assert r.returncode != 0
     assert "correct_fine" in r.stderr
+
+
+# ------------------------------------------------------------- the tracking run's stop
+# A tracking run of known errors: ref_in a 20 ns PULSE (100 ps edges, first
+# edge at 10 ns), fb a PWL clock (300 ps edges) whose crossing is ref_in's
+# plus e[j] in cycle j from TRACK's first decision, the reference edge at
+# T_FIRST (cycle 0), and e[0] before it.
+T_FIRST = 110e-9
+
+
+def fb_pwl(errors, n_cycles):
+    pts = ["0 0"]
+    rise = 300e-12
+    for k in range(int((T_FIRST + (n_cycles + 2) * TR) / TR)):
+        r = T0 + k * TR
+        j = round((r - T_FIRST) / TR)
+        e = errors[0] if j < 0 else errors[min(j, len(errors) - 1)]
+        t = r + 50e-12 + e - rise / 2
+        pts += [f"{t:.15e} 0", f"{t + rise:.15e} 1.8", f"{t + TR / 2:.15e} 1.8", f"{t + TR / 2 + rise:.15e} 0"]
+    return " ".join(pts)
+
+
+def run_stop(tmp_path, errors, n_hold=10, frac=0.1, n_after=20, n_cap=50, fb_cycles=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if fb_cycles is None:
+        fb_cycles = n_cap + n_after + 1
+    (tmp_path / "pwl.txt").write_text(fb_pwl(errors, fb_cycles))
+    script = f"""
+    source {{{LIB / 'bench.tcl'}}}
+    source {{{LIB / 'loopmeas.tcl'}}}
+    set f [open pwl.txt]; set pwl [read $f]; close $f
+    set f [open deck.sp w]
+    puts $f "* track_stop known-answer deck"
+    puts $f "Vref ref_in 0 PULSE(0 1.8 {T0} 100p 100p 9.9n {TR})"
+    puts $f "Vfb fb 0 PWL($pwl)"
+    puts $f "Rfb fb 0 1meg"
+    puts $f "Rref ref_in 0 1meg"
+    puts $f ".tran 10p [lm::track_tstop {T_FIRST} {TR} {n_cap} {n_after}] 0 20p"
+    puts $f ".control"
+    puts $f [lm::track_stop {T_FIRST} {TR} {LVL} {n_hold} {frac} {n_after} {n_cap}]
+    puts $f "quit"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    set log [bench::ngspice deck.sp deck.log]
+    foreach l [split $log "\\n"] {{ if {{[string match "DAMLOCK_T2*" $l]}} {{ puts $l }} }}
+    """
+    env = dict(os.environ)
+    env["DAMLOCK_SPICE_JOBS"] = "1"
+    return subprocess.run(["tclsh"], input=textwrap.dedent(script), capture_output=True,
+                          text=True, cwd=tmp_path, env=env, timeout=120)
+
+
+def settling(n, tau, dither, lock=-50e-12, step=57e-12):
+    j = np.arange(n)
+    return lock + step * np.exp(-j / tau) + dither * (-1.0) ** j
+
+
+@pytest.mark.parametrize("tau,dither", [(6.0, 0.8e-12), (3.0, 2.0e-12), (10.0, 0.3e-12)])
+def test_stops_at_the_hold_and_twenty_after(tmp_path, tau, dither):
+    e = settling(71, tau, dither)
+    want = measure.hold_cycle(e)
+    assert 9 < want < 50
+    r = run_stop(tmp_path, e)
+    assert r.returncode == 0, r.stdout + r.stderr
+    m = re.search(r"DAMLOCK_T2 HOLD cycle (\S+) step (\S+) spread (\S+)", r.stdout)
+    assert m, r.stdout
+    assert int(float(m.group(1))) == want
+    w = e[want - 9:want + 1]
+    assert float(m.group(2)) == pytest.approx(abs(e[0] - w.mean()), abs=0.05e-12)
+    t_end = float(re.search(r"DAMLOCK_T2 END t (\S+)", r.stdout).group(1))
+    assert t_end == pytest.approx(T_FIRST + (want + 20.6) * TR, abs=0.1e-9)
+    assert "CAP" not in r.stdout
+
+
+def test_a_slower_settling_stops_later(tmp_path):
+    # the same step with twice the time constant holds later, in the deck as
+    # in hold_cycle (a swapped or ignored window would not move)
+    fast = run_stop(tmp_path, settling(71, 4.0, 0.5e-12))
+    assert fast.returncode == 0, fast.stdout + fast.stderr
+    (tmp_path / "b").mkdir()
+    slow = run_stop(tmp_path / "b", settling(71, 8.0, 0.5e-12))
+    assert slow.returncode == 0, slow.stdout + slow.stderr
+    jf = int(float(re.search(r"HOLD cycle (\S+)", fast.stdout).group(1)))
+    js = int(float(re.search(r"HOLD cycle (\S+)", slow.stdout).group(1)))
+    assert jf == measure.hold_cycle(settling(71, 4.0, 0.5e-12))
+    assert js == measure.hold_cycle(settling(71, 8.0, 0.5e-12))
+    assert js > jf + 5
+
+
+def test_no_hold_reaches_the_cap(tmp_path):
+    # a dither of 8 ps about the lock point never holds within 10 % of a
+    # 57 ps step: the run stops at the cap and says so
+    e = settling(71, 3.0, 8e-12)
+    assert measure.hold_cycle(e[:16]) == -1
+    r = run_stop(tmp_path, e, n_cap=15)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert re.search(r"DAMLOCK_T2 CAP cycle 15\b", r.stdout), r.stdout
+    assert "HOLD" not in r.stdout
+    t_end = float(re.search(r"DAMLOCK_T2 END t (\S+)", r.stdout).group(1))
+    assert t_end == pytest.approx(T_FIRST + 15.5 * TR, abs=0.1e-9)
+
+
+def test_no_fb_edge_in_tracking_fails(tmp_path):
+    # fb stops after 8 tracking cycles, before any hold: that cycle's
+    # measure fails, and so must the run
+    r = run_stop(tmp_path, settling(71, 6.0, 0.8e-12), fb_cycles=8)
+    assert r.returncode != 0
+    assert "HOLD" not in r.stdout
+    log = (tmp_path / "deck.log").read_text()
+    assert re.search(r"DAMLOCK_T2 NOEDGE cycle (9|10)\b", log), log[-2000:]
+    # it stops at that cycle instead of running on to the cap
+    assert "CAP" not in log
+
+
+@pytest.mark.parametrize("args", ["110e-9 20e-9 0.9 1 0.1 20 50", "110e-9 20e-9 0.9 10 0 20 50",
+                                  "110e-9 20e-9 0.9 10 1.5 20 50", "110e-9 0 0.9 10 0.1 20 50",
+                                  "110e-9 20e-9 x 10 0.1 20 50", "110e-9 20e-9 0.9 10 0.1 20 5",
+                                  "110e-9 20e-9 0.9 10 0.1 2.5 50"])
+def test_track_stop_garbled_settings_fail(tmp_path, args):
+    t = tmp_path / "t.tcl"
+    t.write_text(f"source {{{LIB / 'loopmeas.tcl'}}}\nputs [lm::track_stop {args}]\n")
+    r = subprocess.run(["tclsh", str(t)], capture_output=True, text=True, timeout=30)
+    assert r.returncode != 0
+    assert "lm::track_stop" in r.stderr

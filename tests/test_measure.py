@@ -829,3 +829,43 @@ def test_codes_cli(tmp_path):
         assert m.main(["lags", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(up)", "--level", "0.9"]) == 0
     lags = [float(x) for x in buf.getvalue().split()]
     assert len(lags) == 5 and all(x == pytest.approx(0.4e-9, abs=15e-12) for x in lags)
+
+
+# ------------------------------------------------------------- hold_cycle
+def test_hold_cycle_known():
+    # a 50 ps step to 0 in 5 cycles, then +-1 ps: the window 5..14 holds
+    # (spread 1 ps about its mean, within 10 % of the 50 ps step)
+    e = np.array([50, 40, 30, 20, 10] + [1, -1] * 10, dtype=float) * 1e-12
+    assert m.hold_cycle(e) == 14
+    # the sign of the step does not matter
+    assert m.hold_cycle(-e) == 14
+    # a shorter hold window holds sooner
+    assert m.hold_cycle(e, n_hold=4) == 8
+
+
+def test_hold_cycle_fraction_catches_a_factor_of_two():
+    # +-3.5 ps about the lock point after a 50 ps step: holds at 10 %
+    # (5 ps), not at 5 % (2.5 ps)
+    e = np.array([50, 25] + [3.5, -3.5] * 10, dtype=float) * 1e-12
+    assert m.hold_cycle(e, frac=0.1) == 11
+    assert m.hold_cycle(e, frac=0.05) == -1
+
+
+def test_hold_cycle_the_step_is_from_the_first_error():
+    # the same tail after a step of 50 ps and of 20 ps: +-2.5 ps holds
+    # within 10 % of 50 (5 ps) but not of 20 (2 ps)
+    tail = [2.5, -2.5] * 10
+    assert m.hold_cycle(np.array([50] + tail) * 1e-12) == 10
+    assert m.hold_cycle(np.array([20] + tail) * 1e-12) == -1
+
+
+@pytest.mark.parametrize("errors,kw", [
+    ([1e-12] * 5, {}),                       # fewer errors than the window
+    ([1e-12] * 20, {"n_hold": 1}),
+    ([1e-12] * 20, {"frac": 0.0}),
+    ([1e-12] * 20, {"frac": 1.5}),
+    ([1e-12] * 12 + [float("nan")] * 8, {}),
+])
+def test_hold_cycle_bad_input_fails(errors, kw):
+    with pytest.raises(m.MeasureError):
+        m.hold_cycle(np.array(errors), **kw)

@@ -21,6 +21,25 @@
 #                 Errors (Tcl error, message starting lm::correct_fine) on
 #                 a setting that is not a number, a gain that is not
 #                 positive, and a corrected code outside 0..1023.
+#   lm::track_stop  the control lines of a tracking run that stops on its
+#                 own error (they replace `run`): the run pauses at the
+#                 middle of each reference cycle j from TRACK's first
+#                 decision (the reference edge at t_first, cycle 0), reads
+#                 that cycle's error, fb's first rising crossing of lvl
+#                 after t_first + (j - 1/2) Tr less ref_in's, and goes on
+#                 until the error has held: each of the n_hold errors up to
+#                 cycle j within frac * |e[0] - m| of their mean m
+#                 (benches/measure.py hold_cycle, the same rule). From the
+#                 hold at cycle j it runs to 0.6 Tr after edge j + n_after,
+#                 and stops there. Where no window holds by cycle n_cap it
+#                 prints `DAMLOCK_T2 CAP` and stops; where a cycle has no
+#                 fb or ref_in edge (the measure fails and keeps its old
+#                 value) it prints `DAMLOCK_T2 NOEDGE` and stops. The caller
+#                 fails on both.
+#                 Prints `DAMLOCK_T2 HOLD cycle J step S spread D` at the
+#                 hold and `DAMLOCK_T2 END t T` with the run's last time.
+#                 The deck's .tran must reach t_first + (n_cap + n_after +
+#                 0.6) Tr (lm::track_tstop).
 # Known-answer tests: tests/test_loopmeas.py.
 
 namespace eval lm {}
@@ -67,4 +86,83 @@ proc lm::correct_fine {fine f_read f_target k_lsb tol} {
  [format %.4g $k_lsb] Hz a code for [format %.7g $f_target] Hz, outside the fine range 0..1023"
     }
     return $new
+}
+
+proc lm::track_tstop {t_first Tr n_cap n_after} {
+    return [expr {$t_first + ($n_cap + $n_after + 0.6) * $Tr}]
+}
+
+proc lm::track_stop {t_first Tr lvl n_hold frac n_after n_cap} {
+    foreach {name v} [list t_first $t_first Tr $Tr lvl $lvl frac $frac] {
+        if {![string is double -strict $v]} { error "lm::track_stop: $name '$v' is not a number" }
+    }
+    foreach {name v} [list n_hold $n_hold n_after $n_after n_cap $n_cap] {
+        if {![string is integer -strict $v] || $v < 1} { error "lm::track_stop: $name '$v' is not a positive integer" }
+    }
+    if {!($Tr > 0) || $n_hold < 2 || !($frac > 0 && $frac < 1) || $n_cap < $n_hold - 1} {
+        error "lm::track_stop: period $Tr, n_hold $n_hold, frac $frac, n_cap $n_cap"
+    }
+    return [join [list \
+        "* the tracking run stops on its own error (benches/lib/loopmeas.tcl lm::track_stop)" \
+        "let lm_tf = $t_first" \
+        "let lm_tr = $Tr" \
+        "let lm_j = 0" \
+        "let lm_hold = -1" \
+        "let lm_cap = 0" \
+        "let lm_ev = vector([expr {$n_cap + 1}]) * 0" \
+        "let lm_ts = lm_tf + 0.5 * lm_tr" \
+        "stop when time > \$&lm_ts" \
+        "run" \
+        "while lm_hold lt 0" \
+        "  let lm_lo = lm_tf + (lm_j - 0.5) * lm_tr" \
+        "  meas tran lm_tref when v(ref_in)=$lvl rise=1 from=\$&lm_lo" \
+        "  meas tran lm_tfb when v(fb)=$lvl rise=1 from=\$&lm_lo" \
+        "  let lm_ev\[lm_j\] = lm_tfb - lm_tref" \
+        "  * a failed measure keeps its old value, from before this cycle" \
+        "  if lm_tfb lt lm_lo" \
+        "    let lm_cap = 2" \
+        "  end" \
+        "  if lm_tref lt lm_lo" \
+        "    let lm_cap = 2" \
+        "  end" \
+        "  if lm_cap eq 2" \
+        "    echo \"DAMLOCK_T2 NOEDGE cycle \$&lm_j\"" \
+        "    let lm_hold = lm_j" \
+        "  end" \
+        "  if lm_j ge [expr {$n_hold - 1}]" \
+        "    let lm_ja = lm_j - [expr {$n_hold - 1}]" \
+        "    let lm_w = lm_ev\[lm_ja,lm_j\]" \
+        "    let lm_m = mean(lm_w)" \
+        "    let lm_d = vecmax(abs(lm_w - lm_m))" \
+        "    let lm_s = abs(lm_ev\[0\] - lm_m)" \
+        "    if lm_d le $frac * lm_s" \
+        "      if lm_cap eq 0" \
+        "        let lm_hold = lm_j" \
+        "      end" \
+        "    end" \
+        "  end" \
+        "  if lm_hold lt 0" \
+        "    if lm_j ge $n_cap" \
+        "      echo \"DAMLOCK_T2 CAP cycle \$&lm_j\"" \
+        "      let lm_cap = 1" \
+        "      let lm_hold = lm_j" \
+        "    else" \
+        "      let lm_j = lm_j + 1" \
+        "      let lm_ts = lm_tf + (lm_j + 0.5) * lm_tr" \
+        "      delete all" \
+        "      stop when time > \$&lm_ts" \
+        "      resume" \
+        "    end" \
+        "  end" \
+        "end" \
+        "if lm_cap eq 0" \
+        "  echo \"DAMLOCK_T2 HOLD cycle \$&lm_hold step \$&lm_s spread \$&lm_d\"" \
+        "  let lm_ts = lm_tf + (lm_hold + [expr {$n_after + 0.6}]) * lm_tr" \
+        "  delete all" \
+        "  stop when time > \$&lm_ts" \
+        "  resume" \
+        "end" \
+        "delete all" \
+        "let lm_tl = time\[length(time) - 1\]" \
+        "echo \"DAMLOCK_T2 END t \$&lm_tl\""] "\n"]
 }
