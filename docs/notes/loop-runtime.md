@@ -540,6 +540,56 @@ Costs (cost_* figures, one thread each, s and s a simulated ns):
 | tt | 665 (2.35) | 793 (2.80) | 3287 (2.44) | 3684 (2.36) |
 | ss | 729 (2.58) | 589 (2.08) | 3047 (2.25) | - |
 
+## T2 stops on its own error (the tracking run's length, RV-1)
+
+T2 ran a fixed count of tracking cycles (48, then 60), chosen for the
+slowest corner's settling, so at tt it ran some 20 cycles of lock more
+than the lock row's window needs, and a corner that settled later than
+the count allowed failed. Now T2 stops itself: ngspice pauses the run at
+the middle of each tracking cycle (`stop when time > T` and `resume` in
+the control block; benches/lib/loopmeas.tcl lm::track_stop), reads that
+cycle's error (fb's crossing less ref_in's, at VDD/2), and goes on until
+the error has held: each of 10 errors within 10 % of the step about
+their mean (the window's mean stands for the lock point, the step is the
+first cycle's error from it; benches/measure.py hold_cycle is the same
+rule). From that cycle the run goes 20 cycles more and stops, so the
+lock row's last-20 window begins after the hold. Where no window holds by
+TRACK's cycle 50 the deck prints `DAMLOCK_T2 CAP` and the bench fails;
+where a cycle has no fb or ref_in edge it prints `DAMLOCK_T2 NOEDGE` and
+stops (a failed measure keeps its old value, which the deck tests for),
+and the bench fails. settle_cycles still counts to the first 10 %
+crossing, as before. Known-answer tests (tests/test_loopmeas.py, runs of
+PWL edges with known errors through ngspice): the hold cycle equals
+hold_cycle's for three settlings, the run ends 20.6 periods after it, a
+settling twice as slow holds later, a dither that never holds stops at
+the cap, fb stopping fails at that cycle; hold_cycle's own tests in
+tests/test_measure.py (a known answer, the sign of the step, 10 % against
+5 %, a step taken from the first error, garbled input).
+
+A pause restarts the time step as a breakpoint does. On a five-stage
+kit-inverter ring (20 ns, a pause every ns, a development deck), the
+pauses added 57 points to 1017 at a 20 ps limit and moved the fifth
+rising edge by 0.9 ps, the size of that limit's own integration error (at
+20 ps the last edge sat 85 ps off the 1 ps run's); at a 1 ps limit they
+moved it by 3 fs: the pause keeps the circuit's state. In T2 a pause a
+reference cycle is one more breakpoint beside the logic's own edges.
+
+On the errors of the whole run at 1191b46 (60 fixed cycles) the rule
+holds at cycle 19 at tt and 31 at ss (the runs would end at 39 and 51).
+The run at tt, `signoff sim signoff/damlock.toml loop --corner tt` at
+the commit that made the change (schematic, 40 ps limit, the machine
+shared with 6 to 8 other ngspice runs): held at cycle 19 (10 errors
+within 3.21 ps of their mean, step 47.8 ps), ended at cycle 39, 1164.8
+simulated ns in 1913 s (1.64 s a ns); phase_pp_ps 14.35, phase_rms_ps
+3.89, ratio 23.9999 (printed 24), power 8.43 mW, settle_cycles 9,
+settled_cycles 30, phase_step_ps 45.2, lock_point_ps -49.6; T1 and T1'
+1.51 and 1.61 s a ns, fine 407 -> 395. Against the run at 1191b46 (60
+cycles, 1585 ns): 420 simulated ns less, 14.78 ps and 4.06 ps rms then.
+The first tracking cycles' errors match that run's to 0.1 ps at cycle 0
+(-4.4 ps) and part from cycle 1 on (-3.1 against -6.9 ps): the pauses'
+breakpoints, at a limit the convergence run shows is not converged
+(docs/notes/loop-step-limit.md), move the bang-bang's decisions.
+
 ## Where the time goes: the profile
 
 Deck: `tclsh benches/dev/profile.tcl CORNER ip VARIANT` (at d19bc65;
