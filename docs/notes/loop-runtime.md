@@ -577,7 +577,7 @@ reference cycle is one more breakpoint beside the logic's own edges.
 On the errors of the whole run at 1191b46 (60 fixed cycles) the rule
 holds at cycle 19 at tt and 31 at ss (the runs would end at 39 and 51).
 The run at tt, `signoff sim signoff/damlock.toml loop --corner tt` at
-the commit that made the change (schematic, 40 ps limit, the machine
+42b5acc (schematic, 40 ps limit, the machine
 shared with 6 to 8 other ngspice runs): held at cycle 19 (10 errors
 within 3.21 ps of their mean, step 47.8 ps), ended at cycle 39, 1164.8
 simulated ns in 1913 s (1.64 s a ns); phase_pp_ps 14.35, phase_rms_ps
