@@ -585,7 +585,14 @@ simulated ns in 1913 s (1.64 s a ns); phase_pp_ps 14.35, phase_rms_ps
 settled_cycles 30, phase_step_ps 45.2, lock_point_ps -49.6; T1 and T1'
 1.51 and 1.61 s a ns, fine 407 -> 395. Against the run at 1191b46 (60
 cycles, 1585 ns): 420 simulated ns less, 14.78 ps and 4.06 ps rms then.
-The first tracking cycles' errors match that run's to 0.1 ps at cycle 0
+At ss, `signoff sim signoff/damlock.toml loop --corner ss` at 3492522
+(the same bench; 6 to 8 other runs): held at cycle 32 (within 4.74 ps,
+step 76.7 ps), ended at cycle 52, 1423.3 simulated ns in 1687 s (1.19 s
+a ns); phase_pp_ps 5.45, phase_rms_ps 1.67, count 23.9998, power 7.54 mW,
+settle_cycles 22, settled_cycles 30, phase_step_ps 72.5, lock_point_ps
+-64.6; fine 335 -> 375 (T1 -2478 ppm, T1' +51 ppm). Against 1191b46's 60
+cycles: 7.11 ps and 2.25 ps rms then.
+The first tracking cycles' errors at tt match that run's to 0.1 ps at cycle 0
 (-4.4 ps) and part from cycle 1 on (-3.1 against -6.9 ps): the pauses'
 breakpoints, at a limit the convergence run shows is not converged
 (docs/notes/loop-step-limit.md), move the bang-bang's decisions.
