@@ -76,22 +76,22 @@ xc2c_w VSS cp cn cmos_a cml2cmos_wires
 
 * Dummy loads: one receiver on t1 (t2, t3 carry real ones), and the CML's
 * input coupling copied onto t2 and t3 (tap_dummy, below).
-xrx1 VDD VSS t1p t1n rx1_nc dco_rx
-xrx1_w VSS rx1_nc dco_rx_wires
+xrx1 VDD VSS t1p t1n rx1_nc rx1d dco_rx
+xrx1_w VSS rx1_nc rx1d dco_rx_wires
 * the dummy receiver drives what rx3 drives, a copy of outbuf's first stage
 xrx1_l VDD VSS rx1_nc rx_load
 xcd2 VDD VSS t2p t2n tap_dummy
 xcd3 VDD VSS t3p t3n tap_dummy
 
 * TSPC fallback: t2 -> dco_rx -> tspc_div2 -> clkmux input b
-xrx2 VDD VSS t2p t2n rx2 dco_rx
-xrx2_w VSS rx2 dco_rx_wires
+xrx2 VDD VSS t2p t2n rx2 rx2d dco_rx
+xrx2_w VSS rx2 rx2d dco_rx_wires
 xtsf VDD VSS rx2 tspc_en cmos_b tspc_div2
 xtsf_w VSS cmos_b tspc_div2_wires cw=3f
 
 * Output: t3 -> dco_rx -> outbuf -> clk_out
-xrx3 VDD VSS t3p t3n rx3 dco_rx
-xrx3_w VSS rx3 dco_rx_wires
+xrx3 VDD VSS t3p t3n rx3 rx3d dco_rx
+xrx3_w VSS rx3 rx3d dco_rx_wires
 xob VDD VSS rx3 clk_out outbuf
 xob_w VSS clk_out outbuf_wires
 .ends dco_taps
@@ -142,9 +142,15 @@ Ccn cn VSS 2f
 Cout out VSS 3f
 .ends cml2cmos_wires
 
-.subckt dco_rx_wires VSS out
+.subckt dco_rx_wires VSS out outd
 * receiver to its next stage, 15 um
 Cout out VSS 3f
+* the copy driver's output outd (inside the cell, loaded there by a copy
+* of outbuf's first-stage gates): the same estimate as out's, so that zb
+* drives what za drives. Without it outd's edges were the faster of the
+* two and, at ff, -40 C, where Newton spent its iterations: with it the
+* whole core's deck takes 35 % fewer there (docs/notes/loop-runtime.md)
+Coutd outd VSS 3f
 .ends dco_rx_wires
 
 .subckt tspc_div2_wires VSS q cw=3f

@@ -1,7 +1,10 @@
 * dco_rx: self-biased differential-to-rail receiver for a DCO tap pair.
-* Ports: VDD VSS inp inn out
+* Ports: VDD VSS inp inn out outd
 *   inp/inn  a tap pair, 0 to vtop (1.2 to 1.5 V), common mode near vtop/2
 *   out      rail to rail, in phase with inp (high while inp > inn)
+*   outd     the copy driver's output (no signal, nothing to connect): a
+*            port only so that the parent puts on it the same wire
+*            estimate as on out (dco_rx_wires in ip/damlock_core.spice)
 * Two complementary self-biased amplifiers, the second with its inputs
 * swapped. In each, an nfet pair and a pfet pair share the inputs and one
 * side (x) biases both tails, so the cell sets its own operating point at
@@ -14,7 +17,7 @@
 * together: duty 49.2 % at 1.2 GHz (same deck). Identical copies are the
 * dummies that load every tap pair alike.
 * Every MOSFET is one finger, m parallel: ad=as=W*0.29, pd=ps=2*(W+0.29).
-.subckt dco_rx VDD VSS inp inn out
+.subckt dco_rx VDD VSS inp inn out outd
 * half A: ya in phase with inp
 XNA1 xa inp tna VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; nfet pair: small, about 1 fF of gate on each tap
 XNA2 ya inn tna VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; nfet pair
@@ -46,7 +49,12 @@ XOBP outd zb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 p
 * the copy's load: a copy of the next cell's input (the output buffer's
 * first stage), so that it switches as XOA does. With no load but its own
 * junctions its edges overshot the rails at ff, -40 C, and the step after
-* each edge failed to converge (docs/notes/loop-runtime.md)
+* each edge failed to converge (docs/notes/loop-runtime.md). out also
+* carries its wire (3 fF); outd gets the same estimate beside each
+* instance (dco_rx_wires), as out's: with gates and junctions alone
+* (about 3 fF) outd's edges were the faster and, at ff, -40 C, the ones
+* Newton needed its iterations for (the same note, "The ff Newton trap").
+* A drawn cell drops the estimate and routes outd as long as out.
 XODN VSS outd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; outbuf's XM1N gate, about 1 fF
 XODP VDD outd VDD VDD sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m=1 ; outbuf's XM1P gate, about 2 fF
 .ends dco_rx

@@ -25,15 +25,16 @@ if {[info exists ::env(SHUNT)] && $::env(SHUNT) ne ""} {
 }
 # DROP (environment, for a diagnosis only): instances of dco_taps to leave
 # out, e.g. "xob" or "xrx1 xrx2 xrx3"; each output it drove is held at VSS
-# by 10 kOhm (xob: clk_out; xrx1/2/3: rx1_nc, rx2, rx3; xcml: cp, cn;
-# xc2c: cmos_a; xtsf: cmos_b) and its inputs keep only their wires
+# by 10 kOhm (xob: clk_out; xrx1/2/3: rx1_nc, rx2, rx3 and the copy
+# outputs rx1d, rx2d, rx3d; xcml: cp, cn; xc2c: cmos_a; xtsf: cmos_b) and
+# its inputs keep only their wires
 set root $dev::root
 if {[info exists ::env(DROP)] && $::env(DROP) ne ""} {
     set root [file join $dir root_$tag]
     file mkdir [file join $root ip]
     foreach p {dco cml_div2} { file copy -force [file join $dev::root ip $p.spice] [file join $root ip] }
     set f [open [file join $dev::root ip damlock_core.spice]]; set t [read $f]; close $f
-    array set outs {xob clk_out xrx1 rx1_nc xrx2 rx2 xrx3 rx3 xcml {cp cn} xc2c cmos_a xtsf cmos_b}
+    array set outs {xob clk_out xrx1 {rx1_nc rx1d} xrx2 {rx2 rx2d} xrx3 {rx3 rx3d} xcml {cp cn} xc2c cmos_a xtsf cmos_b}
     set held {}
     foreach inst $::env(DROP) {
         set t [drop $t dco_taps $inst]

@@ -31,7 +31,9 @@
 #     rx      the three dco_rx receivers: taps loaded by the receivers'
 #             input gate capacitance; each output (rx1_nc, rx2, rx3) driven
 #             by a stand-in (a clock at the base run's DCO frequency and
-#             first edge, through a kit inverter pair of logic_drv's sizes)
+#             first edge, through a kit inverter pair of logic_drv's sizes);
+#             each copy output (rx1d, rx2d, rx3d, with its wire estimate)
+#             held at VSS by 10 kOhm
 #     cml     cml_div2: tap_dummy (the copy of its input's load the core
 #             already puts on t2 and t3) on t1; cp and cn driven by
 #             complementary stand-in clocks at the base run's cp frequency
@@ -241,6 +243,11 @@ switch -- $variant {
         set cin [gate_cap $celltext dco_rx inp]
         set cinn [gate_cap $celltext dco_rx inn]
         set L {}
+        # the copy outputs rx1d..rx3d (ports since outd carries a wire
+        # estimate) keep only that capacitor: held at VSS by 10 kOhm
+        foreach i {1 2 3} {
+            if {[regexp "\\mrx${i}d\\M" $core]} { lappend L "Rprof_rx${i}d rx${i}d VSS 10k" }
+        }
         foreach i {1 2 3} { lappend L [capline prof_rx${i}p t${i}p $cin] [capline prof_rx${i}n t${i}n $cinn] }
         lappend L {*}[standin rx1 rx1_nc $Tdco $t_rx1] {*}[standin rx2 rx2 $Tdco $t_rx2] {*}[standin rx3 rx3 $Tdco $t_rx3]
         set core [add $core dco_taps $L]
@@ -325,10 +332,14 @@ puts $f ".ends prof_sd"
 close $f
 
 # ---- the deck (benches/loop.tcl deck_text, run T1's form: PULSE reference)
+# the drive bits that are 1 at the preset codes, the fine code as the logic
+# drives it (benches/loop.tcl code_bits): six binary LSBs fine0..fine5 and
+# the thermometer selects segK, 1 where the top four bits are at least K
 proc code_bits {band fine} {
     set l {}
     for {set i 0} {$i < 6} {incr i} { if {($band >> $i) & 1} { lappend l band$i } }
-    for {set i 0} {$i < 10} {incr i} { if {($fine >> $i) & 1} { lappend l fine$i } }
+    for {set i 0} {$i < 6} {incr i} { if {($fine >> $i) & 1} { lappend l fine$i } }
+    for {set k 1} {$k <= 15} {incr k} { if {($fine >> 6) >= $k} { lappend l seg$k } }
     return $l
 }
 set preT [concat {bias_en msel1} [code_bits $band $fine]]

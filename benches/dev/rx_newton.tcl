@@ -1,10 +1,11 @@
 # rx_newton.tcl: Newton's cost of one dco_rx alone. Its inputs from two
 # behavioural clocks (no breakpoints) with the DCO taps' levels (0 to 1.3 V,
 # k 3 tanh edges, complementary) at FREQ through 1 kOhm; its output loaded
-# as rx3's in damlock_core (dco_rx_wires, 3 fF, and outbuf's first-stage
-# gates as rx_load); trap, a 40 ps step limit, TSTOP_NS simulated ns,
-# rusage all. EXTRA: SPICE lines added (a load to try); CELL: a file that
-# replaces ip/dco_rx.spice (a variant for a diagnosis).
+# as rx3's in damlock_core (dco_rx_wires, 3 fF on out and on the copy
+# output outd, and outbuf's first-stage gates as rx_load); trap, a 40 ps
+# step limit, TSTOP_NS simulated ns, rusage all. EXTRA: SPICE lines added
+# (a load to try); CELL: a file that replaces ip/dco_rx.spice (a variant
+# for a diagnosis, with the ports VDD VSS inp inn out outd).
 # Usage: tclsh benches/dev/rx_newton.tcl CORNER TEMP [TSTOP_NS [FREQ [EXTRA [TAG [CELL]]]]]
 # Figures: docs/notes/loop-runtime.md.
 source [file join [file dirname [file normalize [info script]]] devlib.tcl]
@@ -17,13 +18,16 @@ set dir [dev::dir rx_newton_${c}_$temp]
 set hdr [dev::header [file join $dir hdr.spice] $c $temp]
 set vdd [dict get [dict get $dev::corners $c] vdd]
 set rxfile [expr {$cell eq "" ? [file join $dev::root ip dco_rx.spice] : [file normalize $cell]}]
+set f [open $rxfile]; set rxtext [read $f]; close $f
+if {[catch {ports_of $rxtext dco_rx} rxports]} { dev::fail "$rxfile: $rxports" }
+if {$rxports ne {VDD VSS inp inn out outd}} { dev::fail "$rxfile: dco_rx ports are {$rxports}, not {VDD VSS inp inn out outd}" }
 set tstop [expr {$tstop_ns * 1e-9}]
 set L [list "* one dco_rx, written by benches/dev/rx_newton.tcl" ".include $hdr" ".include $rxfile" \
     ".include [file join $dev::root ip damlock_core.spice]" "Vdd VDD 0 {vdd}" \
     "Bp ap 0 V = 0.65 * (1 - tanh(3 * cos(6.283185307 * time * $freq)))" "Rp ap inp 1k" \
     "Bn an 0 V = 0.65 * (1 + tanh(3 * cos(6.283185307 * time * $freq)))" "Rn an inn 1k" \
     "Cinp inp 0 20f" "Cinn inn 0 20f" \
-    "xrx VDD 0 inp inn out dco_rx" "xw 0 out dco_rx_wires" "xl VDD 0 out rx_load"]
+    "xrx VDD 0 inp inn out outd dco_rx" "xw 0 out outd dco_rx_wires" "xl VDD 0 out rx_load"]
 foreach e $extra { lappend L $e }
 lappend L ".options method=trap" ".tran 10p $tstop 0 40e-12" ".control" "set num_threads=1" "save all" "run" \
     "set wr_singlescale" "set wr_vecnames" "wrdata $tag.txt all" "rusage all" "quit" ".endc" ".end"
