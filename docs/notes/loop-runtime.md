@@ -74,7 +74,8 @@ the same run without it locked at ss (the bench's run, below). The cause
 was not found; the ff tracking run stays slow (over 40 minutes of one
 thread), and lock and count at ff are open on signoff/pending. The
 profile (below, "Where the time goes") finds a third of it at dco_rx's
-copy output outd, and most of the rest at the mux output ymux.
+copy output outd (fixed: outd now carries out's wire estimate, 35 % fewer
+iterations at ff), and most of the rest at the mux output ymux.
 
 ## A fifth trap: pausing a run while the logic's events are processed
 
@@ -647,7 +648,7 @@ Read:
   DAC, the ring, div456, bbpd, bias and the logic under 2 % each. In seconds
   the DAC is again the largest single block (215 s against 418 to 515).
 
-### The ff Newton trap: dco_rx's copy output outd
+### The ff Newton trap: dco_rx's copy output outd (fixed)
 
 Short decks (schematic; commands at d19bc65):
 - The DCO on its taps' loads (the code search's deck, 20 ns, 40 ps;
@@ -683,15 +684,113 @@ junctions, about 3 fF; the real output out carries the same gates and 3
 fF of wire (dco_rx_wires), so the copy's edge is the faster of the two,
 and at ff, -40 C it is where Newton needs its iterations. (No 1 GOhm
 shunt moved these decks, unlike rshunt in the whole deck above; that
-was not rerun.) The copy is there to load zb as out loads za; it does that only with out's whole load. Proposed
-fix (in ip/dco_rx.spice, which this work does not touch): give outd the
-real output's load, wire included (a kit cap_mim_m3_1 of about 1.2 x 1.2
-um, about 3 fF, beside XOD, or outd as a port with a dco_rx_wires
-instance in the parent), then rerun the dco, dac and loop benches (the
-taps' loads and the DCO's frequency move: this what-if ran the DCO at
-1.2030 against 1.2025 GHz at ff). Not done here.
+was not rerun.) The copy is there to load zb as out loads za; it does that only with
+out's whole load.
 
-Part of what remains at ff (9.86 against 5.92 at tt) is in the chain after
+Fix (commit a2d7cf2): outd carries out's wire estimate. It is a port of
+dco_rx now (VDD VSS inp inn out outd, nothing to connect), and
+dco_rx_wires in ip/damlock_core.spice puts the same 3 fF on it as on out
+(`Coutd outd VSS 3f` beside `Cout out VSS 3f`), on each of the three
+receivers in dco_taps (outd nets rx1d, rx2d, rx3d). This keeps the
+project's rule for wires: every estimate sits in one `*_wires`
+subcircuit beside the leaf instance in its parent, the leaves hold only
+devices, and a drawn dco_rx drops the instance with both estimates (its
+layout must then route outd as long as out, or the copy no longer
+matches). A MIM of about 3 fF inside the cell was the other way; it
+would be a device standing for a wire, kept in the drawn cell whatever
+out's route turns out to be. Junction areas are unchanged on every
+device. The development decks follow the port: rx_newton.tcl instances
+`dco_rx ... out outd` with `dco_rx_wires ... out outd` (and refuses a
+CELL file with other ports), dco_newton.tcl's DROP holds a dropped
+receiver's outd by 10 kOhm as it holds its out, and profile.tcl's rx
+variant holds rx1d to rx3d the same way (both run at a2d7cf2:
+`DROP="xrx1 xrx2 xrx3" tclsh benches/dev/dco_newton.tcl ff -40 41 524 20
+dr_rx` 4.55 iterations a point and 9 rejected, as before the change;
+`tclsh benches/dev/profile.tcl tt ip rx` 2836 points, 16474 iterations). profile.tcl also failed at
+449b114 before it built a deck (its preload named fine6 to fine9, which
+the logic no longer drives since the DAC's decode moved into the logic):
+its code_bits now decodes the fine code as the loop bench does (fine0
+to fine5 and seg1 to seg15).
+
+Figures, schematic, before (449b114, the same scripts on `git archive
+449b114` unpacked beside the worktree, IPDIR its ip/) and after
+(a2d7cf2). Every run one ngspice thread, with other runs on the 8 cores
+(load average in brackets):
+
+| deck, command | accepted | rejected | transient iterations | a point | operating point | s a simulated ns (wall) |
+|---|---|---|---|---|---|---|
+| one dco_rx, `tclsh benches/dev/rx_newton.tcl ff -40 20 1.2e9`, before | 569 | 38 | 5361 | 9.42 | 171 | |
+| the same, after | 523 | 33 | 2904 | 5.55 | 171 | |
+| the DCO on its taps, `tclsh benches/dev/dco_newton.tcl ff -40 41 524 20`, before | 788 | 183 | 11894 | 15.09 | 884 | |
+| the same, after | 635 | 147 | 4578 | 7.21 | 884 | |
+| the whole core, `tclsh benches/dev/profile.tcl tt ip base` (before: `.../base/ip`), before (load 6 to 8) | 2847 | 271 | 17049 | 5.99 | 177, direct | 1.288 (analysis 98.2 s, netlist 38.5 s) |
+| the same, after (load 4 to 6) | 2844 | 268 | 16862 | 5.93 | 177, direct | 1.144 (analysis 83.4 s, netlist 38.9 s) |
+| the whole core, `tclsh benches/dev/profile.tcl ff ip base`, before (load 7 to 9) | 3629 | 874 | 48428 | 13.34 | 8628 (gmin stepping failed; transient op) | 4.056 (analysis 375.8 s, netlist 37.1 s) |
+| the same, after (load 7 to 8) | 3248 | 759 | 31650 | 9.74 | 9574 (gmin stepping failed; transient op) | 2.626 (analysis 228.3 s, netlist 42.5 s) |
+
+At ff the whole core takes 35 % fewer transient iterations (as the
+what-if's 34 %) and 10 % fewer points; tt moves 1 %. ff over tt: 2.84
+times tt's iterations before, 1.88 after; in wall seconds a simulated ns
+3.15 before and 2.30 after (the seconds shared the machine with other
+runs, the counts are exact). The DCO at the profile's preset codes: ff
+1.2022 GHz before, 1.2030 after (+0.07 %: zb's load grew); tt 1.2011 and
+1.2012. The target of RV-14 (ff at most 1.5 times tt) is not reached:
+what is left at ff (9.74 against 5.93 iterations a point) is in the
+chain after the mux (below), and the operating point at ff still needs
+ngspice's transient op.
+
+The sign-off benches that hold the receivers (dco and dac, through
+dco_taps; cmldiv drives its divider from pulse sources and holds no
+receiver), after, against before. Before: the dac bench at every corner
+and the dco bench at tt from the runs of
+docs/notes/dco-dac-decode-in-logic.md (at 21e7652, whose ip/,
+benches/dco.tcl and benches/dac.tcl equal 449b114's); the dco bench at
+ss and ff from README's table of the whole run at 1191b46 (worst and
+least over the corners, so only the figures that were a row's extreme
+there). After: `signoff sim signoff/damlock.toml dco
+--corner CORNER -j 1` and `signoff sim signoff/damlock.toml dac --corner
+CORNER -j 1` at a2d7cf2, one corner a run, with up to two other runs of
+these beside it.
+
+| bench, corner, temperature | f_low GHz | f_high GHz | overlap % | max step % | fine LSB ppm | gear-00 step ppm | drift_pct |
+|---|---|---|---|---|---|---|---|
+| dco tt -40 C, before / after | 0.54094 / 0.54093 | 1.6628 / 1.6628 | 325.77 / 325.67 | 2.7123 / 2.7128 | 112.36 / 112.36 | 154.35 / 148.09 | 1.232 / 1.232 |
+| dco tt 25 C | 0.55828 / 0.55828 | 1.6381 / 1.6381 | 256.6 / 256.61 | 2.6226 / 2.6227 | 91.083 / 91.083 | 119.93 / 119.85 | 1.1004 / 1.1005 |
+| dco tt 125 C | 0.5691 / 0.5691 | 1.5800 / 1.5800 | 191.28 / 191.28 | 2.4955 / 2.4955 | 70.978 / 70.978 | 89.522 / 89.57 | 1.2495 / 1.2496 |
+| dco ss -40 C | 0.40693 / 0.40692 | 1.4453 | 196.63 | 3.3938 | 97.305 | 133.01 | 0.15131 |
+| dco ss 125 C (its own) | 0.4372 | 1.4055 / 1.4055 | 103.58 / 103.59 | 3.1441 | 62.443 | 80.658 | 0.15176 / 0.15172 |
+| dco ff -40 C (its own) | 0.71178 | 1.8606 / 1.8606 | 429.23 / 429.28 | 2.1070 | 109.30 | 151.38 | 1.2898 / 1.29 |
+| dco ff 125 C | 0.73371 / 0.73371 | 1.7554 | 308.39 | 1.9211 | 76.570 | 100.80 | 1.3978 |
+
+(one figure: after only, not an extreme of the whole run's table.) The
+rows dco_low, dco_high, dco_overlap and drift_pct stay met at every
+corner and temperature. Only the gear-00 proportional step at tt, -40 C
+moved by more than 0.1 % (154.35 to 148.09 ppm, -4 %; 25 and 125 C moved
+under 0.1 %): it is the difference of two short runs' mean frequencies
+read 27 to 34 ns after the start, where f still creeps
+(docs/notes/dco-settling.md), at the temperature where outd's edges
+were the trouble; no row reads it.
+
+| dac corner | band | fine gain ppm a code | kick 256 / 512 / 768 LSB | carry_kick_lsb | settle gear 00 / 11 % | gear-11 step ppm |
+|---|---|---|---|---|---|---|
+| tt before | 51 | 90.98 | 0.055 / -0.023 / -0.082 | 0.082 | 95.73 / 98.67 | 24289 |
+| tt after | 51 | 90.98 | 0.054 / -0.022 / -0.068 | 0.068 | 95.76 / 98.67 | 24289 |
+| ss before | 58 | 61.12 | 0.065 / 0.099 / 0.017 | 0.099 | 94.51 / 95.04 | 15825 |
+| ss after | 58 | 61.12 | 0.058 / 0.100 / 0.017 | 0.100 | 94.36 / 95.04 | 15825 |
+| ff before | 41 | 109.5 | -0.027 / -0.046 / -0.039 | 0.046 | 99.93 / 100.16 | 29530 |
+| ff after | 41 | 109.5 | -0.078 / -0.049 / -0.068 | 0.078 | 99.89 / 100.16 | 29530 |
+
+The rows carry_kick_lsb and prop_settle_pct stay met at every
+corner (worst 0.100 LSB at ss against at most 1, and 94.36 % at ss
+against at least 90). The band, the fine gain and the gear-11 step are
+unchanged; the kicks moved by up to 0.05 LSB (256 at ff, -0.027 to
+-0.078), the row's worst up at ff (0.046 to 0.078) and down at tt (0.082
+to 0.068); settle gear 00 moved under 0.2 point. The model and loop benches also hold the receivers and were not
+rerun here (their figures move with the DCO's frequency, +0.07 % at ff
+at the profile's codes).
+
+Part of what remains at ff (9.86 against 5.92 at tt in the what-if; 9.74
+against 5.93 with the fix) is in the chain after
 the mux (both TSPC dividers left out: 15 % of the iterations). The chain alone (clkmux, tspc_div2 xtsq and div456 with the core's
 wires, 600 MHz in, 30 ns; `tclsh benches/dev/chain_newton.tcl ff -40 30
 600e6 {} TAG KEEP`): 7.49 iterations a point at ff -40 C against 5.02 at tt
