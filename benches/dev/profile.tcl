@@ -31,7 +31,9 @@
 #     rx      the three dco_rx receivers: taps loaded by the receivers'
 #             input gate capacitance; each output (rx1_nc, rx2, rx3) driven
 #             by a stand-in (a clock at the base run's DCO frequency and
-#             first edge, through a kit inverter pair of logic_drv's sizes)
+#             first edge, through a kit inverter pair of logic_drv's sizes);
+#             each copy output (rx1d, rx2d, rx3d, with its wire estimate)
+#             held at VSS by 10 kOhm
 #     cml     cml_div2: tap_dummy (the copy of its input's load the core
 #             already puts on t2 and t3) on t1; cp and cn driven by
 #             complementary stand-in clocks at the base run's cp frequency
@@ -245,6 +247,11 @@ switch -- $variant {
         set cin [gate_cap $celltext dco_rx inp]
         set cinn [gate_cap $celltext dco_rx inn]
         set L {}
+        # the copy outputs rx1d..rx3d (ports since outd carries a wire
+        # estimate) keep only that capacitor: held at VSS by 10 kOhm
+        foreach i {1 2 3} {
+            if {[regexp "\\mrx${i}d\\M" $core]} { lappend L "Rprof_rx${i}d rx${i}d VSS 10k" }
+        }
         foreach i {1 2 3} { lappend L [capline prof_rx${i}p t${i}p $cin] [capline prof_rx${i}n t${i}n $cinn] }
         lappend L {*}[standin rx1 rx1_nc $Tdco $t_rx1] {*}[standin rx2 rx2 $Tdco $t_rx2] {*}[standin rx3 rx3 $Tdco $t_rx3]
         set core [add $core dco_taps $L]
