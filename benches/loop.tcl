@@ -187,9 +187,9 @@ if {$corner eq "ff"} {
     if {$lift_ff eq "1"} {
         puts "the stop at ff is lifted (DAMLOCK_LOOP_AT_FF=1): a development run, not the sign-off's"
     } else {
-        bench::fail "the tracking runs are not made at ff in this cut: the profile deck costs 4.2 to 5.2 s of one thread a\
- simulated ns there (1.2 to 1.6 at tt), so T2 (1582 simulated ns) would take some two hours of one thread, over the 40\
- minutes a run may take (docs/notes/loop-runtime.md)"
+        bench::fail "the tracking runs are not made at ff in this cut: the profile deck costs 2.6 s of one thread a\
+ simulated ns there (1.1 at tt), so T1, T1' and T2 (1730 to 2290 simulated ns) would take some 80 to 110 minutes\
+ of one thread, over the 40 minutes a run may take (docs/notes/loop-runtime.md)"
     }
 }
 
