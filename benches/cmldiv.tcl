@@ -55,6 +55,50 @@ namespace eval cmldiv {
     variable osc_step 14e-12 ;# largest step of the self-oscillation runs: 50 a period to 1.43 GHz
 }
 
+# The chain's state at t = 0, as .ic lines (held through the operating
+# point, released when the transient starts).
+#
+# At t = 0 the chain's clock stands still: the taps have not started,
+# cml_div2 rests at its balance point (cp = cn: its clock inputs are
+# AC-coupled, so both sit at V_b), cml2cmos's output is static at a level
+# the corner sets (low at tt, 25 and -40 C, and at ss; high at tt, 125 C,
+# and at ff), and clkmux, in reset, passes it on. A TSPC flop whose clock
+# stands still leaves nodes that no conducting device holds: with the
+# clock low each n-latch output x3 (the flop's state), with it high the
+# precharged node b (and the first stage's output a where the data is
+# low). What such a node holds is the charge the last clock edge left on
+# it, not a DC solution of the circuit: at -40 C ngspice's gmin alone
+# sets it, at VDD/2, and at 125 C the leakage balances each flop's loop
+# at mid-rail levels; left to the operating point, Newton, gmin and
+# source stepping all failed at tt, -40 C (docs/notes/cmldiv-chain-op.md).
+# So the deck states that charge, as the chain holds it just after its
+# clock stopped:
+#   tspc_div2 (xtsq): x3 = VDD (q, clk_q low), b = 0. Its clock high,
+#     that is the state it holds after the rising edge that set x3 (a is
+#     then driven low by x3); its clock low, it is the moment after the
+#     falling edge (b precharges from 0 at t = 0 while x3 holds).
+#   div456 (xdiv; its clock is clk_q, so low): each n-latch output at
+#     the level its last rising edge left: the count s2 s1 s0 = 0 after
+#     s = 5 (M = 6), so fbx = s2 | s1 of 5 = 1 (fb low); the retiming
+#     pairs at the bench's inputs: st_x = 1, st = 0 (stall 0), m0_x = 1,
+#     m0 = 0 (msel0 0), m1_x = 0, m1 = 1 (msel1 1). Their a and b nodes
+#     are driven with the clock low (b precharged, a = not D).
+# The first clock edges after t = 0 drive every node again; the chain run
+# reads from 40 ns, the count from 100 ns. No resistor or source is
+# added to the circuit. A node named here that the netlist lacks (a cell
+# renamed or drawn) makes ngspice print "IC on non-existent node", which
+# fails the bench (bench::check_log).
+proc cmldiv::chain_state {vdd} {
+    set hi [format %.4g $vdd]
+    set ic {}
+    foreach {node level} [list xtsq.x3 $hi xtsq.b 0 \
+            xdiv.s0 0 xdiv.s1 0 xdiv.s2 0 xdiv.fbx $hi \
+            xdiv.st_x $hi xdiv.st 0 xdiv.m0_x $hi xdiv.m0 0 xdiv.m1_x 0 xdiv.m1 $hi] {
+        lappend ic "v($node)=$level"
+    }
+    return "* the chain's dynamic nodes at t = 0: see cmldiv::chain_state\n.ic [join $ic]"
+}
+
 # The deck. cfg: dict with hdr net dir vdd corner (and div2, a copy of
 # cml_div2 in place of ip/cml_div2.spice, for benches/cml_sens.tcl's
 # perturbed copies). mode: clock (f Hz) or selfosc. Returns the deck's text.
@@ -94,17 +138,7 @@ Xdiv VDD VSS clk_q msel0 msel1 stall fb div456
 Cwfb fb VSS 25f"
     set mux_in "* clkmux's input a: its NAND gate and inverter, about 3 fF
 Cmuxa cmos_a VSS 3f"
-    # With the chain, Newton, gmin and source stepping can all fail
-    # (tt at -40 and 125 C with no shunt; ff at 125 C with 1 TOhm), and the
-    # transient operating point that ngspice then falls back to ran for
-    # over 20 minutes, the bench's limit: the self-oscillating latches
-    # never settle while it ramps. 1 GOhm from every node to ground lets
-    # gmin stepping find the point at all nine corner and temperature
-    # pairs and at the 20 mismatch samples at tt (operating point only,
-    # under signoff's ngspice settings), and draws at most 1.9 nA a node
-    # (docs/notes/cml-selfosc-mismatch.md).
-    set chain_opt "* every node 1 GOhm to ground: see cmldiv::deck
-.options rshunt=1e9"
+    set chain_opt [cmldiv::chain_state $vdd]
     return "* cmldiv bench: $mode [format %.4g $f] Hz, corner [dict get $cfg corner]
 .include [dict get $cfg hdr]
 .include [dict get $cfg net]

@@ -60,3 +60,22 @@ def test_slot_waits_for_a_running_job(tmp_path):
     r = tcl(script, jobs="2")
     assert r.returncode == 0, r.stderr
     assert int(r.stdout.strip()) < 500
+
+
+def test_check_log_fails_on_ic_of_missing_node(tmp_path):
+    # ngspice ignores an .ic on a node the netlist lacks with a warning;
+    # the bench must fail on it, and pass the same log without it
+    bad = tmp_path / "bad.log"
+    bad.write_text("Warning : IC on non-existent node - xtsq.x3, ignored\n"
+                   "   Please check line .ic v(xtsq.x3)=1.8\n"
+                   "Note: Simulation executed from .control section\n")
+    good = tmp_path / "good.log"
+    good.write_text("Initial Transient Solution\n"
+                    "Note: Simulation executed from .control section\n")
+    r = tcl(f"bench::check_log deck.sp {{{bad}}}\nputs passed")
+    assert r.returncode == 1
+    assert "non-existent node" in r.stderr
+    assert "passed" not in r.stdout
+    r = tcl(f"bench::check_log deck.sp {{{good}}}\nputs passed")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip() == "passed"

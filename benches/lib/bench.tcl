@@ -153,11 +153,12 @@ proc bench::ngspice_wait {job} {
     return [bench::check_log $deck $log]
 }
 
-# Fail on any error, failed measure, time-step failure or non-converged
-# iteration in an ngspice log.
+# Fail on any error, failed measure, time-step failure, non-converged
+# iteration or initial condition on a node the netlist lacks (ngspice
+# ignores it with a warning) in an ngspice log.
 proc bench::check_log {deck log} {
     set f [open $log]; set text [read $f]; close $f
-    foreach pat {{(?i)\merror\M} {Timestep too small} {(?i)measure.*failed} {(?i)no such vector} {Too many iterations}} {
+    foreach pat {{(?i)\merror\M} {Timestep too small} {(?i)measure.*failed} {(?i)no such vector} {Too many iterations} {(?i)on non-existent node}} {
         if {[regexp -line -- $pat $text line]} {
             bench::fail "ngspice reported '$line' on $deck (see $log)"
         }

@@ -23,11 +23,16 @@ of XMLN: it characterises the ring against its feed current and is no
 bench of the product.
 
 chain_op.tcl (docs/notes/cmldiv-chain-op.md) writes the cmldiv bench's
-chain deck reduced to its operating point, with and without the bench's
-1 GOhm shunt and with the TSPC cells and the mux left out in turn, and
-prints how ngspice found each operating point:
+chain deck reduced to its transient's operating point: as the bench
+writes it (the chain's dynamic nodes stated by .ic), with the state left
+out, with a 1 GOhm shunt on every node or on single named nodes (a
+diagnosis), with the state as .nodeset, and with the TSPC cells and the
+mux left out in turn; it prints how ngspice found each operating point,
+the supply current and the chain's levels at t = 0. Variant names after
+the temperature run only those:
 
     tclsh benches/dev/chain_op.tcl tt -40
+    tclsh benches/dev/chain_op.tcl ss 125 bench free
 
 Scripts of docs/notes/loop-runtime.md ("Where the time goes: the
 profile"). profile.tcl writes the loop bench's T1 deck from the netlists of
