@@ -18,7 +18,8 @@
 #     first 2 ns) -> tspc_div2 (en = 1) -> clk_q -> div456 (M = 6: msel1 = 1,
 #     msel0 = 0, stall = 0) -> fb, with the core's wire estimates
 #     (converter in 2 fF a side, converter out 3 fF, mux out 3 fF,
-#     clk_q 20 fF, fb 25 fF).
+#     clk_q 20 fF, fb 25 fF); the TSPC cells' dynamic nodes start from
+#     a stated state held through the operating point (cmldiv::chain_state).
 #
 # fmax_ghz: bisection, 8 steps, between 0.6 GHz (must divide) and 8 GHz (must
 #   not). A frequency passes when the converter's output (crossing VDD/2)

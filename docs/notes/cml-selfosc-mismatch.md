@@ -72,7 +72,8 @@ figure is the whole pair's.)
   runs, operating point only, under signoff's ngspice settings). The
   shunt draws at most 1.9 nA a node. It is a simulator aid, not a
   circuit fix: the node without a DC path was not found (RV-11 in
-  docs/design-review.md).
+  docs/design-review.md). The shunt has since been replaced by a stated
+  state of the TSPC cells' dynamic nodes (docs/notes/cmldiv-chain-op.md).
 
 ## After
 
