@@ -191,8 +191,13 @@ the two runs now agree within 0.02 %. Which node the shunt loaded there
 was not looked for. The chain's operating point now takes Newton at five
 of the seven pairs and gmin stepping at the two at -40 C (tt and ff).
 
-Not done: CI's draw of 20 mismatch samples at tt was not run with the
-stated state (six development draws above, operating point only).
+Mismatch: `signoff sim signoff/damlock.toml cmldiv --corner tt -j 1
+--samples 3` at eb2b4be (the first 3 of signoff's samples, of the 20 CI
+runs): the chain run divided by 12 in each of 10 fb periods in each,
+its operating point by Newton, at 1.1139, 1.1156 and 1.1168 GHz; C 119,
+118, 118; prediction error 0.52, 0.48 and 0.48 %. (Each deck draws its
+own mismatch, so the chain run's and the count run's CML differ there
+by up to 0.3 %.) Samples 4 to 20 were not run with the stated state.
 The crowbar current of a long stop at ff and 125 C is for the design
 review to weigh.
 
