@@ -195,9 +195,10 @@ Mismatch: `signoff sim signoff/damlock.toml cmldiv --corner tt -j 1
 --samples 3` at eb2b4be (the first 3 of signoff's samples, of the 20 CI
 runs): the chain run divided by 12 in each of 10 fb periods in each,
 its operating point by Newton, at 1.1139, 1.1156 and 1.1168 GHz; C 119,
-118, 118; prediction error 0.52, 0.48 and 0.48 %. (Each deck draws its
-own mismatch, so the chain run's and the count run's CML differ there
-by up to 0.3 %.) Samples 4 to 20 were not run with the stated state.
+118, 118; prediction error 0.52, 0.48 and 0.48 %. The chain run's and the count
+run's CML differ there by up to 0.3 % (at the nominal pairs, within
+0.02 %); the two decks hold different device lists, and whether they
+draw the CML's mismatch alike was not checked. Samples 4 to 20 were not run with the stated state.
 The crowbar current of a long stop at ff and 125 C is for the design
 review to weigh.
 
