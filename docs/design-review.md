@@ -30,6 +30,7 @@ note cited says. A
 | DR-12 | calibration starts at reset and may use an N written later | a run bit, 0 at reset, holds the sequencer and the clock mux in reset; every register but RUN is written only while run = 0 (cases B and P of tests/rtl/tb_damlock_logic.sv; logic-bench case regs_run1: writes in BIAS, in the band search and in TRACK ignored); the reset test (every output known after reset, logic.reset_unknown) | passes in Icarus and in the logic bench (sim: failures 0, reset_unknown 0); lock now falls at the edge that takes the state out of TRACK (it held one cycle after run was written 0: docs/notes/logic-lock-after-run0.md) |
 | DR-13 | no transistor figure checks /4, /5 or the stall | msel codes stated (00 /4, 01 /5, 10 and 11 /6; docs/logic.md, ip/div456.spice); msel and stall retimed on div456's own clock; `div` bench (row div_errors): /4, /5, /6, msel changed mid-run, and stalls at six phases at 300 MHz and 1 GHz | errors = 0 over 188 fb periods at tt, ss and ff (sim) |
 | DR-14 | a second loss during relock is hidden by the sticky lor | every loss returns the relock to HOLD and sets lor2 (docs/logic.md); cases O11 and O12 of tests/rtl; logic-bench cases lor_hold_qualify, lor_relock_gear01, lor_return_phases; relock_us in the model bench | each loss seen within one period and the relock restarts (Icarus, logic bench); relock_us, worst over N = 16, 20, 24, 8 target positions and 8 return phases: 5.46 / 7.02 / 5.00 us at tt / ss / ff (sim, the model bench on its own figures; the same with `python3 -m model tests/cases/model_bench_CORNER.toml`; 7.44 us at ss over 32 phases, dev), limit 10. At ss it was 16.3 us until REALIGN's stall at N = 20 was released on the rising edge (a false slip after REALIGN: docs/notes/logic-relock-ss.md) |
+| DR-15 | with the chain's clock stopped long enough for leakage to settle (IDLE), the TSPC flops of tspc_div2 and div456 sit at mid-rail and draw crowbar current | found with `tclsh benches/dev/chain_op.tcl ff 125` (docs/notes/cmldiv-chain-op.md): the chain deck's operating point without a stated state draws 0.925 mA from the main supply at ff 125 C against 0.579 mA with it, about 0.35 mA through tspc_div2 and div456 | not built yet: no row bounds the current in IDLE and no bench measures it; neither a keeper nor a reset of the chain in IDLE was tried (a keeper would load the nodes that set the chain's speed); on signoff/pending as idle_tspc_midrail |
 | RV-1 | the loop bench could not reach the corners | every run from the operating point (logic preloaded at the operating point, `logic::deck -preload`); `set xtrtol=7` (ngspice had cut trtol to 1 for the XSPICE bridges: 3.3 against 1.2 s of one thread a ns); the tracking run with its phase step written into the reference; docs/notes/loop-runtime.md, docs/notes/ci-budget.md | tracking run (sim, 84 tracking cycles): tt phase_pp 19.2 ps, ratio 24.0004, a 70.7 ps step first within 10 % of the lock point after 8 cycles, then a swing to -78 ps and back over some 40 cycles (docs/notes/loop-runtime.md, "Rerun with the logic in full"); ss 7.4 ps, 24.0002, a 71.9 ps step settled in 35 cycles; every run at tt and ss under 20 minutes of one thread; calibration run at tt: C 129, CML. At ff the deck costs 1.89 s a ns (2.67 before dco_rx's copy driver was loaded), so the bench makes no tracking run there (open, on signoff/pending). README.md holds the whole run's figures |
 | RV-2 | preset codes from a deck without the core's tap loads | dco_taps subcircuit shared by damlock_core and the code search; code search at the loop's 40 ps step; the tracking run's first pass T1 at START's end, at the preset codes, whose free frequency sets the tracking run's reference period (N over it), so that T2 starts TRACK at the DCO's own frequency (docs/notes/loop-dco-codes.md, docs/notes/loop-runtime.md) | at tt the core and the search agree to -287 ppm at 40 ps (+0.9 ppm at 10 ps, dev); the tracking run's reference within 0.5 % of 50 MHz (tt +1094 ppm, ss -2496 ppm), T2's own read of the DCO within 81 ppm of 24 times it (`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`, docs/notes/loop-runtime.md) |
 | RV-3 | mirrors too small to match | bias cell: 20 uA core on large devices, an 80 uA reference diode of the users' unit, mult on every mirror array (docs/notes/bias-matching.md) | CML current over the 10 samples at tt: sigma/mean 1.5 % (12.6 % before), worst prediction error 9.9 % (11.6 % before) (dev); Pelgrom sums 1.5 to 1.9 % |
@@ -40,7 +41,7 @@ note cited says. A
 | RV-8 | the proportional step settles over tens of nanoseconds | the regulated local line (tau 3.3 ns from the sizes at tt) and the follower dump node (the first attempt's slow dump node overshot at ss, docs/notes/dco-dac-step-overshoot.md); bench `dac`, row prop_settle_pct; the model bench's control delay | met at the locked corners: 95.7 / 94.5 / 99.9 % at tt / ss / ff (the same run at c1c9b86; 76.0 % at tt before), 98.5 % at ff 125 C; **missed at ss -40 C: 88.8 %** on the gear-11 step, with three recorded attempts (90.06, 88.4, 88.8 %), on signoff/pending (dac_prop_settle_cold), open there. The model bench's control delay is positive at every corner again: 0.78 / 0.67 / 0.92 ns (`signoff sim signoff/damlock.toml model --corner tt,ss,ff -j 3` at c1c9b86); the loop at ss locks (10.6 ps, `... loop --corner tt,ss -j 2` at cffadfa). In the whole `.ci/run` at c49c39c (sim): prop_settle_pct 95.7 / 94.5 / 99.9 %, control delay 0.78 / 0.67 / 0.92 ns, cold start 34.18 / 34.70 / 34.20 us, relock 5.28 / 5.50 / 5.14 us; lock and count met at tt (26.1 ps, 24.0008) and ss (8.96 ps, 23.9996), the tt run starting 300 ppm slow and still pulling in at its end (docs/notes/loop-runtime.md, mended in the bench at 38c6b9f) |
 | RV-9 | the tracking gear is twice as wide as the specification allows (bw_track 10.2 MHz at the tt figures, a two-cycle latency) | bw_track and bw_acquire from the noise estimate | open, not built: the noise estimate and the bandwidth rows are on signoff/pending (damlock:spec:jitter, bw_acquire, bw_track); the tracking step is unchanged |
 | RV-10 | the DCO's frequency at fixed codes rises about 0.2 % a degree; the range rows fail at the temperature ends | the bias cell's temperature-compensated DCO line vbp (a PTAT and a CTAT loop; docs/notes/dco-header-tc.md); `dco` bench at tt, ss, ff and at -40 and 125 C: rows dco_low, dco_high, dco_overlap with `at`, project row drift_pct (docs/notes/dco-range.md) | drift at fixed codes 0.42 / 1.90 / 0.93 % at tt / ss / ff (limit 5; dev, `signoff sim signoff/damlock.toml dco --corner tt,ss,ff`); the range rows met at both temperature ends at every corner (dev). In the whole run at cb68ded (sim): drift_pct at most 1.91 % (ss), the range rows met at both temperature ends at every corner. Bias cell power 0.318 mW at ff, over its 0.3 mW budget (no row). In that run the loop at ss did not settle in its 84 tracking cycles: up at every cycle, slewing from a start 85 ppm slow (docs/notes/loop-ss-slew.md, on signoff/pending). In the whole `.ci/run` at c49c39c (sim, with the DAC of c1c9b86): drift_pct 1.10 / 0.15 / 1.29 % at tt / ss / ff; dco_low at most 0.734 GHz (ff 125 C), dco_high at least 1.406 GHz (ss 125 C), overlap at least 103.6 % (ss 125 C), all met |
-| RV-11 | the loop at ff cannot be run; some node has no DC path worth the name | lock and count at ff in CI; the ff Newton trap found by the profile deck (`tclsh benches/dev/profile.tcl ff ip VARIANT`, `benches/dev/dco_newton.tcl`, `rx_newton.tcl`, `chain_newton.tcl`; docs/notes/loop-runtime.md, "Where the time goes"); the cmldiv chain deck's operating point (`tclsh benches/dev/chain_op.tcl tt -40`, docs/notes/cmldiv-chain-op.md) | open. The trap at ff -40 C is dco_rx's copy output outd (3 fF on it cut ff's transient iterations by 34 % in a what-if copy of ip/) and the mux output ymux (20 fF: a further 11 %); neither netlist was changed (outd's load is a fix to make with the dco, dac and loop benches rerun; ymux's wire is for a floorplan). The cmldiv chain deck's 1 GOhm shunt: its operating point is hard only with div456 and tspc_div2 in it (their dynamic nodes with the clock static are the candidates); the shunt stays (signoff/pending, cmldiv_chain_shunt). At ff the loop bench still stops after its code search (base deck 4.2 to 5.2 s of one thread a simulated ns at ff against 1.2 to 1.6 at tt, loaded machine). One development run at ff and 125 C reached no lock point in 48 cycles (docs/notes/crossings.md) |
+| RV-11 | the loop at ff cannot be run; some node has no DC path worth the name | lock and count at ff in CI; the ff Newton trap found by the profile deck (`tclsh benches/dev/profile.tcl ff ip VARIANT`, `benches/dev/dco_newton.tcl`, `rx_newton.tcl`, `chain_newton.tcl`; docs/notes/loop-runtime.md, "Where the time goes"); the cmldiv chain deck's operating point (`tclsh benches/dev/chain_op.tcl CORNER TEMP`, docs/notes/cmldiv-chain-op.md) | in part. dco_rx's copy output outd carries out's 3 fF wire estimate (a port with dco_rx_wires in the parent, a2d7cf2): at ff -40 C one receiver 9.42 -> 5.55 Newton iterations a point, the profile deck at ff 48428 -> 31650 transient iterations and 4.06 -> 2.63 s a simulated ns (tt 1.29 -> 1.14); ff is 2.30 times tt a ns, over the 1.5 aimed at. The mux output ymux is not changed (its wire waits for a floorplan). The cmldiv chain deck's 1 GOhm shunt is gone (a18d3c2): with the chain's clock static at the operating point the TSPC flops' dynamic nodes were set by gmin (-40 C) or by leakage at mid-rail (125 C); the deck now states them by .ic (tspc_div2 x3 = VDD, b = 0; div456 after state 5), and the operating point is found at all nine corner and temperature pairs; fmax, current, the count and the prediction unchanged, and the chain run's CML at ss -40 C no longer 0.77 % slow (`signoff sim signoff/damlock.toml cmldiv --corner C`). Open: the loop bench still stops at ff (2.6 s of one thread a ns; signoff/pending lock and count at ff) |
 | RV-12 | at slow and cold the converter never switches on the self-oscillation | cml2cmos's input pair AC-coupled (MIM) and biased at 0.65 VDD through res_high_po (docs/notes/cml-converter-cold.md); `cmldiv` at every corner and at -40 and 125 C (row selfosc_predict with `at`); the chain deck's 1 GOhm shunt for its operating point (docs/notes/cml-selfosc-mismatch.md) | the chain counts at all nine corner and temperature pairs; selfosc_predict at most 4.24 % (ss -40 C), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0` and, for ff 125 C, `--corner ff --at temp=125`; sim: 4.24 % at ss -40 C in the whole run at cb68ded) |
 | RV-13 | over mismatch the self-oscillation moves five times more than fmax | the sensitivities (`CML_SENS_FMAX=1 tclsh benches/cml_sens.tcl`); a long, unequal clock pair and a weak tracking pair in cml_latch; k refit (`make fit-k`: 1.4576, K_RESET 93); row selfosc_predict_mismatch over 20 samples (docs/notes/cml-selfosc-mismatch.md) | sigma(f_osc) estimate 0.92 % (8.54 % before); over 20 samples at tt the prediction error is at most 2.16 % (19.48 % before), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 20 -j 4`; sim: 2.16 % in the whole run at cb68ded); cml_fmax at ss 2.51 GHz (3.43 before; at least 1.8, DR-4's target 2.4) |
 | RV-14 | the core costs twice what it did; the loop's chain sets CI's wall time | the profile (`tclsh benches/dev/profile.tcl CORNER ip VARIANT`, `profile_table.tcl`; docs/notes/loop-runtime.md, "Where the time goes"): at tt and ss the 40 ps limit sets the points and the cost follows the device count, the DAC the largest block; the thermometer decode moved into the logic (rtl/damlock_dlf.sv registers seg[15:1]; dco_dac 325 devices against 417, damlock_core 1128 against 1199; tests/rtl/tb_damlock_dacsel.sv; docs/notes/dco-dac-decode-in-logic.md) | open: the cost ratio against 1ca28a3 at the same 40 ps limit, side by side alone on the machine, is 0.93 (1.249 against 1.338 s a simulated ns; `tclsh benches/dev/profile.tcl tt ip base` beside `... tt ../old/ip base`; docs/notes/loop-runtime.md), over the 0.6 target; ff at most 1.5 x tt not met (2.7 to 4.4 x in the profile); the loop at ff is not in CI. The chain is shorter: T2 stops 20 cycles after its error has held (lm::track_stop, measure.py hold_cycle; tests/test_loopmeas.py, tests/test_measure.py): at tt held at cycle 19, 39 cycles, 1165 against 1585 simulated ns (`signoff sim signoff/damlock.toml loop --corner tt` at 42b5acc) |
