@@ -550,6 +550,84 @@ def carry_kicks(toggled, lows, highs, lsb_hz):
     return worst_from(ks, 0.0), ks
 
 
+def window_cycles(edges, windows):
+    """A clock's cycles in each window (a list of (from, to) pairs, s),
+    each end's fractional cycle interpolated between the two edges around
+    it (clock_index): a clock of f reads f * (to - from) whatever its
+    phase. MeasureError on an empty or reversed window, or one the edges
+    do not span."""
+    e = np.asarray(edges, dtype=float)
+    out = []
+    for k, w in enumerate(windows):
+        if len(w) != 2:
+            raise MeasureError(f"window {k} is not a (from, to) pair: {w!r}")
+        a, b = float(w[0]), float(w[1])
+        if not (math.isfinite(a) and math.isfinite(b)) or not b > a:
+            raise MeasureError(f"window {k}: empty or reversed ({a:g}..{b:g} s)")
+        ia, ib = clock_index(e, [a, b])
+        out.append(float(ib - ia))
+    return out
+
+
+def toggle_phases(n_toggled, n_held, t_win):
+    """The phase (s) a toggled run gains in each window against a run that
+    holds one code on the same timeline: (n_toggled - n_held) cycles over
+    the held run's frequency in that window, n_held / t_win. n_toggled,
+    n_held: the two runs' cycles in each window (window_cycles); t_win:
+    the window's length (s)."""
+    tw = _positive(t_win, "window length (s)")
+    nt = _freqs(n_toggled, "toggled cycles")
+    nh = _freqs(n_held, "held cycles")
+    if len(nt) != len(nh):
+        raise MeasureError(f"{len(nt)} toggled and {len(nh)} held windows: need the same")
+    return [(a - b) / (b / tw) for a, b in zip(nt, nh)]
+
+
+def lsb_phase(n_held, t_win, lsb_hz):
+    """One fine LSB's phase (s) over each window: lsb_hz x t_win cycles,
+    over the held run's frequency there (n_held / t_win)."""
+    tw = _positive(t_win, "window length (s)")
+    k = _positive(lsb_hz, "fine gain (Hz a code)")
+    return [k * tw / (b / tw) for b in _freqs(n_held, "held cycles")]
+
+
+def alternation_pct(phases, high, lsb_s):
+    """How far each window's alternation departs from one LSB's phase (%).
+
+    phases[k]: window k's phase against the held code (toggle_phases);
+    high[k]: whether the toggled code is the upper one in window k, which
+    must alternate from window to window; lsb_s[k]: one LSB's phase over
+    window k (lsb_phase). For each window after the first, the
+    alternation is the phase it gains on the window before it, signed so
+    that a window at the upper code counts up: a_k = +-(phases[k] -
+    phases[k-1]), which one LSB makes lsb_s[k]. Returns the departures
+    100 (a_k / lsb_s[k] - 1), one a window from the second: 0 when every
+    code change hands its current over as one LSB, -100 when a window
+    gains nothing on its neighbour, positive when it gains more than one
+    LSB, and -200 for a swapped sign. MeasureError on lists of unequal or
+    too short length, a pattern that does not alternate, or a value that
+    is not finite."""
+    try:
+        ph = [float(x) for x in phases]
+        ls = [float(x) for x in lsb_s]
+    except (TypeError, ValueError) as e:
+        raise MeasureError(f"not a number in the phases or LSB phases: {e}") from e
+    hi = [bool(x) for x in high]
+    if not len(ph) == len(hi) == len(ls):
+        raise MeasureError(f"{len(ph)} phases, {len(hi)} code flags and {len(ls)} LSB phases: need the same")
+    if len(ph) < 2:
+        raise MeasureError(f"{len(ph)} windows: need 2 or more")
+    if not all(math.isfinite(x) for x in ph + ls) or not all(x > 0 for x in ls):
+        raise MeasureError("a phase that is not finite, or an LSB phase that is not positive")
+    out = []
+    for k in range(1, len(ph)):
+        if hi[k] == hi[k - 1]:
+            raise MeasureError(f"windows {k - 1} and {k} hold the same code: the toggle must alternate")
+        a = (ph[k] - ph[k - 1]) * (1.0 if hi[k] else -1.0)
+        out.append(100.0 * (a / ls[k] - 1.0))
+    return out
+
+
 def step_settle_pct(step_early, ref_early, step_held, ref_held):
     """Share (%) of a frequency step that is there early: the run with the
     step against the run without it, early window, over the same difference
@@ -659,7 +737,7 @@ def _edges_of(cols, args, edge="rise"):
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "phase_rms", "ratio", "step", "worst", "carry", "settle", "drift",
-                                    "window", "wdiff", "codes", "lags"])
+                                    "window", "wdiff", "codes", "lags", "alternation"])
     p.add_argument("file", nargs="?")
     p.add_argument("file2", nargs="?", help="wdiff: the second errors file")
     p.add_argument("--col")
@@ -681,6 +759,7 @@ def main(argv=None):
     p.add_argument("--dco2")
     p.add_argument("--word", action="append", default=[],
                    help="codes: NAME=COL0,COL1,... (bit columns, LSB first); repeat for each word")
+    p.add_argument("--high", help="alternation: the toggled code in each window, 1 upper, 0 lower, e.g. 1,0,1,0")
     p.add_argument("--at", type=float, help="codes: sampling point after each reference edge, in periods")
     p.add_argument("--vdd", type=float, help="codes: the logic's supply (V)")
     a = p.parse_args(argv)
@@ -693,6 +772,29 @@ def main(argv=None):
             _, ea = read_pairs(a.file)
             _, eb = read_pairs(a.file2)
             print(repr(largest_difference(ea, eb)), repr(largest_difference(detrend(ea), detrend(eb))))
+            return 0
+        if a.what == "alternation":
+            # FILE: the toggled run's waveform, FILE2 the held run's (same
+            # timeline); --windows the toggle's windows, --high which hold
+            # the upper code, --lsb the fine gain (Hz a code). Prints the
+            # worst departure by magnitude (%, signed), then each window's
+            # departure (%), then each window's phase against the held code (s)
+            if not a.file or not a.file2 or not a.col or not a.windows or a.lsb is None or not a.high:
+                raise MeasureError("alternation needs two waveforms, --col, --windows, --high and --lsb")
+            win = read_windows(a.windows)
+            flags = a.high.split(",")
+            if any(x not in ("0", "1") for x in flags):
+                raise MeasureError(f"--high {a.high!r} is not a list of 0 and 1")
+            tws = [w[1] - w[0] for w in win]
+            if max(tws) - min(tws) > 1e-6 * max(tws):
+                raise MeasureError("alternation windows of unequal length")
+            nt = window_cycles(_edges_of(read_wrdata(a.file), a), win)
+            nh = window_cycles(_edges_of(read_wrdata(a.file2), a), win)
+            ph = toggle_phases(nt, nh, tws[0])
+            dep = alternation_pct(ph, [x == "1" for x in flags], lsb_phase(nh, tws[0], a.lsb))
+            print(repr(float(worst_from(dep, 0.0))))
+            print(" ".join(repr(float(x)) for x in dep))
+            print(" ".join(repr(float(x)) for x in ph))
             return 0
         if a.what == "carry":
             # --values: the toggled runs' frequencies, then the held low codes',

@@ -1,5 +1,6 @@
 """Known-answer tests of benches/measure.py: each signal has an answer
 tight enough to catch a factor of 2, a swapped edge or a swapped sign."""
+import math
 import os
 import sys
 
@@ -829,3 +830,186 @@ def test_codes_cli(tmp_path):
         assert m.main(["lags", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(up)", "--level", "0.9"]) == 0
     lags = [float(x) for x in buf.getvalue().split()]
     assert len(lags) == 5 and all(x == pytest.approx(0.4e-9, abs=15e-12) for x in lags)
+
+
+# ------------------------------------------------------------- carry alternation
+def piecewise_edges(starts, freqs, t_end, phase0=0.0):
+    """Rising-edge times of a clock whose frequency is freqs[k] from
+    starts[k] on (starts[0] = 0), up to t_end; its phase at 0 is phase0
+    cycles."""
+    bounds = list(starts) + [t_end]
+    edges = []
+    cyc = phase0
+    for a, b, f in zip(bounds[:-1], bounds[1:], freqs):
+        n1 = cyc + f * (b - a)
+        edges += [a + (n - cyc) / f for n in range(math.floor(cyc) + 1, math.floor(n1) + 1)]
+        cyc = n1
+    return np.array(edges)
+
+
+F0 = 1.2e9
+KF = 1.1e5            # Hz a code: one LSB is KF x 20 ns / F0 = 1.8333 ps in 20 ns
+TW = 20e-9
+
+
+def toggle_case(gain_lsb=1.0, sign=1.0, nwin=4, t_lead=10e-9, extra=None):
+    """Held clock at F0; toggled clock at F0 + sign * gain_lsb * KF in the
+    windows at the upper code (the even ones) and F0 in the others; extra:
+    a per-window phase added (s), spread over the window. The windows'
+    bounds fall on the held clock's edges (t_lead and TW are 12 and 24 of
+    its periods), and the toggled clock's edges stay within a hundredth of
+    a cycle of them: a change of frequency inside a cycle, where the cycle
+    index is interpolated between two edges, would read up to about 1 % of
+    the change's phase a bound (0.02 ps for one LSB at a third of a cycle
+    from the edge)."""
+    starts = [0.0] + [t_lead + k * TW for k in range(nwin)]
+    fr = [F0]
+    for k in range(nwin):
+        f = F0 + (sign * gain_lsb * KF if k % 2 == 0 else 0.0)
+        if extra is not None:
+            f += extra[k] * F0 / TW        # a phase x over a window: x F0 / TW Hz there
+        fr.append(f)
+    t_end = t_lead + nwin * TW + 2e-9
+    tog = piecewise_edges(starts + [t_lead + nwin * TW], fr + [F0], t_end)
+    held = piecewise_edges([0.0], [F0], t_end)
+    win = [(t_lead + k * TW, t_lead + (k + 1) * TW) for k in range(nwin)]
+    return tog, held, win
+
+
+def alt_from_edges(tog, held, win, high):
+    nt = m.window_cycles(tog, win)
+    nh = m.window_cycles(held, win)
+    ph = m.toggle_phases(nt, nh, TW)
+    return ph, m.alternation_pct(ph, high, m.lsb_phase(nh, TW, KF))
+
+
+def test_window_cycles_known():
+    e = piecewise_edges([0.0], [1e9], 30e-9, phase0=0.3)
+    assert m.window_cycles(e, [(1e-9, 21e-9), (2.25e-9, 2.75e-9)]) == pytest.approx([20.0, 0.5], abs=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.window_cycles(e, [(5e-9, 4e-9)])           # reversed
+    with pytest.raises(m.MeasureError):
+        m.window_cycles(e, [(1e-9, 40e-9)])          # past the last edge
+    with pytest.raises(m.MeasureError):
+        m.window_cycles(e, [(1e-9,)])                # not a pair
+
+
+def test_alternation_known_one_lsb():
+    tog, held, win = toggle_case()
+    ph, dep = alt_from_edges(tog, held, win, [1, 0, 1, 0])
+    lsb = KF * TW / F0
+    assert lsb == pytest.approx(1.8333e-12, rel=1e-4)
+    assert ph == pytest.approx([lsb, 0.0, lsb, 0.0], abs=0.01e-12)
+    assert dep == pytest.approx([0.0, 0.0, 0.0], abs=0.5)
+
+
+def test_alternation_catches_a_factor_of_two():
+    tog, held, win = toggle_case(gain_lsb=2.0)
+    assert alt_from_edges(tog, held, win, [1, 0, 1, 0])[1] == pytest.approx([100.0] * 3, abs=0.5)
+    tog, held, win = toggle_case(gain_lsb=0.5)
+    assert alt_from_edges(tog, held, win, [1, 0, 1, 0])[1] == pytest.approx([-50.0] * 3, abs=0.5)
+
+
+def test_alternation_catches_a_swapped_sign():
+    # the toggled run slower at the windows flagged as the upper code
+    tog, held, win = toggle_case(sign=-1.0)
+    assert alt_from_edges(tog, held, win, [1, 0, 1, 0])[1] == pytest.approx([-200.0] * 3, abs=0.5)
+    # or the flags swapped against a right run
+    tog, held, win = toggle_case()
+    assert alt_from_edges(tog, held, win, [0, 1, 0, 1])[1] == pytest.approx([-200.0] * 3, abs=0.5)
+
+
+def test_alternation_a_kick_at_each_change():
+    # each change kicks the phase 0.2 LSB the way the code moves: every
+    # window's alternation gains 0.4 LSB (+40 %), and a mean offset alone
+    # (the same phase added to every window) moves none
+    lsb = KF * TW / F0
+    k = 0.2 * lsb
+    tog, held, win = toggle_case(extra=[k, -k, k, -k])
+    assert alt_from_edges(tog, held, win, [1, 0, 1, 0])[1] == pytest.approx([40.0] * 3, abs=0.5)
+    tog, held, win = toggle_case(extra=[0.3 * lsb] * 4)
+    assert alt_from_edges(tog, held, win, [1, 0, 1, 0])[1] == pytest.approx([0.0] * 3, abs=0.5)
+
+
+def test_alternation_fails_on_bad_input():
+    for call in (
+        lambda: m.alternation_pct([1e-12, 0.0, 1e-12], [1, 1, 0], [1e-12] * 3),   # does not alternate
+        lambda: m.alternation_pct([1e-12, 0.0], [1, 0, 1], [1e-12] * 3),          # lengths differ
+        lambda: m.alternation_pct([1e-12], [1], [1e-12]),                          # one window
+        lambda: m.alternation_pct([float("nan"), 0.0], [1, 0], [1e-12] * 2),
+        lambda: m.alternation_pct([1e-12, 0.0], [1, 0], [1e-12, 0.0]),             # LSB phase not positive
+        lambda: m.alternation_pct(["x", 0.0], [1, 0], [1e-12] * 2),
+        lambda: m.toggle_phases([24.0, 24.0], [24.0], TW),
+        lambda: m.toggle_phases([24.0, 24.0], [24.0, -1.0], TW),
+        lambda: m.toggle_phases([24.0], [24.0], 0.0),
+        lambda: m.lsb_phase([24.0], TW, -KF),
+    ):
+        with pytest.raises(m.MeasureError):
+            call()
+
+
+def write_clock(tmp_path, name, edges, t_end, dt=2e-12):
+    """A differential clock (p, n) with the given rising edges, as wrdata."""
+    t = np.arange(0.0, t_end, dt)
+    idx = np.clip(np.searchsorted(edges, t, side="right") - 1, 0, len(edges) - 2)
+    ph = (t - edges[idx]) / (edges[idx + 1] - edges[idx])
+    ph = np.where(t < edges[0], 0.5, ph)
+    v = np.sin(2 * np.pi * ph)
+    return write(tmp_path, name, ["time", "v(t1p)", "v(t1n)"], zip(t, 0.65 + 0.6 * v, 0.65 - 0.6 * v))
+
+
+def alt_cli(tmp_path, capsys, tog, held, win, high):
+    t_end = win[-1][1] + 2e-9
+    a = write_clock(tmp_path, "tog.txt", tog, t_end)
+    b = write_clock(tmp_path, "held.txt", held, t_end)
+    wf = tmp_path / "alt.win"
+    wf.write_text("".join(f"{x!r} {y!r}\n" for x, y in win))
+    rc = m.main(["alternation", a, b, "--col", "v(t1p)", "--col2", "v(t1n)", "--windows", str(wf),
+                 "--high", high, "--lsb", repr(KF)])
+    return rc, capsys.readouterr()
+
+
+def test_alternation_command_line_known(tmp_path, capsys):
+    tog, held, win = toggle_case(gain_lsb=1.5)
+    rc, out = alt_cli(tmp_path, capsys, tog, held, win, "1,0,1,0")
+    assert rc == 0
+    worst, deps, phs = out.out.strip().split("\n")
+    assert float(worst) == pytest.approx(50.0, abs=0.5)
+    assert [float(x) for x in deps.split()] == pytest.approx([50.0] * 3, abs=0.5)
+    assert [float(x) for x in phs.split()] == pytest.approx([1.5 * 1.8333e-12, 0, 1.5 * 1.8333e-12, 0], abs=0.01e-12)
+
+
+def test_alternation_worst_in_both_orders(tmp_path, capsys):
+    lsb = KF * TW / F0
+    # departures +10, +10, -30 % in one run and -30, +10, +10 % in the
+    # other: the worst is -30 % in either order
+    tog, held, win = toggle_case(extra=[0.0, -0.1 * lsb, 0.0, 0.3 * lsb])
+    rc, out = alt_cli(tmp_path, capsys, tog, held, win, "1,0,1,0")
+    assert rc == 0
+    assert float(out.out.split("\n")[0]) == pytest.approx(-30.0, abs=0.5)
+    tog, held, win = toggle_case(extra=[0.0, 0.3 * lsb, 0.4 * lsb, 0.3 * lsb])
+    rc, out = alt_cli(tmp_path, capsys, tog, held, win, "1,0,1,0")
+    assert rc == 0
+    assert float(out.out.split("\n")[0]) == pytest.approx(-30.0, abs=0.5)
+
+
+def test_alternation_command_line_fails(tmp_path, capsys):
+    tog, held, win = toggle_case()
+    for high in ("1,0,1", "1,0,1,x", "1,1,0,0"):
+        rc, out = alt_cli(tmp_path, capsys, tog, held, win, high)
+        assert rc == 1 and "measure:" in out.err
+    t_end = win[-1][1] + 2e-9
+    a = write_clock(tmp_path, "tog.txt", tog, t_end)
+    wf = tmp_path / "alt.win"
+    wf.write_text("".join(f"{x!r} {y!r}\n" for x, y in win))
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(t1p) v(t1n)\n0 0.1 0.2\n1e-9 zz 0.3\n")
+    for args in ([a, str(tmp_path / "missing.txt")], [a, str(bad)], [a]):
+        rc = m.main(["alternation", *args, "--col", "v(t1p)", "--col2", "v(t1n)", "--windows", str(wf),
+                     "--high", "1,0,1,0", "--lsb", repr(KF)])
+        assert rc == 1
+    uneq = tmp_path / "uneq.win"
+    uneq.write_text(f"{win[0][0]!r} {win[0][1]!r}\n{win[1][0]!r} {win[1][1] - 1e-9!r}\n")
+    rc = m.main(["alternation", a, a, "--col", "v(t1p)", "--col2", "v(t1n)", "--windows", str(uneq),
+                 "--high", "1,0", "--lsb", repr(KF)])
+    assert rc == 1
