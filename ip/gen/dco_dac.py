@@ -10,6 +10,9 @@ SWEQ = True
 UPF = 16
 # segment drivers: two inverters (I1 to the out switch, I2 to the dump switch)
 DRV = "inv"
+# binary bits whose out switch gets a charge dummy on iout (fine0..fine2):
+# see "Charge per unit of current" in the header
+DUMMY = (0, 1, 2)
 
 def geo(w):
     return f"ad={w*0.29:.4g} as={w*0.29:.4g} pd={2*(w+0.29):.4g} ps={2*(w+0.29):.4g}"
@@ -32,7 +35,7 @@ def nor2(name, a, b, y, c="NOR2"):
             p(f"PA{name}", f"x{name}", a, "VDD", 1.68, 0.15, c=c + " pull-up, 4x for the series pair"),
             p(f"PB{name}", y, b, f"x{name}", 1.68, 0.15, c=c + " pull-up")]
 
-def segment(tag, sel, units, l, sw, what):
+def segment(tag, sel, units, l, sw, what, dummy=False):
     sw = max(1, units // UPF) if SWEQ else sw
     kd = 2 if sw >= 8 else 1
     """A current segment: `units` unit sources (W=0.42, L=l) on vbp, steered
@@ -55,6 +58,9 @@ def segment(tag, sel, units, l, sw, what):
                c=f"{units} unit sources" + (" (one unit)" if units == 1 else "")))
     L.append(p(f"O{tag}", "iout", f"go{tag}", f"s{tag}", 0.42, 0.15, m=sw, c="to iout while on; one finger a 16 units"))
     L.append(p(f"D{tag}", "vdump", f"gd{tag}", f"s{tag}", 0.42, 0.15, m=sw, c="to vdump while off: the sources' drain stays at iout's voltage"))
+    if dummy:
+        L.append(n(f"Q{tag}", "iout", f"gd{tag}", "vdump", 0.42, 0.15, m=1,
+                   c="charge dummy: gate on g_dump, against the out switch's; never conducts (gate at most 0.5 V over iout and vdump, body at VSS)"))
     return L
 
 
@@ -106,7 +112,7 @@ HEADER = """* dco_dac: the DCO's current DAC into the ring supply.
 * and the 21 paths from the logic's flops to the switches are one and the
 * same circuit (buffer, inverter, I1, I2), where the decoded segments had
 * an AOI21 and an inverter in place of the binary bits' inverter.
-* 325 devices (417 with the decode here). A carry at a multiple of 64
+* 328 devices (417 with the decode here; 3 of them the charge dummies). A carry at a multiple of 64
 * hands one 64-unit segment over against at most 63 binary units, so a
 * segment that turns on faster than it turns off (which adds charge on
 * both edges of a toggle) moves the mean by 64 units' worth, not 512.
@@ -127,6 +133,27 @@ HEADER = """* dco_dac: the DCO's current DAC into the ring supply.
 * one finger for about 20 to 30 units.
 * Input buffers: each select (fine0..fine5, seg1..seg15) sees one minimum
 * inverter, so the logic's drivers see equal loads.
+*
+* Charge per unit of current (RV-16). Each switching couples charge into
+* iout through the out switch's gate (about 0.17 fC a W=0.42 finger, from
+* its gate-drain overlap: the DAC alone, benches/dev/dac_switch.tcl): at
+* one finger a 16 units that is the same share of every segment's
+* current, but fine0..fine3 have one finger for 1 to 8 units, so each of
+* their changes coupled 8 to 1 units' worth of 1 ns too much, against the
+* change (turning on takes charge from iout, turning off gives it). At a
+* carry into fine5 or a select (31 <-> 32, 63 <-> 64) the five or six bits
+* that turn over added about 4 I_u x 1 ns each way, and each 20 ns window
+* of a toggle gained 11 to 26 % more than one LSB's phase (tt, band 51;
+* docs/notes/dco-dac-carry-timing.md). fine0..fine2 now carry a charge
+* dummy on iout: a minimum nfet, drain on iout, source on vdump, gate on
+* the bit's g_dump, which moves against g_out, so its overlap gives back
+* the out switch's; its gate is never more than about 0.5 V above iout
+* and vdump, under its threshold with the body at VSS, so it never
+* conducts. The charge it takes back (about one I_u x 1 ns) is what
+* fine0..fine2 have too much; fine3's excess is about half that, so it
+* has none (with one, the carries into fine4 and up came out the other
+* way, about 0.8 I_u x 1 ns each way). The drivers and their timing are
+* the same for every segment (one minimum inverter pair).
 *
 * Matching: the unit sources carry mult = m, which the kit's mismatch reads
 * as their area (sigma(VT) = 5.856 mV*um / sqrt(W*L*mult), kit:
@@ -236,7 +263,7 @@ for k in range(1, 16):
 B(["* ---- binary segments, fine0..fine5 (1 to 32 units): selK = fineK"])
 for k in range(6):
     B(inv(f"S{k}", f"nf{k}", f"sel{k}", c="restores the bit's polarity"))
-    B(segment(f"B{k}", f"sel{k}", 2 ** k, 10, 1 if k < 5 else 2, f"fine{k}"))
+    B(segment(f"B{k}", f"sel{k}", 2 ** k, 10, 1 if k < 5 else 2, f"fine{k}", dummy=k in DUMMY))
 # thermometer segments: the selects come decoded from the logic
 B(["* ---- thermometer segments, seg1..seg15 (64 units each): selTK = segK,",
     "*      through the same buffer, inverter and drivers as a binary bit"])
