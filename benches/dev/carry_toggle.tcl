@@ -10,6 +10,7 @@
 # each window's alternation from one LSB's phase (benches/measure.py
 # alternation). Two ngspice processes at once.
 # Usage: tclsh benches/dev/carry_toggle.tcl CORNER BAND KFINE_HZ TMAX_S NAME "C ..." NWIN
+# (DAC_NETLIST=FILE runs that DAC netlist in place of ip/dco_dac.spice)
 source [file join [file dirname [file normalize [info script]]] devlib.tcl]
 source [file join $dev::root benches lib dco.tcl]
 lassign $argv c band kfine tmax name toggles nwin
@@ -18,7 +19,10 @@ set dir [dev::dir carry_toggle]
 set vdd [dict get [dict get $dev::corners $c] vdd]
 set temp [dict get [dict get $dev::corners $c] temp]
 set hdr [dev::header [file join $dir hdr_$c.spice] $c $temp]
-set net [dev::cells [file join $dir cells.spice] {bias dco_stage dco_bank dco_dac dco_rx cml_latch cml2cmos tspc_div2 outbuf}]
+set net [dev::cells [file join $dir cells_$name.spice] {bias dco_stage dco_bank dco_rx cml_latch cml2cmos tspc_div2 outbuf}]
+# DAC_NETLIST: a variant of the DAC's netlist (an older commit's) in place of ip/'s
+set dacnet [expr {[info exists ::env(DAC_NETLIST)] ? [file normalize $::env(DAC_NETLIST)] : [file join $dev::root ip dco_dac.spice]}]
+set f [open $net a]; set g [open $dacnet]; puts $f [read $g]; close $g; close $f
 set tw 20e-9
 set t0 [expr {$dco::t_start + 20e-9}]
 foreach kind {tog held} {
@@ -52,6 +56,7 @@ foreach kind {tog held} {
 }
 foreach j $jobs { bench::ngspice_wait $j }
 set t_end [clock seconds]
+puts "DAC netlist $dacnet"
 puts "corner $c, band $band, kfine $kfine Hz, step limit $tmax s, $name ([expr {$t_end - $t_begin}] s wall, two runs at once)"
 set i 0
 foreach cc $toggles {

@@ -47,3 +47,18 @@ cell's nodes) and DROP options are diagnoses, never product changes.
     SHUNT=dco_rx tclsh benches/dev/dco_newton.tcl ff -40 41 524 20 sh_rx
     DROP="xrx1 xrx2 xrx3" tclsh benches/dev/dco_newton.tcl ff -40 41 524 20 dr_rx
     tclsh benches/dev/rx_newton.tcl ff -40 20 1.2e9
+
+Scripts of docs/notes/dco-dac-carry-timing.md. carry_toggle.tcl runs the
+dac bench's toggle runs on their own (the DCO as benches/lib/dco.tcl
+loads it, a band given), at a step limit given, for the step limit's
+halving test; DAC_NETLIST=FILE runs another DAC netlist (an older
+commit's, `git show REV:ip/dco_dac.spice > FILE`) in its place.
+dac_switch.tcl runs the DAC alone (iout held at a voltage by a source, vbp
+from an ideal-fed diode held by 100 nF: a development deck for a
+measurement only) and prints each code change's effective switching
+instant and the charge it couples against an ideal step; DAC_NETLIST as
+above.
+
+    tclsh benches/dev/carry_toggle.tcl tt 51 1.0918e5 8.333e-12 fix_t100 "32 64" 4
+    DAC_NETLIST=build/dev/before.spice tclsh benches/dev/carry_toggle.tcl tt 51 1.0918e5 8.333e-12 before_t100 "32 64" 4
+    tclsh benches/dev/dac_switch.tcl tt 1.35 10e-12 sw "0 1 0 2 0 4 0 8 0 16 0 7 8 7 15 16 15 31 32 31 63 64 63 0" 10e-9
