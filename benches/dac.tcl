@@ -117,8 +117,8 @@ proc prop_run {up gear} {
 # then 63, on that timeline. Step limit T/100: the halving test on this
 # toggle window (tt, band 51, benches/dev/carry_toggle.tcl;
 # docs/notes/dco-dac-carry-timing.md) moved single windows by up to
-# 0.26 ps (0.14 LSB) from T/50 to T/100, and by at most HALVING from
-# T/100 to T/200.
+# 0.26 ps (0.14 LSB) from T/50 to T/100, and by at most 0.016 ps (under
+# 0.01 LSB, 0.8 points of departure) from T/100 to T/200.
 set alts {32 64}
 set nalt 4
 proc alt_run {kind} {

@@ -8,7 +8,7 @@
 # the runs end 2 ns after the last window).
 # Prints each window's phase against the held run and the departure of
 # each window's alternation from one LSB's phase (benches/measure.py
-# alternation). Two ngspice processes at once.
+# alternation). Two ngspice processes at once (DAMLOCK_SPICE_JOBS=1: one).
 # Usage: tclsh benches/dev/carry_toggle.tcl CORNER BAND KFINE_HZ TMAX_S NAME "C ..." NWIN
 # (DAC_NETLIST=FILE runs that DAC netlist in place of ip/dco_dac.spice)
 source [file join [file dirname [file normalize [info script]]] devlib.tcl]
@@ -57,7 +57,7 @@ foreach kind {tog held} {
 foreach j $jobs { bench::ngspice_wait $j }
 set t_end [clock seconds]
 puts "DAC netlist $dacnet"
-puts "corner $c, band $band, kfine $kfine Hz, step limit $tmax s, $name ([expr {$t_end - $t_begin}] s wall, two runs at once)"
+puts "corner $c, band $band, kfine $kfine Hz, step limit $tmax s, $name ([expr {$t_end - $t_begin}] s wall, [bench::spice_jobs] run(s) at once)"
 set i 0
 foreach cc $toggles {
     set wf [file join $dir ${name}_$cc.win]
