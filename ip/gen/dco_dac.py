@@ -139,17 +139,19 @@ HEADER = """* dco_dac: the DCO's current DAC into the ring supply.
 * its gate-drain overlap: the DAC alone, benches/dev/dac_switch.tcl): at
 * one finger a 16 units that is the same share of every segment's
 * current, but fine0..fine3 have one finger for 1 to 8 units, so each of
-* their changes coupled 8 to 1 units' worth of 1 ns too much, against the
-* change (turning on takes charge from iout, turning off gives it). At a
+* their changes coupled about one unit's current over 1 ns (fine3 about
+* 0.6) more than its share, against the change (turning on takes charge
+* from iout, turning off gives it). At a
 * carry into fine5 or a select (31 <-> 32, 63 <-> 64) the five or six bits
 * that turn over added about 4 I_u x 1 ns each way, and each 20 ns window
 * of a toggle gained 11 to 26 % more than one LSB's phase (tt, band 51;
 * docs/notes/dco-dac-carry-timing.md). fine0..fine2 now carry a charge
 * dummy on iout: a minimum nfet, drain on iout, source on vdump, gate on
 * the bit's g_dump, which moves against g_out, so its overlap gives back
-* the out switch's; its gate is never more than about 0.5 V above iout
-* and vdump, under its threshold with the body at VSS, so it never
-* conducts. The charge it takes back (about one I_u x 1 ns) is what
+* the out switch's; its gate rises at most VDD - V(iout) above its drain
+* and source (a few tenths of a volt), under its threshold with the body
+* about 1.3 V below them, so it does not conduct (the dac bench's fine
+* gain at tt, ss and ff is what it was without the dummies). The charge it takes back (about one I_u x 1 ns) is what
 * fine0..fine2 have too much; fine3's excess is about half that, so it
 * has none (with one, the carries into fine4 and up came out the other
 * way, about 0.8 I_u x 1 ns each way). The drivers and their timing are
