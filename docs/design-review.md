@@ -46,6 +46,6 @@ note cited says. A
 | RV-13 | over mismatch the self-oscillation moves five times more than fmax | the sensitivities (`CML_SENS_FMAX=1 tclsh benches/cml_sens.tcl`); a long, unequal clock pair and a weak tracking pair in cml_latch; k refit (`make fit-k`: 1.4576, K_RESET 93); row selfosc_predict_mismatch over 20 samples (docs/notes/cml-selfosc-mismatch.md) | sigma(f_osc) estimate 0.92 % (8.54 % before); over 20 samples at tt the prediction error is at most 2.16 % (19.48 % before), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 20 -j 4`; sim: 2.16 % in the whole run at cb68ded); cml_fmax at ss 2.51 GHz (3.43 before; at least 1.8, DR-4's target 2.4) |
 | RV-14 | the core costs twice what it did; the loop's chain sets CI's wall time | the profile (`tclsh benches/dev/profile.tcl CORNER ip VARIANT`, `profile_table.tcl`; docs/notes/loop-runtime.md, "Where the time goes"): at tt and ss the 40 ps limit sets the points and the cost follows the device count, the DAC the largest block; the thermometer decode moved into the logic (rtl/damlock_dlf.sv registers seg[15:1]; dco_dac 325 devices against 417, damlock_core 1128 against 1199; tests/rtl/tb_damlock_dacsel.sv; docs/notes/dco-dac-decode-in-logic.md) | open: the cost ratio against 1ca28a3 at the same 40 ps limit, side by side alone on the machine, is 0.93 (1.249 against 1.338 s a simulated ns; `tclsh benches/dev/profile.tcl tt ip base` beside `... tt ../old/ip base`; docs/notes/loop-runtime.md), over the 0.6 target; ff at most 1.5 x tt not met (2.7 to 4.4 x in the profile); the loop at ff is not in CI. The chain is shorter: T2 stops 20 cycles after its error has held (lm::track_stop, measure.py hold_cycle; tests/test_loopmeas.py, tests/test_measure.py): at tt held at cycle 19, 39 cycles, 1165 against 1585 simulated ns (`signoff sim signoff/damlock.toml loop --corner tt` at 42b5acc) |
 | RV-15 | the loop's step limit adds phase error at every code change; the tt lock wanders 20 ps | the convergence run on a replay of the core (`tclsh benches/dev/replay.tcl run tt LIMIT SEQ NAME`; docs/notes/loop-step-limit.md): a synthetic window at 40, 16, 8, 4 ps, the same with its codes held, and T2's recorded window at 40, 16, 8 ps; phase_rms_ps printed by the loop bench; T2's code nets kept in runt2.txt | open: the rule is not reached at 4 ps (8 to 4 ps moves phase_pp_ps 0.17 ps on the synthetic window); at 40 ps the core wanders 12 ps with its codes held (0.66 ps at 8 ps), so the loop bench's lock figures at 40 ps are partly numerical; at 8 ps T2 alone would take about 40 minutes of one thread, over the 30 after which the two-run form serves |
-| RV-16 | a low binary carry hands over late | the selects of the thermometer segments from one bank of flops in the logic, through the binary bits' own path in the DAC (docs/notes/dco-dac-decode-in-logic.md); carry_kick_lsb 0.082 / 0.099 / 0.046 LSB at tt / ss / ff (`signoff sim signoff/damlock.toml dac --corner tt`, ss, ff) | open: the 31 <-> 32 and 63 <-> 64 toggles were not run |
+| RV-16 | a low binary carry hands over late | the selects of the thermometer segments from one bank of flops in the logic, through the binary bits' own path in the DAC (docs/notes/dco-dac-decode-in-logic.md); the dac bench's toggles 31 <-> 32 and 63 <-> 64 once a reference period against the lower code held, at T/100 (a halving test to T/200 moved single windows by at most 0.016 ps): carry_alt_31_pct, carry_alt_63_pct and the row carry_alt_pct (benches/measure.py alternation, tests/test_measure.py; docs/notes/dco-dac-carry-timing.md). On a DAC-alone deck every bit of 16 units or more switched 0.30 ns after its edge, on and off alike: what remained was charge (each switch finger couples about 0.17 fC into iout, the same per unit of current only from fine4 up); charge dummies on fine0..fine2 hand it back | in part: carry_alt_pct 15.1 / 24.2 / 16.3 % at tt / ss / ff (+26.1 % at tt before the dummies), carry_kick_lsb 0.080 / 0.072 / 0.034 LSB, prop_settle_pct 95.75 / 94.28 / 99.92 % (`signoff sim signoff/damlock.toml dac --corner tt,ff -j 2` and `--corner ss` at fc86a36). Missed at ss: a toggle with no carry already reads 17 to 18 % short there, the DCO's own response to a code change (signoff/pending) |
 | RV-17 | the cmldiv bench fails a sample whose chain divides exactly | the chain run reads CML periods in each fb period from the periods themselves (benches/measure.py periods_within; known-answer tests with fb edges within 0.2 ps of the CML's; docs/notes/cmldiv-chain-op.md) | met on the known-answer tests; `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 0` reads 12.00 in every fb period; the failing sample's draw was not rerun |
 | RV-18 | the loop bench cannot run at the ends of the temperature range | T1' corrects the fine code from T1's own read where it is more than 0.1 % from 1.2 GHz (benches/lib/loopmeas.tcl lm::correct_fine, with tests); the crossings (docs/notes/crossings.md) | in part: ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40`: 20.7 ps, 24.0005, on the end of a 28-cycle settling); ff at 125 C reached no lock point in 48 cycles (`DAMLOCK_LOOP_AT_FF=1 signoff sim signoff/damlock.toml loop --corner ff --at temp=125`) |

@@ -311,3 +311,21 @@ did not take back as much (T1 at tt 1.82 s a ns in this run against 1.29
 at c3635dd, on a machine as loaded). Cutting the chain (the two-run form,
 the T2 length rule) is owed (signoff/pending, loop_cost_target,
 loop_t2_length).
+
+## Changes after 1191b46 that move the budget
+
+- The loop's T2 stops 20 cycles after its error has held (at most 70
+  tracking cycles): at tt 39 cycles and 1165 simulated ns against 60 and
+  1585, at ss 52 and 1423 (`signoff sim signoff/damlock.toml loop
+  --corner tt` at 42b5acc, `--corner ss` at 3492522); about 11 minutes
+  less of the tt chain at 1191b46's 1.59 s a ns.
+- The dac bench adds two runs of 209 ns at T/100 (the carry toggles,
+  RV-16), about 14 minutes a corner one at a time, and now runs two at a
+  time (it started 35 minutes into the 1191b46 run and ran 34 to 44
+  minutes a corner one at a time, beside the loop).
+- The cmldiv chain deck states its TSPC nodes by .ic in place of the 1
+  GOhm shunt; its operating point is found by Newton at seven of nine
+  corner and temperature pairs (cost not measured).
+- dco_rx's outd carries its wire: at ff the core costs 2.63 s a
+  simulated ns in the profile deck against 4.06 (the loop at ff is still
+  not in CI).
