@@ -95,6 +95,17 @@ def frequency(edges, skip=0.0):
     return (len(e) - 1) / (e[-1] - e[0])
 
 
+def _window(k, w):
+    """Window k's (from, to) as floats; MeasureError when it is not a pair,
+    not finite, empty or reversed."""
+    if len(w) != 2:
+        raise MeasureError(f"window {k} is not a (from, to) pair: {w!r}")
+    a, b = float(w[0]), float(w[1])
+    if not (math.isfinite(a) and math.isfinite(b)) or not b > a:
+        raise MeasureError(f"window {k}: empty or reversed ({a:g}..{b:g} s)")
+    return a, b
+
+
 def window_frequencies(edges, windows):
     """Frequency (Hz) in each window: a list of (t_from, t_to) pairs, each
     from the same-direction edges inside it (at least three). The DCO bench
@@ -103,11 +114,7 @@ def window_frequencies(edges, windows):
     e = np.asarray(edges, dtype=float)
     out = []
     for k, w in enumerate(windows):
-        if len(w) != 2:
-            raise MeasureError(f"window {k} is not a (from, to) pair: {w!r}")
-        a, b = float(w[0]), float(w[1])
-        if not (math.isfinite(a) and math.isfinite(b)) or not b > a:
-            raise MeasureError(f"window {k}: empty or reversed ({a:g}..{b:g} s)")
+        a, b = _window(k, w)
         inside = e[(e >= a) & (e <= b)]
         if len(inside) < 3:
             raise MeasureError(f"window {k} ({a:g}..{b:g} s) holds {len(inside)} edges: need 3")
@@ -588,11 +595,7 @@ def window_cycles(edges, windows):
     e = np.asarray(edges, dtype=float)
     out = []
     for k, w in enumerate(windows):
-        if len(w) != 2:
-            raise MeasureError(f"window {k} is not a (from, to) pair: {w!r}")
-        a, b = float(w[0]), float(w[1])
-        if not (math.isfinite(a) and math.isfinite(b)) or not b > a:
-            raise MeasureError(f"window {k}: empty or reversed ({a:g}..{b:g} s)")
+        a, b = _window(k, w)
         ia, ib = clock_index(e, [a, b])
         out.append(float(ib - ia))
     return out

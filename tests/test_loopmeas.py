@@ -54,6 +54,14 @@ def run(tmp_path, fb_line, ref_line):
                           text=True, cwd=tmp_path, env=env, timeout=120)
 
 
+def call_lm(tmp_path, proc, args):
+    # lm::PROC ARGS from a script file (tclsh reading from stdin exits 0
+    # after an error)
+    t = tmp_path / f"{proc}.tcl"
+    t.write_text(f"source {{{LIB / 'loopmeas.tcl'}}}\nputs [lm::{proc} {args}]\n")
+    return subprocess.run(["tclsh", str(t)], capture_output=True, text=True, timeout=30)
+
+
 def pulse(name, node, delay, rise, period):
     return f"{name} {node} 0 PULSE(0 1.8 {delay} {rise} {rise} {period / 2 - rise} {period})"
 
@@ -108,19 +116,14 @@ def test_no_fb_edge_fails(tmp_path):
 @pytest.mark.parametrize("args", ["10e-9 2 11 6 24 0.9 0", "10e-9 2 11 0 24 0.9 20e-9",
                                   "10e-9 2 11 6 24 x 20e-9"])
 def test_garbled_settings_fail(tmp_path, args):
-    # a script file: tclsh reading from stdin exits 0 after an error
-    t = tmp_path / "t.tcl"
-    t.write_text(f"source {{{LIB / 'loopmeas.tcl'}}}\nputs [lm::control {args}]\n")
-    r = subprocess.run(["tclsh", str(t)], capture_output=True, text=True, timeout=30)
+    r = call_lm(tmp_path, "control", args)
     assert r.returncode != 0
     assert "lm::control" in r.stderr
 
 
 # ------------------------------------------------------------- the fine code's correction
 def correct(tmp_path, args):
-    t = tmp_path / "c.tcl"
-    t.write_text(f"source {{{LIB / 'loopmeas.tcl'}}}\nputs [lm::correct_fine {args}]\n")
-    return subprocess.run(["tclsh", str(t)], capture_output=True, text=True, timeout=30)
+    return call_lm(tmp_path, "correct_fine", args)
 
 
 @pytest.mark.parametrize("args,want", [
@@ -273,8 +276,6 @@ def test_no_fb_edge_in_tracking_fails(tmp_path):
                                   "110e-9 20e-9 x 10 0.1 20 50", "110e-9 20e-9 0.9 10 0.1 20 5",
                                   "110e-9 20e-9 0.9 10 0.1 2.5 50"])
 def test_track_stop_garbled_settings_fail(tmp_path, args):
-    t = tmp_path / "t.tcl"
-    t.write_text(f"source {{{LIB / 'loopmeas.tcl'}}}\nputs [lm::track_stop {args}]\n")
-    r = subprocess.run(["tclsh", str(t)], capture_output=True, text=True, timeout=30)
+    r = call_lm(tmp_path, "track_stop", args)
     assert r.returncode != 0
     assert "lm::track_stop" in r.stderr
