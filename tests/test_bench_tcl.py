@@ -79,3 +79,48 @@ def test_check_log_fails_on_ic_of_missing_node(tmp_path):
     r = tcl(f"bench::check_log deck.sp {{{good}}}\nputs passed")
     assert r.returncode == 0, r.stderr
     assert r.stdout.strip() == "passed"
+
+
+# ------------------------------------------------------------- a pausing run's log
+PAUSE_STALE = ("Note: Starting dynamic gmin stepping\n"
+               "Note: Dynamic gmin stepping completed\n"
+               "32: condition met: stop  when time > 3.81085e-07\n"
+               "doAnalyses: Too many iterations without convergence\n"
+               "\n"
+               "run simulation interrupted\n"
+               "lm_tref             =  3.727984e-07\n")
+PAUSE_PLAIN = ("33: condition met: stop  when time > 4.02751e-07\n"
+               "doAnalyses: pause requested\n"
+               "\n"
+               "simulation interrupted\n")
+
+
+def check(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    return tcl(f"bench::check_log deck.sp {{{log}}}\nputs passed")
+
+
+def test_check_log_passes_the_message_of_a_pause(tmp_path):
+    # the message ngspice prints at a pause, stale or plain, is not a failure
+    r = check(tmp_path, PAUSE_STALE + PAUSE_PLAIN + "Note: Simulation executed from .control section\n")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip() == "passed"
+
+
+@pytest.mark.parametrize("text", [
+    # a run that aborts on it, with no pause around it
+    "doAnalyses: Too many iterations without convergence\n\nrun simulation(s) aborted\n",
+    # the same words after a pause's block, outside it
+    PAUSE_PLAIN + "doAnalyses: Too many iterations without convergence\n\nrun simulation(s) aborted\n",
+    # a stop line and the message, but the run aborted rather than paused
+    "32: condition met: stop  when time > 3.8e-07\ndoAnalyses: Too many iterations without convergence\n\n"
+    "run simulation(s) aborted\n",
+    # a pause, and a timestep failure after it
+    PAUSE_STALE + "doAnalyses: Timestep too small; time = 4e-07\n",
+])
+def test_check_log_fails_outside_a_pause(tmp_path, text):
+    r = check(tmp_path, text)
+    assert r.returncode == 1
+    assert "passed" not in r.stdout
+    assert "ngspice reported" in r.stderr

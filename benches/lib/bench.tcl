@@ -156,10 +156,26 @@ proc bench::ngspice_wait {job} {
 # Fail on any error, failed measure, time-step failure, non-converged
 # iteration or initial condition on a node the netlist lacks (ngspice
 # ignores it with a warning) in an ngspice log.
+# A run that pauses (`stop when`, the loop's T2) prints, at each pause,
+# "doAnalyses: MESSAGE" between the stop's "condition met" line and
+# "simulation interrupted". MESSAGE is "pause requested", or the text of
+# the last convergence failure ngspice kept, when one came before that the
+# run recovered from (ngspice keeps the operating point's failed Newton
+# attempt, "Too many iterations without convergence", when dynamic gmin
+# stepping then found the point, and prints it at the first pause). That
+# one line of a pause is not a failure; the same words anywhere else are.
+proc bench::pause_lines {text} {
+    return [regexp -all -inline -line -- {^\d+: condition met: stop[^\n]*\ndoAnalyses: [^\n]*\n\s*\n?(?:run )?simulation interrupted$} $text]
+}
+
 proc bench::check_log {deck log} {
     set f [open $log]; set text [read $f]; close $f
+    set checked $text
+    foreach block [bench::pause_lines $text] {
+        set checked [string map [list $block "(a pause)"] $checked]
+    }
     foreach pat {{(?i)\merror\M} {Timestep too small} {(?i)measure.*failed} {(?i)no such vector} {Too many iterations} {(?i)on non-existent node}} {
-        if {[regexp -line -- $pat $text line]} {
+        if {[regexp -line -- $pat $checked line]} {
             bench::fail "ngspice reported '$line' on $deck (see $log)"
         }
     }

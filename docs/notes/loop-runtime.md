@@ -575,6 +575,24 @@ rising edge by 0.9 ps, the size of that limit's own integration error (at
 moved it by 3 fs: the pause keeps the circuit's state. In T2 a pause a
 reference cycle is one more breakpoint beside the logic's own edges.
 
+An eighth trap: a stale message at the first pause. In the whole
+`.ci/run` at 160444e the loop at tt failed with "ngspice reported 'Too
+many iterations' on runt2.sp", although T2 had run to its end (held at
+cycle 25, ended at 1283 ns). At the first pause ngspice printed
+"doAnalyses: Too many iterations without convergence" where it prints
+"doAnalyses: pause requested": with outd a port (a2d7cf2) the tt
+operating point is no longer found by Newton directly but by dynamic
+gmin stepping, and ngspice keeps the text of that first, recovered
+Newton failure and prints it with the next analysis message, the
+pause's. T1 and T1' had the same gmin stepping and no pause, so nothing
+showed. Fix: bench::check_log passes the one "doAnalyses:" line that sits
+between a pause's "condition met: stop" line and its "simulation
+interrupted" line, and fails on the same words anywhere else (tests in
+tests/test_bench_tcl.py: both messages at a pause pass; an abort, the
+words after a pause, a stop followed by an abort, and a timestep failure
+after a pause fail). The CI run's own logs pass it (27 pauses at tt, 32
+at ss).
+
 On the errors of the whole run at 1191b46 (60 fixed cycles) the rule
 holds at cycle 19 at tt and 31 at ss (the runs would end at 39 and 51).
 The run at tt, `signoff sim signoff/damlock.toml loop --corner tt` at
