@@ -329,3 +329,35 @@ loop_t2_length).
 - dco_rx's outd carries its wire: at ff the core costs 2.63 s a
   simulated ns in the profile deck against 4.06 (the loop at ff is still
   not in CI).
+
+## The whole run at 160444e
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, alone on the
+machine: **80 minutes 58 s wall** (4858 s), exit 2, **SIGNOFF FAIL**: the
+loop bench at tt failed after its tracking run had ended, on a message
+ngspice printed at T2's first pause (the stale text of the operating
+point's recovered Newton failure; docs/notes/loop-runtime.md, "An eighth
+trap"); fixed in f3e3d42 (bench::check_log). Every other failed item was
+on signoff/pending. Start and end of each run, minutes from the start of
+`.ci/run` (the folders' times; signoff began at 0.9):
+
+| runs | start | end |
+|---|---|---|
+| dco at the six temperature ends | 0.9 | 14.1 to 16.8 |
+| cmldiv at the temperature ends and ss, 20 samples | 0.9 | about 22 |
+| model tt, ss, ff | 22.0 to 23.0 | 53.6 to 58.2 |
+| loop tt (code search, T1, T1', C, T2 held at cycle 25, 45 cycles, 1283 ns) | 23.9 | 79.7 |
+| loop ss (T2 held at cycle 30, 50 cycles, 1383 ns, 1.62 s a ns) | 24.6 | 74.6 |
+| logic, div, bbpd | 25.4 to 29.6 | 26.6 to 30.9 |
+| dac tt, ss, ff (two runs at a time, eight runs) | 29.9 to 30.9 | 66.1 to 70.9 |
+| dco tt, ss, ff | 53.7 to 58.4 | 72.7 to 78.2 |
+| the logic fault | 79.7 | 81.0 |
+
+The loop's tt chain set the wall time again: it began 24 minutes in and
+took 56 minutes (T1 1.28, T1' 1.73 s a simulated ns), with 12 to 20
+ngspice processes on the 8 cores until the dac and dco runs ended. Against
+1191b46 (89 minutes 33 s) the shorter T2 took back about 8 minutes; the
+dac bench's two added runs, two at a time, ended before the loop. Over
+the 75-minute aim by about 6 minutes: the tt chain would need to start
+some 6 minutes earlier or run that much faster (the two-run form, or a
+cheaper core).
