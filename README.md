@@ -56,6 +56,22 @@ figures are partly numerical; at ff the loop makes no tracking run
 (signoff/pending). The earlier run at c3635dd is described in
 docs/notes/ci-budget.md.
 
+The next whole run, `.ci/run` in a clean clone at 160444e (80 minutes 58
+s wall, alone on the machine, empty HOME), ended `SIGNOFF FAIL`: the loop
+bench at tt stopped after its tracking run on a message ngspice printed
+at the run's first pause (the tracking run now stops on its own error:
+20 cycles after it has held within 10 % of the step for 10 cycles), the
+stale text of a Newton failure the operating point had recovered from;
+bench::check_log passes that one line of a pause since f3e3d42
+(docs/notes/loop-runtime.md, "An eighth trap"). Every other failed item
+of that run was on signoff/pending, and every row met in the table below
+was met there too, with new rows and figures: carry_alt_pct (the DAC's
+31/32 and 63/64 toggles, RV-16) 15.2 % at tt, 16.2 % at ff and 24.2 %
+at ss (over its 20, on signoff/pending); the loop at ss 9.10 ps, 2.52 ps rms,
+23.9994, 7.57 mW (T2 held at cycle 30, 50 tracking cycles); at tt its
+runt2.txt gives 19.25 ps, 4.60 ps rms and 23.9993 by benches/measure.py
+(T2 held at cycle 25, 45 cycles). A rerun of the loop bench at tt after the fix (`signoff sim signoff/damlock.toml loop --corner tt` at f3e3d42) had not ended when this was written.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | DCO lowest frequency, all bands and fine codes (transistors) | at most 0.8 | 0.73371 | GHz | ff temp=125 | 0.40693 | 0.73371 | met on the schematic |
