@@ -83,6 +83,7 @@ source [file join $here lib bench.tcl]
 source [file join $here lib dco.tcl]
 source [file join $here lib logic.tcl]
 source [file join $here lib loopmeas.tcl]
+source [file join $here lib settle.tcl]
 
 set E [bench::corner]
 dict with E {}
@@ -150,6 +151,11 @@ set lvl [expr {$vdd / 2.0}]
 # so at +7 ps the step is about 51 ps at tt, 29 steps of the tracking
 # gear's 1.75 ps, and about 76 ps at ss
 set e0_ps 7.0
+# the two-run form (ff): run P's ten tracking cycles, started p_steps of
+# run S's tracking steps from S's lock point
+set p_cycles 10
+set p_steps 8
+set p_before 5            ;# run P: START cycles before TRACK over which the DCO's frequency is read
 # edge indices (from edge 0 at t0): the reset synchroniser releases after
 # edge 1; T runs leave IDLE for START at edge 2 (dco_en rises); run C
 # leaves IDLE for BIAS at edge 2 and BIAS for SELFOSC at edge 3
@@ -168,28 +174,52 @@ set fine [dict get $codes fine]
 set k_lsb [dict get $codes hz_per_lsb]
 puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_meas]] Hz, fine LSB [format %.4g $k_lsb] Hz"
 
-# At ff the loop's runs are not made in this cut: the profile deck (T1's
-# deck from its operating point, 100 simulated ns, 40 ps limit) cost 4.2
-# to 5.2 s of one thread a simulated ns at ff against 1.2 to 1.6 at tt on
-# a loaded machine (`tclsh benches/dev/profile.tcl ff ip base`,
-# docs/notes/loop-runtime.md, "Where the time goes"), so T2 (1582
-# simulated ns: START 16 cycles, 60 tracking cycles) would take some two
-# hours of one thread, over the 40 minutes a run may take. The bench
-# fails here at ff, and the rows it feeds at ff stay on signoff/pending
-# with that reason.
-# DAMLOCK_LOOP_AT_FF=1 in the environment lifts this stop for a
-# development run outside CI (docs/notes/crossings.md): signoff's command
-# for the bench does not set it, so CI keeps the stop; the run prints that
-# the stop was lifted.
+# At ff the whole transistor run would take over 30 minutes of one thread:
+# the profile deck (T1's deck from its operating point, 100 simulated ns,
+# 40 ps limit) costs about 2.6 s of one thread a simulated ns there against
+# 1.1 at tt (`tclsh benches/dev/profile.tcl ff ip base`,
+# docs/notes/loop-runtime.md), so the chain (code search, T1, T2 of 1200 to
+# 1700 simulated ns) would take some 80 to 110 minutes. There the
+# specification's two-run form serves (docs/notes/loop-two-run.md): the
+# code search and T1 (T1') as at tt and ss; run S, the settling run with a
+# behavioural oscillator and dividers fitted at this corner (the free
+# frequency from T1's read in the core, the fine gain from the code search,
+# the proportional step from two short runs of the DCO alone at the preset
+# codes, fb's edges from T1's waveform) around the logic and the detector
+# on transistors (benches/lib/settle.tcl); and
+# run P, ten reference cycles of TRACK on transistors, started in lock
+# (frequency from T1's read, phase within a few tracking steps of run S's
+# lock point), which must show a correction of the right sign and give the
+# count. Each figure names its run in the log.
+# DAMLOCK_LOOP_AT_FF=1 in the environment runs the whole transistor chain
+# at ff instead, for a development run outside CI (docs/notes/crossings.md):
+# signoff's command for the bench does not set it; the run prints that it
+# was set.
 set lift_ff [expr {[info exists ::env(DAMLOCK_LOOP_AT_FF)] ? $::env(DAMLOCK_LOOP_AT_FF) : ""}]
-if {$lift_ff ni {"" 0 1}} { bench::fail "DAMLOCK_LOOP_AT_FF is '$lift_ff': 1 lifts the stop at ff, 0 or unset keeps it" }
+if {$lift_ff ni {"" 0 1}} { bench::fail "DAMLOCK_LOOP_AT_FF is '$lift_ff': 1 runs the whole transistor chain at ff, 0 or unset the two-run form" }
+set two_run 0
 if {$corner eq "ff"} {
     if {$lift_ff eq "1"} {
-        puts "the stop at ff is lifted (DAMLOCK_LOOP_AT_FF=1): a development run, not the sign-off's"
+        puts "DAMLOCK_LOOP_AT_FF=1: the whole transistor chain at ff, a development run, not the sign-off's"
     } else {
-        bench::fail "the tracking runs are not made at ff in this cut: the profile deck costs 2.6 s of one thread a\
- simulated ns there (1.1 at tt), so T1, T1' and T2 (1730 to 2290 simulated ns) would take some 80 to 110 minutes\
- of one thread, over the 40 minutes a run may take (docs/notes/loop-runtime.md)"
+        set two_run 1
+        puts "ff: the specification's two-run form (run S behavioural settling, run P ten cycles on transistors)"
+    }
+}
+
+# ---- the two-run form (ff): the tracking gear's proportional step at the
+# preset codes, as the dco bench measures it (benches/dco.tcl): up and dn
+# in two transients of the DCO alone on the core's tap loads, the same
+# timeline, read over 8 periods after 20 ns of running, at T/50; started
+# here, beside T1, and read after it. p00 = (f_up - f_dn) / (f_up + f_dn),
+# the fraction of f that up adds and dn removes (run S's p00)
+if {$two_run} {
+    set pp [expr {1.0 / [dict get $codes f_meas]}]
+    set prop_runs {}
+    foreach {u d} {1 0 0 1} {
+        lappend prop_runs [dco::start_segments $hdr $net $root [file join $dir dco_find] dco_prop_u$u \
+            [list [list $band $fine $u $d 0]] [list [expr {$dco::t_start + 20e-9 + 8 * $pp}]] \
+            [list [expr {8 * $pp}]] [expr {$pp / 50.0}] $vdd]
     }
 }
 
@@ -238,7 +268,10 @@ proc deck_text {vvp tstop preload release control Tr {k_sh -1} {sh 0.0}} {
     # does not measure (the lor bench's work): it is tied, so the timer stays
     # in reset, and d_cosim is spared an input event every 1.7 ns
     lappend L [logic::deck $vvp -vdd VDDL -vss 0 -preload $preload -release $release -clk_q 0]
-    lappend L ".options method=trap"
+    # KLU in place of ngspice's default SPARSE 1.3: the same Newton steps
+    # with a faster factorisation, 26 % off the profile deck's analysis at
+    # tt and 15 % at ff (docs/notes/loop-runtime.md, "The solver")
+    lappend L ".options method=trap klu"
     lappend L ".tran 10p $tstop 0 $tmax"
     lappend L ".control"
     lappend L "set num_threads=1"
@@ -299,6 +332,35 @@ proc t_release {Tr} {
     return [expr {$t0 + ($ks + 0.25) * $Tr}]
 }
 
+# ---- run S (the two-run form, ff): the settling run with the oscillator
+# and dividers behavioural (benches/lib/settle.tcl), fitted here: the free
+# frequency at the preset codes from the last T1's read in the core, the
+# fine gain from the code search, the tracking gear's proportional step
+# p00 from the up and dn runs above (the dco bench's prop_track_ppm),
+# fb's edges from the last T1's waveform. The reference
+# period is T2's, N / f_free, and the phase step e0_ps as T2's. Returns
+# settle::run's figures.
+proc run_s {} {
+    global dir hdr net root vdd vvpT preT T2r fine f1 k_lsb e0_ps N t0 ks start_wait m_stop edge rsrc t_rst
+    global hold_cycles hold_frac after_cycles cap_cycles fb_rise fb_fall p00
+    set p [dict create hdr $hdr net $net root $root vdd $vdd vvp $vvpT preload $preT \
+        release [t_release $T2r] Tr $T2r fine $fine f_free $f1 k_fine $k_lsb \
+        p00 $p00 fb_rise $fb_rise fb_fall $fb_fall \
+        e0 [expr {$e0_ps * 1e-12}] hold_cycles $hold_cycles hold_frac $hold_frac \
+        after_cycles $after_cycles cap_cycles $cap_cycles N $N t0 $t0 ks $ks start_wait $start_wait \
+        m_stop $m_stop edge $edge rsrc $rsrc t_rst $t_rst]
+    set ms [clock milliseconds]
+    set r [settle::run [file join $dir settle] $p]
+    cost s $ms [expr {[dict get $r sim_ns] * 1e-9}]
+    puts "run S: [format %.2f [dict get $r phase_pp_ps]] ps ([format %.2f [dict get $r phase_rms_ps]] ps rms)\
+ over its last 20 cycles, [format %.5f [dict get $r ratio]] DCO cycles a reference cycle, lock point\
+ [format %.1f [dict get $r lock_point_ps]] ps; a [format %.1f [dict get $r phase_step_ps]] ps step settled in\
+ [dict get $r settle_cycles] cycles at [format %.2f [dict get $r track_step_ps]] ps a cycle; held at cycle\
+ [dict get $r hold_cycle] (behavioural oscillator and dividers, p00 [format %.3g [dict get $p p00]])"
+    dict set r ratio_s [dict get $r ratio]
+    return $r
+}
+
 # ---- run C: SELFOSC and DECIDE with the product's timers (tt only), on
 # the 50 MHz reference
 set run_c [expr {$corner eq "tt"}]
@@ -329,12 +391,18 @@ proc run_t1 {name label fn} {
     set pre [concat {bias_en msel1} [code_bits $band $fn]]
     set ts [expr {[t_meas $Tref] + $Tref / 2.0 + 3e-9}]
     write_file run$name.sp [deck_text $vvp $ts $pre [t_release $Tref] \
-        [join [list "save v(ref_in) v(fb) v(dco_en)" "run" [ctl_measure $Tref] "rusage all" "quit"] "\n"] $Tref]
+        [join [list "save v(ref_in) v(fb) v(dco_en)" "run" [ctl_measure $Tref] "set wr_singlescale" "set wr_vecnames" "wrdata run${name}_fb.txt v(fb)" "rusage all" "quit"] "\n"] $Tref]
     set ms [clock milliseconds]
     set log [bench::ngspice_wait [bench::ngspice_start run$name.sp run$name.log]]
     cost $name $ms $ts
     set f [printed $log ffree]
     set e [printed $log e1]
+    # fb's edges at the detector's pins once the DCO runs (the k_free
+    # periods read), for run S's behavioural fb: the median 10-90 % time
+    set skip [expr {[t_meas $::Tref] - ($::k_free + 0.5) * $::Tref}]
+    foreach e {rise fall} {
+        set ::fb_$e [bench::measure edgetime run${name}_fb.txt --col v(fb) --edge $e --vdd $::vdd --skip $skip]
+    }
     puts "run $label: DCO free at [format %.7g $f] Hz ([format %+.0f [expr {($f / $::f_target - 1.0) * 1e6}]] ppm)\
  at band $band, fine $fn; fb - ref_in [format %.1f [expr {$e * 1e12}]] ps at edge [expr {$::ks + $::m_stop}]"
     return [list $f $e $vvp]
@@ -371,6 +439,14 @@ if {$fine != $fine0} {
  the code search's [format %.4g $k_lsb]"
 }
 puts "preset for T2: band $band, fine $fine"
+if {$two_run} {
+    set fud {}
+    foreach r $prop_runs { lappend fud [lindex [dco::finish_segments $r] 0] }
+    lassign $fud fup fdn
+    set p00 [expr {($fup - $fdn) / ($fup + $fdn)}]
+    if {!($p00 > 0)} { bench::fail "the proportional step: up (f = $fup Hz) does not raise f above dn (f = $fdn Hz)" }
+    bench::figure prop_track_ppm [expr {$p00 * 1e6}]
+}
 if {abs($f1 / $f_target - 1.0) > $f_lock_tol} {
     bench::fail "run T1[expr {$fine != $fine0 ? {'} : {}}]: the preset codes (band $band, fine $fine) leave the DCO at\
  [format %.7g $f1] Hz, more than [expr {$f_lock_tol * 100}] % from [format %.4g $f_target] Hz"
@@ -411,6 +487,103 @@ set codenets {}
 foreach b $dco::ctl_names {
     if {[regexp {^(fine|seg)[0-9]+$|^up$|^dn$|^gear[01]$} $b]} { lappend codenets v($b) }
 }
+
+# ---- the two-run form at ff: run S (settling, behavioural oscillator and
+# dividers) and run P (ten cycles on transistors, started in lock)
+if {$two_run} {
+    set sfig [run_s]
+    set lp_s [expr {[dict get $sfig lock_point_ps] * 1e-12}]
+    set slew_s [expr {[dict get $sfig track_step_ps] * 1e-12}]
+    # run P starts p_steps tracking steps of run S late of S's lock point:
+    # in lock (its frequency from T1's read, its phase a few steps off),
+    # and off the lock point by enough that most of its ten decisions go
+    # one way, which gives the correction a direction to be judged by.
+    # The 40 ps limit's numerical wander moves fb by several ps a cycle
+    # (docs/notes/loop-step-limit.md) and T1's read of the frequency holds
+    # in run P only to about 100 ppm (2 ps a cycle), so where the phase
+    # starts is known to some tens of ps
+    set e0p [expr {$lp_s + $p_steps * $slew_s}]
+    set shiftP [wrap [expr {$e2 - $e0p}] [expr {-$T2r / 2.0 + 3.5e-9}] $T2r]
+    set t_trackP [expr {$t0 + ($ks + $start_wait) * $T2r + $shiftP}]
+    set tstopP [expr {$t_trackP + ($p_cycles + 0.6) * $T2r}]
+    puts "run P: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in placed at\
+ [format %.1f [expr {$e0p * 1e12}]] ps at TRACK's first decision (run S's lock point\
+ [format %.1f [expr {$lp_s * 1e12}]] ps + $p_steps steps of [format %.2f [expr {$slew_s * 1e12}]] ps);\
+ $p_cycles tracking cycles, to [format %.1f [expr {$tstopP * 1e9}]] ns"
+    set ctlP [join [list \
+        "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
+        "run" \
+        [ctl_measure $T2r] \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata runp.txt v(ref_in) v(fb) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
+        "rusage all" \
+        "quit"] "\n"]
+    write_file runp.sp [deck_text $vvpT $tstopP $preT [t_release $T2r] $ctlP $T2r $k_sh $shiftP]
+    set ms [clock milliseconds]
+    set logP [bench::ngspice_wait [bench::ngspice_start runp.sp runp.log]]
+    cost p $ms $tstopP
+    if {![regexp -line {DAMLOCK STATE TRACK t (\S+)} $logP -> t_tr_log]} { bench::fail "run P never reached TRACK" }
+    if {abs($t_tr_log - $t_trackP) > $T2r / 4.0} {
+        bench::fail "run P entered TRACK at $t_tr_log s, not at edge [expr {$ks + $start_wait}] ($t_trackP s)"
+    }
+    if {[regexp -line {DAMLOCK (GEAR|BANDHOP|CALFAIL)[^\n]*} $logP line]} {
+        bench::fail "run P left the tracking gear: $line"
+    }
+    set e1 [printed $logP e1]
+    bench::figure phase_predict_err_ps [expr {($e1 - $e2) * 1e12}]
+    # the count over P's ten tracking cycles (its last eleven reference
+    # edges: TRACK's first decision and the ten after it)
+    set ra [bench::measure ratio runp.txt --ref v(ref_in) --ref-level $lvl --col v(xcore.t3p) --col2 v(xcore.t3n) --n $p_cycles]
+    # the correction: the DCO's frequency against the reference (from its
+    # tap t3, which carries less of the 40 ps limit's timing noise than fb,
+    # docs/notes/loop-two-run.md) over the p_before START cycles before
+    # TRACK's first decision and the p_cycles after it; its step must have
+    # the sign of the decisions the logic drove in those cycles (up and dn
+    # read half a period after each reference edge): up faster, dn slower
+    set t_p0 [expr {$t_trackP - $T2r / 2.0}]
+    lassign [bench::measure correction runp.txt --ref v(ref_in) --ref-level $lvl --col v(xcore.t3p) --col2 v(xcore.t3n) \
+        --from $t_p0 --before $p_before --n $p_cycles --ratio $N] change f_before f_after
+    set dec [split [bench::measure codes runp.txt --ref v(ref_in) --ref-level $lvl --from $t_p0 --n $p_cycles --at 0.5 \
+        --vdd $vdd --word up=v(up) --word dn=v(dn)] "\n"]
+    if {[lindex $dec 0] ne "up dn" || [llength $dec] != $p_cycles + 1} {
+        bench::fail "run P: the decisions were not read (measure.py codes printed: $dec)"
+    }
+    set n_up 0; set n_dn 0
+    foreach row [lrange $dec 1 end] {
+        lassign $row u d
+        if {$u == 1 && $d == 1} { bench::fail "run P: up and dn both high in one cycle" }
+        incr n_up $u; incr n_dn $d
+    }
+    set refs [bench::measure edges runp.txt --col v(ref_in) --level $lvl]
+    set idd [bench::measure mean runp.txt --col i(vdd) --from [lindex $refs end-$p_cycles] --to [lindex $refs end]]
+    puts "run P: $n_up up and $n_dn dn decisions in its $p_cycles tracking cycles; the DCO against the reference\
+ [format %+.1f [expr {$f_before / $N * 1e6}]] ppm in the $p_before START cycles before them and\
+ [format %+.1f [expr {$f_after / $N * 1e6}]] ppm in them: a step of [format %+.1f [expr {$change * 1e6}]] ppm;\
+ [format %.5f $ra] DCO cycles a reference cycle"
+    if {$n_up == $n_dn} {
+        bench::fail "run P: as many up as dn decisions ($n_up) in its $p_cycles cycles: no direction to judge the correction by"
+    }
+    set want [expr {$n_up > $n_dn ? 1 : -1}]
+    if {!($change * $want > 0)} {
+        bench::fail "run P: the correction has the wrong sign: [expr {$n_up > $n_dn ? {mostly up} : {mostly dn}}]\
+ decisions moved the DCO [format %+.1f [expr {$change * 1e6}]] ppm"
+    }
+    bench::figure correction_ppm [expr {$change * 1e6}]
+    bench::figure p_up_decisions $n_up
+    bench::figure p_dn_decisions $n_dn
+    bench::figure ratio $ra
+    bench::figure power_mw [expr {-$idd * $vdd * 1e3}]
+    puts "figures at ff: phase_pp_ps, phase_rms_ps, the step and settling figures from run S (behavioural\
+ oscillator and dividers, detector and logic as in the product); ratio, correction_ppm and power_mw from run P\
+ (transistors, $p_cycles cycles)"
+    foreach k {phase_pp_ps phase_rms_ps ratio_s phase_step_ps track_step_ps phase_step_steps settle_cycles\
+        settled_cycles lock_point_ps hold_cycle track_cycles} {
+        bench::figure $k [dict get $sfig $k]
+    }
+    exit 0
+}
+
 set ctlT [join [list \
     "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
     [lm::track_stop $t_track2 $T2r $lvl $hold_cycles $hold_frac $after_cycles $cap_cycles] \

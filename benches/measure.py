@@ -321,6 +321,47 @@ def hold_cycle(errors, n_hold=10, frac=0.1):
     return -1
 
 
+def correction(ref_edges, dco_edges, t_track, n_before, n_after, n_div):
+    """The loop's correction in a short run started near lock (the two-run
+    form's run on transistors), read from the DCO itself: its phase
+    against the reference, phi[j] = DCO cycles from reference edge 0 to
+    edge j less n_div * j (the cycles it gains on n_div a reference cycle;
+    edge 0 the first reference edge at or after t_track, where the
+    tracking decisions begin), over n_before cycles before edge 0 and
+    n_after after it. The slope of the least-squares line of phi on each
+    side is the DCO's frequency offset there, in cycles a reference cycle;
+    change = (after - before) / n_div, the step in the DCO's frequency
+    that the decisions made, as a fraction (positive: faster). The DCO's
+    taps carry less of a coarse step limit's timing noise than fb, which
+    adds the divider chain's. Returns a dict of before, after (cycles a
+    reference cycle, less n_div) and change. MeasureError when a window
+    has fewer than 3 edges, the DCO's edges do not span the windows, or
+    n_div is not positive."""
+    if n_before < 2 or n_after < 2:
+        raise MeasureError(f"windows of {n_before} and {n_after} cycles: need 2 or more each")
+    if not n_div > 0:
+        raise MeasureError(f"a division ratio of {n_div!r}")
+    ref = np.asarray(ref_edges, dtype=float)
+    dco = np.asarray(dco_edges, dtype=float)
+    k0 = int(np.searchsorted(ref, t_track, side="left"))
+    if k0 - n_before < 0 or k0 + n_after >= len(ref):
+        raise MeasureError(f"{k0} reference edges before {t_track:g} s and {len(ref) - k0 - 1} after:"
+                           f" need {n_before} and {n_after}")
+    r = ref[k0 - n_before:k0 + n_after + 1]
+    if len(dco) < 2 or dco[0] > r[0] or dco[-1] < r[-1]:
+        raise MeasureError("DCO edges do not span the reference windows")
+
+    def cycles_at(t):
+        k = np.searchsorted(dco, t, side="right") - 1
+        return k + (t - dco[k]) / (dco[k + 1] - dco[k])
+
+    j = np.arange(-n_before, n_after + 1, dtype=float)
+    phi = np.array([cycles_at(t) for t in r]) - cycles_at(r[n_before]) - n_div * j
+    before = float(np.polyfit(j[:n_before + 1], phi[:n_before + 1], 1)[0])
+    after = float(np.polyfit(j[n_before:], phi[n_before:], 1)[0])
+    return {"before": before, "after": after, "change": (after - before) / n_div}
+
+
 # --------------------------------------------------------------- replay
 def window_errors(ref_edges, fb_edges, t_from, n):
     """fb minus the nearest reference edge (s) for the n reference edges
@@ -768,7 +809,7 @@ def _edges_of(cols, args, edge="rise"):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "phase_rms", "ratio", "step", "worst", "carry", "settle", "drift",
+    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "phase_rms", "ratio", "step", "correction", "worst", "carry", "settle", "drift",
                                     "window", "wdiff", "codes", "lags", "alternation"])
     p.add_argument("file", nargs="?")
     p.add_argument("file2", nargs="?", help="wdiff: the second errors file")
@@ -782,6 +823,8 @@ def main(argv=None):
     p.add_argument("--ref", help="reference column (phase_pp, phase_rms, ratio, step)")
     p.add_argument("--ref-level", type=float)
     p.add_argument("--n", type=int, default=20)
+    p.add_argument("--before", type=int, help="correction: reference cycles before --from")
+    p.add_argument("--ratio", type=float, help="correction: the division ratio N")
     p.add_argument("--target", type=float)
     p.add_argument("--values", nargs="*")
     p.add_argument("--windows", help="file of (from, to) windows, one a line (freqs)")
@@ -879,6 +922,20 @@ def main(argv=None):
             if a.t_from is None or a.t_to is None:
                 raise MeasureError("mean needs --from and --to")
             print(repr(float(mean_between(cols["time"], column(cols, a.col), a.t_from, a.t_to))))
+        elif a.what == "correction":
+            # --col (with --col2: the difference) the DCO's taps; --from the
+            # first tracking edge; --before and --n the windows; --ratio N.
+            # Prints change (a fraction of f), before, after (DCO cycles a
+            # reference cycle, less N)
+            if not a.ref or a.ref_level is None or a.t_from is None or a.before is None or a.ratio is None:
+                raise MeasureError("correction needs --ref, --ref-level, --from, --before and --ratio")
+            ref = crossings(cols["time"], column(cols, a.ref), a.ref_level, "rise")
+            if a.col2:
+                dco = crossings(cols["time"], column(cols, a.col) - column(cols, a.col2), 0.0, "rise")
+            else:
+                dco = _edges_of(cols, a)
+            r = correction(ref, dco, a.t_from, a.before, a.n, a.ratio)
+            print(repr(r["change"]), repr(r["before"]), repr(r["after"]))
         elif a.what == "step":
             if not a.ref or a.ref_level is None or a.t_from is None:
                 raise MeasureError("step needs --ref, --ref-level and --from (the first tracking edge)")

@@ -1053,3 +1053,84 @@ def test_alternation_command_line_fails(tmp_path, capsys):
     rc = m.main(["alternation", a, a, "--col", "v(t1p)", "--col2", "v(t1n)", "--windows", str(uneq),
                  "--high", "1,0", "--lsb", repr(KF)])
     assert rc == 1
+
+
+# ---- correction: the two-run form's short run on transistors
+def _dco_edges(f_before, f_after, t_track, t_end, t_start=0.0):
+    """Rising edges of a DCO at f_before until t_track and f_after after."""
+    e = list(np.arange(t_start, t_track, 1.0 / f_before))
+    t = e[-1] + 1.0 / f_before
+    while t < t_track:
+        e.append(t)
+        t += 1.0 / f_before
+    # the phase carries over: the first edge after t_track continues it
+    ph = (t_track - e[-1]) * f_before
+    t = t_track + (1.0 - ph) / f_after
+    while t < t_end:
+        e.append(t)
+        t += 1.0 / f_after
+    return np.array(e)
+
+
+def test_correction_known_step_up():
+    T = 20e-9
+    ref = 10e-9 + T * np.arange(30)
+    t_track = ref[15]
+    f0 = 24 / T * (1 - 100e-6)           # 100 ppm slow before
+    f1 = 24 / T * (1 + 40e-6)            # 40 ppm fast after
+    dco = _dco_edges(f0, f1, t_track, ref[-1] + 5e-9)
+    r = m.correction(ref, dco, t_track - 1e-9, 5, 10, 24)
+    assert r["change"] == pytest.approx(140e-6, abs=2e-6)
+    assert r["before"] == pytest.approx(-100e-6 * 24, abs=0.05e-3)
+    assert r["after"] == pytest.approx(40e-6 * 24, abs=0.05e-3)
+
+
+def test_correction_step_down_is_negative():
+    T = 20e-9
+    ref = 10e-9 + T * np.arange(30)
+    t_track = ref[15]
+    dco = _dco_edges(24 / T * (1 + 60e-6), 24 / T * (1 - 90e-6), t_track, ref[-1] + 5e-9)
+    r = m.correction(ref, dco, t_track - 1e-9, 5, 10, 24)
+    assert r["change"] == pytest.approx(-150e-6, abs=2e-6)
+    # a ratio taken as half: the offsets read 12 cycles a period out
+    r2 = m.correction(ref, dco, t_track - 1e-9, 5, 10, 12)
+    assert abs(r2["before"]) > 10
+
+
+def test_correction_fails_on_bad_input():
+    T = 20e-9
+    ref = 10e-9 + T * np.arange(30)
+    dco = _dco_edges(1.2e9, 1.2e9, ref[15], ref[-1] + 5e-9)
+    with pytest.raises(m.MeasureError):
+        m.correction(ref, dco, ref[15] - 1e-9, 20, 10, 24)     # too few before
+    with pytest.raises(m.MeasureError):
+        m.correction(ref, dco, ref[15] - 1e-9, 5, 20, 24)      # too few after
+    with pytest.raises(m.MeasureError):
+        m.correction(ref, dco[dco < ref[20]], ref[15] - 1e-9, 5, 10, 24)  # DCO stops
+    with pytest.raises(m.MeasureError):
+        m.correction(ref, dco, ref[15] - 1e-9, 5, 10, 0)
+
+
+def test_correction_cli(tmp_path):
+    T = 20e-9
+    ref = 10e-9 + T * np.arange(22)
+    t_track = ref[8]
+    dco = _dco_edges(24 / T * (1 - 100e-6), 24 / T * (1 + 40e-6), t_track, ref[-1] + 3e-9)
+    t = np.arange(0.0, ref[-1] + 2e-9, 5e-12)
+    def clk(edges, width):
+        v = np.zeros_like(t)
+        for x in edges:
+            v += np.clip((t - x) / 10e-12 + 0.5, 0, 1) - np.clip((t - x - width) / 10e-12 + 0.5, 0, 1)
+        return 1.8 * np.clip(v, 0, 1)
+    p = write(tmp_path, "c.txt", ["time", "v(ref)", "v(dco)"], zip(t, clk(ref, 10e-9), clk(dco, 0.4e-9)))
+    import io, contextlib
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = m.main(["correction", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(dco)",
+                     "--level", "0.9", "--from", repr(float(t_track - 1e-9)), "--before", "5",
+                     "--n", "10", "--ratio", "24"])
+    assert rc == 0
+    change = float(buf.getvalue().split()[0])
+    assert change == pytest.approx(140e-6, abs=5e-6)
+    assert m.main(["correction", p, "--ref", "v(ref)", "--ref-level", "0.9", "--col", "v(dco)",
+                   "--level", "0.9", "--from", repr(float(t_track - 1e-9)), "--n", "10"]) == 1

@@ -131,7 +131,9 @@ Xtaps VDD 0 vbn t1p t1n t2p t2n t3p t3n hold cml_pd tspc_en
 + cmos_a cmos_b clk_out dco_taps
 * the output pin's load, as in the loop bench: the link's clock receiver
 Cout clk_out 0 500f
-.options method=trap
+* KLU in place of ngspice's default SPARSE 1.3: the same Newton steps, a
+* faster factorisation (docs/notes/loop-runtime.md, "The solver")
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -157,7 +157,9 @@ XP2 y m VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58
 proc mb::control {tmax tstop saves wr} {
     set L {}
     lappend L ".save [join $saves]"
-    lappend L ".options method=trap"
+    # KLU: the same Newton steps as ngspice's default SPARSE 1.3, a faster
+    # factorisation (docs/notes/loop-runtime.md, "The solver")
+    lappend L ".options method=trap klu"
     lappend L ".control"
     lappend L "set num_threads=1"
     lappend L [format "tran %.4e %.6e" $tmax $tstop]

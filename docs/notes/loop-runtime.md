@@ -916,3 +916,45 @@ drivers and the steering pair, beside the sources), div456 180, clkmux
 116, dco_bank 3 x 36, dco_rx 3 x 26, bbpd 54, bias 49. None of them was
 cut further here: a smaller circuit for the same function was not
 designed. The target is not met (pending loop_cost_target).
+
+### The solver: KLU in place of SPARSE 1.3 (the cut's second attempt)
+
+ngspice 45 here is built with KLU but uses SPARSE 1.3 unless a deck asks
+(`Using SPARSE 1.3 as Direct Linear Solver` in every log). The profile
+deck, written by `PROFILE_DECKONLY=1 tclsh benches/dev/profile.tcl CORNER
+ip base` at 69e45ef, was run by `ngspice -b deck.sp` twice at each of tt
+and ff, its `.options` line once as written (`method=trap`, SPARSE) and
+once with `klu` added; the four runs together on the machine (with two
+convergence runs of benches/dev/replay.tcl beside them, load average 4
+to 6), so each pair shares its load. Schematic, 100 simulated ns, 40 ps
+limit; `rusage all`:
+
+| corner, solver | accepted | rejected | transient iterations | all iterations (with the operating point) | device load s | analysis s | wall s |
+|---|---|---|---|---|---|---|---|
+| tt, SPARSE | 2854 | 298 | 17013 | 17173 | 50.2 | 70.3 | 95.9 |
+| tt, KLU | 2842 | 258 | 16772 | 16938 | 40.1 | 52.1 | 69.4 |
+| ff, SPARSE | 3259 | 745 | 32427 | 40798 | 109.5 | 147.5 | 169.8 |
+| ff, KLU | 3242 | 744 | 31512 | 43049 | 99.4 | 125.3 | 146.9 |
+
+KLU takes 26 % off the analysis at tt and 15 % at ff, with the same
+points and iterations to within 2 % (the factorisation's rounding moves
+the DCO's start from its operating point: fb's first edge after the start
+came 1.75 ns later with KLU at tt, and every later edge by the same; the
+period did not move). The loop bench's decks (T1, T1', T2, run P, run C)
+now ask for KLU (benches/loop.tcl, deck_text), and so do the decks of
+benches/lib/dco.tcl (the dco and dac benches and the loop's code search)
+and benches/lib/model.tcl (the model bench); the cmldiv, div and bbpd
+benches, whose decks are small, keep SPARSE. With KLU, `signoff sim
+signoff/damlock.toml dac --corner tt` gave carry_kick_lsb 0.068,
+prop_settle_pct 95.73 and carry_alt_pct 15.22 (with SPARSE at fc86a36:
+0.080, 95.75, 15.14; docs/notes/dco-dac-carry-timing.md), and `...
+model --corner tt` cold start 34.3 us and relock 5.02 us (34.18 and 5.28
+with SPARSE at c1c9b86, docs/notes/dco-dac-step-overshoot.md). Against
+1ca28a3's deck the cost is then about
+0.93 x 0.74 = 0.69 a simulated ns at tt (an estimate from the two ratios,
+not a side-by-side run): the target of 0.6 is still not met. At ff the
+ratio to tt gets worse (125.3 / 52.1 = 2.4 of analysis), since KLU cuts
+the factorisation and ff's extra cost is in its Newton iterations (7.9 a
+point against 5.4 at tt, 19 % of its points rejected against 8 %) and in
+its operating point (11537 iterations with KLU, 8371 with SPARSE, a
+quarter of the 100 ns run's).
