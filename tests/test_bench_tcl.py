@@ -95,6 +95,14 @@ PAUSE_PLAIN = ("33: condition met: stop  when time > 4.02751e-07\n"
                "simulation interrupted\n")
 
 
+# a stop numbered under 10 ("%-2d: "), behind ngspice's progress print
+PAUSE_SHORT = (" Reference value :  3.72860e-07\r Reference value :  3.75435e-07\r"
+               "7 : condition met: stop  when time > 3.77147e-07\n"
+               "doAnalyses: Too many iterations without convergence\n"
+               "\n"
+               "run simulation interrupted\n")
+
+
 def check(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)
@@ -104,6 +112,12 @@ def check(tmp_path, text):
 def test_check_log_passes_the_message_of_a_pause(tmp_path):
     # the message ngspice prints at a pause, stale or plain, is not a failure
     r = check(tmp_path, PAUSE_STALE + PAUSE_PLAIN + "Note: Simulation executed from .control section\n")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip() == "passed"
+
+
+def test_check_log_passes_a_pause_numbered_under_10(tmp_path):
+    r = check(tmp_path, PAUSE_SHORT + PAUSE_PLAIN + "Note: Simulation executed from .control section\n")
     assert r.returncode == 0, r.stderr
     assert r.stdout.strip() == "passed"
 
@@ -118,6 +132,14 @@ def test_check_log_passes_the_message_of_a_pause(tmp_path):
     "run simulation(s) aborted\n",
     # a pause, and a timestep failure after it
     PAUSE_STALE + "doAnalyses: Timestep too small; time = 4e-07\n",
+    # the short stop line, but the run aborted rather than paused
+    "7 : condition met: stop  when time > 3.8e-07\ndoAnalyses: Too many iterations without convergence\n\n"
+    "run simulation(s) aborted\n",
+    # the message behind a progress print with no stop line
+    " Reference value :  3.7e-07\rdoAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n",
+    # a message on the stop's line before it, behind the progress print
+    " Reference value :  3.7e-07\rTimestep too small\r7 : condition met: stop  when time > 3.8e-07\n"
+    "doAnalyses: pause requested\n\nsimulation interrupted\n",
 ])
 def test_check_log_fails_outside_a_pause(tmp_path, text):
     r = check(tmp_path, text)

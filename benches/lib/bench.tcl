@@ -164,8 +164,13 @@ proc bench::ngspice_wait {job} {
 # attempt, "Too many iterations without convergence", when dynamic gmin
 # stepping then found the point, and prints it at the first pause). That
 # one line of a pause is not a failure; the same words anywhere else are.
+# The stop line is "%-2d: condition met: stop ...": a stop numbered under 10
+# reads "7 : condition met" (the stop's number counts the deck's saved
+# vectors before it). ngspice's progress print (" Reference value : T",
+# ended by a carriage return, not a newline) may stand before it on the
+# same line.
 proc bench::pause_lines {text} {
-    return [regexp -all -inline -line -- {^\d+: condition met: stop[^\n]*\ndoAnalyses: [^\n]*\n\s*\n?(?:run )?simulation interrupted$} $text]
+    return [regexp -all -inline -line -- {^(?: Reference value : +\S+\r)*\d+ ?: condition met: stop[^\n]*\ndoAnalyses: [^\n]*\n\s*\n?(?:run )?simulation interrupted$} $text]
 }
 
 proc bench::check_log {deck log} {
