@@ -66,7 +66,8 @@
 #   first decision (edge ks + start_wait). Pass 1's read of the frequency
 #   must agree with f_free (the DCO at its preset codes) within 20 ppm.
 #   Pass 2 (settle.sp) tracks to lm::track_stop's stop and writes
-#   settle.txt (v(ref_in) v(fb) v(dco)).
+#   settle.txt (v(ref_in) v(fb) v(dco) v(early) v(up) v(dn)) and
+#   settle_errors.txt (measure.py step: each cycle's ref edge and error).
 #   Returned figures (benches/measure.py through bench::measure, as the
 #   loop bench's T2): phase_pp_ps phase_rms_ps ratio settle_cycles
 #   settled_cycles phase_step_ps track_step_ps phase_step_steps
@@ -78,6 +79,10 @@
 #   NOEDGE stop, no hold, no TRACK or TRACK at another edge, a GEAR,
 #   BANDHOP or CALFAIL line of the logic, and a bad parameter.
 #
+# settle::deck_text params tstop control ksh sh   the deck's text (settle::run
+#   writes it twice): params as settle::run's (its defaults apply), the .tran's
+#   end tstop, the .control lines after `set xtrtol=7`, the reference's
+#   edges from ksh on moved by sh (s); ksh < 0 leaves them unmoved.
 # settle::freq_expr params   the B-source expression of the DCO's control
 #   (GHz less 1 kHz: d_osc adds 1 kHz), 0 while dco_en is 0, from f_free
 #   k_fine fine p00 (p01 p10 p11): errors on a
@@ -186,17 +191,12 @@ proc settle::div_table {path} {
     close $f
 }
 
-proc settle::get {p k {def {}}} {
-    if {[dict exists $p $k]} { return [dict get $p $k] }
-    if {$def eq ""} { error "settle: no parameter $k" }
-    return $def
-}
-
 # The deck's text. p: the parameters (settle::run's, with defaults set);
 # tstop the .tran's end; control the .control lines; reference edges from
 # ksh on move by sh (s), ksh < 0
 # leaves the reference unshifted.
 proc settle::deck_text {p tstop control ksh sh} {
+    set p [settle::defaults $p]
     foreach k {hdr net root vdd vvp preload release Tr t0 edge rsrc t_rst fine f_free k_fine p00 fb_rise fb_fall tmax} {
         set $k [dict get $p $k]
     }
@@ -294,12 +294,17 @@ proc settle::printed {log name what} {
     return $v
 }
 
-proc settle::run {dir p} {
-    # defaults
+# the parameters with their defaults filled in (settle::run's list)
+proc settle::defaults {p} {
     foreach {k v} {N 24 t0 10e-9 ks 2 start_wait 16 m_stop 11 edge 100e-12 rsrc 50 t_rst 5e-9 tmax 10e-12} {
         if {![dict exists $p $k]} { dict set p $k $v }
     }
     if {![dict exists $p fb_fall] && [dict exists $p fb_rise]} { dict set p fb_fall [dict get $p fb_rise] }
+    return $p
+}
+
+proc settle::run {dir p} {
+    set p [settle::defaults $p]
     foreach k {hdr net root vdd vvp preload release Tr fine f_free k_fine p00 fb_rise fb_fall e0
         hold_cycles hold_frac after_cycles cap_cycles} {
         if {![dict exists $p $k]} { bench::fail "settling run: no parameter $k" }

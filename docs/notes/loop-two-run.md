@@ -1,0 +1,126 @@
+# loop: the settling run of the two-run form (behavioural DCO and dividers)
+
+At ff (1.89 V, -40 C) the loop bench's chain on transistors (code search,
+T1, T1', T2) would take over 30 minutes of one thread
+(docs/notes/loop-runtime.md), so the specification's two-run form serves
+there: a settling run with a behavioural oscillator and dividers, fitted
+at the corner, and ten reference cycles on transistors started in lock.
+This note covers the settling run: benches/lib/settle.tcl (settle::run),
+which the loop bench calls, and benches/dev/settle.tcl, which runs it on
+its own.
+
+## What the deck holds
+
+| block | in the settling run |
+|---|---|
+| reference | as the loop bench writes it: PWL clock (bench::pwl_clock, 100 ps edges, times to 0.001 ps) behind 50 Ohm onto ref_in; rst_n the same PWL |
+| logic | rtl/ through d_cosim, logic::deck with the loop bench's options (-vdd VDDL -vss 0, the preload and release of T2, -clk_q 0): its bridges and its 41 kit-inverter drivers (logic_drv) on their own supply |
+| bbpd | transistors: the leaf cell of the corner's netlist, `xpd VDD VSS ref_in fb ref_clk early bbpd`, with the core's wire estimates on its nets (bbpd_wires on ref_clk and early, div456_wires on fb, copied from ip/damlock_core.spice) |
+| DCO | behavioural, XSPICE d_osc: f = (f_free + k_fine (code - fine)) (1 + p(gear) (up - dn)), code = fine0..fine5 binary + 64 x each of seg1..seg15 at 1, read at vdd/2 on the nets the logic's drivers drive; 1 kHz while dco_en is 0 |
+| CML /2, TSPC /2 | behavioural, d_fdiv each |
+| div456 | behavioural, a d_state counter: M = 6 from msel1 = 1 (4 and 5 from msel0), fb high for 3 of 6 states, stall holds it low |
+| fb at the pins | a dac_bridge from the counter, its linear ramp 1.25 x the fitted 10-90 % edge (rise and fall apart), loaded by div456_wires and the bbpd |
+
+Everything else of damlock_core (bias, the DCO's transistors and DAC, the
+taps, cml_div2, cml2cmos, clkmux, the two tspc_div2, div456, outbuf) is
+left out. The DCO is also bridged onto an analog net `dco` (20 ps edges,
+loaded by 1 MOhm) for the ratio alone. The run stops by the loop bench's
+rule (lm::track_stop: 10 errors within 10 % of the step, then 20 cycles,
+cap at TRACK's cycle 50) and fails on CAP, NOEDGE, no hold, no TRACK or
+TRACK at another edge than ks + 16, a GEAR, BANDHOP or CALFAIL line of
+the logic, and any ngspice error (bench::check_log). Its figures are read
+from settle.txt by benches/measure.py exactly as T2's (phase_pp,
+phase_rms, ratio on `dco`, step from TRACK's first decision).
+
+## The parameters and where each is fitted
+
+| parameter | from |
+|---|---|
+| f_free | the DCO's free frequency in the core at the preset codes: T1's read (T1''s where the fine code was corrected), at the corner |
+| k_fine | the code search's fine gain (dco::find_codes, hz_per_lsb), at the corner |
+| p00 (p01, p10, p11) | the dco bench's proportional step at the corner: prop_track_ppm = (f_up - f_dn) / (f_up + f_dn) is p00 in ppm. Only gear 00 acts in TRACK; a run that leaves it fails |
+| fb_rise, fb_fall | fb's 10-90 % edges at the detector's pins in the core at the corner (the transistor divider's, from a core deck's waveform) |
+| Tr, preload, release | the loop bench's T2: Tr = 24 / f_free, so the loop starts TRACK with no frequency error |
+| the phase step | settle::run's own placement, below: fb - ref_in = e0 (7 ps, the loop bench's e0_ps: fb after ref_in) at TRACK's first decision |
+
+The placement: the loop bench's shift comes from T1's phase in the
+transistor core, where the DCO starts some picoseconds to nanoseconds
+apart from the behavioural one, so the settling run places its own step.
+Pass 1 (settle_p1.sp) runs the same deck with the reference unshifted to
+half a cycle past edge ks + m_stop = 13 and reads fb - ref_in there and
+the DCO's frequency (lm::control); it fails unless that frequency is
+f_free within 20 ppm (the code the logic drives is then the preset's).
+settle::shift gives the shift, wrapped as the loop bench wraps it, and the
+reference's edges from 14 on move by it. In every run below the measured
+error at TRACK's first decision (e_first_ps) was e0 within 0.05 ps.
+
+Development values used here (benches/dev/settle.tcl), not yet the
+corner's own fits: tt band 52, fine 395, f_free 1.2 GHz, k_fine 110 kHz,
+p00 1.1e-4; ff band 41, fine 524, f_free 1.2 GHz, k_fine 130 kHz, p00
+1.4e-4. fb's edges: tt 310 ps rising and 88 ps falling, ff 280 and 73 ps,
+read (10 and 90 % crossings, linear between points) from fb in the
+profile deck's waveforms (the loop bench's T1 deck, 100 ns, 40 ps limit:
+`tclsh benches/dev/profile.tcl tt ip base`, and `ff`; the waveforms read
+were of that deck with the KLU solver option added, otherwise the same).
+At tt that is the same edge as the 298 ps of the tracking run
+(docs/notes/loop-runtime.md) within the 40 ps step's resolution.
+
+## Step limit
+
+The deck's only analog parts are the reference, the bbpd, the logic's
+drivers and the bridges; the DCO and the dividers are events at exact
+times. What the limit must resolve is the detector's decision: fb's ramp
+against ref_in's at the StrongARM's sampling instant. The halving rule
+(architecture.md: the limit at which halving moves the phase figures by
+less than 0.1 ps), at tt, schematic bbpd, behavioural DCO and dividers:
+
+| limit | phase_pp_ps | phase_rms_ps | lock_point_ps | phase_step_ps | hold_cycle | largest per-cycle difference against the next finer | time points | wall s (s a ns) |
+|---|---|---|---|---|---|---|---|---|
+| 20 ps | 9.77 | 2.374 | -48.38 | 55.41 | 28 | 6.24 ps (against 10 ps) | 78807 | 102 (0.076) |
+| 10 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | 0.0016 ps (against 5 ps) | 145800 | 190 (0.14) |
+| 5 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | - | 277928 | 320 (0.24) |
+
+At 20 ps one decision near the lock point went the other way and the
+sequence parted (6 ps in one cycle); from 10 to 5 ps every one of the 49
+errors moved by under 0.002 ps. The deck runs at 10 ps (settle::run's
+default, `tmax`). The ff halving is below.
+
+## The dev runs (schematic bbpd and logic drivers; behavioural DCO and dividers)
+
+Commands, from the project's root (folders under build/dev/settle/):
+
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 "" "" "" try
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 "" "" 5 t5
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 "" "" 20 t20
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 "" "" 5 t5
+
+| corner | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | phase_rms_ps | ratio | hold_cycle | track_cycles |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 56.13 | 2.15 | 18 | 30 | -49.11 | 9.04 | 2.41 | 23.9997 | 28 | 48 |
+| ff | 41.11 | 2.71 | 12 | 29 | -34.15 | 11.98 | 3.27 | 24.0001 | 21 | 41 |
+
+Cost (one ngspice thread each; the machine shared with 4 to 6 other
+ngspice processes, load average 7 to 8): pass 1 283 simulated ns, 38 s at tt and 42 s at ff;
+the settling run 1339 ns in 190 s at tt (0.14 s a ns), 1199 ns in 150 s
+at ff (0.13 s a ns): some 4 minutes a corner in all, against 0.8 to 2.6
+s a ns for the whole core on transistors.
+
+Beside the transistor loop at tt at the same fine code (T2 at 1.19989
+GHz, docs/notes/loop-runtime.md, "T1'"): the lock point agrees within 3
+ps (-49.1 against -46.3), the spread is smaller (phase_pp 9.0 against
+13.9 ps), and the slew is half (track_step 2.15 against 4.20 ps a
+cycle). p00 = 1.1e-4 moves the phase 2.2 ps in a 20 ns cycle, which is
+the behavioural run's slew; the transistor core's twice that says its
+proportional step in TRACK is larger than this first guess, so p00 must
+come from the corner's own bench, not from the guess.
+
+## What is not done
+
+- The ff parameters are the first guesses above, not the corner's fits:
+  f_free and k_fine are not T1's read and the code search's gain at ff,
+  p00 is not the dco bench's prop_track_ppm at ff, and fb's edges come
+  from a 100 ns deck at 40 ps (a 40 ps step resolves a 280 ps edge to
+  some 10 %).
+- The comparison with transistors is at tt only, from a T2 run at an
+  earlier commit; no tt run with the corner's own fitted p00 was made.
