@@ -752,6 +752,36 @@ def settle_time(t, v, start, stop, low, high):
     return bit, float(ent[-1])
 
 
+# --------------------------------------------------------------- edge time
+def edge_time(t, v, low, high, edge="rise", skip=0.0):
+    """The median 10-90 % time (s) of a signal's rising (or 90-10 % of its
+    falling) edges after `skip`: for each crossing of `low` going up, the
+    time to the next crossing of `high` going up (falling: `high` down,
+    then `low` down), each edge counted only where no other start lies
+    between (a glitch back through the start level is not an edge).
+    MeasureError on low >= high, or no complete edge after skip."""
+    if not low < high:
+        raise MeasureError(f"low {low:g} is not below high {high:g}")
+    if edge == "rise":
+        start, end = crossings(t, v, low, "rise"), crossings(t, v, high, "rise")
+    elif edge == "fall":
+        start, end = crossings(t, v, high, "fall"), crossings(t, v, low, "fall")
+    else:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    start = start[start >= skip]
+    d = []
+    for i, s0 in enumerate(start):
+        k = np.searchsorted(end, s0, side="left")
+        if k == len(end):
+            break
+        if i + 1 < len(start) and start[i + 1] < end[k]:
+            continue
+        d.append(end[k] - s0)
+    if not d:
+        raise MeasureError(f"no complete {edge} edge after {skip:g} s")
+    return float(np.median(d))
+
+
 # --------------------------------------------------------------- command line
 def _edges_of(cols, args, edge="rise"):
     t = cols["time"]
@@ -768,7 +798,7 @@ def _edges_of(cols, args, edge="rise"):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["freq", "freqs", "edges", "duty", "count", "mean", "phase_pp", "phase_rms", "ratio", "step", "worst", "carry", "settle", "drift",
+    p.add_argument("what", choices=["freq", "freqs", "edges", "edgetime", "duty", "count", "mean", "phase_pp", "phase_rms", "ratio", "step", "worst", "carry", "settle", "drift",
                                     "window", "wdiff", "codes", "lags", "alternation"])
     p.add_argument("file", nargs="?")
     p.add_argument("file2", nargs="?", help="wdiff: the second errors file")
@@ -793,7 +823,7 @@ def main(argv=None):
                    help="codes: NAME=COL0,COL1,... (bit columns, LSB first); repeat for each word")
     p.add_argument("--high", help="alternation: the toggled code in each window, 1 upper, 0 lower, e.g. 1,0,1,0")
     p.add_argument("--at", type=float, help="codes: sampling point after each reference edge, in periods")
-    p.add_argument("--vdd", type=float, help="codes: the logic's supply (V)")
+    p.add_argument("--vdd", type=float, help="codes: the logic's supply (V); edgetime: the supply, whose tenth and nine tenths are the levels")
     a = p.parse_args(argv)
     try:
         if a.what == "wdiff":
@@ -869,6 +899,11 @@ def main(argv=None):
                 print(repr(float(f)))
         elif a.what == "edges":
             print(" ".join(repr(float(x)) for x in _edges_of(cols, a, a.edge)))
+        elif a.what == "edgetime":
+            # the median 10-90 % time of --col's --edge edges after --skip
+            if a.vdd is None or not a.vdd > 0:
+                raise MeasureError("edgetime needs --vdd (the 10 and 90 % levels)")
+            print(repr(edge_time(cols["time"], column(cols, a.col), 0.1 * a.vdd, 0.9 * a.vdd, a.edge, a.skip)))
         elif a.what == "duty":
             print(repr(float(duty_pct(_edges_of(cols, a, "rise"), _edges_of(cols, a, "fall"), a.skip))))
         elif a.what == "count":

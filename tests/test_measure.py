@@ -1053,3 +1053,59 @@ def test_alternation_command_line_fails(tmp_path, capsys):
     rc = m.main(["alternation", a, a, "--col", "v(t1p)", "--col2", "v(t1n)", "--windows", str(uneq),
                  "--high", "1,0", "--lsb", repr(KF)])
     assert rc == 1
+
+
+# ------------------------------------------------------------- edge time
+def trapezoid(t_rise, t_fall, f=100e6, n=4, dt=1e-12, vdd=1.8):
+    """A clock of linear ramps: 0-100 % rise t_rise, fall t_fall (s)."""
+    t = np.arange(0.0, n / f, dt)
+    x = (t % (1 / f))
+    hi = 0.5 / f
+    v = np.where(x < t_rise, x / t_rise, np.where(x < hi, 1.0,
+                 np.where(x < hi + t_fall, 1.0 - (x - hi) / t_fall, 0.0)))
+    return t, vdd * v
+
+
+@pytest.mark.parametrize("tr,tf", [(375e-12, 90e-12), (90e-12, 375e-12)])
+def test_edge_time_known_rise_and_fall(tr, tf):
+    # linear ramps: 10-90 % is 0.8 of the 0-100 % ramp, each edge its own
+    t, v = trapezoid(tr, tf)
+    assert m.edge_time(t, v, 0.18, 1.62, "rise") == pytest.approx(0.8 * tr, abs=0.01e-12)
+    assert m.edge_time(t, v, 0.18, 1.62, "fall") == pytest.approx(0.8 * tf, abs=0.01e-12)
+
+
+def test_edge_time_median_and_skip():
+    # the first edge slower, then three of 300 ps: the median and a skip
+    # past the first both give 0.8 x 300 ps
+    t, v = trapezoid(300e-12, 100e-12)
+    v = np.where(t < 2e-9, np.clip(t / 1.5e-9, 0, 1) * 1.8, v)
+    assert m.edge_time(t, v, 0.18, 1.62, "rise") == pytest.approx(240e-12, abs=0.01e-12)
+    assert m.edge_time(t, v, 0.18, 1.62, "rise", skip=5e-9) == pytest.approx(240e-12, abs=0.01e-12)
+
+
+def test_edge_time_glitch_is_no_edge():
+    # up through 10 %, back down, then a full 300 ps edge: the glitch's
+    # start is not paired with the later 90 % crossing
+    t = np.arange(0.0, 3e-9, 1e-12)
+    v = np.interp(t, [0, 0.2e-9, 0.3e-9, 0.5e-9, 1.0e-9, 1.375e-9, 3e-9], [0, 0.5, 0.5, 0, 0, 1.8, 1.8])
+    assert m.edge_time(t, v, 0.18, 1.62, "rise") == pytest.approx(300e-12, abs=0.01e-12)
+
+
+def test_edge_time_fails_on_bad_input():
+    t, v = trapezoid(300e-12, 100e-12)
+    with pytest.raises(m.MeasureError):
+        m.edge_time(t, v, 1.62, 0.18)           # levels swapped
+    with pytest.raises(m.MeasureError):
+        m.edge_time(t, np.zeros_like(t), 0.18, 1.62)   # no edge
+    with pytest.raises(m.MeasureError):
+        m.edge_time(t, v, 0.18, 1.62, "up")
+
+
+def test_edge_time_command_line(tmp_path, capsys):
+    t, v = trapezoid(375e-12, 90e-12, n=3, dt=5e-12)
+    p = write(tmp_path, "w.txt", ["time", "v(fb)"], zip(t, v))
+    assert m.main(["edgetime", p, "--col", "v(fb)", "--vdd", "1.8"]) == 0
+    assert float(capsys.readouterr().out) == pytest.approx(300e-12, abs=0.05e-12)
+    assert m.main(["edgetime", p, "--col", "v(fb)", "--vdd", "1.8", "--edge", "fall"]) == 0
+    assert float(capsys.readouterr().out) == pytest.approx(72e-12, abs=0.05e-12)
+    assert m.main(["edgetime", p, "--col", "v(fb)"]) == 1

@@ -14,7 +14,7 @@
 #              (benches/loop.tcl's e0_ps)
 #   FB_RISE_PS FB_FALL_PS  fb's 10-90 % edges (ps); unless given, those read
 #              from the core at the corner (docs/notes/loop-two-run.md):
-#              tt 310 and 88, ff 280 and 73 (at ss they must be given)
+#              tt 298 and 85, ff 270 and 72 (at ss they must be given)
 #   TMAX_PS    the step limit (ps), 10 unless given
 #   TAG        the run folder's suffix
 # The model header is written as signoff writes it (benches/dev/devlib.tcl),
@@ -42,7 +42,7 @@ if {![dict exists $dev::corners $c]} { dev::fail "unknown corner $c" }
 foreach {n v} [list BAND $band FINE $fine] {
     if {![string is integer -strict $v]} { dev::fail "$n '$v' is not an integer" }
 }
-set fb_edges {tt {310 88} ff {280 73}}
+set fb_edges {tt {298 85} ff {270 72}}
 if {$e0_ps eq ""} { set e0_ps 7.0 }
 if {$fb_rise_ps eq ""} {
     if {![dict exists $fb_edges $c]} { dev::fail "no fb edges read at $c: give FB_RISE_PS FB_FALL_PS" }
