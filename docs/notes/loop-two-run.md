@@ -54,16 +54,22 @@ settle::shift gives the shift, wrapped as the loop bench wraps it, and the
 reference's edges from 14 on move by it. In every run below the measured
 error at TRACK's first decision (e_first_ps) was e0 within 0.05 ps.
 
-Development values used here (benches/dev/settle.tcl), not yet the
-corner's own fits: tt band 52, fine 395, f_free 1.2 GHz, k_fine 110 kHz,
-p00 1.1e-4; ff band 41, fine 524, f_free 1.2 GHz, k_fine 130 kHz, p00
-1.4e-4. fb's edges: tt 310 ps rising and 88 ps falling, ff 280 and 73 ps,
-read (10 and 90 % crossings, linear between points) from fb in the
-profile deck's waveforms (the loop bench's T1 deck, 100 ns, 40 ps limit:
-`tclsh benches/dev/profile.tcl tt ip base`, and `ff`; the waveforms read
-were of that deck with the KLU solver option added, otherwise the same).
-At tt that is the same edge as the 298 ps of the tracking run
-(docs/notes/loop-runtime.md) within the 40 ps step's resolution.
+Development values used here (benches/dev/settle.tcl), not the corner's
+own fits: tt band 52, fine 395, f_free 1.2 GHz, k_fine 110 kHz, p00
+1.1e-4; ff band 41, fine 524, f_free 1.2 GHz, k_fine 130 kHz, p00 1.4e-4.
+fb's edges (the driver's defaults): tt 298 ps rising and 85 ps falling,
+ff 270 and 72 ps, `python3 benches/measure.py edgetime WAVE --col 'v(fb)'
+--vdd VDD --edge rise` (and `fall`; the median 10-90 % time of the edges,
+levels a tenth and nine tenths of the supply) on the waveform of the
+profile deck (the loop bench's T1 deck, 100 ns from the DCO's start, 40 ps
+limit: `tclsh benches/dev/profile.tcl tt ip base`, and `ff`; WAVE is
+wave.txt in its base folder). The waveforms read were that deck's with the
+KLU solver option added, otherwise the same; a 40 ps step resolves a 270
+ps edge to some 10 %. At tt this is the 298 ps of the tracking run
+(docs/notes/loop-runtime.md). The first runs below used 310/88 ps (tt)
+and 280/73 ps (ff), read from the same waveforms with levels at a tenth
+and nine tenths of fb's highest sample (fb overshoots the supply by about
+1 %); their commands give them explicitly.
 
 ## Step limit
 
@@ -72,55 +78,107 @@ drivers and the bridges; the DCO and the dividers are events at exact
 times. What the limit must resolve is the detector's decision: fb's ramp
 against ref_in's at the StrongARM's sampling instant. The halving rule
 (architecture.md: the limit at which halving moves the phase figures by
-less than 0.1 ps), at tt, schematic bbpd, behavioural DCO and dividers:
+less than 0.1 ps), schematic bbpd, behavioural DCO and dividers, fb edges
+310/88 ps at tt and 280/73 ps at ff, e0 7 ps:
 
-| limit | phase_pp_ps | phase_rms_ps | lock_point_ps | phase_step_ps | hold_cycle | largest per-cycle difference against the next finer | time points | wall s (s a ns) |
+| corner, limit | phase_pp_ps | phase_rms_ps | lock_point_ps | phase_step_ps | hold_cycle | per-cycle error against the next finer limit | time points | wall s (s a ns) |
 |---|---|---|---|---|---|---|---|---|
-| 20 ps | 9.77 | 2.374 | -48.38 | 55.41 | 28 | 6.24 ps (against 10 ps) | 78807 | 102 (0.076) |
-| 10 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | 0.0016 ps (against 5 ps) | 145800 | 190 (0.14) |
-| 5 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | - | 277928 | 320 (0.24) |
+| tt, 20 ps | 9.77 | 2.374 | -48.38 | 55.41 | 28 | within 0.0074 ps to cycle 41, then parts (up to 6.24 ps) | 78807 | 100 (0.075) |
+| tt, 10 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | within 0.0016 ps, all 49 cycles | 145800 | 190 (0.14) |
+| tt, 5 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | - | 277928 | 319 (0.24) |
+| ff, 10 ps | 11.98 | 3.27 | -34.15 | 41.11 | 21 | within 0.0035 ps to cycle 32, then parts at 33 (up to 7.8 ps) | 130450 | 150 (0.13) |
+| ff, 5 ps | 12.31 | 3.04 | -33.00 | 39.95 | 21 | within 0.001 ps to cycle 13, then parts (up to 13.2 ps) | 248655 | 292 (0.24) |
+| ff, 2.5 ps | (CAP: no hold by cycle 50) | | | | - | - | 562875 | 676 (0.49) |
 
-At 20 ps one decision near the lock point went the other way and the
-sequence parted (6 ps in one cycle); from 10 to 5 ps every one of the 49
-errors moved by under 0.002 ps. The deck runs at 10 ps (settle::run's
-default, `tmax`). The ff halving is below.
+Each pair of limits agrees to a few thousandths of a picosecond a cycle
+until one decision falls at the detector's balance; there the limit tips
+it and the two sequences part, and after that they are two samples of
+the same dither. At ff the parting decision (cycle 31, 10 against 5 ps)
+came with fb - ref_in -32.29 ps in both runs, to 0.002 ps, and the
+decision that set `early` in the 5 ps run resolved in 469 ps after
+ref_in's crossing, against 350 to 440 ps for the others: a decision at
+the balance. 2.5 ps parted from 5 ps earlier (cycle 14, the first
+arrival at the balance) than 5 from 10 ps, so a finer limit does not
+remove the parting: the last-20 figures of a bang-bang loop in lock are
+a sample of its dither, and between limits they moved by up to 1.2 ps
+(lock point) and 0.3 ps (phase_pp) at ff, within that sample's own
+scatter (phase_rms 3 ps over 20 cycles: about 0.7 ps on the mean). The
+rule holds for the trajectory up to a decision at the balance: from 20 to
+10 ps at tt (0.0074 ps to cycle 41), from 10 to 5 ps at tt (the whole
+run) and at ff (32 cycles). The deck runs at 10 ps (settle::run's default
+`tmax`), the coarsest limit whose halving was run at both corners (20 ps
+was not run at ff). A limit that keeps the last-20 figures within 0.1 ps
+was not found and, by the above, is not expected.
 
 ## The dev runs (schematic bbpd and logic drivers; behavioural DCO and dividers)
 
-Commands, from the project's root (folders under build/dev/settle/):
+Commands, from the project's root (folders under build/dev/settle/;
+the empty arguments keep the defaults):
 
-    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 "" "" "" try
-    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 "" "" 5 t5
-    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 "" "" 20 t20
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 310 88 "" try
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 310 88 5 t5
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 310 88 20 t20
     tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4
-    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 "" "" 5 t5
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 "" e280
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 5 t5
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 2.5 t2p5
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 -100 280 73 "" neg
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 -100 "" "" "" neg72
 
-| corner | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | phase_rms_ps | ratio | hold_cycle | track_cycles |
+(The ff run at 280/73 ps and 10 ps was made in the folder `ff`, before the
+defaults changed, with the same arguments as the e280 line.)
+
+| corner, fb edges, e0 | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | phase_rms_ps | ratio | hold_cycle | track_cycles |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 56.13 | 2.15 | 18 | 30 | -49.11 | 9.04 | 2.41 | 23.9997 | 28 | 48 |
-| ff | 41.11 | 2.71 | 12 | 29 | -34.15 | 11.98 | 3.27 | 24.0001 | 21 | 41 |
+| tt, 298/85, +7 | 54.69 | 2.15 | 17 | 31 | -47.67 | 8.30 | 2.28 | 24.0000 | 28 | 48 |
+| tt, 310/88, +7 | 56.13 | 2.15 | 18 | 30 | -49.11 | 9.04 | 2.41 | 23.9997 | 28 | 48 |
+| ff, 270/72, +7 | (CAP: no hold by cycle 50) | | | | | | | | | |
+| ff, 280/73, +7 | 41.11 | 2.71 | 12 | 29 | -34.15 | 11.98 | 3.27 | 24.0001 | 21 | 41 |
+| ff, 280/73, -100 | -69.24 | 2.98 | 17 | 29 | -30.80 | 12.71 | 3.77 | 24.0002 | 26 | 46 |
+| ff, 270/72, -100 | -69.68 | 2.98 | 17 | 29 | -30.31 | 12.08 | 3.16 | 23.9998 | 26 | 46 |
 
-Cost (one ngspice thread each; the machine shared with 4 to 6 other
-ngspice processes, load average 7 to 8): pass 1 283 simulated ns, 38 s at tt and 42 s at ff;
-the settling run 1339 ns in 190 s at tt (0.14 s a ns), 1199 ns in 150 s
-at ff (0.13 s a ns): some 4 minutes a corner in all, against 0.8 to 2.6
-s a ns for the whole core on transistors.
+In every run the measured error at TRACK's first decision (e_first_ps)
+was e0 within 0.05 ps, pass 1 read the DCO at f_free to the printed
+digit, and no GEAR, BANDHOP or CALFAIL line came.
 
-Beside the transistor loop at tt at the same fine code (T2 at 1.19989
-GHz, docs/notes/loop-runtime.md, "T1'"): the lock point agrees within 3
-ps (-49.1 against -46.3), the spread is smaller (phase_pp 9.0 against
-13.9 ps), and the slew is half (track_step 2.15 against 4.20 ps a
-cycle). p00 = 1.1e-4 moves the phase 2.2 ps in a 20 ns cycle, which is
-the behavioural run's slew; the transistor core's twice that says its
-proportional step in TRACK is larger than this first guess, so p00 must
-come from the corner's own bench, not from the guess.
+Cost (one ngspice thread each, 10 ps limit; the machine shared with 4 to
+6 other ngspice processes, load average 5 to 8): pass 1, 283 simulated
+ns, 36 to 46 s; the settling run, 1200 to 1380 ns, 150 to 194 s (0.13 to
+0.15 s a simulated ns): some 4 minutes a corner in all, against 0.8 to
+2.6 s a ns for the whole core on transistors.
+
+## The hold rule at ff is marginal for a +7 ps start
+
+At ff the lock point sits near -32 ps, so e0 = +7 ps makes a step of
+about 40 ps, and the hold rule asks 10 errors within 10 % of it (4 ps)
+about their mean. In lock the loop dithers 12 ps peak to peak (6 ps
+about its mean): of the four ff runs from +7 ps, two held (at cycle 21,
+the 10 and 5 ps runs at 280/73 ps, spread 4.05 ps against 4.13 ps) and
+two did not by cycle 50 (the 2.5 ps run at 280/73 and the 10 ps run at
+270/72), where the run fails as the rule says. From -100 ps (a 70 ps
+step, a 7 ps band) both runs held at cycle 26. At tt (a 55 ps step, 5.5
+ps band, 8 to 9 ps of dither) the runs held at cycle 28. The rule and
+e0 are the loop bench's; which of them moves for ff is open.
+
+## Beside the transistor loop
+
+At tt, at the same fine code (T2 at 1.19989 GHz,
+docs/notes/loop-runtime.md, "T1'"): the lock point agrees within 2 to 3
+ps (-47.7 and -49.1 against -46.3), the spread is smaller (phase_pp 8.3
+to 9.0 against 13.9 ps), and the slew is half (track_step 2.15 against
+4.20 ps a cycle). p00 = 1.1e-4 moves the phase 2.2 ps in a 20 ns cycle,
+which is the behavioural run's slew; the transistor core's twice that
+says its proportional step in TRACK is larger than this first guess, so
+p00 must come from the corner's own bench, not from the guess.
 
 ## What is not done
 
 - The ff parameters are the first guesses above, not the corner's fits:
   f_free and k_fine are not T1's read and the code search's gain at ff,
   p00 is not the dco bench's prop_track_ppm at ff, and fb's edges come
-  from a 100 ns deck at 40 ps (a 40 ps step resolves a 280 ps edge to
-  some 10 %).
+  from a 100 ns deck at 40 ps.
 - The comparison with transistors is at tt only, from a T2 run at an
   earlier commit; no tt run with the corner's own fitted p00 was made.
+- The GEAR and NOEDGE failures were not provoked in a run (CAP was, at
+  ff); their checks are the loop bench's T2 checks, applied to this log.
