@@ -30,10 +30,11 @@
 #   dividers   behavioural: /2 (cml_div2), /2 (tspc_div2 after the mux),
 #              d_fdiv each; /M (div456) a d_state counter clocked by the
 #              second /2, M = 4, 5, 6 from msel1 msel0 (msel1 = 1: 6), fb
-#              high in its first M/2 states (rounded down), stall holding it
-#              low; fb onto the analog net `fb` through a dac_bridge whose
-#              linear ramp (0-100 %) is 1.25 x the fitted 10-90 % edge
-#              (rise and fall apart), loaded by div456_wires and the bbpd.
+#              high in its states 0..2 (half the period at M = 6), stall
+#              holding it low; fb onto the analog net `fb` through a
+#              dac_bridge whose linear ramp (0-100 %) is 1.25 x the fitted
+#              10-90 % edge (rise and fall apart), loaded by div456_wires
+#              and the bbpd.
 #
 # settle::run dir params
 #   Writes, in folder dir (created), and runs (bench::ngspice_start, one
@@ -164,15 +165,15 @@ proc settle::subckt_text {root name} {
 proc settle::div_table {path} {
     set f [open $path w]
     puts $f "* behavioural div456 (benches/lib/settle.tcl): M = 4, 5, 6 by msel1 msel0;"
-    puts $f "* fb high in states below M/2 (rounded down); stall holds state 6, fb low"
+    puts $f "* fb high in states 0..2 (half the period at M = 6); stall holds state 6, fb low"
     for {set s 0} {$s <= 6} {incr s} {
         foreach m1 {0 1} {
             foreach m0 {0 1} {
                 foreach st {0 1} {
                     set m [expr {$m1 ? 6 : ($m0 ? 5 : 4)}]
-                    # the output is the state's: high in 0..2 where M is 6 (every
-                    # state's output is fixed in a d_state table, so the M = 4
-                    # and 5 rows share M = 6's: high in 0..2)
+                    # a d_state output belongs to the state, whatever the
+                    # inputs: high in 0..2, half the period at M = 6 (N = 24);
+                    # at M = 4 and 5, which the loop does not use, 3 of M
                     set out [expr {$s <= 2 ? "1s" : "0s"}]
                     if {$st} {
                         set n 6
@@ -191,10 +192,7 @@ proc settle::div_table {path} {
     close $f
 }
 
-# The deck's text. p: the parameters (settle::run's, with defaults set);
-# tstop the .tran's end; control the .control lines; reference edges from
-# ksh on move by sh (s), ksh < 0
-# leaves the reference unshifted.
+# The deck's text (header: settle::deck_text).
 proc settle::deck_text {p tstop control ksh sh} {
     set p [settle::defaults $p]
     foreach k {hdr net root vdd vvp preload release Tr t0 edge rsrc t_rst fine f_free k_fine p00 fb_rise fb_fall tmax} {

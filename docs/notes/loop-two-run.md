@@ -18,7 +18,7 @@ its own.
 | bbpd | transistors: the leaf cell of the corner's netlist, `xpd VDD VSS ref_in fb ref_clk early bbpd`, with the core's wire estimates on its nets (bbpd_wires on ref_clk and early, div456_wires on fb, copied from ip/damlock_core.spice) |
 | DCO | behavioural, XSPICE d_osc: f = (f_free + k_fine (code - fine)) (1 + p(gear) (up - dn)), code = fine0..fine5 binary + 64 x each of seg1..seg15 at 1, read at vdd/2 on the nets the logic's drivers drive; 1 kHz while dco_en is 0 |
 | CML /2, TSPC /2 | behavioural, d_fdiv each |
-| div456 | behavioural, a d_state counter: M = 6 from msel1 = 1 (4 and 5 from msel0), fb high for 3 of 6 states, stall holds it low |
+| div456 | behavioural, a d_state counter: M = 6 from msel1 = 1 (4 and 5 from msel0, not used at N = 24), fb high in states 0..2 (half the period at M = 6), stall holds it low |
 | fb at the pins | a dac_bridge from the counter, its linear ramp 1.25 x the fitted 10-90 % edge (rise and fall apart), loaded by div456_wires and the bbpd |
 
 Everything else of damlock_core (bias, the DCO's transistors and DAC, the
