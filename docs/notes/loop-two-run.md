@@ -86,6 +86,7 @@ less than 0.1 ps), schematic bbpd, behavioural DCO and dividers, fb edges
 | tt, 20 ps | 9.77 | 2.374 | -48.38 | 55.41 | 28 | within 0.0074 ps to cycle 41, then parts (up to 6.24 ps) | 78807 | 100 (0.075) |
 | tt, 10 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | within 0.0016 ps, all 49 cycles | 145800 | 190 (0.14) |
 | tt, 5 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | - | 277928 | 319 (0.24) |
+| ff, 20 ps | 11.72 | 3.13 | -33.87 | 40.87 | 24 | within 0.043 ps to cycle 13, then parts (up to 11.1 ps) | 74199 | 92 (0.073) |
 | ff, 10 ps | 11.98 | 3.27 | -34.15 | 41.11 | 21 | within 0.0035 ps to cycle 32, then parts at 33 (up to 7.8 ps) | 130450 | 150 (0.13) |
 | ff, 5 ps | 12.31 | 3.04 | -33.00 | 39.95 | 21 | within 0.001 ps to cycle 13, then parts (up to 13.2 ps) | 248655 | 292 (0.24) |
 | ff, 2.5 ps | (CAP: no hold by cycle 50) | | | | - | - | 562875 | 676 (0.49) |
@@ -104,10 +105,11 @@ a sample of its dither, and between limits they moved by up to 1.2 ps
 (lock point) and 0.3 ps (phase_pp) at ff, within that sample's own
 scatter (phase_rms 3 ps over 20 cycles: about 0.7 ps on the mean). The
 rule holds for the trajectory up to a decision at the balance: from 20 to
-10 ps at tt (0.0074 ps to cycle 41), from 10 to 5 ps at tt (the whole
-run) and at ff (32 cycles). The deck runs at 10 ps (settle::run's default
-`tmax`), the coarsest limit whose halving was run at both corners (20 ps
-was not run at ff). A limit that keeps the last-20 figures within 0.1 ps
+10 ps, 0.0074 ps at tt (to cycle 41) and 0.043 ps at ff (to cycle 13);
+from 10 to 5 ps, 0.0016 ps at tt (the whole run) and 0.0035 ps at ff (to
+cycle 32). The deck runs at 10 ps (settle::run's default `tmax`): 20 ps
+meets the rule's letter too, but with a tenth of the margin at ff, and
+the settling run costs some 4 minutes at 10 ps. A limit that keeps the last-20 figures within 0.1 ps
 was not found and, by the above, is not expected.
 
 ## The dev runs (schematic bbpd and logic drivers; behavioural DCO and dividers)
@@ -121,13 +123,15 @@ the empty arguments keep the defaults):
     tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 310 88 20 t20
     tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4
     tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 "" e280
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 20 t20
     tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 5 t5
     tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 2.5 t2p5
     tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 -100 280 73 "" neg
     tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 -100 "" "" "" neg72
 
-(The ff run at 280/73 ps and 10 ps was made in the folder `ff`, before the
-defaults changed, with the same arguments as the e280 line.)
+(The ff run at 280/73 ps and 10 ps was first made in the folder `ff`
+before the defaults changed; the e280 line gave the same figures to the
+printed digit.)
 
 | corner, fb edges, e0 | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | phase_rms_ps | ratio | hold_cycle | track_cycles |
 |---|---|---|---|---|---|---|---|---|---|---|
