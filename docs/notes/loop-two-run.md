@@ -157,10 +157,11 @@ ns, 36 to 46 s; the settling run, 1200 to 1380 ns, 150 to 194 s (0.13 to
 At ff the lock point sits near -32 ps, so e0 = +7 ps makes a step of
 about 40 ps, and the hold rule asks 10 errors within 10 % of it (4 ps)
 about their mean. In lock the loop dithers 12 ps peak to peak (6 ps
-about its mean): of the four ff runs from +7 ps, two held (at cycle 21,
-the 10 and 5 ps runs at 280/73 ps, spread 4.05 ps against 4.13 ps) and
-two did not by cycle 50 (the 2.5 ps run at 280/73 and the 10 ps run at
-270/72), where the run fails as the rule says. From -100 ps (a 70 ps
+about its mean): of the five ff runs from +7 ps, three held (the 10
+and 5 ps runs at 280/73 ps at cycle 21, spread 4.05 ps against 4.13 ps;
+the 20 ps run at cycle 24) and two did not by cycle 50 (the 2.5 ps run
+at 280/73 and the 10 ps run at 270/72), where the run fails as the rule
+says. From -100 ps (a 70 ps
 step, a 7 ps band) both runs held at cycle 26. At tt (a 55 ps step, 5.5
 ps band, 8 to 9 ps of dither) the runs held at cycle 28. The rule and
 e0 are the loop bench's; which of them moves for ff is open.
