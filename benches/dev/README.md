@@ -67,3 +67,12 @@ above.
     tclsh benches/dev/carry_toggle.tcl tt 51 1.0918e5 8.333e-12 fix_t100 "32 64" 4
     DAC_NETLIST=build/dev/before.spice tclsh benches/dev/carry_toggle.tcl tt 51 1.0918e5 8.333e-12 before_t100 "32 64" 4
     tclsh benches/dev/dac_switch.tcl tt 1.35 10e-12 sw "0 1 0 2 0 4 0 8 0 16 0 7 8 7 15 16 15 31 32 31 63 64 63 0" 10e-9
+
+The loop's settling run of the two-run form (benches/lib/settle.tcl,
+docs/notes/loop-two-run.md): settle.tcl runs it on its own at a corner,
+from the preset codes and the fitted DCO given on the command line (the
+placement's pass 1, then the run; two ngspice processes one after the
+other), and prints its figures:
+
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 -100
