@@ -1,0 +1,189 @@
+# loop: the settling run of the two-run form (behavioural DCO and dividers)
+
+At ff (1.89 V, -40 C) the loop bench's chain on transistors (code search,
+T1, T1', T2) would take over 30 minutes of one thread
+(docs/notes/loop-runtime.md), so the specification's two-run form serves
+there: a settling run with a behavioural oscillator and dividers, fitted
+at the corner, and ten reference cycles on transistors started in lock.
+This note covers the settling run: benches/lib/settle.tcl (settle::run),
+which the loop bench calls, and benches/dev/settle.tcl, which runs it on
+its own.
+
+## What the deck holds
+
+| block | in the settling run |
+|---|---|
+| reference | as the loop bench writes it: PWL clock (bench::pwl_clock, 100 ps edges, times to 0.001 ps) behind 50 Ohm onto ref_in; rst_n the same PWL |
+| logic | rtl/ through d_cosim, logic::deck with the loop bench's options (-vdd VDDL -vss 0, the preload and release of T2, -clk_q 0): its bridges and its 41 kit-inverter drivers (logic_drv) on their own supply |
+| bbpd | transistors: the leaf cell of the corner's netlist, `xpd VDD VSS ref_in fb ref_clk early bbpd`, with the core's wire estimates on its nets (bbpd_wires on ref_clk and early, div456_wires on fb, copied from ip/damlock_core.spice) |
+| DCO | behavioural, XSPICE d_osc: f = (f_free + k_fine (code - fine)) (1 + p(gear) (up - dn)), code = fine0..fine5 binary + 64 x each of seg1..seg15 at 1, read at vdd/2 on the nets the logic's drivers drive; 1 kHz while dco_en is 0 |
+| CML /2, TSPC /2 | behavioural, d_fdiv each |
+| div456 | behavioural, a d_state counter: M = 6 from msel1 = 1 (4 and 5 from msel0, not used at N = 24), fb high in states 0..2 (half the period at M = 6), stall holds it low |
+| fb at the pins | a dac_bridge from the counter, its linear ramp 1.25 x the fitted 10-90 % edge (rise and fall apart), loaded by div456_wires and the bbpd |
+
+Everything else of damlock_core (bias, the DCO's transistors and DAC, the
+taps, cml_div2, cml2cmos, clkmux, the two tspc_div2, div456, outbuf) is
+left out. The DCO is also bridged onto an analog net `dco` (20 ps edges,
+loaded by 1 MOhm) for the ratio alone. The run stops by the loop bench's
+rule (lm::track_stop: 10 errors within 10 % of the step, then 20 cycles,
+cap at TRACK's cycle 50) and fails on CAP, NOEDGE, no hold, no TRACK or
+TRACK at another edge than ks + 16, a GEAR, BANDHOP or CALFAIL line of
+the logic, and any ngspice error (bench::check_log). Its figures are read
+from settle.txt by benches/measure.py exactly as T2's (phase_pp,
+phase_rms, ratio on `dco`, step from TRACK's first decision).
+
+## The parameters and where each is fitted
+
+| parameter | from |
+|---|---|
+| f_free | the DCO's free frequency in the core at the preset codes: T1's read (T1''s where the fine code was corrected), at the corner |
+| k_fine | the code search's fine gain (dco::find_codes, hz_per_lsb), at the corner |
+| p00 (p01, p10, p11) | the dco bench's proportional step at the corner: prop_track_ppm = (f_up - f_dn) / (f_up + f_dn) is p00 in ppm. Only gear 00 acts in TRACK; a run that leaves it fails |
+| fb_rise, fb_fall | fb's 10-90 % edges at the detector's pins in the core at the corner (the transistor divider's, from a core deck's waveform) |
+| Tr, preload, release | the loop bench's T2: Tr = 24 / f_free, so the loop starts TRACK with no frequency error |
+| the phase step | settle::run's own placement, below: fb - ref_in = e0 (7 ps, the loop bench's e0_ps: fb after ref_in) at TRACK's first decision |
+
+The placement: the loop bench's shift comes from T1's phase in the
+transistor core, where the DCO starts some picoseconds to nanoseconds
+apart from the behavioural one, so the settling run places its own step.
+Pass 1 (settle_p1.sp) runs the same deck with the reference unshifted to
+half a cycle past edge ks + m_stop = 13 and reads fb - ref_in there and
+the DCO's frequency (lm::control); it fails unless that frequency is
+f_free within 20 ppm (the code the logic drives is then the preset's).
+settle::shift gives the shift, wrapped as the loop bench wraps it, and the
+reference's edges from 14 on move by it. In every run below the measured
+error at TRACK's first decision (e_first_ps) was e0 within 0.05 ps.
+
+Development values used here (benches/dev/settle.tcl), not the corner's
+own fits: tt band 52, fine 395, f_free 1.2 GHz, k_fine 110 kHz, p00
+1.1e-4; ff band 41, fine 524, f_free 1.2 GHz, k_fine 130 kHz, p00 1.4e-4.
+fb's edges (the driver's defaults): tt 298 ps rising and 85 ps falling,
+ff 270 and 72 ps, `python3 benches/measure.py edgetime WAVE --col 'v(fb)'
+--vdd VDD --edge rise` (and `fall`; the median 10-90 % time of the edges,
+levels a tenth and nine tenths of the supply) on the waveform of the
+profile deck (the loop bench's T1 deck, 100 ns from the DCO's start, 40 ps
+limit: `tclsh benches/dev/profile.tcl tt ip base`, and `ff`; WAVE is
+wave.txt in its base folder). The waveforms read were that deck's with the
+KLU solver option added, otherwise the same; a 40 ps step resolves a 270
+ps edge to some 10 %. At tt this is the 298 ps of the tracking run
+(docs/notes/loop-runtime.md). The first runs below used 310/88 ps (tt)
+and 280/73 ps (ff), read from the same waveforms with levels at a tenth
+and nine tenths of fb's highest sample (fb overshoots the supply by about
+1 %); their commands give them explicitly.
+
+## Step limit
+
+The deck's only analog parts are the reference, the bbpd, the logic's
+drivers and the bridges; the DCO and the dividers are events at exact
+times. What the limit must resolve is the detector's decision: fb's ramp
+against ref_in's at the StrongARM's sampling instant. The halving rule
+(architecture.md: the limit at which halving moves the phase figures by
+less than 0.1 ps), schematic bbpd, behavioural DCO and dividers, fb edges
+310/88 ps at tt and 280/73 ps at ff, e0 7 ps:
+
+| corner, limit | phase_pp_ps | phase_rms_ps | lock_point_ps | phase_step_ps | hold_cycle | per-cycle error against the next finer limit | time points | wall s (s a ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 20 ps | 9.77 | 2.374 | -48.38 | 55.41 | 28 | within 0.0074 ps to cycle 41, then parts (up to 6.24 ps) | 78807 | 100 (0.075) |
+| tt, 10 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | within 0.0016 ps, all 49 cycles | 145800 | 190 (0.14) |
+| tt, 5 ps | 9.04 | 2.407 | -49.107 | 56.128 | 28 | - | 277928 | 319 (0.24) |
+| ff, 20 ps | 11.72 | 3.13 | -33.87 | 40.87 | 24 | within 0.043 ps to cycle 13, then parts (up to 11.1 ps) | 74199 | 92 (0.073) |
+| ff, 10 ps | 11.98 | 3.27 | -34.15 | 41.11 | 21 | within 0.0035 ps to cycle 32, then parts at 33 (up to 7.8 ps) | 130450 | 150 (0.13) |
+| ff, 5 ps | 12.31 | 3.04 | -33.00 | 39.95 | 21 | within 0.001 ps to cycle 13, then parts (up to 13.2 ps) | 248655 | 292 (0.24) |
+| ff, 2.5 ps | (CAP: no hold by cycle 50) | | | | - | - | 562875 | 676 (0.49) |
+
+Each pair of limits agrees to a few thousandths of a picosecond a cycle
+until one decision falls at the detector's balance; there the limit tips
+it and the two sequences part, and after that they are two samples of
+the same dither. At ff the parting decision (cycle 31, 10 against 5 ps)
+came with fb - ref_in -32.29 ps in both runs, to 0.002 ps, and the
+decision that set `early` in the 5 ps run resolved in 469 ps after
+ref_in's crossing, against 350 to 440 ps for the others: a decision at
+the balance. 2.5 ps parted from 5 ps earlier (cycle 14, the first
+arrival at the balance) than 5 from 10 ps, so a finer limit does not
+remove the parting: the last-20 figures of a bang-bang loop in lock are
+a sample of its dither, and between limits they moved by up to 1.2 ps
+(lock point) and 0.3 ps (phase_pp) at ff, within that sample's own
+scatter (phase_rms 3 ps over 20 cycles: about 0.7 ps on the mean). The
+rule holds for the trajectory up to a decision at the balance: from 20 to
+10 ps, 0.0074 ps at tt (to cycle 41) and 0.043 ps at ff (to cycle 13);
+from 10 to 5 ps, 0.0016 ps at tt (the whole run) and 0.0035 ps at ff (to
+cycle 32). The deck runs at 10 ps (settle::run's default `tmax`): 20 ps
+meets the rule's letter too, but with a tenth of the margin at ff, and
+the settling run costs some 4 minutes at 10 ps. A limit that keeps the last-20 figures within 0.1 ps
+was not found and, by the above, is not expected.
+
+## The dev runs (schematic bbpd and logic drivers; behavioural DCO and dividers)
+
+Commands, from the project's root (folders under build/dev/settle/;
+the empty arguments keep the defaults):
+
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 310 88 "" try
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 310 88 5 t5
+    tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4 7 310 88 20 t20
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 "" e280
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 20 t20
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 5 t5
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 7 280 73 2.5 t2p5
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 -100 280 73 "" neg
+    tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 -100 "" "" "" neg72
+
+(The ff run at 280/73 ps and 10 ps was first made in the folder `ff`
+before the defaults changed; the e280 line gave the same figures to the
+printed digit.)
+
+| corner, fb edges, e0 | phase_step_ps | track_step_ps | settle_cycles | settled_cycles | lock_point_ps | phase_pp_ps | phase_rms_ps | ratio | hold_cycle | track_cycles |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 298/85, +7 | 54.69 | 2.15 | 17 | 31 | -47.67 | 8.30 | 2.28 | 24.0000 | 28 | 48 |
+| tt, 310/88, +7 | 56.13 | 2.15 | 18 | 30 | -49.11 | 9.04 | 2.41 | 23.9997 | 28 | 48 |
+| ff, 270/72, +7 | (CAP: no hold by cycle 50) | | | | | | | | | |
+| ff, 280/73, +7 | 41.11 | 2.71 | 12 | 29 | -34.15 | 11.98 | 3.27 | 24.0001 | 21 | 41 |
+| ff, 280/73, -100 | -69.24 | 2.98 | 17 | 29 | -30.80 | 12.71 | 3.77 | 24.0002 | 26 | 46 |
+| ff, 270/72, -100 | -69.68 | 2.98 | 17 | 29 | -30.31 | 12.08 | 3.16 | 23.9998 | 26 | 46 |
+
+In every run the measured error at TRACK's first decision (e_first_ps)
+was e0 within 0.05 ps, pass 1 read the DCO at f_free to the printed
+digit, and no GEAR, BANDHOP or CALFAIL line came.
+
+Cost (one ngspice thread each, 10 ps limit; the machine shared with 4 to
+6 other ngspice processes, load average 5 to 8): pass 1, 283 simulated
+ns, 36 to 46 s; the settling run, 1200 to 1380 ns, 150 to 194 s (0.13 to
+0.15 s a simulated ns): some 4 minutes a corner in all, against 0.8 to
+2.6 s a ns for the whole core on transistors.
+
+## The hold rule at ff is marginal for a +7 ps start
+
+At ff the lock point sits near -32 ps, so e0 = +7 ps makes a step of
+about 40 ps, and the hold rule asks 10 errors within 10 % of it (4 ps)
+about their mean. In lock the loop dithers 12 ps peak to peak (6 ps
+about its mean): of the five ff runs from +7 ps, three held (the 10
+and 5 ps runs at 280/73 ps at cycle 21, spread 4.05 ps against 4.13 ps;
+the 20 ps run at cycle 24) and two did not by cycle 50 (the 2.5 ps run
+at 280/73 and the 10 ps run at 270/72), where the run fails as the rule
+says. From -100 ps (a 70 ps
+step, a 7 ps band) both runs held at cycle 26. At tt (a 55 ps step, 5.5
+ps band, 8 to 9 ps of dither) the runs held at cycle 28. The rule and
+e0 are the loop bench's; which of them moves for ff is open.
+
+## Beside the transistor loop
+
+At tt, at the same fine code (T2 at 1.19989 GHz,
+docs/notes/loop-runtime.md, "T1'"): the lock point agrees within 2 to 3
+ps (-47.7 and -49.1 against -46.3), the spread is smaller (phase_pp 8.3
+to 9.0 against 13.9 ps), and the slew is half (track_step 2.15 against
+4.20 ps a cycle). p00 = 1.1e-4 moves the phase 2.2 ps in a 20 ns cycle,
+which is the behavioural run's slew; the transistor core's twice that
+says its proportional step in TRACK is larger than this first guess, so
+p00 must come from the corner's own bench, not from the guess.
+
+## What is not done
+
+- The ff parameters are the first guesses above, not the corner's fits:
+  f_free and k_fine are not T1's read and the code search's gain at ff,
+  p00 is not the dco bench's prop_track_ppm at ff, and fb's edges come
+  from a 100 ns deck at 40 ps.
+- The comparison with transistors is at tt only, from a T2 run at an
+  earlier commit; no tt run with the corner's own fitted p00 was made.
+- The GEAR and NOEDGE failures were not provoked in a run (CAP was, at
+  ff); their checks are the loop bench's T2 checks, applied to this log.
