@@ -156,6 +156,13 @@ set e0_ps 7.0
 set p_cycles 10
 set p_steps 8
 set p_before 5            ;# run P: START cycles before TRACK over which the DCO's frequency is read
+# run S's phase step: fb 40 ps after ref_in at TRACK's first decision, a
+# step of about 75 ps from ff's lock point near -34 ps (as T2's at ss).
+# The hold rule asks each of 10 errors to lie within a tenth of the step
+# of their mean; the bang-bang dither at ff spans about 12 ps, so from T2's
+# +7 ps (a 41 ps step, a band of 4.1 ps) three of five development runs
+# held and two reached the cap (docs/notes/loop-two-run.md)
+set s_e0_ps 40.0
 # edge indices (from edge 0 at t0): the reset synchroniser releases after
 # edge 1; T runs leave IDLE for START at edge 2 (dco_en rises); run C
 # leaves IDLE for BIAS at edge 2 and BIAS for SELFOSC at edge 3
@@ -338,15 +345,15 @@ proc t_release {Tr} {
 # fine gain from the code search, the tracking gear's proportional step
 # p00 from the up and dn runs above (the dco bench's prop_track_ppm),
 # fb's edges from the last T1's waveform. The reference
-# period is T2's, N / f_free, and the phase step e0_ps as T2's. Returns
+# period is T2's, N / f_free; the phase step s_e0_ps (above). Returns
 # settle::run's figures.
 proc run_s {} {
-    global dir hdr net root vdd vvpT preT T2r fine f1 k_lsb e0_ps N t0 ks start_wait m_stop edge rsrc t_rst
+    global dir hdr net root vdd vvpT preT T2r fine f1 k_lsb s_e0_ps N t0 ks start_wait m_stop edge rsrc t_rst
     global hold_cycles hold_frac after_cycles cap_cycles fb_rise fb_fall p00
     set p [dict create hdr $hdr net $net root $root vdd $vdd vvp $vvpT preload $preT \
         release [t_release $T2r] Tr $T2r fine $fine f_free $f1 k_fine $k_lsb \
         p00 $p00 fb_rise $fb_rise fb_fall $fb_fall \
-        e0 [expr {$e0_ps * 1e-12}] hold_cycles $hold_cycles hold_frac $hold_frac \
+        e0 [expr {$s_e0_ps * 1e-12}] hold_cycles $hold_cycles hold_frac $hold_frac \
         after_cycles $after_cycles cap_cycles $cap_cycles N $N t0 $t0 ks $ks start_wait $start_wait \
         m_stop $m_stop edge $edge rsrc $rsrc t_rst $t_rst]
     set ms [clock milliseconds]
