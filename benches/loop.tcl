@@ -407,8 +407,8 @@ proc run_t1 {name label fn} {
     # fb's edges at the detector's pins once the DCO runs (the k_free
     # periods read), for run S's behavioural fb: the median 10-90 % time
     set skip [expr {[t_meas $::Tref] - ($::k_free + 0.5) * $::Tref}]
-    foreach e {rise fall} {
-        set ::fb_$e [bench::measure edgetime run${name}_fb.txt --col v(fb) --edge $e --vdd $::vdd --skip $skip]
+    foreach edge_dir {rise fall} {
+        set ::fb_$edge_dir [bench::measure edgetime run${name}_fb.txt --col v(fb) --edge $edge_dir --vdd $::vdd --skip $skip]
     }
     puts "run $label: DCO free at [format %.7g $f] Hz ([format %+.0f [expr {($f / $::f_target - 1.0) * 1e6}]] ppm)\
  at band $band, fine $fn; fb - ref_in [format %.1f [expr {$e * 1e12}]] ps at edge [expr {$::ks + $::m_stop}]"
