@@ -14,7 +14,7 @@
 *   t3 -> dco_rx -> outbuf -> clk_out (500 fF in the benches)
 *   t1 also drives a dummy dco_rx, and t2 and t3 drive dummy coupling
 *   capacitors like cml_div2's, so every tap pair sees the same load (DR-5).
-* clkmux -> tspc_div2 (always on) -> clk_q (f/4) -> div456 -> fb.
+* clkmux -> tspc_div2 (en = mux_rst_n) -> clk_q (f/4) -> div456 -> fb.
 * bbpd: ref_in and fb -> ref_clk (the logic's clock) and early.
 *
 * Everything that hangs on the DCO's taps (cml_div2, cml2cmos, the
@@ -51,7 +51,15 @@ xtaps VDD VSS vbn t1p t1n t2p t2n t3p t3n hold cml_pd tspc_en
 * Divider chain after the mux
 xmux VDD VSS cmos_a cmos_b sel_tspc mux_rst_n ymux clkmux
 xmux_w VSS ymux clkmux_wires
-xtsq VDD VSS ymux VDD clk_q tspc_div2
+* tspc_div2's enable on mux_rst_n: while the mux is in reset (IDLE: bias
+* off, no clock) the divider is held (internal clock low, x3 low, q =
+* clk_q high, every node driven), where with en on VDD its dynamic nodes
+* had no state (DR-15). The logic raises mux_rst_n with bias_en, before the
+* CML divider runs, so the first clock comes whole. With it the whole
+* core's operating point at ff, -40 C converges by gmin stepping where it
+* needed ngspice's transient op (docs/notes/loop-runtime.md, "The ff cost,
+* third attempt")
+xtsq VDD VSS ymux mux_rst_n clk_q tspc_div2
 xtsq_w VSS clk_q tspc_div2_wires cw=20f
 xdiv VDD VSS clk_q msel0 msel1 stall fb div456
 xdiv_w VSS fb div456_wires

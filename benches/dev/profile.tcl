@@ -77,7 +77,11 @@
 # load time, elapsed time), wall seconds of the ngspice process, and s a
 # simulated ns. Preset codes: the loop bench's code search at the corner
 # (dco::find_codes on the core's tap loads at 40 ps) unless BAND FINE given.
-# Runs under build/dev/profile/ (DEV_DIR overrides), one ngspice process of
+# PROFILE_EXTRA (environment) adds SPICE lines to the deck, ";" between
+# lines (a what-if: ".options klu", an ".ic" of a node); PROFILE_DECKONLY=1
+# writes the deck and stops (a deck that the checks below would refuse, a
+# TSTOP_NS under 55 for instance, is then run by hand: ngspice -b deck.sp
+# in its folder). Runs under build/dev/profile/ (DEV_DIR overrides), one ngspice process of
 # one thread. Figures: docs/notes/loop-runtime.md.
 
 set here [file dirname [file normalize [info script]]]
@@ -401,6 +405,17 @@ if {$variant ne "logic"} {
     lappend L $drvsub
 }
 lappend L ".options method=trap"
+# PROFILE_EXTRA: SPICE lines added to the deck after the options, for a
+# what-if of this run only (";" separates lines), for example
+# ".options klu" (the KLU solver) or ".ic v(xcore.xtsq.x3)=1.89"
+if {[info exists ::env(PROFILE_EXTRA)] && [string trim $::env(PROFILE_EXTRA)] ne ""} {
+    foreach e [split $::env(PROFILE_EXTRA) ";"] {
+        set e [string trim $e]
+        if {$e eq ""} continue
+        if {![regexp {^[.*]} $e] && ![regexp {^[A-Za-z]\S*\s} $e]} { dev::fail "PROFILE_EXTRA: '$e' is not a SPICE line" }
+        lappend L $e
+    }
+}
 lappend L ".tran 10p $tstop 0 $tmax"
 set sv {v(ref_in) v(fb) v(ref_clk) v(clk_q) v(xcore.t1p) v(xcore.t1n) v(xcore.t3p) v(xcore.t3n) v(xcore.ymux)
     v(xcore.cmos_a) v(xcore.xtaps.cp) v(xcore.xtaps.cn) v(xcore.xtaps.rx1_nc) v(xcore.xtaps.rx2) v(xcore.xtaps.rx3)

@@ -44,8 +44,14 @@ prints one corner's table. chain_newton.tcl, dco_newton.tcl and
 rx_newton.tcl are short decks for Newton's cost of the clock chain after
 the mux, the DCO on its taps and one dco_rx; their SHUNT (1 GOhm on a
 cell's nodes) and DROP options are diagnoses, never product changes.
+profile.tcl's PROFILE_EXTRA adds SPICE lines to one run's deck (the KLU
+solver, an .ic of a node: what-ifs), and PROFILE_DECKONLY=1 writes the
+deck without running it (for a deck of a length its checks refuse, run
+by hand in its folder).
 
     tclsh benches/dev/profile.tcl tt ip base
+    PROFILE_EXTRA='.options klu' tclsh benches/dev/profile.tcl ff ip base
+    PROFILE_DECKONLY=1 PROFILE_EXTRA='.options klu' tclsh benches/dev/profile.tcl ff ip base 50
     tclsh benches/dev/profile.tcl ff ip rx
     tclsh benches/dev/profile_table.tcl ff ip
     tclsh benches/dev/chain_newton.tcl ff -40 30 600e6 {} plain

@@ -916,3 +916,195 @@ drivers and the steering pair, beside the sources), div456 180, clkmux
 116, dco_bank 3 x 36, dco_rx 3 x 26, bbpd 54, bias 49. None of them was
 cut further here: a smaller circuit for the same function was not
 designed. The target is not met (pending loop_cost_target).
+
+## The ff cost, third attempt: the operating point, the chain before the DCO starts, and the divider after the mux held in reset
+
+RV-14's target is ff at most 1.5 times tt a simulated ns on the profile
+deck. After the outd fix (above), and with the KLU solver, which does
+not close the ratio, this attempt looked for
+where ff's extra iterations arise and made one change in the circuit.
+Every figure is schematic, from the profile deck (`tclsh
+benches/dev/profile.tcl CORNER IPDIR base`: T1's deck from its operating
+point to 100 ns, 40 ps limit) or from the chain deck of
+benches/dev/chain_newton.tcl, one thread a run, two runs at a time, with
+other runs on the 8 cores (load average 5 to 10): the counts are exact,
+the seconds move by some 15 % from run to run. "Before" is 69e45ef's ip/
+(`git archive 69e45ef ip rtl benches` unpacked to build/dev/base69, IPDIR
+build/dev/base69/ip); "after" is this commit's ip/. What-ifs ran with
+KLU (`PROFILE_EXTRA='.options klu'`, a switch of profile.tcl added here:
+SPICE lines for one run, ";" between them; chain_newton.tcl's EXTRA
+`'{.options klu}'`).
+
+### Where ff's iterations are (before)
+
+The operating point. With KLU, ff's point took 11537 of the run's 43049
+iterations (27 %) and 57 s of its 202 s of analysis: direct Newton, gmin
+stepping and source stepping failed and ngspice's transient op found it;
+tt's took 166, direct. At t = 0 the chain after the mux stands still (the
+CML divider at its balance, the mux in reset passing cmos_a), and the
+nodes that DR-15 found without a state have none here either: the point
+ngspice finds leaves div456's state bit s0 at 0.88 V, its flops' b nodes
+near 1.13 V and the detector's output latch (q, qb) at 0.86 V. Stated by
+`.ic` (measurement only; the profile deck to 20 ps,
+`PROFILE_DECKONLY=1 PROFILE_EXTRA='.options klu;.ic ...' tclsh
+benches/dev/profile.tcl ff build/dev/base69/ip base 0.02`, then `ngspice
+-b deck.sp` in the run's folder), the point took (iterations: the
+run's total less its 30 transient ones):
+
+| stated at t = 0 | how | iterations |
+|---|---|---|
+| nothing (as the deck is) | transient op | 11537 |
+| cmldiv::chain_state's nodes (xtsq x3 = VDD, b = 0; div456 s0..s2, fbx and the retiming pairs) | dynamic gmin stepping | 4185 |
+| the same and the detector's q = 0, qb = VDD | dynamic gmin stepping | 4181 |
+| xtsq's x3 and b alone | true gmin stepping | 8203 |
+
+The transient, in two windows (KLU; the deck to 50 ns,
+`PROFILE_DECKONLY=1 PROFILE_EXTRA='.options klu' tclsh
+benches/dev/profile.tcl CORNER build/dev/base69/ip base 50` run by hand,
+against the 100 ns run):
+
+| window | ff points | rejected | iterations | a point | tt points | rejected | iterations | a point |
+|---|---|---|---|---|---|---|---|---|
+| 0 to 50 ns | 1517 | 228 | 16211 | 10.69 | 1333 | 49 | 7447 | 5.59 |
+| 50 to 100 ns | 1725 | 516 | 15301 | 8.87 | 1509 | 209 | 9325 | 6.18 |
+| after the change below (IPDIR ip): 0 to 50 ns | 1413 | 82 | 12126 | 8.58 | 1314 | 15 | 6183 | 4.71 |
+| after: 50 to 100 ns | 1727 | 534 | 15257 | 8.83 | 1515 | 222 | 9376 | 6.19 |
+
+Until the DCO starts (50.4 ns) the chain after the CML divider runs on the
+divider's free-running output, and that runs faster at ff, -40 C: ymux
+at 1.358 GHz against 1.113 at tt (clk_q 0.678 and 0.556 GHz; 0.60 GHz
+at both once the DCO runs). The first half of the deck holds ff's worst
+iterations a point.
+
+The chain alone at that rate (`tclsh benches/dev/chain_newton.tcl ff -40
+30 1.358e9 '{.options klu}' TAG KEEP`; clkmux, xtsq and div456 with the
+core's wires, 30 ns):
+
+| deck | accepted | rejected | iterations | a point |
+|---|---|---|---|---|
+| ff, -40 C, the whole chain | 917 | 124 | 9234 | 10.07 |
+| tt, 25 C, at tt's rate (1.113e9) | 828 | 27 | 4962 | 5.99 |
+| ff, 25 C (1.358e9 from here on) | 848 | 44 | 5707 | 6.73 |
+| tt, -40 C | 841 | 47 | 5958 | 7.08 |
+| tt, 25 C | 831 | 31 | 5138 | 6.18 |
+| ff, -40 C, xtsq alone (KEEP tsq) / tt, 25 C, 1.113e9 | 861 / 821 | 50 / 11 | 6612 / 4203 | 7.68 / 5.12 |
+| ff, -40 C, div456 alone (KEEP div) / tt, 25 C, 1.113e9 | 859 / 825 | 67 / 25 | 5598 / 4078 | 6.52 / 4.94 |
+| ff, -40 C, xtsq and div456 / the mux and xtsq | 862 / 867 | 59 / 109 | 6996 / 7134 | 8.12 / 8.23 |
+| ff, -40 C, xtsq alone, 5 fF on b / s1 / s2 / x3 / a | | | | 6.78 / 6.73 / 6.65 / 7.16 / 7.79 |
+| ff, -40 C, xtsq alone, 5 fF on ck / ckb | | | | 8.72 / 8.44 |
+| ff, -40 C, xtsq alone, `.options rshunt=1e9` | 862 | 49 | 6741 | 7.82 |
+| ff, -40 C, the whole chain, 5 fF on xtsq's b, s1 and s2 | 920 | 102 | 9353 | 10.17 |
+| ff, -40 C, the whole chain, ymux at 20 fF (`Cx ymux 0 17f`) | 951 | 159 | 8570 | 9.01 |
+
+So the cold end and the fast process together make it (ff at 25 C and
+tt at -40 C take 6.7 and 7.1); every TSPC cell of the chain carries some
+of it, xtsq the most. Its stack nodes are the ones that coupling drives
+past the rails within one 40 ps step: at ff, -40 C b falls to -0.566 V and
+s2 to -0.373 V when a falls after the clock edge, and s1 rises to 2.224 V
+(VDD 1.89 V) when x3 rises with the clocked pfet off; at tt b reaches
+-0.325 V and s1 2.092 V (VDD 1.8 V). Each node keeps the level until the
+next clock phase. 5 fF on b, s1 or s2 takes xtsq alone from 7.68 to
+about 6.7, but the whole chain with all three does not move (10.17):
+no single node or load takes it out, and the 1 GOhm shunt does nothing
+(not a floating node). Those loads are what-ifs only: added capacitance
+on a TSPC stage's nodes slows the divider.
+
+### The change: xtsq's enable on mux_rst_n
+
+xtsq (the tspc_div2 after the mux) had its enable on VDD. It is now on
+mux_rst_n (ip/damlock_core.spice). With en = 0 a tspc_div2 holds its
+internal clock low, x3 low and q high, with every node driven (its
+header; the TSPC fallback already uses this state), so in IDLE the
+divider has a state where it had none. No device, size or load changes;
+the enable NAND was there already. In the product mux_rst_n rises with
+bias_en (rtl/damlock_seq.sv), before the bias has started the CML
+divider, so the divider's first clock edge comes whole; clk_q is
+high while mux_rst_n = 0, where before it followed whatever the leakage
+left.
+
+In the loop bench's T decks (and the profile deck) the logic is preloaded
+into START with the bias on and the mux in reset until START (50.4 ns),
+so there the divider now stands still for the first 50 ns where it
+divided the CML's free-running output, and div456 with it. At the
+release the ff deck's ymux was high, so xtsq's first clock high phase
+was cut to about 0.1 ns; it toggled (clk_q fell at 50.600 ns), and from
+there clk_q's edges fall within 25 ps of the deck before (52.088 against
+52.071 ns, 53.772 against 53.761, 55.453 against 55.429); fb's first
+edge after the start moved from 64.06 to 67.39 ns (div456 starts from
+another state), which T1 reads in its own run. The DCO at the profile's
+codes: 1.2033 GHz at ff (1.2030 before, SPARSE) and 1.2012 at tt (the
+same).
+
+The operating point at ff then converges by gmin stepping, without the
+transient op (3647 iterations with KLU, 3643 with SPARSE). At tt it got
+worse: 1929 to 1964 iterations by dynamic gmin stepping where Newton was
+direct (160 to 166). clk_q now stands high at t = 0, so div456's clock
+is high and its flops' a and b nodes where the data is low have no state
+(tt after: s0 at 0.88 V, fq0_b at 0.87 V); before, at tt, div456's
+point converged directly. (profile.tcl prints "direct" for any point
+without a failed step; the log says "Dynamic gmin stepping completed".)
+
+### Figures before and after
+
+`tclsh benches/dev/profile.tcl CORNER IPDIR base` (SPARSE, ngspice's
+default here) and the same with `PROFILE_EXTRA='.options klu'` (and
+DEV_DIR=build/dev/klu). Wall seconds of the one ngspice process; run 1:
+ff before and after together, then tt before and after together; run 2
+and KLU: ff and tt of one tree together.
+
+| solver, corner | accepted, before / after | rejected | transient iterations | a point | operating point iterations | s a simulated ns, run 1 | run 2 |
+|---|---|---|---|---|---|---|---|
+| SPARSE, ff | 3259 / 3143 | 745 / 606 | 32427 / 27937 | 9.95 / 8.89 | 8371 / 3643 | 3.235 / 2.052 | 2.739 / 2.422 |
+| SPARSE, tt | 2854 / 2829 | 298 / 233 | 17013 / 15601 | 5.96 / 5.51 | 160 / 1964 | 1.351 / 1.405 | 1.359 / 1.434 |
+| KLU, ff | 3242 / 3140 | 744 / 616 | 31512 / 27383 | 9.72 / 8.72 | 11537 / 3647 | 2.366 / 1.756 | |
+| KLU, tt | 2842 / 2829 | 258 / 237 | 16772 / 15559 | 5.90 / 5.50 | 166 / 1929 | 1.156 / 1.135 | |
+
+ff over tt, before and after: in all iterations (operating point and
+transient) 2.38 and 1.80 with SPARSE, 2.54 and 1.77 with KLU; in
+seconds a simulated ns 2.39 and 1.46 (SPARSE, run 1), 2.02 and 1.69
+(SPARSE, run 2), 2.05 and 1.55 (KLU). In run 2 (SPARSE) the analysis
+cost 5.9 to 6.5 ms an iteration, alike at both corners within a pair,
+and the netlist about 41 s a run; at 6 ms that gives 1.98 before and
+1.57 after in seconds a simulated ns. The ratio is now about 1.5 to 1.7,
+not reliably under the target of 1.5.
+Where the saving comes from: the ff operating point (4700 to 7900
+fewer iterations, no transient op) and the first 50 ns (the divider
+still; the transient's points from 1 to 50 ns at ff, 1495 before and
+1366 after, with 76 and 58 steps under 8 ps; from 50 to 100 ns 1720 and
+1733; run 1's waveforms). tt gains 1400 transient iterations the same
+way and loses about 1800 in its operating point.
+
+What is left at ff, after the change: the first window at 8.58
+iterations a point against 4.71 at tt (the CML divider, its converter
+and the mux still run there, at 1.358 GHz against 1.113), the second at
+8.83 against 6.19 (the change does not touch it; the DCO, the receivers
+and the chain at 600 MHz, not broken down by block here), and the
+operating point's gmin stepping (div456 and the detector's latch
+without a state, the CML divider at its unstable balance).
+
+### Not made, and why
+
+- ymux at 20 fF (clkmux's output NAND is commented as driving about 20
+  fF; clkmux_wires holds 3 fF): 10.07 to 9.01 on the chain deck, more
+  rejected points (159 against 124). The floorplan's estimate for the
+  mux-to-divider hop (adjacent cells, as cmos_a's and cmos_b's 3 fF) is
+  3 fF, so the NAND's comment, not the wire, is the one out of line; it
+  was left as it is.
+- Loads on xtsq's stack nodes: no effect on the whole chain (above), and
+  they slow the divider.
+- A reset for div456 and the detector's latch, which would give the
+  operating point its remaining states: new devices in TSPC stages that
+  set the chain's speed (DR-15's reason against keepers), not one change.
+- The chain's state by `.ic` in the loop bench (as the cmldiv bench does,
+  4185 against 11537 iterations at ff above): a bench change, not the
+  circuit's; open for the bench.
+
+### Benches to run again
+
+The change alters the core's behaviour in reset only: the loop bench
+(its T and C decks hold damlock_core; the T decks' first 50 ns and fb's
+first edge move) and the model bench (its core decks hold the mux in
+reset until 1 ns) hold the core and were not rerun here. dco and dac
+(dco_taps only, no xtsq), cmldiv and cml2cmos_char (their own chain,
+with tspc_div2's enable on VDD, equal to the core's after reset) do not
+hold it. No sign-off bench was run for this change.
