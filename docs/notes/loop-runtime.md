@@ -1048,31 +1048,34 @@ without a failed step; the log says "Dynamic gmin stepping completed".)
 
 `tclsh benches/dev/profile.tcl CORNER IPDIR base` (SPARSE, ngspice's
 default here) and the same with `PROFILE_EXTRA='.options klu'` (and
-DEV_DIR=build/dev/klu). Wall seconds of the one ngspice process; run 1:
-ff before and after together, then tt before and after together; run 2
-and KLU: ff and tt of one tree together.
+DEV_DIR=build/dev/klu, then build/dev/klu2). Wall seconds of the one
+ngspice process; SPARSE run 1: ff before and after together, then tt
+before and after together; every other run: ff and tt of one tree
+together.
 
 | solver, corner | accepted, before / after | rejected | transient iterations | a point | operating point iterations | s a simulated ns, run 1 | run 2 |
 |---|---|---|---|---|---|---|---|
 | SPARSE, ff | 3259 / 3143 | 745 / 606 | 32427 / 27937 | 9.95 / 8.89 | 8371 / 3643 | 3.235 / 2.052 | 2.739 / 2.422 |
 | SPARSE, tt | 2854 / 2829 | 298 / 233 | 17013 / 15601 | 5.96 / 5.51 | 160 / 1964 | 1.351 / 1.405 | 1.359 / 1.434 |
-| KLU, ff | 3242 / 3140 | 744 / 616 | 31512 / 27383 | 9.72 / 8.72 | 11537 / 3647 | 2.366 / 1.756 | |
-| KLU, tt | 2842 / 2829 | 258 / 237 | 16772 / 15559 | 5.90 / 5.50 | 166 / 1929 | 1.156 / 1.135 | |
+| KLU, ff | 3242 / 3140 | 744 / 616 | 31512 / 27383 | 9.72 / 8.72 | 11537 / 3647 | 2.366 / 1.756 | 2.555 / 1.925 |
+| KLU, tt | 2842 / 2829 | 258 / 237 | 16772 / 15559 | 5.90 / 5.50 | 166 / 1929 | 1.156 / 1.135 | 1.315 / 1.117 |
 
 ff over tt, before and after: in all iterations (operating point and
 transient) 2.38 and 1.80 with SPARSE, 2.54 and 1.77 with KLU; in
 seconds a simulated ns 2.39 and 1.46 (SPARSE, run 1), 2.02 and 1.69
-(SPARSE, run 2), 2.05 and 1.55 (KLU). In run 2 (SPARSE) the analysis
-cost 5.9 to 6.5 ms an iteration, alike at both corners within a pair,
-and the netlist about 41 s a run; at 6 ms that gives 1.98 before and
-1.57 after in seconds a simulated ns. The ratio is now about 1.5 to 1.7,
-not reliably under the target of 1.5.
+(SPARSE, run 2), 2.05 and 1.55 (KLU, run 1), 1.94 and 1.72 (KLU, run
+2). In run 2 (SPARSE) the analysis cost 5.9 to 6.5 ms an iteration,
+alike at both corners within a pair, and the netlist about 41 s a run;
+at 6 ms an iteration the counts give ff over tt 1.98 before and 1.57
+after in seconds a simulated ns. The ratio is now 1.46 to 1.72 in
+the four pairs (about 1.6), against 1.94 to 2.39 before: not reliably
+under the target of 1.5.
 Where the saving comes from: the ff operating point (4700 to 7900
 fewer iterations, no transient op) and the first 50 ns (the divider
 still; the transient's points from 1 to 50 ns at ff, 1495 before and
 1366 after, with 76 and 58 steps under 8 ps; from 50 to 100 ns 1720 and
-1733; run 1's waveforms). tt gains 1400 transient iterations the same
-way and loses about 1800 in its operating point.
+1733; run 1's waveforms). tt saves 1200 to 1400 transient iterations
+the same way and loses about 1800 in its operating point.
 
 What is left at ff, after the change: the first window at 8.58
 iterations a point against 4.71 at tt (the CML divider, its converter
