@@ -30,7 +30,7 @@ note cited says. A
 | DR-12 | calibration starts at reset and may use an N written later | a run bit, 0 at reset, holds the sequencer and the clock mux in reset; every register but RUN is written only while run = 0 (cases B and P of tests/rtl/tb_damlock_logic.sv; logic-bench case regs_run1: writes in BIAS, in the band search and in TRACK ignored); the reset test (every output known after reset, logic.reset_unknown) | passes in Icarus and in the logic bench (sim: failures 0, reset_unknown 0); lock now falls at the edge that takes the state out of TRACK (it held one cycle after run was written 0: docs/notes/logic-lock-after-run0.md) |
 | DR-13 | no transistor figure checks /4, /5 or the stall | msel codes stated (00 /4, 01 /5, 10 and 11 /6; docs/logic.md, ip/div456.spice); msel and stall retimed on div456's own clock; `div` bench (row div_errors): /4, /5, /6, msel changed mid-run, and stalls at six phases at 300 MHz and 1 GHz | errors = 0 over 188 fb periods at tt, ss and ff (sim) |
 | DR-14 | a second loss during relock is hidden by the sticky lor | every loss returns the relock to HOLD and sets lor2 (docs/logic.md); cases O11 and O12 of tests/rtl; logic-bench cases lor_hold_qualify, lor_relock_gear01, lor_return_phases; relock_us in the model bench | each loss seen within one period and the relock restarts (Icarus, logic bench); relock_us, worst over N = 16, 20, 24, 8 target positions and 8 return phases: 5.46 / 7.02 / 5.00 us at tt / ss / ff (sim, the model bench on its own figures; the same with `python3 -m model tests/cases/model_bench_CORNER.toml`; 7.44 us at ss over 32 phases, dev), limit 10. At ss it was 16.3 us until REALIGN's stall at N = 20 was released on the rising edge (a false slip after REALIGN: docs/notes/logic-relock-ss.md) |
-| DR-15 | with the chain's clock stopped long enough for leakage to settle (IDLE), the TSPC flops of tspc_div2 and div456 sit at mid-rail and draw crowbar current | found with `tclsh benches/dev/chain_op.tcl ff 125` (docs/notes/cmldiv-chain-op.md): the chain deck's operating point without a stated state draws 0.925 mA from the main supply at ff 125 C against 0.579 mA with it, about 0.35 mA through tspc_div2 and div456 | not built yet: no row bounds the current in IDLE and no bench measures it; neither a keeper nor a reset of the chain in IDLE was tried (a keeper would load the nodes that set the chain's speed); on signoff/pending as idle_tspc_midrail |
+| DR-15 | with the chain's clock stopped long enough for leakage to settle (IDLE), the TSPC flops of tspc_div2 and div456 sit at mid-rail and draw crowbar current | found with `tclsh benches/dev/chain_op.tcl ff 125` (docs/notes/cmldiv-chain-op.md): the chain deck's operating point without a stated state draws 0.925 mA from the main supply at ff 125 C against 0.579 mA with it, about 0.35 mA through tspc_div2 and div456 | not built yet: no row bounds the current in IDLE and no bench measures it; neither a keeper nor a reset of the chain in IDLE was tried (a keeper would load the nodes that set the chain's speed); on signoff/pending as idle_tspc_midrail. Since a29e921 tspc_div2 after the mux is held in IDLE (its enable on mux_rst_n; docs/notes/loop-runtime.md, "The ff cost, third attempt"); div456 is not (its clock, clk_q, now stands high in IDLE), and the IDLE current was not measured |
 | RV-1 | the loop bench could not reach the corners | every run from the operating point (logic preloaded at the operating point, `logic::deck -preload`); `set xtrtol=7` (ngspice had cut trtol to 1 for the XSPICE bridges: 3.3 against 1.2 s of one thread a ns); the tracking run with its phase step written into the reference; docs/notes/loop-runtime.md, docs/notes/ci-budget.md | tracking run (sim, 84 tracking cycles): tt phase_pp 19.2 ps, ratio 24.0004, a 70.7 ps step first within 10 % of the lock point after 8 cycles, then a swing to -78 ps and back over some 40 cycles (docs/notes/loop-runtime.md, "Rerun with the logic in full"); ss 7.4 ps, 24.0002, a 71.9 ps step settled in 35 cycles; every run at tt and ss under 20 minutes of one thread; calibration run at tt: C 129, CML. At ff the deck costs 1.89 s a ns (2.67 before dco_rx's copy driver was loaded), so the bench makes no tracking run there (open, on signoff/pending). README.md holds the whole run's figures |
 | RV-2 | preset codes from a deck without the core's tap loads | dco_taps subcircuit shared by damlock_core and the code search; code search at the loop's 40 ps step; the tracking run's first pass T1 at START's end, at the preset codes, whose free frequency sets the tracking run's reference period (N over it), so that T2 starts TRACK at the DCO's own frequency (docs/notes/loop-dco-codes.md, docs/notes/loop-runtime.md) | at tt the core and the search agree to -287 ppm at 40 ps (+0.9 ppm at 10 ps, dev); the tracking run's reference within 0.5 % of 50 MHz (tt +1094 ppm, ss -2496 ppm), T2's own read of the DCO within 81 ppm of 24 times it (`signoff sim signoff/damlock.toml loop --corner tt,ss -j 2`, docs/notes/loop-runtime.md) |
 | RV-3 | mirrors too small to match | bias cell: 20 uA core on large devices, an 80 uA reference diode of the users' unit, mult on every mirror array (docs/notes/bias-matching.md) | CML current over the 10 samples at tt: sigma/mean 1.5 % (12.6 % before), worst prediction error 9.9 % (11.6 % before) (dev); Pelgrom sums 1.5 to 1.9 % |

@@ -1020,7 +1020,9 @@ the enable NAND was there already. In the product mux_rst_n rises with
 bias_en (rtl/damlock_seq.sv), before the bias has started the CML
 divider, so the divider's first clock edge comes whole; clk_q is
 high while mux_rst_n = 0, where before it followed whatever the leakage
-left.
+left. For DR-15 (the chain's flops at mid-rail in IDLE) this holds
+tspc_div2 and not div456, whose clock (clk_q) now stands high in IDLE;
+the IDLE current was not measured.
 
 In the loop bench's T decks (and the profile deck) the logic is preloaded
 into START with the bias on and the mux in reset until START (50.4 ns),
