@@ -1084,8 +1084,9 @@ iterations a point against 4.71 at tt (the CML divider, its converter
 and the mux still run there, at 1.358 GHz against 1.113), the second at
 8.83 against 6.19 (the change does not touch it; the DCO, the receivers
 and the chain at 600 MHz, not broken down by block here), and the
-operating point's gmin stepping (div456 and the detector's latch
-without a state, the CML divider at its unstable balance).
+operating point's gmin stepping (div456 without a state; stating the
+detector's latch as well changed nothing above; what else keeps it from
+direct Newton was not found).
 
 ### Not made, and why
 
@@ -1097,9 +1098,9 @@ without a state, the CML divider at its unstable balance).
   was left as it is.
 - Loads on xtsq's stack nodes: no effect on the whole chain (above), and
   they slow the divider.
-- A reset for div456 and the detector's latch, which would give the
-  operating point its remaining states: new devices in TSPC stages that
-  set the chain's speed (DR-15's reason against keepers), not one change.
+- A reset for div456, which would give the operating point more of its
+  states: new devices in TSPC stages that set the chain's speed (DR-15's
+  reason against keepers), and a second change.
 - The chain's state by `.ic` in the loop bench (as the cmldiv bench does,
   4185 against 11537 iterations at ff above): a bench change, not the
   circuit's; open for the bench.
