@@ -1113,4 +1113,6 @@ first edge move) and the model bench (its core decks hold the mux in
 reset until 1 ns) hold the core and were not rerun here. dco and dac
 (dco_taps only, no xtsq), cmldiv and cml2cmos_char (their own chain,
 with tspc_div2's enable on VDD, equal to the core's after reset) do not
-hold it. No sign-off bench was run for this change.
+hold it; the model bench's detector deck (benches/lib/model.tcl
+mb::det_deck) has its own chain with the enable on VDD too. No sign-off
+bench was run for this change.
