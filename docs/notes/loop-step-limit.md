@@ -158,15 +158,42 @@ doubles it. At 16 and 8 ps the DCO's own frequency took fb's edges 1.4
 to 2.9 ns ahead of ref_in's over the window (open loop), so there the
 codes changed some 1.8 to 3.3 ns after fb's edges.
 
+## The 2 ps run (synthetic sequence)
+
+`tclsh benches/dev/replay.tcl run tt 4 build/dev/replay/synth.seq
+synth4` and `... run tt 2 ... synth2` (the sequence remade by the synth
+command below), then `tclsh benches/dev/replay.tcl table synth4 synth2`;
+the two runs together on the machine beside four to eight other ngspice
+runs (load average 4 to 9), SPARSE as before:
+
+| step limit, ps | phase_pp_ps detrended | phase_rms_ps detrended | mean frequency, GHz | largest per-cycle difference from 2 ps, detrended | points | iterations | s a simulated ns |
+|---|---|---|---|---|---|---|---|
+| 4 | 4.04 | 1.18 | 1.207226 | 0.14 ps | 132088 | 422024 | 4.66 |
+| 2 | 3.89 | 1.19 | 1.207282 | 0 | 263720 | 793463 | 8.56 |
+
+The 4 ps run repeats the earlier one within 0.02 ps (4.02 and 1.20 ps,
+1.207226 GHz). From 4 to 2 ps phase_pp_ps moves 0.155 ps, phase_rms_ps
+0.002 ps and single cycles up to 0.137 ps, the mean frequency -46 ppm:
+the rule (0.1 ps) is not reached at 2 ps either, and the per-cycle
+difference fell only from 0.19 to 0.14 ps with this halving, not seven
+times as from 16 to 8 and 8 to 4 ps. The extrapolation above does not
+hold. A floor near 0.15 ps that the step limit does not lower points at
+a tolerance other than the step: ngspice's default reltol of 1e-3 lets a
+node's voltage settle to about 2 mV at 1.8 V, which on an edge of 10 V a
+ns is 0.2 ps of crossing time. That is a reading of the figures, not a
+run: no deck with a smaller reltol was made.
+
 ## The limit chosen
 
 Not yet reached by the rule. On the synthetic window the finest limit
-tried is 4 ps, and 8 to 4 ps still moves phase_pp_ps by 0.17 ps
-(phase_rms_ps by 0.008 ps, single cycles by 0.19 ps); on the recorded
+tried is 2 ps, and 4 to 2 ps still moves phase_pp_ps by 0.155 ps
+(8 to 4 ps: 0.17 ps; phase_rms_ps by 0.002 and 0.008 ps, single cycles
+by 0.14 and 0.19 ps); on the recorded
 window the finest tried is 8 ps, and 16 to 8 ps moves phase_pp_ps by
 0.71 ps (phase_rms_ps 0.15 ps, single cycles 1.27 ps). Of the limits
-tried, 4 ps is the one a deck of the loop's kind can take until a 2 ps
-run (and a 4 ps run of the recorded window) settles it; 8 ps is within
+tried, 4 ps is the one a deck of the loop's kind can take until a run
+with a smaller Newton tolerance (and a 4 ps run of the recorded window)
+settles it; 8 ps is within
 0.2 ps of 4 ps on every cycle of the synthetic window. 40 ps, the loop
 bench's limit now, is 4.7 to 7.6 ps off on single cycles and wanders
 12 ps with its codes held, so the lock figures of the tracking run at
@@ -218,7 +245,9 @@ holds its figures):
     tclsh benches/dev/replay.tcl run tt 16 build/dev/replay/synth.seq synth16
     tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/synth.seq synth8
     tclsh benches/dev/replay.tcl run tt 4 build/dev/replay/synth.seq synth4
+    tclsh benches/dev/replay.tcl run tt 2 build/dev/replay/synth.seq synth2
     tclsh benches/dev/replay.tcl table synth40 synth16 synth8 synth4
+    tclsh benches/dev/replay.tcl table synth4 synth2
     tclsh benches/dev/replay.tcl hold build/dev/replay/synth.seq build/dev/replay/fixed.seq
     tclsh benches/dev/replay.tcl run tt 40 build/dev/replay/fixed.seq fixed40
     tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/fixed.seq fixed8

@@ -38,10 +38,10 @@ phase_rms, ratio on `dco`, step from TRACK's first decision).
 |---|---|
 | f_free | the DCO's free frequency in the core at the preset codes: T1's read (T1''s where the fine code was corrected), at the corner |
 | k_fine | the code search's fine gain (dco::find_codes, hz_per_lsb), at the corner |
-| p00 (p01, p10, p11) | the dco bench's proportional step at the corner: prop_track_ppm = (f_up - f_dn) / (f_up + f_dn) is p00 in ppm. Only gear 00 acts in TRACK; a run that leaves it fails |
-| fb_rise, fb_fall | fb's 10-90 % edges at the detector's pins in the core at the corner (the transistor divider's, from a core deck's waveform) |
+| p00 (p01, p10, p11) | the loop bench's own pair of short runs at the corner, as the dco bench measures prop_track_ppm (benches/dco.tcl): the DCO alone on the core's tap loads at the preset codes, up in one transient and dn in the other, read over 8 periods after 20 ns of running at T/50; p00 = (f_up - f_dn) / (f_up + f_dn), printed as prop_track_ppm. They run beside T1. Only gear 00 acts in TRACK; a run that leaves it fails |
+| fb_rise, fb_fall | fb's 10-90 % edges at the detector's pins in the core at the corner: the median over the last T1's fb edges once the DCO runs (benches/measure.py edgetime on T1's fb waveform, runt1_fb.txt or runt1r_fb.txt) |
 | Tr, preload, release | the loop bench's T2: Tr = 24 / f_free, so the loop starts TRACK with no frequency error |
-| the phase step | settle::run's own placement, below: fb - ref_in = e0 (7 ps, the loop bench's e0_ps: fb after ref_in) at TRACK's first decision |
+| the phase step | settle::run's own placement, below: fb - ref_in = e0 at TRACK's first decision; the loop bench passes s_e0_ps = +40 ps (fb after ref_in), a step of about 75 ps from ff's lock point (the hold rule, below) |
 
 The placement: the loop bench's shift comes from T1's phase in the
 transistor core, where the DCO starts some picoseconds to nanoseconds
@@ -163,8 +163,11 @@ the 20 ps run at cycle 24) and two did not by cycle 50 (the 2.5 ps run
 at 280/73 and the 10 ps run at 270/72), where the run fails as the rule
 says. From -100 ps (a 70 ps
 step, a 7 ps band) both runs held at cycle 26. At tt (a 55 ps step, 5.5
-ps band, 8 to 9 ps of dither) the runs held at cycle 28. The rule and
-e0 are the loop bench's; which of them moves for ff is open.
+ps band, 8 to 9 ps of dither) the runs held at cycle 28. The loop bench
+keeps the rule (the issue's: T2's at every corner) and gives run S a
+larger step: fb 40 ps after ref_in at TRACK's first decision (s_e0_ps in
+benches/loop.tcl), about 75 ps from ff's lock point, a band of 7.5 ps
+against the 6 ps of dither about the mean.
 
 ## Beside the transistor loop
 
@@ -173,9 +176,14 @@ docs/notes/loop-runtime.md, "T1'"): the lock point agrees within 2 to 3
 ps (-47.7 and -49.1 against -46.3), the spread is smaller (phase_pp 8.3
 to 9.0 against 13.9 ps), and the slew is half (track_step 2.15 against
 4.20 ps a cycle). p00 = 1.1e-4 moves the phase 2.2 ps in a 20 ns cycle,
-which is the behavioural run's slew; the transistor core's twice that
-says its proportional step in TRACK is larger than this first guess, so
-p00 must come from the corner's own bench, not from the guess.
+which is the behavioural run's slew. The dco bench's prop_track_ppm at
+tt is about 120 ppm (2.4 ps a cycle; `signoff sim signoff/damlock.toml
+dco --corner tt`), so the proportional step alone does not make the
+transistor run's 4.2: in T2 the loop also takes up the difference
+between T1's read of the free frequency and T2's own (T2 read 98 ppm
+under T1' at ss, -40 C, docs/notes/crossings.md; some 2 ps a cycle at 100
+ppm), which the settling run, whose DCO is exactly at f_free, does not
+have. That reading is not separated by a run here.
 
 ## What is not done
 
