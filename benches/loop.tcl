@@ -155,7 +155,10 @@ set e0_ps 7.0
 # run S's tracking steps from S's lock point
 set p_cycles 10
 set p_steps 8
-set p_before 5            ;# run P: START cycles before TRACK over which the DCO's frequency is read
+# run P's START cycles before TRACK over which the DCO's frequency is
+# read: those after the reference's move (edges k_sh = ks + m_stop + 1 to
+# ks + start_wait), 4; a window holding the move's edge reads the move
+set p_before 4
 # run S's phase step: fb 40 ps after ref_in at TRACK's first decision, a
 # step of about 75 ps from ff's lock point near -34 ps (as T2's at ss).
 # The hold rule asks each of 10 errors to lie within a tenth of the step
@@ -548,6 +551,9 @@ if {$two_run} {
     # TRACK's first decision and the p_cycles after it; its step must have
     # the sign of the decisions the logic drove in those cycles (up and dn
     # read half a period after each reference edge): up faster, dn slower
+    if {$p_before > $ks + $start_wait - $k_sh} {
+        bench::fail "run P: p_before $p_before reaches back past the reference's move at edge $k_sh"
+    }
     set t_p0 [expr {$t_trackP - $T2r / 2.0}]
     lassign [bench::measure correction runp.txt --ref v(ref_in) --ref-level $lvl --col v(xcore.t3p) --col2 v(xcore.t3n) \
         --from $t_p0 --before $p_before --n $p_cycles --ratio $N] change f_before f_after
