@@ -36,7 +36,7 @@
 #      is e0_ps at TRACK's first decision. The loop then moves the phase to
 #      its lock point: that is the phase step whose response is measured.
 #      It tracks until the error has held (benches/lib/loopmeas.tcl
-#      lm::track_stop: the run pauses at each tracking cycle's middle and
+#      lm::track_stop: the run pauses a quarter period into each tracking cycle and
 #      reads that cycle's error; it has held when each of hold_cycles
 #      errors lies within hold_frac of the step about their mean), then
 #      for after_cycles more, and stops; the bench fails where no window

@@ -256,7 +256,7 @@ def test_no_hold_reaches_the_cap(tmp_path):
     assert re.search(r"DAMLOCK_T2 CAP cycle 15\b", r.stdout), r.stdout
     assert "HOLD" not in r.stdout
     t_end = float(re.search(r"DAMLOCK_T2 END t (\S+)", r.stdout).group(1))
-    assert t_end == pytest.approx(T_FIRST + 15.5 * TR, abs=0.1e-9)
+    assert t_end == pytest.approx(T_FIRST + 15.25 * TR, abs=0.1e-9)
 
 
 def test_no_fb_edge_in_tracking_fails(tmp_path):

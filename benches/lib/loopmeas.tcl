@@ -22,9 +22,12 @@
 #                 a setting that is not a number, a gain that is not
 #                 positive, and a corrected code outside 0..1023.
 #   lm::track_stop  the control lines of a tracking run that stops on its
-#                 own error (they replace `run`): the run pauses at the
-#                 middle of each reference cycle j from TRACK's first
-#                 decision (the reference edge at t_first, cycle 0), reads
+#                 own error (they replace `run`): the run pauses a quarter
+#                 period into each reference cycle j from TRACK's first
+#                 decision (the reference edge at t_first, cycle 0; at the
+#                 middle, as before, the pause fell on the reference's
+#                 falling edge, and at ss two breakpoints within 1e-20 s
+#                 stopped T2 with "Timestep too small" on vref), reads
 #                 that cycle's error, fb's first rising crossing of lvl
 #                 after t_first + (j - 1/2) Tr less ref_in's, and goes on
 #                 until the error has held: each of the n_hold errors up to
@@ -110,7 +113,7 @@ proc lm::track_stop {t_first Tr lvl n_hold frac n_after n_cap} {
         "let lm_hold = -1" \
         "let lm_cap = 0" \
         "let lm_ev = vector([expr {$n_cap + 1}]) * 0" \
-        "let lm_ts = lm_tf + 0.5 * lm_tr" \
+        "let lm_ts = lm_tf + 0.25 * lm_tr" \
         "stop when time > \$&lm_ts" \
         "run" \
         "while lm_hold lt 0" \
@@ -148,7 +151,7 @@ proc lm::track_stop {t_first Tr lvl n_hold frac n_after n_cap} {
         "      let lm_hold = lm_j" \
         "    else" \
         "      let lm_j = lm_j + 1" \
-        "      let lm_ts = lm_tf + (lm_j + 0.5) * lm_tr" \
+        "      let lm_ts = lm_tf + (lm_j + 0.25) * lm_tr" \
         "      delete all" \
         "      stop when time > \$&lm_ts" \
         "      resume" \
