@@ -185,12 +185,63 @@ under T1' at ss, -40 C, docs/notes/crossings.md; some 2 ps a cycle at 100
 ppm), which the settling run, whose DCO is exactly at f_free, does not
 have. That reading is not separated by a run here.
 
+## In the loop bench at ff: run S and run P
+
+The loop bench (benches/loop.tcl) makes the two runs at ff in place of
+T2: the code search, T1 and T1' as at tt and ss, the proportional pair
+beside T1, then run S, then run P. The first whole development run
+(`signoff sim signoff/damlock.toml loop --corner tt,ss,ff -j 3` at
+dad048e, with run P's window before TRACK as corrected after it, below;
+schematic, the machine at load 2 to 8):
+
+| step | ff |
+|---|---|
+| code search | band 41, fine 520 at 1.199918 GHz, fine gain 129.3 kHz a code |
+| T1 / T1' | +1684 ppm at fine 520 (the read in the core), corrected to fine 504; T1' +228 ppm (1.200273 GHz); 2.15 and 1.85 s a simulated ns |
+| proportional pair | prop_track_ppm 141.7 (the model bench's gear-00 step at ff: 143.6 ppm, `signoff sim signoff/damlock.toml model --corner tt,ff -j 2` at the same commit) |
+| fb's edges (T1' waveform, median) | 269 ps rising, 68 ps falling (10-90 %) |
+| run S (10 ps limit, 1339 simulated ns, 266 s) | a 73.4 ps step settled in 18 cycles at 2.74 ps a cycle, held at cycle 28, 48 tracking cycles; phase_pp_ps 14.57, phase_rms_ps 3.96, ratio 24.0001, lock point -33.3 ps |
+| run P (40 ps limit, 581 simulated ns, 953 s, 1.64 s a ns) | placed at -11.4 ps (S's lock point + 8 steps); 9 up and no dn decisions in its 10 tracking cycles; the DCO -239 ppm against the reference over the 4 START cycles before TRACK and -51 ppm over the 10 after: a step of +188 ppm with the decisions (up); ratio 23.9990; 9.43 mW |
+
+What run P shows, and what it does not:
+- The count: 23.9990 DCO cycles a reference cycle over its ten tracking
+  cycles (the DCO still 41 ppm slow of 24 x the reference there).
+- The correction's sign: with nine up decisions the DCO's frequency
+  stepped up by 188 ppm, about the proportional step (142 ppm) and the
+  integral's first steps (the fine code 504 -> 505 at some cycles). The
+  bench fails where the step's sign is not the decisions' majority's, or
+  where there are as many up as dn.
+- It is read from the DCO's tap t3, not from fb: at the 40 ps limit fb's
+  phase moves by 5 to 14 ps from cycle to cycle (20.1, 6.6, 19.4, 6.7,
+  11.4, 14.7, 14.8, 17.6, 17.9, 28.9 ps over the ten cycles), the divider
+  chain's numerical timing (docs/notes/loop-step-limit.md), and the
+  correction of about 3 ps a cycle does not stand out of that in ten
+  cycles. The tap's phase against the reference moves by 1 to 2 ps.
+- Started in lock, as far as T1's read allows: the phase at edge 13 was
+  as predicted within 2.2 ps, but over the START cycles after the
+  reference's move the DCO ran 239 ppm slower than T1''s read (about 4.8
+  ps a cycle), so fb was some 20 ps later than placed when TRACK began,
+  and in ten cycles the loop did not reach S's lock point: the
+  proportional step (142 ppm) is smaller than that drift, which the
+  integral takes up over some 15 more cycles. The DCO still settling
+  after its start (docs/notes/loop-runtime.md, "The DCO drifts for some
+  300 ns after it starts") is the likely cause; the same shows in T2 at
+  tt and ss as a difference between T1's and T2's reads of the free
+  frequency. A later read (over the START cycles after the move) would
+  place run P closer; not done.
+- A first version read the DCO's frequency before TRACK over 5 START
+  cycles, a window that held the reference's move at edge 14: it read
+  -6818 ppm there. The window is now the 4 cycles after the move, and
+  the bench fails if p_before reaches back past it.
+
+Cost at ff in that run: code search and T1 together about 14 minutes,
+T1' 9, run S 4.4 (with its first pass), run P 16: some 44 minutes of
+one thread in a chain, on a machine at load 2 to 8.
+
 ## What is not done
 
-- The ff parameters are the first guesses above, not the corner's fits:
-  f_free and k_fine are not T1's read and the code search's gain at ff,
-  p00 is not the dco bench's prop_track_ppm at ff, and fb's edges come
-  from a 100 ns deck at 40 ps.
+- The dev runs of the tables above used first guesses; in the loop
+  bench every parameter is the corner's own fit (above).
 - The comparison with transistors is at tt only, from a T2 run at an
   earlier commit; no tt run with the corner's own fitted p00 was made.
 - The GEAR and NOEDGE failures were not provoked in a run (CAP was, at
