@@ -498,6 +498,36 @@ foreach b $dco::ctl_names {
     if {[regexp {^(fine|seg)[0-9]+$|^up$|^dn$|^gear[01]$} $b]} { lappend codenets v($b) }
 }
 
+# the control lines of a tracking run (T2, P): the saved nets (beside the
+# reference, fb, the DCO's tap and the supply current, the logic's drive
+# nets of the DAC's code, codenets), the run's own lines (`run`, or
+# lm::track_stop's), the free frequency's read, and the waveform file
+proc track_control {runlines wr} {
+    global codenets T2r
+    return [join [list \
+        "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
+        $runlines \
+        [ctl_measure $T2r] \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $wr v(ref_in) v(fb) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
+        "rusage all" \
+        "quit"] "\n"]
+}
+
+# a tracking run's log: TRACK entered at its edge (t_track, within a
+# quarter period), and no line of the logic that leaves the tracking gear
+proc check_track {log run t_track} {
+    global T2r ks start_wait
+    if {![regexp -line {DAMLOCK STATE TRACK t (\S+)} $log -> t_tr_log]} { bench::fail "run $run never reached TRACK" }
+    if {abs($t_tr_log - $t_track) > $T2r / 4.0} {
+        bench::fail "run $run entered TRACK at $t_tr_log s, not at edge [expr {$ks + $start_wait}] ($t_track s)"
+    }
+    if {[regexp -line {DAMLOCK (GEAR|BANDHOP|CALFAIL)[^\n]*} $log line]} {
+        bench::fail "run $run left the tracking gear: $line"
+    }
+}
+
 # ---- the two-run form at ff: run S (settling, behavioural oscillator and
 # dividers) and run P (ten cycles on transistors, started in lock)
 if {$two_run} {
@@ -520,26 +550,11 @@ if {$two_run} {
  [format %.1f [expr {$e0p * 1e12}]] ps at TRACK's first decision (run S's lock point\
  [format %.1f [expr {$lp_s * 1e12}]] ps + $p_steps steps of [format %.2f [expr {$slew_s * 1e12}]] ps);\
  $p_cycles tracking cycles, to [format %.1f [expr {$tstopP * 1e9}]] ns"
-    set ctlP [join [list \
-        "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
-        "run" \
-        [ctl_measure $T2r] \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata runp.txt v(ref_in) v(fb) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
-        "rusage all" \
-        "quit"] "\n"]
-    write_file runp.sp [deck_text $vvpT $tstopP $preT [t_release $T2r] $ctlP $T2r $k_sh $shiftP]
+    write_file runp.sp [deck_text $vvpT $tstopP $preT [t_release $T2r] [track_control run runp.txt] $T2r $k_sh $shiftP]
     set ms [clock milliseconds]
     set logP [bench::ngspice_wait [bench::ngspice_start runp.sp runp.log]]
     cost p $ms $tstopP
-    if {![regexp -line {DAMLOCK STATE TRACK t (\S+)} $logP -> t_tr_log]} { bench::fail "run P never reached TRACK" }
-    if {abs($t_tr_log - $t_trackP) > $T2r / 4.0} {
-        bench::fail "run P entered TRACK at $t_tr_log s, not at edge [expr {$ks + $start_wait}] ($t_trackP s)"
-    }
-    if {[regexp -line {DAMLOCK (GEAR|BANDHOP|CALFAIL)[^\n]*} $logP line]} {
-        bench::fail "run P left the tracking gear: $line"
-    }
+    check_track $logP P $t_trackP
     set e1 [printed $logP e1]
     bench::figure phase_predict_err_ps [expr {($e1 - $e2) * 1e12}]
     # the count over P's ten tracking cycles (its last eleven reference
@@ -597,15 +612,7 @@ if {$two_run} {
     exit 0
 }
 
-set ctlT [join [list \
-    "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
-    [lm::track_stop $t_track2 $T2r $lvl $hold_cycles $hold_frac $after_cycles $cap_cycles] \
-    [ctl_measure $T2r] \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "wrdata runt2.txt v(ref_in) v(fb) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
-    "rusage all" \
-    "quit"] "\n"]
+set ctlT [track_control [lm::track_stop $t_track2 $T2r $lvl $hold_cycles $hold_frac $after_cycles $cap_cycles] runt2.txt]
 write_file runt2.sp [deck_text $vvpT $tstopT $preT [t_release $T2r] $ctlT $T2r $k_sh $shift]
 set ms [clock milliseconds]
 set logT [bench::ngspice_wait [bench::ngspice_start runt2.sp runt2.log]]
@@ -639,14 +646,8 @@ set ffree [printed $logT ffree]
 puts "run T2: fb - ref_in [format %.1f [expr {$e1 * 1e12}]] ps at edge [expr {$ks + $m_stop}],\
  DCO free at [format %.7g $ffree] Hz"
 bench::figure phase_predict_err_ps [expr {($e1 - $e2) * 1e12}]
-if {![regexp -line {DAMLOCK STATE TRACK t (\S+)} $logT -> t_tr_log]} { bench::fail "run T2 never reached TRACK" }
 # every reference edge from k_sh on moved by the shift (t_track2)
-if {abs($t_tr_log - $t_track2) > $T2r / 4.0} {
-    bench::fail "run T2 entered TRACK at $t_tr_log s, not at edge [expr {$ks + $start_wait}] ($t_track2 s)"
-}
-if {[regexp -line {DAMLOCK (GEAR|BANDHOP|CALFAIL)[^\n]*} $logT line]} {
-    bench::fail "run T2 left the tracking gear: $line"
-}
+check_track $logT T2 $t_track2
 
 set pp [bench::measure phase_pp runt2.txt --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl --n 20]
 set prms [bench::measure phase_rms runt2.txt --ref v(ref_in) --ref-level $lvl --col v(fb) --level $lvl --n 20]
