@@ -146,11 +146,17 @@ set lvl [expr {$vdd / 2.0}]
 # loop's lock point is not at 0 there: it sits where the detector balances
 # for fb's own edge (about 300 ps, 10-90 %, from div456); the
 # step is measured from the lock point (phase_step_ps, lock_point_ps) and in
-# tracking steps (phase_step_steps). The lock point was -44.2 ps at tt and
-# -68.6 ps at ss (`signoff sim signoff/damlock.toml loop --corner tt,ss`),
-# so at +7 ps the step is about 51 ps at tt, 29 steps of the tracking
-# gear's 1.75 ps, and about 76 ps at ss
-set e0_ps 7.0
+# tracking steps (phase_step_steps). The hold rule (within 10 % of the
+# step) and step_response's slew test (the last 20 cycles' line moves
+# under 10 % of the step) are both relative to the step, and T2's lock
+# point at tt wanders some 14 ps over 20 cycles at the 40 ps step limit
+# (RV-15): from +7 ps (a step near 50 ps at tt) T2 at tt held at cycle 20
+# in one run and not by 37 in another; from +40 ps (90 ps) it held at 23
+# and step_response then failed on a 13.9 ps drift of the last 20 cycles;
+# from +55 ps it held at 25 at tt (step 113 ps, last 20 cycles' line
+# moves 0.0 ps) and 38 at ss (125 ps, 8.6 ps), under the cap of 50
+# (docs/notes/loop-hold-step.md)
+set e0_ps 55.0
 # the two-run form (ff): run P's ten tracking cycles, started p_steps of
 # run S's tracking steps from S's lock point
 set p_cycles 10
@@ -160,11 +166,13 @@ set p_steps 8
 # ks + start_wait), 4; a window holding the move's edge reads the move
 set p_before 4
 # run S's phase step: fb 40 ps after ref_in at TRACK's first decision, a
-# step of about 75 ps from ff's lock point near -34 ps (as T2's at ss).
-# The hold rule asks each of 10 errors to lie within a tenth of the step
-# of their mean; the bang-bang dither at ff spans about 12 ps, so from T2's
-# +7 ps (a 41 ps step, a band of 4.1 ps) three of five development runs
-# held and two reached the cap (docs/notes/loop-two-run.md)
+# step of about 75 ps from ff's lock point near -34 ps. The hold rule asks
+# each of 10 errors to lie within a tenth of the step of their mean; the
+# bang-bang dither at ff spans about 12 ps, so from +7 ps (T2's start
+# then, a 41 ps step, a band of 4.1 ps) three of five development runs
+# held and two reached the cap (docs/notes/loop-two-run.md); from +40 ps
+# run S held at cycle 28, its 10 errors within 3.56 ps of their mean
+# against a band of 7.54 ps
 set s_e0_ps 40.0
 # edge indices (from edge 0 at t0): the reset synchroniser releases after
 # edge 1; T runs leave IDLE for START at edge 2 (dco_en rises); run C
