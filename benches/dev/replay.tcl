@@ -61,7 +61,8 @@
 #   tclsh benches/dev/replay.tcl hold SEQ_IN SEQ_OUT
 #       the same sequence with every row its first (the codes held)
 #   tclsh benches/dev/replay.tcl run CORNER TMAX_PS SEQ NAME
-#       one run at the step limit; writes under build/dev/replay/ (DEV_DIR
+#       one run at the step limit (more .options from REPLAY_OPTIONS, for
+#       example "reltol=1e-4 klu"); writes under build/dev/replay/ (DEV_DIR
 #       overrides) NAME.sp, NAME.log, NAME.txt (waveforms), NAME.err (the
 #       window's errors) and NAME.res (its figures), and prints them.
 #   tclsh benches/dev/replay.tcl window NAME
@@ -347,6 +348,14 @@ proc replay::deck {seq hdr net vdd tmax wave} {
     }
     lappend L {*}[logic::drv_lines]
     lappend L ".options method=trap"
+    # REPLAY_OPTIONS: more .options for a tolerance run (for example
+    # "reltol=1e-4 klu"); none without it
+    if {[info exists ::env(REPLAY_OPTIONS)] && [string trim $::env(REPLAY_OPTIONS)] ne ""} {
+        if {![regexp {^[A-Za-z0-9_.=+ -]+$} $::env(REPLAY_OPTIONS)]} {
+            dev::fail "REPLAY_OPTIONS '$::env(REPLAY_OPTIONS)' is not a list of NAME or NAME=VALUE"
+        }
+        lappend L ".options $::env(REPLAY_OPTIONS)"
+    }
     lappend L ".tran 10p $tstop 0 $tmax"
     lappend L ".control"
     lappend L "set num_threads=1"
