@@ -361,3 +361,35 @@ dac bench's two added runs, two at a time, ended before the loop. Over
 the 75-minute aim by about 6 minutes: the tt chain would need to start
 some 6 minutes earlier or run that much faster (the two-run form, or a
 cheaper core).
+
+## The whole run at a69e09b
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, alone on the
+machine: **57 minutes 59 s wall** (3479 s), exit 0, **SIGNOFF OPEN**:
+every failed item on signoff/pending, lock and count met at tt, ss and
+ff (at ff by the two-run form: run S's lock figures, run P's count).
+Start and end of each run, minutes from the start of `.ci/run` (the
+first and last file times of each run's folder; signoff began at 0.8):
+
+| runs | start | end |
+|---|---|---|
+| dco at the six temperature ends | 0.8 | 8.2 to 9.3 |
+| cmldiv at the temperature ends and ss, 20 samples | 0.8 | 19.2 |
+| model tt, ss, ff | 16.6 to 18.3 | 39.1 to 41.5 |
+| loop tt (code search, T1, T1', C, T2 held at cycle 25, 45 cycles, 1282 ns, 1.07 s a ns) | 18.6 | 50.7 |
+| loop ss (T2 held at cycle 38, 58 cycles, 1542 ns, 0.87 s a ns) | 18.7 | 48.3 |
+| loop ff (code search, proportional pair, T1 1.49, T1' 1.92 s a ns, run S 1339 ns at 0.21, run P 581 ns at 1.43) | 18.8 | 54.7 |
+| logic, div, bbpd | 18.8 to 24.7 | 19.8 to 26.2 |
+| dac tt, ss, ff | 24.7 to 39.1 | 48.0 to 57.1 |
+| dco tt, ss, ff | 40.1 to 48.0 | 50.8 to 55.8 |
+| the logic fault | 57.1 | 58.0 |
+
+Within the 75-minute aim with the loop at ff in it, by 17 minutes.
+Against 160444e (80 minutes 58 s) the loop's chains began 5 minutes
+earlier (18.6 against 23.9: the dco temperature ends took 8 to 9
+minutes against 14 to 17; the dco decks run KLU since then), and the tt chain took 32 minutes
+against 56 (T1 0.79 and T1' 0.98 s a simulated ns against 1.28 and
+1.73; T2 1.07 over 1282 ns, held at cycle 25 in both). The ff chain's 36 minutes now end the
+loop; the dac bench's ff run (started 39.1) ends the run. The costs
+are this run's cost_* figures, on a machine shared with the other
+benches.

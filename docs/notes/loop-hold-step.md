@@ -74,3 +74,9 @@ The wander itself is not explained: it is RV-15's numerical part (the
 trajectory can again put a 14 ps drift into the last 20 cycles at tt;
 against a 113 ps step the slew test's bound is 11.3 ps. The hold at ss
 comes at cycle 38 of 50: 12 cycles of room for a slower slew.
+
+## In the whole run
+
+The whole `.ci/run` at a69e09b (e0_ps +55) repeated both development
+runs to the printed digit: T2 held at cycle 25 at tt (8.60 ps, 23.9998)
+and 38 at ss (12.02 ps, 23.9994) (docs/notes/ci-budget.md).
