@@ -89,3 +89,37 @@ At ff, 125 C the deck ran at 1.7 s a ns in T1 and 2.1 in T2, about tt's
 the fourth trap: the code search's deck at ff, -40 C took 12.1 iterations a point, at ff, 25 C 5.3),
 and this crossing is hot. The bench's stop at ff stays for ff at its own
 temperature, -40 C, which these runs did not measure.
+
+## Again at 0b64744: T2 from +55 ps, the two-run form at ff
+
+Commands (from the project's root, each alone in its own checkout, with
+six replay runs on the machine):
+- ss, -40 C: `signoff sim signoff/damlock.toml loop --corner ss --at temp=-40`
+- ff, 125 C: `signoff sim signoff/damlock.toml loop --corner ff --at temp=125`
+  (at ff the bench now runs the two-run form by default)
+
+**ff, 125 C: lock and count met.** T1 read 1.201131 GHz (+943 ppm, within
+0.1 %, so no T1'; band 42, fine 501). Run S
+(behavioural oscillator and dividers fitted at the crossing, 10 ps
+limit): 9.77 ps over its last 20 cycles, 3.00 ps rms, 23.9994, lock
+point -34.3 ps; a 74.3 ps step settled in 24 cycles and held at cycle
+33. Run P (ten tracking cycles on transistors): 9 up and 0 down
+decisions, the DCO against the reference -103.2 ppm in the 4 START
+cycles before them and -48.3 ppm in them (a step of +54.8 ppm, the
+right sign), 23.9987 DCO cycles a reference cycle, 10.25 mW.
+
+**ss, -40 C: T2 reached the cap.** T1 read +6379 ppm; T1' at fine 370
+read -285 ppm. T2 began TRACK at +91 ps, not +55 (a 36 ps prediction
+error, as in the first run here), and its error first rose, to +104 ps
+by cycle 6, before the loop slewed it down, 1 to 2 ps a cycle at first and 7 to 12 by the end: -80
+ps at cycle 50, still falling toward the lock point (-86 ps in the first
+run), with no 10-cycle window within 10 % of the step. The bench failed
+("the error did not hold ... by TRACK's cycle 50"), so no lock figures.
+From +7 ps (the first run) the same crossing started at +40 ps and
+settled in 28 cycles; the larger start that the tt corner's wander
+needs (docs/notes/loop-hold-step.md) is too much here. The rise at the
+start is the frequency offset: T2's DCO runs slower than the reference
+set from T1''s read (the first run's T2 read 98 ppm under T1''s, and at
+ff, 125 C run P's DCO sat 103 ppm under the reference before TRACK), so
+fb falls behind until the integral takes the offset up. On
+signoff/pending (loop_ss_cold).
