@@ -11,9 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "benches" / "lib" / "bench.tcl"
 
 
-def tcl(script, jobs=None, cwd=None):
+def tcl(script, jobs=None, cwd=None, path=None):
     env = dict(os.environ)
     env.pop("DAMLOCK_SPICE_JOBS", None)
+    if path is not None:
+        env["PATH"] = path
     if jobs is not None:
         env["DAMLOCK_SPICE_JOBS"] = jobs
     src = f"source {{{LIB}}}\n" + textwrap.dedent(script)
@@ -146,3 +148,34 @@ def test_check_log_fails_outside_a_pause(tmp_path, text):
     assert r.returncode == 1
     assert "passed" not in r.stdout
     assert "ngspice reported" in r.stderr
+
+
+def test_slot_frees_a_job_started_in_another_folder(tmp_path):
+    # a job started in folder a (its rc relative there), then a cd to b:
+    # bench::slot with a cap of 1 must see the job end; ngspice is a stub
+    # on PATH that writes its log and exits 0
+    stub = tmp_path / "bin"
+    stub.mkdir()
+    (stub / "ngspice").write_text("#!/bin/sh\nsleep 1\necho stub\n")
+    (stub / "ngspice").chmod(0o755)
+    a = tmp_path / "a"
+    b = tmp_path / "b"
+    a.mkdir()
+    b.mkdir()
+    (a / "x.sp").write_text("* stub deck\n")
+    script = f"""
+    cd {{{a}}}
+    set job [bench::ngspice_start x.sp x.log]
+    cd {{{b}}}
+    set t0 [clock milliseconds]
+    bench::slot
+    puts [expr {{[clock milliseconds] - $t0}}]
+    puts [lindex $job 2]
+    """
+    env_path = f"{stub}:{os.environ['PATH']}"
+    r = tcl(script, jobs="1", path=env_path)
+    assert r.returncode == 0, r.stderr
+    ms, rc = r.stdout.split()
+    assert int(ms) < 10000
+    assert rc == str(a / "x.log.rc")
+    assert (a / "x.log.rc").read_text().strip() == "0"

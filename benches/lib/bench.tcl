@@ -137,6 +137,11 @@ proc bench::core_lines {} {
 proc bench::ngspice_start {deck log} {
     variable running
     bench::slot
+    # the log and its rc file by absolute path: a caller that changes folder
+    # between start and wait (run S works in settle/) must still find them,
+    # and bench::slot must still see a job started in another folder end
+    # (a relative rc there never appeared, and the slot never freed)
+    set log [file normalize $log]
     set rc $log.rc
     file delete -force $rc
     exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $rc &
