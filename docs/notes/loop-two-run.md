@@ -238,6 +238,38 @@ Cost at ff in that run: code search and T1 together about 14 minutes,
 T1' 9, run S 4.4 (with its first pass), run P 16: some 44 minutes of
 one thread in a chain, on a machine at load 2 to 8.
 
+## The two-run form at tt and ss (development runs, not the bench's)
+
+To see whether the two-run form could serve at every corner (the
+architecture's rule, where a whole transistor run at a converged step
+limit would take over 30 minutes a corner), the loop bench was run at
+tt and at ss with its two-run branch taken at every corner (a local
+edit of benches/loop.tcl's `if {$corner eq "ff"}`, not committed):
+`signoff sim signoff/damlock.toml loop --corner ss` at 0b64744 and
+`--corner tt` at a2cc9bc (the first tt attempt, at 0b64744, waited for
+ever: run S's first pass changes folder, and the job slot never saw the
+calibration run beside it end; fixed in a2cc9bc).
+
+| corner | run S: last 20 cycles, lock point, step, hold | run S against T2 (the whole run at a69e09b) | run P: decisions, DCO against the reference before / in TRACK, count | verdict |
+|---|---|---|---|---|
+| tt | 11.64 ps, 3.12 ps rms, -50.3 ps, 90.3 ps step held at cycle 33 | T2 8.60 ps, lock point -65.9 ps | 4 up, 5 dn; +93.2 / +62.5 ppm (a step of -30.7 ppm); 24.0019 | passed, on a 4 to 5 split |
+| ss | 5.71 ps, 1.49 ps rms, -81.5 ps, 121.5 ps step held at cycle 45 | T2 12.02 ps, lock point -66.7 ps | 4 up, 5 dn; +2.5 / +5.5 ppm (+3.0 ppm); 24.0001 | failed: "the correction has the wrong sign" |
+
+Run P is placed 8 of run S's tracking steps (2.38 and 1.56 ps) from
+run S's lock point, and in both runs it decided as a loop in lock. At
+ss, S's lock point sits 15 ps earlier than T2's, more than the 12.5 ps
+of the placement, so P began near the transistors' own lock point. At
+tt it sits 16 ps later than T2's, which puts P some 35 ps late, but P's
+DCO ran 93 ppm fast against the reference before TRACK (the start-up
+drift of the section above; its phase at edge 13 was 5.7 ps from the
+prediction), about 1.9 ps a cycle earlier over the START cycles after
+the placement. A split of 4 and 5 decisions is a loop in lock, not a
+correction, so a sign read from it says little. For the two-run form to
+serve at tt and ss, run P must start further from lock (or from the
+transistors' own lock point, which T1 does not give) and at the right
+frequency (a later read of the free frequency). Not done; the bench
+keeps the whole transistor run at tt and ss.
+
 ## What is not done
 
 - The dev runs of the tables above used first guesses; in the loop
