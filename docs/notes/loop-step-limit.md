@@ -183,21 +183,81 @@ node's voltage settle to about 2 mV at 1.8 V, which on an edge of 10 V a
 ns is 0.2 ps of crossing time. That is a reading of the figures, not a
 run: no deck with a smaller reltol was made.
 
+## The tolerance runs (synthetic sequence, at 0b64744)
+
+The floor near 0.15 ps above pointed at a tolerance other than the step
+limit. The same synthetic window was run again with ngspice's relative
+tolerance tightened (REPLAY_OPTIONS, benches/dev/replay.tcl; SPARSE, as
+above), beside the default runs at 4 and 2 ps remade on the core as it
+is now (xtsq held in reset since a29e921, so the figures differ from the
+tables above by some 0.3 ps). Six to nine ngspice runs on the 8 cores
+throughout, so the costs are a loaded machine's:
+
+| reltol | step limit, ps | phase_pp_ps detrended | phase_rms_ps detrended | mean frequency, GHz | points | rejected | s a simulated ns |
+|---|---|---|---|---|---|---|---|
+| 1e-3 (default) | 4 | 4.38 | 1.21 | 1.207226 | 132088 | 0 | 3.35 |
+| 1e-3 (default) | 2 | 4.21 | 1.19 | 1.207282 | 263720 | 0 | 6.19 |
+| 1e-4 | 8 | 4.12 | 1.19 | 1.207010 | 69332 | 3868 | 2.16 |
+| 1e-4 | 4 | 4.38 | 1.21 | 1.207226 | 132178 | 0 | 3.56 |
+| 1e-5 | 16 | 3.81 | 1.17 | 1.207085 | 126629 | 50038 | 5.17 |
+| 1e-5 | 8 | 4.20 | 1.19 | 1.207084 | 127944 | 49011 | 5.45 |
+| 1e-5 | 4 | 4.20 | 1.19 | 1.207214 | 148449 | 22945 | 4.66 |
+
+From `tclsh benches/dev/replay.tcl table A B ...` on these runs:
+
+- reltol 1e-3, 4 -> 2 ps: phase_pp_ps moves 0.171 ps, phase_rms_ps
+  0.014, single cycles up to 0.132 ps (as before: not reached).
+- reltol 1e-4 at 4 ps against 1e-3 at 4 ps: 0.005 ps, single cycles
+  0.012 ps. At 4 ps the Newton tolerance is not what moves the phase.
+- reltol 1e-4, 8 -> 4 ps: 0.258 ps, single cycles 0.204 ps.
+- reltol 1e-5, 16 -> 8 ps: 0.391 ps, single cycles 0.313 ps; 8 -> 4 ps:
+  **0.004 ps** (phase_rms_ps 0.003, single cycles 0.092 ps): the rule is
+  met at 8 ps. 8 ps at 1e-5 against 2 ps at 1e-3: 0.009 ps, single
+  cycles 0.095 ps.
+- The 2 ps run at reltol 1e-4 gave no figures: its fb began some 2 ns
+  earlier against the reference (the ring's start from its operating
+  point moves with the tolerance) and its last window edge fell at the
+  half-period border of the window's measure. A 2 ps run at 1e-5 had
+  not ended when this was written.
+
+Reading: the floor was the time step's own error control, not the
+Newton iteration. ngspice scales its truncation-error bound with reltol,
+and at 1e-5 that bound, not the limit, sets the step wherever the edges
+are (some 50000 rejected points at 8 and 16 ps); 1e-4 leaves it to the
+limit at 4 ps (no rejections) and is no closer to 2 ps than the
+default. The mean frequency still moves 108 ppm from 8 to 4 ps at 1e-5;
+the rule holds the phase figures (detrended), and a frequency offset is
+one the loop's integral takes up.
+
+Cost: 8 ps at reltol 1e-5 ran at 5.45 s a simulated ns on this loaded
+machine, about 3.5 times the 40 ps deck's 1.57 in the table below (same
+kind of load). For T2 (some 1300 to 1550 simulated ns) that is some 60
+minutes of one thread alone at tt, over the 30 minutes a corner past
+which the two-run form serves; run P (581 ns) would take some 25 to 30.
+Not yet used in any bench: the loop bench stays at 40 ps with the
+default tolerance (signoff/pending loop_step_limit).
+
 ## The limit chosen
 
-Not yet reached by the rule. On the synthetic window the finest limit
-tried is 2 ps, and 4 to 2 ps still moves phase_pp_ps by 0.155 ps
-(8 to 4 ps: 0.17 ps; phase_rms_ps by 0.002 and 0.008 ps, single cycles
-by 0.14 and 0.19 ps); on the recorded
-window the finest tried is 8 ps, and 16 to 8 ps moves phase_pp_ps by
-0.71 ps (phase_rms_ps 0.15 ps, single cycles 1.27 ps). Of the limits
-tried, 4 ps is the one a deck of the loop's kind can take until a run
-with a smaller Newton tolerance (and a 4 ps run of the recorded window)
-settles it; 8 ps is within
-0.2 ps of 4 ps on every cycle of the synthetic window. 40 ps, the loop
-bench's limit now, is 4.7 to 7.6 ps off on single cycles and wanders
-12 ps with its codes held, so the lock figures of the tracking run at
-40 ps (phase_pp_ps 20.3 and 13.9 at tt in two runs) measure the deck's
+At the default tolerance, not reached by the rule. On the synthetic
+window the finest limit tried is 2 ps, and 4 to 2 ps still moves
+phase_pp_ps by 0.155 ps (8 to 4 ps: 0.17 ps; phase_rms_ps by 0.002 and
+0.008 ps, single cycles by 0.14 and 0.19 ps); on the recorded window the
+finest tried is 8 ps, and 16 to 8 ps moves phase_pp_ps by 0.71 ps
+(phase_rms_ps 0.15 ps, single cycles 1.27 ps).
+
+With reltol 1e-5 the rule is met at 8 ps on the synthetic window (8 to
+4 ps: 0.004 ps; the tolerance runs above): 8 ps and reltol 1e-5 is the
+setting a deck of the loop's kind should take, once a run of the
+recorded window confirms it (not done). No bench uses it yet: at its
+cost the whole transistor tracking run would take some 60 minutes a
+corner, so the rule sends the loop bench to the two-run form at every
+corner, whose run P needs a start further from lock first
+(docs/notes/loop-two-run.md, "The two-run form at tt and ss"). 40 ps,
+the loop bench's limit now, is 4.7 to 7.6 ps off on single cycles and
+wanders 12 ps with its codes held, so the lock figures of the tracking
+run at 40 ps (phase_pp_ps 8.60 at tt and 12.02 at ss in the whole run at
+a69e09b; 20.3 and 13.9 at tt in earlier runs) measure the deck's
 numerical error as much as the loop.
 
 ## Cost
@@ -257,6 +317,13 @@ holds its figures):
     tclsh benches/dev/replay.tcl run tt 16 build/dev/replay/rec.seq rec16
     tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/rec.seq rec8
     tclsh benches/dev/replay.tcl table rec40 rec16 rec8
+    REPLAY_OPTIONS="reltol=1e-4" tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/synth.seq rel4_8
+    REPLAY_OPTIONS="reltol=1e-4" tclsh benches/dev/replay.tcl run tt 4 build/dev/replay/synth.seq rel4_4
+    REPLAY_OPTIONS="reltol=1e-5" tclsh benches/dev/replay.tcl run tt 16 build/dev/replay/synth.seq rel5_16
+    REPLAY_OPTIONS="reltol=1e-5" tclsh benches/dev/replay.tcl run tt 8 build/dev/replay/synth.seq rel5_8
+    REPLAY_OPTIONS="reltol=1e-5" tclsh benches/dev/replay.tcl run tt 4 build/dev/replay/synth.seq rel5_4
+    tclsh benches/dev/replay.tcl table rel5_16 rel5_8 rel5_4
+    tclsh benches/dev/replay.tcl table rel5_8 synth2
 
 (RUNT2: runt2.txt of the loop bench at tt with the code nets kept, as
 above; a waveform file, not committed.)
