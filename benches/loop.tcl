@@ -25,7 +25,7 @@
 #      T1 runs once more at it (runt1r.sp); its f1 and phase replace T1's.
 #      Printed: both reads, both codes (fine_correction_codes) and the fine
 #      gain in the core from the two reads (fine_gain_core_hz).
-#  T2  tracking run: the same deck at the last T1's codes, with the reference's
+#  T2  tracking run (a development run, DAMLOCK_LOOP_WHOLE=1; below): the same deck at the last T1's codes, with the reference's
 #      period set to N / f1, so that the loop starts TRACK with no frequency
 #      error (the lock is at 24 x that reference, within 0.5 % of 1.2 GHz;
 #      printed as f_lock_ghz). Nothing in START depends on the reference but
@@ -41,6 +41,13 @@
 #      errors lies within hold_frac of the step about their mean), then
 #      for after_cycles more, and stops; the bench fails where no window
 #      holds by TRACK's cycle cap_cycles. No other run pauses.
+#  S   the two-run form's settling run, the sign-off's at every corner in
+#      place of T2 (below): the detector and the logic as in the product,
+#      the oscillator and dividers behavioural, fitted at the corner
+#      (benches/lib/settle.tcl), at the step limit its own halving run set.
+#  P   the two-run form's ten reference cycles of TRACK on transistors,
+#      started at T1's frequency and p_off_ps late of run S's lock point:
+#      the count, the sign of the correction, the power.
 #  C   calibration, tt only, beside the T runs: START register 0 with the
 #      bias wait at one cycle (the operating point has settled the bias),
 #      SELFOSC with the product's timers (8 settling cycles, a 64-cycle
@@ -74,9 +81,17 @@
 # damlock_core's pins (fine0..fine5, seg1..seg15, up, dn, gear0, gear1), so that T2's
 # codes can be replayed cycle by cycle.
 #
-# At ff the bench stops after its code search (the cost, below) unless
-# DAMLOCK_LOOP_AT_FF=1 is set for a development run outside CI
-# (docs/notes/crossings.md).
+# The sign-off runs the two-run form at every corner (code search, T1, T1',
+# S, P; the figures above then come from run S, and ratio, power_mw and
+# correction_ppm from run P): the whole transistor run T2 at the step limit
+# its convergence run asks for would take some 60 minutes of one thread at
+# tt (docs/notes/loop-step-limit.md). DAMLOCK_LOOP_WHOLE=1 runs T2 in place
+# of S and P, at any corner, for a development run outside CI; the run
+# prints that it was set. DAMLOCK_LOOP_TMAX_PS and DAMLOCK_LOOP_RELTOL set
+# the step limit (ps) and ngspice's reltol of the transistor loop's decks
+# (T1, T1', T2, P) for a development run of the convergence rule; the code
+# search and run C stay at the bench's 40 ps and default tolerance, and the
+# run prints that they were set.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib bench.tcl]
@@ -141,6 +156,22 @@ set f_fix_tol 0.001       ;# T1's read more than 0.1 % from 1.2 GHz: the fine co
 set so_settle 8           ;# run C: the product's SELFOSC timers
 set so_win 64
 set tmax 40e-12           ;# time step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)
+# the transistor loop's decks (T1, T1', T2, P): the same limit and ngspice's
+# default tolerance unless a development run sets them (above)
+set tmax_t $tmax
+set reltol_t ""
+if {[info exists ::env(DAMLOCK_LOOP_TMAX_PS)] && $::env(DAMLOCK_LOOP_TMAX_PS) ne ""} {
+    set v $::env(DAMLOCK_LOOP_TMAX_PS)
+    if {![string is double -strict $v] || !($v > 0 && $v <= 100)} { bench::fail "DAMLOCK_LOOP_TMAX_PS is '$v': a step limit in ps, over 0 and at most 100" }
+    set tmax_t [expr {$v * 1e-12}]
+    puts "DAMLOCK_LOOP_TMAX_PS=$v: the transistor loop's decks at a $v ps step limit, a development run, not the sign-off's"
+}
+if {[info exists ::env(DAMLOCK_LOOP_RELTOL)] && $::env(DAMLOCK_LOOP_RELTOL) ne ""} {
+    set v $::env(DAMLOCK_LOOP_RELTOL)
+    if {![string is double -strict $v] || !($v > 0 && $v <= 1e-3)} { bench::fail "DAMLOCK_LOOP_RELTOL is '$v': a relative tolerance over 0 and at most 1e-3" }
+    set reltol_t $v
+    puts "DAMLOCK_LOOP_RELTOL=$v: the transistor loop's decks at reltol $v, a development run, not the sign-off's"
+}
 set lvl [expr {$vdd / 2.0}]
 # the phase step: fb - ref_in at the pins at TRACK's first decision. The
 # loop's lock point is not at 0 there: it sits where the detector balances
@@ -157,10 +188,18 @@ set lvl [expr {$vdd / 2.0}]
 # moves 0.0 ps) and 38 at ss (125 ps, 8.6 ps), under the cap of 50
 # (docs/notes/loop-hold-step.md)
 set e0_ps 55.0
-# the two-run form (ff): run P's ten tracking cycles, started p_steps of
-# run S's tracking steps from S's lock point
+# the two-run form: run P's ten tracking cycles, started p_off_ps late of
+# run S's lock point. Started 8 of S's tracking steps late (12 to 22 ps),
+# run P split its decisions 4 up to 5 dn at tt and ss in development runs
+# (docs/notes/loop-two-run.md): S's lock point and the transistors' differ
+# by some 15 ps, the DCO in run P drifts 2 to 5 ps a cycle from T1's read
+# over START, and fb's numerical wander at 40 ps is 5 to 14 ps a cycle, so
+# a start that near the lock point is a loop in lock, with no direction to
+# judge its correction by. 80 ps late is 30 to 50 tracking steps and less
+# than T2's step (113 to 125 ps at tt and ss): the tracking gear holds it,
+# and its decisions go up until the phase reaches lock, some 15 cycles on
 set p_cycles 10
-set p_steps 8
+set p_off_ps 80.0
 # run P's START cycles before TRACK over which the DCO's frequency is
 # read: those after the reference's move (edges k_sh = ks + m_stop + 1 to
 # ks + start_wait), 4; a window holding the move's edge reads the move
@@ -192,40 +231,38 @@ set fine [dict get $codes fine]
 set k_lsb [dict get $codes hz_per_lsb]
 puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_meas]] Hz, fine LSB [format %.4g $k_lsb] Hz"
 
-# At ff the whole transistor run would take over 30 minutes of one thread:
-# the profile deck (T1's deck from its operating point, 100 simulated ns,
-# 40 ps limit) costs about 2.6 s of one thread a simulated ns there against
-# 1.1 at tt (`tclsh benches/dev/profile.tcl ff ip base`,
-# docs/notes/loop-runtime.md), so the chain (code search, T1, T2 of 1200 to
-# 1700 simulated ns) would take some 80 to 110 minutes. There the
+# The two-run form at every corner. The architecture's rule sets the step
+# limit of a deck of the loop's kind by a convergence run, and on the
+# core's own window that rule is met at 8 ps with reltol 1e-5, and at no
+# limit at ngspice's default tolerance (docs/notes/loop-step-limit.md):
+# there the whole core costs about 3.5 times the 40 ps deck, so T2 (1300 to
+# 1550 simulated ns) would take some 60 minutes of one thread at tt and
+# more at ss and ff, over the 30 minutes a corner past which the
 # specification's two-run form serves (docs/notes/loop-two-run.md): the
-# code search and T1 (T1') as at tt and ss; run S, the settling run with a
+# code search and T1 (T1') as before; run S, the settling run with a
 # behavioural oscillator and dividers fitted at this corner (the free
 # frequency from T1's read in the core, the fine gain from the code search,
 # the proportional step from two short runs of the DCO alone at the preset
 # codes, fb's edges from T1's waveform) around the logic and the detector
-# on transistors (benches/lib/settle.tcl); and
-# run P, ten reference cycles of TRACK on transistors, started in lock
-# (frequency from T1's read, phase within a few tracking steps of run S's
-# lock point), which must show a correction of the right sign and give the
-# count. Each figure names its run in the log.
-# DAMLOCK_LOOP_AT_FF=1 in the environment runs the whole transistor chain
-# at ff instead, for a development run outside CI (docs/notes/crossings.md):
-# signoff's command for the bench does not set it; the run prints that it
-# was set.
-set lift_ff [expr {[info exists ::env(DAMLOCK_LOOP_AT_FF)] ? $::env(DAMLOCK_LOOP_AT_FF) : ""}]
-if {$lift_ff ni {"" 0 1}} { bench::fail "DAMLOCK_LOOP_AT_FF is '$lift_ff': 1 runs the whole transistor chain at ff, 0 or unset the two-run form" }
-set two_run 0
-if {$corner eq "ff"} {
-    if {$lift_ff eq "1"} {
-        puts "DAMLOCK_LOOP_AT_FF=1: the whole transistor chain at ff, a development run, not the sign-off's"
-    } else {
-        set two_run 1
-        puts "ff: the specification's two-run form (run S behavioural settling, run P ten cycles on transistors)"
-    }
+# on transistors (benches/lib/settle.tcl), at the 10 ps limit its own
+# halving run set; and run P, ten reference cycles of TRACK on
+# transistors, started in lock (frequency from T1's read, phase p_off_ps
+# late of run S's lock point), which must show a correction of the right
+# sign and give the count and the power. Each figure names its run in the
+# log. DAMLOCK_LOOP_WHOLE=1 in the environment runs the whole transistor
+# chain (T2) instead, for a development run outside CI: signoff's command
+# for the bench does not set it; the run prints that it was set.
+set whole [expr {[info exists ::env(DAMLOCK_LOOP_WHOLE)] ? $::env(DAMLOCK_LOOP_WHOLE) : ""}]
+if {$whole ni {"" 0 1}} { bench::fail "DAMLOCK_LOOP_WHOLE is '$whole': 1 runs the whole transistor chain, 0 or unset the two-run form" }
+if {$whole eq "1"} {
+    set two_run 0
+    puts "DAMLOCK_LOOP_WHOLE=1: the whole transistor chain (T2) at $corner, a development run, not the sign-off's"
+} else {
+    set two_run 1
+    puts "$corner: the specification's two-run form (run S behavioural settling, run P ten cycles on transistors)"
 }
 
-# ---- the two-run form (ff): the tracking gear's proportional step at the
+# ---- the two-run form: the tracking gear's proportional step at the
 # preset codes, as the dco bench measures it (benches/dco.tcl): up and dn
 # in two transients of the DCO alone on the core's tap loads, the same
 # timeline, read over 8 periods after 20 ns of running, at T/50; started
@@ -258,8 +295,11 @@ proc code_bits {band fine} {
 # k_sh >= 0 the reference is a PWL clock whose edges from k_sh on are moved
 # by sh (the phase step, written into the source, so that no run pauses:
 # docs/notes/loop-runtime.md), its times to 0.001 ps
-proc deck_text {vvp tstop preload release control Tr {k_sh -1} {sh 0.0}} {
-    global hdr net root edge rsrc t_rst t0 tmax
+proc deck_text {vvp tstop preload release control Tr {k_sh -1} {sh 0.0} {loopdeck 1}} {
+    global hdr net root edge rsrc t_rst t0 tmax tmax_t reltol_t
+    # loopdeck 1: a deck of the transistor loop (T1, T1', T2, P), at tmax_t
+    # and reltol_t; 0 (run C): the bench's 40 ps and default tolerance
+    set lim [expr {$loopdeck ? $tmax_t : $tmax}]
     set L {}
     lappend L "* damlock closed loop, transistors, written by benches/loop.tcl"
     lappend L ".include $hdr"
@@ -290,7 +330,8 @@ proc deck_text {vvp tstop preload release control Tr {k_sh -1} {sh 0.0}} {
     # with a faster factorisation, 26 % off the profile deck's analysis at
     # tt and 15 % at ff (docs/notes/loop-runtime.md, "The solver")
     lappend L ".options method=trap klu"
-    lappend L ".tran 10p $tstop 0 $tmax"
+    if {$loopdeck && $reltol_t ne ""} { lappend L ".options reltol=$reltol_t" }
+    lappend L ".tran 10p $tstop 0 $lim"
     lappend L ".control"
     lappend L "set num_threads=1"
     lappend L "* ngspice cuts trtol to 1 in any deck with XSPICE 'A' devices (here the"
@@ -393,9 +434,28 @@ if {$run_c} {
         "save v(ref_in) v(fb) v(dco_en) v(hold) i(vdd)" \
         "run" \
         "rusage all" \
-        "quit"] "\n"] $Tref]
+        "quit"] "\n"] $Tref -1 0.0 0]
     set msC [clock milliseconds]
     set jobC [bench::ngspice_start runc.sp runc.log]
+}
+
+# run C's figures: it ran beside the T runs; waited for here, at the end of
+# either form
+proc finish_c {} {
+    global run_c jobC msC tstopC
+    if {!$run_c} { return }
+    set logC [bench::ngspice_wait $jobC]
+    if {![regexp -line {DAMLOCK DECIDE C (\d+) K (\d+) N (\d+) MODE (\w+)} $logC -> C K Nd mode]} {
+        bench::fail "run C: the logic printed no DECIDE line"
+    }
+    if {[regexp -line {DAMLOCK (SELFOSC VOID|CALFAIL)[^\n]*} $logC line]} {
+        puts "run C: $line"
+    }
+    puts "run C: DECIDE C $C, k $K (Q2.6), N $Nd, mode $mode"
+    # run C may have ended before T2: its end is its exit-code file's time
+    cost c $msC $tstopC [expr {[file mtime [file join $::dir runc.log.rc]] * 1000}]
+    bench::figure selfosc_count $C
+    bench::figure mode_cml [expr {$mode eq "CML" ? 1 : 0}]
 }
 
 # ---- run T1: the DCO's free frequency and fb's phase at the preset codes,
@@ -456,7 +516,7 @@ if {$fine != $fine0} {
  -> [format %.7g $f1] Hz (T1'); fine gain in the core [format %.4g [expr {($f1 - $f1_first) / ($fine - $fine0)}]] Hz a code,\
  the code search's [format %.4g $k_lsb]"
 }
-puts "preset for T2: band $band, fine $fine"
+puts "preset for the tracking runs ([expr {$two_run ? {S, P} : {T2}}]): band $band, fine $fine"
 if {$two_run} {
     set fud {}
     foreach r $prop_runs { lappend fud [lindex [dco::finish_segments $r] 0] }
@@ -489,8 +549,8 @@ set k_sh [expr {$ks + $m_stop + 1}]
 set shift [wrap [expr {$e2 - $e0_ps * 1e-12}] [expr {-$T2r / 2.0 + 3.5e-9}] $T2r]
 bench::figure f_lock_ghz [expr {$N / $T2r / 1e9}]
 bench::figure ref_offset_ppm [expr {($Tref / $T2r - 1.0) * 1e6}]
-puts "run T2: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in at edge [expr {$ks + $m_stop}]\
- expected [format %.1f [expr {$e2 * 1e12}]] ps; reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"
+puts "tracking runs: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in at edge [expr {$ks + $m_stop}]\
+ expected [format %.1f [expr {$e2 * 1e12}]] ps[expr {$two_run ? {} : "; reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"}]"
 set t_track2 [expr {$t0 + ($ks + $start_wait) * $T2r + $shift}]
 # the deck's end: the cap's hold and its after_cycles (the run stops itself
 # before, at its hold)
@@ -542,21 +602,17 @@ if {$two_run} {
     set sfig [run_s]
     set lp_s [expr {[dict get $sfig lock_point_ps] * 1e-12}]
     set slew_s [expr {[dict get $sfig track_step_ps] * 1e-12}]
-    # run P starts p_steps tracking steps of run S late of S's lock point:
-    # in lock (its frequency from T1's read, its phase a few steps off),
-    # and off the lock point by enough that most of its ten decisions go
-    # one way, which gives the correction a direction to be judged by.
-    # The 40 ps limit's numerical wander moves fb by several ps a cycle
-    # (docs/notes/loop-step-limit.md) and T1's read of the frequency holds
-    # in run P only to about 100 ppm (2 ps a cycle), so where the phase
-    # starts is known to some tens of ps
-    set e0p [expr {$lp_s + $p_steps * $slew_s}]
+    # run P starts p_off_ps late of S's lock point: in lock (its frequency
+    # from T1's read, its phase within the tracking gear's hold), and off
+    # the lock point by enough that its ten decisions should go up, which
+    # gives the correction a direction to be judged by (p_off_ps, above)
+    set e0p [expr {$lp_s + $p_off_ps * 1e-12}]
     set shiftP [wrap [expr {$e2 - $e0p}] [expr {-$T2r / 2.0 + 3.5e-9}] $T2r]
     set t_trackP [expr {$t0 + ($ks + $start_wait) * $T2r + $shiftP}]
     set tstopP [expr {$t_trackP + ($p_cycles + 0.6) * $T2r}]
     puts "run P: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in placed at\
  [format %.1f [expr {$e0p * 1e12}]] ps at TRACK's first decision (run S's lock point\
- [format %.1f [expr {$lp_s * 1e12}]] ps + $p_steps steps of [format %.2f [expr {$slew_s * 1e12}]] ps);\
+ [format %.1f [expr {$lp_s * 1e12}]] ps + $p_off_ps ps, [format %.0f [expr {$p_off_ps * 1e-12 / $slew_s}]] of its tracking steps);\
  $p_cycles tracking cycles, to [format %.1f [expr {$tstopP * 1e9}]] ns"
     write_file runp.sp [deck_text $vvpT $tstopP $preT [t_release $T2r] [track_control run runp.txt] $T2r $k_sh $shiftP]
     set ms [clock milliseconds]
@@ -610,13 +666,14 @@ if {$two_run} {
     bench::figure p_dn_decisions $n_dn
     bench::figure ratio $ra
     bench::figure power_mw [expr {-$idd * $vdd * 1e3}]
-    puts "figures at ff: phase_pp_ps, phase_rms_ps, the step and settling figures from run S (behavioural\
+    puts "figures at $corner: phase_pp_ps, phase_rms_ps, the step and settling figures from run S (behavioural\
  oscillator and dividers, detector and logic as in the product); ratio, correction_ppm and power_mw from run P\
  (transistors, $p_cycles cycles)"
     foreach k {phase_pp_ps phase_rms_ps ratio_s phase_step_ps track_step_ps phase_step_steps settle_cycles\
         settled_cycles lock_point_ps hold_cycle track_cycles} {
         bench::figure $k [dict get $sfig $k]
     }
+    finish_c
     exit 0
 }
 
@@ -681,18 +738,5 @@ bench::figure phase_rms_ps [expr {$prms * 1e12}]
 bench::figure ratio $ra
 bench::figure power_mw $pwr
 
-# ---- run C's figures
-if {$run_c} {
-    set logC [bench::ngspice_wait $jobC]
-    if {![regexp -line {DAMLOCK DECIDE C (\d+) K (\d+) N (\d+) MODE (\w+)} $logC -> C K Nd mode]} {
-        bench::fail "run C: the logic printed no DECIDE line"
-    }
-    if {[regexp -line {DAMLOCK (SELFOSC VOID|CALFAIL)[^\n]*} $logC line]} {
-        puts "run C: $line"
-    }
-    puts "run C: DECIDE C $C, k $K (Q2.6), N $Nd, mode $mode"
-    # run C may have ended before T2: its end is its exit-code file's time
-    cost c $msC $tstopC [expr {[file mtime runc.log.rc] * 1000}]
-    bench::figure selfosc_count $C
-    bench::figure mode_cml [expr {$mode eq "CML" ? 1 : 0}]
-}
+# ---- run C's figures (tt)
+finish_c
