@@ -65,8 +65,8 @@ test: build unit rtl-test
 
 loop:
 	signoff sim signoff/damlock.toml loop --corner tt
-	python3 benches/plot_lock.py $(LOOP_DIR)/phase_error.txt docs/plots/lock_transient.png \
-	  "damlock loop, schematic, tt, CML, N = 24: loop bench, run T2"
+	python3 benches/plot_lock.py $(LOOP_DIR)/settle/settle_errors.txt docs/plots/lock_transient.png \
+	  "loop bench, tt, schematic, N = 24: run S (behavioural DCO and dividers)"
 
 fit-k:
 	tclsh benches/fit_k.tcl

@@ -118,8 +118,10 @@ the loop's first pause), is described in docs/notes/ci-budget.md.
 
 ## Commands
 
-    make loop     # the typical closed loop on transistors: prints its figures
-                  # and writes docs/plots/lock_transient.png
+    make loop     # the typical closed loop by the two-run form (run S settles
+                  # on behavioural DCO and dividers, run P tracks ten cycles on
+                  # transistors): prints its figures and writes
+                  # docs/plots/lock_transient.png (run S's settling)
     make test     # unit tests, then `signoff run signoff/damlock.toml`, then
                   # prints signoff/pending
 

@@ -123,3 +123,27 @@ set from T1''s read (the first run's T2 read 98 ppm under T1''s, and at
 ff, 125 C run P's DCO sat 103 ppm under the reference before TRACK), so
 fb falls behind until the integral takes the offset up. On
 signoff/pending (loop_ss_cold).
+
+## Again at a813c5e: the two-run form at every corner
+
+Since a813c5e the loop bench runs the specification's two-run form at
+every corner (docs/notes/loop-two-run.md, "The two-run form at every
+corner"); DAMLOCK_LOOP_WHOLE=1 now runs the whole transistor chain for a
+development run, at any corner, in place of DAMLOCK_LOOP_AT_FF=1 above.
+
+- ss, -40 C: `signoff sim signoff/damlock.toml loop --corner ss --at
+  temp=-40 --out build/cross_ss_m40` at a813c5e, the machine at load 8
+  to 10. **Lock and count met.** Code search band 59, fine 438; T1
+  +6379 ppm, corrected to fine 370; T1' -285 ppm (as in the runs above).
+  Run S (10 ps limit): 12.35 ps over its last 20 cycles, 3.85 ps rms,
+  lock point -91.6 ps, a 131.6 ps step settled in 29 cycles and held at
+  cycle 38, ratio 23.9993. Run P, placed 80 ps late of S's lock point
+  (-11.6 ps): 9 up and 0 down decisions, the DCO against the reference
+  -4.8 ppm in the 4 START cycles before them and +196.1 ppm in them (a
+  step of +200.8 ppm, the right sign; prop_track_ppm 137.2 there), 24.0043
+  DCO cycles a reference cycle, 4.76 mW. loop_ss_cold leaves
+  signoff/pending with this run. Costs: T1 179 s, T1' 140 s, run S 224 s,
+  run P 274 s (0.47 s a simulated ns).
+- ff, 125 C: not rerun; the run at 0b64744 above was already the two-run
+  form, with run P placed 8 steps late of S's lock point (it decided 9 up
+  and 0 dn there).

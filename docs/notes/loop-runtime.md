@@ -448,7 +448,7 @@ Run C at tt: C = 119, CML (1102 s for 1560 ns). At ss the error reaches
 -70 ps at cycle 17 and rises to about -65 ps by cycle 35, where it stays
 (-63 to -68 ps over the last 20 cycles). At tt it reaches -50 ps at
 cycle 18 and then wanders between -61 and -40 ps with a period of some
-10 to 15 cycles (docs/plots/lock_transient.png, from this run; the whole `.ci/run` at c3635dd gave the same
+10 to 15 cycles (docs/plots/lock_transient.png as committed then, from this run; the whole `.ci/run` at c3635dd gave the same
 errors to the picosecond), where
 the run at 38c6b9f (fine 395, 1.2000 GHz) held -54 to -40 ps: phase_pp_ps
 20.3 against 13.6. The preset code here is 407 and the lock 1094 ppm

@@ -248,17 +248,57 @@ finest tried is 8 ps, and 16 to 8 ps moves phase_pp_ps by 0.71 ps
 
 With reltol 1e-5 the rule is met at 8 ps on the synthetic window (8 to
 4 ps: 0.004 ps; the tolerance runs above): 8 ps and reltol 1e-5 is the
-setting a deck of the loop's kind should take, once a run of the
-recorded window confirms it (not done). No bench uses it yet: at its
-cost the whole transistor tracking run would take some 60 minutes a
-corner, so the rule sends the loop bench to the two-run form at every
-corner, whose run P needs a start further from lock first
-(docs/notes/loop-two-run.md, "The two-run form at tt and ss"). 40 ps,
-the loop bench's limit now, is 4.7 to 7.6 ps off on single cycles and
-wanders 12 ps with its codes held, so the lock figures of the tracking
-run at 40 ps (phase_pp_ps 8.60 at tt and 12.02 at ss in the whole run at
-a69e09b; 20.3 and 13.9 at tt in earlier runs) measure the deck's
-numerical error as much as the loop.
+setting a deck of the loop's kind should take (a run of the recorded
+window at that setting was not made). At its cost the whole transistor
+tracking run would take some 60 minutes of one thread a corner, so since
+a813c5e the loop bench runs the specification's two-run form at every
+corner (docs/notes/loop-two-run.md, "The two-run form at every corner"):
+the lock figures come from run S, whose own limit (10 ps) meets the
+halving rule at tt, ss and ff on the behavioural oscillator; the count,
+the correction's sign and the power from run P on transistors, which CI
+runs at 40 ps with the default tolerance. 40 ps is 4.7 to 7.6 ps off on
+single cycles of fb and wanders 12 ps with its codes held, so the lock
+figures of the tracking run T2 at 40 ps (phase_pp_ps 8.60 at tt and 12.02
+at ss in the whole run at a69e09b; 20.3 and 13.9 at tt in earlier runs)
+measured the deck's numerical error as much as the loop; T2 is now a
+development run (DAMLOCK_LOOP_WHOLE=1).
+
+## Run P at the rule's setting (development runs)
+
+Run P at 8 ps with reltol 1e-5 needs its placement at the same setting:
+the DCO runs about 0.5 % faster there than at 40 ps (T1 read +5851 ppm at
+tt where the 40 ps T1 read +1161, at the same fine code), so a reference
+set from a 40 ps read would leave run P some 80 ps a cycle off. The
+bench's DAMLOCK_LOOP_TMAX_PS and DAMLOCK_LOOP_RELTOL set both for T1, T1'
+and run P (the code search and run C stay at 40 ps). The runs below are
+the loop bench at a813c5e with `DAMLOCK_LOOP_TMAX_PS=8
+DAMLOCK_LOOP_RELTOL=1e-5`, started under the environment signoff gives it
+for the corner (the header and netlist that `signoff sim
+signoff/damlock.toml loop --corner CORNER` writes), one folder a corner,
+the machine at load 3 to 10. Through signoff the same run is
+`DAMLOCK_LOOP_TMAX_PS=8 DAMLOCK_LOOP_RELTOL=1e-5 signoff sim
+signoff/damlock.toml loop --corner tt --out build/conv_tt` (and `ss`),
+within the bench's 100-minute time-out at tt and ss:
+
+| | tt, 8 ps, 1e-5 | tt, 40 ps (CI's) | ss, 8 ps, 1e-5 | ss, 40 ps (CI's) |
+|---|---|---|---|---|
+| T1 read at the search's code; corrected fine; T1' read | +5851 ppm; 342; -217 ppm | +1161 ppm; 394; -154 ppm | +3061 ppm; 288; -86 ppm | -2358 ppm; 375; +53 ppm |
+| run S: last 20 cycles, lock point | 12.09 ps, -49.8 ps | 11.64 ps, -50.3 ps | 5.71 ps, -81.5 ps | 5.71 ps, -81.5 ps |
+| run P: decisions | 9 up, 0 dn | 9 up, 0 dn | 9 up, 0 dn | 9 up, 0 dn |
+| run P: DCO before / in TRACK, correction | +11.3 / +150.0, +138.6 ppm | +133.7 / +265.2, +131.6 ppm | +48.7 / +139.2, +90.5 ppm | +72.3 / +148.0, +75.7 ppm |
+| run P: ratio, power | 24.0034, 8.46 mW | 24.0062, 8.46 mW | 24.0032, 7.56 mW | 24.0035, 7.57 mW |
+| cost: T1, T1', P (s of one thread, s a simulated ns) | 1184 (4.18), 1241 (4.39), 2768 (4.77) | 227 (0.80), 226 (0.80), 442 (0.76) | 1032 (3.65), 911 (3.22), 1896 (3.26) | 228 (0.81), 170 (0.60), 310 (0.53) |
+
+The count and the sign of the correction are the same at the rule's
+setting as at 40 ps; the counts differ by 0.0028 (tt) and 0.0003 (ss), against the
+row's band of 0.1 either side of 24, and the corrections by 7 and 15 ppm.
+The DCO's frequency before TRACK differs more between the settings
+(+11.3 against +133.7 ppm at tt, +48.7 against +72.3 at ss): each
+setting's T1' chose its own fine code and left its own residual. At the rule's setting the chain T1, T1'
+and P took 87 minutes of one thread at tt and 64 at ss, over the 30 a
+corner, so CI keeps run P at 40 ps (signoff/pending loop_step_limit);
+the figures above are development runs, not CI's. ff at the rule's
+setting: a development run at ff was still running when this was written (T1 +6252 ppm at fine 520, corrected to 462; T1' -116 ppm).
 
 ## Cost
 

@@ -1,13 +1,17 @@
 # loop: the settling run of the two-run form (behavioural DCO and dividers)
 
-At ff (1.89 V, -40 C) the loop bench's chain on transistors (code search,
-T1, T1', T2) would take over 30 minutes of one thread
-(docs/notes/loop-runtime.md), so the specification's two-run form serves
-there: a settling run with a behavioural oscillator and dividers, fitted
-at the corner, and ten reference cycles on transistors started in lock.
-This note covers the settling run: benches/lib/settle.tcl (settle::run),
+The loop bench runs the specification's two-run form at every corner
+since a813c5e: a settling run with a behavioural oscillator and dividers,
+fitted at the corner, and ten reference cycles on transistors started in
+lock. The whole transistor chain (code search, T1, T1', T2) at the step
+limit that the convergence rule asks for (8 ps with reltol 1e-5,
+docs/notes/loop-step-limit.md) would take some 60 minutes of one thread
+at tt and more at ss and ff, over the 30 minutes a corner past which the
+two-run form serves; before a813c5e the bench ran it at ff alone, where
+even the 40 ps chain took over 30 minutes (docs/notes/loop-runtime.md).
+This note covers the settling run (benches/lib/settle.tcl, settle::run,
 which the loop bench calls, and benches/dev/settle.tcl, which runs it on
-its own.
+its own) and the bench's two runs at every corner (the last sections).
 
 ## What the deck holds
 
@@ -267,8 +271,90 @@ the placement. A split of 4 and 5 decisions is a loop in lock, not a
 correction, so a sign read from it says little. For the two-run form to
 serve at tt and ss, run P must start further from lock (or from the
 transistors' own lock point, which T1 does not give) and at the right
-frequency (a later read of the free frequency). Not done; the bench
-keeps the whole transistor run at tt and ss.
+frequency (a later read of the free frequency). At the time the bench
+kept the whole transistor run at tt and ss; since a813c5e run P starts
+80 ps late of S's lock point at every corner (next section).
+
+## The two-run form at every corner (the bench since a813c5e)
+
+The bench takes the two-run branch at every corner (DAMLOCK_LOOP_WHOLE=1
+runs the whole transistor chain instead, for a development run). Run P
+starts p_off_ps = 80 ps late of run S's lock point, in place of 8 of S's
+tracking steps (12 to 22 ps): 30 to 51 tracking steps at the three
+corners, less than T2's step was (113 to 125 ps at tt and ss), so the
+tracking gear holds it, and far enough out that S's and the transistors'
+lock points (some 15 ps apart), the DCO's drift over START (2 to 5 ps a
+cycle) and fb's numerical wander at 40 ps (5 to 14 ps a cycle) leave the
+direction of its decisions plain. Run C's figures (tt) are read at the end
+of either form.
+
+`signoff sim signoff/damlock.toml loop --corner tt,ss,ff -j 3` at a813c5e
+(the bench as committed but for two labels of its log), schematic, the
+machine at load 8 to 10 (two development runs of the loop and a third
+loop run beside it):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| code search: band, fine, fine gain | 52, 407, 107.6 kHz | 59, 337, 74.2 kHz | 41, 520, 129.3 kHz |
+| T1 read; corrected fine; T1' read | +1161 ppm; 394; -154 ppm | -2358 ppm; 375; +53 ppm | +1684 ppm; 504; +228 ppm |
+| prop_track_ppm (the pair beside T1) | 123.4 | 80.7 | 141.7 |
+| run S (10 ps limit): last 20 cycles | 11.64 ps, 3.12 ps rms | 5.71 ps, 1.49 ps rms | 14.57 ps, 3.96 ps rms |
+| run S: lock point, step, slew, settle, hold | -50.3 ps; 90.3 ps; 2.38 ps a cycle; 24; 33 | -81.5 ps; 121.5 ps; 1.56; 38; 45 | -33.3 ps; 73.4 ps; 2.74; 18; 28 |
+| run S: ratio | 23.9995 | 23.9998 | 24.0001 |
+| run P: placed at | +29.7 ps (34 steps) | -1.5 ps (51 steps) | +46.7 ps (29 steps) |
+| run P: decisions in its 10 cycles | 9 up, 0 dn | 9 up, 0 dn | 9 up, 0 dn |
+| run P: DCO against the reference before / in TRACK | +133.7 / +265.2 ppm | +72.3 / +148.0 ppm | -245.1 / -102.4 ppm |
+| run P: correction_ppm (the step) | +131.6 | +75.7 | +142.7 |
+| run P: ratio (count), power_mw | 24.0062, 8.46 mW | 24.0035, 7.57 mW | 23.9973, 9.42 mW |
+| cost: T1, T1', S, P (s of one thread a simulated ns) | 0.80, 0.80, 0.14, 0.76 | 0.81, 0.60, 0.14, 0.53 | 1.32, 1.24, -, 0.92 |
+
+(Nine decisions in ten cycles: in the first of the ten cycles read, half
+a period after the edge at which the logic enters TRACK, up and dn are
+both low in runp.txt at every corner, as in the run at dad048e; the
+cause was not looked into.) In every corner the correction has the
+sign of the decisions and about the size of the proportional step the
+pair measured (131.6 against 123.4, 75.7 against 80.7, 142.7 against
+141.7 ppm), the integral adding a few ppm over ten cycles. The counts are
+not 24 exactly because run P is not yet at the lock point: its DCO runs
+the proportional step fast for all ten cycles (at tt 265 ppm over the
+reference: 24.0064), which is the correction the row asks to see.
+
+Run S's lock figures are those of the whole run at a69e09b at ff to the
+printed digit (the same fitted parameters); at tt and ss they are the
+development runs' of the section before (the same parameters again). The
+transistor loop (T2) held its lock points at -65.9 ps (tt) and -66.7 ps
+(ss) at 40 ps in the whole run at a69e09b; run S's lie 15 ps either side.
+
+### Run S's step limit at ss
+
+The halving rule at ss, which the first tables had not covered:
+`tclsh benches/dev/settle.tcl ss 59 375 1.200064e9 7.421e4 8.07068e-5 40
+274.56 86.24 10 h10` and the same with `5 h5` (the corner's parameters
+as the bench's run S printed them: the fb edges are its ramps / 1.25).
+The two runs agree to 0.0095 ps in every one of their 63 cycles (lock
+point -64.2099 and -64.2092 ps, phase_pp_ps 8.94 in both, held at cycle
+42): 10 ps meets the rule at ss over the whole run, with no decision
+tipped. The same run from the bench's own unrounded parameters (f_free,
+k_fine and p00 to full precision, fb's edges as read) follows the dev
+run within 0.027 ps for 35 cycles, then parts at a decision at the
+balance and settles to a lock point 17 ps away (-81.5 ps, phase_pp_ps
+5.71 against 8.94): after the slew, at ss's small proportional step
+(1.56 ps a cycle), the last-20 window samples a wander of the lock point
+of some 20 ps that a tipped decision moves from run to run. That
+wander is the loop's own (behavioural oscillator, no noise) and not the
+step limit's; it is within the lock row by a factor of 3 or more, and it
+belongs to the wander that the noise work must explain (RV-15).
+
+### ss at -40 C
+
+`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40 --out
+build/cross_ss_m40` at a813c5e (beside the runs above): code search band
+59, fine 438; T1 +6379 ppm, corrected to fine 370, T1' -285 ppm; run S
+12.35 ps (3.85 ps rms), lock point -91.6 ps, a 131.6 ps step held at
+cycle 38, ratio 23.9993; run P 9 up and 0 dn, -4.8 / +196.1 ppm (a step
+of +200.8 ppm against prop_track_ppm 137.2), 24.0043, 4.76 mW. The bench
+locks at slow and cold, where T2 from +55 ps had reached its cap
+(docs/notes/crossings.md).
 
 ## What is not done
 
