@@ -35,42 +35,49 @@ through a glitch-free mux before the loop closes.
 ## Results
 
 The table is `spec/table.md` of the last whole sign-off run: `.ci/run` in
-a clean clone at commit a69e09b (57 minutes 59 s wall on this machine's
-8 cores, alone on the machine, with an empty HOME; within the 75-minute
-aim), `signoff run signoff/damlock.toml` at the corners tt (1.8 V, 25 C),
-ss (1.71 V, 125 C) and ff (1.89 V, -40 C), the range and prediction rows
-also at -40 and 125 C at every corner, plus 20 mismatch samples at tt for
-the prediction row. Its verdict was `SIGNOFF OPEN`: every item that
-failed is on `signoff/pending`. Every transistor figure comes from the
-schematic with estimated wire loads (nothing is drawn or extracted yet);
-the cold-start and relock rows are the loop model's, run by the `model`
-bench on figures it measured on that schematic at the same corner.
+a clean clone at commit 4e62c91 (53 minutes 10 s wall on this machine's
+8 cores, with an empty HOME, alone on the machine but for one development
+ngspice run beside it; within the 75-minute aim), `signoff run
+signoff/damlock.toml` at the corners tt (1.8 V, 25 C), ss (1.71 V, 125 C)
+and ff (1.89 V, -40 C), the range and prediction rows also at -40 and 125
+C at every corner, plus 20 mismatch samples at tt for the prediction row.
+Its verdict was `SIGNOFF OPEN`: every item that failed is on
+`signoff/pending`. Every transistor figure comes from the schematic with
+estimated wire loads (nothing is drawn or extracted yet); the cold-start
+and relock rows are the loop model's, run by the `model` bench on figures
+it measured on that schematic at the same corner.
 
-In that run the closed loop (every analog block as transistors, the
-logic in Icarus through d_cosim, the DAC's thermometer selects from the
-logic, at the 40 ps step limit) met lock and count at every corner:
+In that run the loop bench met lock and count at every corner by the
+specification's two-run form (docs/notes/loop-two-run.md): run S settles
+a phase step with the oscillator and dividers behavioural, fitted at the
+corner, around the detector and the logic as in the product, at the 10
+ps step limit its halving run set; run P tracks ten reference cycles on
+transistors (every analog block, the logic in Icarus through d_cosim),
+started at T1's read of the free frequency and 80 ps late of run S's lock
+point, at the 40 ps limit. The lock row's figures are run S's, the count,
+the correction's sign and the power run P's:
 
-- tt: 8.60 ps over the last 20 cycles (2.45 ps rms), 23.9998, 8.46 mW;
-  fine 407 corrected to 394 by T1'; a 113 ps step held at tracking
-  cycle 25 (45 cycles run); calibration C 119, CML mode.
-- ss: 12.02 ps (3.33 ps rms), 23.9994, 7.57 mW; fine 337 to 375; a 125 ps
-  step held at cycle 38 (58 cycles).
-- ff, by the specification's two-run form (docs/notes/loop-two-run.md):
-  run S (behavioural oscillator and dividers fitted at ff, the transistor
-  detector and the logic, 10 ps limit) 14.57 ps (3.96 ps rms), 24.0001, a
-  73 ps step held at cycle 28; run P (ten tracking cycles on transistors
-  started near S's lock point) 23.999 DCO cycles a reference cycle, 9.43
-  mW, and a correction of the right sign: the DCO's frequency rose 188
-  ppm against 9 up and 0 down decisions. The lock row's ff figure is run
-  S's, the count row's run P's.
+- tt: run S 11.64 ps over the last 20 cycles (3.12 ps rms), a 90 ps step
+  held at cycle 33; run P 24.0062, 9 up and 0 down decisions, the DCO
+  +131.6 ppm with them, 8.46 mW; fine 407 corrected to 394 by T1';
+  calibration C 119, CML mode.
+- ss: run S 5.71 ps (1.49 ps rms), a 121 ps step held at cycle 45; run
+  P 24.0035, 9 up and 0 down, +75.7 ppm, 7.57 mW; fine 337 to 375.
+- ff: run S 14.57 ps (3.96 ps rms), a 73 ps step held at cycle 28; run
+  P 23.9973, 9 up and 0 down, +142.7 ppm, 9.42 mW; fine 520 to 504.
 
-The step limit is not converged (docs/notes/loop-step-limit.md: with its
-codes held the core's fb wanders 12 ps at 40 ps), so the tt and ss lock
-figures are partly numerical. The DAC's 31/32 and 63/64 toggles
-(carry_alt_pct, RV-16) alternate within 15.2 % at tt and 16.2 % at ff but
-24.2 % at ss, over the row's 20 (signoff/pending). The run before, at
-160444e (80 minutes 58 s, `SIGNOFF FAIL` on a stale ngspice message at
-the loop's first pause), is described in docs/notes/ci-budget.md.
+The whole transistor tracking run (T2) at the step limit its convergence
+run asks for (8 ps with reltol 1e-5) would take about 60 minutes of one
+thread a corner, so it is a development run now (`DAMLOCK_LOOP_WHOLE=1
+signoff sim signoff/damlock.toml loop --corner tt`: 8.60 ps, 23.9998 at
+40 ps). Run P runs at 40 ps in CI; at 8 ps with reltol 1e-5 it gave the
+same sign and counts within 0.007 at tt, ss and ff in development runs
+(docs/notes/loop-step-limit.md; signoff/pending loop_step_limit). The
+DAC's 31/32 and 63/64 toggles (carry_alt_pct, RV-16) alternate within
+15.2 % at tt and 16.2 % at ff but 24.2 % at ss, over the row's 20
+(signoff/pending). The run before, at a69e09b (57 minutes 59 s, the
+whole transistor run T2 at tt and ss), is described in
+docs/notes/ci-budget.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -92,10 +99,10 @@ the loop's first pause), is described in docs/notes/ci-budget.md.
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, CML mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle over mismatch samples at typical, worst of the three frequencies, CML mode (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, TSPC mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
-| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 8.6001 | ps | tt | 8.6001 | 8.6001 | met on the schematic |
-| Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24 |  | tt | 24 | 24 | met on the schematic |
-| Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 14.568 | ps | ff | 8.6001 | 14.568 | met on the schematic |
-| Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 23.999 |  | ff | 23.999 | 24 | met on the schematic |
+| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 11.642 | ps | tt | 11.642 | 11.642 | met on the schematic |
+| Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24.006 |  | tt | 24.006 | 24.006 | met on the schematic |
+| Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 14.568 | ps | ff | 5.7143 | 14.568 | met on the schematic |
+| Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24.006 |  | tt | 23.997 | 24.006 | met on the schematic |
 | Lock in TSPC mode: phase spread over the last 20 reference cycles, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock in TSPC mode: DCO cycles a reference cycle, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
 | Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.463 | mW | tt | 8.463 | 8.463 | met on the schematic |

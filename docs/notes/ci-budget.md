@@ -393,3 +393,34 @@ against 56 (T1 0.79 and T1' 0.98 s a simulated ns against 1.28 and
 loop; the dac bench's ff run (started 39.1) ends the run. The costs
 are this run's cost_* figures, on a machine shared with the other
 benches.
+
+## The whole run at 4e62c91: the two-run form at every corner
+
+`.ci/run` on a clean clone with an empty HOME and CI=true: **53 minutes
+10 s wall** (3190 s), exit 0, **SIGNOFF OPEN**: every failed item on
+signoff/pending, lock and count met at tt, ss and ff by the two-run form
+(run S's lock figures, run P's count). The machine held the run and one
+development ngspice process beside it (the loop bench's run P at ff at 8
+ps with reltol 1e-5, docs/notes/loop-step-limit.md) for its first 48
+minutes. Start and end of each run, minutes from the start of `.ci/run`
+(the first and last file times of each run's folder):
+
+| runs | start | end |
+|---|---|---|
+| dco at the six temperature ends | 0.9 | 8.2 to 9.2 |
+| cmldiv at the temperature ends and ss, 20 samples | 0.9 | 18.6 |
+| model tt, ss, ff | 15.4 to 17.4 | 36.4 to 40.5 |
+| loop tt (code search, T1 0.79, T1' 0.66 s a simulated ns, C beside them; run S 1439 ns at 0.23, run P 581 ns at 1.15) | 17.6 | 42.5 |
+| loop ss (T1 0.71, T1' 0.57; S 0.20; P 1.04) | 17.6 | 40.2 |
+| loop ff (T1 1.23, T1' 1.72; S 0.27; P 1.20) | 17.8 | 50.5 |
+| logic, div, bbpd | 17.8 to 24.2 | 19.0 to 25.7 |
+| dac tt, ss, ff | 24.2 to 36.4 | 45.6 to 52.4 |
+| dco tt, ss, ff | 37.5 to 40.5 | 46.8 to 48.4 |
+| the logic fault | 52.4 | 53.2 |
+
+Against a69e09b (57 minutes 59 s) the tt chain took 25 minutes against
+32 (runs S and P, 5.5 and 11.2 minutes, in place of T2's 23) and ss 23
+against 30; the ff chain, the same runs as before, took 33 minutes
+against 36 and now ends the loop, 2 minutes before the dac bench's ff run
+ends the run. Within the 75-minute aim by 22 minutes. The costs are
+this run's cost_* figures, on a machine shared with the other benches.

@@ -295,10 +295,19 @@ row's band of 0.1 either side of 24, and the corrections by 7 and 15 ppm.
 The DCO's frequency before TRACK differs more between the settings
 (+11.3 against +133.7 ppm at tt, +48.7 against +72.3 at ss): each
 setting's T1' chose its own fine code and left its own residual. At the rule's setting the chain T1, T1'
-and P took 87 minutes of one thread at tt and 64 at ss, over the 30 a
+and P took 87 minutes of one thread at tt, 64 at ss and 100 at ff, over the 30 a
 corner, so CI keeps run P at 40 ps (signoff/pending loop_step_limit);
 the figures above are development runs, not CI's. ff at the rule's
-setting: a development run at ff was still running when this was written (T1 +6252 ppm at fine 520, corrected to 462; T1' -116 ppm).
+setting (the same bench and variables under ff's environment, beside the
+whole run at 4e62c91 for most of its run P): T1 +6252 ppm at fine 520,
+corrected to 462, T1' -116 ppm; run S 14.57 ps, lock point -33.5 ps (CI's
+40 ps chain: 14.57 ps, -33.3 ps); run P 9 up and 0 dn, the DCO +1.9 /
++166.6 ppm before and in TRACK, a step of +164.7 ppm (40 ps: +142.7),
+24.0038 (40 ps: 23.9973), 9.42 mW (9.42); T1 1394 s (4.93 s a simulated
+ns), T1' 1537 s (5.43), run P 3064 s (5.28): the chain some 100 minutes
+of one thread, over the bench's 100-minute time-out, so this one run is
+not reproducible through signoff as it stands. The count moved 0.0065
+between the settings at ff, the correction 22 ppm, the sign not at all.
 
 ## Cost
 

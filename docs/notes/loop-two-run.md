@@ -325,6 +325,11 @@ development runs' of the section before (the same parameters again). The
 transistor loop (T2) held its lock points at -65.9 ps (tt) and -66.7 ps
 (ss) at 40 ps in the whole run at a69e09b; run S's lie 15 ps either side.
 
+The whole `.ci/run` at 4e62c91 gave every figure of the table above at
+tt, ss and ff to the printed digit but the costs (T1 0.79, 0.71, 1.23; run
+P 1.15, 1.04, 1.20 s a simulated ns at tt, ss, ff, beside the other
+benches; docs/notes/ci-budget.md) and ff's lock point (-33.3 ps in both).
+
 ### Run S's step limit at ss
 
 The halving rule at ss, which the first tables had not covered:
