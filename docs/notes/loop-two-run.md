@@ -328,7 +328,7 @@ transistor loop (T2) held its lock points at -65.9 ps (tt) and -66.7 ps
 The whole `.ci/run` at 4e62c91 gave every figure of the table above at
 tt, ss and ff to the printed digit but the costs (T1 0.79, 0.71, 1.23; run
 P 1.15, 1.04, 1.20 s a simulated ns at tt, ss, ff, beside the other
-benches; docs/notes/ci-budget.md) and ff's lock point (-33.3 ps in both).
+benches; docs/notes/ci-budget.md).
 
 ### Run S's step limit at ss
 
