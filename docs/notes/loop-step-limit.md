@@ -309,6 +309,26 @@ of one thread, over the bench's 100-minute time-out, so this one run is
 not reproducible through signoff as it stands. The count moved 0.0065
 between the settings at ff, the correction 22 ppm, the sign not at all.
 
+## Changing the tolerance in a paused run
+
+Run P at the rule's setting spends some 370 of its 580 simulated ns in
+the lead-in (IDLE and START) and 210 in its tracking cycles. A deck that
+ran the lead-in cheaper and only the tracking cycles at the rule's setting
+would need ngspice to take a new setting while paused. `tclsh
+benches/dev/resume_options.tcl` (an RC low-pass on a 1 GHz sine, `.tran
+1p 20n 0 40p`, paused at 10 ns, resumed to 20 ns, ngspice 45) counts the
+time points: with no option in the pause, 264 to the pause and 516 at
+the end; with `option reltol=1e-6` in the pause, 1187 at the end, so a
+tolerance set while paused acts on resume in a run started by `run`;
+with `option maxstep=8p` or `option tmax=8p`, 516, and no message: the
+step limit of a running transient cannot be changed that way. The lead-in
+would have to run at the final limit (8 ps) with the default tolerance,
+which costs about 2.3 times the 40 ps deck against 3.5 at reltol 1e-5
+(the tolerance runs above) and moves the DCO's mean frequency by 67 ppm
+against 8 ps at reltol 1e-5 on the synthetic window (1.207003 against
+1.207084 GHz): an estimate of some 22 % off run P's cost at the rule's
+setting, not tried in a deck of the loop.
+
 ## Cost
 
 Seconds of transient analysis a simulated ns, one thread, with eight to
