@@ -64,13 +64,17 @@ the correction's sign and the power run P's:
 - ss: run S 5.71 ps (1.49 ps rms), a 121 ps step held at cycle 45; run
   P 24.0035, 9 up and 0 down, +75.7 ppm, 7.57 mW; fine 337 to 375.
 - ff: run S 14.57 ps (3.96 ps rms), a 73 ps step held at cycle 28; run
-  P 23.9973, 9 up and 0 down, +142.7 ppm, 9.42 mW; fine 520 to 504.
+  P 23.9973, 9 up and 0 down, +142.7 ppm, 9.42 mW; fine 520 to 504. At
+  ff run P's DCO ran 245 ppm slow of the reference before TRACK (T1''s
+  read is taken while the DCO still drifts), and the correction, of the
+  right sign, left it 102 ppm slow: its phase moved away from lock over
+  the ten cycles, +60 to +97 ps (signoff/pending loop_p_start_ff).
 
 The whole transistor tracking run (T2) at the step limit its convergence
 run asks for (8 ps with reltol 1e-5) would take about 60 minutes of one
 thread a corner, so it is a development run now (`DAMLOCK_LOOP_WHOLE=1
-signoff sim signoff/damlock.toml loop --corner tt`: 8.60 ps, 23.9998 at
-40 ps). Run P runs at 40 ps in CI; at 8 ps with reltol 1e-5 it gave the
+signoff sim signoff/damlock.toml loop --corner tt` at a813c5e: 8.60 ps,
+23.9998 at 40 ps). Run P runs at 40 ps in CI; at 8 ps with reltol 1e-5 it gave the
 same sign and counts within 0.007 at tt, ss and ff in development runs
 (docs/notes/loop-step-limit.md; signoff/pending loop_step_limit). The
 DAC's 31/32 and 63/64 toggles (carry_alt_pct, RV-16) alternate within

@@ -316,8 +316,34 @@ sign of the decisions and about the size of the proportional step the
 pair measured (131.6 against 123.4, 75.7 against 80.7, 142.7 against
 141.7 ppm), the integral adding a few ppm over ten cycles. The counts are
 not 24 exactly because run P is not yet at the lock point: its DCO runs
-the proportional step fast for all ten cycles (at tt 265 ppm over the
-reference: 24.0064), which is the correction the row asks to see.
+off the reference for all ten cycles by T1''s error plus the proportional
+step (+265, +148 and -102 ppm at tt, ss and ff over the ten cycles;
+counts 24.0062, 24.0035 and 23.9973).
+
+Started in lock only as far as T1''s read allows. fb - ref_in at the
+last twelve reference edges of runp.txt (the edge before TRACK's first
+decision and the eleven from it; benches/measure.py edges on v(ref_in)
+and v(fb) at VDD/2, the nearest fb edge to each, in the whole run at
+4e62c91):
+
+| corner | fb - ref_in, ps | run S's lock point |
+|---|---|---|
+| tt | 24.5, 20.8, 21.4, 15.1, 12.8, 8.6, 0.6, -3.6, -8.1, -14.6, -20.5, -27.6 | -50.3 |
+| ss | -4.9, -3.8, -7.0, -7.4, -9.5, -13.8, -16.3, -18.6, -23.3, -26.0, -29.9, -31.9 | -81.5 |
+| ff | 59.5, 66.4, 72.0, 70.1, 73.8, 87.1, 78.2, 81.9, 82.3, 96.2, 87.6, 97.4 | -33.3 |
+
+At tt and ss the phase moves toward the lock point, 4.7 and 2.5 ps a
+cycle. At ff it moves away, from +60 to +97 ps: the DCO ran 245 ppm slow
+of the reference (set from T1''s read) before TRACK, and the nine up
+decisions' step of +143 ppm left it 102 ppm slow, some 2 ps a cycle
+later. The correction has the right sign, as the row asks, but at ff run
+P does not start in lock in frequency: T1' reads the free frequency over
+six fb periods before edge 13, while the DCO still drifts after its
+start (docs/notes/loop-runtime.md), and run P's own read over its four
+START cycles after the move is the one that sees the drift. On
+signoff/pending (loop_p_start_ff). The 40 ps limit's timing noise shows
+in single cycles (ff: 87.1, then 78.2 ps), which is why the correction
+is read from the DCO's tap and not from fb.
 
 Run S's lock figures are those of the whole run at a69e09b at ff to the
 printed digit (the same fitted parameters); at tt and ss they are the
