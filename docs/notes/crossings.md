@@ -144,6 +144,18 @@ development run, at any corner, in place of DAMLOCK_LOOP_AT_FF=1 above.
   DCO cycles a reference cycle, 4.76 mW. loop_ss_cold leaves
   signoff/pending with this run. Costs: T1 179 s, T1' 140 s, run S 224 s,
   run P 274 s (0.47 s a simulated ns).
-- ff, 125 C: not rerun; the run at 0b64744 above was already the two-run
-  form, with run P placed 8 steps late of S's lock point (it decided 9 up
-  and 0 dn there).
+- ff, 125 C: `signoff sim signoff/damlock.toml loop --corner ff --at
+  temp=125 --out build/cross_ff_125` at cebca02 (the bench as at
+  a813c5e), the machine otherwise idle. **Lock and count met.** Code
+  search band 42, fine 501; T1 +943 ppm (within 0.1 %, no T1'). Run S
+  (10 ps limit): 9.77 ps over its last 20 cycles, 3.00 ps rms, lock point
+  -34.3 ps, a 74.3 ps step settled in 24 cycles and held at cycle 33,
+  ratio 23.9994 (as at 0b64744). Run P, placed 80 ps late of S's lock
+  point (+45.7 ps): 9 up and 0 down decisions, the DCO -148.4 ppm against
+  the reference in the 4 START cycles before them and +26.1 ppm in them
+  (a step of +174.5 ppm, the right sign; prop_track_ppm 99.4), 24.0005,
+  10.25 mW. As at ff, -40 C (docs/notes/loop-two-run.md), run P began
+  slow of T1's read, so its phase barely moved in ten cycles: fb - ref_in
+  at its last twelve reference edges 77.3, 75.1, 73.3, 72.9, 78.9, 73.4,
+  70.5, 84.1, 74.1, 73.5, 72.2, 68.1 ps (benches/measure.py edges on
+  runp.txt at VDD/2). Costs: T1 218 s, run S 201 s, run P 362 s.
