@@ -15,16 +15,19 @@
 #      START: DCO on at the preset codes, no SELFOSC; the MODE register
 #      forces CML), the DLF holding the preset. The preset band and fine
 #      codes for 1.2 GHz come from a code search at the corner on the core's
-#      own tap loads at this bench's time step (dco::find_codes). ngspice
+#      own tap loads at a 40 ps step limit (dco::find_codes). ngspice
 #      stops m_stop reference cycles after the DCO starts and measures the
 #      DCO's free frequency f1 in this deck over k_free fb periods, and fb's
-#      phase against ref_in at that edge.
+#      phase against ref_in at that edge. In the two-run form T1 runs at
+#      run P's step limit (8 ps) with reltol 1e-4.
 #  T1' where T1's f1 is more than 0.1 % (f_fix_tol) from 1.2 GHz, the fine
 #      code is corrected from f1 at the code search's fine gain
 #      (lm::correct_fine; the bench fails if the code leaves 0..1023) and
-#      T1 runs once more at it (runt1r.sp); its f1 and phase replace T1's.
-#      Printed: both reads, both codes (fine_correction_codes) and the fine
-#      gain in the core from the two reads (fine_gain_core_hz).
+#      T1 runs once more at it: in the two-run form that run is run P,
+#      which reads the free frequency in its own START; in the whole form
+#      runt1r.sp, whose f1 and phase replace T1's. Printed: both reads,
+#      both codes (fine_correction_codes) and the fine gain in the core
+#      from the two reads (fine_gain_core_hz).
 #  T2  tracking run (a development run, DAMLOCK_LOOP_WHOLE=1; below): the same deck at the last T1's codes, with the reference's
 #      period set to N / f1, so that the loop starts TRACK with no frequency
 #      error (the lock is at 24 x that reference, within 0.5 % of 1.2 GHz;
@@ -46,8 +49,12 @@
 #      the oscillator and dividers behavioural, fitted at the corner
 #      (benches/lib/settle.tcl), at the step limit its own halving run set.
 #  P   the two-run form's ten reference cycles of TRACK on transistors,
-#      started at T1's frequency and p_off_ps late of run S's lock point:
-#      the count, the sign of the correction, the power.
+#      at the corrected code: it pauses in START after edge ks + m_stop,
+#      reads the DCO's free frequency and fb's phase there, and moves the
+#      reference's later edges to that frequency and to p_off_ps late of
+#      run S's lock point at TRACK's first decision (lm::place); from the
+#      pause on it runs at reltol 1e-5, the convergence rule's setting
+#      with its 8 ps limit. The count, the sign of the correction, the power.
 #  C   calibration, tt only, beside the T runs: START register 0 with the
 #      bias wait at one cycle (the operating point has settled the bias),
 #      SELFOSC with the product's timers (8 settling cycles, a 64-cycle
@@ -72,26 +79,27 @@
 # + after_cycles). Run C prints selfosc_count (C) and mode_cml (1: DECIDE chose
 # CML). phase_predict_err_ps is T2's measured phase at edge ks + m_stop less
 # the phase predicted from T1 (0 when the two decks agree to that edge);
-# f_lock_ghz is N over T2's reference period, ref_offset_ppm T2's
-# reference frequency's offset from 50 MHz (positive: faster);
+# f_lock_ghz is N over T2's (run P's) reference period, ref_offset_ppm
+# that reference frequency's offset from 50 MHz (positive: faster);
 # t1_offset_ppm and t1r_offset_ppm are T1's and T1''s reads' offsets from
-# 1.2 GHz. Each run's cost is printed (cost_*: wall seconds of its one
+# 1.2 GHz (in the two-run form T1''s read is run P's, p_read_offset_ppm).
+# Each run's cost is printed (cost_*: wall seconds of its one
 # ngspice process, simulated ns, and their ratio). runt2.txt keeps, beside
 # ref_in, fb, the DCO's tap t3 and i(vdd), the DAC code's drive nets at
 # damlock_core's pins (fine0..fine5, seg1..seg15, up, dn, gear0, gear1), so that T2's
 # codes can be replayed cycle by cycle.
 #
-# The sign-off runs the two-run form at every corner (code search, T1, T1',
+# The sign-off runs the two-run form at every corner (code search, T1,
 # S, P; the figures above then come from run S, and ratio, power_mw and
 # correction_ppm from run P): the whole transistor run T2 at the step limit
 # its convergence run asks for would take some 60 minutes of one thread at
 # tt (docs/notes/loop-step-limit.md). DAMLOCK_LOOP_WHOLE=1 runs T2 in place
 # of S and P, at any corner, for a development run outside CI; the run
 # prints that it was set. DAMLOCK_LOOP_TMAX_PS and DAMLOCK_LOOP_RELTOL set
-# the step limit (ps) and ngspice's reltol of the transistor loop's decks
-# (T1, T1', T2, P) for a development run of the convergence rule; the code
-# search and run C stay at the bench's 40 ps and default tolerance, and the
-# run prints that they were set.
+# the step limit (ps) of the transistor loop's decks (T1, T1', T2, P) and
+# ngspice's reltol (of T2's whole deck, or of run P from its pause) for a
+# development run; the code search and run C stay at 40 ps and the default
+# tolerance, and the run prints that they were set.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib bench.tcl]
@@ -155,11 +163,37 @@ set f_lock_tol 0.005      ;# T2's reference: within 0.5 % of 50 MHz, or the benc
 set f_fix_tol 0.001       ;# T1's read more than 0.1 % from 1.2 GHz: the fine code is corrected and T1 rerun
 set so_settle 8           ;# run C: the product's SELFOSC timers
 set so_win 64
-set tmax 40e-12           ;# time step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)
-# the transistor loop's decks (T1, T1', T2, P): the same limit and ngspice's
-# default tolerance unless a development run sets them (above)
-set tmax_t $tmax
-set reltol_t ""
+set tmax 40e-12           ;# the code search's and run C's step limit: 21 steps a 1.2 GHz cycle (docs/notes/loop-runtime.md)
+# The transistor loop's decks. The architecture's rule (a deck of the
+# loop's kind takes the limit at which halving it moves its phase figures
+# under 0.1 ps) is met at 8 ps with reltol 1e-5 and at no limit with
+# ngspice's default tolerance (docs/notes/loop-step-limit.md). In the
+# two-run form T1 runs at 8 ps with reltol 1e-4 (it reads a mean
+# frequency at fixed codes, for the fine code's correction), and run P at
+# 8 ps, at 1e-4 to its own pause five START cycles before TRACK and at
+# 1e-5 from there to its end (lm::place: a tolerance set in a paused run
+# acts on resume): every figure of run P comes from that part. At 8 ps
+# with ngspice's default tolerance T1 stopped at ff at the reference's
+# first edge after the operating point (30 ns, 'Timestep too small'; 10 ps
+# the same; 1e-4 and 20 ps went on: docs/notes/loop-two-run.md). The
+# development run T2 (DAMLOCK_LOOP_WHOLE=1) keeps 40 ps and the default
+# tolerance.
+# DAMLOCK_LOOP_TMAX_PS sets the limit of T1, T1', T2 and P, and
+# DAMLOCK_LOOP_RELTOL the tolerance of T2's whole deck or of run P from its
+# pause (1e-3 is ngspice's default), for development runs; the run prints
+# that they were set.
+set whole [expr {[info exists ::env(DAMLOCK_LOOP_WHOLE)] ? $::env(DAMLOCK_LOOP_WHOLE) : ""}]
+if {$whole ni {"" 0 1}} { bench::fail "DAMLOCK_LOOP_WHOLE is '$whole': 1 runs the whole transistor chain, 0 or unset the two-run form" }
+set two_run [expr {$whole eq "1" ? 0 : 1}]
+if {$two_run} {
+    set tmax_t 8e-12
+    set reltol_t 1e-4
+    set reltol_p 1e-5
+} else {
+    set tmax_t $tmax
+    set reltol_t ""
+    set reltol_p ""
+}
 if {[info exists ::env(DAMLOCK_LOOP_TMAX_PS)] && $::env(DAMLOCK_LOOP_TMAX_PS) ne ""} {
     set v $::env(DAMLOCK_LOOP_TMAX_PS)
     if {![string is double -strict $v] || !($v > 0 && $v <= 100)} { bench::fail "DAMLOCK_LOOP_TMAX_PS is '$v': a step limit in ps, over 0 and at most 100" }
@@ -169,8 +203,13 @@ if {[info exists ::env(DAMLOCK_LOOP_TMAX_PS)] && $::env(DAMLOCK_LOOP_TMAX_PS) ne
 if {[info exists ::env(DAMLOCK_LOOP_RELTOL)] && $::env(DAMLOCK_LOOP_RELTOL) ne ""} {
     set v $::env(DAMLOCK_LOOP_RELTOL)
     if {![string is double -strict $v] || !($v > 0 && $v <= 1e-3)} { bench::fail "DAMLOCK_LOOP_RELTOL is '$v': a relative tolerance over 0 and at most 1e-3" }
-    set reltol_t $v
-    puts "DAMLOCK_LOOP_RELTOL=$v: the transistor loop's decks at reltol $v, a development run, not the sign-off's"
+    if {$two_run} {
+        set reltol_p $v
+        puts "DAMLOCK_LOOP_RELTOL=$v: run P at reltol $v from its pause, a development run, not the sign-off's"
+    } else {
+        set reltol_t $v
+        puts "DAMLOCK_LOOP_RELTOL=$v: the transistor loop's decks at reltol $v, a development run, not the sign-off's"
+    }
 }
 set lvl [expr {$vdd / 2.0}]
 # the phase step: fb - ref_in at the pins at TRACK's first decision. The
@@ -239,26 +278,23 @@ puts "preset codes: band $band fine $fine at [format %.7g [dict get $codes f_mea
 # 1550 simulated ns) would take some 60 minutes of one thread at tt and
 # more at ss and ff, over the 30 minutes a corner past which the
 # specification's two-run form serves (docs/notes/loop-two-run.md): the
-# code search and T1 (T1') as before; run S, the settling run with a
+# code search and T1 as before; run S, the settling run with a
 # behavioural oscillator and dividers fitted at this corner (the free
 # frequency from T1's read in the core, the fine gain from the code search,
 # the proportional step from two short runs of the DCO alone at the preset
 # codes, fb's edges from T1's waveform) around the logic and the detector
 # on transistors (benches/lib/settle.tcl), at the 10 ps limit its own
 # halving run set; and run P, ten reference cycles of TRACK on
-# transistors, started in lock (frequency from T1's read, phase p_off_ps
-# late of run S's lock point), which must show a correction of the right
+# transistors, started in lock (frequency from its own read in START,
+# phase p_off_ps late of run S's lock point: lm::place), which must show
+# a correction of the right
 # sign and give the count and the power. Each figure names its run in the
 # log. DAMLOCK_LOOP_WHOLE=1 in the environment runs the whole transistor
 # chain (T2) instead, for a development run outside CI: signoff's command
 # for the bench does not set it; the run prints that it was set.
-set whole [expr {[info exists ::env(DAMLOCK_LOOP_WHOLE)] ? $::env(DAMLOCK_LOOP_WHOLE) : ""}]
-if {$whole ni {"" 0 1}} { bench::fail "DAMLOCK_LOOP_WHOLE is '$whole': 1 runs the whole transistor chain, 0 or unset the two-run form" }
-if {$whole eq "1"} {
-    set two_run 0
+if {!$two_run} {
     puts "DAMLOCK_LOOP_WHOLE=1: the whole transistor chain (T2) at $corner, a development run, not the sign-off's"
 } else {
-    set two_run 1
     puts "$corner: the specification's two-run form (run S behavioural settling, run P ten cycles on transistors)"
 }
 
@@ -462,14 +498,21 @@ proc finish_c {} {
 # at edge ks + m_stop, on the 50 MHz reference. A run at fine code `fn`
 # (its logic in folder logic_NAME, its deck runNAME.sp, LABEL in the log) returns the
 # free frequency, fb - ref_in at edge ks + m_stop and the compiled logic.
-proc run_t1 {name label fn} {
-    global dir band start_wait Tref
-    set vvp [logic::build [file join $dir logic_$name] [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 3 \
+proc t_logic {name fn} {
+    global dir band start_wait
+    return [logic::build [file join $dir logic_$name] [list P_RUN 1 P_NSEL 2 P_MODE 1 P_START 3 \
         P_PBAND $band START_WAIT $start_wait P_PFINE $fn]]
+}
+proc run_t1 {name label fn} {
+    global dir band start_wait Tref t0 ks N lvl m_stop k_free
+    set m $m_stop
+    set k $k_free
+    set tk [lm::t_meas $t0 $ks $m $Tref]
+    set vvp [t_logic $name $fn]
     set pre [concat {bias_en msel1} [code_bits $band $fn]]
-    set ts [expr {[t_meas $Tref] + $Tref / 2.0 + 3e-9}]
+    set ts [expr {$tk + $Tref / 2.0 + 3e-9}]
     write_file run$name.sp [deck_text $vvp $ts $pre [t_release $Tref] \
-        [join [list "save v(ref_in) v(fb) v(dco_en)" "run" [ctl_measure $Tref] "set wr_singlescale" "set wr_vecnames" "wrdata run${name}_fb.txt v(fb)" "rusage all" "quit"] "\n"] $Tref]
+        [join [list "save v(ref_in) v(fb) v(dco_en)" "run" [lm::control $t0 $ks $m $k $N $lvl $Tref] "set wr_singlescale" "set wr_vecnames" "wrdata run${name}_fb.txt v(fb)" "rusage all" "quit"] "\n"] $Tref]
     set ms [clock milliseconds]
     set log [bench::ngspice_wait [bench::ngspice_start run$name.sp run$name.log]]
     cost $name $ms $ts
@@ -477,12 +520,12 @@ proc run_t1 {name label fn} {
     set e [printed $log e1]
     # fb's edges at the detector's pins once the DCO runs (the k_free
     # periods read), for run S's behavioural fb: the median 10-90 % time
-    set skip [expr {[t_meas $::Tref] - ($::k_free + 0.5) * $::Tref}]
+    set skip [expr {$tk - ($k + 0.5) * $Tref}]
     foreach edge_dir {rise fall} {
         set ::fb_$edge_dir [bench::measure edgetime run${name}_fb.txt --col v(fb) --edge $edge_dir --vdd $::vdd --skip $skip]
     }
     puts "run $label: DCO free at [format %.7g $f] Hz ([format %+.0f [expr {($f / $::f_target - 1.0) * 1e6}]] ppm)\
- at band $band, fine $fn; fb - ref_in [format %.1f [expr {$e * 1e12}]] ps at edge [expr {$::ks + $::m_stop}]"
+ over $k fb periods at band $band, fine $fn; fb - ref_in [format %.1f [expr {$e * 1e12}]] ps at edge [expr {$ks + $m}]"
     return [list $f $e $vvp]
 }
 lassign [run_t1 t1 T1 $fine] f1 e1a vvpT
@@ -508,7 +551,21 @@ bench::figure fine_correction_codes [expr {$fine - $fine0}]
 if {$fine != $fine0} {
     puts "run T1: the read is more than [expr {$f_fix_tol * 100}] % from [format %.4g $f_target] Hz:\
  fine $fine0 -> $fine at [format %.4g $k_lsb] Hz a code (the code search's gain)"
-    set f1_first $f1
+}
+set f1_first $f1
+if {$two_run} {
+    # the two-run form: run P, at the corrected code, is T1's run once
+    # more: it reads the free frequency in its own START (lm::place) and
+    # takes its reference from that read. Run S, which runs before it,
+    # takes the free frequency at the corrected code from T1's read and
+    # the code search's fine gain: its oscillator and reference are set
+    # from the same figure, so it is a loop in lock in frequency either way
+    set f1 [expr {$f1_first + $k_lsb * ($fine - $fine0)}]
+    if {$fine != $fine0} {
+        set vvpT [t_logic t1r $fine]
+        puts "run S: the DCO's free frequency at fine $fine taken as [format %.7g $f1] Hz (T1's read and the code search's gain)"
+    }
+} elseif {$fine != $fine0} {
     lassign [run_t1 t1r T1' $fine] f1 e1a vvpT
     bench::figure t1r_offset_ppm [expr {($f1 / $f_target - 1.0) * 1e6}]
     bench::figure fine_gain_core_hz [expr {($f1 - $f1_first) / ($fine - $fine0)}]
@@ -547,10 +604,14 @@ set dT [expr {$T2r - $Tref}]
 set e2 [expr {$e1a - $m_stop * $dT}]
 set k_sh [expr {$ks + $m_stop + 1}]
 set shift [wrap [expr {$e2 - $e0_ps * 1e-12}] [expr {-$T2r / 2.0 + 3.5e-9}] $T2r]
-bench::figure f_lock_ghz [expr {$N / $T2r / 1e9}]
-bench::figure ref_offset_ppm [expr {($Tref / $T2r - 1.0) * 1e6}]
-puts "tracking runs: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in at edge [expr {$ks + $m_stop}]\
- expected [format %.1f [expr {$e2 * 1e12}]] ps[expr {$two_run ? {} : "; reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"}]"
+if {$two_run} {
+    puts "run S: reference period [format %.6f [expr {$T2r * 1e9}]] ns (N over the free frequency above)"
+} else {
+    bench::figure f_lock_ghz [expr {$N / $T2r / 1e9}]
+    bench::figure ref_offset_ppm [expr {($Tref / $T2r - 1.0) * 1e6}]
+    puts "tracking run: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in at edge [expr {$ks + $m_stop}]\
+ expected [format %.1f [expr {$e2 * 1e12}]] ps; reference edges from $k_sh on moved [format %.1f [expr {$shift * 1e12}]] ps"
+}
 set t_track2 [expr {$t0 + ($ks + $start_wait) * $T2r + $shift}]
 # the deck's end: the cap's hold and its after_cycles (the run stops itself
 # before, at its hold)
@@ -570,12 +631,12 @@ foreach b $dco::ctl_names {
 # reference, fb, the DCO's tap and the supply current, the logic's drive
 # nets of the DAC's code, codenets), the run's own lines (`run`, or
 # lm::track_stop's), the free frequency's read, and the waveform file
-proc track_control {runlines wr} {
+proc track_control {runlines wr {read 1}} {
     global codenets T2r
     return [join [list \
         "save v(ref_in) v(fb) v(dco_en) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
         $runlines \
-        [ctl_measure $T2r] \
+        [expr {$read ? [ctl_measure $T2r] : "* the free frequency was read at the run's own pause"}] \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $wr v(ref_in) v(fb) v(xcore.t3p) v(xcore.t3n) i(vdd) [join $codenets]" \
@@ -603,24 +664,57 @@ if {$two_run} {
     set lp_s [expr {[dict get $sfig lock_point_ps] * 1e-12}]
     set slew_s [expr {[dict get $sfig track_step_ps] * 1e-12}]
     # run P starts p_off_ps late of S's lock point: in lock (its frequency
-    # from T1's read, its phase within the tracking gear's hold), and off
+    # from its own read, its phase within the tracking gear's hold), and off
     # the lock point by enough that its ten decisions should go up, which
     # gives the correction a direction to be judged by (p_off_ps, above)
     set e0p [expr {$lp_s + $p_off_ps * 1e-12}]
-    set shiftP [wrap [expr {$e2 - $e0p}] [expr {-$T2r / 2.0 + 3.5e-9}] $T2r]
-    set t_trackP [expr {$t0 + ($ks + $start_wait) * $T2r + $shiftP}]
-    set tstopP [expr {$t_trackP + ($p_cycles + 0.6) * $T2r}]
-    puts "run P: reference period [format %.6f [expr {$T2r * 1e9}]] ns; fb - ref_in placed at\
- [format %.1f [expr {$e0p * 1e12}]] ps at TRACK's first decision (run S's lock point\
- [format %.1f [expr {$lp_s * 1e12}]] ps + $p_off_ps ps, [format %.0f [expr {$p_off_ps * 1e-12 / $slew_s}]] of its tracking steps);\
- $p_cycles tracking cycles, to [format %.1f [expr {$tstopP * 1e9}]] ns"
-    write_file runp.sp [deck_text $vvpT $tstopP $preT [t_release $T2r] [track_control run runp.txt] $T2r $k_sh $shiftP]
+    # run P places its own reference (benches/lib/loopmeas.tcl lm::place):
+    # it starts on the 50 MHz reference as T1 does, at the corrected code,
+    # pauses after edge ks + m_stop, reads the DCO's free frequency over
+    # the k_free fb periods before it and fb's phase there, and from edge
+    # ks + m_stop + 1 on gives the reference the period N / (that read) and
+    # the shift that puts fb - ref_in at e0p at TRACK's first decision
+    # (start_wait - m_stop cycles on). There it sets reltol_p, the
+    # tolerance the convergence rule asks for, and runs to 0.6 periods
+    # after its p_cycles-th tracking cycle. A read more than f_lock_tol
+    # from 1.2 GHz ends the run at its pause, and the bench fails. Placed
+    # from T1's read, as before, run P at ff began 245 ppm slow of its
+    # reference: the DCO still drifts after its start
+    # (docs/notes/loop-two-run.md)
+    set n_first [expr {$start_wait - $m_stop}]
+    set n_endP [expr {$p_cycles + 0.6}]
+    set tstopP [lm::place_tstop $t0 $ks $m_stop $Tref $f_lock_tol $n_first $n_endP]
+    puts "run P: fb - ref_in to be placed at [format %.1f [expr {$e0p * 1e12}]] ps at TRACK's first decision\
+ (run S's lock point [format %.1f [expr {$lp_s * 1e12}]] ps + $p_off_ps ps, [format %.0f [expr {$p_off_ps * 1e-12 / $slew_s}]]\
+ of its tracking steps); $p_cycles tracking cycles; step limit [format %.3g [expr {$tmax_t * 1e12}]] ps,\
+ reltol [expr {$reltol_p eq {} ? {ngspice's default} : $reltol_p}] from its pause"
+    set placeP [lm::place $t0 $ks $m_stop $k_free $N $lvl $Tref vref $vdd $edge $e0p $f_lock_tol $n_first $n_endP $reltol_p]
+    write_file runp.sp [deck_text $vvpT $tstopP $preT [t_release $Tref] [track_control $placeP runp.txt 0] $Tref]
     set ms [clock milliseconds]
     set logP [bench::ngspice_wait [bench::ngspice_start runp.sp runp.log]]
-    cost p $ms $tstopP
+    if {[regexp -line {DAMLOCK_PLACE GUARD ffree (\S+)} $logP -> fP]} {
+        bench::fail "run P: its read of the free frequency at fine $fine, $fP Hz, is more than [expr {$f_lock_tol * 100}] % from\
+ [format %.4g $f_target] Hz"
+    }
+    if {![regexp -line {DAMLOCK_PLACE per (\S+) first (\S+) shift (\S+)} $logP -> T2r t_trackP shiftP]} {
+        bench::fail "run P placed no reference (see runp.log)"
+    }
+    set fP [printed $logP ffree]
+    set e1P [printed $logP e1]
+    set t_endP [expr {$t_trackP + $n_endP * $T2r}]
+    cost p $ms $t_endP
     check_track $logP P $t_trackP
-    set e1 [printed $logP e1]
-    bench::figure phase_predict_err_ps [expr {($e1 - $e2) * 1e12}]
+    bench::figure p_read_offset_ppm [expr {($fP / $f_target - 1.0) * 1e6}]
+    if {$fine != $fine0} {
+        bench::figure t1r_offset_ppm [expr {($fP / $f_target - 1.0) * 1e6}]
+        bench::figure fine_gain_core_hz [expr {($fP - $f1_first) / ($fine - $fine0)}]
+    }
+    bench::figure f_lock_ghz [expr {$N / $T2r / 1e9}]
+    bench::figure ref_offset_ppm [expr {($Tref / $T2r - 1.0) * 1e6}]
+    puts "run P: its read at edge [expr {$ks + $m_stop}], fine $fine: DCO free at [format %.7g $fP] Hz\
+ ([format %+.0f [expr {($fP / $f_target - 1.0) * 1e6}]] ppm), fb - ref_in [format %.1f [expr {$e1P * 1e12}]] ps;\
+ reference from edge [expr {$ks + $m_stop + 1}] on at [format %.6f [expr {$T2r * 1e9}]] ns, its edges shifted\
+ [format %.1f [expr {$shiftP * 1e12}]] ps; TRACK's first decision at [format %.3f [expr {$t_trackP * 1e9}]] ns"
     # the count over P's ten tracking cycles (its last eleven reference
     # edges: TRACK's first decision and the ten after it)
     set ra [bench::measure ratio runp.txt --ref v(ref_in) --ref-level $lvl --col v(xcore.t3p) --col2 v(xcore.t3n) --n $p_cycles]

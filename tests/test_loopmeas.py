@@ -279,3 +279,122 @@ def test_track_stop_garbled_settings_fail(tmp_path, args):
     r = call_lm(tmp_path, "track_stop", args)
     assert r.returncode != 0
     assert "lm::track_stop" in r.stderr
+
+
+# ------------------------------------------------------------- the run that places its own reference
+# fb a PULSE of a known period; the reference the PULSE source Vref (100 ps
+# edges, first edge at 10 ns) that lm::place moves at its pause after edge
+# 13: from edge 14 on its period must be fb's, and fb - ref_in must be e0 at
+# edge 18 (n_first 5), the run ending n_end periods later.
+def run_place(tmp_path, pfb, delay, e0, guard=0.005, reltol="1e-5", n_end=10.6):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    script = f"""
+    source {{{LIB / 'bench.tcl'}}}
+    source {{{LIB / 'loopmeas.tcl'}}}
+    set f [open deck.sp w]
+    puts $f "* place known-answer deck"
+    puts $f {{{pulse("Vfb", "fb", delay, 300e-12, pfb)}}}
+    puts $f {{{pulse("Vref", "ref_in", T0, 100e-12, TR)}}}
+    puts $f "Rfb fb 0 1meg"
+    puts $f "Rref ref_in 0 1meg"
+    puts $f ".tran 10p [lm::place_tstop {T0} {KS} {MSTOP} {TR} {guard} 5 {n_end}] 0 10p"
+    puts $f ".control"
+    puts $f [lm::place {T0} {KS} {MSTOP} {KFREE} {N} {LVL} {TR} vref 1.8 100e-12 {e0} {guard} 5 {n_end} {{{reltol}}}]
+    puts $f "set wr_singlescale"
+    puts $f "set wr_vecnames"
+    puts $f "wrdata w.txt v(ref_in) v(fb)"
+    puts $f "quit"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    set log [bench::ngspice deck.sp deck.log]
+    foreach l [split $log "\\n"] {{ if {{[string match "DAMLOCK_PLACE*" $l]}} {{ puts $l }} }}
+    """
+    env = dict(os.environ)
+    env["DAMLOCK_SPICE_JOBS"] = "1"
+    return subprocess.run(["tclsh"], input=textwrap.dedent(script), capture_output=True,
+                          text=True, cwd=tmp_path, env=env, timeout=120)
+
+
+def rises(path, col):
+    d = np.genfromtxt(path, names=True)
+    t, v = d["time"], d[col]
+    i = np.nonzero((v[:-1] < LVL) & (v[1:] >= LVL))[0]
+    return t[i] + (LVL - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+@pytest.mark.parametrize("pfb,delay,e0", [(20.004e-9, 0.5e-9, 40e-12), (19.996e-9, 3.0e-9, -30e-12),
+                                          (20.05e-9, 9.0e-9, 55e-12)])
+def test_place_moves_the_reference(tmp_path, pfb, delay, e0):
+    r = run_place(tmp_path, pfb, delay, e0)
+    assert r.returncode == 0, r.stdout + r.stderr
+    m = re.search(r"DAMLOCK_PLACE per (\S+) first (\S+) shift (\S+)", r.stdout)
+    assert m, r.stdout
+    per, first = float(m.group(1)), float(m.group(2))
+    assert per == pytest.approx(pfb, rel=2e-6)
+    ref = rises(tmp_path / "w.txt", "vref_in")
+    fb = rises(tmp_path / "w.txt", "vfb")
+    # edges 0..13 at 20 ns, then at fb's period; none lost or added
+    assert np.allclose(np.diff(ref[:14]), TR, atol=0.05e-12)
+    assert np.allclose(np.diff(ref[14:]), pfb, atol=0.05e-12)
+    assert 13.5e-9 <= ref[14] - ref[13] < 13.5e-9 + pfb + 1e-12
+    # TRACK's first decision: the source's edge 18 at `first`, ref_in half its
+    # 100 ps rise later; fb's edge there is e0 after it
+    assert ref[18] == pytest.approx(first + 50e-12, abs=0.1e-12)
+    k = np.argmin(abs(fb - ref[18]))
+    assert fb[k] - ref[18] == pytest.approx(e0, abs=0.2e-12)
+    # the run ends 10.6 periods after `first`
+    t = np.genfromtxt(tmp_path / "w.txt", names=True)["time"]
+    assert t[-1] == pytest.approx(first + 10.6 * pfb, abs=0.05e-9)
+
+
+def test_place_guard_stops_at_the_pause(tmp_path):
+    # fb 1 % fast against a 0.5 % guard: no move, the run ends at its pause
+    r = run_place(tmp_path, 19.8e-9, 0.5e-9, 40e-12)
+    assert re.search(r"DAMLOCK_PLACE GUARD ffree", r.stdout), r.stdout + r.stderr
+    assert "DAMLOCK_PLACE per" not in r.stdout
+    t = np.genfromtxt(tmp_path / "w.txt", names=True)["time"]
+    assert t[-1] < TK + TR
+
+
+def test_place_no_fb_edge_fails(tmp_path):
+    # fb held low: the read finds no crossing, nothing moves, the run fails
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    script = f"""
+    source {{{LIB / 'bench.tcl'}}}
+    source {{{LIB / 'loopmeas.tcl'}}}
+    set f [open deck.sp w]
+    puts $f "* place, no fb"
+    puts $f "Vfb fb 0 0"
+    puts $f {{{pulse("Vref", "ref_in", T0, 100e-12, TR)}}}
+    puts $f "Rfb fb 0 1meg"
+    puts $f ".tran 10p [lm::place_tstop {T0} {KS} {MSTOP} {TR} 0.005 5 10.6] 0 10p"
+    puts $f ".control"
+    puts $f [lm::place {T0} {KS} {MSTOP} {KFREE} {N} {LVL} {TR} vref 1.8 100e-12 40e-12 0.005 5 10.6 {{}}]
+    puts $f "quit"
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
+    set log [bench::ngspice deck.sp deck.log]
+    puts $log
+    """
+    env = dict(os.environ)
+    env["DAMLOCK_SPICE_JOBS"] = "1"
+    r = subprocess.run(["tclsh"], input=textwrap.dedent(script), capture_output=True,
+                       text=True, cwd=tmp_path, env=env, timeout=120)
+    assert r.returncode != 0
+    assert "DAMLOCK_PLACE per" not in r.stdout
+
+
+@pytest.mark.parametrize("args", [
+    "10e-9 2 11 6 24 0.9 20e-9 vref 1.8 100e-12 40e-12 0.005 1 10.6 {}",
+    "10e-9 2 11 6 24 0.9 20e-9 vref 1.8 100e-12 40e-12 0 5 10.6 {}",
+    "10e-9 2 11 6 24 0.9 20e-9 vref 1.8 100e-12 40e-12 0.005 5 10.6 x",
+    "10e-9 2 11 6 24 0.9 20e-9 @vref 1.8 100e-12 40e-12 0.005 5 10.6 {}",
+    "10e-9 2 11 6 24 0.9 20e-9 vref 1.8 100e-12 e0 0.005 5 10.6 {}",
+])
+def test_place_garbled_settings_fail(tmp_path, args):
+    r = call_lm(tmp_path, "place", args)
+    assert r.returncode != 0

@@ -43,6 +43,27 @@
 #                 hold and `DAMLOCK_T2 END t T` with the run's last time.
 #                 The deck's .tran must reach t_first + (n_cap + n_after +
 #                 0.6) Tr (lm::track_tstop).
+#   lm::place     the control lines of a run that places its own reference
+#                 (they replace `run`; the reference is the PULSE source
+#                 `src`, period Tr, edge 0 at t0, rising from 0 to vdd
+#                 over `edge`): the run pauses at tk + Tr/2 + 1 ns (tk =
+#                 lm::t_meas, where the reference is low), reads ffree and
+#                 e1 as lm::control does, and where ffree is within guard
+#                 (relative) of N / Tr moves the reference: from edge
+#                 ks + m_stop + 1 on its period is Tn = N / ffree and its
+#                 edges are shifted by sh = e1 - e0, wrapped into
+#                 [-Tn/2 + 3.5 ns, Tn/2 + 3.5 ns), so that a DCO that keeps
+#                 ffree has fb - ref_in = e0 at edge ks + m_stop + n_first
+#                 (t_first = tk + n_first Tn + sh, the source's edge).
+#                 Where `reltol` is not empty it sets ngspice's reltol there
+#                 (a tolerance set in a paused run acts on resume; a step
+#                 limit does not: docs/notes/loop-step-limit.md). The run
+#                 then stops n_end periods after t_first. Prints
+#                 `DAMLOCK_PLACE per Tn first t_first shift sh`, or
+#                 `DAMLOCK_PLACE GUARD ffree F` (and ends at the pause)
+#                 where the read is outside the guard; a failed measure
+#                 leaves ffree undefined and ends the run there too. The
+#                 deck's .tran must reach lm::place_tstop.
 # Known-answer tests: tests/test_loopmeas.py.
 
 namespace eval lm {}
@@ -168,4 +189,56 @@ proc lm::track_stop {t_first Tr lvl n_hold frac n_after n_cap} {
         "delete all" \
         "let lm_tl = time\[length(time) - 1\]" \
         "echo \"DAMLOCK_T2 END t \$&lm_tl\""] "\n"]
+}
+
+proc lm::place_tstop {t0 ks m_stop Tr guard n_first n_end} {
+    set tmax [expr {$Tr * (1.0 + 2.0 * $guard)}]
+    return [expr {[lm::t_meas $t0 $ks $m_stop $Tr] + ($n_first + $n_end + 0.5) * $tmax + 3.5e-9}]
+}
+
+proc lm::place {t0 ks m_stop k_free N lvl Tr src vdd edge e0 guard n_first n_end reltol} {
+    foreach {name v} [list t0 $t0 Tr $Tr vdd $vdd edge $edge e0 $e0 guard $guard n_end $n_end] {
+        if {![string is double -strict $v]} { error "lm::place: $name '$v' is not a number" }
+    }
+    if {![string is integer -strict $n_first] || $n_first < 2} { error "lm::place: n_first '$n_first' is not an integer of at least 2" }
+    if {!($guard > 0 && $guard < 0.05) || !($n_end > 0) || !($edge > 0 && $edge < 1e-9) || !($vdd > 0)} {
+        error "lm::place: guard $guard, n_end $n_end, edge $edge, vdd $vdd"
+    }
+    if {$reltol ne "" && (![string is double -strict $reltol] || !($reltol > 0 && $reltol <= 1e-3))} {
+        error "lm::place: reltol '$reltol' is not a tolerance over 0 and at most 1e-3"
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $src]} { error "lm::place: source name '$src'" }
+    set read [lm::control $t0 $ks $m_stop $k_free $N $lvl $Tr]
+    set tk [lm::t_meas $t0 $ks $m_stop $Tr]
+    set L [list \
+        "* the run places its own reference (benches/lib/loopmeas.tcl lm::place)" \
+        "let lp_tp = [expr {$tk + $Tr / 2.0 + 1e-9}]" \
+        "stop when time > \$&lp_tp" \
+        "run" \
+        $read \
+        "let lp_ok = 0" \
+        "if abs(ffree * [expr {$Tr / double($N)}] - 1) le $guard" \
+        "  let lp_ok = 1" \
+        "end" \
+        "if lp_ok eq 1" \
+        "  let lp_per = $N / ffree" \
+        "  let lp_lo = -lp_per / 2 + 3.5e-9" \
+        "  let lp_x = e1 - ($e0)" \
+        "  let lp_sh = lp_x - lp_per * floor((lp_x - lp_lo) / lp_per)" \
+        "  let lp_tm = $tk + lp_per + lp_sh" \
+        "  let lp_pw = lp_per / 2 - $edge" \
+        "  let lp_first = $tk + $n_first * lp_per + lp_sh" \
+        "  let lp_end = lp_first + $n_end * lp_per" \
+        "  alter @$src\[pulse\] = \[ 0 $vdd \$&lp_tm $edge $edge \$&lp_pw \$&lp_per \]"]
+    if {$reltol ne ""} { lappend L "  option reltol=$reltol" }
+    lappend L \
+        "  echo \"DAMLOCK_PLACE per \$&lp_per first \$&lp_first shift \$&lp_sh\"" \
+        "  delete all" \
+        "  stop when time > \$&lp_end" \
+        "  resume" \
+        "else" \
+        "  echo \"DAMLOCK_PLACE GUARD ffree \$&ffree\"" \
+        "end" \
+        "delete all"
+    return [join $L "\n"]
 }
