@@ -19,7 +19,8 @@
 #      stops m_stop reference cycles after the DCO starts and measures the
 #      DCO's free frequency f1 in this deck over k_free fb periods, and fb's
 #      phase against ref_in at that edge. In the two-run form T1 runs at
-#      run P's step limit (8 ps) with reltol 1e-4.
+#      run P's step limit (8 ps) with reltol 1e-4, and stops m_t1 cycles
+#      after the DCO starts, its read over k_t1 fb periods.
 #  T1' where T1's f1 is more than 0.1 % (f_fix_tol) from 1.2 GHz, the fine
 #      code is corrected from f1 at the code search's fine gain
 #      (lm::correct_fine; the bench fails if the code leaves 0..1023) and
@@ -144,6 +145,15 @@ set t_rst 5e-9            ;# the bench releases rst_n; the logic's reset ends at
 set start_wait 16         ;# START cycles: TRACK's first decision is at edge ks + start_wait
 set m_stop 11             ;# T1, T2: the stop, m_stop cycles after the DCO starts
 set k_free 6              ;# fb periods over which T1 and T2 read the free frequency
+# In the two-run form T1 reads earlier and over fewer periods: its read
+# only corrects the fine code (to 0.1 %) and fits run S, and run P reads
+# its own before TRACK. T1 stops m_t1 cycles after the DCO starts (edge 9,
+# 190 ns) and reads over k_t1 fb periods (from about 150 ns, after the
+# start's settling within 0.03 % by 110 to 130 ns); at 8 ps single fb
+# periods wander by some 10 ppm, not the 100 to 300 of the 40 ps decks.
+# 80 simulated ns less, about 3 minutes of one thread at 8 ps
+set m_t1 7
+set k_t1 2
 # The tracking run's length: it ends after_cycles reference cycles after
 # its error has held, each of hold_cycles errors within hold_frac of the
 # step about their mean (lm::track_stop; measure.py hold_cycle makes the
@@ -504,9 +514,11 @@ proc t_logic {name fn} {
         P_PBAND $band START_WAIT $start_wait P_PFINE $fn]]
 }
 proc run_t1 {name label fn} {
-    global dir band start_wait Tref t0 ks N lvl m_stop k_free
-    set m $m_stop
-    set k $k_free
+    global dir band start_wait Tref t0 ks N lvl two_run m_stop k_free m_t1 k_t1
+    # the read's edge and periods: m_t1 and k_t1 in the two-run form, T2's
+    # m_stop and k_free in the whole form (T2's placement needs its phase
+    # at edge ks + m_stop)
+    lassign [expr {$two_run ? [list $m_t1 $k_t1] : [list $m_stop $k_free]}] m k
     set tk [lm::t_meas $t0 $ks $m $Tref]
     set vvp [t_logic $name $fn]
     set pre [concat {bias_en msel1} [code_bits $band $fn]]
