@@ -672,14 +672,6 @@ proc check_track {log run t_track} {
 # ---- the two-run form at ff: run S (settling, behavioural oscillator and
 # dividers) and run P (ten cycles on transistors, started in lock)
 if {$two_run} {
-    set sfig [run_s]
-    set lp_s [expr {[dict get $sfig lock_point_ps] * 1e-12}]
-    set slew_s [expr {[dict get $sfig track_step_ps] * 1e-12}]
-    # run P starts p_off_ps late of S's lock point: in lock (its frequency
-    # from its own read, its phase within the tracking gear's hold), and off
-    # the lock point by enough that its ten decisions should go up, which
-    # gives the correction a direction to be judged by (p_off_ps, above)
-    set e0p [expr {$lp_s + $p_off_ps * 1e-12}]
     # run P places its own reference (benches/lib/loopmeas.tcl lm::place):
     # it starts on the 50 MHz reference as T1 does, at the corrected code,
     # pauses after edge ks + m_stop, reads the DCO's free frequency over
@@ -692,18 +684,40 @@ if {$two_run} {
     # from 1.2 GHz ends the run at its pause, and the bench fails. Placed
     # from T1's read, as before, run P at ff began 245 ppm slow of its
     # reference: the DCO still drifts after its start
-    # (docs/notes/loop-two-run.md)
+    # (docs/notes/loop-two-run.md). e0p is p_off_ps late of run S's lock
+    # point, which run S gives while run P runs its lead-in: run P starts
+    # first and waits at its pause for the file placement.raw that the
+    # bench writes when run S has ended (lm::place_file); where the bench
+    # fails first, it writes the value that moves nothing
+    # (lm::place_fail), and run P ends at its pause.
     set n_first [expr {$start_wait - $m_stop}]
     set n_endP [expr {$p_cycles + 0.6}]
     set tstopP [lm::place_tstop $t0 $ks $m_stop $Tref $f_lock_tol $n_first $n_endP]
+    set place_file [file join $dir placement.raw]
+    file delete -force $place_file
+    set placeP [lm::place $t0 $ks $m_stop $k_free $N $lvl $Tref vref $vdd $edge @$place_file $f_lock_tol $n_first $n_endP $reltol_p]
+    write_file runp.sp [deck_text $vvpT $tstopP $preT [t_release $Tref] [track_control $placeP runp.txt 0] $Tref]
+    set ms [clock milliseconds]
+    set jobP [bench::ngspice_start runp.sp runp.log]
+    rename bench::fail bench::fail_before_p
+    proc bench::fail {msg} {
+        if {![file exists $::place_file]} { catch {lm::place_fail $::place_file} }
+        bench::fail_before_p $msg
+    }
+    set sfig [run_s]
+    set lp_s [expr {[dict get $sfig lock_point_ps] * 1e-12}]
+    set slew_s [expr {[dict get $sfig track_step_ps] * 1e-12}]
+    # run P starts p_off_ps late of S's lock point: in lock (its frequency
+    # from its own read, its phase within the tracking gear's hold), and off
+    # the lock point by enough that its ten decisions should go up, which
+    # gives the correction a direction to be judged by (p_off_ps, above)
+    set e0p [expr {$lp_s + $p_off_ps * 1e-12}]
+    lm::place_file $place_file $e0p
     puts "run P: fb - ref_in to be placed at [format %.1f [expr {$e0p * 1e12}]] ps at TRACK's first decision\
  (run S's lock point [format %.1f [expr {$lp_s * 1e12}]] ps + $p_off_ps ps, [format %.0f [expr {$p_off_ps * 1e-12 / $slew_s}]]\
  of its tracking steps); $p_cycles tracking cycles; step limit [format %.3g [expr {$tmax_t * 1e12}]] ps,\
  reltol [expr {$reltol_p eq {} ? {ngspice's default} : $reltol_p}] from its pause"
-    set placeP [lm::place $t0 $ks $m_stop $k_free $N $lvl $Tref vref $vdd $edge $e0p $f_lock_tol $n_first $n_endP $reltol_p]
-    write_file runp.sp [deck_text $vvpT $tstopP $preT [t_release $Tref] [track_control $placeP runp.txt 0] $Tref]
-    set ms [clock milliseconds]
-    set logP [bench::ngspice_wait [bench::ngspice_start runp.sp runp.log]]
+    set logP [bench::ngspice_wait $jobP]
     if {[regexp -line {DAMLOCK_PLACE GUARD ffree (\S+)} $logP -> fP]} {
         bench::fail "run P: its read of the free frequency at fine $fine, $fP Hz, is more than [expr {$f_lock_tol * 100}] % from\
  [format %.4g $f_target] Hz"

@@ -286,7 +286,7 @@ def test_track_stop_garbled_settings_fail(tmp_path, args):
 # edges, first edge at 10 ns) that lm::place moves at its pause after edge
 # 13: from edge 14 on its period must be fb's, and fb - ref_in must be e0 at
 # edge 18 (n_first 5), the run ending n_end periods later.
-def run_place(tmp_path, pfb, delay, e0, guard=0.005, reltol="1e-5", n_end=10.6):
+def run_place(tmp_path, pfb, delay, e0, guard=0.005, reltol="1e-5", n_end=10.6, wait_s=3600):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     script = f"""
@@ -300,7 +300,7 @@ def run_place(tmp_path, pfb, delay, e0, guard=0.005, reltol="1e-5", n_end=10.6):
     puts $f "Rref ref_in 0 1meg"
     puts $f ".tran 10p [lm::place_tstop {T0} {KS} {MSTOP} {TR} {guard} 5 {n_end}] 0 10p"
     puts $f ".control"
-    puts $f [lm::place {T0} {KS} {MSTOP} {KFREE} {N} {LVL} {TR} vref 1.8 100e-12 {e0} {guard} 5 {n_end} {{{reltol}}}]
+    puts $f [lm::place {T0} {KS} {MSTOP} {KFREE} {N} {LVL} {TR} vref 1.8 100e-12 {e0} {guard} 5 {n_end} {{{reltol}}} {wait_s}]
     puts $f "set wr_singlescale"
     puts $f "set wr_vecnames"
     puts $f "wrdata w.txt v(ref_in) v(fb)"
@@ -398,3 +398,69 @@ def test_place_no_fb_edge_fails(tmp_path):
 def test_place_garbled_settings_fail(tmp_path, args):
     r = call_lm(tmp_path, "place", args)
     assert r.returncode != 0
+
+
+def test_place_takes_e0_from_a_file_written_later(tmp_path):
+    # the value comes 3 s after the run starts (the run waits at its pause):
+    # the same placement as with the number itself, for e0 both ways
+    import threading
+    for e0, sub in ((40e-12, "a"), (-30e-12, "b")):
+        d = tmp_path / sub
+        d.mkdir()
+        path = d / "e0.raw"
+
+        def write(path=path, e0=e0):
+            t = d / "w.tcl"
+            t.write_text(f"source {{{LIB / 'loopmeas.tcl'}}}\nlm::place_file {{{path}}} {e0}\n")
+            subprocess.run(["tclsh", str(t)], check=True, timeout=30)
+
+        timer = threading.Timer(3.0, write)
+        timer.start()
+        r = run_place(d, 20.004e-9, 0.5e-9, f"@{path}")
+        timer.join()
+        assert r.returncode == 0, r.stdout + r.stderr
+        m = re.search(r"DAMLOCK_PLACE per (\S+) first (\S+) shift (\S+)", r.stdout)
+        assert m, r.stdout
+        ref = rises(d / "w.txt", "vref_in")
+        fb = rises(d / "w.txt", "vfb")
+        k = np.argmin(abs(fb - ref[18]))
+        assert fb[k] - ref[18] == pytest.approx(e0, abs=0.2e-12)
+
+
+def test_place_file_fail_ends_at_the_pause(tmp_path):
+    # the maker of the value failed (lm::place_fail): no move, the run ends at its pause
+    path = tmp_path / "e0.raw"
+    t = tmp_path / "f.tcl"
+    t.write_text(f"source {{{LIB / 'loopmeas.tcl'}}}\nlm::place_fail {{{path}}}\n")
+    subprocess.run(["tclsh", str(t)], check=True, timeout=30)
+    r = run_place(tmp_path, 20.004e-9, 0.5e-9, f"@{path}")
+    assert "DAMLOCK_PLACE NOE0" in r.stdout, r.stdout + r.stderr
+    assert "DAMLOCK_PLACE per" not in r.stdout
+    t = np.genfromtxt(tmp_path / "w.txt", names=True)["time"]
+    assert t[-1] < TK + TR
+
+
+def test_place_file_wait_runs_out(tmp_path):
+    # no file within wait_s: no move, the run ends at its pause
+    r = run_place(tmp_path, 20.004e-9, 0.5e-9, f"@{tmp_path / 'never.raw'}", wait_s=2)
+    assert "DAMLOCK_PLACE NOE0" in r.stdout, r.stdout + r.stderr
+    t = np.genfromtxt(tmp_path / "w.txt", names=True)["time"]
+    assert t[-1] < TK + TR
+    assert "DAMLOCK_PLACE per" not in r.stdout
+
+
+@pytest.mark.parametrize("args", ["{} 1e-12", "e0.raw x"])
+def test_place_file_garbled_fails(tmp_path, args):
+    r = call_lm(tmp_path, "place_file", args)
+    assert r.returncode != 0
+
+
+def test_place_garbled_file_moves_nothing(tmp_path):
+    # a file that is not a rawfile: no move, and the run's log holds the error
+    path = tmp_path / "e0.raw"
+    path.write_text("e0p = 40e-12\n")
+    r = run_place(tmp_path, 20.004e-9, 0.5e-9, f"@{path}")
+    assert r.returncode != 0
+    assert "DAMLOCK_PLACE per" not in r.stdout
+    log = (tmp_path / "deck.log").read_text()
+    assert "DAMLOCK_PLACE NOE0" in log

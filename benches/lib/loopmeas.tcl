@@ -64,6 +64,18 @@
 #                 where the read is outside the guard; a failed measure
 #                 leaves ffree undefined and ends the run there too. The
 #                 deck's .tran must reach lm::place_tstop.
+#                 e0 may also be `@FILE`: the run then waits at its pause
+#                 for FILE, an ngspice ASCII rawfile holding one real
+#                 vector e0p (lm::place_file writes it), at most wait_s
+#                 seconds, and takes e0 from it. A value of 1 us or more
+#                 (lm::place_fail writes 1 s; the wait writes it when
+#                 wait_s runs out) or a file that does not load moves
+#                 nothing: it prints `DAMLOCK_PLACE NOE0` and ends at the
+#                 pause. So the run's lead-in can go on while the value it
+#                 needs is still being made.
+#   lm::place_file FILE e0  writes FILE (atomically: a temporary file,
+#                 then renamed) for lm::place.
+#   lm::place_fail FILE  writes FILE with the value that moves nothing.
 # Known-answer tests: tests/test_loopmeas.py.
 
 namespace eval lm {}
@@ -196,7 +208,36 @@ proc lm::place_tstop {t0 ks m_stop Tr guard n_first n_end} {
     return [expr {[lm::t_meas $t0 $ks $m_stop $Tr] + ($n_first + $n_end + 0.5) * $tmax + 3.5e-9}]
 }
 
-proc lm::place {t0 ks m_stop k_free N lvl Tr src vdd edge e0 guard n_first n_end reltol} {
+proc lm::place_file {path e0} {
+    if {![string is double -strict $e0]} { error "lm::place_file: e0 '$e0' is not a number" }
+    set tmp $path.tmp
+    set f [open $tmp w]
+    puts $f "Title: placement"
+    puts $f "Date: -"
+    puts $f "Plotname: placement"
+    puts $f "Flags: real"
+    puts $f "No. Variables: 1"
+    puts $f "No. Points: 1"
+    puts $f "Variables:"
+    puts $f "\t0\te0p\tnotype"
+    puts $f "Values:"
+    puts $f " 0\t[format %.15g $e0]"
+    close $f
+    file rename -force $tmp $path
+}
+
+proc lm::place_fail {path} {
+    lm::place_file $path 1.0
+}
+
+proc lm::place {t0 ks m_stop k_free N lvl Tr src vdd edge e0 guard n_first n_end reltol {wait_s 3600}} {
+    set e0file ""
+    if {[string index $e0 0] eq "@"} {
+        set e0file [file normalize [string range $e0 1 end]]
+        if {[string range $e0 1 end] eq "" || [regexp {[\s'"$;]} $e0file]} { error "lm::place: e0 file '$e0'" }
+        if {![string is integer -strict $wait_s] || $wait_s < 1} { error "lm::place: wait_s '$wait_s'" }
+        set e0 0.0
+    }
     foreach {name v} [list t0 $t0 Tr $Tr vdd $vdd edge $edge e0 $e0 guard $guard n_end $n_end] {
         if {![string is double -strict $v]} { error "lm::place: $name '$v' is not a number" }
     }
@@ -215,29 +256,55 @@ proc lm::place {t0 ks m_stop k_free N lvl Tr src vdd edge e0 guard n_first n_end
         "let lp_tp = [expr {$tk + $Tr / 2.0 + 1e-9}]" \
         "stop when time > \$&lp_tp" \
         "run" \
-        $read \
+        $read]
+    if {$e0file ne ""} {
+        # wait for the file (a shell loop in a script of its own: ngspice's
+        # shell command splits a quoted loop), load it as a second plot,
+        # take e0p into a variable and return to the transient's plot
+        set sh $e0file.wait.sh
+        set f [open $sh w]
+        puts $f "i=0"
+        puts $f "while \[ ! -f '$e0file' \] && \[ \$i -lt $wait_s \]; do sleep 1; i=\$((i+1)); done"
+        puts $f "\[ -f '$e0file' \] || printf 'Title: placement\\nDate: -\\nPlotname: placement\\nFlags: real\\nNo. Variables: 1\\nNo. Points: 1\\nVariables:\\n\\t0\\te0p\\tnotype\\nValues:\\n 0\\t1\\n' > '$e0file'"
+        close $f
+        lappend L \
+            "let lp_e0 = 1" \
+            "set lp_tran = \"\$curplot\"" \
+            "shell sh $sh" \
+            "load $e0file" \
+            "set lp_e0v = \"\$&e0p\"" \
+            "setplot \$lp_tran" \
+            "let lp_e0 = \$lp_e0v"
+    } else {
+        lappend L "let lp_e0 = $e0"
+    }
+    lappend L \
         "let lp_ok = 0" \
-        "if abs(ffree * [expr {$Tr / double($N)}] - 1) le $guard" \
-        "  let lp_ok = 1" \
+        "if abs(lp_e0) lt 1e-6" \
+        "  if abs(ffree * [expr {$Tr / double($N)}] - 1) le $guard" \
+        "    let lp_ok = 1" \
+        "  else" \
+        "    echo \"DAMLOCK_PLACE GUARD ffree \$&ffree\"" \
+        "  end" \
+        "else" \
+        "  echo \"DAMLOCK_PLACE NOE0\"" \
         "end" \
         "if lp_ok eq 1" \
         "  let lp_per = $N / ffree" \
         "  let lp_lo = -lp_per / 2 + 3.5e-9" \
-        "  let lp_x = e1 - ($e0)" \
+        "  let lp_x = e1 - lp_e0" \
         "  let lp_sh = lp_x - lp_per * floor((lp_x - lp_lo) / lp_per)" \
         "  let lp_tm = $tk + lp_per + lp_sh" \
         "  let lp_pw = lp_per / 2 - $edge" \
         "  let lp_first = $tk + $n_first * lp_per + lp_sh" \
         "  let lp_end = lp_first + $n_end * lp_per" \
-        "  alter @$src\[pulse\] = \[ 0 $vdd \$&lp_tm $edge $edge \$&lp_pw \$&lp_per \]"]
+        "  alter @$src\[pulse\] = \[ 0 $vdd \$&lp_tm $edge $edge \$&lp_pw \$&lp_per \]"
     if {$reltol ne ""} { lappend L "  option reltol=$reltol" }
     lappend L \
         "  echo \"DAMLOCK_PLACE per \$&lp_per first \$&lp_first shift \$&lp_sh\"" \
         "  delete all" \
         "  stop when time > \$&lp_end" \
         "  resume" \
-        "else" \
-        "  echo \"DAMLOCK_PLACE GUARD ffree \$&ffree\"" \
         "end" \
         "delete all"
     return [join $L "\n"]
