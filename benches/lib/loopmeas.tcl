@@ -210,6 +210,7 @@ proc lm::place_tstop {t0 ks m_stop Tr guard n_first n_end} {
 
 proc lm::place_file {path e0} {
     if {![string is double -strict $e0]} { error "lm::place_file: e0 '$e0' is not a number" }
+    if {$path eq ""} { error "lm::place_file: no file" }
     set tmp $path.tmp
     set f [open $tmp w]
     puts $f "Title: placement"
