@@ -256,7 +256,9 @@ corner (docs/notes/loop-two-run.md, "The two-run form at every corner"):
 the lock figures come from run S, whose own limit (10 ps) meets the
 halving rule at tt, ss and ff on the behavioural oscillator; the count,
 the correction's sign and the power from run P on transistors, which CI
-runs at 40 ps with the default tolerance. 40 ps is 4.7 to 7.6 ps off on
+ran at 40 ps with the default tolerance until 1088108 and runs at 8 ps
+with reltol 1e-5 since (the section "Run P at the rule's setting in the
+bench", below). 40 ps is 4.7 to 7.6 ps off on
 single cycles of fb and wanders 12 ps with its codes held, so the lock
 figures of the tracking run T2 at 40 ps (phase_pp_ps 8.60 at tt and 12.02
 at ss in the whole run at a69e09b; 20.3 and 13.9 at tt in earlier runs)
@@ -308,6 +310,43 @@ ns), T1' 1537 s (5.43), run P 3064 s (5.28): the chain some 100 minutes
 of one thread, over the bench's 100-minute time-out, so this one run is
 not reproducible through signoff as it stands. The count moved 0.0065
 between the settings at ff, the correction 22 ppm, the sign not at all.
+
+## Run P at the rule's setting in the bench (since 1088108)
+
+The chain at the rule's setting took 64 to 100 minutes of one thread a
+corner (above): T1 and T1' each some 283 simulated ns and run P 580, all
+at 8 ps with reltol 1e-5 (3.2 to 5.4 s a simulated ns on the loaded
+machine). Since 1088108 the chain is cut three ways, with every figure
+of run P still taken at 8 ps and reltol 1e-5:
+
+- run P reads the DCO's free frequency in its own START and moves its
+  reference to it in a pause five cycles before TRACK
+  (benches/lib/loopmeas.tcl lm::place), so it is T1's run once more at
+  the corrected code and T1' is not run;
+- run P runs at reltol 1e-4 up to that pause and at 1e-5 from it (the
+  tolerance set in the pause acts on resume, as the section below
+  found), so the 271 ns of IDLE and START before its read cost what T1
+  costs; the figures (the four START cycles after the move and the ten
+  tracking cycles) all lie after it;
+- T1 runs at 8 ps with reltol 1e-4 (at the default tolerance it stopped
+  at ff at 30 ns with "Timestep too small": docs/notes/loop-two-run.md)
+  and, since bbe53be, reads at edge 9 over two fb periods (203 simulated
+  ns in place of 283);
+- since the commit after bbe53be run P starts as soon as T1 has ended and
+  run S runs beside its lead-in: at its pause run P waits for the file
+  in which the bench writes run S's lock point (lm::place with `@FILE`,
+  lm::place_file), so run S (3.5 to 4 minutes) leaves the chain; the
+  loop bench runs three ngspice processes at once (at tt run C, run S
+  and run P).
+
+At 1088108 (T1 still to edge 13), `signoff sim signoff/damlock.toml loop
+--corner CORNER --out build/rule_CORNER`, the three corners together on
+a machine at load 4 to 6: T1 1.95, 1.96 and 2.37 s a simulated ns at tt,
+ss and ff; run P 3.09, 2.52 and 3.58 s a simulated ns over its 580 ns
+(1795, 1459 and 2080 s); the chain from the code search to the end 44,
+39 and 51 minutes, against 87, 64 and 100 minutes of one thread for the
+chain at the rule's setting throughout. The figures are in
+docs/notes/loop-two-run.md ("Run P at the convergence rule's setting").
 
 ## Changing the tolerance in a paused run
 

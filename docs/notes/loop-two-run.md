@@ -387,6 +387,114 @@ of +200.8 ppm against prop_track_ppm 137.2), 24.0043, 4.76 mW. The bench
 locks at slow and cold, where T2 from +55 ps had reached its cap
 (docs/notes/crossings.md).
 
+## Run P at the convergence rule's setting, placing its own reference (the bench since 1088108)
+
+Two things changed in run P. It runs at the setting the convergence run
+asks for, 8 ps with reltol 1e-5 (docs/notes/loop-step-limit.md), in
+place of 40 ps with ngspice's default tolerance; and it takes its
+reference from its own read of the DCO's free frequency in START, in
+place of T1''s. benches/lib/loopmeas.tcl lm::place (known-answer tests
+in tests/test_loopmeas.py): run P starts on the 50 MHz PULSE reference
+from the operating point as T1 does, at the corrected fine code, pauses
+1 ns after the reference's fall following edge 13 (where the source is
+low), reads the free frequency over the six fb periods before edge 13
+and fb's phase there, and alters the PULSE source so that from edge 14
+on its period is N over that read and its edges put fb - ref_in at run
+S's lock point + 80 ps at TRACK's first decision (edge 18), for a DCO
+that keeps the frequency it was read at. It sets reltol 1e-5 in the
+same pause (a tolerance set in a paused run acts on resume; the step
+limit does not: docs/notes/loop-step-limit.md) and runs to 0.6 periods
+after its tenth tracking cycle. Every figure of run P (the count, the
+correction over the four START cycles after the move and the ten
+tracking cycles, the decisions, the power) comes from the part after
+the pause. A read more than 0.5 % from 1.2 GHz ends the run at the
+pause and fails the bench. With run P reading its own frequency at the
+corrected code, it is T1's run once more, and the two-run form no longer
+runs T1'; run S, which runs before run P, takes its free frequency at
+the corrected code from T1's read and the code search's gain (its
+oscillator and its reference are set from the same figure, so it starts
+in lock in frequency either way).
+
+T1 runs at 8 ps too, so that its read corrects the code for run P's
+setting (at the same fine code the DCO runs some 0.5 % faster at 8 ps
+than at 40 ps), with reltol 1e-4: at 8 ps with the default tolerance T1
+stopped at ff (-40 C) at 30 ns, the reference's first edge after the
+operating point ("Timestep too small", the trouble node moving between
+vref's branch and the bias cell's devices from run to run). From that
+deck, cut to 40 ns (runt1.sp of `signoff sim signoff/damlock.toml loop
+--corner ff`, development runs of one process each): 8 ps and 10 ps with
+the default tolerance stopped there, and so did 8 ps with itl4 = 40 and
+with reltol 5e-4; 8 ps with reltol 1e-4, 8 ps with 1e-5, 8 ps with
+method=gear and 20 ps with the default went past it. The lead-in of run
+P, the same deck as T1 up to its pause, runs at 1e-4 as well.
+
+Development runs of the bench at 1088108, `signoff sim
+signoff/damlock.toml loop --corner CORNER --out build/rule_CORNER` for
+tt, ss and ff, the three started together with three other ngspice runs
+on the machine (load 4 to 6); schematic, behavioural DCO and dividers in
+run S:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| code search: band, fine, fine gain | 52, 407, 107.6 kHz | 59, 337, 74.2 kHz | 41, 520, 129.3 kHz |
+| T1 at 8 ps, reltol 1e-4: read; corrected fine | +5789 ppm; 342 | +2971 ppm; 289 | +6140 ppm; 463 |
+| run S: last 20 cycles, lock point, held at | 12.09 ps (3.53 rms), -49.8 ps, 33 | 5.71 ps (1.49 rms), -81.5 ps, 45 | 14.57 ps (3.96 rms), -33.5 ps, 28 |
+| run P: its own read at edge 13 | -282 ppm | -112 ppm | -121 ppm |
+| run P: fine gain in the core from T1's and P's reads | 112.1 kHz | 77.1 kHz | 131.8 kHz |
+| run P: placed at (target at edge 18) | +30.2 ps | -1.5 ps | +46.5 ps |
+| run P: fb - ref_in at edges 14, 18 (TRACK's first decision), 28 | +28.4, +22.0, -20.0 ps | -3.5, -14.4, -59.0 ps | +45.2, +35.9, -18.4 ps |
+| run P: decisions in its ten cycles | 9 up, 0 dn | 9 up, 0 dn | 9 up, 0 dn |
+| run P: DCO against the reference before / in TRACK; correction_ppm | +79.4 / +218.3; +138.9 | +137.1 / +228.6; +91.5 | +115.6 / +280.8; +165.2 |
+| prop_track_ppm (the pair beside T1) | 123.4 | 80.7 | 141.7 |
+| run P: ratio (count), power_mw | 24.0051, 8.46 mW | 24.0054, 7.56 mW | 24.0065, 9.42 mW |
+| cost: T1, S, P (s of one thread; s a simulated ns) | 551 (1.95), 220 (0.15), 1795 (3.09) | 553 (1.96), 244 (0.15), 1459 (2.52) | 671 (2.37), 210 (0.16), 2080 (3.58) |
+| the chain (code search to the end), minutes | 44.2 | 38.5 | 50.7 |
+
+(fb - ref_in from runp.txt at VDD/2, the nearest fb edge to each
+reference edge; the corners' supplies are 1.8, 1.71 and 1.89 V.) At
+every corner run P now starts in lock in frequency and its phase moves
+toward run S's lock point over its ten cycles, smoothly, 4.2, 4.5 and
+5.4 ps a cycle at tt, ss and ff: at ff it had moved away (+60 to +97 ps)
+when its reference came from T1''s read at 40 ps (signoff/pending
+loop_p_start_ff, which this removes). Between the read and TRACK the
+DCO still runs 80 to 140 ppm fast of its read (the START cycles after
+the move, at the tighter tolerance), so fb reaches TRACK 6 to 10 ps
+earlier than placed; the cause (the DCO's drift after its start or the
+tolerance's change at the pause) was not separated. The correction has
+the sign of the decisions at every corner and the size of the
+proportional step plus a few ppm of integral (138.9 against 123.4, 91.5
+against 80.7, 165.2 against 141.7 ppm); the counts sit 0.005 to 0.0065
+above 24 because run P is still 15 to 30 ps from the lock point at its
+end, the DCO running fast to close it. Against run P at 40 ps (the whole
+run at 4e62c91): counts 24.0062 / 24.0035 / 23.9973, corrections +131.6 /
++75.7 / +142.7 ppm, the same signs and power to 0.01 mW.
+
+With T1 reading at edge 9 over two fb periods (bbe53be; `signoff sim
+signoff/damlock.toml loop --corner tt --out build/fin_tt` and `--corner
+ff --out build/fin_ff`, the two together at load 2 to 5): T1's read
++5778 ppm at tt and +6137 ppm at ff (at edge 13 over six periods: +5789
+and +6140), corrected to fine 343 (tt; 342 before) and 463 (ff, as
+before), at 334 and 400 s in place of 551 and 671. At ff every figure
+of run S and run P is the one above to the printed digit (the same fine
+code); at tt run P read -189 ppm, 9 up and 0 dn, +139.0 ppm, 24.0050,
+8.46 mW, and run S 12.09 ps, lock point -49.7 ps. The chain took 41.1
+minutes at tt and 47.1 at ff (run P 1850 and 2156 s). Since 89897bb
+run S runs beside run P's lead-in (docs/notes/loop-step-limit.md), which
+takes its 3.5 to 4 minutes out of the chain; no development run of that
+commit but a 40 ps check of the mechanism
+(`DAMLOCK_LOOP_TMAX_PS=40 DAMLOCK_LOOP_RELTOL=1e-3 signoff sim
+signoff/damlock.toml loop --corner tt --out build/chk40b_tt`: run P
+waited at its pause for the file and placed itself from it; its figures
+are not the bench's, since there the tolerance went from 1e-4 to 1e-3 at
+the pause and the DCO slowed by some 3800 ppm with it).
+
+Run S's figures at tt differ from 4e62c91's (12.09 against 11.64 ps,
+lock point -49.8 against -50.3 ps) because its free frequency and fine
+code are now the corrected code's prediction (fine 342 at 1.199952 GHz)
+rather than T1''s read at fine 394: the same loop, a different sigma-
+delta pattern of the fine code's fraction. At ss and ff they are the
+same to the printed digit.
+
 ## What is not done
 
 - The dev runs of the tables above used first guesses; in the loop
