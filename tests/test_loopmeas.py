@@ -23,6 +23,27 @@ T0, KS, MSTOP, KFREE, N, LVL, TR = 10e-9, 2, 11, 6, 24, 0.9, 20e-9
 TK = T0 + (KS + MSTOP) * TR
 
 
+def run_deck(tmp_path, lines, after):
+    # one known-answer deck through ngspice and bench::check_log, as the
+    # loop bench runs its decks: `lines` are Tcl words, each written as one
+    # line of deck.sp (the control lines among them); `after` is Tcl run on
+    # the log ($log) that prints what the test reads
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    body = "\n".join(f"puts $f {w}" for w in lines)
+    script = (f"source {{{LIB / 'bench.tcl'}}}\nsource {{{LIB / 'loopmeas.tcl'}}}\n"
+              f"set f [open deck.sp w]\n{body}\nclose $f\n"
+              f"set log [bench::ngspice deck.sp deck.log]\n{after}\n")
+    env = dict(os.environ)
+    env["DAMLOCK_SPICE_JOBS"] = "1"
+    return subprocess.run(["tclsh"], input=script, capture_output=True,
+                          text=True, cwd=tmp_path, env=env, timeout=120)
+
+
+def show(prefix):
+    return f'foreach l [split $log "\\n"] {{ if {{[string match "{prefix}*" $l]}} {{ puts $l }} }}'
+
+
 def run(tmp_path, fb_line, ref_line):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -287,34 +308,16 @@ def test_track_stop_garbled_settings_fail(tmp_path, args):
 # 13: from edge 14 on its period must be fb's, and fb - ref_in must be e0 at
 # edge 18 (n_first 5), the run ending n_end periods later.
 def run_place(tmp_path, pfb, delay, e0, guard=0.005, reltol="1e-5", n_end=10.6, wait_s=3600):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    script = f"""
-    source {{{LIB / 'bench.tcl'}}}
-    source {{{LIB / 'loopmeas.tcl'}}}
-    set f [open deck.sp w]
-    puts $f "* place known-answer deck"
-    puts $f {{{pulse("Vfb", "fb", delay, 300e-12, pfb)}}}
-    puts $f {{{pulse("Vref", "ref_in", T0, 100e-12, TR)}}}
-    puts $f "Rfb fb 0 1meg"
-    puts $f "Rref ref_in 0 1meg"
-    puts $f ".tran 10p [lm::place_tstop {T0} {KS} {MSTOP} {TR} {guard} 5 {n_end}] 0 10p"
-    puts $f ".control"
-    puts $f [lm::place {T0} {KS} {MSTOP} {KFREE} {N} {LVL} {TR} vref 1.8 100e-12 {e0} {guard} 5 {n_end} {{{reltol}}} {wait_s}]
-    puts $f "set wr_singlescale"
-    puts $f "set wr_vecnames"
-    puts $f "wrdata w.txt v(ref_in) v(fb)"
-    puts $f "quit"
-    puts $f ".endc"
-    puts $f ".end"
-    close $f
-    set log [bench::ngspice deck.sp deck.log]
-    foreach l [split $log "\\n"] {{ if {{[string match "DAMLOCK_PLACE*" $l]}} {{ puts $l }} }}
-    """
-    env = dict(os.environ)
-    env["DAMLOCK_SPICE_JOBS"] = "1"
-    return subprocess.run(["tclsh"], input=textwrap.dedent(script), capture_output=True,
-                          text=True, cwd=tmp_path, env=env, timeout=120)
+    return run_deck(tmp_path, [
+        '"* place known-answer deck"',
+        "{" + pulse("Vfb", "fb", delay, 300e-12, pfb) + "}",
+        "{" + pulse("Vref", "ref_in", T0, 100e-12, TR) + "}",
+        '"Rfb fb 0 1meg"', '"Rref ref_in 0 1meg"',
+        f'".tran 10p [lm::place_tstop {T0} {KS} {MSTOP} {TR} {guard} 5 {n_end}] 0 10p"',
+        '".control"',
+        f"[lm::place {T0} {KS} {MSTOP} {KFREE} {N} {LVL} {TR} vref 1.8 100e-12 {e0} {guard} 5 {n_end} {{{reltol}}} {wait_s}]",
+        '"set wr_singlescale"', '"set wr_vecnames"', '"wrdata w.txt v(ref_in) v(fb)"',
+        '"quit"', '".endc"', '".end"'], show("DAMLOCK_PLACE"))
 
 
 def rises(path, col):
@@ -360,30 +363,14 @@ def test_place_guard_stops_at_the_pause(tmp_path):
 
 def test_place_no_fb_edge_fails(tmp_path):
     # fb held low: the read finds no crossing, nothing moves, the run fails
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    script = f"""
-    source {{{LIB / 'bench.tcl'}}}
-    source {{{LIB / 'loopmeas.tcl'}}}
-    set f [open deck.sp w]
-    puts $f "* place, no fb"
-    puts $f "Vfb fb 0 0"
-    puts $f {{{pulse("Vref", "ref_in", T0, 100e-12, TR)}}}
-    puts $f "Rfb fb 0 1meg"
-    puts $f ".tran 10p [lm::place_tstop {T0} {KS} {MSTOP} {TR} 0.005 5 10.6] 0 10p"
-    puts $f ".control"
-    puts $f [lm::place {T0} {KS} {MSTOP} {KFREE} {N} {LVL} {TR} vref 1.8 100e-12 40e-12 0.005 5 10.6 {{}}]
-    puts $f "quit"
-    puts $f ".endc"
-    puts $f ".end"
-    close $f
-    set log [bench::ngspice deck.sp deck.log]
-    puts $log
-    """
-    env = dict(os.environ)
-    env["DAMLOCK_SPICE_JOBS"] = "1"
-    r = subprocess.run(["tclsh"], input=textwrap.dedent(script), capture_output=True,
-                       text=True, cwd=tmp_path, env=env, timeout=120)
+    r = run_deck(tmp_path, [
+        '"* place, no fb"', '"Vfb fb 0 0"',
+        "{" + pulse("Vref", "ref_in", T0, 100e-12, TR) + "}",
+        '"Rfb fb 0 1meg"',
+        f'".tran 10p [lm::place_tstop {T0} {KS} {MSTOP} {TR} 0.005 5 10.6] 0 10p"',
+        '".control"',
+        f"[lm::place {T0} {KS} {MSTOP} {KFREE} {N} {LVL} {TR} vref 1.8 100e-12 40e-12 0.005 5 10.6 {{}}]",
+        '"quit"', '".endc"', '".end"'], "puts $log")
     assert r.returncode != 0
     assert "DAMLOCK_PLACE per" not in r.stdout
 
