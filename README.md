@@ -35,9 +35,9 @@ through a glitch-free mux before the loop closes.
 ## Results
 
 The table is `spec/table.md` of the last whole sign-off run: `.ci/run` in
-a clean clone at commit 4e62c91 (53 minutes 10 s wall on this machine's
-8 cores, with an empty HOME, alone on the machine but for one development
-ngspice run beside it; within the 75-minute aim), `signoff run
+a clean clone at commit 49076fd (69 minutes 52 s wall on this machine's
+8 cores, with an empty HOME, alone on the machine; within the 75-minute
+aim), `signoff run
 signoff/damlock.toml` at the corners tt (1.8 V, 25 C), ss (1.71 V, 125 C)
 and ff (1.89 V, -40 C), the range and prediction rows also at -40 and 125
 C at every corner, plus 20 mismatch samples at tt for the prediction row.
@@ -52,36 +52,33 @@ specification's two-run form (docs/notes/loop-two-run.md): run S settles
 a phase step with the oscillator and dividers behavioural, fitted at the
 corner, around the detector and the logic as in the product, at the 10
 ps step limit its halving run set; run P tracks ten reference cycles on
-transistors (every analog block, the logic in Icarus through d_cosim),
-started at T1's read of the free frequency and 80 ps late of run S's lock
-point, at the 40 ps limit. The lock row's figures are run S's, the count,
-the correction's sign and the power run P's:
+transistors (every analog block, the logic in Icarus through d_cosim) at
+the step limit and tolerance the convergence run asks for (8 ps, reltol
+1e-5 from its pause in START; docs/notes/loop-step-limit.md), from its
+own read of the DCO's free frequency in START and 80 ps late of run S's
+lock point. The lock row's figures are run S's, the count, the
+correction's sign and the power run P's:
 
-- tt: run S 11.64 ps over the last 20 cycles (3.12 ps rms), a 90 ps step
-  held at cycle 33; run P 24.0062, 9 up and 0 down decisions, the DCO
-  +131.6 ppm with them, 8.46 mW; fine 407 corrected to 394 by T1';
+- tt: run S 12.09 ps over the last 20 cycles (3.53 ps rms), a 90 ps step
+  held at cycle 33; run P 24.0050, 9 up and 0 down decisions, the DCO
+  +139.0 ppm with them, 8.46 mW, its phase from +22 to -20 ps toward the
+  lock point (-49.7 ps); fine 407 corrected to 343 by T1's read;
   calibration C 119, CML mode.
 - ss: run S 5.71 ps (1.49 ps rms), a 121 ps step held at cycle 45; run
-  P 24.0035, 9 up and 0 down, +75.7 ppm, 7.57 mW; fine 337 to 375.
+  P 24.0053, 9 up and 0 down, +89.8 ppm, 7.56 mW, -15 to -59 ps toward
+  -81.5 ps; fine 337 to 290.
 - ff: run S 14.57 ps (3.96 ps rms), a 73 ps step held at cycle 28; run
-  P 23.9973, 9 up and 0 down, +142.7 ppm, 9.42 mW; fine 520 to 504. At
-  ff run P's DCO ran 245 ppm slow of the reference before TRACK (T1''s
-  read is taken while the DCO still drifts), and the correction, of the
-  right sign, left it 102 ppm slow: its phase moved away from lock over
-  the ten cycles, +60 to +97 ps (signoff/pending loop_p_start_ff).
+  P 24.0065, 9 up and 0 down, +165.2 ppm, 9.42 mW, +36 to -18 ps toward
+  -33.5 ps; fine 520 to 463.
 
-The whole transistor tracking run (T2) at the step limit its convergence
-run asks for (8 ps with reltol 1e-5) would take about 60 minutes of one
-thread a corner, so it is a development run now (`DAMLOCK_LOOP_WHOLE=1
-signoff sim signoff/damlock.toml loop --corner tt` at a813c5e: 8.60 ps,
-23.9998 at 40 ps). Run P runs at 40 ps in CI; at 8 ps with reltol 1e-5 it gave the
-same sign and counts within 0.007 at tt, ss and ff in development runs
-(docs/notes/loop-step-limit.md; signoff/pending loop_step_limit). The
-DAC's 31/32 and 63/64 toggles (carry_alt_pct, RV-16) alternate within
-15.2 % at tt and 16.2 % at ff but 24.2 % at ss, over the row's 20
-(signoff/pending). The run before, at a69e09b (57 minutes 59 s, the
-whole transistor run T2 at tt and ss), is described in
-docs/notes/ci-budget.md.
+The loop's chains took 42, 46 and 53 minutes at ss, tt and ff (the ff
+chain ends the run; docs/notes/ci-budget.md). The whole transistor
+tracking run (T2) is a development run (`DAMLOCK_LOOP_WHOLE=1 signoff sim
+signoff/damlock.toml loop --corner tt` at a813c5e: 8.60 ps, 23.9998 at
+40 ps). The DAC's 31/32 and 63/64 toggles (carry_alt_pct, RV-16)
+alternate within 15.2 % at tt and 16.2 % at ff but 24.2 % at ss, over
+the row's 20 (signoff/pending). The run before, at 4e62c91 (53 minutes
+10 s, run P at 40 ps), is described in docs/notes/ci-budget.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -103,13 +100,13 @@ docs/notes/ci-budget.md.
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, CML mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle over mismatch samples at typical, worst of the three frequencies, CML mode (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
 | Output duty cycle into 500 fF, worst of 0.8, 1.0 and 1.2 GHz, TSPC mode, no trim (transistors) | at least 46, at most 54 |  | % |  |  |  | not measured |
-| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 11.642 | ps | tt | 11.642 | 11.642 | met on the schematic |
-| Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24.006 |  | tt | 24.006 | 24.006 | met on the schematic |
-| Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 14.568 | ps | ff | 5.7143 | 14.568 | met on the schematic |
-| Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24.006 |  | tt | 23.997 | 24.006 | met on the schematic |
+| Lock at typical: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 12.087 | ps | tt | 12.087 | 12.087 | met on the schematic |
+| Lock at typical: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24.005 |  | tt | 24.005 | 24.005 | met on the schematic |
+| Lock: phase spread over the last 20 reference cycles, CML, N = 24 (transistors) | at most 50 | 14.569 | ps | ff | 5.7142 | 14.569 | met on the schematic |
+| Lock: DCO cycles a reference cycle, CML, N = 24 (transistors) | at least 23.9, at most 24.1 | 24.006 |  | ff | 24.005 | 24.006 | met on the schematic |
 | Lock in TSPC mode: phase spread over the last 20 reference cycles, N = 24 (transistors) | at most 50 |  | ps |  |  |  | not measured |
 | Lock in TSPC mode: DCO cycles a reference cycle, N = 24 (transistors) | at least 23.9, at most 24.1 |  |  |  |  |  | not measured |
-| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.463 | mW | tt | 8.463 | 8.463 | met on the schematic |
+| Power of the analog blocks in lock at 1.2 GHz, CML mode (transistors) | at most 20 | 8.4592 | mW | tt | 8.4592 | 8.4592 | met on the schematic |
 | Model against transistors on the loop's phase-step settling time | at most 20 |  | % |  |  |  | not measured |
 | Failed checks of the logic's self-checking bench, loops closed around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |

@@ -41,11 +41,11 @@ note cited says. A
 | RV-8 | the proportional step settles over tens of nanoseconds | the regulated local line (tau 3.3 ns from the sizes at tt) and the follower dump node (the first attempt's slow dump node overshot at ss, docs/notes/dco-dac-step-overshoot.md); bench `dac`, row prop_settle_pct; the model bench's control delay | met at the locked corners: 95.7 / 94.5 / 99.9 % at tt / ss / ff (the same run at c1c9b86; 76.0 % at tt before), 98.5 % at ff 125 C; **missed at ss -40 C: 88.8 %** on the gear-11 step, with three recorded attempts (90.06, 88.4, 88.8 %), on signoff/pending (dac_prop_settle_cold), open there. The model bench's control delay is positive at every corner again: 0.78 / 0.67 / 0.92 ns (`signoff sim signoff/damlock.toml model --corner tt,ss,ff -j 3` at c1c9b86); the loop at ss locks (10.6 ps, `... loop --corner tt,ss -j 2` at cffadfa). In the whole `.ci/run` at c49c39c (sim): prop_settle_pct 95.7 / 94.5 / 99.9 %, control delay 0.78 / 0.67 / 0.92 ns, cold start 34.18 / 34.70 / 34.20 us, relock 5.28 / 5.50 / 5.14 us; lock and count met at tt (26.1 ps, 24.0008) and ss (8.96 ps, 23.9996), the tt run starting 300 ppm slow and still pulling in at its end (docs/notes/loop-runtime.md, mended in the bench at 38c6b9f) |
 | RV-9 | the tracking gear is twice as wide as the specification allows (bw_track 10.2 MHz at the tt figures, a two-cycle latency) | bw_track and bw_acquire from the noise estimate | open, not built: the noise estimate and the bandwidth rows are on signoff/pending (damlock:spec:jitter, bw_acquire, bw_track); the tracking step is unchanged |
 | RV-10 | the DCO's frequency at fixed codes rises about 0.2 % a degree; the range rows fail at the temperature ends | the bias cell's temperature-compensated DCO line vbp (a PTAT and a CTAT loop; docs/notes/dco-header-tc.md); `dco` bench at tt, ss, ff and at -40 and 125 C: rows dco_low, dco_high, dco_overlap with `at`, project row drift_pct (docs/notes/dco-range.md) | drift at fixed codes 0.42 / 1.90 / 0.93 % at tt / ss / ff (limit 5; dev, `signoff sim signoff/damlock.toml dco --corner tt,ss,ff`); the range rows met at both temperature ends at every corner (dev). In the whole run at cb68ded (sim): drift_pct at most 1.91 % (ss), the range rows met at both temperature ends at every corner. Bias cell power 0.318 mW at ff, over its 0.3 mW budget (no row). In that run the loop at ss did not settle in its 84 tracking cycles: up at every cycle, slewing from a start 85 ppm slow (docs/notes/loop-ss-slew.md, on signoff/pending). In the whole `.ci/run` at c49c39c (sim, with the DAC of c1c9b86): drift_pct 1.10 / 0.15 / 1.29 % at tt / ss / ff; dco_low at most 0.734 GHz (ff 125 C), dco_high at least 1.406 GHz (ss 125 C), overlap at least 103.6 % (ss 125 C), all met |
-| RV-11 | the loop at ff cannot be run; some node has no DC path worth the name | lock and count at ff in CI; the ff Newton trap found by the profile deck (`tclsh benches/dev/profile.tcl ff ip VARIANT`, `benches/dev/dco_newton.tcl`, `rx_newton.tcl`, `chain_newton.tcl`; docs/notes/loop-runtime.md, "Where the time goes"); the cmldiv chain deck's operating point (`tclsh benches/dev/chain_op.tcl CORNER TEMP`, docs/notes/cmldiv-chain-op.md); the divider after the mux held in reset (ip/damlock_core.spice xtsq, en = mux_rst_n; docs/notes/loop-runtime.md, "The ff cost, third attempt"); the loop at ff by the specification's two-run form (benches/loop.tcl runs S and P, benches/lib/settle.tcl; docs/notes/loop-two-run.md) | in part. The loop runs at ff in CI by the two-run form: run S (behavioural oscillator and dividers fitted at the corner, the detector and the logic as in the product, 10 ps limit) gives the lock figures, run P (ten tracking cycles on transistors from T1's read) the count and the correction's sign; in the development run `signoff sim signoff/damlock.toml loop --corner tt,ss,ff -j 3` at dad048e (dev): S 14.57 ps, 3.96 ps rms, a 73.4 ps step settled in 18 cycles; P 23.9990, nine up decisions and a +188 ppm step of the DCO. The ff trap in part: outd's wire (a2d7cf2: 4.06 -> 2.63 s a ns) and xtsq held in reset, which spares the ff operating point ngspice's transient op (ff/tt 1.46 to 1.72 over four pairs of profile runs, target 1.5, not reliably met; signoff/pending loop_cost_target). ymux stays at 3 fF (the mux's comment of 20 fF was the one out of line; since 033fc2e it says the NAND is sized for up to 20 fF and the core's wire estimate is 3 fF). The cmldiv chain deck's shunt is gone (a18d3c2). In the whole `.ci/run` at a69e09b (sim): lock and count met at ff by the two-run form, S 14.57 ps (3.96 ps rms), 24.0001, held at cycle 28; P 23.999, 9 up and 0 down decisions, the DCO +188 ppm, 9.43 mW; the ff chain 36 minutes of the run's 58. Since a813c5e the two-run form serves at every corner, and run P starts 80 ps late of S's lock point: `signoff sim signoff/damlock.toml loop --corner tt,ss,ff -j 3` at a813c5e (dev), ff: S 14.57 ps, 24.0001; P 9 up and 0 dn, a step of +142.7 ppm (prop_track_ppm 141.7), 23.9973, 9.42 mW. In the whole `.ci/run` at 4e62c91 (53 minutes 10 s; docs/notes/ci-budget.md): ff S 14.57 ps, 3.96 ps rms, held at cycle 28; P 23.9973, 9 up and 0 dn, +142.7 ppm, 9.42 mW; the ff chain 33 minutes. At ff run P's DCO ran 245 ppm slow of the reference before TRACK (T1''s read is taken while the DCO still drifts), so over its ten cycles fb moved away from lock, +60 to +97 ps, though the correction had the right sign (+142.7 ppm; docs/notes/loop-two-run.md; signoff/pending loop_p_start_ff). Since 1088108 run P reads the DCO's free frequency in its own START and moves its reference to it (benches/lib/loopmeas.tcl lm::place, with tests): `signoff sim signoff/damlock.toml loop --corner ff --out build/rule_ff` at 1088108 (dev): P's read -121 ppm, fb - ref_in +35.9 ps at TRACK's first decision and -18.4 ps ten cycles on, toward S's lock point (-33.5 ps); 9 up and 0 dn, +165.2 ppm, 24.0065, 9.42 mW; loop_p_start_ff leaves signoff/pending |
+| RV-11 | the loop at ff cannot be run; some node has no DC path worth the name | lock and count at ff in CI; the ff Newton trap found by the profile deck (`tclsh benches/dev/profile.tcl ff ip VARIANT`, `benches/dev/dco_newton.tcl`, `rx_newton.tcl`, `chain_newton.tcl`; docs/notes/loop-runtime.md, "Where the time goes"); the cmldiv chain deck's operating point (`tclsh benches/dev/chain_op.tcl CORNER TEMP`, docs/notes/cmldiv-chain-op.md); the divider after the mux held in reset (ip/damlock_core.spice xtsq, en = mux_rst_n; docs/notes/loop-runtime.md, "The ff cost, third attempt"); the loop at ff by the specification's two-run form (benches/loop.tcl runs S and P, benches/lib/settle.tcl; docs/notes/loop-two-run.md) | in part. The loop runs at ff in CI by the two-run form: run S (behavioural oscillator and dividers fitted at the corner, the detector and the logic as in the product, 10 ps limit) gives the lock figures, run P (ten tracking cycles on transistors from T1's read) the count and the correction's sign; in the development run `signoff sim signoff/damlock.toml loop --corner tt,ss,ff -j 3` at dad048e (dev): S 14.57 ps, 3.96 ps rms, a 73.4 ps step settled in 18 cycles; P 23.9990, nine up decisions and a +188 ppm step of the DCO. The ff trap in part: outd's wire (a2d7cf2: 4.06 -> 2.63 s a ns) and xtsq held in reset, which spares the ff operating point ngspice's transient op (ff/tt 1.46 to 1.72 over four pairs of profile runs, target 1.5, not reliably met; signoff/pending loop_cost_target). ymux stays at 3 fF (the mux's comment of 20 fF was the one out of line; since 033fc2e it says the NAND is sized for up to 20 fF and the core's wire estimate is 3 fF). The cmldiv chain deck's shunt is gone (a18d3c2). In the whole `.ci/run` at a69e09b (sim): lock and count met at ff by the two-run form, S 14.57 ps (3.96 ps rms), 24.0001, held at cycle 28; P 23.999, 9 up and 0 down decisions, the DCO +188 ppm, 9.43 mW; the ff chain 36 minutes of the run's 58. Since a813c5e the two-run form serves at every corner, and run P starts 80 ps late of S's lock point: `signoff sim signoff/damlock.toml loop --corner tt,ss,ff -j 3` at a813c5e (dev), ff: S 14.57 ps, 24.0001; P 9 up and 0 dn, a step of +142.7 ppm (prop_track_ppm 141.7), 23.9973, 9.42 mW. In the whole `.ci/run` at 4e62c91 (53 minutes 10 s; docs/notes/ci-budget.md): ff S 14.57 ps, 3.96 ps rms, held at cycle 28; P 23.9973, 9 up and 0 dn, +142.7 ppm, 9.42 mW; the ff chain 33 minutes. At ff run P's DCO ran 245 ppm slow of the reference before TRACK (T1''s read is taken while the DCO still drifts), so over its ten cycles fb moved away from lock, +60 to +97 ps, though the correction had the right sign (+142.7 ppm; docs/notes/loop-two-run.md; signoff/pending loop_p_start_ff). Since 1088108 run P reads the DCO's free frequency in its own START and moves its reference to it (benches/lib/loopmeas.tcl lm::place, with tests): `signoff sim signoff/damlock.toml loop --corner ff --out build/rule_ff` at 1088108 (dev): P's read -121 ppm, fb - ref_in +35.9 ps at TRACK's first decision and -18.4 ps ten cycles on, toward S's lock point (-33.5 ps); 9 up and 0 dn, +165.2 ppm, 24.0065, 9.42 mW; loop_p_start_ff leaves signoff/pending. In the whole `.ci/run` at 49076fd (69 minutes 52 s; docs/notes/ci-budget.md) (sim): ff S 14.57 ps, held at cycle 28; P 24.0065, 9 up and 0 dn, +165.2 ppm, 9.42 mW, fb - ref_in +35.9 to -18.4 ps over the ten cycles, toward S's lock point; the ff chain 53 minutes, ending the run |
 | RV-12 | at slow and cold the converter never switches on the self-oscillation | cml2cmos's input pair AC-coupled (MIM) and biased at 0.65 VDD through res_high_po (docs/notes/cml-converter-cold.md); `cmldiv` at every corner and at -40 and 125 C (row selfosc_predict with `at`); the chain deck's 1 GOhm shunt for its operating point (docs/notes/cml-selfosc-mismatch.md) | the chain counts at all nine corner and temperature pairs; selfosc_predict at most 4.24 % (ss -40 C), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt,ss,ff -j 2 --samples 0` and, for ff 125 C, `--corner ff --at temp=125`; sim: 4.24 % at ss -40 C in the whole run at cb68ded) |
 | RV-13 | over mismatch the self-oscillation moves five times more than fmax | the sensitivities (`CML_SENS_FMAX=1 tclsh benches/cml_sens.tcl`); a long, unequal clock pair and a weak tracking pair in cml_latch; k refit (`make fit-k`: 1.4576, K_RESET 93); row selfosc_predict_mismatch over 20 samples (docs/notes/cml-selfosc-mismatch.md) | sigma(f_osc) estimate 0.92 % (8.54 % before); over 20 samples at tt the prediction error is at most 2.16 % (19.48 % before), limit 15 (dev, `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 20 -j 4`; sim: 2.16 % in the whole run at cb68ded); cml_fmax at ss 2.51 GHz (3.43 before; at least 1.8, DR-4's target 2.4) |
 | RV-14 | the core costs twice what it did; the loop's chain sets CI's wall time | the profile (`tclsh benches/dev/profile.tcl CORNER ip VARIANT`, `profile_table.tcl`; docs/notes/loop-runtime.md, "Where the time goes"): at tt and ss the 40 ps limit sets the points and the cost follows the device count, the DAC the largest block; the thermometer decode moved into the logic (rtl/damlock_dlf.sv registers seg[15:1]; dco_dac 325 devices against 417, damlock_core 1128 against 1199; tests/rtl/tb_damlock_dacsel.sv; docs/notes/dco-dac-decode-in-logic.md) | open, three attempts recorded (signoff/pending loop_cost_target): the decode in the logic, 0.93 side by side against 1ca28a3 (`tclsh benches/dev/profile.tcl tt ip base` beside `... tt ../old/ip base`); the KLU solver in the loop, dco, dac and model decks, 26 % off the analysis at tt and 15 % at ff (about 0.69 by the two ratios; the dac, model and dco benches' figures at tt unchanged within their spread, docs/notes/loop-runtime.md, "The solver"); xtsq held in reset (tt within 2 %, ff/tt 1.46 to 1.72). The target 0.6 is not met: the cost follows the device count and no smaller circuit was designed. T2 stops 20 cycles after its error holds (at tt held at 20, 40 cycles, 1182 simulated ns at 1.07 s a ns with KLU, dev run at dad048e). In the whole `.ci/run` at a69e09b (57 minutes 59 s, alone on the machine, within the 75-minute aim; docs/notes/ci-budget.md): T1 0.79 s a simulated ns at tt and 1.49 at ff, T2 1.07 at tt, on a machine shared with the other benches. In the whole `.ci/run` at 4e62c91 (53 minutes 10 s, the two-run form at every corner): T1 0.79 s a simulated ns at tt and 1.23 at ff, run P 1.15 and 1.20; the loop's tt chain 25 minutes (32 at a69e09b) |
-| RV-15 | the loop's step limit adds phase error at every code change; the tt lock wanders 20 ps | the convergence run on a replay of the core (`tclsh benches/dev/replay.tcl run tt LIMIT SEQ NAME`; docs/notes/loop-step-limit.md): a synthetic window at 40, 16, 8, 4 ps, the same with its codes held, and T2's recorded window at 40, 16, 8 ps; phase_rms_ps printed by the loop bench; T2's code nets kept in runt2.txt | open: the rule is not reached at 2 ps either (4 to 2 ps moves phase_pp_ps 0.155 ps, 8 to 4 ps 0.17; `tclsh benches/dev/replay.tcl table synth4 synth2`, docs/notes/loop-step-limit.md), a floor near 0.15 ps that points at the Newton tolerance (not tried); T2 at tt and ss stays at 40 ps, its lock figures partly numerical; at ff the lock figures come from run S at 10 ps, whose trajectory moves under 0.004 ps when the limit is halved up to a decision at the detector's balance (docs/notes/loop-two-run.md); the same wander made T2's hold rule (10 errors within 10 % of the step) and step_response's slew test marginal at tt from a +7 ps start (a 50 ps step): T2 now starts at +55 ps, held at cycle 25 at tt and 38 at ss, lock 8.60 and 12.02 ps (`signoff sim signoff/damlock.toml loop --corner tt` and `--corner ss`; +40 ps failed the slew test at tt on a 13.9 ps drift; docs/notes/loop-hold-step.md). The whole `.ci/run` at a69e09b gave the same holds (25 at tt, 38 at ss) and lock figures. The tolerance runs (`REPLAY_OPTIONS="reltol=1e-5" tclsh benches/dev/replay.tcl run tt LIMIT build/dev/replay/synth.seq NAME`, docs/notes/loop-step-limit.md, "The tolerance runs"): with reltol 1e-5 halving 8 to 4 ps moves phase_pp_ps 0.004 ps, the rule met at 8 ps on the synthetic window; reltol 1e-4 at 4 ps moves it 0.005 ps from the default (the floor is the step's error control); not yet in any bench (about 3.5 times the 40 ps cost; the two-run form at tt and ss needs run P mended first, docs/notes/loop-two-run.md). Since a813c5e the loop bench runs the two-run form at every corner (the rule's 8 ps with reltol 1e-5 would take the whole transistor run some 60 minutes of one thread a corner): the lock figures come from run S at 10 ps, where halving to 5 ps moves the trajectory by at most 0.0095 ps over all 63 cycles at ss (`tclsh benches/dev/settle.tcl ss ... 10 h10` and `... 5 h5`, docs/notes/loop-two-run.md) as by 0.0016 ps at tt and up to a decision at the balance at ff; run P (count, correction, power) stays at 40 ps (signoff/pending loop_step_limit); at ss a tipped decision moves run S's lock point by some 17 ps between runs whose parameters differ by their rounding, a wander of the loop's own that the noise work must explain. Run P at the rule's setting (8 ps, reltol 1e-5, with T1 and T1' at it: `DAMLOCK_LOOP_TMAX_PS=8 DAMLOCK_LOOP_RELTOL=1e-5`, docs/notes/loop-step-limit.md, development runs at a813c5e): 24.0034 / 24.0032 / 24.0038 at tt / ss / ff, 9 up and 0 dn at each, +138.6 / +90.5 / +164.7 ppm, against CI's 40 ps 24.0062 / 24.0035 / 23.9973 and +131.6 / +75.7 / +142.7 ppm in the whole `.ci/run` at 4e62c91; the chain 87 / 64 / 100 minutes of one thread, so CI keeps 40 ps for run P. Since 1088108 run P runs at the rule's setting: 8 ps, reltol 1e-4 up to its pause in START and 1e-5 from it (a tolerance set in a paused run acts on resume), every figure of run P after the pause; it reads its own free frequency there, so T1' is not run, and T1 runs at 8 ps with reltol 1e-4 (at the default tolerance it stopped at ff at 30 ns, docs/notes/loop-two-run.md): `signoff sim signoff/damlock.toml loop --corner CORNER --out build/rule_CORNER` at 1088108 (dev): 24.0051 / 24.0054 / 24.0065 at tt / ss / ff, 9 up and 0 dn at each, +138.9 / +91.5 / +165.2 ppm, the chain 44 / 39 / 51 minutes on a machine at load 4 to 6 (docs/notes/loop-step-limit.md, "Run P at the rule's setting in the bench") |
+| RV-15 | the loop's step limit adds phase error at every code change; the tt lock wanders 20 ps | the convergence run on a replay of the core (`tclsh benches/dev/replay.tcl run tt LIMIT SEQ NAME`; docs/notes/loop-step-limit.md): a synthetic window at 40, 16, 8, 4 ps, the same with its codes held, and T2's recorded window at 40, 16, 8 ps; phase_rms_ps printed by the loop bench; T2's code nets kept in runt2.txt | open: the rule is not reached at 2 ps either (4 to 2 ps moves phase_pp_ps 0.155 ps, 8 to 4 ps 0.17; `tclsh benches/dev/replay.tcl table synth4 synth2`, docs/notes/loop-step-limit.md), a floor near 0.15 ps that points at the Newton tolerance (not tried); T2 at tt and ss stays at 40 ps, its lock figures partly numerical; at ff the lock figures come from run S at 10 ps, whose trajectory moves under 0.004 ps when the limit is halved up to a decision at the detector's balance (docs/notes/loop-two-run.md); the same wander made T2's hold rule (10 errors within 10 % of the step) and step_response's slew test marginal at tt from a +7 ps start (a 50 ps step): T2 now starts at +55 ps, held at cycle 25 at tt and 38 at ss, lock 8.60 and 12.02 ps (`signoff sim signoff/damlock.toml loop --corner tt` and `--corner ss`; +40 ps failed the slew test at tt on a 13.9 ps drift; docs/notes/loop-hold-step.md). The whole `.ci/run` at a69e09b gave the same holds (25 at tt, 38 at ss) and lock figures. The tolerance runs (`REPLAY_OPTIONS="reltol=1e-5" tclsh benches/dev/replay.tcl run tt LIMIT build/dev/replay/synth.seq NAME`, docs/notes/loop-step-limit.md, "The tolerance runs"): with reltol 1e-5 halving 8 to 4 ps moves phase_pp_ps 0.004 ps, the rule met at 8 ps on the synthetic window; reltol 1e-4 at 4 ps moves it 0.005 ps from the default (the floor is the step's error control); not yet in any bench (about 3.5 times the 40 ps cost; the two-run form at tt and ss needs run P mended first, docs/notes/loop-two-run.md). Since a813c5e the loop bench runs the two-run form at every corner (the rule's 8 ps with reltol 1e-5 would take the whole transistor run some 60 minutes of one thread a corner): the lock figures come from run S at 10 ps, where halving to 5 ps moves the trajectory by at most 0.0095 ps over all 63 cycles at ss (`tclsh benches/dev/settle.tcl ss ... 10 h10` and `... 5 h5`, docs/notes/loop-two-run.md) as by 0.0016 ps at tt and up to a decision at the balance at ff; run P (count, correction, power) stays at 40 ps (signoff/pending loop_step_limit); at ss a tipped decision moves run S's lock point by some 17 ps between runs whose parameters differ by their rounding, a wander of the loop's own that the noise work must explain. Run P at the rule's setting (8 ps, reltol 1e-5, with T1 and T1' at it: `DAMLOCK_LOOP_TMAX_PS=8 DAMLOCK_LOOP_RELTOL=1e-5`, docs/notes/loop-step-limit.md, development runs at a813c5e): 24.0034 / 24.0032 / 24.0038 at tt / ss / ff, 9 up and 0 dn at each, +138.6 / +90.5 / +164.7 ppm, against CI's 40 ps 24.0062 / 24.0035 / 23.9973 and +131.6 / +75.7 / +142.7 ppm in the whole `.ci/run` at 4e62c91; the chain 87 / 64 / 100 minutes of one thread, so CI keeps 40 ps for run P. Since 1088108 run P runs at the rule's setting: 8 ps, reltol 1e-4 up to its pause in START and 1e-5 from it (a tolerance set in a paused run acts on resume), every figure of run P after the pause; it reads its own free frequency there, so T1' is not run, and T1 runs at 8 ps with reltol 1e-4 (at the default tolerance it stopped at ff at 30 ns, docs/notes/loop-two-run.md): `signoff sim signoff/damlock.toml loop --corner CORNER --out build/rule_CORNER` at 1088108 (dev): 24.0051 / 24.0054 / 24.0065 at tt / ss / ff, 9 up and 0 dn at each, +138.9 / +91.5 / +165.2 ppm, the chain 44 / 39 / 51 minutes on a machine at load 4 to 6 (docs/notes/loop-step-limit.md, "Run P at the rule's setting in the bench"). In the whole `.ci/run` at 49076fd (sim): run P at 8 ps and reltol 1e-5 at every corner, 24.0050 / 24.0053 / 24.0065, 9 up and 0 dn at each, +139.0 / +89.8 / +165.2 ppm; the lock figures from run S at 10 ps (12.09 / 5.71 / 14.57 ps). loop_step_limit has left signoff/pending |
 | RV-16 | a low binary carry hands over late | the selects of the thermometer segments from one bank of flops in the logic, through the binary bits' own path in the DAC (docs/notes/dco-dac-decode-in-logic.md); the dac bench's toggles 31 <-> 32 and 63 <-> 64 once a reference period against the lower code held, at T/100 (a halving test to T/200 moved single windows by at most 0.016 ps): carry_alt_31_pct, carry_alt_63_pct and the row carry_alt_pct (benches/measure.py alternation, tests/test_measure.py; docs/notes/dco-dac-carry-timing.md). On a DAC-alone deck every bit of 16 units or more switched 0.30 ns after its edge, on and off alike: what remained was charge (each switch finger couples about 0.17 fC into iout, the same per unit of current only from fine4 up); charge dummies on fine0..fine2 hand it back | in part: carry_alt_pct 15.1 / 24.2 / 16.3 % at tt / ss / ff (+26.1 % at tt before the dummies), carry_kick_lsb 0.080 / 0.072 / 0.034 LSB, prop_settle_pct 95.75 / 94.28 / 99.92 % (`signoff sim signoff/damlock.toml dac --corner tt,ff -j 2` and `--corner ss` at fc86a36). Missed at ss: a toggle with no carry already reads 17 to 18 % short there, the DCO's own response to a code change (signoff/pending). In the whole `.ci/run` at a69e09b (sim): carry_alt_pct 15.2 / 24.2 / 16.2 %, carry_kick_lsb 0.068 / 0.072 / 0.059, prop_settle_pct 95.7 / 94.7 / 99.9 % at tt / ss / ff |
 | RV-17 | the cmldiv bench fails a sample whose chain divides exactly | the chain run reads CML periods in each fb period from the periods themselves (benches/measure.py periods_within; known-answer tests with fb edges within 0.2 ps of the CML's; docs/notes/cmldiv-chain-op.md) | met on the known-answer tests; `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 0` reads 12.00 in every fb period; the failing sample's draw was not rerun |
 | RV-18 | the loop bench cannot run at the ends of the temperature range | T1' corrects the fine code from T1's own read where it is more than 0.1 % from 1.2 GHz (benches/lib/loopmeas.tcl lm::correct_fine, with tests); the crossings (docs/notes/crossings.md) | in part: ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40`: 20.7 ps, 24.0005, on the end of a 28-cycle settling); ff at 125 C reached no lock point in 48 cycles (`DAMLOCK_LOOP_AT_FF=1 signoff sim signoff/damlock.toml loop --corner ff --at temp=125`). Again at 0b64744 (docs/notes/crossings.md): ff at 125 C locks by the two-run form (`signoff sim signoff/damlock.toml loop --corner ff --at temp=125`: run S 9.77 ps, 3.00 ps rms, held at cycle 33; run P 23.9987, 9 up and 0 down decisions, the DCO +54.8 ppm); ss at -40 C reached T2's cap from the +55 ps start (+91 ps at TRACK, still slewing at cycle 50; signoff/pending loop_ss_cold). At a813c5e, by the two-run form, ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40 --out build/cross_ss_m40`: run S 12.35 ps, 3.85 ps rms, held at cycle 38; run P 24.0043, 9 up and 0 dn, the DCO +200.8 ppm; docs/notes/crossings.md); loop_ss_cold left signoff/pending. Both crossings lock. ff at 125 C again with run P 80 ps late (`signoff sim signoff/damlock.toml loop --corner ff --at temp=125 --out build/cross_ff_125` at cebca02): S 9.77 ps, held at cycle 33; P 24.0005, 9 up and 0 dn, +174.5 ppm, its phase within 68 to 84 ps over the ten cycles (the DCO 148 ppm slow of T1's read before TRACK) |

@@ -424,3 +424,39 @@ against 30; the ff chain, the same runs as before, took 33 minutes
 against 36 and now ends the loop, 2 minutes before the dac bench's ff run
 ends the run. Within the 75-minute aim by 22 minutes. The costs are
 this run's cost_* figures, on a machine shared with the other benches.
+
+## The whole run at 49076fd: run P at the convergence rule's setting
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, alone on the
+machine: **69 minutes 52 s wall** (4192 s), exit 0, **SIGNOFF OPEN**
+(every failed item on signoff/pending); 396 unit tests, the logic's 382
++ 12 + 6 checks (2 listed misses) and the logic fault passed. Lock and
+count met at tt, ss and ff by the two-run form, run P now at 8 ps with
+reltol 1e-5 from its pause (docs/notes/loop-step-limit.md). Start and
+end of each run, minutes from the start of `.ci/run` (each run's header
+file written, its command log's last write):
+
+| runs | start | end |
+|---|---|---|
+| dco at the six temperature ends | 0.9 | 6.1 to 6.9 |
+| cmldiv at the temperature ends and ss, 20 samples | 0.9 | 9.3 (the ends and ss), 15.8 (the samples) |
+| model tt, ss, ff | 12.8 to 15.3 | 33.9 to 38.4 |
+| loop tt (code search; T1 203 ns at 2.25 s a simulated ns; run S 0.22 beside run P's lead-in; run P 580 ns at 3.92; run C at 0.84 beside them) | 15.4 | 61.8 |
+| loop ss (T1 2.11; S 0.21; P 3.55) | 15.4 | 57.8 |
+| loop ff (T1 2.77; S 0.24; P 4.40) | 15.5 | 68.9 |
+| logic, div, bbpd | 15.6 to 21.3 | 16.8 to 22.5 |
+| dac tt, ss, ff | 21.5 to 33.9 | 44.3 to 52.3 |
+| dco tt, ss, ff | 36.0 to 44.3 | 46.3 to 51.8 |
+| the logic fault | 68.9 | 69.6 |
+
+The loop's chains took 46.4, 42.4 and 53.4 minutes at tt, ss and ff
+(4e62c91, run P at 40 ps with T1 and T1': 25, 23 and 33); run P alone
+2271, 2067 and 2551 s, at 12 to 13 ngspice processes on the 8 cores for
+most of its run (load average 10 to 12.6 in the middle of the run). The
+ff chain ends the run, 5 minutes inside the 75-minute aim. Each figure
+of the loop is the development runs' of docs/notes/loop-two-run.md to
+the printed digit at ff and tt, and at ss the fine code is 290 (the
+development run at edge 13 chose 289): run P 24.0053, +89.8 ppm.
+Nothing of the later work's runs (TSPC mode, loss of reference, duty,
+the noise runs) is in this run: at this chain's cost each of them will
+have to be budgeted against the 5 minutes left.
