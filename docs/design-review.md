@@ -48,4 +48,4 @@ note cited says. A
 | RV-15 | the loop's step limit adds phase error at every code change; the tt lock wanders 20 ps | the convergence run on a replay of the core (`tclsh benches/dev/replay.tcl run tt LIMIT SEQ NAME`; docs/notes/loop-step-limit.md): a synthetic window at 40, 16, 8, 4 ps, the same with its codes held, and T2's recorded window at 40, 16, 8 ps; phase_rms_ps printed by the loop bench; T2's code nets kept in runt2.txt | open: the rule is not reached at 2 ps either (4 to 2 ps moves phase_pp_ps 0.155 ps, 8 to 4 ps 0.17; `tclsh benches/dev/replay.tcl table synth4 synth2`, docs/notes/loop-step-limit.md), a floor near 0.15 ps that points at the Newton tolerance (not tried); T2 at tt and ss stays at 40 ps, its lock figures partly numerical; at ff the lock figures come from run S at 10 ps, whose trajectory moves under 0.004 ps when the limit is halved up to a decision at the detector's balance (docs/notes/loop-two-run.md); the same wander made T2's hold rule (10 errors within 10 % of the step) and step_response's slew test marginal at tt from a +7 ps start (a 50 ps step): T2 now starts at +55 ps, held at cycle 25 at tt and 38 at ss, lock 8.60 and 12.02 ps (`signoff sim signoff/damlock.toml loop --corner tt` and `--corner ss`; +40 ps failed the slew test at tt on a 13.9 ps drift; docs/notes/loop-hold-step.md). The whole `.ci/run` at a69e09b gave the same holds (25 at tt, 38 at ss) and lock figures. The tolerance runs (`REPLAY_OPTIONS="reltol=1e-5" tclsh benches/dev/replay.tcl run tt LIMIT build/dev/replay/synth.seq NAME`, docs/notes/loop-step-limit.md, "The tolerance runs"): with reltol 1e-5 halving 8 to 4 ps moves phase_pp_ps 0.004 ps, the rule met at 8 ps on the synthetic window; reltol 1e-4 at 4 ps moves it 0.005 ps from the default (the floor is the step's error control); not yet in any bench (about 3.5 times the 40 ps cost; the two-run form at tt and ss needs run P mended first, docs/notes/loop-two-run.md). Since a813c5e the loop bench runs the two-run form at every corner (the rule's 8 ps with reltol 1e-5 would take the whole transistor run some 60 minutes of one thread a corner): the lock figures come from run S at 10 ps, where halving to 5 ps moves the trajectory by at most 0.0095 ps over all 63 cycles at ss (`tclsh benches/dev/settle.tcl ss ... 10 h10` and `... 5 h5`, docs/notes/loop-two-run.md) as by 0.0016 ps at tt and up to a decision at the balance at ff; run P (count, correction, power) stays at 40 ps (signoff/pending loop_step_limit); at ss a tipped decision moves run S's lock point by some 17 ps between runs whose parameters differ by their rounding, a wander of the loop's own that the noise work must explain. Run P at the rule's setting (8 ps, reltol 1e-5, with T1 and T1' at it: `DAMLOCK_LOOP_TMAX_PS=8 DAMLOCK_LOOP_RELTOL=1e-5`, docs/notes/loop-step-limit.md, development runs at a813c5e): 24.0034 / 24.0032 / 24.0038 at tt / ss / ff, 9 up and 0 dn at each, +138.6 / +90.5 / +164.7 ppm, against CI's 40 ps 24.0062 / 24.0035 / 23.9973 and +131.6 / +75.7 / +142.7 ppm in the whole `.ci/run` at 4e62c91; the chain 87 / 64 / 100 minutes of one thread, so CI keeps 40 ps for run P. Since 1088108 run P runs at the rule's setting: 8 ps, reltol 1e-4 up to its pause in START and 1e-5 from it (a tolerance set in a paused run acts on resume), every figure of run P after the pause; it reads its own free frequency there, so T1' is not run, and T1 runs at 8 ps with reltol 1e-4 (at the default tolerance it stopped at ff at 30 ns, docs/notes/loop-two-run.md): `signoff sim signoff/damlock.toml loop --corner CORNER --out build/rule_CORNER` at 1088108 (dev): 24.0051 / 24.0054 / 24.0065 at tt / ss / ff, 9 up and 0 dn at each, +138.9 / +91.5 / +165.2 ppm, the chain 44 / 39 / 51 minutes on a machine at load 4 to 6 (docs/notes/loop-step-limit.md, "Run P at the rule's setting in the bench"). In the whole `.ci/run` at 49076fd (sim): run P at 8 ps and reltol 1e-5 at every corner, 24.0050 / 24.0053 / 24.0065, 9 up and 0 dn at each, +139.0 / +89.8 / +165.2 ppm; the lock figures from run S at 10 ps (12.09 / 5.71 / 14.57 ps). loop_step_limit has left signoff/pending |
 | RV-16 | a low binary carry hands over late | the selects of the thermometer segments from one bank of flops in the logic, through the binary bits' own path in the DAC (docs/notes/dco-dac-decode-in-logic.md); the dac bench's toggles 31 <-> 32 and 63 <-> 64 once a reference period against the lower code held, at T/100 (a halving test to T/200 moved single windows by at most 0.016 ps): carry_alt_31_pct, carry_alt_63_pct and the row carry_alt_pct (benches/measure.py alternation, tests/test_measure.py; docs/notes/dco-dac-carry-timing.md). On a DAC-alone deck every bit of 16 units or more switched 0.30 ns after its edge, on and off alike: what remained was charge (each switch finger couples about 0.17 fC into iout, the same per unit of current only from fine4 up); charge dummies on fine0..fine2 hand it back | in part: carry_alt_pct 15.1 / 24.2 / 16.3 % at tt / ss / ff (+26.1 % at tt before the dummies), carry_kick_lsb 0.080 / 0.072 / 0.034 LSB, prop_settle_pct 95.75 / 94.28 / 99.92 % (`signoff sim signoff/damlock.toml dac --corner tt,ff -j 2` and `--corner ss` at fc86a36). Missed at ss: a toggle with no carry already reads 17 to 18 % short there, the DCO's own response to a code change (signoff/pending). In the whole `.ci/run` at a69e09b (sim): carry_alt_pct 15.2 / 24.2 / 16.2 %, carry_kick_lsb 0.068 / 0.072 / 0.059, prop_settle_pct 95.7 / 94.7 / 99.9 % at tt / ss / ff |
 | RV-17 | the cmldiv bench fails a sample whose chain divides exactly | the chain run reads CML periods in each fb period from the periods themselves (benches/measure.py periods_within; known-answer tests with fb edges within 0.2 ps of the CML's; docs/notes/cmldiv-chain-op.md) | met on the known-answer tests; `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 0` reads 12.00 in every fb period; the failing sample's draw was not rerun |
-| RV-18 | the loop bench cannot run at the ends of the temperature range | T1' corrects the fine code from T1's own read where it is more than 0.1 % from 1.2 GHz (benches/lib/loopmeas.tcl lm::correct_fine, with tests); the crossings (docs/notes/crossings.md) | in part: ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40`: 20.7 ps, 24.0005, on the end of a 28-cycle settling); ff at 125 C reached no lock point in 48 cycles (`DAMLOCK_LOOP_AT_FF=1 signoff sim signoff/damlock.toml loop --corner ff --at temp=125`). Again at 0b64744 (docs/notes/crossings.md): ff at 125 C locks by the two-run form (`signoff sim signoff/damlock.toml loop --corner ff --at temp=125`: run S 9.77 ps, 3.00 ps rms, held at cycle 33; run P 23.9987, 9 up and 0 down decisions, the DCO +54.8 ppm); ss at -40 C reached T2's cap from the +55 ps start (+91 ps at TRACK, still slewing at cycle 50; signoff/pending loop_ss_cold). At a813c5e, by the two-run form, ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40 --out build/cross_ss_m40`: run S 12.35 ps, 3.85 ps rms, held at cycle 38; run P 24.0043, 9 up and 0 dn, the DCO +200.8 ppm; docs/notes/crossings.md); loop_ss_cold left signoff/pending. Both crossings lock. ff at 125 C again with run P 80 ps late (`signoff sim signoff/damlock.toml loop --corner ff --at temp=125 --out build/cross_ff_125` at cebca02): S 9.77 ps, held at cycle 33; P 24.0005, 9 up and 0 dn, +174.5 ppm, its phase within 68 to 84 ps over the ten cycles (the DCO 148 ppm slow of T1's read before TRACK) |
+| RV-18 | the loop bench cannot run at the ends of the temperature range | T1' corrects the fine code from T1's own read where it is more than 0.1 % from 1.2 GHz (benches/lib/loopmeas.tcl lm::correct_fine, with tests); the crossings (docs/notes/crossings.md) | in part: ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40`: 20.7 ps, 24.0005, on the end of a 28-cycle settling); ff at 125 C reached no lock point in 48 cycles (`DAMLOCK_LOOP_AT_FF=1 signoff sim signoff/damlock.toml loop --corner ff --at temp=125`). Again at 0b64744 (docs/notes/crossings.md): ff at 125 C locks by the two-run form (`signoff sim signoff/damlock.toml loop --corner ff --at temp=125`: run S 9.77 ps, 3.00 ps rms, held at cycle 33; run P 23.9987, 9 up and 0 down decisions, the DCO +54.8 ppm); ss at -40 C reached T2's cap from the +55 ps start (+91 ps at TRACK, still slewing at cycle 50; signoff/pending loop_ss_cold). At a813c5e, by the two-run form, ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40 --out build/cross_ss_m40`: run S 12.35 ps, 3.85 ps rms, held at cycle 38; run P 24.0043, 9 up and 0 dn, the DCO +200.8 ppm; docs/notes/crossings.md); loop_ss_cold left signoff/pending. Both crossings lock. ff at 125 C again with run P 80 ps late (`signoff sim signoff/damlock.toml loop --corner ff --at temp=125 --out build/cross_ff_125` at cebca02): S 9.77 ps, held at cycle 33; P 24.0005, 9 up and 0 dn, +174.5 ppm, its phase within 68 to 84 ps over the ten cycles (the DCO 148 ppm slow of T1's read before TRACK). With run P at the rule's setting and placing its own reference (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40 --out build/cross2_ss_m40` and `--corner ff --at temp=125 --out build/cross2_ff_125` at 831c2c2, dev; docs/notes/crossings.md): ss -40 C S 12.27 ps, P 24.0049, 9 up and 0 dn, +179.5 ppm, 4.78 mW; ff 125 C S 9.77 ps, P 24.0053, 9 up and 0 dn, +81.6 ppm, 10.19 mW; at both, run P's phase moves toward S's lock point |

@@ -159,3 +159,33 @@ development run, at any corner, in place of DAMLOCK_LOOP_AT_FF=1 above.
   at its last twelve reference edges 77.3, 75.1, 73.3, 72.9, 78.9, 73.4,
   70.5, 84.1, 74.1, 73.5, 72.2, 68.1 ps (benches/measure.py edges on
   runp.txt at VDD/2). Costs: T1 218 s, run S 201 s, run P 362 s.
+
+## Again at 831c2c2: run P at the convergence rule's setting, placing its own reference
+
+The loop bench as the whole run at 49076fd ran it (the commits after it
+change docs only): T1 at 8 ps with reltol 1e-4, run S at 10 ps beside
+run P's lead-in, run P at 8 ps with reltol 1e-5 from its pause in START,
+where it reads the DCO's free frequency and moves its reference to it
+(docs/notes/loop-two-run.md). `signoff sim signoff/damlock.toml loop
+--corner ss --at temp=-40 --out build/cross2_ss_m40` and `signoff sim
+signoff/damlock.toml loop --corner ff --at temp=125 --out
+build/cross2_ff_125`, the two together on an otherwise idle machine;
+schematic, run S's oscillator and dividers behavioural:
+
+| | ss, -40 C | ff, 125 C |
+|---|---|---|
+| code search: band, fine | 59, 438 | 42, 501 |
+| T1 read; corrected fine | +9798 ppm; 333 | +5609 ppm; 427 |
+| run S: last 20 cycles, lock point, held at | 12.27 ps (3.81 rms), -91.5 ps, 38 | 9.77 ps (2.96 rms), -34.1 ps, 33 |
+| run P: its own read | -868 ppm | -105 ppm |
+| run P: fb - ref_in at edges 14, 18 (TRACK's first decision), 28 | -12.0, -14.2, -54.2 ps | +43.9, +32.4, -11.5 ps |
+| run P: decisions; correction_ppm (prop_track_ppm) | 9 up, 0 dn; +179.5 (137.2) | 9 up, 0 dn; +81.6 (99.4) |
+| run P: ratio (count), power_mw | 24.0049, 4.78 mW | 24.0053, 10.19 mW |
+| cost: T1, S, P (s of one thread) | 278, 227, 1060 | 342, -, 1649 |
+
+(fb - ref_in from runp.txt at VDD/2, 0.855 and 0.945 V.) Both crossings
+lock, with the count in its band and a correction of the decisions'
+sign, and at both run P's phase now moves toward run S's lock point
+over its ten cycles (4.0 and 4.4 ps a cycle). At ff and 125 C it had
+stayed at 68 to 84 ps when run P took its reference from T1''s read at
+40 ps (cebca02, above).
