@@ -228,10 +228,16 @@ A decision is d = -1 for `e_q` = 1 (fb came first: slow down) and +1 for
 
 | gear | proportional (DAC, contract) | integral step / decision | register | update |
 |---|---|---|---|---|
-| 00 | 1.25e-4 of f (about 2.1 LSB) | 1/16 LSB | 0x44 | every cycle |
-| 01 | 1.25e-3 (about 21 LSB) | 1/2 LSB | 0x74 | every 4 cycles, sum |
-| 10 | 1.25e-2 (about 208 LSB) | 2 LSB | 0x94 | every 4 cycles, sum |
-| 11 | 2.5e-2 (about 417 LSB) | 8 LSB | 0xB4 | every 4 cycles, sum |
+| 00 | 1.25e-4 of f (about 1.4 LSB) | 1/16 LSB | 0x44 | every cycle |
+| 01 | 1.25e-3 (about 14 LSB) | 1/2 LSB | 0x74 | every 4 cycles, sum |
+| 10 | 1.25e-2 (about 136 LSB) | 2 LSB | 0x94 | every 4 cycles, sum |
+| 11 | 2.5e-2 (about 272 LSB) | 8 LSB | 0xB4 | every 4 cycles, sum |
+
+  The LSB equivalents take the fine LSB as 92 ppm of f: the tt corner
+  file's figure at the band for 1.2 GHz (model/corners/tt.toml; the dco
+  bench at tt read 93 ppm there). The fine LSB is a share of f that
+  varies with the band and the corner, so the ratio of a proportional
+  step to an integral step in LSB does too.
 
   Integral gain per cycle falls 4x, 4x and 8x down the ladder; each gear's
   proportional step is 2x, 10x and 10x finer (contract). The steps and
