@@ -122,6 +122,31 @@ def window_frequencies(edges, windows):
     return out
 
 
+def follow_errors(ring_edges, out_edges, windows, div=1):
+    """How far an output follows a ring, window by window.
+
+    ring_edges: the ring's same-direction edge times (a tap pair's
+    differential crossings); out_edges: the output's rising edges; div: the
+    output's division ratio (1 for a receiver, 2 for a divide-by-two after
+    it). In each (from, to) window the ring's frequency needs at least
+    three edges (MeasureError without them: the ring itself must run). The
+    output's frequency is from its edges inside the window, and 0 when it
+    has fewer than three (it does not follow there). Returns a list of
+    (f_ring, f_out, err_pct), err_pct = 100 |div f_out / f_ring - 1|.
+    """
+    if div not in (1, 2):
+        raise MeasureError(f"division ratio {div!r} is not 1 or 2")
+    f_ring = window_frequencies(ring_edges, windows)
+    o = np.asarray(out_edges, dtype=float)
+    out = []
+    for k, (w, fr) in enumerate(zip(windows, f_ring)):
+        a, b = _window(k, w)
+        inside = o[(o >= a) & (o <= b)]
+        fo = float((len(inside) - 1) / (inside[-1] - inside[0])) if len(inside) >= 3 else 0.0
+        out.append((fr, fo, 100.0 * abs(div * fo / fr - 1.0)))
+    return out
+
+
 def read_windows(path):
     """(t_from, t_to) pairs from a text file, two numbers a line."""
     t_from, t_to = read_pairs(path)
@@ -840,7 +865,7 @@ def _edges_of(cols, args, edge="rise"):
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("what", choices=["freq", "freqs", "edges", "edgetime", "duty", "count", "mean", "phase_pp", "phase_rms", "ratio", "step", "correction", "worst", "carry", "settle", "drift",
-                                    "window", "wdiff", "codes", "lags", "alternation"])
+                                    "window", "wdiff", "codes", "lags", "alternation", "follow"])
     p.add_argument("file", nargs="?")
     p.add_argument("file2", nargs="?", help="wdiff: the second errors file")
     p.add_argument("--col")
@@ -866,6 +891,9 @@ def main(argv=None):
                    help="codes: NAME=COL0,COL1,... (bit columns, LSB first); repeat for each word")
     p.add_argument("--high", help="alternation: the toggled code in each window, 1 upper, 0 lower, e.g. 1,0,1,0")
     p.add_argument("--at", type=float, help="codes: sampling point after each reference edge, in periods")
+    p.add_argument("--out-col", help="follow: the output's column (its rising crossings of --out-level)")
+    p.add_argument("--out-level", type=float, help="follow: the output's threshold (V)")
+    p.add_argument("--div", type=int, default=1, help="follow: the output's division ratio, 1 or 2")
     p.add_argument("--vdd", type=float, help="codes: the logic's supply (V); edgetime: the supply, whose tenth and nine tenths are the levels")
     a = p.parse_args(argv)
     try:
@@ -940,6 +968,18 @@ def main(argv=None):
                 raise MeasureError("freqs needs --windows")
             for f in window_frequencies(_edges_of(cols, a), read_windows(a.windows)):
                 print(repr(float(f)))
+        elif a.what == "follow":
+            # --col/--col2 the ring's tap pair, --out-col the output, --windows;
+            # prints the worst error (%), then one line a window: f_ring f_out err_pct
+            if not a.windows or not a.out_col or a.out_level is None:
+                raise MeasureError("follow needs --windows, --out-col and --out-level")
+            win = read_windows(a.windows)
+            ring = _edges_of(cols, a)
+            out = crossings(cols["time"], column(cols, a.out_col), a.out_level, "rise")
+            rows = follow_errors(ring, out, win, a.div)
+            print(repr(max(r[2] for r in rows)))
+            for r in rows:
+                print(" ".join(repr(float(x)) for x in r))
         elif a.what == "edges":
             print(" ".join(repr(float(x)) for x in _edges_of(cols, a, a.edge)))
         elif a.what == "edgetime":

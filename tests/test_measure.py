@@ -1190,3 +1190,106 @@ def test_edge_time_command_line(tmp_path, capsys):
     assert m.main(["edgetime", p, "--col", "v(fb)", "--vdd", "1.8", "--edge", "fall"]) == 0
     assert float(capsys.readouterr().out) == pytest.approx(72e-12, abs=0.05e-12)
     assert m.main(["edgetime", p, "--col", "v(fb)"]) == 1
+
+
+# --------------------------------------------------------------- follow
+def _follow_file(tmp_path, f_ring, f_out, t_end=12e-9, dt=2e-12, name="fol.txt"):
+    """A tap pair at f_ring (p and its complement) and an output at f_out
+    (0: a static output)."""
+    t, p = square(f_ring, 0.5, t_end, dt=dt, hi=1.3)
+    n = 1.3 - p
+    if f_out > 0:
+        _, o = square(f_out, 0.5, t_end, dt=dt, delay=0.13e-9)
+    else:
+        o = np.zeros_like(t)
+    path = tmp_path / name
+    np.savetxt(path, np.column_stack([t, p, n, o]), header="time v(t3p) v(t3n) v(clk_out)", comments="")
+    return path
+
+
+def _windows(tmp_path, pairs):
+    w = tmp_path / "fol.win"
+    w.write_text("".join(f"{a:.9e} {b:.9e}\n" for a, b in pairs))
+    return str(w)
+
+
+def _follow(path, win, div=1):
+    import io
+    from contextlib import redirect_stdout
+    buf = io.StringIO()
+    with redirect_stdout(buf):
+        rc = m.main(["follow", str(path), "--col", "v(t3p)", "--col2", "v(t3n)",
+                     "--out-col", "v(clk_out)", "--out-level", "0.9", "--windows", win,
+                     "--div", str(div)])
+    return rc, buf.getvalue().split("\n")
+
+
+def test_follow_known(tmp_path):
+    # an output at the ring's frequency follows (0 %); one at half of it is
+    # 50 % off as a receiver and 0 % as a divide-by-two; none is 100 %
+    win = _windows(tmp_path, [(2e-9, 10e-9)])
+    rc, out = _follow(_follow_file(tmp_path, 1.0e9, 1.0e9), win)
+    assert rc == 0 and float(out[0]) < 0.05
+    rc, out = _follow(_follow_file(tmp_path, 1.0e9, 0.5e9), win)
+    assert rc == 0 and abs(float(out[0]) - 50.0) < 0.5
+    rc, out = _follow(_follow_file(tmp_path, 1.0e9, 0.5e9), win, div=2)
+    assert rc == 0 and float(out[0]) < 0.05
+    rc, out = _follow(_follow_file(tmp_path, 1.0e9, 0.0), win)
+    f_ring, f_out, err = (float(x) for x in out[1].split())
+    assert rc == 0 and abs(f_ring - 1.0e9) < 1e6 and f_out == 0.0 and err == 100.0
+
+
+def test_follow_worst_either_order(tmp_path):
+    # two windows, the output following in one and not in the other: the
+    # worst is the failing one whichever comes first
+    t = np.arange(0.0, 20e-9, 2e-12)
+    _, p = square(1.0e9, 0.5, 20e-9, dt=2e-12, hi=1.3)
+    _, o = square(1.0e9, 0.5, 20e-9, dt=2e-12, delay=0.13e-9)
+    for dead_first in (True, False):
+        oo = o.copy()
+        if dead_first:
+            oo[t < 10e-9] = 0.0
+        else:
+            oo[t >= 10e-9] = 0.0
+        path = tmp_path / f"w{int(dead_first)}.txt"
+        np.savetxt(path, np.column_stack([t, p, 1.3 - p, oo]),
+                   header="time v(t3p) v(t3n) v(clk_out)", comments="")
+        rc, out = _follow(path, _windows(tmp_path, [(1e-9, 9.5e-9), (11e-9, 19.5e-9)]))
+        rows = [[float(x) for x in ln.split()] for ln in out[1:3]]
+        assert rc == 0 and float(out[0]) == 100.0
+        assert [r[2] == 100.0 for r in rows] == ([True, False] if dead_first else [False, True])
+
+
+def test_follow_swapped_edge_and_direction(tmp_path):
+    # the ring read from its complement as the first column still gives its
+    # frequency; a ring that does not run in a window fails
+    win = _windows(tmp_path, [(2e-9, 10e-9)])
+    path = _follow_file(tmp_path, 1.2e9, 1.2e9)
+    rc, out = _follow(path, win)
+    assert rc == 0 and abs(float(out[1].split()[0]) - 1.2e9) < 2e6
+    dead = tmp_path / "dead.txt"
+    t = np.arange(0.0, 12e-9, 2e-12)
+    np.savetxt(dead, np.column_stack([t, 0 * t + 1.3, 0 * t, 0 * t]),
+               header="time v(t3p) v(t3n) v(clk_out)", comments="")
+    rc, _ = _follow(dead, win)
+    assert rc == 1
+
+
+def test_follow_bad_inputs_fail(tmp_path):
+    win = _windows(tmp_path, [(2e-9, 10e-9)])
+    path = _follow_file(tmp_path, 1.0e9, 1.0e9)
+    # no such output column, a missing window file, a garbled file, a bad ratio
+    assert m.main(["follow", str(path), "--col", "v(t3p)", "--col2", "v(t3n)",
+                   "--out-col", "v(cmos_b)", "--out-level", "0.9", "--windows", win]) == 1
+    assert m.main(["follow", str(path), "--col", "v(t3p)", "--col2", "v(t3n)",
+                   "--out-col", "v(clk_out)", "--out-level", "0.9",
+                   "--windows", str(tmp_path / "none.win")]) == 1
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(t3p) v(t3n) v(clk_out)\n0 1 0 0\n1e-12 x 0 0\n")
+    assert m.main(["follow", str(bad), "--col", "v(t3p)", "--col2", "v(t3n)",
+                   "--out-col", "v(clk_out)", "--out-level", "0.9", "--windows", win]) == 1
+    assert m.main(["follow", str(path), "--col", "v(t3p)", "--col2", "v(t3n)",
+                   "--out-col", "v(clk_out)", "--out-level", "0.9", "--windows", win,
+                   "--div", "3"]) == 1
+    assert m.main(["follow", str(path), "--col", "v(t3p)", "--col2", "v(t3n)",
+                   "--windows", win]) == 1
