@@ -14,8 +14,21 @@
 * side y is not symmetric; dev deck at tt, 1.2 GHz: duty 41 %). The two
 * halves' outputs, each squared by an inverter, are tied by a cross-coupled
 * pair, so every output edge is made by one rising and one falling y
-* together: duty 49.2 % at 1.2 GHz (same deck). Identical copies are the
+* together (same deck: duty 49.2 % at 1.2 GHz). Identical copies are the
 * dummies that load every tap pair alike.
+* The pfet tails are low-Vt devices. Each amplifier's pull-up is two pfets
+* in series, the tail (gate on x) and the pair (gate on a tap), the pair's
+* source well below VDD: with regular-Vt tails their overdrive ran out at
+* ss, -40 C, 1.71 V, y swung only 0 to 0.3-0.5 V and out had no edge from
+* about 0.6 GHz up (docs/notes/dco-rx-cold-supply.md). With the low-Vt
+* tails y swings 0 to 1.6 V there at 1.3 GHz; out follows the ring at
+* tt, ss and ff at -40 and 125 C up to the highest code a 1.2 GHz lock
+* reaches (bench txclk), and at ss, -40 C up to band 63, fine 1023
+* (1.45 GHz). clk_out's duty through outbuf into 500 fF, four codes a
+* corner from 0.57 to 1.73 GHz (benches/dev/rx_follow.tcl, the note's
+* table): 50.1-50.4 % at tt, 48.8-49.2 % at ss and -40 C, 48.7-49.5 % at
+* ss and 125 C, 50.9-51.9 % at ff at either end.
+* The taps' load is unchanged (the tails' gates are on x).
 * Every MOSFET is one finger, m parallel: ad=as=W*0.29, pd=ps=2*(W+0.29).
 .subckt dco_rx VDD VSS inp inn out outd
 * half A: ya in phase with inp
@@ -24,14 +37,14 @@ XNA2 ya inn tna VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XPA1 xa inp tpa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; pfet pair, 2x the nfet for equal strength
 XPA2 ya inn tpa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; pfet pair
 XNAT tna xa VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; nfet tail on x, 2x the pair: the pair sets the gain
-XPAT tpa xa VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; pfet tail on x
+XPAT tpa xa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; pfet tail on x: low-Vt (its least l), 4 um so the pfet stack keeps its overdrive at ss, -40 C, 1.71 V
 * half B: yb in phase with inn
 XNB1 xb inn tnb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; nfet pair: small, about 1 fF of gate on each tap
 XNB2 yb inp tnb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; nfet pair
 XPB1 xb inn tpb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; pfet pair, 2x the nfet for equal strength
 XPB2 yb inp tpb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; pfet pair
 XNBT tnb xb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; nfet tail on x, 2x the pair: the pair sets the gain
-XPBT tpb xb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; pfet tail on x
+XPBT tpb xb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; pfet tail on x: as XPAT
 * squaring inverters, one a half, and the cross-coupled pair that ties them
 XIAN za ya VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; light load on ya
 XIAP za ya VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1 ; 2x the nfet

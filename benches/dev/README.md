@@ -82,3 +82,17 @@ other), and prints its figures:
 
     tclsh benches/dev/settle.tcl tt 52 395 1.2e9 1.1e5 1.1e-4
     tclsh benches/dev/settle.tcl ff 41 524 1.2e9 1.3e5 1.4e-4 -100
+
+The receiver's cold, low-supply fault (docs/notes/dco-rx-cold-supply.md):
+rx_follow.tcl writes the txclk bench's deck (the DCO on the core's tap
+loads with the clock mux, 500 fF on clk_out) at any corner, temperature
+and supply, with the codes given (BAND:FINE, one 10 ns segment each), in
+CML or TSPC mode, with ip/dco_rx.spice or a candidate cell in every
+receiver; it prints each segment's ring frequency, clk_out's and
+cmos_b's, clk_out's duty, rx3's amplifier outputs' swing and the main
+supply's current. The candidates of that note are in rx_cells/, each
+the cell as at 917b323 with one change named in its first lines:
+
+    tclsh benches/dev/rx_follow.tcl ss -40 1.71 "43:512 53:512 59:512 60:1023" base
+    tclsh benches/dev/rx_follow.tcl ss -40 1.71 "43:512 53:512 59:512 60:1023" v_inv benches/dev/rx_cells/inverters.spice
+    tclsh benches/dev/rx_follow.tcl ss -40 1.71 "43:512 53:512 59:512 60:1023" base_tspc ip/dco_rx.spice tspc
