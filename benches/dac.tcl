@@ -40,13 +40,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib dco.tcl]
 
-set cenv [bench::corner]
-set hdr [dict get $cenv hdr]
-set net [dict get $cenv net]
-set dir [dict get $cenv dir]
-set vdd [dict get $cenv vdd]
-set root $bench::root
-file mkdir $dir
+lassign [dco::bench_corner] hdr net dir vdd root cenv
 
 set ends [dco::ends $hdr $net $root $dir $vdd]
 set codes [dco::find_codes $hdr $net $root $dir 1.2e9 $ends]

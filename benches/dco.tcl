@@ -28,13 +28,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib dco.tcl]
 
-set cenv [bench::corner]
-set hdr [dict get $cenv hdr]
-set net [dict get $cenv net]
-set dir [dict get $cenv dir]
-set vdd [dict get $cenv vdd]
-set root $bench::root
-file mkdir $dir
+lassign [dco::bench_corner] hdr net dir vdd root cenv
 
 # The corner's ends at fine mid-scale give each band's expected period.
 set ends [dco::ends $hdr $net $root $dir $vdd]

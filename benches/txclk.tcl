@@ -31,13 +31,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib dco.tcl]
 
-set cenv [bench::corner]
-set hdr [dict get $cenv hdr]
-set net [dict get $cenv net]
-set dir [dict get $cenv dir]
-set vdd [dict get $cenv vdd]
-set root $bench::root
-file mkdir $dir
+lassign [dco::bench_corner] hdr net dir vdd root cenv
 
 set ends [dco::ends $hdr $net $root $dir $vdd]
 lassign $ends p0 p63

@@ -53,3 +53,34 @@ def test_bad_options_fail(tmp_path):
     for opts in ("tspc 2", "mux yes", "tspc_en 1", "tspc"):
         r = deck(tmp_path, opts)
         assert r.returncode != 0, opts
+
+
+def corner_script(tmp_path, env):
+    import os
+    src = f"source {{{ROOT / 'benches' / 'lib' / 'dco.tcl'}}}\n" + \
+        "puts [dco::bench_corner]\n"
+    f = tmp_path / "c.tcl"
+    f.write_text(src)
+    e = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    e.update(env)
+    return subprocess.run(["tclsh", str(f)], capture_output=True, text=True, cwd=ROOT,
+                          env=e, timeout=60)
+
+
+def test_bench_corner(tmp_path):
+    hdr = tmp_path / "h.spice"
+    net = tmp_path / "n.spice"
+    hdr.write_text("* h\n")
+    net.write_text("* n\n")
+    run = tmp_path / "run" / "tt"
+    env = {"SIGNOFF_HEADER": str(hdr), "SIGNOFF_NETLIST": str(net), "SIGNOFF_DIR": str(run),
+           "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"}
+    r = corner_script(tmp_path, env)
+    assert r.returncode == 0, r.stderr
+    # header, netlist, folder (made), supply, root, then the corner dict
+    assert r.stdout.split()[:5] == [str(hdr), str(net), str(run), "1.8", str(ROOT)]
+    assert run.is_dir()
+    # a corner without its supply fails
+    del env["SIGNOFF_VDD"]
+    r = corner_script(tmp_path, env)
+    assert r.returncode == 1 and "SIGNOFF_VDD" in r.stderr

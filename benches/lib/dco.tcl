@@ -41,6 +41,16 @@ namespace eval dco {
     variable t_band 0.4e-9
 }
 
+# The corner signoff gives, as the DCO's benches use it: the model header,
+# the cells' netlist, the run folder (created), the supply, the project's
+# root and the whole corner dict (bench::corner), in that order.
+proc dco::bench_corner {} {
+    set cenv [bench::corner]
+    file mkdir [dict get $cenv dir]
+    return [list [dict get $cenv hdr] [dict get $cenv net] [dict get $cenv dir] \
+        [dict get $cenv vdd] $bench::root $cenv]
+}
+
 # The bit value (0/1) of control `name` for a segment {band fine up dn gear}:
 # fine0..fine5 are the fine code's bits 0 to 5, segK is 1 when the code's
 # top four bits (fine >> 6) are at least K, as the logic decodes them.
