@@ -49,4 +49,4 @@ note cited says. A
 | RV-16 | a low binary carry hands over late | the selects of the thermometer segments from one bank of flops in the logic, through the binary bits' own path in the DAC (docs/notes/dco-dac-decode-in-logic.md); the dac bench's toggles 31 <-> 32 and 63 <-> 64 once a reference period against the lower code held, at T/100 (a halving test to T/200 moved single windows by at most 0.016 ps): carry_alt_31_pct, carry_alt_63_pct and the row carry_alt_pct (benches/measure.py alternation, tests/test_measure.py; docs/notes/dco-dac-carry-timing.md). On a DAC-alone deck every bit of 16 units or more switched 0.30 ns after its edge, on and off alike: what remained was charge (each switch finger couples about 0.17 fC into iout, the same per unit of current only from fine4 up); charge dummies on fine0..fine2 hand it back | in part: carry_alt_pct 15.1 / 24.2 / 16.3 % at tt / ss / ff (+26.1 % at tt before the dummies), carry_kick_lsb 0.080 / 0.072 / 0.034 LSB, prop_settle_pct 95.75 / 94.28 / 99.92 % (`signoff sim signoff/damlock.toml dac --corner tt,ff -j 2` and `--corner ss` at fc86a36). Missed at ss: a toggle with no carry already reads 17 to 18 % short there, the DCO's own response to a code change (signoff/pending). In the whole `.ci/run` at a69e09b (sim): carry_alt_pct 15.2 / 24.2 / 16.2 %, carry_kick_lsb 0.068 / 0.072 / 0.059, prop_settle_pct 95.7 / 94.7 / 99.9 % at tt / ss / ff |
 | RV-17 | the cmldiv bench fails a sample whose chain divides exactly | the chain run reads CML periods in each fb period from the periods themselves (benches/measure.py periods_within; known-answer tests with fb edges within 0.2 ps of the CML's; docs/notes/cmldiv-chain-op.md) | met on the known-answer tests; `signoff sim signoff/damlock.toml cmldiv --corner tt --samples 0` reads 12.00 in every fb period; the failing sample's draw was not rerun |
 | RV-18 | the loop bench cannot run at the ends of the temperature range | T1' corrects the fine code from T1's own read where it is more than 0.1 % from 1.2 GHz (benches/lib/loopmeas.tcl lm::correct_fine, with tests); the crossings (docs/notes/crossings.md) | in part: ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40`: 20.7 ps, 24.0005, on the end of a 28-cycle settling); ff at 125 C reached no lock point in 48 cycles (`DAMLOCK_LOOP_AT_FF=1 signoff sim signoff/damlock.toml loop --corner ff --at temp=125`). Again at 0b64744 (docs/notes/crossings.md): ff at 125 C locks by the two-run form (`signoff sim signoff/damlock.toml loop --corner ff --at temp=125`: run S 9.77 ps, 3.00 ps rms, held at cycle 33; run P 23.9987, 9 up and 0 down decisions, the DCO +54.8 ppm); ss at -40 C reached T2's cap from the +55 ps start (+91 ps at TRACK, still slewing at cycle 50; signoff/pending loop_ss_cold). At a813c5e, by the two-run form, ss at -40 C locks (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40 --out build/cross_ss_m40`: run S 12.35 ps, 3.85 ps rms, held at cycle 38; run P 24.0043, 9 up and 0 dn, the DCO +200.8 ppm; docs/notes/crossings.md); loop_ss_cold left signoff/pending. Both crossings lock. ff at 125 C again with run P 80 ps late (`signoff sim signoff/damlock.toml loop --corner ff --at temp=125 --out build/cross_ff_125` at cebca02): S 9.77 ps, held at cycle 33; P 24.0005, 9 up and 0 dn, +174.5 ppm, its phase within 68 to 84 ps over the ten cycles (the DCO 148 ppm slow of T1's read before TRACK). With run P at the rule's setting and placing its own reference (`signoff sim signoff/damlock.toml loop --corner ss --at temp=-40 --out build/cross2_ss_m40` and `--corner ff --at temp=125 --out build/cross2_ff_125` at 831c2c2, dev; docs/notes/crossings.md): ss -40 C S 12.27 ps, P 24.0049, 9 up and 0 dn, +179.5 ppm, 4.78 mW; ff 125 C S 9.77 ps, P 24.0053, 9 up and 0 dn, +81.6 ppm, 10.19 mW; at both, run P's phase moves toward S's lock point |
-| RV-19 | clk_out and cmos_b had no edge at -40 C, 1.71 V: dco_rx's pfet stack lacked overdrive | low-Vt pfet tails in dco_rx (docs/notes/dco-rx-cold-supply.md); txclk bench: rows clkout_follow, tspc_follow at -40 and 125 C | (dev) 0.36 % and 0.39 % |
+| RV-19 | clk_out and cmos_b had no edge at -40 C, 1.71 V: dco_rx's pfet stack lacked overdrive | low-Vt pfet tails in dco_rx (docs/notes/dco-rx-cold-supply.md); txclk bench: clkout_follow, tspc_follow at -40 and 125 C | 0.36 % and 0.39 % (sim, `.ci/run` at d0a8c10) |

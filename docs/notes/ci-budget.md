@@ -460,3 +460,57 @@ development run at edge 13 chose 289): run P 24.0053, +89.8 ppm.
 Nothing of the later work's runs (TSPC mode, loss of reference, duty,
 the noise runs) is in this run: at this chain's cost each of them will
 have to be budgeted against the 5 minutes left.
+
+## The whole run at d0a8c10: over the 75-minute aim on a slower machine
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, alone on the
+machine: **118 minutes 55 s wall** (7135 s), exit 0, **SIGNOFF OPEN**
+(every failed item on signoff/pending). That is over the 75-minute aim
+and within CI's 120 by 1 minute; the ff chain's 92 minutes were within
+the loop bench's 100. 405 unit tests, the logic's 382 + 12 + 6 checks
+(2 listed misses) and the logic fault passed. New in this run: the
+txclk bench (rows clkout_follow and tspc_follow, six runs) and dco_rx's
+low-Vt pfet tails in every deck. Start and end of each run, minutes from
+the start of `.ci/run` (each run's header file written, its command
+log's last write):
+
+| runs | start | end |
+|---|---|---|
+| dco at the six temperature ends | 1.6 | 14.0 to 15.1 |
+| cmldiv at the temperature ends and ss, 20 samples | 1.6 to 21.8 | 6.1 to 25.7 |
+| model tt, ss, ff | 21.8 to 22.3 | 51.5 to 52.7 |
+| loop tt (T1 203 ns at 3.92 s a simulated ns; run S 0.23; run P 581 ns at 6.22; run C at 1.26 beside them) | 24.4 | 99.0 |
+| loop ss (T1 3.63; S 0.22; P 5.40) | 25.2 | 91.1 |
+| loop ff (T1 4.71; S 0.26; P 7.65, 4442 s) | 25.2 | 117.6 |
+| logic, div, bbpd | 25.5 to 32.0 | 27.1 to 33.5 |
+| dac tt, ss, ff | 32.5 to 51.5 | 63.5 to 80.7 |
+| dco tt, ss, ff | 51.8 to 63.5 | 67.6 to 77.1 |
+| txclk at the six temperature ends | 65.4 to 71.6 | 69.3 to 74.5 |
+| the logic fault | 117.6 | 118.9 |
+
+The loop's chains took 74.6, 65.9 and 92.4 minutes at tt, ss and ff;
+the ff chain ends the run, as at 49076fd. Every run cost 1.5 to
+2.6 times what it cost in the run at 49076fd, including those that did
+not change: the dco bench's temperature ends took 12.4 to 13.5 minutes
+against 5.2 to 6.0, T1 3.92 / 3.63 / 4.71 s a simulated ns against 2.25
+/ 2.11 / 2.77, run P 6.22 / 5.40 / 7.65 against 3.92 / 3.55 / 4.40.
+What the receiver change costs was measured side by side, each pair
+started together on this machine: the dco pair while the run's last
+loop run was still going (load 3), the profile pair after the run:
+
+- `signoff sim signoff/damlock.toml dco --corner ss --at temp=-40` in a
+  clone at 917b323 and one at d0a8c10: 605 s and 618 s wall (the dco
+  bench's decks are the same text at both). Alone, at d0a8c10, the same
+  command took 597 s; in the run at 49076fd the same bench at
+  the six ends took 5.2 to 6.0 minutes eight at a time.
+- `tclsh benches/dev/profile.tcl tt ip base` at d0a8c10 beside the same
+  with a clone at 917b323's ip/ as IPDIR: 1.269 and 1.291 s a simulated ns (15597 and 15601
+  transient iterations).
+
+So the cell costs the same within 2 %, and the machine ran the project's
+unchanged decks about twice as slowly as on the day of the 49076fd run;
+the txclk bench's six runs (3.3 to 3.9 minutes each, beside the dac and
+dco runs) are not on the ff chain. At 49076fd's costs this run's chains
+would end near 70 minutes; that is an estimate from the two runs'
+ratios, not a run. On a machine as slow as this one was, the whole run
+sits at CI's limit, and the loop's ff chain at its bench's 100 minutes.

@@ -65,5 +65,6 @@ every corner and both temperature ends (`signoff sim
 signoff/damlock.toml txclk`): clk_out within 0.36 % of the ring and
 cmos_b within 0.39 % of half of it; the residue is the ring's drift in
 the last window, after the step to fine 1023, seen through the
-receiver's delay. At tt, -40 C, 1.71 V (`--corner tt --at vdd=1.71 --at
+receiver's delay. The whole `.ci/run` at d0a8c10 read the same 0.36
+and 0.39 %. At tt, -40 C, 1.71 V (`--corner tt --at vdd=1.71 --at
 temp=-40`, outside CI): clk_out within 0.28 % and cmos_b within 0.29 %.
