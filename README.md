@@ -36,8 +36,9 @@ through a glitch-free mux before the loop closes.
 
 The table is `spec/table.md` of the last whole sign-off run: `.ci/run` in
 a clean clone at commit d0a8c10 (118 minutes 55 s wall on this machine's
-8 cores, with an empty HOME, alone on the machine: **over the 75-minute
-aim**, within CI's 120 minutes; the machine ran the project's unchanged
+8 cores, with an empty HOME, alone on the machine but for two dco runs
+for 10 of its last 17 minutes: **over the 75-minute aim**, within CI's
+120 minutes; the machine ran the project's unchanged
 decks about twice as slowly as in the run at 49076fd, 69 minutes 52 s,
 docs/notes/ci-budget.md), `signoff run signoff/damlock.toml` at the
 corners tt (1.8 V, 25 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), the

@@ -464,7 +464,9 @@ have to be budgeted against the 5 minutes left.
 ## The whole run at d0a8c10: over the 75-minute aim on a slower machine
 
 `.ci/run` on a clean clone with an empty HOME and CI=true, alone on the
-machine: **118 minutes 55 s wall** (7135 s), exit 0, **SIGNOFF OPEN**
+machine for its first 102 minutes (then, for 10 minutes, beside the two
+dco runs of the side-by-side below, while only the ff chain's run P was
+left): **118 minutes 55 s wall** (7135 s), exit 0, **SIGNOFF OPEN**
 (every failed item on signoff/pending). That is over the 75-minute aim
 and within CI's 120 by 1 minute; the ff chain's 92 minutes were within
 the loop bench's 100. 405 unit tests, the logic's 382 + 12 + 6 checks
