@@ -76,7 +76,7 @@ chain ends the run). clk_out follows the ring within 0.36 % and the
 TSPC fallback's clock cmos_b half of it within 0.39 % at tt, ss and ff
 at -40 and 125 C (the txclk bench; at tt, -40 C, 1.71 V, outside CI,
 0.28 and 0.29 %: `signoff sim signoff/damlock.toml txclk --corner tt
---at vdd=1.71 --at temp=-40`). The whole transistor tracking run (T2)
+--at vdd=1.71 --at temp=-40` at 44c69c4, schematic). The whole transistor tracking run (T2)
 is a development run (`DAMLOCK_LOOP_WHOLE=1 signoff sim
 signoff/damlock.toml loop --corner tt` at a813c5e: 8.60 ps, 23.9998 at
 40 ps). The DAC's 31/32 and 63/64 toggles (carry_alt_pct, RV-16)

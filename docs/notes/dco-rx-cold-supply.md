@@ -67,4 +67,10 @@ cmos_b within 0.39 % of half of it; the residue is the ring's drift in
 the last window, after the step to fine 1023, seen through the
 receiver's delay. The whole `.ci/run` at d0a8c10 read the same 0.36
 and 0.39 %. At tt, -40 C, 1.71 V (`--corner tt --at vdd=1.71 --at
-temp=-40`, outside CI): clk_out within 0.28 % and cmos_b within 0.29 %.
+temp=-40` at 44c69c4, outside CI): clk_out within 0.28 % and cmos_b within 0.29 %.
+
+The other supply end at -40 C, outside CI (at 122435e, the cell as at
+44c69c4; schematic): `signoff sim signoff/damlock.toml txclk --corner ff
+--at vdd=1.71 --at temp=-40` 0.26 % and 0.25 %, and `--corner ss --at
+vdd=1.89 --at temp=-40` 0.29 % and 0.07 % (clk_out, cmos_b). ss and ff
+at 125 C were run only at their corners' own supply (1.71 and 1.89 V).
